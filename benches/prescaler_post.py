@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# prescaler_post.py   Modulus misses from the prescaler bench waveforms
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import counts, edges, wave  # noqa: E402
+
+# name, VCO frequency, stop time; the stop times match the deck's tran lines
+RUNS = [
+    ("6g25", 6.25e9, 26.9e-9),
+    ("7g1",  7.1e9,  23.7e-9),
+    ("8g0",  8.0e9,  21.0e-9),
+]
+START_CYCLES = 4
+LEAST_CHECKED = 40
+
+
+def fail(message):
+    sys.exit(f"Error: {message}")
+
+
+def check_run(folder, name, stop):
+    t, columns = wave.read_wrdata(folder / f"prescaler_{name}.dat")
+    if t[-1] < stop * (1 - 1e-6):
+        fail(f"run {name} ended at {t[-1]:.4g} s before its stop time {stop:.4g} s")
+    try:
+        clock, out, mc = columns["v(clk_div)"], columns["v(out)"], columns["v(mc)"]
+    except KeyError as missing:
+        fail(f"run {name} lacks column {missing}")
+    level = 0.5 * np.max(clock)
+
+    # cycle boundaries
+    vco_edges = edges.crossings(t, clock, level, "rise")
+    bounds = edges.crossings(t, out, level, "fall")[START_CYCLES:]
+    if bounds.size < LEAST_CHECKED + 1:
+        fail(f"run {name} holds {bounds.size - 1} output periods, {LEAST_CHECKED} needed")
+
+    # modulus each cycle asks for
+    # mc is read where out falls, before the toggle flop has moved it, since
+    # that value is the one the prescaler took on the same VCO edge.
+    asked = np.interp(bounds[:-1], t, mc) > level
+    if np.any(asked[1:] == asked[:-1]):
+        fail(f"run {name}: mc did not change on every output cycle")
+    expected = np.where(asked, 4, 3)
+
+    found = counts.count_between(vco_edges, bounds)
+    return counts.misses(found, expected), found.size
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+
+    total, checked = 0, 0
+    for name, _, stop in RUNS:
+        try:
+            missed, periods = check_run(folder, name, stop)
+        except ValueError as error:
+            fail(f"run {name}: {error}")
+        print(f"misses_{name} = {missed}")
+        total += missed
+        checked += periods
+    print(f"misses = {total}")
+    print(f"periods_checked = {checked}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* bbpd.sp   Bang-bang sampler with ref delay trim
+* ----------------------------------------------------------------------------
+
+.subckt bbpd ref fb t0 t1 t2 t3 t4 t5 early vdd vss
+
+* Ref path and trim
+Nprin   refb        ref       vdd         vdd  pmos_lvt l=20n nfin=2   ; isolates ref from the trim load
+Nnrin   refb        ref       vss         vss  nmos_lvt l=20n nfin=2   ; matches the pull-up
+Nprd    refd        refb      vdd         vdd  pmos_lvt l=20n nfin=3   ; its current against the bank sets the step
+Nnrd    refd        refb      vss         vss  nmos_lvt l=20n nfin=3   ; matches the pull-up
+Ntrim0  t0          refd      t0          vdd  pmos_lvt l=40n nfin=1   ; LSB, about 0.25 ps
+Ntrim1  t1          refd      t1          vdd  pmos_lvt l=40n nfin=2   ; 2 LSB
+Ntrim2  t2          refd      t2          vdd  pmos_lvt l=40n nfin=4   ; 4 LSB
+Ntrim3  t3          refd      t3          vdd  pmos_lvt l=40n nfin=8   ; 8 LSB
+Ntrim4  t4          refd      t4          vdd  pmos_lvt l=40n nfin=16  ; 16 LSB
+Ntrim5  t5          refd      t5          vdd  pmos_lvt l=40n nfin=32  ; 32 LSB
+
+* Fb path
+* A copy of the ref path with the bank fixed at mid code (32 fins on, 31 off),
+* so the threshold sits at zero for t = 32 at every corner.
+Npfin   fbb         fb        vdd         vdd  pmos_lvt l=20n nfin=2   ; copy of the ref input stage
+Nnfin   fbb         fb        vss         vss  nmos_lvt l=20n nfin=2   ; copy of the ref input stage
+Npfd    fbd         fbb       vdd         vdd  pmos_lvt l=20n nfin=3   ; copy of the trim driver
+Nnfd    fbd         fbb       vss         vss  nmos_lvt l=20n nfin=3   ; copy of the trim driver
+Nmaton  vdd         fbd       vdd         vdd  pmos_lvt l=40n nfin=32  ; trim bits on at mid code
+Nmatoff vss         fbd       vss         vdd  pmos_lvt l=40n nfin=31  ; trim bits off at mid code
+Nmatclk vss         fb        vss         vss  nmos_lvt l=20n nfin=9   ; stands for the tail and precharge gates on ref
+
+* Sense amplifier
+* ref clocks the tail ahead of both delayed inputs, so the amplifier waits
+* with both inputs low and the first input to rise wins.
+Nntail  tail        ref       vss         vss  nmos_lvt l=20n nfin=4   ; strong tail for a short aperture
+Nnin    legset      fbd       tail        vss  nmos_lvt l=20n nfin=2   ; fb side
+Nnref   legreset    refd      tail        vss  nmos_lvt l=20n nfin=2   ; ref side
+Nnxset  setb        resetb    legset      vss  nmos_lvt l=20n nfin=2   ; regeneration
+Nnxrst  resetb      setb      legreset    vss  nmos_lvt l=20n nfin=2   ; regeneration
+Npxset  setb        resetb    vdd         vdd  pmos_lvt l=20n nfin=1   ; regeneration
+Npxrst  resetb      setb      vdd         vdd  pmos_lvt l=20n nfin=1   ; regeneration
+Nppset  setb        ref       vdd         vdd  pmos_lvt l=20n nfin=1   ; precharge
+Npprst  resetb      ref       vdd         vdd  pmos_lvt l=20n nfin=1   ; precharge
+
+* Output latch
+Npqset  early       setb      vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
+Npqhold early       earlyb    vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
+Nnqset  early       setb      stackset    vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+Nnqhold stackset    earlyb    vss         vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+Npbrst  earlyb      resetb    vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
+Npbhold earlyb      early     vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
+Nnbrst  earlyb      resetb    stackreset  vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+Nnbhold stackreset  early     vss         vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+
+* Wire loads
+Cwrefb       refb        vss  {cwire}
+Cwrefd       refd        vss  {cwire}
+Cwfbb        fbb         vss  {cwire}
+Cwfbd        fbd         vss  {cwire}
+Cwtail       tail        vss  {cwire}
+Cwlegset     legset      vss  {cwire}
+Cwlegreset   legreset    vss  {cwire}
+Cwsetb       setb        vss  {cwire}
+Cwresetb     resetb      vss  {cwire}
+Cwearlyb     earlyb      vss  {cwire}
+Cwstackset   stackset    vss  {cwire}
+Cwstackreset stackreset  vss  {cwire}
+
+.ends bbpd

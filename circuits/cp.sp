@@ -1,0 +1,84 @@
+* ----------------------------------------------------------------------------
+* cp.sp   Current-steering charge pump with vctrl hold
+* ----------------------------------------------------------------------------
+
+.subckt cp up upb dn dnb icp0 icp1 icp2 hold0 hold1 vlo vmid vhi ibias out vdd vss
+
+* ============================================================================
+* Current reference and code
+* ============================================================================
+* ibias is sourced by the bias cell into nref. The array copies (4 + k)/14 of
+* it, so k = 0 to 7 gives 10.9 to 29.9 uA at the output against the geometric
+* 12.5 to 33.2 uA, exact at k = 3.
+Nnref  ibias ibias vss   vss   nmos_lvt l=40n nfin=14   ; 19 uA input, one fin a unit
+Nnbase arr   ibias vss   vss   nmos_lvt l=40n nfin=4    ; base, 4 units
+Nnb0   a0    ibias vss   vss   nmos_lvt l=40n nfin=1    ; icp0, 1 unit
+Nnb1   a1    ibias vss   vss   nmos_lvt l=40n nfin=2    ; icp1, 2 units
+Nnb2   a2    ibias vss   vss   nmos_lvt l=40n nfin=4    ; icp2, 4 units
+Nns0   arr   icp0  a0    vss   nmos_lvt l=20n nfin=1    ; code switch
+Nns1   arr   icp1  a1    vss   nmos_lvt l=20n nfin=1    ; code switch
+Nns2   arr   icp2  a2    vss   nmos_lvt l=20n nfin=2    ; code switch
+
+* Pump off in hold
+* Either hold bit opens this pair, pk then floats up and both sources turn off,
+* so the pump does not fight the hold buffer.
+Nph0   arh   hold0 arr   vdd   pmos_slvt l=20n nfin=4   ; series cut, slvt so arr stays above 0.1 V
+Nph1   pk    hold1 arh   vdd   pmos_slvt l=20n nfin=4   ; series cut
+
+* Source mirrors
+Npk    pk    pk    vdd   vdd   pmos_lvt l=40n nfin=16   ; 9.5 uA at k = 3, weak inversion
+Npsrc  srcp  pk    vdd   vdd   pmos_lvt l=40n nfin=32   ; up source, twice npk, wide for headroom at vhi
+Npk2   nk    pk    vdd   vdd   pmos_lvt l=40n nfin=15   ; copy of npk, one fin short to offset its larger Vsd
+Nnk    nk    nk    vss   vss   nmos_lvt l=40n nfin=16   ; down reference
+Nnsrc  srcn  nk    vss   vss   nmos_lvt l=40n nfin=32   ; down source, twice nnk, wide for headroom at vlo
+
+* ============================================================================
+* Steering switches
+* ============================================================================
+Npup   out   upb   srcp  vdd   pmos_lvt l=20n nfin=6    ; up current to out
+Npud   dump  up    srcp  vdd   pmos_lvt l=20n nfin=6    ; up current to dump
+Nndn   out   dn    srcn  vss   nmos_lvt l=20n nfin=4    ; down current from out
+Nndd   dump  dnb   srcn  vss   nmos_lvt l=20n nfin=4    ; down current from dump
+
+* ============================================================================
+* Dump buffer and hold
+* ============================================================================
+* The buffer follows sel. Released, sel sees out through Rsel. In hold, sel
+* is switched to a preset and dump is tied to out, and Rsel then carries no
+* current, so out settles on the preset.
+Rsel   out   sel   {2000k*rfac}
+Nnip   fold  sel   tail  vss   nmos_slvt l=40n nfin=8   ; input, slvt to reach toward vlo
+Nnin   dump  dump  tail  vss   nmos_slvt l=40n nfin=8   ; feedback input, matches nnip
+Nplf   fold  fold  vdd   vdd   pmos_slvt l=40n nfin=8   ; mirror load, slvt keeps nnip saturated near vhi
+Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=8   ; mirror load, output side
+Rtail  tail  vss   {10k*rfac}
+
+* Preset select
+Nmlo1  sel   hold1 sell  vdd   pmos_slvt l=20n nfin=1   ; hold1 = 0 branch
+Nmhi1  sel   hold1 selh  vss   nmos_slvt l=20n nfin=1   ; hold1 = 1 branch
+Nmlo0  sell  hold0 vlo   vss   nmos_slvt l=20n nfin=1   ; hold = 1
+Nmmd0  selh  hold0 vmid  vdd   pmos_slvt l=20n nfin=1   ; hold = 2
+Nmhi0  selh  hold0 vhi   vss   nmos_slvt l=20n nfin=1   ; hold = 3
+
+* Dump to out in hold
+Nsh0   dump  hold0 out   vss   nmos_slvt l=20n nfin=8   ; hold = 1 or 3, slvt for vhi
+Nsh1   dump  hold1 out   vss   nmos_slvt l=20n nfin=8   ; hold = 2 or 3, slvt for vhi
+
+* Wire loads
+Cwarr  arr   vss   {cwire}
+Cwa0   a0    vss   {cwire}
+Cwa1   a1    vss   {cwire}
+Cwa2   a2    vss   {cwire}
+Cwarh  arh   vss   {cwire}
+Cwpk   pk    vss   {cwire}
+Cwnk   nk    vss   {cwire}
+Cwsrcp srcp  vss   {cwire}
+Cwsrcn srcn  vss   {cwire}
+Cwdump dump  vss   {cwire}
+Cwsel  sel   vss   {cwire}
+Cwfold fold  vss   {cwire}
+Cwtail tail  vss   {cwire}
+Cwsell sell  vss   {cwire}
+Cwselh selh  vss   {cwire}
+
+.ends cp

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# test_rtl.py   doura_ctrl cocotb run, synthesis and d_cosim check
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "rtl"
+SOURCES = [ROOT / "rtl" / "doura_ctrl.sv"]
+TEST_COUNT = 10
+
+# (N, code) pairs at 25 + 3/5 and G = 76, in accumulator order
+PAIRS_25_6 = [(25, 0), (26, 46), (25, 15), (26, 61), (26, 30)]
+
+
+def figures(text):
+    return {name: float(value)
+            for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE)}
+
+
+# ----------------------------------------------------------------------------
+# cocotb on Icarus
+# ----------------------------------------------------------------------------
+
+def test_cocotb_benches():
+    from cocotb_tools.runner import get_results, get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel="doura_ctrl", build_dir=BUILD / "cocotb",
+                 timescale=("1ps", "1ps"), always=True)
+    results = runner.test(hdl_toplevel="doura_ctrl", test_module="test_doura_ctrl",
+                          test_dir=ROOT / "tb", build_dir=BUILD / "cocotb",
+                          results_xml=str(BUILD / "cocotb" / "results.xml"))
+    total, failed = get_results(results)
+    assert total == TEST_COUNT, "ran %d of %d cocotb tests" % (total, TEST_COUNT)
+    assert failed == 0, "%d cocotb tests failed" % failed
+
+
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+
+def test_synthesis():
+    result = subprocess.run(
+        ["yosys", "-p", "read_slang rtl/doura_ctrl.sv; synth -top doura_ctrl; check -assert"],
+        cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+
+
+# ----------------------------------------------------------------------------
+# d_cosim in ngspice
+# ----------------------------------------------------------------------------
+
+def test_cosim_check_deck():
+    assert shutil.which("ngspice"), "ngspice not found"
+    result = subprocess.run(["ngspice", "-b", "benches/cosim_check.sp"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text[-3000:]
+    assert "loop_ctrl: preset entry at" in text, text[-3000:]
+    values = figures(text)
+
+    assert values.get("end_ns") == pytest.approx(320), "run did not reach 320 ns"
+    pairs = []
+    for edge in range(15):
+        n, p, s, code = (values["%s_%d" % (name, edge)] for name in ("n", "p", "s", "code"))
+        assert n == 3 * p + s
+        pairs.append((int(n), int(code)))
+    shift = PAIRS_25_6.index(pairs[0])
+    assert pairs == [PAIRS_25_6[(i + shift) % 5] for i in range(15)]
+
+    assert values["band"] == 37
+    assert values["hold"] == 0
+    assert values["locked"] == 1
+    assert values["lol"] == 0
