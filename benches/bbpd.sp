@@ -3,25 +3,26 @@ Bang-bang sampler threshold, trim and resolve time
 * bbpd.sp   Sampler threshold, trim span and resolve time
 * ----------------------------------------------------------------------------
 
-.option method=trap
+* The pfd holds its state on dynamic nodes, which leaves the operating point
+* without a solution at 0 C unless gmin is raised. 1e-10 S moves no edge.
+.option method=trap gmin=1e-10 gminsteps=0
 
 * ============================================================================
 * Supplies and drive
 * ============================================================================
-* The run starts from zero with uic and a supply ramp, because the dynamic
-* nodes of the pfd leave the operating point without a solution at 0 C.
-vsup     vdd     0       pwl(0 0 20p {vdd})
+vsup     vdd     0       {vdd}
 vgnd     vss     0       0
 
 * Each run holds two decisions. The first (fb leading by pre) sets the latch,
 * the second (fb leading by lead) is the one judged, so a threshold found with
-* pre of either sign shows any memory of the last decision.
-* advance takes the DTC delay out of the source timing.
-.param lead=0 pre=-30p advance=150p
-.param t1=400p t2=1400p width=400p
+* pre of either sign shows any memory of the last decision. pre stays well
+* clear of the DTC delay spread over corners, which advance takes out of the
+* source timing only at tt.
+.param lead=0 pre=-80p advance=150p
+.param t1=300p t2=800p width=250p
 
 * Reference through a source impedance
-vref     refsrc  0       pulse(0 {vdd} {t1} 20p 20p {width} 1n)
+vref     refsrc  0       pulse(0 {vdd} {t1} 20p 20p {width} {t2-t1})
 Rref     refsrc  refr    {1k*rfac}
 Nprefa   refb    refr    vdd     vdd     pmos_lvt l=20n nfin=2
 Nnrefa   refb    refr    vss     vss     nmos_lvt l=20n nfin=2
@@ -41,12 +42,12 @@ xdtc     div vss vss vss vss vss vdd vss fb vdd vss  dtc
 
 * Trim bits, set per run from the control loop
 .param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=1
-vt0      t0      0       pwl(0 0 20p {tb0*vdd})
-vt1      t1      0       pwl(0 0 20p {tb1*vdd})
-vt2      t2      0       pwl(0 0 20p {tb2*vdd})
-vt3      t3      0       pwl(0 0 20p {tb3*vdd})
-vt4      t4      0       pwl(0 0 20p {tb4*vdd})
-vt5      t5      0       pwl(0 0 20p {tb5*vdd})
+vt0      t0      0       {tb0*vdd}
+vt1      t1      0       {tb1*vdd}
+vt2      t2      0       {tb2*vdd}
+vt3      t3      0       {tb3*vdd}
+vt4      t4      0       {tb4*vdd}
+vt5      t5      0       {tb5*vdd}
 
 * ============================================================================
 * Device under test and its loads
@@ -71,14 +72,19 @@ Cwearlyb earlyb  vss     {cwire}
 * ============================================================================
 .control
 save ref fb early vdd
-let tstop = 2.2e-9
-let tjudge = 2.1e-9
+let tstop = 1.0e-9
+let tjudge = 0.98e-9
 let failures = 0
 let skew = 0
+let tref = -1
+let tearly = -1
 
-* trim codes to search, with the precondition lead of each search
-let codes = ( 32, 32, 0, 8, 16, 24, 40, 48, 56, 63 )
-let pres  = ( -30e-12, 30e-12, -30e-12, -30e-12, -30e-12, -30e-12, -30e-12, -30e-12, -30e-12, -30e-12 )
+* Trim codes to search and the precondition lead of each. compose would
+* read a negative value after a space as a subtraction, so leads are set
+* by index.
+compose codes values 32 32 0 8 16 24 40 48 56 63
+let pres = codes*0 - 80e-12
+let pres[1] = 80e-12
 let thresholds = codes*0
 let sources = codes*0
 
@@ -86,7 +92,8 @@ let search = 0
 while search < length(codes)
 
   * trim bits
-  let rest = codes[search]
+  let code = codes[search]
+  let rest = code
   let bit = 0
   while bit < 6
     let half = floor(rest/2)
@@ -100,40 +107,43 @@ while search < length(codes)
 
   * Bisection on the source lead, then the port lead of the last run
   * gives the threshold at the sampler's pins.
-  let low = -100e-12
-  let high = 100e-12
-  let decided = 0
-  while high - low > 0.02e-12
+  let low = -80e-12
+  let high = 80e-12
+  while high - low > 0.05e-12
     let middle = (low + high)/2
     alterparam lead = $&middle
     reset
-    tran 1p $&tstop 0 1p uic
+    tran 1p $&tstop 0 1p
     let tlast = time[length(time)-1]
     if tlast < 0.999*tstop
       let failures = failures + 1
       echo "error: run stopped at $&tlast"
       break
     end
-    let vhalf = v(vdd)[length(time)-1]/2
-    let tref = -1
-    let tfb = -1
-    let decision = -1
+    * A failed meas keeps its last value, so both edges are first confirmed
+    * by the levels at the end of the run.
+    let vhalf = v(vdd)[0]/2
+    let refend = v(ref)[length(time)-1]
+    let fbend = v(fb)[length(time)-1]
+    if refend < vhalf or fbend < vhalf
+      let failures = failures + 1
+      echo "error: missing ref or fb edge"
+      break
+    end
     meas tran tref when v(ref)=$&vhalf rise=2
     meas tran tfb when v(fb)=$&vhalf rise=2
     meas tran decision find v(early) at=$&tjudge
-    if tref < 0 or tfb < 0 or decision < 0
-      let failures = failures + 1
-      echo "error: missing edge or decision"
-      break
-    end
     let skew = (tref - tfb) - middle
     if decision > vhalf
       let high = middle
     else
       let low = middle
     end
-    let decided = decided + 1
     destroy all
+  end
+  if low < -79.9e-12 or high > 79.9e-12
+    let failures = failures + 1
+    echo "error: threshold outside the search window at trim $&code"
   end
   let thresholds[search] = (low + high)/2 + skew
   let sources[search] = (low + high)/2
@@ -151,27 +161,38 @@ alterparam tb2 = 0
 alterparam tb3 = 0
 alterparam tb4 = 0
 alterparam tb5 = 1
-let overdrives = ( 10e-12, 1e-12, 0.1e-12, -0.1e-12, -1e-12, -10e-12 )
+compose overdrives values 10e-12 1e-12 0.1e-12 0.1e-12 1e-12 10e-12
+let overdrives[3] = -0.1e-12
+let overdrives[4] = -1e-12
+let overdrives[5] = -10e-12
 let resolves = overdrives*0
 let run = 0
 while run < length(overdrives)
   let lead = sources[0] + overdrives[run]
-  let pre = -30e-12
+  let pre = -80e-12
   if overdrives[run] < 0
-    let pre = 30e-12
+    let pre = 80e-12
   end
   alterparam lead = $&lead
   alterparam pre = $&pre
-  reset
-  tran 1p $&tstop 0 1p uic
-  let vhalf = v(vdd)[length(time)-1]/2
+
+  * Sentinels are set before the run, so a failed meas falls back to them.
   let tref = -1
   let tearly = -1
+  reset
+  tran 1p $&tstop 0 1p
+  let vhalf = v(vdd)[0]/2
+  meas tran before find v(early) at=0.75e-9
+  meas tran after find v(early) at=$&tjudge
   meas tran tref when v(ref)=$&vhalf rise=2
-  meas tran tearly when v(early)=$&vhalf cross=1 td=1.2e-9
-  if tref < 0 or tearly < tref
+  meas tran tearly when v(early)=$&vhalf cross=1 td=0.75e-9
+  if abs(after - before) < vhalf
     let failures = failures + 1
-    echo "error: no decision in resolve run $&run"
+    echo "error: early did not move in resolve run $&run"
+  end
+  if tearly < tref
+    let failures = failures + 1
+    echo "error: no early edge in resolve run $&run"
   end
   let resolves[run] = tearly - tref
   destroy all

@@ -26,8 +26,8 @@ xcps   sup supb sdn sdnb k0 k1 k2 0 0 vlo vmid vhi ibs outs vdd 0  cp
 * ============================================================================
 * PFD and pump
 * ============================================================================
-* Code 3, out held at vdd/2. Each clock comes through 1 kOhm and two
-* inverters sized like a kit INVx2.
+* Code 3, out held at vdd/2. Each clock comes through 1 kOhm and two 2-fin
+* inverters.
 xbias  vdd ibcp ibdcc vlo2 vmid2 vhi2 vdd 0  bias
 Nndcc  ibdcc  ibdcc  0    0    nmos_lvt l=40n nfin=1    ; duty corrector input stand-in
 Vref   refsrc 0      pulse(0 {vdd} 200p 20p 20p 1580p 3200p)
@@ -52,89 +52,75 @@ Vout   out    0      {vdd/2}
 * Measurements
 * ============================================================================
 .control
-let ok = 1
-
 * Up and down currents
+* Vectors made before the first analysis live in the constant plot, which
+* every later op can see.
+let ok = 1
+let n = 0
+let bit = 0
+let iup = 0
+let idn = 0
+let level = 0
 op
-let supply = v(vdd)
-alter vouts dc=0.15
-let points = vector(3)
-let points[0] = 0.15
-let points[1] = supply / 2
-let points[2] = supply - 0.15
-let codes = vector(3)
-let codes[0] = 0
-let codes[1] = 3
-let codes[2] = 7
-let iup = vector(9)
-let idn = vector(9)
-let hi = supply
-let m = 0
-while m < 3
-  let c = codes[m]
-  let b0 = hi * (c % 2)
-  let b1 = hi * (floor(c / 2) % 2)
-  let b2 = hi * (floor(c / 4) % 2)
-  alter vk0 dc=$&b0
-  alter vk1 dc=$&b1
-  alter vk2 dc=$&b2
+let level = v(vdd)
+set hi = "$&level"
+setplot const
+let level = $hi / 2
+set mid = "$&level"
+let level = $hi - 0.15
+set top = "$&level"
+set points = ( 0.15 $mid $top )
+set names = ( lo mid hi )
+foreach code 0 3 7
+  let bit = $hi * ($code % 2)
+  alter vk0 dc=$&bit
+  let bit = $hi * (floor($code / 2) % 2)
+  alter vk1 dc=$&bit
+  let bit = $hi * (floor($code / 4) % 2)
+  alter vk2 dc=$&bit
   let n = 0
-  while n < 3
-    let vo = points[n]
-    alter vouts dc=$&vo
-    alter vsup1 dc=$&hi
+  foreach vo $points
+    let n = n + 1
+    set place = $names[$&n]
+    alter vouts dc=$vo
+    alter vsup1 dc=$hi
     alter vsup1b dc=0
     alter vsdn1 dc=0
-    alter vsdn1b dc=$&hi
+    alter vsdn1b dc=$hi
     op
-    let iup[3 * m + n] = i(vouts)
+    let iup = i(vouts) * 1e6
+    echo "iup_c{$code}_{$place}_ua = $&iup"
     alter vsup1 dc=0
-    alter vsup1b dc=$&hi
-    alter vsdn1 dc=$&hi
+    alter vsup1b dc=$hi
+    alter vsdn1 dc=$hi
     alter vsdn1b dc=0
     op
-    let idn[3 * m + n] = -i(vouts)
-    let n = n + 1
+    let idn = -i(vouts) * 1e6
+    echo "idn_c{$code}_{$place}_ua = $&idn"
+    if $code = 3 & $&n = 2
+      let level = (iup - idn) / iup * 100
+      echo "mismatch_c3_mid_pct = $&level"
+    end
   end
-  let m = m + 1
 end
-let iup_ua = iup * 1e6
-let idn_ua = idn * 1e6
-let iup_c0_lo_ua = iup_ua[0]
-let iup_c0_mid_ua = iup_ua[1]
-let iup_c0_hi_ua = iup_ua[2]
-let iup_c3_lo_ua = iup_ua[3]
-let iup_c3_mid_ua = iup_ua[4]
-let iup_c3_hi_ua = iup_ua[5]
-let iup_c7_lo_ua = iup_ua[6]
-let iup_c7_mid_ua = iup_ua[7]
-let iup_c7_hi_ua = iup_ua[8]
-let idn_c0_lo_ua = idn_ua[0]
-let idn_c0_mid_ua = idn_ua[1]
-let idn_c0_hi_ua = idn_ua[2]
-let idn_c3_lo_ua = idn_ua[3]
-let idn_c3_mid_ua = idn_ua[4]
-let idn_c3_hi_ua = idn_ua[5]
-let idn_c7_lo_ua = idn_ua[6]
-let idn_c7_mid_ua = idn_ua[7]
-let idn_c7_hi_ua = idn_ua[8]
-let mismatch_c3_mid_pct = (iup_ua[4] - idn_ua[4]) / iup_ua[4] * 100
-print iup_c0_lo_ua iup_c0_mid_ua iup_c0_hi_ua iup_c3_lo_ua iup_c3_mid_ua iup_c3_hi_ua
-print iup_c7_lo_ua iup_c7_mid_ua iup_c7_hi_ua
-print idn_c0_lo_ua idn_c0_mid_ua idn_c0_hi_ua idn_c3_lo_ua idn_c3_mid_ua idn_c3_hi_ua
-print idn_c7_lo_ua idn_c7_mid_ua idn_c7_hi_ua
-print mismatch_c3_mid_pct
-destroy all
 
 * Net charge per cycle at two skews
 * The fourth edge pair (ref at 9.8 ns) is integrated from mid-cycle to
 * mid-cycle, after the dynamic nodes have left their power-up state.
+setplot const
 let skews = vector(2)
 let skews[0] = -3e-12
 let skews[1] = 3e-12
 let charge = vector(2)
 let skin = vector(2)
 let i = 0
+let s = 0
+let qnet = 1
+let tri = -1
+let tfi = -1
+let supply = 0
+let half = 0
+let tend = 0
 while i < 2
   let s = skews[i]
   alterparam skew = $&s
@@ -157,7 +143,7 @@ while i < 2
   end
   let charge[i] = qnet
   let skin[i] = tfi - tri
-  destroy tran1
+
   let i = i + 1
 end
 

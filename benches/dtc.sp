@@ -3,9 +3,13 @@ DTC delay sweep over all 128 codes
 * dtc.sp   DTC code sweep into pfd and bbpd loads
 * ----------------------------------------------------------------------------
 
-* The pfd holds its state on dynamic nodes, which leaves the operating point
-* without a solution at 0 C unless gmin is raised. 1e-10 S moves no edge.
-.option method=trap gmin=1e-10
+* The retimer output stage floats in the operating point. Its storage node
+* is set high with .ic, so the DTC starts settled with in low, and gmin is
+* raised so that the point converges at 0 C. 1e-10 S moves no edge. .ic takes
+* a plain number (0.6 V reads high at every corner) because a braced value is
+* printed with spaces.
+.option method=trap gmin=1e-10 gminsteps=0
+.ic v(xrt.qb)=0.6
 
 * ============================================================================
 * Supplies and drive
@@ -13,18 +17,29 @@ DTC delay sweep over all 128 codes
 vsup     vdd     0       {vdd}
 vgnd     vss     0       0
 
-* Retimer stand-in
-* A kit-sized inverter pair behind 1 kOhm gives the DTC a flop-like edge
-* until the retimer is instantiated here.
-vdiv     divsrc  0       pulse(0 {vdd} 150p 20p 20p 1.5n 3.2n)
+* VCO clock and divider output through source impedances
+vclk     clksrc  0       pulse(0 {vdd} 0 15p 15p 47.5p 125p)
+Rclk     clksrc  clkr    {1k*rfac}
+Npclk1   clkb    clkr    vdd     vdd     pmos_lvt l=20n nfin=2
+Nnclk1   clkb    clkr    vss     vss     nmos_lvt l=20n nfin=2
+Npclk2   clk     clkb    vdd     vdd     pmos_lvt l=20n nfin=3
+Nnclk2   clk     clkb    vss     vss     nmos_lvt l=20n nfin=3
+vdiv     divsrc  0       pulse(0 {vdd} 50p 20p 20p 1.5n 3.2n)
 Rdiv     divsrc  divr    {1k*rfac}
-Npdrv1   divb    divr    vdd     vdd     pmos_lvt l=20n nfin=2
-Nndrv1   divb    divr    vss     vss     nmos_lvt l=20n nfin=2
-Npdrv2   div     divb    vdd     vdd     pmos_lvt l=20n nfin=3
-Nndrv2   div     divb    vss     vss     nmos_lvt l=20n nfin=3
+Npdiv1   divb    divr    vdd     vdd     pmos_lvt l=20n nfin=2
+Nndiv1   divb    divr    vss     vss     nmos_lvt l=20n nfin=2
+Npdiv2   div     divb    vdd     vdd     pmos_lvt l=20n nfin=2
+Nndiv2   div     divb    vss     vss     nmos_lvt l=20n nfin=2
+Cwclkr   clkr    vss     {cwire}
+Cwclkb   clkb    vss     {cwire}
+Cwclk    clk     vss     {cwire}
 Cwdivr   divr    vss     {cwire}
 Cwdivb   divb    vss     {cwire}
 Cwdiv    div     vss     {cwire}
+
+* Retimer, which takes div about half a clock period after its edge
+xrt      div clk in vdd vss  retime
+Cwin     in      vss     {cwire}
 
 * Code bits, set per run from the control loop
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
@@ -39,7 +54,7 @@ vc6      c6      0       {b6*vdd}
 * ============================================================================
 * Device under test and its loads
 * ============================================================================
-xdtc     div c0 c1 c2 c3 c4 c5 c6 fb vdd vss  dtc
+xdtc     in c0 c1 c2 c3 c4 c5 c6 fb vdd vss  dtc
 
 * The ref inputs are held low, so each fb edge meets a PFD input armed as in
 * lock and a sampler in precharge. The sampler trim sits at mid code.
@@ -52,8 +67,8 @@ Cwearly  early   vss     {cwire}
 * Code sweep
 * ============================================================================
 .control
-save div fb vdd
-let tstop = 750e-12
+save in fb vdd
+let tstop = 800e-12
 echo "code delay" > dtc_delays.txt
 
 let code = 0
@@ -71,20 +86,23 @@ while code < 128
   end
   reset
 
+  * Each run stops 50 ps past the last code's edge to save CPU time. The next
+  * code adds about one LSB, and an edge that misses the window fails.
   tran 1p $&tstop 0 1p
 
-  * A failed meas keeps the last value, so both are cleared first, and a run
-  * that stopped short writes nan to fail the post step. fb is timed only
-  * after the div edge because it can cross mid-rail during the supply ramp.
+  * A failed meas keeps its last value, so a delay is written only when in
+  * and fb start low, fb ends high and the run reached its stop time.
+  * Anything else writes nan, which fails the post step.
   let vhalf = v(vdd)[0]/2
-  let tin = -1
-  let tout = -1
-  meas tran tin when v(div)=$&vhalf rise=1
-  meas tran tout when v(fb)=$&vhalf rise=1 td=$&tin
   let tlast = time[length(time)-1]
-  if tin > 0 and tout > tin and tlast > 0.999*tstop
+  let vlast = v(fb)[length(time)-1]
+  let vstart = max(v(in)[0], v(fb)[0])
+  meas tran tin when v(in)=$&vhalf rise=1
+  meas tran tout when v(fb)=$&vhalf rise=1 td=$&tin
+  if vstart < 0.1*vhalf and vlast > vhalf and tout > tin and tlast > 0.999*tstop
     let delay = tout - tin
     echo "$&code $&delay" >> dtc_delays.txt
+    let tstop = tout + 50e-12
   else
     echo "$&code nan" >> dtc_delays.txt
     echo "error: no delay at code $&code"

@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import counts, edges, wave  # noqa: E402
+from measure import counts, edges, lock, wave  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Frequency plan and lock rule
@@ -40,6 +40,9 @@ PROBE_EDGES = 20          # fb edges that the reference follows at start
 EN_AT = 40e-9             # logic programmed with the analog held off
 SETTLE = 1.2e-6           # settling run after the first reference edge
 LOGIC_R = "1k"            # output resistance of the logic's drivers
+STEP = 2.5e-12            # largest time step, 50 a VCO cycle
+WHOLE_RUN = ("tt",)       # corners where the whole settling run fits its minutes
+CHECK_CYCLES = 10         # cycles of the short transistor check elsewhere
 
 BLOCKS = ["bias", "vco", "vcobuf", "prescaler", "pcounter", "scounter", "retime", "dtc",
           "pfd", "cp", "lpf", "vwin", "bbpd", "outbuf", "dccdet", "dcccmp"]
@@ -83,9 +86,11 @@ class Setup:
             (init / ".spiceinit").write_text(
                 f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
             os.environ["SPICE_USERINIT_DIR"] = str(init)
-        self.behavioural = [name for name in (args.behavioural or "").split(",") if name]
-        if "all" in self.behavioural:
+        asked = [name for name in (args.behavioural or "").split(",") if name]
+        self.behavioural = [name for name in asked if not name.startswith("-") and name != "all"]
+        if "all" in asked:
             self.behavioural = [name for name in BLOCKS if name != "lpf"]
+        self.behavioural = [name for name in self.behavioural if f"-{name}" not in asked]
         (self.folder / "header.sp").write_text(self.header)
         (self.folder / "cells.sp").write_text(self.stand_ins() + self.cells)
 
@@ -122,6 +127,8 @@ def ngspice(setup, name, deck, end_time):
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     text = log.read_text(errors="replace")
+    if "d_cosim" in deck and "loop_ctrl: preset entry" not in text:
+        raise BenchError(f"{name}: the logic never made its preset entry; see {log}")
     bad = re.search(r"(?m)^.*(Error|ERROR|aborted|Timestep too small|Fatal).*$", text)
     if done.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else done.returncode}); see {log}")
@@ -159,7 +166,7 @@ def vco_deck(setup, band, vctrl):
     vdd = setup.vdd
     return deck_head(setup, "oscillator preset") + f"""
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 pwl(0 0 20p 0 40p {vdd})
 vctl vctrl 0 {vctrl}
 {bits("band", band, 6, vdd)}
 vmc mc 0 0
@@ -172,7 +179,7 @@ xrt p clk_rt q vdd 0 retime
 xout clk_oc p p p p p trim out vdd 0 outbuf
 .control
 save v(clk_rt)
-tran 1p 3n
+tran 1p 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(clk_rt)
@@ -183,8 +190,9 @@ wrdata vco.txt v(clk_rt)
 
 def vco_frequency(setup, band, vctrl, known={}):
     if (band, vctrl) not in known:
-        t, columns, _ = ngspice(setup, "vco", vco_deck(setup, band, vctrl), 3e-9)
-        known[band, vctrl] = frequency(t, columns["v(clk_rt)"], setup.vdd, 1e-9)
+        # the band bank's switch nodes start at 0 V under uic and settle in about 1.5 ns
+        t, columns, _ = ngspice(setup, "vco", vco_deck(setup, band, vctrl), 5e-9)
+        known[band, vctrl] = frequency(t, columns["v(clk_rt)"], setup.vdd, 2.5e-9)
     return known[band, vctrl]
 
 
@@ -262,7 +270,7 @@ TOP_PORTS = ("ref en band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 s0 s1 c0 c1
              "dcc_az dcc_clk o0 o1 o2 o3 o4 div_clk fb early low high dcc_q vctrl clk_out vdd 0")
 
 
-def loop_deck(setup, presets, stop, reference, forced=None, save=()):
+def loop_deck(setup, presets, stop, reference, forced=None, save=(), step=STEP):
     vdd = setup.vdd
     band, icp, gain, vctrl = presets["band"], presets["icp"], presets["g"], presets["vctrl"]
     args = " ".join(f'"+{key}={value}"' for key, value in
@@ -307,7 +315,7 @@ xdut {TOP_PORTS.replace("dcc_az dcc_clk", "dcc_az dcc_clk")} doura
 {start}
 .control
 save {vectors}
-tran 1p {stop} 0 2p
+tran 1p {stop} 0 {step} uic
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt {vectors}
@@ -342,39 +350,27 @@ def settle_figures(setup, t, columns, first_ref):
     div = edges.crossings(t, columns["v(div_clk)"], vdd / 2, "rise")
     vco = edges.crossings(t, columns["v(xdut.clk_rt)"], vdd / 2, "rise")
 
-    # pair each reference edge with the nearest fb edge
+    # phase error at every reference edge
     ref = ref[(ref > first_ref - T_REF / 4) & (ref < t[-1] - T_REF / 2)]
-    nearest = np.searchsorted(fb, ref)
-    pairs = []
-    for index, at in zip(nearest, ref):
-        around = fb[max(index - 1, 0):index + 1]
-        pairs.append(around[np.argmin(np.abs(around - at))] - at)
-    error = np.array(pairs)
+    error = lock.nearest_error(ref, fb)
     if len(error) < LOCK_CYCLES + 2:
         raise BenchError("too few reference cycles to judge lock")
 
-    # count sequence between retimed edges: every count 25 or 26, every 5 in a row 128
+    # counts between retimed edges
     tail = div[div > t[-1] - (LOCK_CYCLES + 6) * T_REF]
     counted = counts.count_between(vco, tail)[-LOCK_CYCLES:]
-    wrong = int(np.sum((counted != N_INT) & (counted != N_INT + 1)))
-    sums = np.convolve(counted, np.ones(M, dtype=int), "valid")
-    wrong += int(np.sum(sums != N_INT * M + K))
+    wrong = lock.count_misses(counted, N_INT, K, M)
 
-    last = error[-LOCK_CYCLES:]
-    held = bool(np.all(np.abs(last) <= PHASE_BAND)) and wrong == 0
-
-    # supply power over whole reference cycles of the held tail
-    window = (t >= ref[-LOCK_CYCLES - 1]) & (t <= ref[-1])
-    current = -columns["i(vdd)"][window]
-    energy = np.trapezoid(current, t[window]) * vdd
-    power = energy / (ref[-1] - ref[-LOCK_CYCLES - 1])
+    phase = lock.phase_tail(error, LOCK_CYCLES, PHASE_BAND)
+    held = phase.held and wrong == 0
+    power = lock.cycle_power(t, columns["i(vdd)"], vdd, ref, LOCK_CYCLES)
 
     figures = {
         "locked_transistors": int(held),
         "locked": int(held),
         "power_mw": power * 1e3,
-        "lock_phase_error_max_ps": float(np.max(np.abs(last)) * 1e12),
-        "lock_phase_error_mean_ps": float(np.mean(last) * 1e12),
+        "lock_phase_error_max_ps": phase.largest * 1e12,
+        "lock_phase_error_mean_ps": phase.mean * 1e12,
         "lock_count_misses": wrong,
         "lock_band_ps": PHASE_BAND * 1e12,
         "lock_cycles": LOCK_CYCLES,
@@ -389,13 +385,38 @@ def settle_figures(setup, t, columns, first_ref):
     return figures, error
 
 
+def short_check(setup, presets, first):
+    """Ten reference cycles on transistors from the probe's lock: count and correction sign."""
+    print(f"whole settling run not made at {setup.corner}: about an hour of CPU, more than the "
+          "30 minutes a corner that the whole run may take", file=sys.stderr)
+    stop = first[-1] + CHECK_CYCLES * T_REF
+    reference = pulse_train(first, stop, setup.vdd)
+    save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)")
+    t, columns, _ = ngspice(setup, "check", loop_deck(setup, presets, stop, reference, save=save)
+                            .replace("wrdata loop.txt", "wrdata check.txt"), stop)
+    vdd = setup.vdd
+    div = edges.crossings(t, columns["v(div_clk)"], vdd / 2, "rise")
+    vco = edges.crossings(t, columns["v(xdut.clk_rt)"], vdd / 2, "rise")
+    counted = counts.count_between(vco, div[div > first[0]])[-CHECK_CYCLES:]
+    wrong = lock.count_misses(counted, N_INT, K, M)
+
+    # fb leads, so the pump must lower vctrl
+    change = columns["v(vctrl)"][-1] - presets["vctrl"]
+    print(f"check_cycles = {len(counted)}")
+    print(f"check_count_misses = {wrong}")
+    print(f"check_vctrl_change_mv = {change * 1e3:.3f}")
+    print(f"check_correction_right = {int(change < 0)}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="hand run at tt, ss or ff, outside signoff")
     parser.add_argument("--out", help="run folder of a hand run")
-    parser.add_argument("--behavioural", help="blocks to run as behavioural models (comma list or all)")
+    parser.add_argument("--behavioural", help="blocks to run as behavioural models: a comma list, all, and -name to keep one on transistors")
     parser.add_argument("--slice", type=float, help="only time a slice of this many ns of the settling run")
     parser.add_argument("--settle", type=float, default=SETTLE * 1e6, help="settling run in us")
+    parser.add_argument("--step", type=float, default=STEP * 1e12, help="largest time step in ps")
     args = parser.parse_args()
     setup = Setup(args)
     compile_logic(setup)
@@ -425,11 +446,15 @@ def main():
     print(f"probe_last_interval_error_ps = {(intervals[-1] - T_REF) * 1e12:.2f}")
     first = fb[:PROBE_EDGES] + PHASE_STEP
 
+    if setup.corner not in WHOLE_RUN and not args.slice:
+        return short_check(setup, presets, first)
+
     # settling run
     stop = first[-1] + (args.slice * 1e-9 if args.slice else args.settle * 1e-6)
     reference = pulse_train(first, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "i(vdd)", "v(a_locked)")
-    t, columns, cpu = ngspice(setup, "loop", loop_deck(setup, presets, stop, reference, save=save), stop)
+    t, columns, cpu = ngspice(setup, "loop", loop_deck(setup, presets, stop, reference, save=save,
+                                                       step=args.step * 1e-12), stop)
     print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
     if args.slice:
         return 0

@@ -18,7 +18,7 @@ Vctl   vctrl  0      {vdd/2}
 * ============================================================================
 * Clock drivers
 * ============================================================================
-* Each input comes through 1 kOhm and two inverters sized like a kit INVx2.
+* Each input comes through 1 kOhm and two 2-fin inverters.
 Vref   refsrc 0      pulse(0 {vdd} 200p 20p 20p 1580p 3200p)
 Vfb    fbsrc  0      pulse(0 {vdd} {200p+skew} 20p 20p 1580p 3200p)
 Rref   refsrc refin  1k
@@ -89,7 +89,7 @@ while i < 5
   let wup[i] = tuf - tur
   let wdn[i] = tdf - tdr
   let peak[i] = min(upmax, dnmax) / supply
-  destroy tran1
+
   let i = i + 1
 end
 

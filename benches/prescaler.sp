@@ -3,7 +3,6 @@ prescaler bench, divide by 3 and 4 alternating from the VCO buffer
 * prescaler.sp   Alternating-modulus check at three VCO rates
 * ----------------------------------------------------------------------------
 
-.param vdd=0.7 rfac=1 cfac=1 cwire=0.15f
 .param fvco=8.0e9 tedge=20p
 .option method=trap
 
@@ -48,15 +47,15 @@ Xtog   0 vdd outb mc mc  DFFHQNx1_ASAP7_75t_R
 set wr_singlescale wr_vecnames
 alterparam fvco=6.25e9
 reset
-tran 1p 26.9n uic
+tran 2p 26.9n uic
 wrdata prescaler_6g25.dat v(clk_div) v(out) v(mc)
 alterparam fvco=7.1e9
 reset
-tran 1p 23.7n uic
+tran 2p 23.7n uic
 wrdata prescaler_7g1.dat v(clk_div) v(out) v(mc)
 alterparam fvco=8.0e9
 reset
-tran 1p 21.0n uic
+tran 2p 21.0n uic
 wrdata prescaler_8g0.dat v(clk_div) v(out) v(mc)
 .endc
 

@@ -17,6 +17,7 @@ RUNS = [
     ("7g1",  7.1e9,  23.7e-9),
     ("8g0",  8.0e9,  21.0e-9),
 ]
+MODULI = (3, 4)
 START_CYCLES = 4
 LEAST_CHECKED = 40
 
@@ -44,10 +45,7 @@ def check_run(folder, name, stop):
     # modulus each cycle asks for
     # mc is read where out falls, before the toggle flop has moved it, since
     # that value is the one the prescaler took on the same VCO edge.
-    asked = np.interp(bounds[:-1], t, mc) > level
-    if np.any(asked[1:] == asked[:-1]):
-        fail(f"run {name}: mc did not change on every output cycle")
-    expected = np.where(asked, 4, 3)
+    expected = counts.alternating_moduli(t, mc, bounds[:-1], level, MODULI)
 
     found = counts.count_between(vco_edges, bounds)
     return counts.misses(found, expected), found.size

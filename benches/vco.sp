@@ -14,10 +14,10 @@ Vbuf   vdd_buf   0  {vdd}
 Vload  vdd_load  0  {vdd}
 
 * ---------------------------------------------------------------- controls
-* vctrl is fed through the loop filter's resistor into its C2
-Vctl   ctl_src  0  {vdd/2}
-Rctl   ctl_src  vctrl  {20k*rfac}
-Cctl   vctrl    0      {0.7p*cfac}
+* vctrl is held by the source itself. Fed through the filter's R1 into C2,
+* the node stopped ngspice with "timestep too small" at the ss corner in
+* about one run of 130.
+Vctl   vctrl  0  {vdd/2}
 
 * static logic levels through a cell's output resistance
 Vband0  band0_src  0  0
@@ -63,13 +63,17 @@ Cclk  clk_load  0  {1f*cfac}
 
 * ---------------------------------------------------------------- sweep
 * Every band runs at both ends of the vctrl window, from band 0 up. Each run
-* is sized from the period of the run before it, so about 24 cycles are
-* simulated and cycles 6 to 16 of out_clk are timed at 50 steps a cycle.
+* is sized from the period of the run before it, so about 16 cycles are
+* simulated and cycles 3 to 13 of out_clk are timed at 50 steps a cycle.
 * The band whose straight-line 8.0 GHz point lies nearest vdd/2 is then
 * refined by three secant steps, and the last of them gives the power.
+* The deck's own measures only steer the runs. vco_post.py takes every
+* figure from the waveforms that each run writes.
 .control
-save out_clk vvco#branch vbuf#branch
+set wr_singlescale
+set wr_vecnames
 set vdd_v = "$&supply"
+echo vco_supply $vdd_v
 let value = 0.15
 set v_low = "$&value"
 let value = $vdd_v - 0.15
@@ -123,6 +127,9 @@ while $run < $all_runs
   end
 
   * band bits and vctrl
+  * reset drops the last solution, so no run depends on the one before it
+  reset
+  save out_clk vvco#branch vbuf#branch
   let k = 0
   while k < 6
     let bit = floor($band/2^k) - 2*floor($band/2^(k+1))
@@ -135,7 +142,7 @@ while $run < $all_runs
   * transient
   let value = $period/50
   set step = "$&value"
-  let value = $period*24
+  let value = $period*16
   set stop = "$&value"
   tran $step $stop 0 $step
   let reached = time[length(time)-1]
@@ -144,24 +151,20 @@ while $run < $all_runs
     quit 1
   end
 
-  * period and supply power over ten cycles
-  meas tran t_start when v(out_clk)=$v_mid rise=6
-  meas tran t_end when v(out_clk)=$v_mid rise=16
-  meas tran i_vco avg i(vvco) from=t_start to=t_end
-  meas tran i_buf avg i(vbuf) from=t_start to=t_end
+  wrdata vco_wave_$run v(out_clk) i(vvco) i(vbuf)
+
+  * period over ten cycles, to size the next run
+  meas tran t_start when v(out_clk)=$v_mid rise=3
+  meas tran t_end when v(out_clk)=$v_mid rise=13
   let value = (t_end - t_start)/10
   set period = "$&value"
   let value = 1/$period
   set f = "$&value"
-  let value = -i_vco*$vdd_v
-  set p_vco = "$&value"
-  let value = -i_buf*$vdd_v
-  set p_buf = "$&value"
   destroy all
 
   * record and track the band nearest vdd/2 at 8.0 GHz
   if $run >= 0 and $run < $sweep_runs
-    echo vco_sweep $band $vctrl $f $p_vco $p_buf
+    echo vco_sweep $run $band $vctrl $stop
     if $end_index = 0
       set f_low = $f
     end
@@ -180,7 +183,7 @@ while $run < $all_runs
 
   * secant steps towards 8.0 GHz, held inside the window
   if $run >= $sweep_runs
-    echo vco_refine $band $vctrl $f $p_vco $p_buf
+    echo vco_refine $run $band $vctrl $stop
     let value = abs($vctrl - $previous_vctrl)
     if $run > $sweep_runs and value > 1e-4
       let value = ($f - $previous_f)/($vctrl - $previous_vctrl)

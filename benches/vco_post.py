@@ -1,125 +1,108 @@
 # ----------------------------------------------------------------------------
-# vco_post.py   Band coverage figures from the vco bench log
+# vco_post.py   Band coverage figures from the vco bench waveforms
 # ----------------------------------------------------------------------------
-import math
 import os
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import bands, edges, wave  # noqa: E402
+from measure.supply import mean_between  # noqa: E402
 
 RANGE_LOW = 6.25e9
 RANGE_HIGH = 8.0e9
 TARGET = 8.0e9
 TOLERANCE = 5e6
 BANDS = 64
+FIRST_EDGE = 2
+TIMED_PERIODS = 10
 
 
 def fail(message):
     sys.exit(f"Error: {message}")
 
 
-def read_log():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
-    log = Path(folder) / "run.log"
+# ---------------------------------------------------------------- run log
+def read_log(folder):
+    log = folder / "run.log"
     if not log.is_file():
         fail(f"{log} is missing")
-    sweep, refine, done = {}, [], False
+    supply, sweep, refine, done = None, [], [], False
     for line in log.read_text(errors="replace").splitlines():
         words = line.split()
         if not words or not words[0].startswith("vco_"):
             continue
-        if words[0] == "vco_done":
-            done = True
-            continue
-        if words[0] not in ("vco_sweep", "vco_refine") or len(words) != 6:
-            fail(f"unparsed line in run.log: {line!r}")
         try:
-            band, vctrl, frequency, power, power_buf = (float(word) for word in words[1:])
+            if words[0] == "vco_done" and len(words) == 1:
+                done = True
+            elif words[0] == "vco_supply" and len(words) == 2:
+                supply = float(words[1])
+            elif words[0] in ("vco_sweep", "vco_refine") and len(words) == 5:
+                run = (int(words[1]), int(float(words[2])), float(words[3]), float(words[4]))
+                (sweep if words[0] == "vco_sweep" else refine).append(run)
+            else:
+                raise ValueError
         except ValueError:
             fail(f"unparsed line in run.log: {line!r}")
-        if not all(math.isfinite(value) for value in (vctrl, frequency, power, power_buf)) or frequency <= 0:
-            fail(f"bad values in run.log: {line!r}")
-        record = (int(band), vctrl, frequency, power, power_buf)
-        if words[0] == "vco_sweep":
-            sweep.setdefault(int(band), []).append(record)
-        else:
-            refine.append(record)
-    if not done:
-        fail("the sweep did not reach its end")
-    return sweep, refine
+    if not done or supply is None:
+        fail("the deck did not reach its end")
+    return supply, sweep, refine
 
 
-# ---------------------------------------------------------------- band table
-def band_table(sweep):
-    if sorted(sweep) != list(range(BANDS)) or any(len(runs) != 2 for runs in sweep.values()):
-        fail("the sweep does not hold both window ends of every band")
-    table = {}
-    for band, runs in sweep.items():
-        (_, v_low, f_low, _, _), (_, v_high, f_high, _, _) = sorted(runs, key=lambda run: run[1])
-        if f_high <= f_low:
-            fail(f"band {band} does not rise with vctrl")
-        table[band] = (f_low, f_high, (f_high - f_low) / (v_high - v_low))
-    return table
-
-
-def coverage(table):
-    # Merge the band ranges and keep the merged piece that covers most of the
-    # target range, so a gap shows as a low f_high or a high f_low.
-    pieces = []
-    for f_low, f_high, _ in sorted(table.values()):
-        if pieces and f_low <= pieces[-1][1]:
-            pieces[-1][1] = max(pieces[-1][1], f_high)
-        else:
-            pieces.append([f_low, f_high])
-
-    def held(piece):
-        return min(piece[1], RANGE_HIGH) - max(piece[0], RANGE_LOW)
-
-    return max(pieces, key=held)
-
-
-def reaches(entry):
-    return entry[1] >= RANGE_LOW and entry[0] <= RANGE_HIGH
-
-
-def overlap_min(table):
-    shares = []
-    for band in range(BANDS - 1):
-        one, other = table[band], table[band + 1]
-        if reaches(one) and reaches(other):
-            common = min(one[1], other[1]) - max(one[0], other[0])
-            narrower = min(one[1] - one[0], other[1] - other[0])
-            shares.append(100 * common / narrower)
-    if not shares:
-        fail("no two adjacent bands reach into 6.25 to 8.0 GHz")
-    return min(shares)
+# ---------------------------------------------------------------- one run
+def measure_run(folder, supply, run, stop):
+    try:
+        t, columns = wave.read_wrdata(folder / f"vco_wave_{run}")
+        if t[-1] < 0.999 * stop:
+            raise ValueError(f"the run stopped at {t[-1]:.4g} s of {stop:.4g} s")
+        rises = edges.crossings(t, columns["v(out_clk)"], supply / 2, "rise")
+        if rises.size < FIRST_EDGE + TIMED_PERIODS + 1:
+            raise ValueError(f"{rises.size} rising edges")
+        timed = rises[FIRST_EDGE:FIRST_EDGE + TIMED_PERIODS + 1]
+        start, end = timed[0], timed[-1]
+        power_vco = -supply * mean_between(t, columns["i(vvco)"], start, end)
+        power_buf = -supply * mean_between(t, columns["i(vbuf)"], start, end)
+    except (ValueError, KeyError) as error:
+        fail(f"run {run}: {error}")
+    return edges.frequency(timed), power_vco, power_buf
 
 
 # ---------------------------------------------------------------- figures
 def main():
-    sweep, refine = read_log()
-    table = band_table(sweep)
-    f_low, f_high = coverage(table)
+    if not os.environ.get("SIGNOFF_DIR"):
+        fail("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply, sweep, refine = read_log(folder)
+
+    runs = [(band, vctrl, measure_run(folder, supply, run, stop)[0])
+            for run, band, vctrl, stop in sweep]
+    try:
+        table = bands.band_table(runs, BANDS)
+        f_low, f_high = bands.coverage(table, RANGE_LOW, RANGE_HIGH)
+        overlap = bands.least_overlap(table, RANGE_LOW, RANGE_HIGH)
+    except ValueError as error:
+        fail(str(error))
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
-    print(f"overlap_min_pct = {overlap_min(table):.2f}")
-    for band in range(BANDS):
-        if reaches(table[band]):
-            print(f"kvco_b{band}_ghz_per_v = {table[band][2] / 1e9:.4f}")
+    print(f"overlap_min_pct = {overlap:.2f}")
+    for band in bands.reaching(table, RANGE_LOW, RANGE_HIGH):
+        print(f"kvco_b{band}_ghz_per_v = {table[band].kvco / 1e9:.4f}")
 
     if not refine:
-        fail("no refinement run at 8.0 GHz")
-    band, vctrl, frequency, power, power_buf = refine[-1]
-    if any(run[0] != band for run in refine):
-        fail("the refinement runs changed band")
+        fail("no run at 8.0 GHz")
+    run, band, vctrl, stop = refine[-1]
+    if any(each[1] != band for each in refine):
+        fail("the runs at 8.0 GHz changed band")
+    frequency, power_vco, power_buf = measure_run(folder, supply, run, stop)
     if abs(frequency - TARGET) > TOLERANCE:
-        fail(f"band {band} ends at {frequency / 1e9:.4f} GHz, not within 5 MHz of 8.0 GHz")
+        fail(f"band {band} ends at {frequency / 1e9:.4f} GHz, more than 5 MHz from 8.0 GHz")
     print(f"band_8g0 = {band}")
     print(f"vctrl_8g0 = {vctrl:.4f}")
     print(f"f_8g0_ghz = {frequency / 1e9:.4f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"power_mw = {power_vco * 1e3:.3f}")
     print(f"power_buf_mw = {power_buf * 1e3:.3f}")
 
 
-main()
+if __name__ == "__main__":
+    main()

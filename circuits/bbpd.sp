@@ -4,32 +4,40 @@
 
 .subckt bbpd ref fb t0 t1 t2 t3 t4 t5 early vdd vss
 
+* ============================================================================
 * Ref path and trim
+* ============================================================================
 Nprin   refb        ref       vdd         vdd  pmos_lvt l=20n nfin=2   ; isolates ref from the trim load
 Nnrin   refb        ref       vss         vss  nmos_lvt l=20n nfin=2   ; matches the pull-up
 Nprd    refd        refb      vdd         vdd  pmos_lvt l=20n nfin=3   ; its current against the bank sets the step
 Nnrd    refd        refb      vss         vss  nmos_lvt l=20n nfin=3   ; matches the pull-up
-Ntrim0  t0          refd      t0          vdd  pmos_lvt l=40n nfin=1   ; LSB, about 0.25 ps
+Ntrim0  t0          refd      t0          vdd  pmos_lvt l=40n nfin=1   ; LSB, about 0.28 ps at tt
 Ntrim1  t1          refd      t1          vdd  pmos_lvt l=40n nfin=2   ; 2 LSB
 Ntrim2  t2          refd      t2          vdd  pmos_lvt l=40n nfin=4   ; 4 LSB
 Ntrim3  t3          refd      t3          vdd  pmos_lvt l=40n nfin=8   ; 8 LSB
 Ntrim4  t4          refd      t4          vdd  pmos_lvt l=40n nfin=16  ; 16 LSB
 Ntrim5  t5          refd      t5          vdd  pmos_lvt l=40n nfin=32  ; 32 LSB
 
+* ============================================================================
 * Fb path
-* A copy of the ref path with the bank fixed at mid code (32 fins on, 31 off),
-* so the threshold sits at zero for t = 32 at every corner.
+* ============================================================================
+* A copy of the ref path with the bank fixed at mid code (32 fins on, 31 off)
+* and a dummy for the clock gates on ref, so the two paths track over corners
+* and the threshold stays near zero at t = 32.
 Npfin   fbb         fb        vdd         vdd  pmos_lvt l=20n nfin=2   ; copy of the ref input stage
 Nnfin   fbb         fb        vss         vss  nmos_lvt l=20n nfin=2   ; copy of the ref input stage
 Npfd    fbd         fbb       vdd         vdd  pmos_lvt l=20n nfin=3   ; copy of the trim driver
 Nnfd    fbd         fbb       vss         vss  nmos_lvt l=20n nfin=3   ; copy of the trim driver
 Nmaton  vdd         fbd       vdd         vdd  pmos_lvt l=40n nfin=32  ; trim bits on at mid code
 Nmatoff vss         fbd       vss         vdd  pmos_lvt l=40n nfin=31  ; trim bits off at mid code
-Nmatclk vss         fb        vss         vss  nmos_lvt l=20n nfin=9   ; stands for the tail and precharge gates on ref
+Nmatclk vss         fb        vss         vss  nmos_lvt l=20n nfin=9   ; tail and precharge gates on ref, fitted at tt
 
+* ============================================================================
 * Sense amplifier
-* ref clocks the tail ahead of both delayed inputs, so the amplifier waits
-* with both inputs low and the first input to rise wins.
+* ============================================================================
+* ref turns the tail on ahead of both delayed inputs, so the amplifier waits
+* with both inputs low and the first of refd and fbd to rise wins. The legs
+* have no precharge devices of their own and come up through the cross pair.
 Nntail  tail        ref       vss         vss  nmos_lvt l=20n nfin=4   ; strong tail for a short aperture
 Nnin    legset      fbd       tail        vss  nmos_lvt l=20n nfin=2   ; fb side
 Nnref   legreset    refd      tail        vss  nmos_lvt l=20n nfin=2   ; ref side
@@ -40,15 +48,20 @@ Npxrst  resetb      setb      vdd         vdd  pmos_lvt l=20n nfin=1   ; regener
 Nppset  setb        ref       vdd         vdd  pmos_lvt l=20n nfin=1   ; precharge
 Npprst  resetb      ref       vdd         vdd  pmos_lvt l=20n nfin=1   ; precharge
 
+* ============================================================================
 * Output latch
+* ============================================================================
+* setb and resetb drive the bottom device of each NAND stack. On the top
+* device their gate load changed with the held state and moved the threshold
+* by 1.2 ps after each decision.
 Npqset  early       setb      vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
 Npqhold early       earlyb    vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
-Nnqset  early       setb      stackset    vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
-Nnqhold stackset    earlyb    vss         vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+Nnqset  stackset    setb      vss         vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+Nnqhold early       earlyb    stackset    vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
 Npbrst  earlyb      resetb    vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
 Npbhold earlyb      early     vdd         vdd  pmos_lvt l=20n nfin=1   ; NAND pull-up
-Nnbrst  earlyb      resetb    stackreset  vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
-Nnbhold stackreset  early     vss         vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+Nnbrst  stackreset  resetb    vss         vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
+Nnbhold earlyb      early     stackreset  vss  nmos_lvt l=20n nfin=2   ; series pair, doubled
 
 * Wire loads
 Cwrefb       refb        vss  {cwire}

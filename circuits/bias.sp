@@ -13,30 +13,35 @@ Rlo    vmid  vlo   {80k*rfac}
 Rbot   vlo   vss   {60k*rfac}
 
 * Error amplifier
+* The second stage keeps o1 at an NMOS gate voltage like dio, so the first
+* stage has no systematic offset over corners.
 Rtail  vdd   tail  {100k*rfac}
-Npin   mir   vlo   tail  vdd   pmos_lvt l=40n nfin=2    ; reference side, long for offset
-Npfb   dio   ref   tail  vdd   pmos_lvt l=40n nfin=2    ; sense side, matches npin
-Nnmir  mir   dio   sw    vss   nmos_lvt l=40n nfin=2    ; mirror load, output side
+Npin   dio   vlo   tail  vdd   pmos_lvt l=40n nfin=2    ; reference input, long for offset
+Npfb   o1    ref   tail  vdd   pmos_lvt l=40n nfin=2    ; sense input, matches npin
 Nndio  dio   dio   sw    vss   nmos_lvt l=40n nfin=2    ; mirror load, diode side
-Nnen   sw    en    vss   vss   nmos_lvt l=20n nfin=2    ; en = 0 stops the amplifier
+Nnmir  o1    dio   sw    vss   nmos_lvt l=40n nfin=2    ; mirror load, output side
+Nncs   mir   o1    sw    vss   nmos_lvt l=40n nfin=5    ; second stage, sized so o1 sits at dio
+Rload  vdd   mir   {100k*rfac}
+Cc     mir   o1    {0.1p*cfac}
+Nnen   sw    en    vss   vss   nmos_lvt l=20n nfin=4    ; en = 0 stops both stages
 Npoff  mir   en    vdd   vdd   pmos_lvt l=20n nfin=1    ; en = 0 pulls the gate line up
 
 * V/R branch
 * The amplifier forces vlo across Rref, so every output is vlo/Rref and the
 * pump current times R1 holds over the passive spread.
-Npref  ref   mir   vdd   vdd   pmos_lvt l=40n nfin=2    ; 9.5 uA into Rref, sized so mir sits near dio
-Rref   ref   vss   {15.4k*rfac}
-Cref   mir   vdd   {0.2p*cfac}
+Npref  ref   mir   vdd   vdd   pmos_lvt l=40n nfin=3    ; 9.5 uA into Rref
+Rref   ref   vss   {15.3k*rfac}
 
 * Outputs
 * Both pins source current into the consumer's diode-connected NMOS.
-Npcp   ibcp  mir   vdd   vdd   pmos_lvt l=40n nfin=4    ; 19 uA, twice npref
-Npdcc  ibdcc mir   vdd   vdd   pmos_lvt l=40n nfin=1    ; 4.75 uA, half npref
+Npcp   ibcp  mir   vdd   vdd   pmos_lvt l=40n nfin=6    ; 19 uA, twice npref
+Npdcc  ibdcc mir   vdd   vdd   pmos_lvt l=40n nfin=1    ; 3.2 uA, a third of npref
 
 * Wire loads
 Cwtail tail  vss   {cwire}
 Cwmir  mir   vss   {cwire}
 Cwdio  dio   vss   {cwire}
+Cwo1   o1    vss   {cwire}
 Cwref  ref   vss   {cwire}
 Cwsw   sw    vss   {cwire}
 

@@ -5,8 +5,8 @@
 
 * ---------------------------------------------------------------- sense amplifier
 Ntl tail clk vss  vss nmos_lvt l=20n nfin=4  ; tail, fast enough at ss
-Nip x    inp tail vss nmos_lvt l=20n nfin=8  ; input pair, mismatch against trim span
-Nin y    inn tail vss nmos_lvt l=20n nfin=8  ; input pair, mismatch against trim span
+Nip x    inp tail vss nmos_lvt l=20n nfin=8  ; keeps mismatch inside the trim span
+Nin y    inn tail vss nmos_lvt l=20n nfin=8  ; keeps mismatch inside the trim span
 Nnm om   op  x    vss nmos_lvt l=20n nfin=2  ; regeneration
 Nnp op   om  y    vss nmos_lvt l=20n nfin=2  ; regeneration
 Npm om   op  vdd  vdd pmos_lvt l=20n nfin=2  ; regeneration

@@ -4,8 +4,10 @@
 .subckt outbuf in trim0 trim1 trim2 trim3 trim4 trim5 out vdd vss
 
 * ---------------------------------------------------------------- input stages
-Npa a  in vdd vdd pmos_lvt l=20n nfin=6   ; light load on out_clk
-Nna a  in vss vss nmos_lvt l=20n nfin=6   ; light load on out_clk
+* The first stage is skewed to offset the strong output pull-up, so that code
+* 32 lands near 50 % at every corner.
+Npa a  in vdd vdd pmos_lvt l=20n nfin=8   ; skewed, see above
+Nna a  in vss vss nmos_lvt l=20n nfin=4   ; skewed, see above
 Npb b  a  vdd vdd pmos_lvt l=20n nfin=24  ; fanout 4 into the trim stage
 Nnb b  a  vss vss nmos_lvt l=20n nfin=24  ; fanout 4 into the trim stage
 
@@ -30,7 +32,7 @@ Nd4 dn trim4 vss vss nmos_lvt l=20n nfin=16 ; weight 16
 Nd5 dn trim5 vss vss nmos_lvt l=20n nfin=32 ; weight 32
 
 * ---------------------------------------------------------------- output driver
-Npo out t vdd vdd pmos_lvt l=20n nfin=96  ; full swing into 100 fF at 8 GHz, ss
+Npo out t vdd vdd pmos_lvt l=20n nfin=144 ; matches the fall so the mean level tracks the duty
 Nno out t vss vss nmos_lvt l=20n nfin=96  ; full swing into 100 fF at 8 GHz, ss
 
 * ---------------------------------------------------------------- wire loads

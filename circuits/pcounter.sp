@@ -17,8 +17,9 @@ Nnk    ck    clk   vss   vss   nmos_lvt l=20n nfin=2    ; twelve clocked gates
 * ============================================================================
 * The ring state is q0 = !o0, q1 = o1, q2 = !o2, q3 = o3. From the terminal
 * state (q3..q0 = 1000) it loads 0 0 L1 L0 with L0 = p2 and L1 = !(p0 | p3),
-* which gives 8, 7 or 6 states for P = 8, 7 or 6. p1 is not needed for these
-* three values.
+* which gives 8, 7 or 6 states for P = 8, 7 or 6. Other codes of P are not
+* decoded (p1 is unused), which is safe only because the logic refuses any
+* ratio outside 20.0 to 25.6.
 Np0a   x0p   o3b   vdd   vdd   pmos_lvt l=20n nfin=2    ; pull-up, series with the pair
 Np0b   x0q   div   x0p   vdd   pmos_lvt l=20n nfin=2    ; pull-up, parallel pair
 Np0c   x0q   p2    x0p   vdd   pmos_lvt l=20n nfin=2    ; pull-up, parallel pair
@@ -87,8 +88,14 @@ Nn3f   o3b   o3    vss   vss   nmos_lvt l=20n nfin=1    ; static copy for the fe
 * ============================================================================
 * Terminal state decode
 * ============================================================================
-* div is high for the terminal count alone, one prescaler cycle. Only one of
-* o3, o2 and o0 moves on any count in the sequence, so div cannot glitch.
+* div is high for the terminal count alone, one prescaler cycle that always
+* divides by 3. Only one of o3, o2 and o0 moves on any count in the sequence,
+* so div cannot glitch.
+*
+* p (and s in the swallow counter) are sampled on the count that ends the div
+* pulse, the VCO edge three periods after the one that raised div. A word
+* written on the falling edge of div_clk therefore misses that sample and
+* sets the interval from the next div rising edge to the one after it.
 Np4a   tb    o3    vdd   vdd   pmos_lvt l=20n nfin=1    ; nand3 pull-up
 Np4b   tb    o2    vdd   vdd   pmos_lvt l=20n nfin=1    ; nand3 pull-up
 Np4c   tb    o0    vdd   vdd   pmos_lvt l=20n nfin=1    ; nand3 pull-up

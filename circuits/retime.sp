@@ -7,6 +7,9 @@
 * ============================================================================
 * TSPC flip-flop on the rising edge of clk
 * ============================================================================
+* div moves 40 to 75 ps after a rising VCO edge over the corners, which is
+* close to the falling edge at 8.0 GHz. The flop therefore samples on the
+* rising edge of clk and has no local inversion.
 Npa    xp    d     vdd   vdd   pmos_lvt l=20n nfin=2    ; input pull-up
 Npb    x     clk   xp    vdd   pmos_lvt l=20n nfin=2    ; transparent while clk is low
 Nna    x     d     vss   vss   nmos_lvt l=20n nfin=2    ; input pull-down

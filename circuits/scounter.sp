@@ -14,8 +14,10 @@ Nnk    ck    clk   vss   vss   nmos_lvt l=20n nfin=1    ; six clocked gates
 * Second count, r1 = div & s1
 * ============================================================================
 * The pair is a two-bit shift register loaded with S as a thermometer code
-* (r0 = S >= 1, r1 = S >= 2) on the count where div is high, with zeros
-* shifted in behind. S = 3 counts as 2.
+* (r0 = S >= 1, r1 = S >= 2) on the count that ends the div pulse, with zeros
+* shifted in behind. mc follows r0 and is taken by the prescaler one count
+* later, so cycles 2 to S + 1 after the load divide by 4. S = 0 loads zeros
+* and mc stays low, and S = 3 counts as 2.
 Np1a   u     div   vdd   vdd   pmos_lvt l=20n nfin=1    ; nand pull-up
 Np1b   u     s1    vdd   vdd   pmos_lvt l=20n nfin=1    ; nand pull-up
 Nn1a   u     div   un    vss   nmos_lvt l=20n nfin=1    ; nand stack

@@ -20,13 +20,15 @@ N4   x4  band4  vss  vss  nmos_lvt  l=20n  nfin=192  ; twice bit 3
 N5   x5  band5  vss  vss  nmos_lvt  l=20n  nfin=384  ; twice bit 4
 
 * An open switch would let its node swing below vss and half turn on, so
-* each node is held at vdd through a large resistor while the bit is low.
+* each node is held at vdd through a resistor while the bit is low. The
+* resistors scale with the capacitors, so every bit settles in about 1.5 ns
+* after a band change.
 R0   x0  vdd  {200k*rfac}
-R1   x1  vdd  {200k*rfac}
-R2   x2  vdd  {200k*rfac}
-R3   x3  vdd  {200k*rfac}
-R4   x4  vdd  {200k*rfac}
-R5   x5  vdd  {200k*rfac}
+R1   x1  vdd  {100k*rfac}
+R2   x2  vdd  {50k*rfac}
+R3   x3  vdd  {25k*rfac}
+R4   x4  vdd  {12.5k*rfac}
+R5   x5  vdd  {6.25k*rfac}
 
 Cwx0  x0  vss  {cwire}
 Cwx1  x1  vss  {cwire}

@@ -5,7 +5,7 @@
 import math
 import numbers
 
-from . import counts, duty, edges, linearity, phase, wave
+from . import bands, counts, duty, edges, linearity, lock, phase, supply, wave
 
 
 def worst(values, key=abs):

@@ -35,3 +35,8 @@ def crossings(t, v, level, edge="rise"):
 def periods(times):
     times = increasing("edge times", times, minimum=2)
     return np.diff(times)
+
+
+def frequency(times):
+    """Inverse of the mean period of successive edges."""
+    return 1 / periods(times).mean()

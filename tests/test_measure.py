@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import measure
-from measure import counts, duty, edges, linearity, phase, wave
+from measure import counts, duty, edges, linearity, phase, supply, wave
 
 # ngspice-45 wrdata output of a 0 to 0.7 V pulse (1 ns period, 10 ps edges,
 # 240 ps flat top) into 1 kOhm and 5 fF, written with wr_singlescale and
@@ -163,6 +163,17 @@ def test_periods_bad(times):
         edges.periods(times)
 
 
+def test_frequency():
+    assert edges.frequency([0.0, 0.8e-9, 2e-9]) == pytest.approx(1e9)
+    assert edges.frequency([0.0, 125e-12, 250e-12, 375e-12]) == pytest.approx(8e9)
+
+
+@pytest.mark.parametrize("times", [[], [1.0], [2.0, 1.0]])
+def test_frequency_bad(times):
+    with pytest.raises(ValueError):
+        edges.frequency(times)
+
+
 # ----------------------------------------------------------------------------
 # counts
 # ----------------------------------------------------------------------------
@@ -204,6 +215,47 @@ def test_misses():
 def test_misses_bad(found, expected):
     with pytest.raises(ValueError):
         counts.misses(found, expected)
+
+
+# select line high on [1, 2) and [3, 4), sampled halfway through each unit
+SELECT_T = np.arange(0.0, 5.0, 0.25)
+SELECT = np.where(np.floor(SELECT_T) % 2 == 1, 0.7, 0.0)
+
+
+def test_alternating_moduli():
+    asked = counts.alternating_moduli(SELECT_T, SELECT, [0.5, 1.5, 2.5, 3.5], 0.35, (3, 4))
+    np.testing.assert_array_equal(asked, [3, 4, 3, 4])
+    asked = counts.alternating_moduli(SELECT_T, SELECT, [1.5, 2.5, 3.5], 0.35, (3, 4))
+    np.testing.assert_array_equal(asked, [4, 3, 4])
+
+
+def test_alternating_moduli_interpolates():
+    # 0.35 V is reached a quarter of the way up the first ramp
+    t, select = [0.0, 1.0, 2.0, 3.0], [0.0, 1.4, 0.0, 1.4]
+    asked = counts.alternating_moduli(t, select, [0.2, 0.3, 1.8], 0.35, (3, 4))
+    np.testing.assert_array_equal(asked, [3, 4, 3])
+
+
+def test_alternating_moduli_stuck_select():
+    with pytest.raises(ValueError):
+        counts.alternating_moduli(SELECT_T, SELECT, [0.5, 1.5, 1.75, 2.5], 0.35, (3, 4))
+    with pytest.raises(ValueError):
+        counts.alternating_moduli(SELECT_T, np.zeros(SELECT_T.size), [0.5, 1.5], 0.35, (3, 4))
+
+
+@pytest.mark.parametrize("times", [[0.5], [0.5, 5.5], [-0.5, 1.5], [1.5, 0.5], [0.5, math.nan]])
+def test_alternating_moduli_bad_times(times):
+    with pytest.raises(ValueError):
+        counts.alternating_moduli(SELECT_T, SELECT, times, 0.35, (3, 4))
+
+
+def test_alternating_moduli_bad_select():
+    with pytest.raises(ValueError):
+        counts.alternating_moduli(SELECT_T, SELECT[:-1], [0.5, 1.5], 0.35, (3, 4))
+    garbled = SELECT.copy()
+    garbled[3] = math.nan
+    with pytest.raises(ValueError):
+        counts.alternating_moduli(SELECT_T, garbled, [0.5, 1.5], 0.35, (3, 4))
 
 
 # ----------------------------------------------------------------------------
@@ -301,6 +353,76 @@ def test_span():
 def test_span_bad(delays):
     with pytest.raises(ValueError):
         linearity.span(delays)
+
+
+def test_lsb():
+    assert linearity.lsb([5.0, 7.0, 12.0]) == 3.5
+    assert linearity.lsb([12.0, 7.0, 5.0]) == -3.5
+    assert linearity.lsb(np.arange(128) * 1.5e-12) == pytest.approx(1.5e-12)
+
+
+@pytest.mark.parametrize("delays", [[], [1.0], [1.0, math.nan]])
+def test_lsb_bad(delays):
+    with pytest.raises(ValueError):
+        linearity.lsb(delays)
+
+
+@pytest.mark.parametrize("inl, dnl, expected", [
+    ([0.0, 0.4, -0.6, 0.0], [0.4, -1.0, 0.6], (0.6, 1.0, -1.0)),
+    ([0.0, -0.6, 0.4, 0.0], [-0.6, 1.0, -0.4], (0.6, 1.0, -0.6)),
+    ([0.0, 0.2, 0.1, 0.0], [0.2, -0.1, -0.1], (0.2, 0.2, -0.1)),
+    ([0.0, -0.1, -0.2, 0.0], [-0.1, -0.1, 0.2], (0.2, 0.2, -0.1)),
+])
+def test_extremes(inl, dnl, expected):
+    assert linearity.extremes(inl, dnl) == pytest.approx(expected)
+
+
+def test_extremes_of_sweep():
+    inl, dnl = linearity.inl_dnl([0.0, 10.0, 21.0, 30.0, 40.0])
+    assert linearity.extremes(inl, dnl) == pytest.approx((0.1, 0.1, -0.1))
+
+
+@pytest.mark.parametrize("inl, dnl", [([], [0.0]), ([0.0], []), ([0.0, math.nan], [0.0])])
+def test_extremes_bad(inl, dnl):
+    with pytest.raises(ValueError):
+        linearity.extremes(inl, dnl)
+
+
+# ----------------------------------------------------------------------------
+# supply
+# ----------------------------------------------------------------------------
+
+def test_mean_between_samples():
+    t = np.arange(0.0, 5.0)
+    y = np.array([10.0, 0.0, 2.0, 4.0, 10.0])
+    assert supply.mean_between(t, y, 1.0, 3.0) == pytest.approx(2.0)
+
+
+def test_mean_between_interpolates_ends():
+    # y = t from 0.5 to 2.5 has a mean of 1.5 whatever the sample grid
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert supply.mean_between(t, t, 0.5, 2.5) == pytest.approx(1.5)
+    assert supply.mean_between(t, -t, 0.25, 0.75) == pytest.approx(-0.5)
+
+
+def test_mean_between_of_clock(clock):
+    # 0.7 V for 250 ps of every 1 ns, rounded by the 10 ps edges
+    t, columns = clock
+    mean = supply.mean_between(t, columns["v(in)"], 5e-12, 2005e-12)
+    assert mean == pytest.approx(0.7 * 0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, end", [(2.0, 2.0), (3.0, 1.0), (-1.0, 2.0), (1.0, 4.5), (math.nan, 2.0)])
+def test_mean_between_bad_window(start, end):
+    with pytest.raises(ValueError):
+        supply.mean_between(np.arange(0.0, 5.0), np.ones(5), start, end)
+
+
+@pytest.mark.parametrize("t, y", [([0.0, 1.0, 2.0], [1.0, 1.0]), ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0]),
+                                  ([0.0, 1.0, 2.0], [1.0, math.inf, 1.0]), ([], [])])
+def test_mean_between_bad_waveform(t, y):
+    with pytest.raises(ValueError):
+        supply.mean_between(t, y, 0.5, 1.5)
 
 
 # ----------------------------------------------------------------------------
