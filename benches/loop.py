@@ -13,7 +13,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -127,11 +126,11 @@ def ngspice(setup, name, deck, end_time):
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     text = log.read_text(errors="replace")
-    if "d_cosim" in deck and "loop_ctrl: preset entry" not in text:
-        raise BenchError(f"{name}: the logic never made its preset entry; see {log}")
     bad = re.search(r"(?m)^.*(Error|ERROR|aborted|Timestep too small|Fatal).*$", text)
     if done.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else done.returncode}); see {log}")
+    if "d_cosim" in deck and "loop_ctrl: preset entry" not in text:
+        raise BenchError(f"{name}: the logic never made its preset entry; see {log}")
     data = setup.folder / f"{name}.txt"
     t, columns = wave.read_wrdata(data)
     if t[-1] < end_time * 0.999:
@@ -155,7 +154,7 @@ def frequency(t, v, vdd, skip):
     rising = rising[rising > skip]
     if len(rising) < 4:
         raise BenchError("the oscillator did not run")
-    return 1 / np.mean(edges.periods(rising))
+    return edges.frequency(rising)
 
 
 # ----------------------------------------------------------------------------
@@ -375,6 +374,7 @@ def settle_figures(setup, t, columns, first_ref):
         "lock_band_ps": PHASE_BAND * 1e12,
         "lock_cycles": LOCK_CYCLES,
         "start_phase_error_ps": float(error[0] * 1e12),
+        "peak_phase_error_ps": float(np.max(np.abs(error)) * 1e12),
     }
     for mark in (0.4e-6, 0.8e-6, 1.2e-6):
         index = np.searchsorted(ref, first_ref + mark)

@@ -42,6 +42,7 @@ xdet    clk_out az avg avg_ref vdd vss  dccdet
 xcmp    dcc_clk avg avg_ref o0 o1 o2 o3 o4 dcc_q vdd vss  dcccmp
 
 * wire loads
+Cwph0   ph0     vss {cwire}
 Cwph1   ph1     vss {cwire}
 Cwph2   ph2     vss {cwire}
 Cwdiv   clk_div vss {cwire}

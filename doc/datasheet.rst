@@ -184,12 +184,41 @@ gives the worst figure of each transistor row over tt, ss and ff at 0 and 105 °
      - 199.2 ps
      - ff, 0 °C
 
-6. Power
---------
+6. Lock and power
+-----------------
 
-The power row holds the analog blocks in the whole-transistor loop at tt and 8.0 GHz.
-The logic runs in Icarus, so its power is not in that run and will come from its routed
-netlist once the flow is built.
+The whole transistor loop at tt, ratio 25.6, with the logic in Icarus, was run by the
+loop bench (schematic) from preset band 16, pump code 3, a DTC gain of 75.09 codes and
+vctrl 0.320 V, with fb 15 ps ahead of ref. The table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - phase error at 0.4, 0.8 and 1.2 us
+     - −2.45, 0.16, 0.53 ps
+   * - largest and mean phase error over the last 32 cycles
+     - 0.99 ps, −0.23 ps
+   * - count misses over the last 32 cycles
+     - 0
+   * - the logic's lock flag (32-cycle window)
+     - 1
+   * - supply power of the analog blocks
+     - 3.12 mW
+   * - CPU time
+     - 4.1 s a simulated ns, 90 minutes for 1.3 us
+
+vctrl started 25 mV above its preset, because the pump holds vctrl at vmid from reset
+until the bench writes HOLD, so the first 0.15 us show an excursion of −140 ps before the
+loop pulls in. The logic runs in Icarus, so its power is not in that run and will come
+from its routed netlist once the flow is built.
+
+.. image:: lock_tt.png
+
+The tuning curves at tt come from the vco bench (schematic).
+
+.. image:: tuning_tt.png
 
 7. Limits of this release
 -------------------------

@@ -124,3 +124,58 @@ loop filter (``make loop-behavioural``), and the logic in Icarus.
      - The offset trim reached only ±19 mV.
      - 20 nm gate capacitors.
      - 40 nm gate capacitors give ±29 mV.
+
+3. Swapping blocks to transistors one at a time
+-----------------------------------------------
+
+From the behavioural loop each block was put on transistors in turn (``benches/loop.py
+--behavioural all,-BLOCK`` at tt, 0.6 us of settling). The bias, DTC, output buffer,
+detector, comparator, vwin, PFD, and the oscillator with its buffer each locked within
+the ±8 ps band on their own, at 1.4 to 5.1 ps. The runs that failed are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pump alone stopped at 505 ns with "timestep too small" at the behavioural
+       bias's vhi source.
+     - The ideal preset source of the behavioural bias fought the pump's hold switch.
+     - The pump was swapped together with the bias, and that loop locked (3.1 ps).
+   * - The sampler alone stopped at 1.1 ns in the DTC gain run, at the ideal source
+       that holds the sampler's ref low.
+     - The behavioural DTC's ideal edge drove the sampler's input directly.
+     - No fix in the mixed run. The sampler runs in the whole transistor loop.
+   * - The divider blocks, with and without the oscillator on transistors, stopped with
+       "timestep too small, cause unrecorded" at 367 ns and at 95 ns.
+     - A Verilator model's digital event next to a transistor edge; the same blocks run
+       cleanly when every block is on transistors.
+     - No fix in the mixed run. The divider is held by the prescaler bench,
+       ``benches/divider.sp`` and the whole transistor loop.
+
+4. The whole transistor loop
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The operating point of the whole loop failed.
+     - The ring's foot floats with en low, and the TSPC and PFD storage nodes have no DC
+       path.
+     - The loop decks start from ``uic`` with vctrl and the filter's zero node set to
+       the preset.
+   * - A 4 ps largest step stopped at 0.6 ns with "timestep too small".
+     - Not found; 2, 2.5 and 3 ps ran.
+     - The loop runs at 2.5 ps, 50 steps a VCO cycle.
+   * - The settling run starts with vctrl 25 mV above its preset and a −140 ps
+       excursion in the first 0.15 us, though the loop locks.
+     - The pump holds vctrl at vmid from reset until the bench's HOLD write 33 ns later,
+       while the probe run that placed the reference edges had vctrl forced.
+     - Still open: release the hold before reset ends, or hold the probe the same way.
+       Listed in ``signoff/pending``.

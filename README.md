@@ -30,13 +30,13 @@ their reasons in `signoff/pending`; CI prints that list.
 | bands_low | ≤ 6.25 GHz | 5.80 GHz worst (ff, 0 °C) | schematic, vco bench, `signoff sim … vco` at every corner and 0 and 105 °C |
 | bands_high | ≥ 8.0 GHz | 8.88 GHz worst (ss, 105 °C) | schematic, vco bench, as above |
 | bands_overlap | ≥ 15 % | 29.9 % worst (ss, 105 °C) | schematic, vco bench, as above |
-| prescaler | 0 misses | see `signoff/pending` | schematic, prescaler bench |
+| prescaler | 0 misses | 0 misses in 129 periods at every point | schematic, prescaler bench at every corner and 0 and 105 °C |
 | dtc_range | ≥ 180 ps | 199.2 ps worst (ff, 0 °C) | schematic, dtc bench at every corner and 0 and 105 °C |
 | duty | ≤ 2 % | pending: 0.03 to 0.48 % from a check deck whose trim search stands in for the logic | schematic, `benches/duty.sp` at tt, ss and ff |
 | duty_mismatch | ≤ 2 % | pending, not built | |
-| power | ≤ 32 mW | LOOP_POWER | schematic, loop bench at tt |
-| lock_typical | 1 | LOOP_LOCKED | schematic, loop bench at tt, whole transistor loop with the logic in Icarus |
-| lock_every_corner | 1 | tt as above; ss and ff pending | schematic, loop bench |
+| power | ≤ 32 mW | 3.12 mW, analog blocks only | schematic, loop bench at tt, averaged over the last 32 reference cycles |
+| lock_typical | 1 | 1: phase error within 0.99 ps (mean −0.23 ps) and no count miss over the last 32 cycles | schematic, loop bench at tt, whole transistor loop with the logic in Icarus |
+| lock_every_corner | 1 | 1 at tt; ss and ff pending, where a 10-cycle transistor check shows the right count and sign | schematic, loop bench |
 | model_agreement, bandwidth, phase margin, jitter, spur, lock_time, dtc_gain | | pending, the model is not built | |
 | logic_bench, logic slack and routing | | pending, not built | |
 
@@ -44,7 +44,13 @@ The lock rule of the loop bench is given in numbers: over the last 32 reference 
 every divided count must be 25 or 26 with every five in a row summing to 128, and the
 phase error at the PFD must stay within ±8 ps. The run starts from preset band, pump code,
 DTC gain and vctrl with fb leading ref by 15 ps, and lasts 1.2 µs after the first
-reference edge.
+reference edge. In the tt run the phase error was −2.45, 0.16 and 0.53 ps at 0.4, 0.8 and
+1.2 µs. Note that vctrl also started 25 mV above its preset, because the pump holds vctrl
+at vmid from reset until the bench releases it, so the first 0.15 µs carry a larger
+excursion (−140 ps at its peak) than the 15 ps step. The loop bench took 4.1 CPU seconds
+a simulated nanosecond at tt, about 100 minutes with its presets.
+
+![Lock transient at tt](doc/lock_tt.png)
 
 ## Sign-off
 
