@@ -309,7 +309,7 @@ aout [{" ".join("d_" + name for name in CONTROL)}]
 {drivers}
 {flags}
 
-xdut {TOP_PORTS.replace("dcc_az dcc_clk", "dcc_az dcc_clk")} doura
+xdut {TOP_PORTS} doura
 
 {start}
 .control
