@@ -15,7 +15,8 @@ Doura loop_ctrl co-simulation check
 vref   ref_clk   0  pulse(0 {vdd} 0.8n 20p 20p 1.58n 3.2n)
 vdiv   div_clk   0  pulse(0 {vdd} 2.0n 20p 20p 1.58n 3.2n)
 vrst   rst_n     0  pulse(0 {vdd} 5n   20p 20p 1    2)
-vearly early     0  0
+* early alternates, placed between the div_clk edges, so centring converges
+vearly early     0  pulse(0 {vdd} 2.4n 20p 20p 3.18n 6.4n)
 vdccq  dcc_q     0  0
 vlow   vwin_low  0  0
 vhigh  vwin_high 0  0
@@ -33,15 +34,15 @@ actrl [d_ref d_div d_rst d_early d_dccq d_low d_high]
 + [band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 s1 s0
 +  c6 c5 c4 c3 c2 c1 c0 icp2 icp1 icp0 t5 t4 t3 t2 t1 t0
 +  trim5 trim4 trim3 trim2 trim1 trim0 o4 o3 o2 o1 o0 hold1 hold0
-+  dcc_az dcc_clk locked lol cal_fail search_fail] loop_logic
++  dcc_az dcc_clk locked lol cal_fail search_fail slow_hold] loop_logic
 .model loop_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["build/rtl/loop_ctrl.vvp" "+nint=25" "+k=3" "+m=5" "+band=37"
 + "+icp=3" "+g=19456" "+bbtrim=32"]
 
 aout [band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 s1 s0
-+  c6 c5 c4 c3 c2 c1 c0 hold1 hold0 locked lol]
++  c6 c5 c4 c3 c2 c1 c0 hold1 hold0 locked lol slow_hold]
 + [a_band5 a_band4 a_band3 a_band2 a_band1 a_band0 a_p3 a_p2 a_p1 a_p0 a_s1 a_s0
-+  a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_hold1 a_hold0 a_locked a_lol] to_analog
++  a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_hold1 a_hold0 a_locked a_lol a_slow] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=20p t_fall=20p
 
@@ -86,13 +87,16 @@ meas tran band_end   find b_word     at=319n
 meas tran hold_end   find h_word     at=319n
 meas tran locked_end find v(a_locked) at=319n
 meas tran lol_end    find v(a_lol)    at=319n
+meas tran slow_end   find v(a_slow)   at=319n
 let locked_bit = locked_end gt half
 let lol_bit    = lol_end gt half
+let slow_bit   = slow_end gt half
 let end_ns     = time[length(time) - 1] * 1e9
 echo "band = $&band_end"
 echo "hold = $&hold_end"
 echo "locked = $&locked_bit"
 echo "lol = $&lol_bit"
+echo "slow_hold = $&slow_bit"
 echo "end_ns = $&end_ns"
 .endc
 

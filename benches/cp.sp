@@ -11,7 +11,7 @@ Doura cp check deck: pump currents and static phase offset
 * ============================================================================
 * Steering inputs and codes are set from the control block for each point.
 Vsup   vdd    0      {vdd}
-xbiass vdd ibs ibdccs vlo vmid vhi vdd 0  bias
+xbiass vdd ibs ibdccs vlo vml vmid vmh vhi vdd 0  bias
 Nndccs ibdccs ibdccs 0    0    nmos_lvt l=40n nfin=1    ; duty corrector input stand-in
 Vsup1  sup    0      dc 0
 Vsdn1  sdn    0      dc 0
@@ -21,14 +21,14 @@ Vk0    k0     0      dc 0
 Vk1    k1     0      dc 0
 Vk2    k2     0      dc 0
 Vouts  outs   0      {vdd/2}
-xcps   sup supb sdn sdnb k0 k1 k2 0 0 vlo vmid vhi ibs outs vdd 0  cp
+xcps   sup supb sdn sdnb k0 k1 k2 0 0 vml vmid vmh ibs outs vdd 0  cp
 
 * ============================================================================
 * PFD and pump
 * ============================================================================
 * Code 3, out held at vdd/2. Each clock comes through 1 kOhm and two 2-fin
 * inverters.
-xbias  vdd ibcp ibdcc vlo2 vmid2 vhi2 vdd 0  bias
+xbias  vdd ibcp ibdcc vlo2 vml2 vmid2 vmh2 vhi2 vdd 0  bias
 Nndcc  ibdcc  ibdcc  0    0    nmos_lvt l=40n nfin=1    ; duty corrector input stand-in
 Vref   refsrc 0      pulse(0 {vdd} 200p 20p 20p 1580p 3200p)
 Vfb    fbsrc  0      pulse(0 {vdd} {200p+skew} 20p 20p 1580p 3200p)
@@ -43,7 +43,7 @@ Nnf1   fbb    fbin   0    0    nmos_lvt l=20n nfin=2
 Npf2   fb     fbb    vdd  vdd  pmos_lvt l=20n nfin=2
 Nnf2   fb     fbb    0    0    nmos_lvt l=20n nfin=2
 xpfd   ref fb up upb dn dnb vdd 0  pfd
-xcp    up upb dn dnb vdd vdd 0 0 0 vlo2 vmid2 vhi2 ibcp out vdd 0  cp
+xcp    up upb dn dnb vdd vdd 0 0 0 vml2 vmid2 vmh2 ibcp out vdd 0  cp
 Vout   out    0      {vdd/2}
 
 .tran 1p 11.4n

@@ -8,7 +8,7 @@ DTC delay sweep over all 128 codes
 * raised so that the point converges at 0 C. 1e-10 S moves no edge. .ic takes
 * a plain number (0.6 V reads high at every corner) because a braced value is
 * printed with spaces.
-.option method=trap gmin=1e-10 gminsteps=0
+.option method=trap gmin=1e-10 gminsteps=0 klu
 .ic v(xrt.qb)=0.6
 
 * ============================================================================
@@ -17,14 +17,16 @@ DTC delay sweep over all 128 codes
 vsup     vdd     0       {vdd}
 vgnd     vss     0       0
 
-* VCO clock and divider output through source impedances
-vclk     clksrc  0       pulse(0 {vdd} 0 15p 15p 47.5p 125p)
+* One VCO clock edge and the divider output, each through a source
+* impedance. div is high from the operating point, so the retimer takes it
+* on that edge and no run spends a clock period ahead of the DTC edge.
+vclk     clksrc  0       pulse(0 {vdd} 0 15p 15p 1.5n 3.2n)
 Rclk     clksrc  clkr    {1k*rfac}
 Npclk1   clkb    clkr    vdd     vdd     pmos_lvt l=20n nfin=2
 Nnclk1   clkb    clkr    vss     vss     nmos_lvt l=20n nfin=2
 Npclk2   clk     clkb    vdd     vdd     pmos_lvt l=20n nfin=3
 Nnclk2   clk     clkb    vss     vss     nmos_lvt l=20n nfin=3
-vdiv     divsrc  0       pulse(0 {vdd} 50p 20p 20p 1.5n 3.2n)
+vdiv     divsrc  0       {vdd}
 Rdiv     divsrc  divr    {1k*rfac}
 Npdiv1   divb    divr    vdd     vdd     pmos_lvt l=20n nfin=2
 Nndiv1   divb    divr    vss     vss     nmos_lvt l=20n nfin=2
@@ -37,19 +39,33 @@ Cwdivr   divr    vss     {cwire}
 Cwdivb   divb    vss     {cwire}
 Cwdiv    div     vss     {cwire}
 
-* Retimer, which takes div about half a clock period after its edge
+* Retimer, the DTC driver in the loop
 xrt      div clk in vdd vss  retime
 Cwin     in      vss     {cwire}
 
-* Code bits, set per run from the control loop
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
-vc0      c0      0       {b0*vdd}
-vc1      c1      0       {b1*vdd}
-vc2      c2      0       {b2*vdd}
-vc3      c3      0       {b3*vdd}
-vc4      c4      0       {b4*vdd}
-vc5      c5      0       {b5*vdd}
-vc6      c6      0       {b6*vdd}
+* Code bits, set per run from the control loop, each through the 1 kOhm
+* output resistance of the logic's drivers
+vc0      c0src   0       0
+vc1      c1src   0       0
+vc2      c2src   0       0
+vc3      c3src   0       0
+vc4      c4src   0       0
+vc5      c5src   0       0
+vc6      c6src   0       0
+Rc0      c0src   c0      {1k*rfac}
+Rc1      c1src   c1      {1k*rfac}
+Rc2      c2src   c2      {1k*rfac}
+Rc3      c3src   c3      {1k*rfac}
+Rc4      c4src   c4      {1k*rfac}
+Rc5      c5src   c5      {1k*rfac}
+Rc6      c6src   c6      {1k*rfac}
+Cwc0     c0      vss     {cwire}
+Cwc1     c1      vss     {cwire}
+Cwc2     c2      vss     {cwire}
+Cwc3     c3      vss     {cwire}
+Cwc4     c4      vss     {cwire}
+Cwc5     c5      vss     {cwire}
+Cwc6     c6      vss     {cwire}
 
 * ============================================================================
 * Device under test and its loads
@@ -67,7 +83,8 @@ Cwearly  early   vss     {cwire}
 * Code sweep
 * ============================================================================
 .control
-save in fb vdd
+let vsupply = @vsup[dc]
+let vstop = 0.8*vsupply
 let tstop = 800e-12
 echo "code delay" > dtc_delays.txt
 
@@ -79,30 +96,29 @@ while code < 128
   let bit = 0
   while bit < 7
     let half = floor(rest/2)
-    let level = rest - 2*half
-    alterparam b{$&bit} = $&level
+    let level = (rest - 2*half)*vsupply
+    alter vc$&bit dc = $&level
     let rest = half
     let bit = bit + 1
   end
-  reset
 
-  * Each run stops 50 ps past the last code's edge to save CPU time. The next
-  * code adds about one LSB, and an edge that misses the window fails.
+  * Each run stops once fb is well past mid-rail, to save CPU time
+  delete all
+  save in fb vdd
+  stop when v(fb) > $&vstop
   tran 1p $&tstop 0 1p
 
   * A failed meas keeps its last value, so a delay is written only when in
-  * and fb start low, fb ends high and the run reached its stop time.
-  * Anything else writes nan, which fails the post step.
+  * and fb start low and fb ends high. Anything else, a run that gave up
+  * early among them, writes nan, which fails the post step.
   let vhalf = v(vdd)[0]/2
-  let tlast = time[length(time)-1]
   let vlast = v(fb)[length(time)-1]
   let vstart = max(v(in)[0], v(fb)[0])
   meas tran tin when v(in)=$&vhalf rise=1
   meas tran tout when v(fb)=$&vhalf rise=1 td=$&tin
-  if vstart < 0.1*vhalf and vlast > vhalf and tout > tin and tlast > 0.999*tstop
+  if vstart < 0.1*vhalf and vlast > vhalf and tout > tin
     let delay = tout - tin
     echo "$&code $&delay" >> dtc_delays.txt
-    let tstop = tout + 50e-12
   else
     echo "$&code nan" >> dtc_delays.txt
     echo "error: no delay at code $&code"

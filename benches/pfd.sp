@@ -10,9 +10,9 @@ Doura pfd check deck: reset pulse, dead zone, up and dn at 5 ps skew
 * Supplies, bias and pump load
 * ============================================================================
 Vsup   vdd    0      {vdd}
-xbias  vdd ibcp ibdcc vlo vmid vhi vdd 0  bias
+xbias  vdd ibcp ibdcc vlo vml vmid vmh vhi vdd 0  bias
 Nndcc  ibdcc  ibdcc  0    0    nmos_lvt l=40n nfin=1    ; duty corrector input stand-in
-xcp    up upb dn dnb vdd vdd 0 0 0 vlo vmid vhi ibcp vctrl vdd 0  cp
+xcp    up upb dn dnb vdd vdd 0 0 0 vml vmid vmh ibcp vctrl vdd 0  cp
 Vctl   vctrl  0      {vdd/2}
 
 * ============================================================================

@@ -2,14 +2,18 @@
 * bias.sp   V/R reference currents and vctrl presets
 * ----------------------------------------------------------------------------
 
-.subckt bias en ibcp ibdcc vlo vmid vhi vdd vss
+.subckt bias en ibcp ibdcc vlo vml vmid vmh vhi vdd vss
 
 * Preset ladder
-* Taps sit at 3/14, 7/14 and 11/14 of vdd, so vlo and vhi are 0.15 V from the
-* rails at 0.70 V and 0.1425 V from them at 0.665 V.
+* Taps sit at 3, 6, 7, 8 and 11 fourteenths of vdd. vlo and vhi are the
+* window ends, 0.15 V from the rails at 0.70 V and 0.1425 V from them at
+* 0.665 V. vml and vmh hold vctrl vdd/14 either side of vmid while the logic
+* counts K_vco, so the count difference scales with vdd as the pump does.
 Rtop   vdd   vhi   {60k*rfac}
-Rhi    vhi   vmid  {80k*rfac}
-Rlo    vmid  vlo   {80k*rfac}
+Rhi    vhi   vmh   {60k*rfac}
+Rmh    vmh   vmid  {20k*rfac}
+Rml    vmid  vml   {20k*rfac}
+Rlo    vml   vlo   {60k*rfac}
 Rbot   vlo   vss   {60k*rfac}
 
 * Error amplifier
@@ -34,7 +38,7 @@ Rref   ref   vss   {15.3k*rfac}
 
 * Outputs
 * Both pins source current into the consumer's diode-connected NMOS.
-Npcp   ibcp  mir   vdd   vdd   pmos_lvt l=40n nfin=6    ; 19 uA, twice npref
+Npcp   ibcp  mir   vdd   vdd   pmos_lvt l=40n nfin=3    ; 9.5 uA, equal to npref
 Npdcc  ibdcc mir   vdd   vdd   pmos_lvt l=40n nfin=1    ; 3.2 uA, a third of npref
 
 * Wire loads
@@ -43,6 +47,8 @@ Cwmir  mir   vss   {cwire}
 Cwdio  dio   vss   {cwire}
 Cwo1   o1    vss   {cwire}
 Cwref  ref   vss   {cwire}
+Cwvml  vml   vss   {cwire}
+Cwvmh  vmh   vss   {cwire}
 Cwsw   sw    vss   {cwire}
 
 .ends bias

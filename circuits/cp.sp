@@ -2,15 +2,16 @@
 * cp.sp   Current-steering charge pump with vctrl hold
 * ----------------------------------------------------------------------------
 
-.subckt cp up upb dn dnb icp0 icp1 icp2 hold0 hold1 vlo vmid vhi ibias out vdd vss
+.subckt cp up upb dn dnb icp0 icp1 icp2 hold0 hold1 vml vmid vmh ibias out vdd vss
 
 * ============================================================================
 * Current reference and code
 * ============================================================================
 * ibias is sourced by the bias cell into nref. The array copies (4 + k)/14 of
-* it, so k = 0 to 7 gives 10.9 to 29.9 uA at the output against the geometric
-* 12.5 to 33.2 uA, exact at k = 3.
-Nnref  ibias ibias vss   vss   nmos_lvt l=40n nfin=14   ; 19 uA input, one fin a unit
+* it, so k = 0 to 7 gives 5.4 to 14.9 uA at the output, 9.5 uA at k = 3. The
+* nominal sits there because the ring's local K_vco at vmid is about twice
+* its slope between the window ends.
+Nnref  ibias ibias vss   vss   nmos_lvt l=40n nfin=14   ; 9.5 uA input, one fin a unit
 Nnbase arr   ibias vss   vss   nmos_lvt l=40n nfin=4    ; base, 4 units
 Nnb0   a0    ibias vss   vss   nmos_lvt l=40n nfin=1    ; icp0, 1 unit
 Nnb1   a1    ibias vss   vss   nmos_lvt l=40n nfin=2    ; icp1, 2 units
@@ -26,7 +27,7 @@ Nph0   arh   hold0 arr   vdd   pmos_slvt l=20n nfin=4   ; series cut, slvt so ar
 Nph1   pk    hold1 arh   vdd   pmos_slvt l=20n nfin=4   ; series cut
 
 * Source mirrors
-Npk    pk    pk    vdd   vdd   pmos_lvt l=40n nfin=16   ; 9.5 uA at k = 3, weak inversion
+Npk    pk    pk    vdd   vdd   pmos_lvt l=40n nfin=16   ; 4.75 uA at k = 3, weak inversion
 Npsrc  srcp  pk    vdd   vdd   pmos_lvt l=40n nfin=32   ; up source, twice npk, wide for headroom at vhi
 Npk2   nk    pk    vdd   vdd   pmos_lvt l=40n nfin=15   ; copy of npk, one fin short to offset its larger Vsd
 Nnk    nk    nk    vss   vss   nmos_lvt l=40n nfin=16   ; down reference
@@ -56,13 +57,13 @@ Rtail  tail  vss   {10k*rfac}
 * Preset select
 Nmlo1  sel   hold1 sell  vdd   pmos_slvt l=20n nfin=1   ; hold1 = 0 branch
 Nmhi1  sel   hold1 selh  vss   nmos_slvt l=20n nfin=1   ; hold1 = 1 branch
-Nmlo0  sell  hold0 vlo   vss   nmos_slvt l=20n nfin=1   ; hold = 1
+Nmlo0  sell  hold0 vml   vss   nmos_slvt l=20n nfin=1   ; hold = 1
 Nmmd0  selh  hold0 vmid  vdd   pmos_slvt l=20n nfin=1   ; hold = 2
-Nmhi0  selh  hold0 vhi   vss   nmos_slvt l=20n nfin=1   ; hold = 3
+Nmhi0  selh  hold0 vmh   vss   nmos_slvt l=20n nfin=1   ; hold = 3
 
 * Dump to out in hold
-Nsh0   dump  hold0 out   vss   nmos_slvt l=20n nfin=8   ; hold = 1 or 3, slvt for vhi
-Nsh1   dump  hold1 out   vss   nmos_slvt l=20n nfin=8   ; hold = 2 or 3, slvt for vhi
+Nsh0   dump  hold0 out   vss   nmos_slvt l=20n nfin=8   ; hold = 1 or 3, slvt to pass vmh
+Nsh1   dump  hold1 out   vss   nmos_slvt l=20n nfin=8   ; hold = 2 or 3, slvt to pass vmh
 
 * Wire loads
 Cwarr  arr   vss   {cwire}

@@ -14,7 +14,7 @@
 + vdd vss
 
 * references and vctrl presets
-xbias   en ibcp ibdcc vlo vmid vhi vdd vss  bias
+xbias   en ibcp ibdcc vlo vml vmid vmh vhi vdd vss  bias
 
 * oscillator
 xvco    vctrl band0 band1 band2 band3 band4 band5 en ph0 ph1 ph2 vdd vss  vco
@@ -31,7 +31,7 @@ xdtc    div_clk c0 c1 c2 c3 c4 c5 c6 fb vdd vss  dtc
 
 * phase detection and pump
 xpfd    ref fb up upb dn dnb vdd vss  pfd
-xcp     up upb dn dnb icp0 icp1 icp2 hold0 hold1 vlo vmid vhi ibcp vctrl vdd vss  cp
+xcp     up upb dn dnb icp0 icp1 icp2 hold0 hold1 vml vmid vmh ibcp vctrl vdd vss  cp
 xlpf    vctrl vss  lpf
 xvwin   vctrl vlo vhi low high vdd vss  vwin
 xbbpd   ref fb t0 t1 t2 t3 t4 t5 early vdd vss  bbpd
@@ -60,6 +60,8 @@ Cwibd   ibdcc   vss {cwire}
 Cwvlo   vlo     vss {cwire}
 Cwvmid  vmid    vss {cwire}
 Cwvhi   vhi     vss {cwire}
+Cwvml   vml     vss {cwire}
+Cwvmh   vmh     vss {cwire}
 Cwavg   avg     vss {cwire}
 Cwaref  avg_ref vss {cwire}
 .ends doura

@@ -1,11 +1,19 @@
 # ----------------------------------------------------------------------------
-# bands.py   VCO band table, coverage and overlap
+# bands.py   VCO band table, coverage, overlap and K_vco
 # ----------------------------------------------------------------------------
 
 import math
 from collections import namedtuple
 
+import numpy as np
+
+from . import edges
+from .checks import increasing, series
+
 Band = namedtuple("Band", "f_low f_high kvco")
+Timing = namedtuple("Timing", "frequency first last")
+
+VCTRL_MATCH = 1e-5
 
 
 def band_table(runs, bands):
@@ -70,3 +78,60 @@ def least_overlap(table, low, high):
     if not shares:
         raise ValueError(f"no two adjacent bands reach into {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
     return min(shares)
+
+
+def local_kvco(points, center, half):
+    """Secant K_vco over center - half to center + half from one band's (vctrl, frequency) points."""
+    if not (math.isfinite(center) and math.isfinite(half)) or half <= 0:
+        raise ValueError(f"no span from {center} -+ {half} V")
+
+    def frequency_at(vctrl):
+        found = [f for v, f in points if abs(v - vctrl) < VCTRL_MATCH]
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} points at vctrl = {vctrl:.4f} V, one needed")
+        if not math.isfinite(found[0]):
+            raise ValueError(f"non-finite frequency at vctrl = {vctrl:.4f} V")
+        return found[0]
+
+    f_low, f_high = frequency_at(center - half), frequency_at(center + half)
+    if f_high <= f_low:
+        raise ValueError(f"frequency does not rise from {center - half:.4f} to {center + half:.4f} V")
+    return (f_high - f_low) / (2 * half)
+
+
+# ----------------------------------------------------------------------------
+# Segments of a run
+# ----------------------------------------------------------------------------
+
+def segment_timing(t, v, level, start, end, skip, periods):
+    """Frequency over whole periods of v inside start to end.
+
+    Crossings either way count. The first skip crossings after start are left
+    out while the ring settles, the next 2 * periods + 1 must all come before
+    end, and every other one of them is timed. The periods therefore run from
+    rise to rise or from fall to fall, whichever comes first.
+    """
+    t = increasing("t", t, minimum=2)
+    v = series("v", v, minimum=2)
+    if not (math.isfinite(start) and math.isfinite(end)) or end <= start:
+        raise ValueError(f"segment {start} to {end} s is empty")
+    if end > t[-1]:
+        raise ValueError(f"segment ends at {end:.4g} s, after the waveform")
+    if skip < 0 or periods < 1:
+        raise ValueError(f"cannot skip {skip} crossings and time {periods} periods")
+
+    both = np.sort(np.concatenate((edges.crossings(t, v, level, "rise"),
+                                   edges.crossings(t, v, level, "fall"))))
+    inside = both[(both > start) & (both < end)]
+    needed = skip + 2 * periods + 1
+    if inside.size < needed:
+        raise ValueError(f"{inside.size} crossings from {start:.4g} to {end:.4g} s, {needed} needed")
+    timed = inside[skip:needed:2]
+    return Timing(edges.frequency(timed), timed[0], timed[-1])
+
+
+def steps_per_period(t, timing, periods):
+    """Mean number of time steps in one period of a timed segment."""
+    t = increasing("t", t, minimum=2)
+    steps = np.count_nonzero((t > timing.first) & (t <= timing.last))
+    return steps / periods
