@@ -1,12 +1,20 @@
 # ----------------------------------------------------------------------------
-# test_doura_ctrl.py   cocotb tests of doura_ctrl on Icarus
+# test_doura_ctrl.py   cocotb unit tests of doura_ctrl on Icarus
 # ----------------------------------------------------------------------------
 
+import math
+import re
+from fractions import Fraction
 from math import gcd
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+from registers import read, write
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # ----------------------------------------------------------------------------
 # Register map
@@ -15,67 +23,127 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Time
 NINT, K, M, COMMIT = 0x0, 0x1, 0x2, 0x3
 BAND, ICP, G, BBTRIM = 0x4, 0x5, 0x6, 0x7
 WINDOW, HOLD, MODE, STATUS = 0x8, 0x9, 0xA, 0xB
-RUN_NINT, RUN_K, RUN_M, COUNT = 0xC, 0xD, 0xE, 0xF
+TARGET, KVCO, COUNT, MEASURE = 0xC, 0xD, 0xE, 0xF
+
+ENTRY, START, KEEP_SLOW = 0x1, 0x2, 0x4
+
+WAIT, BIAS, SEARCH, KVCO_COUNT, SETTLE = 0, 1, 2, 3, 4
+CENTRE, CALIBRATE, LOCKED, SEARCH_FAIL, CAL_FAIL = 5, 6, 7, 8, 9
+
+LOCKED_BIT, LOL_BIT, CAL_FAIL_BIT, SEARCH_FAIL_BIT = 1 << 2, 1 << 3, 1 << 4, 1 << 5
 
 REF_PERIOD_PS = 3200
 G_76 = 76 * 256
+STEP_COARSE, STEP_MEDIUM, STEP_FINE = 64, 16, 4
 
-OUTPUTS = ["reg_rdata", "band", "p", "s", "code", "icp", "bbtrim", "trim",
-           "dcc_os", "hold", "dcc_az", "dcc_clk", "locked", "lol",
-           "cal_fail", "search_fail"]
+# Reset value of every output, and of the register reads that depend on it
+RESET_OUTPUTS = {
+    "band": 32, "p": 6, "s": 2, "code": 0, "icp": 3, "bbtrim": 32, "trim": 32,
+    "dcc_os": 16, "hold": 2, "slow_hold": 1, "dcc_az": 0, "dcc_clk": 0,
+    "locked": 0, "lol": 0, "cal_fail": 0, "search_fail": 0,
+}
+RESET_READS = {NINT: 20, K: 0, M: 1, COMMIT: 0, BAND: 32, ICP: 3, G: G_76, BBTRIM: 32,
+               WINDOW: 256, HOLD: 0b110, MODE: 0, STATUS: 0, TARGET: 100, KVCO: 0,
+               COUNT: 0, MEASURE: 0}
 
 # round(76 a / 5) from a cleared accumulator at 25 + 3/5, as (P, S, code)
 SEQUENCE_25_6 = [(8, 1, 0), (8, 2, 46), (8, 1, 15), (8, 2, 61), (8, 2, 30)]
 
 
+def output_ports():
+    """Output names of doura_ctrl, read from its port list."""
+    text = (ROOT / "rtl" / "doura_ctrl.sv").read_text()
+    header = text[text.index("module doura_ctrl"):text.index(");")]
+    names = re.findall(r"output\s+logic\s*(?:\[\d+:\d+\])?\s*(\w+)", header)
+    if not names:
+        raise AssertionError("no output found in the doura_ctrl port list")
+    return names
+
+
+# ----------------------------------------------------------------------------
+# Stand-in for the analog loop
+# ----------------------------------------------------------------------------
+
+class StandIn:
+    """div_clk, early and vwin for the logic, from simple rules.
+
+    While vctrl is held the divided rate is 1.03^(centre - band) times the
+    reference, and at vml and vmh it gives counts over 512 cycles that differ
+    by exactly `difference`. Released, div_clk runs at the reference rate.
+    Edges are placed on an exact rational grid, so a window holds the
+    expected count. early follows early_rule(code of the edge, edge index),
+    vwin follows vwin_rule(band, hold).
+    """
+
+    def __init__(self, dut, centre=Fraction(204, 10), difference=14, offset_ps=1000):
+        self.dut = dut
+        self.centre = centre
+        self.difference = difference
+        self.offset_ps = offset_ps
+        self.early_rule = alternate
+        self.vwin_rule = None
+        self.drop = 0
+        self.extra = 0
+        self.edges = 0
+        self.running = True
+
+    def rate(self, band, hold):
+        if hold == 0:
+            return Fraction(1)
+        base = 1.03 ** float(self.centre - band)
+        if hold == 2:
+            return Fraction(base).limit_denominator(10 ** 6)
+        low = round(512 * base) - self.difference // 2
+        return Fraction(low + (self.difference if hold == 3 else 0), 512)
+
+    async def run(self):
+        dut = self.dut
+        dut.div_clk.value = 0
+        dut.early.value = 0
+        await Timer(self.offset_ps, unit="ps")
+        setting = None
+        origin = get_sim_time("ps")
+        index = 0
+        period = Fraction(REF_PERIOD_PS)
+        while self.running:
+            band, hold = dut.band.value.to_unsigned(), dut.hold.value.to_unsigned()
+            if (band, hold) != setting:
+                setting = (band, hold)
+                origin = get_sim_time("ps")
+                index = 0
+                period = Fraction(REF_PERIOD_PS) / self.rate(band, hold)
+            index += 1
+            await Timer(origin + round(index * period) - get_sim_time("ps"), unit="ps")
+            if self.drop > 0:
+                self.drop -= 1
+                continue
+
+            high = int(period / 2)
+            dut.div_clk.value = 1
+            self.edges += 1
+            if self.vwin_rule is not None:
+                low, above = self.vwin_rule(band, hold)
+                dut.vwin_low.value = int(low)
+                dut.vwin_high.value = int(above)
+            await Timer(100, unit="ps")
+            dut.early.value = int(self.early_rule(dut.code.value.to_unsigned(), self.edges))
+            await Timer(high - 100, unit="ps")
+            dut.div_clk.value = 0
+            if self.extra > 0:
+                self.extra -= 1
+                await Timer(high // 4, unit="ps")
+                dut.div_clk.value = 1
+                await Timer(high // 4, unit="ps")
+                dut.div_clk.value = 0
+
+
+def alternate(code, edge):
+    return edge % 2
+
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-class DivClock:
-    """div_clk at the reference rate, able to swallow or add edges."""
-
-    def __init__(self, dut, offset_ps=1000):
-        self.dut = dut
-        self.offset_ps = offset_ps
-        self.drop = 0
-        self.extra = 0
-        self.running = True
-
-    async def run(self):
-        self.dut.div_clk.value = 0
-        await Timer(self.offset_ps, unit="ps")
-        while self.running:
-            if self.drop > 0:
-                self.drop -= 1
-                await Timer(REF_PERIOD_PS, unit="ps")
-                continue
-            self.dut.div_clk.value = 1
-            await Timer(REF_PERIOD_PS // 2, unit="ps")
-            self.dut.div_clk.value = 0
-            if self.extra > 0:
-                self.extra -= 1
-                await Timer(REF_PERIOD_PS // 8, unit="ps")
-                self.dut.div_clk.value = 1
-                await Timer(REF_PERIOD_PS // 8, unit="ps")
-                self.dut.div_clk.value = 0
-                await Timer(REF_PERIOD_PS // 4, unit="ps")
-            else:
-                await Timer(REF_PERIOD_PS // 2, unit="ps")
-
-
-def reference_sequence(n_int, k, m, g_raw, count):
-    divisor = gcd(k, m)
-    k, m = k // divisor, m // divisor
-    residue = 0
-    sequence = []
-    for _ in range(count):
-        code = min(127, (g_raw * residue + 128 * m) // (256 * m))
-        n = n_int + (residue + k >= m)
-        sequence.append((n // 3, n % 3, code))
-        residue = (residue + k) % m
-    return sequence
-
 
 async def start(dut):
     dut.rst_n.value = 0
@@ -85,28 +153,12 @@ async def start(dut):
     for name in ["early", "dcc_q", "vwin_low", "vwin_high"]:
         getattr(dut, name).value = 0
     Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start()
-    div = DivClock(dut)
-    cocotb.start_soon(div.run())
+    loop = StandIn(dut)
+    cocotb.start_soon(loop.run())
     await ClockCycles(dut.ref_clk, 4)
     dut.rst_n.value = 1
     await ClockCycles(dut.ref_clk, 4)
-    return div
-
-
-async def write(dut, addr, data):
-    await FallingEdge(dut.ref_clk)
-    dut.reg_addr.value = addr
-    dut.reg_wdata.value = data
-    dut.reg_we.value = 1
-    await FallingEdge(dut.ref_clk)
-    dut.reg_we.value = 0
-
-
-async def read(dut, addr):
-    await FallingEdge(dut.ref_clk)
-    dut.reg_addr.value = addr
-    await Timer(1, unit="ps")
-    return dut.reg_rdata.value.to_unsigned()
+    return loop
 
 
 async def wait_idle(dut, limit=200):
@@ -127,7 +179,20 @@ async def commit(dut, n_int, k, m):
 
 
 async def running(dut):
-    return (await read(dut, RUN_NINT), await read(dut, RUN_K), await read(dut, RUN_M))
+    return (await read(dut, NINT), await read(dut, K), await read(dut, M))
+
+
+def state(dut):
+    return dut.state.value.to_unsigned()
+
+
+async def wait_state(dut, wanted, limit):
+    for cycle in range(limit):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if state(dut) == wanted:
+            return cycle
+    raise AssertionError("state %d not reached in %d cycles, at %d" % (wanted, limit, state(dut)))
 
 
 async def sample(dut):
@@ -163,13 +228,25 @@ async def sequence_now(dut, count):
     return sequence
 
 
-async def window_start(dut):
-    for _ in range(100):
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
-        if dut.window_cycles.value.to_unsigned() == 2:
-            return
-    raise AssertionError("no lock window started")
+def rotated(sequence, cycle):
+    """cycle repeated from the point where sequence starts, or None if it never does."""
+    for shift in range(len(cycle)):
+        if sequence == [cycle[(shift + i) % len(cycle)] for i in range(len(sequence))]:
+            return shift
+    return None
+
+
+def reference_sequence(n_int, k, m, g_raw, count):
+    divisor = gcd(k, m)
+    k, m = k // divisor, m // divisor
+    residue = 0
+    sequence = []
+    for _ in range(count):
+        code = min(127, (g_raw * residue + 128 * m) // (256 * m))
+        n = n_int + (residue + k >= m)
+        sequence.append((n // 3, n % 3, code))
+        residue = (residue + k) % m
+    return sequence
 
 
 def is_rotation(sequence, period):
@@ -178,12 +255,51 @@ def is_rotation(sequence, period):
                for shift in range(len(period)))
 
 
+def pump_rule(difference, target):
+    """Code whose D (4 + k) is nearest T on a log scale, the lower on a tie."""
+    distances = [abs(math.log(difference * (4 + k) / target)) for k in range(8)]
+    return min(range(8), key=lambda k: (round(distances[k], 12), k))
+
+
+def number(handle):
+    value = handle.value
+    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+
+def unknown_bits(dut, names):
+    found = []
+    for name in names:
+        text = str(getattr(dut, name).value)
+        if any(bit not in "01" for bit in text):
+            found.append("%s=%s" % (name, text))
+    return found
+
+
+async def cold_start(dut, n_int=25, k=3, m=5):
+    assert await commit(dut, n_int, k, m) == 0
+    await write(dut, MODE, START)
+
+
+async def trace_div(dut, count):
+    """(count written, code written, G after the edge) at every div_clk fall."""
+    trace = []
+    for _ in range(count):
+        await RisingEdge(dut.div_clk)
+        await ReadOnly()
+        trace.append((3 * dut.p.value.to_unsigned() + dut.s.value.to_unsigned(),
+                      dut.code.value.to_unsigned(), dut.div_g.value.to_unsigned()))
+    return trace
+
+
 # ----------------------------------------------------------------------------
-# Tests
+# Reset
 # ----------------------------------------------------------------------------
 
 @cocotb.test()
 async def reset_leaves_no_unknown_output(dut):
+    outputs = output_ports()
+    assert set(outputs) == set(RESET_OUTPUTS) | {"reg_rdata"}, outputs
+
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
@@ -193,66 +309,88 @@ async def reset_leaves_no_unknown_output(dut):
     dut.div_clk.value = 0
     await Timer(1, unit="ns")
 
-    # Asserted, no clock yet
-    for name in OUTPUTS:
-        value = getattr(dut, name).value
-        assert value.is_resolvable, "%s is %s in reset" % (name, value)
+    # asserted, no clock yet
+    assert not unknown_bits(dut, outputs), unknown_bits(dut, outputs)
 
     Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start()
-    div = DivClock(dut)
-    cocotb.start_soon(div.run())
+    loop = StandIn(dut)
+    cocotb.start_soon(loop.run())
     await ClockCycles(dut.ref_clk, 4)
     dut.rst_n.value = 1
     await ClockCycles(dut.ref_clk, 8)
 
-    # Released, every address read back
+    # released, every address read back
     for addr in range(16):
+        await FallingEdge(dut.ref_clk)
         dut.reg_addr.value = addr
         await Timer(1, unit="ps")
-        for name in OUTPUTS:
-            value = getattr(dut, name).value
-            assert value.is_resolvable, "%s is %s after reset (addr %d)" % (name, value, addr)
-        await FallingEdge(dut.ref_clk)
+        assert not unknown_bits(dut, outputs), "addr %d: %s" % (addr, unknown_bits(dut, outputs))
+        assert dut.reg_rdata.value.to_unsigned() == RESET_READS[addr], "addr %d" % addr
+    for name, value in RESET_OUTPUTS.items():
+        assert number(getattr(dut, name)) == value, name
+    assert state(dut) == WAIT
 
-    assert (await running(dut)) == (20, 0, 1)
-    assert dut.hold.value.to_unsigned() == 2
-    assert (dut.p.value.to_unsigned(), dut.s.value.to_unsigned()) == (6, 2)
-    div.running = False
+    # reset in the middle of a band search returns to waiting
+    await write(dut, BAND, 9)
+    await cold_start(dut)
+    await wait_state(dut, SEARCH, 200)
+    await ClockCycles(dut.ref_clk, 150)
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    assert not unknown_bits(dut, outputs), unknown_bits(dut, outputs)
+    for name, value in RESET_OUTPUTS.items():
+        assert number(getattr(dut, name)) == value, "%s in reset" % name
+    await ClockCycles(dut.ref_clk, 4)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.ref_clk, 40)
+    assert not unknown_bits(dut, outputs), unknown_bits(dut, outputs)
+    assert state(dut) == WAIT
+    for name, value in RESET_OUTPUTS.items():
+        assert number(getattr(dut, name)) == value, "%s after reset" % name
+    loop.running = False
 
+
+# ----------------------------------------------------------------------------
+# Ratio commit and code pipeline
+# ----------------------------------------------------------------------------
 
 @cocotb.test()
 async def sequence_at_25_6(dut):
-    div = await start(dut)
+    loop = await start(dut)
     sequence = await sequence_after_load(dut, lambda: commit(dut, 25, 3, 5), 15)
     assert sequence == SEQUENCE_25_6 * 3
     assert sequence == reference_sequence(25, 3, 5, G_76, 15)
     assert sum(3 * p + s for p, s, _ in sequence) == 128 * 3
-    div.running = False
+    loop.running = False
 
 
 @cocotb.test()
 async def same_sequence_for_3_5_and_6_10(dut):
-    div = await start(dut)
+    loop = await start(dut)
     first = await sequence_after_load(dut, lambda: commit(dut, 25, 3, 5), 10)
     assert (await running(dut)) == (25, 3, 5)
     second = await sequence_after_load(dut, lambda: commit(dut, 25, 6, 10), 10)
     assert (await running(dut)) == (25, 3, 5)
-    assert first == second == SEQUENCE_25_6 * 2
-    div.running = False
+    assert first == SEQUENCE_25_6 * 2
+
+    # the same reduced ratio leaves the accumulator running
+    assert rotated(second, SEQUENCE_25_6) is not None
+    loop.running = False
 
 
 @cocotb.test()
 async def zero_numerator_gives_code_zero(dut):
-    div = await start(dut)
+    loop = await start(dut)
     sequence = await sequence_after_load(dut, lambda: commit(dut, 22, 0, 7), 8)
     assert (await running(dut)) == (22, 0, 1)
     assert sequence == [(7, 1, 0)] * 8
-    div.running = False
+    loop.running = False
 
 
 @cocotb.test()
 async def refused_writes_leave_running_ratio(dut):
-    div = await start(dut)
+    loop = await start(dut)
     assert await commit(dut, 25, 3, 5) == 0
     refused = [
         (25, 3, 0),      # M = 0
@@ -270,18 +408,31 @@ async def refused_writes_leave_running_ratio(dut):
         assert is_rotation(await sequence_now(dut, 5), SEQUENCE_25_6)
         assert (await read(dut, STATUS)) & 1
 
-    # Edges of the range are accepted and clear the error
+    # edges of the range are accepted and clear the error
     for n_int, k, m, reduced in [(25, 6, 10, (25, 3, 5)), (20, 0, 9, (20, 0, 1)),
                                  (24, 1022, 1023, (24, 1022, 1023))]:
         assert await commit(dut, n_int, k, m) == 0
         assert (await running(dut)) == reduced
         assert not (await read(dut, STATUS)) & 1
-    div.running = False
+
+    # a refused write in lock leaves the loop and its settings alone
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, WINDOW, 32)
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, LOCKED, 400)
+    band, g_word = await read(dut, BAND), await read(dut, G)
+    assert await commit(dut, 25, 4, 5) == 1
+    await ClockCycles(dut.ref_clk, 100)
+    assert state(dut) == LOCKED and dut.locked.value == 1
+    assert (await running(dut)) == (25, 3, 5)
+    assert (await read(dut, BAND), await read(dut, G)) == (band, g_word)
+    assert is_rotation(await sequence_now(dut, 5), SEQUENCE_25_6)
+    loop.running = False
 
 
 @cocotb.test()
 async def review_cases_reach_target(dut):
-    div = await start(dut)
+    loop = await start(dut)
 
     # 3/5, then 0/1, then back to 3/5
     assert await commit(dut, 25, 3, 5) == 0
@@ -299,108 +450,435 @@ async def review_cases_reach_target(dut):
     sequence = await sequence_after_load(dut, lambda: commit(dut, 24, 5, 9), 18)
     assert (await running(dut)) == (24, 5, 9)
     assert sequence == reference_sequence(24, 5, 9, G_76, 18)
-    div.running = False
+    loop.running = False
 
 
 @cocotb.test()
 async def gcd_reduction(dut):
-    div = await start(dut)
+    loop = await start(dut)
     cases = [(6, 10), (512, 1022), (3, 6), (341, 1023), (37, 74), (999, 1000),
              (96, 128), (1, 1023), (510, 1020)]
     for k, m in cases:
         assert await commit(dut, 24, k, m) == 0
         divisor = gcd(k, m)
         assert (await running(dut)) == (24, k // divisor, m // divisor), "%d/%d" % (k, m)
-    div.running = False
+    loop.running = False
 
 
 @cocotb.test()
 async def codes_follow_model(dut):
-    div = await start(dut)
+    loop = await start(dut)
     await write(dut, G, 81 * 256 + 128)
     sequence = await sequence_after_load(dut, lambda: commit(dut, 23, 17, 64), 70)
     assert sequence == reference_sequence(23, 17, 64, 81 * 256 + 128, 70)
 
-    # Largest G saturates at 127
+    # largest G saturates at 127
     await write(dut, G, 0x7FFF)
     sequence = await sequence_after_load(dut, lambda: commit(dut, 24, 1022, 1023), 4)
     assert sequence == reference_sequence(24, 1022, 1023, 0x7FFF, 4)
     assert max(code for _, _, code in sequence) == 127
-    div.running = False
+    loop.running = False
 
+
+# ----------------------------------------------------------------------------
+# Preset entry and lock
+# ----------------------------------------------------------------------------
 
 @cocotb.test()
 async def preset_entry(dut):
-    div = await start(dut)
-    assert dut.hold.value.to_unsigned() == 2
-    assert await read(dut, MODE) == 0
+    loop = await start(dut)
+    assert dut.hold.value.to_unsigned() == 2 and dut.slow_hold.value == 1
     assert await commit(dut, 25, 3, 5) == 0
 
+    # waiting: outputs follow the presets
     await write(dut, BAND, 41)
     await write(dut, ICP, 5)
     await write(dut, BBTRIM, 17)
     await write(dut, G, 100 * 256)
     await write(dut, HOLD, 3)
-    assert dut.hold.value.to_unsigned() == 3
+    await ClockCycles(dut.ref_clk, 4)
+    assert (dut.band.value.to_unsigned(), dut.icp.value.to_unsigned(),
+            dut.bbtrim.value.to_unsigned(), dut.hold.value.to_unsigned()) == (41, 5, 17, 3)
+    assert await read(dut, HOLD) == 0b111
 
-    sequence = await sequence_after_load(dut, lambda: write(dut, MODE, 1), 5)
-    assert dut.hold.value.to_unsigned() == 0
-    assert dut.band.value.to_unsigned() == 41
-    assert dut.icp.value.to_unsigned() == 5
-    assert dut.bbtrim.value.to_unsigned() == 17
-    assert await read(dut, MODE) == 1
-    assert sequence == reference_sequence(25, 3, 5, 100 * 256, 5)
-    assert [code for _, _, code in sequence] == [0, 60, 20, 80, 40]
+    # entry with the slow path kept held
+    sequence = await sequence_after_load(dut, lambda: write(dut, MODE, ENTRY | KEEP_SLOW), 5)
+    assert state(dut) == SETTLE
+    assert dut.hold.value.to_unsigned() == 0 and dut.slow_hold.value == 1
+    assert (dut.band.value.to_unsigned(), dut.icp.value.to_unsigned()) == (41, 5)
+    assert await read(dut, MODE) == KEEP_SLOW
+    assert await read(dut, G) == 100 * 256
+    # the ratio is unchanged, so the accumulator keeps running with the new G
+    assert rotated(sequence, reference_sequence(25, 3, 5, 100 * 256, 5)) is not None
+    assert sorted(code for _, _, code in sequence) == [0, 20, 40, 60, 80]
 
-    # Open loop again by a HOLD write
-    await write(dut, HOLD, 1)
-    assert dut.hold.value.to_unsigned() == 1
-    div.running = False
+    # G stays at the preset through lock, the LMS is off after an entry
+    await write(dut, WINDOW, 32)
+    await wait_state(dut, LOCKED, 600)
+    await ClockCycles(dut.ref_clk, 200)
+    assert dut.locked.value == 1 and dut.div_g.value.to_unsigned() == 100 * 256
+    assert dut.slow_hold.value == 1
+
+    # without the mode bit the slow path is released at settling
+    await write(dut, MODE, ENTRY)
+    await ClockCycles(dut.ref_clk, 2)
+    assert state(dut) == SETTLE and dut.slow_hold.value == 0 and dut.hold.value == 0
+    assert await read(dut, MODE) == 0
+    loop.running = False
 
 
 @cocotb.test()
 async def lock_detect(dut):
-    div = await start(dut)
+    loop = await start(dut)
     assert await commit(dut, 25, 3, 5) == 0
     await write(dut, WINDOW, 32)
     assert not dut.locked.value
-    await write(dut, MODE, 1)
+    await write(dut, MODE, ENTRY)
 
+    await wait_state(dut, LOCKED, 300)
     await ClockCycles(dut.ref_clk, 70)
     assert dut.locked.value == 1 and dut.lol.value == 0
     assert await read(dut, COUNT) == 32
+    status = await read(dut, STATUS)
+    assert status & (LOCKED_BIT | LOL_BIT) == LOCKED_BIT and (status >> 9) & 0xF == LOCKED
+    assert (status >> 13) & 1, "centring flag clear in lock"
 
-    # One swallowed edge is inside the tolerance
-    div.drop = 1
+    # one swallowed edge is inside the tolerance
+    loop.drop = 1
     counts = set()
     for _ in range(70):
         await RisingEdge(dut.ref_clk)
         counts.add(dut.window_count.value.to_unsigned())
         assert dut.lol.value == 0 and dut.locked.value == 1
     assert 31 in counts
+    loop.running = False
 
-    # Two in one window
-    await window_start(dut)
-    div.drop = 2
+
+@cocotb.test()
+async def lock_needs_centring(dut):
+    loop = await start(dut)
+    loop.early_rule = lambda code, edge: 1
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, WINDOW, 32)
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, CENTRE, 300)
+
+    # early stuck high walks the trim to 0 and never reverses
+    await ClockCycles(dut.ref_clk, 300)
+    assert dut.locked.value == 0 and dut.bbtrim.value.to_unsigned() == 0
+    assert await read(dut, COUNT) == 32
+    await wait_state(dut, CAL_FAIL, 2100)
+    assert dut.cal_fail.value == 1 and dut.locked.value == 0
+    assert (await read(dut, STATUS)) & CAL_FAIL_BIT
+    loop.running = False
+
+
+@cocotb.test()
+async def lol_latched_until_read(dut):
+    loop = await start(dut)
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, WINDOW, 32)
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, LOCKED, 300)
     await ClockCycles(dut.ref_clk, 40)
+    assert dut.locked.value == 1 and dut.lol.value == 0
+
+    # two swallowed edges in one window
+    loop.drop = 2
+    await wait_state(dut, SEARCH, 100)
     assert dut.lol.value == 1 and dut.locked.value == 0
+    assert dut.hold.value.to_unsigned() == 2 and dut.slow_hold.value == 1
     assert await read(dut, COUNT) == 30
-    assert (await read(dut, STATUS)) & 0b1100 == 0b1000
 
-    # Count recovers
-    await ClockCycles(dut.ref_clk, 70)
-    assert dut.locked.value == 1 and dut.lol.value == 0
+    # latched through the new search, until STATUS is read
+    await ClockCycles(dut.ref_clk, 300)
+    assert dut.lol.value == 1
+    status = await read(dut, STATUS)
+    assert status & LOL_BIT and not status & LOCKED_BIT
+    assert dut.lol.value == 0
+    assert not (await read(dut, STATUS)) & LOL_BIT
+    loop.running = False
 
-    # Two extra edges in one window
-    await window_start(dut)
-    div.extra = 2
+
+@cocotb.test()
+async def extra_edges_and_stopped_clock_lose_lock(dut):
+    loop = await start(dut)
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, WINDOW, 32)
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, LOCKED, 300)
     await ClockCycles(dut.ref_clk, 40)
-    assert dut.lol.value == 1 and dut.locked.value == 0
-    assert await read(dut, COUNT) == 34
-    await ClockCycles(dut.ref_clk, 70)
-    assert dut.locked.value == 1 and dut.lol.value == 0
 
-    # Stopped div_clk
-    div.running = False
-    await ClockCycles(dut.ref_clk, 70)
+    loop.extra = 2
+    await wait_state(dut, SEARCH, 100)
+    assert dut.lol.value == 1 and await read(dut, COUNT) == 34
+
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, LOCKED, 300)
+    await ClockCycles(dut.ref_clk, 40)
+    assert dut.locked.value == 1
+    assert (await read(dut, STATUS)) & LOL_BIT
+    assert dut.lol.value == 0
+    loop.running = False
+    await wait_state(dut, SEARCH, 100)
     assert dut.lol.value == 1 and dut.locked.value == 0
+
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def sequencer_order(dut):
+    loop = await start(dut)
+    visits = []
+    holds = {}
+    slow = {}
+
+    async def watch():
+        previous = None
+        for cycle in range(6000):
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            now = state(dut)
+            if now != previous:
+                visits.append((now, cycle))
+                previous = now
+            holds.setdefault(now, set()).add(dut.hold.value.to_unsigned())
+            slow.setdefault(now, set()).add(int(dut.slow_hold.value))
+            if now == LOCKED:
+                return
+
+    watcher = cocotb.start_soon(watch())
+    await cold_start(dut)
+    await watcher
+
+    order = [item[0] for item in visits]
+    assert order == [WAIT, BIAS, SEARCH, KVCO_COUNT, SETTLE, CENTRE, CALIBRATE, LOCKED], order
+    lengths = {now: visits[i + 1][1] - cycle for i, (now, cycle) in enumerate(visits[:-1])}
+    dut._log.info("cycles in each state: %s", lengths)
+    # seven counts of 8 + 128 cycles with two of hand-off, two of 16 + 512
+    # with four, then 19 for the pump code
+    assert lengths[BIAS] == 65
+    assert lengths[SEARCH] == 7 * 138
+    assert lengths[KVCO_COUNT] == 2 * 532 + 19
+    assert 256 <= lengths[SETTLE] <= 2 * 256 + 4
+    assert lengths[CALIBRATE] >= (384 + 128) * 5 // 4
+
+    assert holds[BIAS] == {2} and holds[SEARCH] == {2} and holds[KVCO_COUNT] == {1, 3}
+    assert holds[SETTLE] == holds[CENTRE] == holds[CALIBRATE] == {0}
+    assert slow[BIAS] == slow[SEARCH] == slow[KVCO_COUNT] == {1}
+    assert slow[SETTLE] == slow[CALIBRATE] == slow[LOCKED] == {0}
+
+    assert dut.band.value.to_unsigned() == 20
+    assert await read(dut, KVCO) == 14
+    assert dut.icp.value.to_unsigned() == 3 == pump_rule(14, 100)
+    await ClockCycles(dut.ref_clk, 300)
+    assert dut.locked.value == 1 and dut.cal_fail.value == 0 and dut.search_fail.value == 0
+    loop.running = False
+
+
+@cocotb.test()
+async def band_search_rule(dut):
+    loop = await start(dut)
+    assert await commit(dut, 25, 3, 5) == 0
+    # centre of the stand-in's tuning, band chosen
+    cases = [(Fraction(204, 10), 20), (Fraction(208, 10), 21), (Fraction(453, 10), 45),
+             (Fraction(-5), 0), (Fraction(70), 63)]
+    for centre, expected in cases:
+        loop.centre = centre
+        await write(dut, MODE, START)
+        await wait_state(dut, KVCO_COUNT, 1200)
+        assert dut.band.value.to_unsigned() == expected, "centre %s" % centre
+    loop.running = False
+
+
+@cocotb.test()
+async def pump_code_rule(dut):
+    loop = await start(dut)
+    assert await commit(dut, 25, 3, 5) == 0
+    # T around D (4 + k) D (5 + k) on both sides of two code steps, and the rails
+    cases = [(14, 90, 2), (14, 91, 3), (14, 104, 3), (14, 105, 4), (3, 100, 7), (60, 100, 0)]
+    for difference, target, expected in cases:
+        assert pump_rule(difference, target) == expected
+        loop.difference = difference
+        await write(dut, TARGET, target)
+        await write(dut, MODE, START)
+        await wait_state(dut, SETTLE, 2400)
+        assert await read(dut, KVCO) == difference
+        assert dut.icp.value.to_unsigned() == expected, "D %d, T %d" % (difference, target)
+    loop.running = False
+
+
+@cocotb.test()
+async def flat_tuning_fails_search(dut):
+    loop = await start(dut)
+    loop.difference = 0
+    await cold_start(dut)
+    await wait_state(dut, SEARCH, 100)
+    await wait_state(dut, KVCO_COUNT, 1200)
+    await wait_state(dut, SEARCH, 1200)
+    assert dut.search_fail.value == 0
+    await wait_state(dut, SEARCH_FAIL, 2400)
+    assert dut.search_fail.value == 1 and dut.hold.value.to_unsigned() == 2
+    assert dut.slow_hold.value == 1
+    status = await read(dut, STATUS)
+    assert status & SEARCH_FAIL_BIT and (status >> 9) & 0xF == SEARCH_FAIL
+    assert await read(dut, KVCO) == 0
+    loop.running = False
+
+
+@cocotb.test()
+async def window_steps_band_then_restarts_search(dut):
+    loop = await start(dut)
+    steps = []
+
+    # vctrl above its window while released: the ring is too slow
+    loop.vwin_rule = lambda band, hold: (False, hold == 0 and band > 18)
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, BAND, 20)
+    await write(dut, MODE, ENTRY)
+    for expected in (19, 18):
+        for wanted in (0, 2):
+            for _ in range(200):
+                await RisingEdge(dut.ref_clk)
+                await ReadOnly()
+                if state(dut) == SETTLE and dut.hold.value.to_unsigned() == wanted:
+                    break
+            else:
+                raise AssertionError("hold word %d not seen in settling" % wanted)
+        steps.append(dut.band.value.to_unsigned())
+        assert steps[-1] == expected
+    await wait_state(dut, CENTRE, 400)
+    assert dut.band.value.to_unsigned() == 18
+
+    # always flagged: two steps, then a new search, and after two searches search_fail
+    loop.vwin_rule = lambda band, hold: (False, hold == 0)
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, SEARCH, 600)
+    await wait_state(dut, SETTLE, 2400)
+    await wait_state(dut, SEARCH, 600)
+    await wait_state(dut, SEARCH_FAIL, 3000)
+    assert dut.search_fail.value == 1
+    loop.running = False
+
+
+# ----------------------------------------------------------------------------
+# LMS
+# ----------------------------------------------------------------------------
+
+async def reach_calibration(dut, loop, rule, n_int=25, k=3, m=5):
+    loop.early_rule = rule
+    await cold_start(dut, n_int, k, m)
+    await wait_state(dut, CALIBRATE, 4000)
+
+
+@cocotb.test()
+async def lms_regressor_sign_at_25_6(dut):
+    loop = await start(dut)
+
+    # large residues early, small ones late: every update raises G
+    def gain_low(code, edge):
+        return code > dut.div_g.value.to_unsigned() / 512
+
+    await reach_calibration(dut, loop, gain_low)
+    trace = await trace_div(dut, 60)
+    steps = [after - before for (_, _, before), (_, _, after) in zip(trace, trace[1:])]
+    assert set(steps) == {0, STEP_COARSE}, steps
+    assert steps.count(STEP_COARSE) >= 44
+    assert all(steps[i:i + 5].count(0) == 1 for i in range(5, 50, 5)), steps
+
+    # the other way round lowers G through every gear to the rail. Near the
+    # rail the code no longer tells the residue, so the edge's own regressor
+    # is read instead.
+    def gain_high(code, edge):
+        return dut.code_up.value == 0
+
+    await write(dut, MODE, START)
+    loop.early_rule = gain_high
+    await wait_state(dut, CALIBRATE, 4000)
+    assert dut.div_g.value.to_unsigned() == G_76
+    trace = await trace_div(dut, 1000)
+    steps = [before - after for (_, _, before), (_, _, after) in zip(trace, trace[1:])]
+    nonzero = [step for step in steps if step]
+    assert nonzero[:256] == [STEP_COARSE] * 256
+    assert nonzero[256:384] == [STEP_MEDIUM] * 128
+    assert set(nonzero[384:]) == {STEP_FINE}
+
+    # 76 codes less 64 and 8 leaves 4, which the fine step takes in 256 updates
+    assert len(nonzero) == 384 + 256
+    await wait_state(dut, CAL_FAIL, 200)
+    assert dut.div_g.value.to_unsigned() == 0 and dut.cal_fail.value == 1
+    loop.running = False
+
+
+@cocotb.test()
+async def zero_numerator_keeps_lms_off(dut):
+    loop = await start(dut)
+
+    # early that would drive G hard if the LMS ran
+    loop.early_rule = lambda code, edge: edge % 2
+    await write(dut, G, 70 * 256 + 77)
+    await cold_start(dut, 22, 0, 1)
+    await wait_state(dut, LOCKED, 4000)
+    assert dut.lms_on.value == 0
+    trace = await trace_div(dut, 300)
+    assert {g_word for _, _, g_word in trace} == {70 * 256 + 77}
+    assert {code for _, code, _ in trace} == {0}
+    assert {count for count, _, _ in trace} == {22}
+    await ClockCycles(dut.ref_clk, 300)
+    assert state(dut) == LOCKED and dut.locked.value == 1 and dut.cal_fail.value == 0
+    loop.running = False
+
+
+@cocotb.test()
+async def near_integer_pattern_at_20_001(dut):
+    loop = await start(dut)
+    g_word = 47 * 256 + 160
+
+    # trim converges on alternating decisions, then early stays high
+    def rule(code, edge):
+        return 1 if state(dut) == CALIBRATE else edge % 2
+
+    await write(dut, G, g_word)
+    await reach_calibration(dut, loop, rule, 20, 1, 1000)
+    trace = await trace_div(dut, 1400)
+    counts = [count for count, _, _ in trace]
+    first = counts.index(19)
+    assert counts[first - 1] == 21 and set(counts[first - 200:first - 1]) == {20}
+
+    # released after a 21 once the LMS has settled, G then frozen
+    end = first + counts[first:].index(20)
+    assert end - first >= 384 + 2 * 64 and counts[end - 1] == 21
+    assert set(counts[end:end + 500]) == {20}
+    assert len({g_word for _, _, g_word in trace[end + 2:]}) == 1
+    await wait_state(dut, LOCKED, 100)
+    trace = trace[:end]
+    pattern = trace[first:]
+
+    # counts 19 and 21 alternate, the code after 19 carries the dithered G
+    assert {count for count, _, _ in pattern} == {19, 21}
+    assert all(a[0] != b[0] for a, b in zip(pattern, pattern[1:]))
+    dither = 0
+    high = 0
+    for (count, code, _), (_, _, g_before) in zip(trace[first:], trace[first - 1:]):
+        if count == 21:
+            dither += g_before % 256
+            expected = g_before // 256 + (dither >= 256)
+            high += dither >= 256
+            dither %= 256
+            assert code == expected
+        else:
+            assert code == 0
+    assert high > 0
+
+    # early = 1: up after a G edge, down after a zero edge, two edges later,
+    # with the gear counted in updates, until the LMS stops at settling
+    changes = [trace[i][2] - trace[i - 1][2] for i in range(first + 2, len(trace))]
+    updates = changes.index(0)
+    assert updates >= 384 + 2 * 64 and not any(changes[updates:])
+    for update in range(updates):
+        step = STEP_COARSE if update < 256 else STEP_MEDIUM if update < 384 else STEP_FINE
+        carried_g = trace[first + update][0] == 21
+        assert changes[update] == (step if carried_g else -step), (update, changes[update])
+    loop.running = False

@@ -12,7 +12,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
 SOURCES = [ROOT / "rtl" / "doura_ctrl.sv"]
-TEST_COUNT = 10
+
+# test module, its build folder and the number of tests it holds
+UNIT_TESTS   = ("test_doura_ctrl", "cocotb", 21)
+MODEL_LOOP   = ("test_closed_loop", "closed_loop", 3)
+CONTROL_LOOP = ("test_ctrl_loop", "ctrl_loop", 2)
 
 # (N, code) pairs at 25 + 3/5 and G = 76, in accumulator order
 PAIRS_25_6 = [(25, 0), (26, 46), (25, 15), (26, 61), (26, 30)]
@@ -27,18 +31,32 @@ def figures(text):
 # cocotb on Icarus
 # ----------------------------------------------------------------------------
 
-def test_cocotb_benches():
+def run_cocotb(module, folder, expected):
     from cocotb_tools.runner import get_results, get_runner
 
+    build = BUILD / folder
+    results_file = build / "results.xml"
+    results_file.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="doura_ctrl", build_dir=BUILD / "cocotb",
+    runner.build(sources=SOURCES, hdl_toplevel="doura_ctrl", build_dir=build,
                  timescale=("1ps", "1ps"), always=True)
-    results = runner.test(hdl_toplevel="doura_ctrl", test_module="test_doura_ctrl",
-                          test_dir=ROOT / "tb", build_dir=BUILD / "cocotb",
-                          results_xml=str(BUILD / "cocotb" / "results.xml"))
+    results = runner.test(hdl_toplevel="doura_ctrl", test_module=module,
+                          test_dir=ROOT / "tb", build_dir=build, results_xml=str(results_file))
     total, failed = get_results(results)
-    assert total == TEST_COUNT, "ran %d of %d cocotb tests" % (total, TEST_COUNT)
-    assert failed == 0, "%d cocotb tests failed" % failed
+    assert total == expected, "%s ran %d of %d cocotb tests" % (module, total, expected)
+    assert failed == 0, "%d of the %s tests failed" % (failed, module)
+
+
+def test_cocotb_benches():
+    run_cocotb(*UNIT_TESTS)
+
+
+def test_closed_loop_harness():
+    run_cocotb(*MODEL_LOOP)
+
+
+def test_closed_loop_cold_starts():
+    run_cocotb(*CONTROL_LOOP)
 
 
 # ----------------------------------------------------------------------------
@@ -78,3 +96,4 @@ def test_cosim_check_deck():
     assert values["hold"] == 0
     assert values["locked"] == 1
     assert values["lol"] == 0
+    assert values["slow_hold"] == 1
