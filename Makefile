@@ -7,10 +7,10 @@ SIGNOFF := signoff
 CONFIG  := signoff/doura.toml
 B       ?= vco
 C       ?= tt
-BENCHES := vco prescaler dtc loop
+BENCHES := loop model vco prescaler dtc
 
 .PHONY: all venv rtl test pytest signoff bench benches wireload loop loop-behavioural \
-        behavioural lock plots clean
+        behavioural lock corners plots clean
 
 # ----------------------------------------------------------------- build
 all: venv rtl
@@ -61,8 +61,17 @@ loop: all
 loop-behavioural: all behavioural
 	$(PYTHON) benches/loop.py --corner $(C) --behavioural all --out build/loop/behavioural-$(C)
 
-lock:
-	@echo "make lock: the loop model and its cold start are not built yet (signoff/pending)"; exit 1
+# Cold start at 25.6 from the committed tt corner file, which the model
+# bench wrote with --write
+lock: all
+	$(PYTHON) benches/model_bench.py --params model/corners/tt.json --cases 25.6 --out build/model/lock_tt
+	$(PYTHON) doc/plots.py --only lock_cold --cold build/model/lock_tt
+
+# The committed corner files of the model, with their noise fields
+corners: all
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/model_bench.py --corner $$corner --out build/model/$$corner \
+	    --write model/corners/$$corner.json || exit 1; done
 
 plots: all
 	$(PYTHON) doc/plots.py

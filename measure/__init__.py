@@ -5,7 +5,8 @@
 import math
 import numbers
 
-from . import bands, counts, duty, edges, linearity, lock, phase, supply, wave
+from . import (bands, counts, duty, edges, impedance, linearity, lock, phase, pump, supply,
+               threshold, timing, wave)
 
 
 def worst(values, key=abs):

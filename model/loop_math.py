@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import signal
 from scipy.optimize import brentq
 
 
@@ -96,3 +97,22 @@ def bandwidth_hz(loop):
     """-3 dB frequency of the closed loop, after any peaking."""
     return last_fall_through(lambda f: np.abs(closed_loop_gain(loop, f)),
                              loop.n / math.sqrt(2))
+
+
+# ----------------------------------------------------------------------------
+# Time response
+# ----------------------------------------------------------------------------
+
+def error_step(loop, t):
+    """Phase error after a unit step of reference phase, 1 at t = 0, 0 at the end.
+
+    1 / (1 + G_ol) as a ratio of polynomials in s, stepped by scipy.signal.
+    """
+    c_total = loop.c1 + loop.c2
+    pole_tau = loop.r1 * loop.c1 * loop.c2 / c_total
+    gain = loop.icp * loop.kvco / loop.n
+    numerator = [c_total * pole_tau, c_total, 0.0, 0.0]
+    denominator = [c_total * pole_tau, c_total, gain * loop.r1 * loop.c1, gain]
+    t = np.asarray(t, dtype=float)
+    _, response = signal.step(signal.lti(numerator, denominator), T=t)
+    return response

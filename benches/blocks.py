@@ -1,0 +1,1087 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# blocks.py   Block measurements that set the loop model
+# ----------------------------------------------------------------------------
+"""measure_corner(setup) runs every block deck at one corner and returns the
+model's corner parameters. By hand:
+
+    build/venv/bin/python benches/blocks.py --corner tt --write model/corners/tt.json
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import spice  # noqa: E402
+from measure import edges, impedance, pump, threshold, timing, wave  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Frequency plan and drive
+# ----------------------------------------------------------------------------
+
+F_REF   = 312.5e6
+T_REF   = 1 / F_REF
+F_LOW   = 6.25e9
+F_HIGH  = 8.0e9
+LOGIC_R = "1k"          # the logic's output resistance, as in the loop bench
+REF_R   = "200"         # reference source impedance, as in the loop bench
+EDGE    = 20e-12        # source edges
+PYTHON  = "build/venv/bin/python"
+
+# Oscillator
+COARSE_BANDS = (0, 32, 63)
+STEPS        = 50       # time steps a VCO cycle, at least
+MAX_STEP     = 2.5e-12  # ngspice loses the kit's devices at longer steps
+PERIODS      = 8        # periods timed at each point
+SETTLE       = 1.0      # cycles dropped after each vctrl step
+INNER        = (-0.11, -0.05, 0.0, 0.05, 0.11)    # vctrl points about vmid, V
+MARGIN       = 0.005    # grid beyond the window thresholds, V
+PRIOR_BAND0  = (45e-12, 115e-12)     # first guesses only: band 0 period,
+PRIOR_SPAN   = (3.6, 4.3)            # band 63 over band 0 in period,
+PRIOR_SLOPE  = 0.3                   # the local tuning slope over f, 1/V,
+PRIOR_RANGE  = 0.2                   # and its mean over the window
+MIDDLE       = 1 + INNER.index(0.0)                # grid index of vmid
+
+# Divider, DTC and sampler
+DIVIDER_P, DIVIDER_S = 6, 1         # N = 19, the shortest count, for a short run
+DIVIDER_STOP = 2.05e-9   # past the first whole div_clk pulse
+DTC_CODES    = 128
+DTC_STEPS    = (3e-12, 2e-12)   # the second where ngspice gives up on the first
+DTC_CAP      = 1.2e-9
+TRIM_CODES   = 64
+PUMP_CODES   = 8
+HOLD_WORDS   = 4
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def ports(setup, cell):
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", setup.cells)
+    if not found:
+        raise BenchError(f"no subcircuit {cell} among the cells")
+    return found[1].replace("\n+", " ").split()
+
+
+def instance(setup, name, cell, **nets):
+    """Instance line with every port on the net of its own name unless given.
+
+    Ports are read from the cell itself, so a port added to a block moves
+    into place by name. vss goes to ground.
+    """
+    names = ports(setup, cell)
+    unknown = set(nets) - set(names)
+    if unknown:
+        raise BenchError(f"{cell} has no port {', '.join(sorted(unknown))}")
+    nets.setdefault("vss", "0")
+    return f"{name} " + " ".join(str(nets.get(port, port)) for port in names) + f" {cell}"
+
+
+def driven(net, value):
+    """A logic input: a source behind the logic's output resistance."""
+    return f"v{net} {net}_src 0 {value}\nr{net} {net}_src {net} {LOGIC_R}"
+
+
+def word(name, value, width, vdd):
+    return "\n".join(driven(f"{name}{bit}", vdd if value >> bit & 1 else 0) for bit in range(width))
+
+
+def wires(*nets):
+    return "\n".join(f"Cw{net} {net} 0 {{cwire}}" for net in nets)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def staircase(levels, starts, ramp=5e-12):
+    """PWL holding levels[k] from starts[k], with short ramps between."""
+    points = [(0.0, levels[0])]
+    for level, previous, start in zip(levels[1:], levels, starts[1:]):
+        points += [(start, previous), (start + ramp, level)]
+    return pwl(points)
+
+
+def control(*lines):
+    return ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def reached(setup, name, end):
+    """Waveform of one run, which must reach its end time."""
+    t, columns = wave.read_wrdata(setup.folder / name)
+    if t[-1] < end * 0.999:
+        raise BenchError(f"{name}: stopped at {t[-1]:.4g} s before {end:.4g} s")
+    return t, columns
+
+
+def rising(t, v, vdd):
+    return edges.crossings(t, v, vdd / 2, "rise")
+
+
+# ----------------------------------------------------------------------------
+# Oscillator
+# ----------------------------------------------------------------------------
+
+def vco_deck(setup, band, levels, starts, stop, step):
+    vdd = setup.vdd
+    return setup.head(f"oscillator band {band}", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+vctl vctrl 0 {staircase(levels, starts)}
+{driven("en", vdd)}
+{word("band", band, 6, vdd)}
+
+* ring, buffer and its loads, as in the loop
+{instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
+{instance(setup, "xbuf", "vcobuf", **{"in": "ph0", "out_div": "clk_div", "out_rt": "clk_rt", "out_clk": "clk_oc"})}
+{instance(setup, "xpre", "prescaler", clk="clk_div", out="pre_out")}
+{instance(setup, "xrt", "retime", d="div", clk="clk_rt", q="div_clk")}
+{instance(setup, "xout", "outbuf", **{"in": "clk_oc", "out": "clk_out"})}
+{driven("mc", 0)}
+{driven("div", 0)}
+{word("trim", 32, 6, vdd)}
+Cload clk_out 0 100f
+{wires("ph0", "ph1", "ph2", "clk_div", "clk_rt", "clk_oc", "pre_out", "div_clk")}
+
+* a low ph0 at the operating point starts the ring at full swing
+.ic v(ph0)=0
+""" + control("save clk_rt", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata vco.txt clk_rt")
+
+
+def ring(setup, band, levels, bounds):
+    """Frequency at each vctrl level, given (fastest, slowest) expected periods.
+
+    Each level is held for the settling cycle and the timed periods of its
+    slowest expected cycle, at a step for the fastest. Where a guess leaves
+    too few periods or too coarse a step, the run is made once more with the
+    periods it measured.
+    """
+    vdd = setup.vdd
+    for _ in range(2):
+        holds = [(SETTLE + PERIODS + 1) * slowest for _, slowest in bounds]
+        starts = np.concatenate(([0.0], np.cumsum(holds)[:-1]))
+        stop = float(np.sum(holds))
+        step = min(min(fastest for fastest, _ in bounds) / STEPS, MAX_STEP)
+        spice.run(setup, "vco", vco_deck(setup, band, levels, starts, stop, step),
+                  end_time=stop, data="vco.txt")
+        t, columns = reached(setup, "vco.txt", stop)
+        clock = rising(t, columns["clk_rt"], vdd)
+
+        found, seen = [], []
+        for start, hold, (_, slowest) in zip(starts, holds, bounds):
+            settled = clock[(clock > start + SETTLE * slowest) & (clock < start + hold)]
+            seen.append(float(np.mean(np.diff(settled))) if settled.size > 2 else math.nan)
+            try:
+                found.append(timing.window_frequency(settled, settled[0], settled[-1], PERIODS))
+            except (ValueError, IndexError):
+                found.append(math.nan)
+        if all(math.isfinite(f) and 1 / f >= STEPS * step * 0.999 for f in found):
+            return found
+        if not all(math.isfinite(period) for period in seen):
+            raise BenchError(f"band {band}: the ring ran too slowly to time at every level")
+        bounds = [(0.97 * period, 1.03 * period) for period in seen]
+    raise BenchError(f"band {band}: no run timed {PERIODS} periods at {STEPS} steps a cycle")
+
+
+# The ring's current onto vctrl read 11.7 nA after 2 ns of settling and
+# 6.3 to 6.8 nA after 4 to 6 ns (tt, band 16, 0.3207 V), so it is averaged
+# over 80 cycles after 5 ns.
+LEAK_CYCLES = 80
+LEAK_SETTLE = 5e-9
+
+
+def ring_leak(setup, band, vctrl):
+    """Mean current that the running ring and its buffer put onto vctrl.
+
+    The ring's control device couples its foot's swing onto vctrl and leaks
+    through its gate, so a held vctrl source sees a small net current. In the
+    loop the pump must draw it back every reference period, which moves the
+    lock point. It is averaged over whole ring cycles.
+    """
+    period = 1 / F_HIGH
+    stop = LEAK_SETTLE + (LEAK_CYCLES + 4) * period * 1.3
+    step = min(period / STEPS, MAX_STEP)
+    deck = vco_deck(setup, band, [vctrl], [0.0], stop, step)
+    deck = deck.replace("save clk_rt", "save clk_rt i(vctl)").replace(
+        "wrdata vco.txt clk_rt", "wrdata vco.txt clk_rt i(vctl)")
+    spice.run(setup, "leak_ring", deck, end_time=stop, data="vco.txt")
+    t, columns = reached(setup, "vco.txt", stop)
+    clock = rising(t, columns["clk_rt"], setup.vdd)
+    clock = clock[clock > LEAK_SETTLE]
+    if clock.size < LEAK_CYCLES + 1:
+        raise BenchError(f"ring leak: {clock.size} cycles after the settling")
+    start, end = clock[0], clock[LEAK_CYCLES]
+    return {"vctrl_leak": pump.charge(t, columns["i(vctl)"], start, end) / (end - start)}
+
+
+def coarse_table(setup, vmid):
+    """f at vmid for the coarse bands, each run sized from the bands before it."""
+    periods = []
+    for index, band in enumerate(COARSE_BANDS):
+        if index == 0:
+            bounds = PRIOR_BAND0
+        elif index == 1:
+            bounds = tuple(periods[0] * (1 + (span - 1) * band / 63) for span in PRIOR_SPAN)
+        else:
+            slope = (periods[-1] - periods[-2]) / (COARSE_BANDS[index - 1] - COARSE_BANDS[index - 2])
+            guess = periods[-1] + slope * (band - COARSE_BANDS[index - 1])
+            bounds = (0.95 * guess, 1.05 * guess)
+        periods.append(1 / ring(setup, band, [vmid], [bounds])[0])
+    return list(COARSE_BANDS), [1 / period for period in periods]
+
+
+def period_at(bands, freqs, band):
+    return float(np.interp(band, bands, 1 / np.asarray(freqs)))
+
+
+def in_use(bands, freqs, low, high):
+    """Bands whose range from low to high times f at vmid meets 6.25 to 8.0 GHz."""
+    return [band for band in range(64)
+            if high / period_at(bands, freqs, band) >= F_LOW
+            and low / period_at(bands, freqs, band) <= F_HIGH]
+
+
+def tuning(setup, vmid, grid, window):
+    """Coarse table, and tuning curves of the first, middle and last band in use.
+
+    The first curve is taken where the bands in use start, as a guessed
+    tuning range places them, and its own shape then places the others.
+    """
+    bands, freqs = coarse_table(setup, vmid)
+    guess = [1 + PRIOR_RANGE * (v - vmid) for v in window]
+    reach = in_use(bands, freqs, *guess)
+    if not reach:
+        raise BenchError("no band reaches 6.25 to 8.0 GHz")
+
+    first = reach[0]
+    period = period_at(bands, freqs, first)
+    guess = [period / (1 + PRIOR_SLOPE * (v - vmid)) for v in grid]
+    curves = {first: ring(setup, first, grid, [(0.94 * p, 1.06 * p) for p in guess])}
+    shape = np.asarray(curves[first]) / curves[first][MIDDLE]
+    table = dict(zip(bands, freqs))
+    table[first] = curves[first][MIDDLE]
+    bands, freqs = sorted(table), [table[band] for band in sorted(table)]
+
+    reach = in_use(bands, freqs, *np.interp(window, grid, shape))
+    if not reach:
+        raise BenchError("no band reaches 6.25 to 8.0 GHz")
+    for band in (reach[-1], reach[len(reach) // 2]):
+        if band not in curves:
+            period = period_at(bands, freqs, band)
+            curves[band] = ring(setup, band, grid, [(0.97 * period / r, 1.03 * period / r) for r in shape])
+
+    # the curve bands' vmid points join the coarse table
+    chosen = sorted(curves)
+    table.update({band: curves[band][MIDDLE] for band in chosen})
+    return {
+        "vco_coarse_bands": sorted(table),
+        "vco_coarse_freq": [table[band] for band in sorted(table)],
+        "vco_bands": chosen,
+        "vco_vctrl": list(grid),
+        "vco_freq": [curves[band] for band in chosen],
+    }
+
+
+def vctrl_grid(vdd, vwin_low, vwin_high):
+    vmid = vdd / 2
+    outer = max(vdd / 2 - 0.15, 4 * vdd / 14) + MARGIN
+    low = min(vmid - outer, vwin_low - MARGIN)
+    high = max(vmid + outer, vwin_high + MARGIN)
+    return [round(v, 6) for v in [low] + [vmid + offset for offset in INNER] + [high]]
+
+
+# ----------------------------------------------------------------------------
+# Divider and retimer
+# ----------------------------------------------------------------------------
+
+def divider_deck(setup):
+    vdd = setup.vdd
+    period = 1 / F_HIGH
+    return setup.head("divider and retimer", top=False) + f"""
+vdd vdd 0 {vdd}
+
+* 8.0 GHz through a ring-sized inverter into the buffer
+vclk clk_src 0 pulse(0 {vdd} 10p 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})
+rclk clk_src clk_in {REF_R}
+Npring ring clk_in vdd vdd pmos_lvt l=20n nfin=4
+Nnring ring clk_in 0 0 nmos_lvt l=20n nfin=4
+
+{instance(setup, "xbuf", "vcobuf", **{"in": "ring", "out_div": "clk_div", "out_rt": "clk_rt", "out_clk": "clk_oc"})}
+{instance(setup, "xpre", "prescaler", clk="clk_div", out="pre_out")}
+{instance(setup, "xpcnt", "pcounter", clk="pre_out")}
+{instance(setup, "xscnt", "scounter", clk="pre_out")}
+{instance(setup, "xrt", "retime", d="div", clk="clk_rt", q="div_clk")}
+{instance(setup, "xdtc", "dtc", **{"in": "div_clk", "out": "fb"}, **{f"c{k}": "0" for k in range(7)})}
+{instance(setup, "xout", "outbuf", **{"in": "clk_oc", "out": "clk_out"})}
+{word("p", DIVIDER_P, 4, vdd)}
+{word("s", DIVIDER_S, 2, vdd)}
+{word("trim", 32, 6, vdd)}
+Cload clk_out 0 100f
+{wires("clk_in", "ring", "clk_div", "clk_rt", "clk_oc", "mc", "pre_out", "div", "div_clk", "fb")}
+""" + control("save clk_rt div div_clk",
+              f"tran 1p {DIVIDER_STOP:.4e} 0 {period / STEPS:.4e} uic",
+              "wrdata divider.txt clk_rt div div_clk")
+
+
+def divider(setup):
+    """Retimer delay and div_clk high time from the first whole div_clk pulse.
+
+    The TSPC nodes have no operating point, so the run starts from zero and
+    the first nanosecond is not used.
+    """
+    vdd = setup.vdd
+    spice.run(setup, "divider", divider_deck(setup), end_time=DIVIDER_STOP, data="divider.txt")
+    t, columns = reached(setup, "divider.txt", DIVIDER_STOP)
+    clock = rising(t, columns["clk_rt"], vdd)
+    clock = clock[clock > 1e-9]
+    div_rise = rising(t, columns["div"], vdd)
+    up = rising(t, columns["div_clk"], vdd)
+    down = edges.crossings(t, columns["div_clk"], vdd / 2, "fall")
+    up = up[up > 1e-9]
+    if up.size == 0 or not np.any(down > up[0]):
+        raise BenchError("divider: no whole div_clk pulse after the first nanosecond")
+    rise, fall = up[0], down[down > up[0]][0]
+
+    launch = timing.launching_edge(clock, rise)
+    if not np.any((div_rise < launch) & (div_rise > launch - 1 / F_HIGH)):
+        raise BenchError("divider: div did not rise in the clock period before the retimer took it")
+    period = float(np.mean(np.diff(clock)))
+    high = (fall - rise) / period
+    if abs(high - round(high)) > 0.25 or round(high) < 2:
+        raise BenchError(f"divider: div_clk high for {high:.3f} VCO periods")
+    return {"retime_delay": rise - launch, "div_high_cycles": high}
+
+
+# ----------------------------------------------------------------------------
+# DTC
+# ----------------------------------------------------------------------------
+
+def edge_driver(source, net):
+    """Two inverters into net, the second of the retimer's output size.
+
+    The source drives the first gate directly. A resistor there made a node
+    of sub-ps time constant, on which ngspice gave up at steps of a few ps.
+    """
+    return f"""Np{net}a {net}_b {source} vdd vdd pmos_lvt l=20n nfin=2
+Nn{net}a {net}_b {source} 0 0 nmos_lvt l=20n nfin=2
+Np{net}b {net} {net}_b vdd vdd pmos_lvt l=20n nfin=3
+Nn{net}b {net} {net}_b 0 0 nmos_lvt l=20n nfin=2
+{wires(f"{net}_b", net)}"""
+
+
+def dtc_deck(setup, step):
+    vdd = setup.vdd
+    codes = " ".join(str(code) for code in range(DTC_CODES))
+    return setup.head("DTC code table", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+vdiv div_src 0 pwl(0 0 {EDGE:.4e} {vdd})
+{edge_driver("div_src", "div_clk")}
+{word("c", 0, 7, vdd)}
+
+* DTC into the pfd and sampler, both ref inputs low as in the dtc bench
+{instance(setup, "xdtc", "dtc", **{"in": "div_clk", "out": "fb"})}
+{instance(setup, "xpfd", "pfd", ref="0")}
+{instance(setup, "xbbpd", "bbpd", ref="0", t0="0", t1="0", t2="0", t3="0", t4="0", t5="vdd")}
+{wires("fb", "up", "upb", "dn", "dnb", "early")}
+""" + control(
+        "save div_clk fb",
+        f"foreach code {codes}",
+        "  let rest = $code",
+        "  let bit = 0",
+        "  while bit < 7",
+        "    let half = floor(rest/2)",
+        f"    let level = (rest - 2*half)*{vdd}",
+        "    alter vc$&bit dc = $&level",
+        "    let rest = half",
+        "    let bit = bit + 1",
+        "  end",
+        "  delete all",
+        f"  stop when v(fb) > {0.9 * vdd:.4f}",
+        f"  tran 1p {DTC_CAP:.4e} 0 {step:.4e}",
+        "  wrdata dtc_{$code}.txt div_clk fb",
+        "  destroy all",
+        "end")
+
+
+def dtc(setup):
+    """div_clk rising to fb rising at every code, each from its own operating point.
+
+    A code is settled at the operating point, as it is in the loop, where it
+    changes on the falling edge of div_clk almost a reference period ahead
+    of the edge it delays. Each run stops once fb is high. Where ngspice
+    gives up on any code at the longer step, every code is run again at the
+    shorter one, since the step moves the delay by a few tenths of a ps.
+    """
+    vdd = setup.vdd
+
+    def complete(code):
+        t, columns = wave.read_wrdata(setup.folder / f"dtc_{code}.txt")
+        return t[-1] < DTC_CAP * 0.999 and columns["fb"][-1] >= 0.9 * vdd
+
+    for name, step in zip(("dtc", "dtc_again"), DTC_STEPS):
+        for code in range(DTC_CODES):
+            (setup.folder / f"dtc_{code}.txt").unlink(missing_ok=True)
+        try:
+            spice.run(setup, name, dtc_deck(setup, step))
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or step == DTC_STEPS[-1]:
+                raise
+        if all((setup.folder / f"dtc_{code}.txt").exists() and complete(code) for code in range(DTC_CODES)):
+            break
+    else:
+        raise BenchError("dtc: fb did not rise at every code")
+
+    delays = []
+    for code in range(DTC_CODES):
+        name = f"dtc_{code}.txt"
+        t, columns = wave.read_wrdata(setup.folder / name)
+        start = rising(t, columns["div_clk"], vdd)
+        end = rising(t, columns["fb"], vdd)
+        if start.size != 1 or end.size != 1:
+            raise BenchError(f"{name}: {start.size} div_clk and {end.size} fb edges, one of each expected")
+        delays.append(float(timing.delays(start, end)[0]))
+    return {"dtc_delay": delays}
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+def vctrl_loads(setup, vdd):
+    """Everything on vctrl in the top, with the pump idle and released."""
+    return f"""{driven("en", vdd)}
+{instance(setup, "xbias", "bias")}
+vref ref_src 0 0
+rref ref_src ref {REF_R}
+vfb fb_src 0 0
+rfb fb_src fb {REF_R}
+{instance(setup, "xpfd", "pfd")}
+{instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
+{word("icp", 3, 3, vdd)}
+{word("hold", 0, 2, vdd)}
+{instance(setup, "xlpf", "lpf", out="vctrl")}
+{instance(setup, "xvwin", "vwin")}
+{logic_input("low")}
+{logic_input("high")}
+{instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
+{word("band", 0, 6, vdd)}
+{wires("ref", "fb", "up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi",
+       "ph0", "ph1", "ph2")}"""
+
+
+def logic_input(net):
+    return (f"Np{net}in {net}_in {net} vdd vdd pmos_lvt l=20n nfin=1\n"
+            f"Nn{net}in {net}_in {net} 0 0 nmos_lvt l=20n nfin=1")
+
+
+def filter_deck(setup):
+    vdd = setup.vdd
+    return setup.head("loop filter admittance", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+vctl vctrl 0 dc {vdd / 2} ac 1
+{vctrl_loads(setup, vdd)}
+""" + control("ac dec 20 1k 1g",
+              "let conductance = -real(i(vctl))",
+              "let susceptance = -imag(i(vctl))",
+              "wrdata filter.txt conductance susceptance")
+
+
+def loop_filter(setup):
+    """R1, C1 and C2 fitted to the admittance at vctrl, loads included.
+
+    The ring sits at its operating point with every phase mid-rail, so the
+    gate load of its vctrl device is taken there, not over a cycle.
+    """
+    spice.run(setup, "filter", filter_deck(setup))
+    f, columns = wave.read_wrdata(setup.folder / "filter.txt")
+    if f[0] > 1.001e3 or f[-1] < 0.999e9:
+        raise BenchError("filter.txt: the sweep does not run from 1 kHz to 1 GHz")
+    fit = impedance.fit_filter(f, columns["conductance"] + 1j * columns["susceptance"])
+    return {"r1": fit.r1, "c1": fit.c1, "c2": fit.c2}
+
+
+# ----------------------------------------------------------------------------
+# Pump currents
+# ----------------------------------------------------------------------------
+
+PUMP_SETTLE = 200e-12   # after each code step
+PUMP_WINDOW = 60e-12    # averaged
+PUMP_GAP    = 10e-12    # left before the next code step
+PUMP_STEP   = 5e-12
+PUMP_SHIFT  = 0.05      # vctrl either side of vmid for the slopes
+
+
+def pump_timeline():
+    """Edge times of the up phase, then the dn phase, each stepping every code."""
+    hold = PUMP_SETTLE + PUMP_WINDOW + PUMP_GAP
+    up_at = 50e-12
+    up_end = up_at + PUMP_CODES * hold
+    dn_at = up_end + 400e-12
+    dn_end = dn_at + PUMP_CODES * hold
+    return up_at, up_end, dn_at, dn_end, dn_end + 300e-12
+
+
+def pump_deck(setup, levels):
+    vdd = setup.vdd
+    up_at, up_end, dn_at, dn_end, stop = pump_timeline()
+    hold = PUMP_SETTLE + PUMP_WINDOW + PUMP_GAP
+
+    def pulse(rise, fall):
+        return [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+
+    # ref leads through the up phase, fb through the dn phase
+    ref = pwl([(0.0, 0.0)] + pulse(up_at, up_end + 150e-12) + pulse(dn_end, dn_end + 150e-12))
+    fb = pwl([(0.0, 0.0)] + pulse(up_end, up_end + 150e-12) + pulse(dn_at, dn_end + 150e-12))
+    bits = []
+    for bit in range(3):
+        points = [(0.0, 0.0)]
+        for phase in (up_at, dn_at):
+            for code in range(PUMP_CODES):
+                level = vdd if code >> bit & 1 else 0.0
+                at = phase + code * hold
+                points += [(at, points[-1][1]), (at + EDGE, level)]
+            at = phase + PUMP_CODES * hold + 100e-12
+            points += [(at, points[-1][1]), (at + EDGE, 0.0)]
+        bits.append(driven(f"icp{bit}", pwl(points)))
+
+    runs = []
+    for index, level in enumerate(levels):
+        runs += [f"alter vctl dc = {level:.6f}",
+                 f"tran 1p {stop:.4e} 0 {PUMP_STEP:.4e}",
+                 f"wrdata pump_{index}.txt i(vctl) up dn",
+                 "destroy all"]
+    return setup.head("pump currents", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+vctl vctrl 0 {levels[0]}
+{driven("en", vdd)}
+{instance(setup, "xbias", "bias")}
+vref ref_src 0 {ref}
+rref ref_src ref {REF_R}
+vfb fb_src 0 {fb}
+rfb fb_src fb {REF_R}
+{instance(setup, "xpfd", "pfd")}
+{instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
+{chr(10).join(bits)}
+{word("hold", 0, 2, vdd)}
+{wires("ref", "fb", "up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}
+""" + control("save i(vctl) up dn", *runs)
+
+
+def pump_currents(setup):
+    """Up and down currents at every code, at vmid and vmid -+ 50 mV.
+
+    The PFD holds up (or dn) high while the code steps, with the other input
+    held back, so each current is a plateau averaged once the code settles.
+    """
+    vdd = setup.vdd
+    vmid = vdd / 2
+    levels = [vmid, vmid - PUMP_SHIFT, vmid + PUMP_SHIFT]
+    up_at, up_end, dn_at, dn_end, stop = pump_timeline()
+    hold = PUMP_SETTLE + PUMP_WINDOW + PUMP_GAP
+    spice.run(setup, "pump", pump_deck(setup, levels))
+
+    found = []
+    for index in range(len(levels)):
+        t, columns = reached(setup, f"pump_{index}.txt", stop)
+        current = columns["i(vctl)"]
+        for name, start, sign in (("up", up_at, 1), ("dn", dn_at, -1)):
+            line = columns[name]
+            for code in range(PUMP_CODES):
+                end = start + (code + 1) * hold - PUMP_GAP
+                inside = (t > end - PUMP_WINDOW) & (t < end)
+                if np.any(line[inside] < vdd / 2):
+                    raise BenchError(f"pump_{index}.txt: {name} not held high at code {code}")
+                found.append(sign * pump.charge(t, current, end - PUMP_WINDOW, end) / PUMP_WINDOW)
+    table = np.asarray(found).reshape(len(levels), 2, PUMP_CODES)
+    if np.any(table <= 0):
+        raise BenchError("pump: a current flows the wrong way")
+    slopes = (table[2] - table[1]) / (2 * PUMP_SHIFT)
+    return {
+        "pump_up": table[0, 0].tolist(),
+        "pump_dn": table[0, 1].tolist(),
+        "pump_up_slope": slopes[0].tolist(),
+        "pump_dn_slope": slopes[1].tolist(),
+    }
+
+
+def leak_deck(setup):
+    vdd = setup.vdd
+    return setup.head("pump leakage at rest", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+vctl vctrl 0 {vdd / 2}
+{driven("en", vdd)}
+{instance(setup, "xbias", "bias")}
+vref ref_src 0 0
+rref ref_src ref {REF_R}
+vfb fb_src 0 0
+rfb fb_src fb {REF_R}
+{instance(setup, "xpfd", "pfd")}
+{instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
+{word("icp", 3, 3, vdd)}
+{word("hold", 0, 2, vdd)}
+{wires("ref", "fb", "up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}
+""" + control("op", "let leak = i(vctl)", "let pulses = max(v(up), v(dn))",
+              'echo "leak = $&leak"', 'echo "pfd_out = $&pulses"')
+
+
+def leakage(setup):
+    """Current into vctrl at vmid and code 3 with the PFD at rest."""
+    text = spice.run(setup, "leak", leak_deck(setup))
+    if spice.printed(text, "pfd_out") > 0.1 * setup.vdd:
+        raise BenchError("leak: the PFD did not rest with up and dn low")
+    return spice.printed(text, "leak")
+
+
+# ----------------------------------------------------------------------------
+# Window comparators and hold
+# ----------------------------------------------------------------------------
+
+def window_deck(setup):
+    vdd = setup.vdd
+    return setup.head("window comparator sweep", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+vctl vctrl 0 {vdd / 2}
+{driven("en", vdd)}
+{instance(setup, "xbias", "bias")}
+{instance(setup, "xvwin", "vwin")}
+{logic_input("low")}
+{logic_input("high")}
+{wires("ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi", "low", "high")}
+""" + control("save low high", f"dc vctl 0.05 {vdd - 0.05:.4f} 1m", "wrdata window.txt low high")
+
+
+def hold_deck(setup):
+    vdd = setup.vdd
+    lines = []
+    for hold in range(1, HOLD_WORDS):
+        lines += [f"alter vhold0 dc = {vdd if hold & 1 else 0}",
+                  f"alter vhold1 dc = {vdd if hold & 2 else 0}",
+                  "op",
+                  "let level = v(vctrl)",
+                  "let pulses = max(v(up), v(dn))",
+                  f'echo "hold_{hold} = $&level"',
+                  f'echo "pfd_out_{hold} = $&pulses"']
+    return setup.head("vctrl hold levels", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+{vctrl_loads(setup, vdd)}
+""" + control(*lines)
+
+
+def window_and_hold(setup):
+    """vwin trip points from a DC sweep, and the held vctrl at hold words 1 to 3.
+
+    A hold level is the settled operating point of the open loop, the pump's
+    buffer driving the filter and every other load on vctrl.
+    """
+    vdd = setup.vdd
+    spice.run(setup, "window", window_deck(setup))
+    sweep, columns = wave.read_wrdata(setup.folder / "window.txt")
+    if sweep[0] > 0.0501 or sweep[-1] < vdd - 0.0501:
+        raise BenchError("window.txt: the sweep stopped short")
+    low = threshold.trip_point(sweep, columns["low"], vdd / 2)
+    high = threshold.trip_point(sweep, columns["high"], vdd / 2)
+    if not (columns["low"][0] > vdd / 2 > columns["low"][-1]
+            and columns["high"][0] < vdd / 2 < columns["high"][-1]):
+        raise BenchError("window: low or high flags the wrong side")
+
+    text = spice.run(setup, "hold", hold_deck(setup))
+    levels = [math.nan]
+    for hold in range(1, HOLD_WORDS):
+        if spice.printed(text, f"pfd_out_{hold}") > 0.1 * vdd:
+            raise BenchError(f"hold {hold}: the PFD did not rest with up and dn low")
+        levels.append(spice.printed(text, f"hold_{hold}"))
+    return {"vwin_low": low, "vwin_high": high, "hold_levels": levels}
+
+
+# ----------------------------------------------------------------------------
+# Phase detector and sampler
+# ----------------------------------------------------------------------------
+
+# fb comes from a copy of the DTC's two restoring inverters, driven by a
+# ramp as the DTC's own ramp drives them. The DTC itself remembers its last
+# edge for about a nanosecond and runs up to 9 ps fast at these short
+# cycles. A DC source in series with the ramp moves the fb edge by a known
+# time, which the control script sets between cycles.
+CYCLE       = 350e-12
+RAMP        = 120e-12
+RAMP_AT     = 10e-12
+FB_HIGH     = 150e-12
+REF_HIGH    = 100e-12
+PHASE_STEP  = 2e-12     # ngspice gave up at 3 ps on a nearly balanced decision
+FB_GUESS    = 12e-12    # ramp middle to fb, a first guess
+OFFSET_SKEWS = (-6e-12, -2e-12, 2e-12, 6e-12)
+TRIM_ORDER  = (32, 0, 63, 16, 48)
+TRIM_GUESS  = 0.28e-12  # threshold step a trim code, a first guess
+RESOLUTION  = 0.15e-12  # sampler threshold bracket, as asked
+GAP_LIMIT   = 0.5e-12   # and as measured at the pins
+WARM_UP     = 2         # cycles before the first one used
+STOP_EARLY  = 10e-12    # each cycle's pause, ahead of its end
+
+
+def pulses(vdd, first, rise, high, count):
+    """count pulses, one a cycle, each rising from first over rise."""
+    points = [(0.0, 0.0)]
+    for k in range(count):
+        start = k * CYCLE + first
+        points += [(start, 0.0), (start + rise, vdd), (start + rise + high, vdd),
+                   (start + rise + high + EDGE, 0.0)]
+    return pwl(points)
+
+
+def phase_deck(setup, pump_on, cycles, script):
+    vdd = setup.vdd
+    ref_at = RAMP_AT + RAMP / 2 + FB_GUESS - EDGE / 2
+    pump_lines = ""
+    if pump_on:
+        pump_lines = f"""
+* pump at code 3, vctrl held at vmid
+vctl vctrl 0 {vdd / 2}
+{instance(setup, "xbias", "bias")}
+{instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
+{word("icp", 3, 3, vdd)}
+{word("hold", 0, 2, vdd)}
+{wires("ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}"""
+    return setup.head("phase detector and sampler", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
+vdd vdd 0 {vdd}
+{driven("en", vdd)}
+
+* reference through its source impedance
+vref ref_src 0 {pulses(vdd, ref_at, EDGE, REF_HIGH, cycles)}
+rref ref_src ref {REF_R}
+
+* fb from the DTC's restoring stages
+vramp fb_ramp 0 {pulses(vdd, RAMP_AT, RAMP, FB_HIGH, cycles)}
+vskew fb_src fb_ramp dc 0
+Npfba fb_b fb_src vdd vdd pmos_lvt l=20n nfin=3
+Nnfba fb_b fb_src 0 0 nmos_lvt l=20n nfin=3
+Npfbb fb fb_b vdd vdd pmos_lvt l=20n nfin=3
+Nnfbb fb fb_b 0 0 nmos_lvt l=20n nfin=3
+
+* pfd and sampler on ref and fb
+{instance(setup, "xpfd", "pfd")}
+{instance(setup, "xbbpd", "bbpd")}
+{word("t", 32, 6, vdd)}
+{logic_input("early")}
+{wires("ref", "fb_b", "fb", "up", "upb", "dn", "dnb", "early")}
+{pump_lines}
+""" + control(*script)
+
+
+def advance(limit):
+    """Run on to the end of the next cycle and count it.
+
+    Stops set before a run starts are missed after a few resumes, so each
+    cycle's stop is set just before it, on a time already passed at the
+    next timepoint.
+    """
+    return ["delete all",
+            f"let until = (cycle + 1)*{CYCLE:.4e} - {STOP_EARLY:.4e}",
+            "stop when time > $&until",
+            "resume",
+            "let cycle = cycle + 1",
+            "let now = time[length(time) - 1]",
+            f"if now < until or now > until + {STOP_EARLY:.4e} or cycle > {limit}",
+            '  echo "error: cycle $&cycle ended at $&now"',
+            "  quit 1",
+            "end"]
+
+
+def skew_script(vdd, stop, limit):
+    """Warm-up cycles at no offset, and the skew of the last as s0.
+
+    The first cycle leaves the operating point and runs off the steady
+    skew, so it is not used.
+    """
+    script = [f"let until = {CYCLE - STOP_EARLY:.4e}",
+              "stop when time > $&until",
+              f"tran 1p {stop:.4e} 0 {PHASE_STEP:.4e}",
+              "let cycle = 1"]
+    for _ in range(WARM_UP - 1):
+        script += advance(limit)
+    return script + [
+        f"let vhalf = {vdd / 2}",
+        f"let scale = {vdd / RAMP:.6e}",
+        "let tref = -1",
+        "let tfb = -1",
+        f"meas tran tref when v(ref)=$&vhalf rise={WARM_UP}",
+        f"meas tran tfb when v(fb)=$&vhalf rise={WARM_UP}",
+        "if tref < 0 or tfb < 0",
+        '  echo "error: no ref or fb edge in the warm-up"',
+        "  quit 1",
+        "end",
+        "let s0 = tfb - tref"]
+
+
+def cycles_of(setup, t, columns, count):
+    """Start, end and the one ref and fb edge of every cycle after the warm-up.
+
+    A cycle is taken from one pause to the next.
+    """
+    vdd = setup.vdd
+    ref = rising(t, columns["ref"], vdd)
+    fb = rising(t, columns["fb"], vdd)
+    found = []
+    for k in range(WARM_UP, count):
+        start, end = k * CYCLE - STOP_EARLY, min((k + 1) * CYCLE - STOP_EARLY, t[-1])
+        ref_in = ref[(ref > start) & (ref < end)]
+        fb_in = fb[(fb > start) & (fb < end)]
+        if ref_in.size != 1 or fb_in.size != 1:
+            raise BenchError(f"cycle {k} holds {ref_in.size} ref and {fb_in.size} fb edges")
+        found.append((start, end, ref_in[0], fb_in[0]))
+    return found
+
+
+def pfd_offset(setup, leak):
+    """PFD and pump balance point and reset overlap at code 3 and vmid.
+
+    Cycles are shorter than a reference period, so the pump's leakage at
+    rest over the rest of one is added. The tail of each cycle's falling
+    edges runs into the next, which is alike.
+    """
+    cycles = WARM_UP + len(OFFSET_SKEWS)
+    stop = cycles * CYCLE
+    script = skew_script(setup.vdd, stop, cycles)
+    for skew in OFFSET_SKEWS:
+        script += [f"let volts = (s0 - ({skew:.4e}))*scale", "alter vskew dc = $&volts",
+                   *advance(cycles)]
+    script += ["wrdata phase.txt ref fb up dn i(vctl)"]
+    spice.run(setup, "phase", phase_deck(setup, True, cycles, script))
+
+    t, columns = reached(setup, "phase.txt", stop - STOP_EARLY)
+    found = cycles_of(setup, t, columns, cycles)
+    current = columns["i(vctl)"]
+    skews, charges, overlaps = [], [], []
+    for start, end, ref_at, fb_at in found:
+        charges.append(pump.charge(t, current, start, end) + leak * (T_REF - (end - start)))
+        overlaps.append(pump.overlap(t, columns["up"], columns["dn"], setup.vdd / 2, start, end))
+        skews.append(fb_at - ref_at)
+    offset = pump.zero_crossing(skews, charges)
+    if not min(skews) < offset < max(skews):
+        raise BenchError(f"pfd offset {offset * 1e12:.2f} ps lies outside the skews run")
+    reset = float(np.polyval(np.polyfit(skews, overlaps, 1), 0.0))
+
+    # charge per unit of skew: the pump's current as short pulses deliver it
+    effective = float(np.polyfit(skews, charges, 1)[0])
+    if effective <= 0:
+        raise BenchError("the pump's charge does not rise with the fb delay")
+    return {"pfd_offset": offset, "pfd_reset": reset, "pump_effective": effective}
+
+
+def sampler_script(vdd, stop, limit):
+    """Bisection on the fb skew at each trim code, one decision a cycle.
+
+    Each code starts from a guess and steps outward until the decision
+    flips, then halves the bracket down to the resolution. The thresholds
+    found only steer the guesses; the figures come from the waveforms.
+    """
+    codes = " ".join(str(code) for code in TRIM_ORDER)
+    return skew_script(vdd, stop, limit) + [
+        f"compose codes values {codes}",
+        "let found = codes*0",
+        "let index = 0",
+        "while index < length(codes)",
+        "  let code = codes[index]",
+        "  let rest = code",
+        "  let bit = 0",
+        "  while bit < 6",
+        "    let half = floor(rest/2)",
+        f"    let level = (rest - 2*half)*{vdd}",
+        "    alter vt$&bit dc = $&level",
+        "    let rest = half",
+        "    let bit = bit + 1",
+        "  end",
+
+        # guess and first width
+        "  let guess = 0",
+        "  let width = 1e-12",
+        "  if index = 1 or index = 2",
+        f"    let guess = found[0] + (code - 32)*{TRIM_GUESS:.4e}",
+        "  end",
+        "  if index > 2",
+        "    let guess = found[1] + (found[2] - found[1])*code/63",
+        "    let width = 0.4e-12",
+        "  end",
+
+        # one decision at the guess, then outward until it flips
+        "  let skew = guess",
+        "  let have_low = 0",
+        "  let have_high = 0",
+        "  let steps = 0",
+        "  while have_low = 0 or have_high = 0",
+        "    let volts = (s0 - skew)*scale",
+        "    alter vskew dc = $&volts",
+        *["  " + line for line in advance(limit)],
+        "    let steps = steps + 1",
+        "    if steps > 8",
+        '      echo "error: no flip near the guess at trim $&code"',
+        "      quit 1",
+        "    end",
+        "    let decision = v(early)[length(time) - 1]",
+        "    if decision > vhalf",
+        "      let low = skew",
+        "      let have_low = 1",
+        "      let skew = skew + width",
+        "    else",
+        "      let high = skew",
+        "      let have_high = 1",
+        "      let skew = skew - width",
+        "    end",
+        "  end",
+
+        # halve the bracket
+        f"  while high - low > {RESOLUTION:.4e}",
+        "    let skew = (low + high)/2",
+        "    let volts = (s0 - skew)*scale",
+        "    alter vskew dc = $&volts",
+        *["  " + line for line in advance(limit)],
+        "    let decision = v(early)[length(time) - 1]",
+        "    if decision > vhalf",
+        "      let low = skew",
+        "    else",
+        "      let high = skew",
+        "    end",
+        "  end",
+        "  let found[index] = (low + high)/2",
+        "  let index = index + 1",
+        "end",
+        'echo "sampler_cycles = $&cycle"',
+        "wrdata sampler.txt ref fb early t0 t1 t2 t3 t4 t5"]
+
+
+def sampler(setup):
+    """Sampler threshold at the trim codes of TRIM_ORDER, linear between them."""
+    vdd = setup.vdd
+    limit = WARM_UP + 10 * len(TRIM_ORDER)
+    stop = limit * CYCLE
+    text = spice.run(setup, "sampler",
+                     phase_deck(setup, False, limit, sampler_script(vdd, stop, limit)))
+    used = int(spice.printed(text, "sampler_cycles"))
+    t, columns = reached(setup, "sampler.txt", used * CYCLE - STOP_EARLY)
+
+    decisions = {}
+    for start, end, ref_at, fb_at in cycles_of(setup, t, columns, used):
+        at = end - 1e-12
+        code = sum(int(np.interp(at, t, columns[f"t{bit}"]) > vdd / 2) << bit for bit in range(6))
+        early = int(np.interp(at, t, columns["early"]) > vdd / 2)
+        decisions.setdefault(code, []).append((fb_at - ref_at, early))
+    if sorted(decisions) != sorted(TRIM_ORDER):
+        raise BenchError(f"sampler: decisions at trim codes {sorted(decisions)}")
+
+    codes = sorted(decisions)
+    found = []
+    for code in codes:
+        skews, early = zip(*decisions[code])
+        found.append(threshold.decision_threshold(skews, early))
+        gap = min(s for s, e in decisions[code] if not e) - max(s for s, e in decisions[code] if e)
+        if gap > GAP_LIMIT:
+            raise BenchError(f"sampler: trim {code} bracketed to {gap * 1e12:.2f} ps only")
+    return {"sampler_trim": threshold.fill_codes(codes, found, TRIM_CODES).tolist()}
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def measure_corner(setup, generated_by=None):
+    """Every block figure of the loop model at the setup's corner."""
+    vdd = setup.vdd
+    params = {
+        "corner": setup.corner,
+        "vdd": vdd,
+        "temp": float(setup.temp),
+        "rfac": float(setup.rfac),
+        "cfac": float(setup.cfac),
+        "cwire": float(setup.cwire),
+        "generated_by": generated_by or f"measure_corner in benches/blocks.py at {setup.corner}",
+        "f_ref": F_REF,
+    }
+    params.update(window_and_hold(setup))
+    params.update(loop_filter(setup))
+    params.update(dtc(setup))
+    params.update(divider(setup))
+    params.update(pump_currents(setup))
+    params.update(pfd_offset(setup, leakage(setup)))
+    params.update(sampler(setup))
+
+    window = (params["vwin_low"], params["vwin_high"])
+    params.update(tuning(setup, vdd / 2, vctrl_grid(vdd, *window), window))
+    params.update(ring_leak(setup, params["vco_bands"][len(params["vco_bands"]) // 2], vdd / 2))
+    params["noise"] = {}
+
+    for name, value in params.items():
+        if name in ("corner", "generated_by", "noise"):
+            continue
+        values = np.ravel(np.asarray(value, dtype=float))
+        if not np.all(np.isfinite(values[1:] if name == "hold_levels" else values)):
+            raise BenchError(f"{name}: non-finite figure")
+    return params
+
+
+def summary(params):
+    ps, ua = 1e12, 1e6
+    rows = [
+        ("bands in use, curves", f"{params['vco_bands']}"),
+        ("f at vmid, coarse", ", ".join(f"{b}: {f / 1e9:.3f}" for b, f in
+                                        zip(params["vco_coarse_bands"], params["vco_coarse_freq"])) + " GHz"),
+        ("retime delay", f"{params['retime_delay'] * ps:.2f} ps"),
+        ("div_clk high", f"{params['div_high_cycles']:.3f} VCO periods"),
+        ("DTC code 0, 127", f"{params['dtc_delay'][0] * ps:.2f}, {params['dtc_delay'][-1] * ps:.2f} ps"),
+        ("R1, C1, C2", f"{params['r1'] / 1e3:.3f} kOhm, {params['c1'] * 1e12:.3f} pF, {params['c2'] * 1e15:.1f} fF"),
+        ("pump up, dn at code 3", f"{params['pump_up'][3] * ua:.3f}, {params['pump_dn'][3] * ua:.3f} uA"),
+        ("pump slopes at code 3", f"{params['pump_up_slope'][3] * ua:.3f}, {params['pump_dn_slope'][3] * ua:.3f} uA/V"),
+        ("pfd reset, offset", f"{params['pfd_reset'] * ps:.2f}, {params['pfd_offset'] * ps:.3f} ps"),
+        ("pump effective at code 3", f"{params['pump_effective'] * ua:.3f} uA"),
+        ("ring current onto vctrl", f"{params['vctrl_leak'] * 1e9:.3f} nA"),
+        ("sampler at trim 0, 32, 63", ", ".join(f"{params['sampler_trim'][c] * ps:.3f}" for c in (0, 32, 63)) + " ps"),
+        ("vwin low, high", f"{params['vwin_low']:.4f}, {params['vwin_high']:.4f} V"),
+        ("hold 1, 2, 3", ", ".join(f"{v:.4f}" for v in params["hold_levels"][1:]) + " V"),
+    ]
+    width = max(len(name) for name, _ in rows)
+    return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="hand run at tt, ss or ff, outside signoff")
+    parser.add_argument("--out", help="run folder, build/blocks/CORNER by default")
+    parser.add_argument("--write", help="corner parameter file to write")
+    args = parser.parse_args()
+
+    setup = spice.Setup(args.corner, out=args.out or f"build/blocks/{args.corner or 'tt'}")
+    command = " ".join([PYTHON, "benches/blocks.py", *sys.argv[1:]])
+    before = os.times()
+    params = measure_corner(setup, command)
+    after = os.times()
+    own = (after.user + after.system) - (before.user + before.system)
+
+    if args.write:
+        from model.params import CornerParams
+        CornerParams(**params).save(args.write)
+    print(summary(params))
+    print(f"ngspice CPU {setup.cpu:.1f} s, Python {own:.1f} s, at {setup.corner}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as error:
+        print(f"block measurements failed: {error}", file=sys.stderr)
+        sys.exit(1)
