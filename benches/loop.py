@@ -9,6 +9,7 @@ $SIGNOFF_NETLIST. By hand, --corner builds both from the kit and circuits/.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -20,7 +21,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import blocks  # noqa: E402
+import loop_settle  # noqa: E402
+import spice  # noqa: E402
 from measure import counts, edges, lock, wave  # noqa: E402
+from model import replay as model_replay  # noqa: E402
+from model.params import CornerParams  # noqa: E402
+from spice import BLOCKS, BenchError  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Frequency plan and lock rule
@@ -32,142 +39,59 @@ N_INT, K, M = 25, 3, 5
 F_OUT = (N_INT + K / M) * F_REF
 T_VCO = 1 / F_OUT
 
-PHASE_STEP = 15e-12       # fb leads ref by this much at the start
+PHASE_STEP = 10e-12       # fb leads ref by this much at the start
 LOCK_CYCLES = 32          # reference cycles judged at the end
-PHASE_BAND = 8e-12        # |fb - ref| allowed over those cycles
-PROBE_EDGES = 20          # fb edges that the reference follows at start
-EN_AT = 40e-9             # logic programmed with the analog held off
-SETTLE = 1.2e-6           # settling run after the first reference edge
+PHASE_BAND = 2e-12        # |fb - ref| allowed over those cycles
+PROBE_EDGES = 9           # fb edges that the reference follows at start
+SETTLE = 0.43e-6          # settling run from the first reference edge
 LOGIC_R = "1k"            # output resistance of the logic's drivers
 STEP = 2.5e-12            # largest time step, 50 a VCO cycle
 WHOLE_RUN = ("tt",)       # corners where the whole settling run fits its minutes
 CHECK_CYCLES = 10         # cycles of the short transistor check elsewhere
+REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
 
-BLOCKS = ["bias", "vco", "vcobuf", "prescaler", "pcounter", "scounter", "retime", "dtc",
-          "pfd", "cp", "lpf", "vwin", "bbpd", "outbuf", "dccdet", "dcccmp"]
+# Start-up. The logic is clocked fast for its first cycles, so the reset
+# hold at vmid is released within about 0.1 ns and barely moves the preset
+# vctrl; the oscillator starts afterwards, and vctrl is let go CLAMP_LEAD
+# before the first reference edge.
+BURST_PERIOD = 10e-12
+BURST_CYCLES = 40
+EN_AT = 1e-9
+CLAMP_LEAD = 0.3e-9
 
-CORNERS = {
-    "tt": ("TT", 0.70, 25, 1.0),
-    "ss": ("SS", 0.665, 105, 1.2),
-    "ff": ("FF", 0.735, 0, 0.8),
-}
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# Corner, cells and ngspice
-# ----------------------------------------------------------------------------
-
-class Setup:
-    def __init__(self, args):
-        if os.environ.get("SIGNOFF_HEADER") and not args.corner:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        else:
-            self.folder = Path(args.out or f"build/loop/{args.corner}").resolve()
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.corner = args.corner or "tt"
-            models, self.vdd, temp, spread = CORNERS[self.corner]
-            pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-            self.header = (f".include {pdk}/asap7/models/ngspice/7nm_{models}.pm\n"
-                           f".option seed=1\n.temp {temp}\n.param vdd={self.vdd}\n"
-                           f".param rfac={spread} cfac={spread} cwire=0.15e-15\n")
-            self.cells = "".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in BLOCKS
-                                 if (ROOT / "circuits" / f"{name}.sp").exists())
-            init = self.folder / "init"
-            init.mkdir(exist_ok=True)
-            (init / ".spiceinit").write_text(
-                f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-            os.environ["SPICE_USERINIT_DIR"] = str(init)
-        asked = [name for name in (args.behavioural or "").split(",") if name]
-        self.behavioural = [name for name in asked if not name.startswith("-") and name != "all"]
-        if "all" in asked:
-            self.behavioural = [name for name in BLOCKS if name != "lpf"]
-        self.behavioural = [name for name in self.behavioural if f"-{name}" not in asked]
-        (self.folder / "header.sp").write_text(self.header)
-        (self.folder / "cells.sp").write_text(self.stand_ins() + self.cells)
-
-    def stand_ins(self):
-        """Behavioural blocks go first, since ngspice keeps a subcircuit's first definition."""
-        if not self.behavioural:
-            return ""
-        text = (ROOT / "benches/behavioural/models.sp").read_text()
-        kept = [line for line in text.splitlines() if line.lower().startswith(".model")]
-        for name in self.behavioural:
-            found = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends {name}\b", text)
-            if not found:
-                raise BenchError(f"no behavioural model of {name}")
-            kept.append(found[0])
-        build = ROOT / "build/behavioural"
-        subprocess.run(["bash", str(ROOT / "benches/behavioural/build.sh"), str(build)], check=True,
-                       stdout=subprocess.DEVNULL)
-        for library in build.glob("*.so"):
-            target = self.folder / library.name
-            if not target.exists():
-                target.symlink_to(library)
-        return "\n".join(kept) + "\n"
-
-
-def ngspice(setup, name, deck, end_time):
-    """Run one deck in the bench folder; fail unless it reached end_time."""
-    path = setup.folder / f"{name}.sp"
-    path.write_text(deck)
-    log = setup.folder / f"{name}.log"
-    before = os.times()
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, stdout=stream,
-                              stderr=subprocess.STDOUT)
-    after = os.times()
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    text = log.read_text(errors="replace")
-    bad = re.search(r"(?m)^.*(Error|ERROR|aborted|Timestep too small|Fatal).*$", text)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else done.returncode}); see {log}")
-    if "d_cosim" in deck and "loop_ctrl: preset entry" not in text:
-        raise BenchError(f"{name}: the logic never made its preset entry; see {log}")
-    data = setup.folder / f"{name}.txt"
-    t, columns = wave.read_wrdata(data)
-    if t[-1] < end_time * 0.999:
-        raise BenchError(f"{name}: stopped at {t[-1]:.4g} s before {end_time:.4g} s; see {log}")
-    return t, columns, cpu
-
-
-def deck_head(setup, title):
-    return (f"* {title}, {setup.corner}\n"
-            f".include header.sp\n.include cells.sp\n.include {ROOT}/circuits/doura.sp\n"
-            f".option method=trap\n")
-
-
-def bits(name, value, width, vdd):
-    return "\n".join(f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}"
-                     for bit in range(width))
-
-
-def frequency(t, v, vdd, skip):
-    rising = edges.crossings(t, v, vdd / 2, "rise")
-    rising = rising[rising > skip]
-    if len(rising) < 4:
-        raise BenchError("the oscillator did not run")
-    return edges.frequency(rising)
+# Pump code rule of the logic: the code k whose D (4 + k) lies nearest the
+# target on a log scale, D being the difference of the div_clk counts over
+# KVCO_WINDOW reference cycles at vmid + vdd/14 and vmid - vdd/14.
+KVCO_WINDOW = 512
+KVCO_TARGET = 100
 
 
 # ----------------------------------------------------------------------------
-# Presets: band and vctrl for 8.0 GHz, DTC gain
+# Runs
 # ----------------------------------------------------------------------------
 
-def vco_deck(setup, band, vctrl):
+def transient(setup, name, deck, end_time):
+    """Run a deck that writes NAME.txt and return its waveforms."""
+    spice.run(setup, name, deck, end_time)
+    return wave.read_wrdata(setup.folder / f"{name}.txt")
+
+
+def rising(t, columns, name, vdd):
+    return edges.crossings(t, columns[name], vdd / 2, "rise")
+
+
+# ----------------------------------------------------------------------------
+# Presets: band, vctrl for 8.0 GHz, local K_vco, pump code, DTC gain
+# ----------------------------------------------------------------------------
+
+def vco_deck(setup, band, vctrl, loaded=True):
     vdd = setup.vdd
-    return deck_head(setup, "oscillator preset") + f"""
+    counters = LOADS if loaded else ""
+    return setup.head("oscillator preset") + f"""
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 20p 0 40p {vdd})
 vctl vctrl 0 {vctrl}
-{bits("band", band, 6, vdd)}
+{spice.bits("band", band, 6, vdd)}
 vmc mc 0 0
 vp p 0 0
 vtr trim 0 {vdd}
@@ -176,9 +100,10 @@ xbuf ph0 clk_div clk_rt clk_oc vdd 0 vcobuf
 xpre clk_div mc pre_out vdd 0 prescaler
 xrt p clk_rt q vdd 0 retime
 xout clk_oc p p p p p trim out vdd 0 outbuf
+{counters}
 .control
 save v(clk_rt)
-tran 1p 5n uic
+tran 1p 4n 0 1p uic
 set wr_singlescale
 set wr_vecnames
 wrdata vco.txt v(clk_rt)
@@ -187,51 +112,79 @@ wrdata vco.txt v(clk_rt)
 """
 
 
-def vco_frequency(setup, band, vctrl, known={}):
-    if (band, vctrl) not in known:
+# The counters and the top's wire loads move the ring by about 0.06 %, which
+# matters for vctrl but not for the band.
+LOADS = """xpcnt pre_out p p p p div vdd 0 pcounter
+xscnt pre_out div p p smc vdd 0 scounter
+cwph0 ph0 0 {cwire}
+cwph1 ph1 0 {cwire}
+cwph2 ph2 0 {cwire}
+cwdiv clk_div 0 {cwire}
+cwrt clk_rt 0 {cwire}
+cwoc clk_oc 0 {cwire}
+cwpre pre_out 0 {cwire}"""
+
+
+def vco_frequency(setup, band, vctrl, loaded=True, known={}):
+    key = (band, round(vctrl, 6), loaded)
+    if key not in known:
         # the band bank's switch nodes start at 0 V under uic and settle in about 1.5 ns
-        t, columns, _ = ngspice(setup, "vco", vco_deck(setup, band, vctrl), 5e-9)
-        known[band, vctrl] = frequency(t, columns["v(clk_rt)"], setup.vdd, 2.5e-9)
-    return known[band, vctrl]
+        t, columns = transient(setup, "vco", vco_deck(setup, band, vctrl, loaded), 4e-9)
+        rises = rising(t, columns, "v(clk_rt)", setup.vdd)
+        rises = rises[rises > 2.5e-9]
+        if len(rises) < 4:
+            raise BenchError(f"band {band}, vctrl {vctrl:.3f} V: the oscillator did not run")
+        known[key] = edges.frequency(rises)
+    return known[key]
 
 
 def preset_band(setup):
-    """Binary search of the band at vctrl = vdd/2, as the band search does."""
+    """Binary search of the band at vctrl = vdd/2; a higher code is slower."""
     vmid = setup.vdd / 2
-    low, high = vco_frequency(setup, 0, vmid), vco_frequency(setup, 63, vmid)
-    rising = high > low
     lo, hi = 0, 63
     while hi - lo > 1:
         mid = (lo + hi) // 2
-        above = vco_frequency(setup, mid, vmid) > F_OUT
-        if above == rising:
-            hi = mid
-        else:
+        if vco_frequency(setup, mid, vmid, loaded=False) > F_OUT:
             lo = mid
-    best = min((lo, hi), key=lambda band: abs(vco_frequency(setup, band, vmid) - F_OUT))
-    return best
+        else:
+            hi = mid
+    return min((lo, hi), key=lambda band: abs(vco_frequency(setup, band, vmid, False) - F_OUT))
 
 
-def preset_vctrl(setup, band):
-    """vctrl for 8.0 GHz in the preset band, by the secant through two points."""
-    v1, v2 = setup.vdd / 2 - 0.05, setup.vdd / 2 + 0.05
-    f1, f2 = vco_frequency(setup, band, v1), vco_frequency(setup, band, v2)
-    slope = (f2 - f1) / (v2 - v1)
-    if slope <= 0:
+def tuning_points(setup, band):
+    """f at the hold presets vmid - vdd/14, vmid and vmid + vdd/14."""
+    volts = setup.vdd / 2 + np.array([-1, 0, 1]) * setup.vdd / 14
+    hertz = np.array([vco_frequency(setup, band, v) for v in volts])
+    if np.any(np.diff(hertz) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vctrl")
-    vctrl = v1 + (F_OUT - f1) / slope
-    if not 0.15 <= vctrl <= setup.vdd - 0.15:
-        raise BenchError(f"band {band}: 8.0 GHz needs vctrl = {vctrl:.3f} V, outside the window")
-    return vctrl, slope
+    return volts, hertz
+
+
+def preset_vctrl(setup, band, volts, hertz):
+    """vctrl for 8.0 GHz on the parabola through the three points. The
+    reference takes the probe's own period, so what error is left here is no
+    frequency step."""
+    curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
+    roots = [root.real for root in (curve - F_OUT).roots()
+             if abs(root.imag) < 1e-9 and 0.15 <= root.real <= setup.vdd - 0.15]
+    if not roots:
+        raise BenchError(f"band {band}: 8.0 GHz lies outside the window")
+    return min(roots, key=lambda root: abs(root - setup.vdd / 2))
+
+
+def pump_code(slope, vdd, ratio=N_INT + K / M):
+    """The logic's rule, applied to the counts that the slope would give."""
+    difference = KVCO_WINDOW * slope * (vdd / 7) / (ratio * F_REF)
+    return min(range(8), key=lambda code: abs(math.log(difference * (4 + code) / KVCO_TARGET)))
 
 
 def dtc_deck(setup, code):
     vdd = setup.vdd
-    return deck_head(setup, "DTC gain") + f"""
+    return setup.head("DTC gain") + f"""
 vdd vdd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} 100p 15p 15p 400p 1n)
 rsrc src din 500
-{bits("c", code, 7, vdd)}
+{spice.bits("c", code, 7, vdd)}
 vz z 0 0
 xdtc din c0 c1 c2 c3 c4 c5 c6 fb vdd 0 dtc
 xpfd z fb up upb dn dnb vdd 0 pfd
@@ -248,12 +201,31 @@ wrdata dtc.txt v(din) v(fb)
 
 
 def dtc_delay(setup, code):
-    t, columns, _ = ngspice(setup, "dtc", dtc_deck(setup, code), 1.6e-9)
-    start = edges.crossings(t, columns["v(din)"], setup.vdd / 2, "rise")
-    out = edges.crossings(t, columns["v(fb)"], setup.vdd / 2, "rise")
+    t, columns = transient(setup, "dtc", dtc_deck(setup, code), 1.6e-9)
+    start = rising(t, columns, "v(din)", setup.vdd)
+    out = rising(t, columns, "v(fb)", setup.vdd)
     if len(start) < 2 or len(out) < 2:
         raise BenchError(f"DTC code {code}: no rising edge at fb")
     return out[1] - start[1]
+
+
+def presets(setup):
+    band = preset_band(setup)
+    volts, hertz = tuning_points(setup, band)
+    slope = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
+    vctrl = preset_vctrl(setup, band, volts, hertz)
+    lsb = (dtc_delay(setup, 127) - dtc_delay(setup, 0)) / 127
+    gain = T_VCO / lsb
+    chosen = {"band": band, "icp": pump_code(slope, setup.vdd), "g": int(round(gain * 256)),
+              "vctrl": vctrl, "tuning": (volts, hertz)}
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_kvco_local_ghz_per_v = {slope / 1e9:.3f}")
+    print(f"preset_icp_code = {chosen['icp']}")
+    print(f"preset_dtc_gain_codes = {gain:.2f}")
+    print(f"preset_cpu_s = {setup.cpu:.1f}")
+    sys.stdout.flush()
+    return chosen
 
 
 # ----------------------------------------------------------------------------
@@ -263,34 +235,80 @@ def dtc_delay(setup, code):
 CONTROL = ["band5", "band4", "band3", "band2", "band1", "band0", "p3", "p2", "p1", "p0", "s1", "s0",
            "c6", "c5", "c4", "c3", "c2", "c1", "c0", "icp2", "icp1", "icp0", "t5", "t4", "t3", "t2", "t1", "t0",
            "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "o4", "o3", "o2", "o1", "o0", "hold1", "hold0",
-           "dcc_az", "dcc_clk", "locked", "lol", "cal_fail", "search_fail"]
+           "dcc_az", "dcc_clk", "locked", "lol", "cal_fail", "search_fail", "slow_hold"]
+
+# Status flags and slow_hold, whose slow path is not built yet, see a light load.
+FLAGS = ("locked", "lol", "cal_fail", "search_fail", "slow_hold")
 TOP_PORTS = ("ref en band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 s0 s1 c0 c1 c2 c3 c4 c5 c6 "
              "icp0 icp1 icp2 hold0 hold1 t0 t1 t2 t3 t4 t5 trim0 trim1 trim2 trim3 trim4 trim5 "
              "dcc_az dcc_clk o0 o1 o2 o3 o4 div_clk fb early low high dcc_q vctrl clk_out vdd 0")
+CODE_BITS = [f"v(c{bit})" for bit in range(7)]
+
+# Idle state of the PFD, the retimer's output and the DTC with div_clk low
+# and code 0.
+# From a plain uic start these nodes rise from 0 V, fb then glitches high
+# before the ring runs, and the PFD holds dn until the first reference edge.
+IDLE = [("xdut.xpfd.armu", 1), ("xdut.upb", 1), ("xdut.up", 0), ("xdut.xpfd.armd", 1),
+        ("xdut.xpfd.qbd", 1), ("xdut.dn", 0), ("xdut.dnb", 1), ("xdut.xpfd.both", 0),
+        ("xdut.xpfd.rstb", 1), ("xdut.xpfd.rst", 0), ("div_clk", 0),
+        # the buffer's outputs high with the ring stopped, and the retimer
+        # evaluated with d low, so that no clock edge reaches it at the start
+        ("xdut.xvcobuf.mid", 1), ("xdut.xvcobuf.drv", 0), ("xdut.clk_rt", 1), ("xdut.clk_div", 1),
+        ("xdut.clk_oc", 1), ("xdut.xrt.xp", 1), ("xdut.xrt.x", 1), ("xdut.xrt.y", 0),
+        ("xdut.xrt.yn", 0), ("xdut.xrt.qb", 1), ("xdut.xrt.qn", 0),
+        ("xdut.xdtc.inb", 1), ("xdut.xdtc.ramp", 0), ("xdut.xdtc.outb", 1), ("fb", 0),
+        # the DTC's line drivers at code 0: each line's swing couples onto the ramp
+        *[(f"xdut.xdtc.cb{bit}", 1) for bit in range(7)],
+        *[(f"xdut.xdtc.line{bit}", 0) for bit in range(7)]]
 
 
-def loop_deck(setup, presets, stop, reference, forced=None, save=(), step=STEP):
+def logic_clock(stop, vdd, rise=2e-12):
+    """ref_clk of the logic: a fast burst for reset and the first writes, then T_REF."""
+    points = [(0.0, 0.0)]
+    at = BURST_PERIOD
+    for _ in range(BURST_CYCLES):
+        points += [(at, 0.0), (at + rise, vdd), (at + BURST_PERIOD / 2, vdd),
+                   (at + BURST_PERIOD / 2 + rise, 0.0)]
+        at += BURST_PERIOD
+    at += T_REF / 2
+    while at < stop:
+        points += [(at, 0.0), (at + 20e-12, vdd), (at + T_REF / 2, vdd), (at + T_REF / 2 + 20e-12, 0.0)]
+        at += T_REF
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), step=STEP):
     vdd = setup.vdd
-    band, icp, gain, vctrl = presets["band"], presets["icp"], presets["g"], presets["vctrl"]
     args = " ".join(f'"+{key}={value}"' for key, value in
-                    (("nint", N_INT), ("k", K), ("m", M), ("band", band), ("icp", icp), ("g", gain),
-                     ("bbtrim", 32), ("window", LOCK_CYCLES)))
-    drivers = "\n".join(f"r{name} a_{name} {name} {LOGIC_R}" for name in CONTROL if name not in
-                        ("locked", "lol", "cal_fail", "search_fail"))
-    flags = "\n".join(f"r{name} a_{name} 0 100k" for name in ("locked", "lol", "cal_fail", "search_fail"))
-    if forced is None:
-        start = f".ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}"
-    else:
-        start = f"vforce vctrl 0 {forced}"
+                    (("nint", N_INT), ("k", K), ("m", M), ("band", chosen["band"]),
+                     ("icp", chosen["icp"]), ("g", chosen["g"]), ("bbtrim", 32),
+                     ("window", LOCK_CYCLES)))
+    drivers = "\n".join(f"r{line} a_{line} {line} {LOGIC_R}" for line in CONTROL if line not in FLAGS)
+    flags = "\n".join(f"r{line} a_{line} 0 100k" for line in FLAGS)
+    vctrl = chosen["vctrl"]
+    start = ".ic " + " ".join(f"v({node})={vdd if high else 0}" for node, high in IDLE)
+    start += f"\n.ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}"
+
+    # The ring starts from a symmetric state, every phase high, where the
+    # least difference between two decks moves its first edge by a cycle.
+    # vctrl is therefore clamped at its preset through the ring's start in
+    # every run, so the probe and the runs after it start alike, and is let
+    # go at release, or never in the probe.
+    let_go = stop + 1e-9 if release is None else release
+    start += f"""
+vpreset preset 0 {vctrl}
+vclamp clamp 0 pwl(0 {vdd} {let_go} {vdd} {let_go + 10e-12} 0)
+sclamp vctrl preset clamp 0 preset_clamp
+.model preset_clamp sw vt={vdd / 2} vh=0 ron=10 roff=1e15"""
     vectors = " ".join(save)
-    return deck_head(setup, "whole loop") + f"""
+    return setup.head("whole loop") + f"""
 vdd vdd 0 {vdd}
 
-* start: reset, program the logic, then run the analog
-vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0 4n 0 4.02n {vdd})
+* start: reset and program the logic, then run the analog
+vrst rst_n 0 pwl(0 {vdd} 2p {vdd} 3p 0 6p 0 7p {vdd})
 ven en_src 0 pwl(0 0 {EN_AT} 0 {EN_AT + 20e-12} {vdd})
 ren en_src en 1k
-vlogic ref_logic 0 pulse(0 {vdd} 1n 20p 20p {T_REF / 2 - 20e-12} {T_REF})
+vlogic ref_logic 0 {logic_clock(stop, vdd)}
 
 * reference through its source impedance
 vref ref_src 0 {reference}
@@ -298,56 +316,112 @@ rref ref_src ref 200
 
 * logic
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p)
+.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p)
 .model logic d_cosim simulation="ivlng" delay=10p sim_args=["loop_ctrl.vvp" {args}]
 ain [ref_logic div_clk rst_n early dcc_q low high]
 + [d_ref d_div d_rst d_early d_dccq d_low d_high] to_logic
 actrl [d_ref d_div d_rst d_early d_dccq d_low d_high]
-+ [{" ".join("d_" + name for name in CONTROL)}] logic
-aout [{" ".join("d_" + name for name in CONTROL)}]
-+ [{" ".join("a_" + name for name in CONTROL)}] from_logic
++ [{" ".join("d_" + line for line in CONTROL)}] logic
+aout [{" ".join("d_" + line for line in CONTROL)}]
++ [{" ".join("a_" + line for line in CONTROL)}] from_logic
 {drivers}
 {flags}
 
 xdut {TOP_PORTS} doura
 
 {start}
-.control
-save {vectors}
-tran 1p {stop} 0 {step} uic
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt {vectors}
-.endc
-.end
-"""
+""" + spice.transient(name, vectors, stop, step)
 
 
-def compile_logic(setup):
+def loop_run(setup, chosen, name, stop, reference, **options):
+    return logic_run(setup, name, loop_deck(setup, chosen, name, stop, reference, **options), stop)
+
+
+def logic_run(setup, name, deck, stop):
+    """Run a deck with the logic in d_cosim, which must make its preset entry."""
+    if not (setup.folder / "loop_ctrl.vvp").exists():
+        raise BenchError(f"{setup.folder}/loop_ctrl.vvp is missing; the bench compiles the logic first")
+    before = setup.cpu
+    spice.run(setup, name, deck, stop)
+    text = (setup.folder / f"{name}.log").read_text(errors="replace")
+    if "loop_ctrl: preset entry" not in text:
+        raise BenchError(f"{name}: the logic never made its preset entry; see {name}.log")
+    t, columns = wave.read_wrdata(setup.folder / f"{name}.txt")
+    return t, columns, setup.cpu - before
+
+
+def compile_logic(setup, sources=None):
     target = setup.folder / "loop_ctrl.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "benches/loop_ctrl.sv"),
-                    *map(str, sorted((ROOT / "rtl").glob("*.sv")))], check=True)
+    sources = sources or [ROOT / "benches/loop_ctrl.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)], check=True)
 
 
-def pulse_train(first_edges, stop, vdd, rise=20e-12):
-    """PWL reference: rising edges at first_edges, then every T_REF, high for half a period."""
+def pulse_train(first_edges, period, stop, vdd, rise=20e-12):
+    """PWL reference: rising edges at first_edges, then every period, high for half of it."""
     points = [(0.0, 0.0)]
     rises = list(first_edges)
-    while rises[-1] + T_REF < stop:
-        rises.append(rises[-1] + T_REF)
+    while rises[-1] + period < stop:
+        rises.append(rises[-1] + period)
     for index, rise_at in enumerate(rises):
-        fall_at = rise_at + min(T_REF / 2, (rises[index + 1] - rise_at) / 2 if index + 1 < len(rises) else T_REF / 2)
+        following = rises[index + 1] - rise_at if index + 1 < len(rises) else T_REF
+        fall_at = rise_at + min(T_REF, following) / 2
         points += [(rise_at - rise / 2, 0.0), (rise_at + rise / 2, vdd), (fall_at - rise / 2, vdd),
                    (fall_at + rise / 2, 0.0)]
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
+def launching(div, fb):
+    """The div_clk edge that each fb edge follows, within one DTC delay."""
+    index = np.searchsorted(div, fb) - 1
+    if np.any(index < 0) or np.any(fb - div[np.maximum(index, 0)] > 0.6e-9):
+        raise BenchError("an fb edge without a div_clk edge just before it")
+    return div[index]
+
+
+def probe(setup, chosen):
+    """fb edges with vctrl clamped at its preset and no reference."""
+    stop = EN_AT + (PROBE_EDGES + 1) * T_REF + 2e-9
+    t, columns, cpu = loop_run(setup, chosen, "probe", stop, "0",
+                               save=("v(fb)", "v(div_clk)", "v(xdut.clk_rt)"))
+    vdd = setup.vdd
+
+    # Edges before the oscillator starts are the uic start settling.
+    fb = rising(t, columns, "v(fb)", vdd)
+    fb = fb[fb > EN_AT]
+    div = rising(t, columns, "v(div_clk)", vdd)
+    vco = rising(t, columns, "v(xdut.clk_rt)", vdd)
+    if len(fb) < PROBE_EDGES + 1:
+        raise BenchError(f"probe: only {len(fb)} fb edges")
+    intervals = np.diff(fb[:PROBE_EDGES + 1])
+    counted = counts.count_between(vco, launching(div, fb[:PROBE_EDGES + 1]))
+
+    # Until the ratio reaches the div_clk side the divider counts 20 with
+    # code 0, so those intervals time the ring itself. The first is left out,
+    # because the ring is still starting.
+    reset_count = counted == 20
+    reset_count[0] = False
+    if np.count_nonzero(reset_count) < 2 or counted[-1] not in (N_INT, N_INT + 1):
+        raise BenchError(f"probe: counts {counted.tolist()} do not show the reset count and then the ratio")
+    ring = 20 / np.mean(intervals[reset_count])
+    period = (N_INT + K / M) / ring
+    print(f"probe_cpu_s = {cpu:.1f}")
+    print(f"probe_counts = {' '.join(map(str, counted))}")
+    print(f"probe_interval_error_ps = {' '.join(f'{(x - period) * 1e12:.2f}' for x in intervals)}")
+    print(f"probe_ring_ghz = {ring / 1e9:.5f}")
+    print(f"reference_offset_ppm = {(T_REF / period - 1) * 1e6:.1f}")
+    return fb[:PROBE_EDGES] + PHASE_STEP, period, ring
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
 def settle_figures(setup, t, columns, first_ref):
     vdd = setup.vdd
-    ref = edges.crossings(t, columns["v(ref)"], vdd / 2, "rise")
-    fb = edges.crossings(t, columns["v(fb)"], vdd / 2, "rise")
-    div = edges.crossings(t, columns["v(div_clk)"], vdd / 2, "rise")
-    vco = edges.crossings(t, columns["v(xdut.clk_rt)"], vdd / 2, "rise")
+    ref = rising(t, columns, "v(ref)", vdd)
+    fb = rising(t, columns, "v(fb)", vdd)
+    div = rising(t, columns, "v(div_clk)", vdd)
+    vco = rising(t, columns, "v(xdut.clk_rt)", vdd)
 
     # phase error at every reference edge
     ref = ref[(ref > first_ref - T_REF / 4) & (ref < t[-1] - T_REF / 2)]
@@ -375,93 +449,209 @@ def settle_figures(setup, t, columns, first_ref):
         "lock_cycles": LOCK_CYCLES,
         "start_phase_error_ps": float(error[0] * 1e12),
         "peak_phase_error_ps": float(np.max(np.abs(error)) * 1e12),
+        "start_vctrl_error_mv": float((np.interp(first_ref, t, columns["v(vctrl)"]) -
+                                       columns["v(vctrl)"][0]) * 1e3),
     }
-    for mark in (0.4e-6, 0.8e-6, 1.2e-6):
+    for mark in (0.1e-6, 0.2e-6, 0.3e-6, 0.4e-6):
         index = np.searchsorted(ref, first_ref + mark)
         if index < len(error):
-            figures[f"phase_error_{mark * 1e6:.1f}us_ps".replace(".", "u", 1)] = float(error[index] * 1e12)
+            figures[f"phase_error_{mark * 1e9:.0f}ns_ps"] = float(error[index] * 1e12)
     if "v(a_locked)" in columns:
         figures["logic_locked"] = int(columns["v(a_locked)"][-1] > vdd / 2)
-    return figures, error
+    return figures, ref, error
 
 
-def short_check(setup, presets, first):
-    """Ten reference cycles on transistors from the probe's lock: count and correction sign."""
-    print(f"whole settling run not made at {setup.corner}: about an hour of CPU, more than the "
-          "30 minutes a corner that the whole run may take", file=sys.stderr)
-    stop = first[-1] + CHECK_CYCLES * T_REF
-    reference = pulse_train(first, stop, setup.vdd)
-    save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)")
-    t, columns, _ = ngspice(setup, "check", loop_deck(setup, presets, stop, reference, save=save)
-                            .replace("wrdata loop.txt", "wrdata check.txt"), stop)
+def short_check(setup, chosen, first, period):
+    """Ten reference cycles on transistors from the probe's lock: count and correction sign.
+
+    Returns whether both hold, and the run's waveforms for the model's replay.
+    """
+    stop = first[-1] + CHECK_CYCLES * period
+    reference = pulse_train(first, period, stop, setup.vdd)
+    save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
+            *CODE_BITS)
+    t, columns, cpu = loop_run(setup, chosen, "check", stop, reference, release=first[0] - CLAMP_LEAD,
+                               save=save)
     vdd = setup.vdd
-    div = edges.crossings(t, columns["v(div_clk)"], vdd / 2, "rise")
-    vco = edges.crossings(t, columns["v(xdut.clk_rt)"], vdd / 2, "rise")
+    div = rising(t, columns, "v(div_clk)", vdd)
+    vco = rising(t, columns, "v(xdut.clk_rt)", vdd)
     counted = counts.count_between(vco, div[div > first[0]])[-CHECK_CYCLES:]
     wrong = lock.count_misses(counted, N_INT, K, M)
 
-    # fb leads, so the pump must lower vctrl
-    change = columns["v(vctrl)"][-1] - presets["vctrl"]
+    # fb leads, so the pump's net charge must lower the filter's zero node,
+    # which integrates it; vctrl itself carries the ring's ripple
+    zero = columns["v(xdut.xlpf.zero)"]
+    change = zero[-1] - np.interp(first[0], t, zero)
+    print(f"check_cpu_s = {cpu:.1f}")
     print(f"check_cycles = {len(counted)}")
     print(f"check_count_misses = {wrong}")
-    print(f"check_vctrl_change_mv = {change * 1e3:.3f}")
+    print(f"check_zero_change_mv = {change * 1e3:.4f}")
     print(f"check_correction_right = {int(change < 0)}")
-    return 0
+    return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns
+
+
+def behavioural_settle(setup, chosen):
+    """The settling run with the fitted oscillator and divider, on its own figures."""
+    settled = loop_settle.settle(setup, chosen, sys.modules[__name__])
+    for name, value in settled.figures.items():
+        if isinstance(value, float):
+            print(f"settle_{name} = {value:.4g}")
+        else:
+            print(f"settle_{name} = {value}")
+    return settled.figures["locked"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+def replay_params(setup, chosen, ring):
+    """The model's parameters from this bench's own block runs.
+
+    The preset band's curve is scaled so that it gives the probe's ring
+    frequency at the preset vctrl, because the model must start the step
+    from the same frequency as the transistors.
+    """
+    before = setup.cpu
+    params = {"corner": setup.corner, "vdd": setup.vdd, "temp": float(setup.temp),
+              "rfac": float(setup.rfac), "cfac": float(setup.cfac), "cwire": float(setup.cwire),
+              "generated_by": f"benches/loop.py at {setup.corner}", "f_ref": F_REF, "noise": {}}
+    params.update(blocks.window_and_hold(setup))
+    params.update(blocks.loop_filter(setup))
+    params.update(blocks.dtc(setup))
+    params.update(blocks.divider(setup))
+    params.update(blocks.pump_currents(setup))
+    params.update(blocks.pfd_offset(setup, blocks.leakage(setup)))
+    params.update(blocks.sampler(setup))
+
+    band, vmid = chosen["band"], setup.vdd / 2
+    params.update(blocks.ring_leak(setup, band, chosen["vctrl"]))
+    grid = blocks.vctrl_grid(setup.vdd, params["vwin_low"], params["vwin_high"])
+    bands, freqs = blocks.coarse_table(setup, vmid)
+    volts, hertz = chosen["tuning"]
+    guess = np.interp(grid, volts, 1 / hertz, left=None, right=None)
+    curve = np.array(blocks.ring(setup, band, grid, [(0.9 * p, 1.15 * p) for p in guess]))
+    table = dict(zip(bands, freqs))
+    for _ in range(2):
+        # scaled on the model's own interpolant, which is not a straight line
+        table[band] = float(np.interp(vmid, grid, curve))
+        params.update({"vco_coarse_bands": sorted(table),
+                       "vco_coarse_freq": [table[b] for b in sorted(table)],
+                       "vco_bands": [band], "vco_vctrl": list(grid), "vco_freq": [curve.tolist()]})
+        model = CornerParams(**params)
+        curve = curve * ring / model.frequency(band, chosen["vctrl"])
+    print(f"model_measure_cpu_s = {setup.cpu - before:.1f}")
+    print(f"model_kvco_ghz_per_v = {model.local_slope(band, chosen['vctrl']) / 1e9:.3f}")
+    return model
+
+
+def run_record(setup, t, columns, start_after):
+    """Per-cycle record of a transistor run: fb edges, their codes and counts."""
+    vdd = setup.vdd
+    fb = rising(t, columns, "v(fb)", vdd)
+    fb = fb[fb > start_after]
+    div = launching(rising(t, columns, "v(div_clk)", vdd), fb)
+    vco = rising(t, columns, "v(xdut.clk_rt)", vdd)
+    bits = np.array([np.interp(div, t, columns[name]) > vdd / 2 for name in CODE_BITS])
+    codes = (bits * (1 << np.arange(7))[:, None]).sum(axis=0)
+    return fb, [int(code) for code in codes], [int(n) for n in counts.count_between(vco, div)]
+
+
+def agreement(params, chosen, state, reference_edges, fb, codes, counted, transistor_error):
+    """Largest cycle-by-cycle difference of the model's phase error, in % of the step.
+
+    The model starts from the filter's state at the first reference edge of
+    the transistor run, which the start-up of the blocks has moved slightly
+    from the preset.
+    """
+    start = model_replay.Start(band=chosen["band"], vctrl=state[0], zero=state[1],
+                               icp=chosen["icp"], first_fb=fb[0])
+    model = model_replay.replay(params, start, reference_edges, codes, counted)
+    cycles = min(len(model), len(transistor_error))
+    if cycles < CHECK_CYCLES:
+        raise BenchError(f"the replay paired only {cycles} cycles")
+    return model_replay.largest_difference_pct(model[:cycles], transistor_error[:cycles],
+                                               PHASE_STEP), model[:cycles]
+
+
+def replay_run(setup, chosen, ring, t, columns, ref, error, run, params=None):
+    """The model's replay of a transistor run, printed as step_error_pct.
+
+    The replay starts at the second reference edge. The ring is still
+    starting during the first reference cycle, whose period ran 1.5 ps long
+    in the probe as well, and the model's ring has no start.
+    """
+    params = params or replay_params(setup, chosen, ring)
+    ref, error = ref[REPLAY_SKIP:], error[REPLAY_SKIP:]
+    fb, codes, counted = run_record(setup, t, columns, ref[0] - T_REF / 4)
+    state = [float(np.interp(ref[0], t, columns[name])) for name in ("v(vctrl)", "v(xdut.xlpf.zero)")]
+    difference, model = agreement(params, chosen, state, ref, fb, codes, counted, error)
+    np.savetxt(setup.folder / "phase_error.txt",
+               np.column_stack([ref[:len(model)], error[:len(model)], model]), fmt="%.6e",
+               header="ref edge (s), transistors fb - ref (s), model fb - ref (s)")
+    print(f"step_error_pct = {difference:.2f}")
+    print(f"step_error_run = {run}, {len(model)} cycles from the second reference edge")
+    return params
+
+
+def replay_check(setup, chosen, ring, t, columns, first):
+    """The model's replay of the transistor run started in lock."""
+    vdd = setup.vdd
+    ref = rising(t, columns, "v(ref)", vdd)
+    ref = ref[(ref > first[0] - T_REF / 4) & (ref < t[-1] - T_REF / 4)]
+    error = lock.nearest_error(ref, rising(t, columns, "v(fb)", vdd))
+    replay_run(setup, chosen, ring, t, columns, ref, error,
+               "transistor run started in lock against the model")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="hand run at tt, ss or ff, outside signoff")
     parser.add_argument("--out", help="run folder of a hand run")
-    parser.add_argument("--behavioural", help="blocks to run as behavioural models: a comma list, all, and -name to keep one on transistors")
     parser.add_argument("--slice", type=float, help="only time a slice of this many ns of the settling run")
     parser.add_argument("--settle", type=float, default=SETTLE * 1e6, help="settling run in us")
-    parser.add_argument("--step", type=float, default=STEP * 1e12, help="largest time step in ps")
+    parser.add_argument("--rtl", nargs="+", help="wrapper and logic sources of a hand run, in place of the project's")
     args = parser.parse_args()
-    setup = Setup(args)
-    compile_logic(setup)
+    setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
+    compile_logic(setup, args.rtl)
 
-    # presets
-    band = preset_band(setup)
-    vctrl, kvco = preset_vctrl(setup, band)
-    lsb = (dtc_delay(setup, 127) - dtc_delay(setup, 0)) / 127
-    gain = T_VCO / lsb
-    presets = {"band": band, "icp": 3, "g": int(round(gain * 256)), "vctrl": vctrl}
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"preset_kvco_ghz_per_v = {kvco / 1e9:.3f}")
-    print(f"preset_dtc_gain_codes = {gain:.2f}")
-    sys.stdout.flush()
-
-    # probe: vctrl forced, reference absent, fb edges recorded
-    probe_stop = EN_AT + (PROBE_EDGES + 3) * T_REF
-    quiet = "0"
-    t, columns, _ = ngspice(setup, "probe", loop_deck(setup, presets, probe_stop, quiet, forced=vctrl,
-                                                      save=("v(fb)", "v(div_clk)", "v(xdut.clk_rt)"))
-                            .replace("wrdata loop.txt", "wrdata probe.txt"), probe_stop)
-    fb = edges.crossings(t, columns["v(fb)"], setup.vdd / 2, "rise")
-    if len(fb) < PROBE_EDGES:
-        raise BenchError(f"probe: only {len(fb)} fb edges")
-    intervals = np.diff(fb[:PROBE_EDGES])
-    print(f"probe_last_interval_error_ps = {(intervals[-1] - T_REF) * 1e12:.2f}")
-    first = fb[:PROBE_EDGES] + PHASE_STEP
+    chosen = presets(setup)
+    first, period, ring = probe(setup, chosen)
 
     if setup.corner not in WHOLE_RUN and not args.slice:
-        return short_check(setup, presets, first)
+        # the specification's two runs: a transistor run started in lock,
+        # and the settling run on the fitted oscillator and divider
+        held, t, columns = short_check(setup, chosen, first, period)
+        sys.stdout.flush()
+        settled = behavioural_settle(setup, chosen)
+        print(f"locked = {int(held and settled)}")
+        print("locked_runs = check: whole transistor loop started in lock, 10 cycles; "
+              f"settle: {loop_settle.RUN}")
+        sys.stdout.flush()
+        replay_check(setup, chosen, ring, t, columns, first)
+        print(f"cpu_total_s = {setup.cpu:.1f}")
+        return 0
 
     # settling run
-    stop = first[-1] + (args.slice * 1e-9 if args.slice else args.settle * 1e-6)
-    reference = pulse_train(first, stop, setup.vdd)
-    save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "i(vdd)", "v(a_locked)")
-    t, columns, cpu = ngspice(setup, "loop", loop_deck(setup, presets, stop, reference, save=save,
-                                                       step=args.step * 1e-12), stop)
-    print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
+    stop = first[0] + (args.slice * 1e-9 if args.slice else args.settle * 1e-6)
+    reference = pulse_train(first, period, stop, setup.vdd)
+    save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
+            "i(vdd)", "v(a_locked)", *CODE_BITS)
+    t, columns, cpu = loop_run(setup, chosen, "loop", stop, reference, release=first[0] - CLAMP_LEAD,
+                               save=save)
+    print(f"settle_cpu_s = {cpu:.1f}")
+    print(f"settle_cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
     if args.slice:
         return 0
-    figures, error = settle_figures(setup, t, columns, first[0])
-    np.savetxt(setup.folder / "phase_error.txt", error * 1e12, fmt="%.4f")
+    figures, ref, error = settle_figures(setup, t, columns, first[0])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+    # the model replays the same step
+    replay_run(setup, chosen, ring, t, columns, ref, error,
+               "whole transistor settling run against the model")
+    print(f"cpu_total_s = {setup.cpu:.1f}")
     return 0
 
 

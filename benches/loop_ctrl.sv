@@ -10,13 +10,14 @@
 //   + [band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 s1 s0
 //   +  c6 c5 c4 c3 c2 c1 c0 icp2 icp1 icp0 t5 t4 t3 t2 t1 t0
 //   +  trim5 trim4 trim3 trim2 trim1 trim0 o4 o3 o2 o1 o0 hold1 hold0
-//   +  dcc_az dcc_clk locked lol cal_fail search_fail] <model>
+//   +  dcc_az dcc_clk locked lol cal_fail search_fail slow_hold] <model>
 //
 // Settings come as plusargs after the vvp file in sim_args, for example
 //   sim_args=["loop_ctrl.vvp" "+nint=25" "+k=3" "+m=5" "+band=32" "+icp=3"
 //   + "+g=19456" "+bbtrim=32"]
 // with G in 7.8 fixed point (19456 is 76.0 codes). +window is optional and
-// defaults to 32. A missing plusarg stops the run with $fatal.
+// defaults to 32. A missing plusarg stops the run with $fatal. The preset
+// entry keeps the slow path held, so the bench sees the loop alone.
 
 `timescale 1ps / 1ps
 
@@ -42,7 +43,8 @@ module loop_ctrl (
     output logic       locked,
     output logic       lol,
     output logic       cal_fail,
-    output logic       search_fail
+    output logic       search_fail,
+    output logic       slow_hold
 );
 
     // ------------------------------------------------------------------------
@@ -98,17 +100,17 @@ module loop_ctrl (
         end else begin
             reg_we <= 1'b0;
             case (step)
-                0: begin reg_addr <= 4'h0; reg_wdata <= 16'(setting_nint);   reg_we <= 1'b1; end
-                1: begin reg_addr <= 4'h1; reg_wdata <= 16'(setting_k);      reg_we <= 1'b1; end
-                2: begin reg_addr <= 4'h2; reg_wdata <= 16'(setting_m);      reg_we <= 1'b1; end
-                3: begin reg_addr <= 4'h3; reg_wdata <= 16'h1;               reg_we <= 1'b1; end
-                4: begin reg_addr <= 4'h4; reg_wdata <= 16'(setting_band);   reg_we <= 1'b1; end
-                5: begin reg_addr <= 4'h5; reg_wdata <= 16'(setting_icp);    reg_we <= 1'b1; end
-                6: begin reg_addr <= 4'h6; reg_wdata <= 16'(setting_g);      reg_we <= 1'b1; end
-                7: begin reg_addr <= 4'h7; reg_wdata <= 16'(setting_bbtrim); reg_we <= 1'b1; end
-                8: begin reg_addr <= 4'h8; reg_wdata <= 16'(setting_window); reg_we <= 1'b1; end
-                // release vctrl at once, so it keeps the bench's preset voltage
-                9: begin reg_addr <= 4'h9; reg_wdata <= 16'h0;               reg_we <= 1'b1; end
+                // release vctrl first, so the reset hold barely moves the bench's preset
+                0: begin reg_addr <= 4'h9; reg_wdata <= 16'h0;               reg_we <= 1'b1; end
+                1: begin reg_addr <= 4'h6; reg_wdata <= 16'(setting_g);      reg_we <= 1'b1; end
+                2: begin reg_addr <= 4'h0; reg_wdata <= 16'(setting_nint);   reg_we <= 1'b1; end
+                3: begin reg_addr <= 4'h1; reg_wdata <= 16'(setting_k);      reg_we <= 1'b1; end
+                4: begin reg_addr <= 4'h2; reg_wdata <= 16'(setting_m);      reg_we <= 1'b1; end
+                5: begin reg_addr <= 4'h3; reg_wdata <= 16'h1;               reg_we <= 1'b1; end
+                6: begin reg_addr <= 4'h4; reg_wdata <= 16'(setting_band);   reg_we <= 1'b1; end
+                7: begin reg_addr <= 4'h5; reg_wdata <= 16'(setting_icp);    reg_we <= 1'b1; end
+                8: begin reg_addr <= 4'h7; reg_wdata <= 16'(setting_bbtrim); reg_we <= 1'b1; end
+                9: begin reg_addr <= 4'h8; reg_wdata <= 16'(setting_window); reg_we <= 1'b1; end
                 default: ;
             endcase
 
@@ -125,12 +127,13 @@ module loop_ctrl (
                 end
             end else if (step == STEP_ENTRY) begin
                 reg_addr  <= 4'hA;
-                reg_wdata <= 16'h1;
+                reg_wdata <= 16'h5;
                 reg_we    <= 1'b1;
                 step      <= STEP_DONE;
                 $display("loop_ctrl: preset entry at %0t ps", $time);
             end else begin
-                reg_addr <= 4'hB;
+                // park on COUNT, because a read of STATUS clears the latched lol
+                reg_addr <= 4'hE;
             end
         end
     end
@@ -138,6 +141,18 @@ module loop_ctrl (
     // ------------------------------------------------------------------------
     // Logic under test
     // ------------------------------------------------------------------------
+
+    // The bench starts vctrl at its preset, as if the logic had been
+    // programmed before time zero. Its reset hold at vmid is therefore kept
+    // off the pump until the preset entry, which releases the hold itself.
+    logic [1:0] logic_hold;
+    logic       entered;
+
+    always @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)                   entered <= 1'b0;
+        else if (step == STEP_ENTRY) entered <= 1'b1;
+
+    assign hold = entered ? logic_hold : 2'd0;
 
     doura_ctrl ctrl (
         .ref_clk     (ref_clk),
@@ -159,7 +174,8 @@ module loop_ctrl (
         .bbtrim      (bbtrim),
         .trim        (trim),
         .dcc_os      (dcc_os),
-        .hold        (hold),
+        .hold        (logic_hold),
+        .slow_hold   (slow_hold),
         .dcc_az      (dcc_az),
         .dcc_clk     (dcc_clk),
         .locked      (locked),
