@@ -144,3 +144,134 @@ built yet says so, and that part stands in ``signoff/pending``.
      - The swallow counter never asserts mc at S = 0.
      - ``benches/divider.sp`` steps N on transistors. A row for every adjacent pair from 20
        to 26 at every corner is still to come.
+
+3. Review of the amended plan
+-----------------------------
+
+Before the logic, the model and the new loop bench were designed, the amended plan
+(hold levels vml and vmh on the bias ladder, K_vco counted at vmid ± 50 mV, the pump's
+reference halved with the code law 9.5 µA · (4 + k) / 7, the near-integer pattern and
+the preset entry) was given to one reviewer with only the specification and the plan.
+The reviewer's report was not kept in the repository; the entries below are the
+findings as noted when they were taken in, each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A preset vctrl read off a secant misses the ring's frequency by about 0.1 %,
+       which the loop bench's 2 ps window then sees as a frequency step.
+     - Serious
+     - The bench times the reference from its own probe of the ring at the preset
+       (``reference_offset_ppm`` in its log), and sets vctrl from a parabola through
+       three loaded tuning points.
+     - The loop bench at every corner.
+   * - M2
+     - At ff near an integer ratio the LMS with one step size takes most of the
+       12 us budget.
+     - Serious
+     - Geared steps, counted in updates.
+     - The model bench's lock_time row at every corner and the logic bench's cold starts
+       at 25.001 and 20.001 (11.1 to 11.9 us, a tight margin).
+   * - M3
+     - The loop can settle outside the vml to vmh chord that chose the pump code, where
+       the local K_vco is lower.
+     - Serious
+     - Band steps during acquisition only; the model judges the bandwidth rows over the
+       whole vctrl range that acquisition can leave, half a band step about vmid.
+     - The model bench's bandwidth rows. bandwidth_low is not met at ss (see
+       ``signoff/pending``).
+   * - M4
+     - A case against the bands rows once the ring carries its real loads.
+     - Moderate
+     - None needed: the vco bench loaded with the prescaler, counters' clock inputs,
+       retimer and output buffer holds every bands row.
+     - The vco bench at every corner and both temperature ends.
+   * - M5
+     - The sampler's trim range against the pump's random offset.
+     - Serious
+     - Taken with L7 in the next issue.
+     - Listed in ``signoff/pending``.
+   * - M6
+     - The plan's ladder and compliance text did not say that vlo also sets the pump's
+       current reference.
+     - Minor
+     - The datasheet's bias section says so.
+     - Reading of the datasheet.
+   * - M7
+     - The divider is not run at the fastest ring frequency that band search visits.
+     - Serious
+     - Taken with the divider bench of the next issue.
+     - Listed in ``signoff/pending``.
+   * - M8
+     - At ss with large codes a code change can reach the DTC while an edge is still
+       inside it.
+     - Serious
+     - Not run yet.
+     - Listed in ``signoff/pending``, to be covered with the whole divider bench.
+
+4. Review of the first cut
+--------------------------
+
+The first cut was read as at a design review, and the amended plan once more; the
+findings L1 to L8 are in the design review's section 4. This issue took L1, L2, L3, L6,
+L8 and the centring time-out of L7. L4, L5 and the trim of L7 come with the slow path
+and the offset bench, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - CI took 105 to 121 of its 120 minutes, the tt loop run starting last.
+     - Serious
+     - The loop bench first in ``signoff/doura.toml``; the tt run cut to a 0.43 us
+       settling run after a 10 ps step; ss and ff run the two shorter runs.
+     - The clean-clone CI time and CPU time, in the README.
+   * - L2
+     - vctrl started 25 mV off its preset, and a 15 ps step was judged against ±8 ps.
+     - Serious
+     - The hold is released before the ring starts (a fast logic clock for the first
+       40 cycles, and the wrapper keeps the reset hold off the pump); a 10 ps step; lock
+       over the last 32 cycles with every count right and |error| within 2 ps.
+     - The loop bench at tt: ``start_vctrl_error_mv`` and the lock figures, and
+       ``step_error_pct`` at every corner.
+   * - L3
+     - A 40 ps step cannot settle to 2 ps within the run's budget.
+     - Serious
+     - A 10 ps step and a 0.43 us settling run.
+     - The loop bench's CPU figures.
+   * - L6
+     - The near-integer pattern parks G half a code off, and at 20.001 needs counts of
+       19 and 21.
+     - Serious
+     - The pattern's code is dithered by G's fraction bits.
+     - Logic bench cold starts at 25.001 and 20.001 at every corner's parameters, and
+       the model bench's lock_time and dtc_gain cases at 25.001. The divider's 19 comes
+       with the divider bench of the next issue.
+   * - L7
+     - Centring can run for ever when the trim cannot reach the pump's lock point.
+     - Serious
+     - Centring ends after 2048 cycles with cal_fail set.
+     - Logic bench case ``cal_fail_sampler_stuck``. The trim range itself is in
+       ``signoff/pending``.
+   * - L8
+     - The loop sits where K_vco is twice its window average, so code 3 gave about
+       8.5 MHz.
+     - Serious
+     - K_vco counted at vmid ± 50 mV and the pump code chosen from it; the vco bench
+       prints the local slope at vmid for each band; the model judges the bandwidth at
+       the local slope over the vctrl range that acquisition can leave.
+     - The model bench's bandwidth rows, the loop bench's preset code, and the logic
+       bench's cold starts on each corner's measured (curved) tuning law.

@@ -173,9 +173,250 @@ the ±8 ps band on their own, at 1.4 to 5.1 ps. The runs that failed are listed 
    * - A 4 ps largest step stopped at 0.6 ns with "timestep too small".
      - Not found; 2, 2.5 and 3 ps ran.
      - The loop runs at 2.5 ps, 50 steps a VCO cycle.
-   * - The settling run starts with vctrl 25 mV above its preset and a −140 ps
+   * - The settling run starts with vctrl 25 mV below its preset and a −140 ps
        excursion in the first 0.15 us, though the loop locks.
-     - The pump holds vctrl at vmid from reset until the bench's HOLD write 33 ns later,
-       while the probe run that placed the reference edges had vctrl forced.
-     - Still open: release the hold before reset ends, or hold the probe the same way.
-       Listed in ``signoff/pending``.
+     - From a plain ``uic`` start the DTC output rises from 0 V and glitches high before
+       the ring runs, so the PFD holds dn until the first reference edge and the pump
+       drains vctrl. The hold masked this until its release, and the probe run, with
+       vctrl forced, never showed it.
+     - The loop decks set the idle state of the PFD, the retimer output and the DTC with
+       ``.ic``, and the probe ignores edges before the ring is enabled.
+
+5. Loop bench of the self-calibrating loop
+------------------------------------------
+
+The loop bench was reworked to release the hold before the oscillator starts, to step
+the phase by 10 ps and to fit its tt run within 40 CPU minutes. These failures were met
+on the way, all in hand runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ratio reached the div_clk side twelve div edges late, after a second
+       transfer.
+     - With the writes reordered to release the hold first, the wrapper polled COMMIT in
+       the cycle after writing it, read busy as clear, and made the preset entry at once.
+       The entry's own transfer then carried the reset ratio.
+     - COMMIT is written five writes ahead of the poll.
+   * - The oscillator runs of the presets stopped with "timestep too small" at node ph1
+       at a 2.5 ps largest step in band 19.
+     - Not found; the same deck ran at 2 ps.
+     - The preset runs use a 2 ps step. At ff the same deck then stopped at 0.21 ns
+       in band 47 at 2 ps, as the ring started; the preset runs now use a 1 ps step,
+       the largest that the kit's notes give for ASAP7.
+   * - The probe showed the ring 0.16 % slow against the preset's 8.0 GHz.
+     - A secant through vmid ∓ vdd/14 missed the curvature of the tuning law (0.10 %),
+       and the preset runs lacked the counters and the top's wire loads (0.06 %).
+     - A parabola through the three points, the loads added, and the reference period
+       taken from the probe's own ring frequency, so that what error is left is no
+       frequency step.
+   * - The reference started 78 ps into the probe run.
+     - The first fb "edge" was the DTC output settling from its ``uic`` start.
+     - The probe ignores edges before the ring is enabled (see section 4).
+   * - A −170 ps phase jump 40 ns into the settling run, which the probe had not seen.
+     - The preset entry, made once the commit had reached the div_clk side, sent G in a
+       second transfer, and every load of the div_clk side cleared the accumulator. The
+       divided edge then moved by the residue it had.
+     - The logic clears the accumulator only when a load brings a new ratio. A preset
+       entry or a new G leaves it running.
+   * - vctrl started 0.9 mV above its preset after the reset hold, which the probe with
+       vctrl forced did not see.
+     - The logic's reset hold pulled the filter's small capacitor towards vmid for the
+       first 0.1 ns, and its charge then spread onto C1.
+     - The bench's wrapper keeps the logic's hold word off the pump until the preset
+       entry, as if the logic had been programmed before time zero. The model's replay
+       starts from the filter's state at the first reference edge, which the start-up of
+       the pump still moves by about 0.2 mV.
+   * - At ss and ff the transistor run started in lock moved vctrl the wrong way
+       (+0.8 mV over ten cycles at ss, after a 20 mV fall in the first 2.4 ns).
+     - The reworked DTC's line drivers start from 0 V under ``uic``; their swing
+       coupled through the varactors onto the ramp and fb rose at 0.08 to 0.15 ns, so
+       the PFD held dn until the first reference edge. The idle states of section 4 did
+       not name the new nodes, and at tt the glitch stayed under the threshold.
+     - The idle states set each line driver at code 0, in the whole loop and in the
+       settling run on the fitted oscillator. That was not the whole cause, see the
+       next entries.
+   * - With the DTC's lines set, fb still rose at 0.15 ns at ss.
+     - With the ring stopped, the buffer's output to the retimer starts at 0 V under
+       ``uic`` and rises, and that edge clocks the retimer, so div_clk and fb rise.
+     - The idle states also set the buffer's outputs high and the retimer evaluated
+       with d low.
+   * - The ss run started in lock put fb 113 ps behind the probe's, one VCO cycle. At
+       tt vctrl rose 11 mV before the ring started.
+     - The ring stops with every phase high, a symmetric state, and its first edge
+       after en depends on the smallest numerical difference between the decks, here
+       the probe's ideal source on vctrl against the run's free vctrl. With the ring
+       stopped, its foot also rises and couples through the control device onto
+       vctrl.
+     - vctrl is clamped at its preset through the ring's start in the probe and in
+       every run after it, and let go 0.3 ns before the first reference edge, so the
+       decks are alike until then and the step is exactly the bench's 10 ps.
+   * - At ff the run started in lock read as a wrong correction (vctrl +0.16 mV),
+       though the phase error fell from −10.2 to −5.0 ps.
+     - vctrl carries the ring's ripple, and its mean after the clamp lets go sits
+       0.17 mV above the preset.
+     - The correction's sign is read from the filter's zero node, which integrates
+       the pump's net charge.
+   * - The settling run on the fitted oscillator stopped at 402 ns at ff with
+       "timestep too small, cause unrecorded".
+     - Not found; the step guards leave an edge that ngspice cannot resolve at the
+       60 ps largest step.
+     - The run is repeated once at half the largest step when ngspice stops so, and
+       the bench prints the step it used.
+   * - The model's replay left the transistors by 1.4 ps in the first reference cycle
+       and gave a step error of 24.8 % at tt.
+     - The ring is still starting in the first reference cycle: its first period
+       after en ran 1.5 ps long in the probe too, and the model's ring has no start.
+     - The replay starts at the second reference edge (16.4 % on the same run).
+   * - The ring's current onto vctrl read 11.7 nA at 0.3207 V and 8.5 nA at 0.35 V,
+       not a smooth law.
+     - It was averaged over 40 cycles after 2 ns, before the ring had settled.
+     - 80 cycles after 5 ns (6.3 to 6.8 nA at 0.3207 V with 4 to 6 ns of settling).
+
+6. Blocks reworked for the self-calibrating loop
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The DTC's DNL reached −6 LSB at code 64 once its code lines were driven through
+       the logic's 1 kΩ.
+     - The varactor bank's charge returns through its code lines while the ramp rises,
+       and the MSB line bounced.
+     - Each line has its own two-inverter driver sized to a third of its varactor's
+       fins, so every line has the same time constant (DTC bench: |DNL| within 0.02
+       and |INL| within 0.38 LSB, every corner and both temperature ends, hand runs).
+   * - The model settled the transistor run's phase step to +2 ps where the transistors
+       sat at −2 ps, and more slowly.
+     - The model took the pump's plateau current and no current onto vctrl. The
+       transistors deliver 0.88 to 0.94 of the plateau's charge per unit of
+       skew near balance, and the running ring puts 2 to 8 nA onto vctrl.
+     - The block measurements take the pump's charge per unit skew from the PFD and
+       pump run, and the ring's mean current onto vctrl from a ring run with vctrl
+       held; the model uses both.
+
+7. Loop rows of the model
+-------------------------
+
+bandwidth_low is not met at ss. The model judges each band over the vctrl range that
+acquisition can leave, half a band step about vmid. At ss the bands in use step by 230
+to 340 MHz, so that range is 0.25 to 0.45 V, and the ring's local K_vco over it runs
+from 1.0 to 2.2 GHz/V, falling on both sides of its peak near 0.31 V. With pump codes
+1.15 apart, no code chosen from one count can keep the loop inside the 2.5 to 6 MHz
+span, a ratio of 2.4, over a K_vco spread of 2.1. Three attempts were made, each run
+through the model bench's bandwidth analysis on the corner files in ``model/corners``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Attempt
+     - Result
+     - Why it fails
+   * - K_vco counted at vmid ± 50 mV and the code chosen from it (L8), in place of the
+       first cut's fixed code 3.
+     - ss 1.83 to 5.01 MHz, tt 2.65 to 5.37, ff 3.50 to 5.70.
+     - The code fits the loop at vmid; at 0.44 V in band 3 the local K_vco is half of
+       it.
+   * - Band search skewed so that the target lies below vmid more often than above
+       (the faster band kept until the target sits 0.6 to 0.75 of a band step from its
+       centre).
+     - ss least bandwidth 1.28 MHz at 0.6 and 0.29 MHz at 0.75 of a step.
+     - The ss tuning law flattens below 0.25 V as well, so the low end loses more than
+       the high end gains.
+   * - Gain target of the code rule raised 10 % and 20 %.
+     - ss least 1.89 and 2.08 MHz; ff greatest 6.16 and 6.86 MHz.
+     - The spread is the tuning law's, so raising the gain moves bandwidth_high past
+       6 MHz at ff before bandwidth_low reaches 2.5 MHz at ss.
+
+What would meet it is a narrower vctrl range after acquisition: finer band steps at the
+fast end of the band bank, or the slow path of the next issue bringing vctrl back to
+vmid before the bandwidth is judged. The row stays in ``signoff/pending`` with its best
+figure, 1.83 MHz.
+
+
+8. Lock within 2 ps
+-------------------
+
+The whole transistor loop at tt locks, with every count right and the logic's lock flag
+set, but its phase error over the last 32 cycles sits at −2.0 ps on average with a
+largest value of 3.1 ps, so lock_typical reads 0 against the 2 ps band. The DTC's
+rounding of G · residue and its INL leave a pattern of about ±1.2 ps at ratio 25.6, so the
+band needs the loop's static offset under about 0.8 ps. That offset is the PFD and
+pump's own (+1.2 ps at tt, −0.2 ps at ss, +2.4 ps at ff, model bench) plus the ring's
+current onto vctrl, which the pump must draw back each period (6.0, 2.2 and 9.0 nA, or
+−2.4, −0.8 and −2.6 ps at the preset codes), and the two do not track over corners.
+Three attempts were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Attempt
+     - Result
+     - Why it fails
+   * - The loop bench reworked: hold released before the reference, a 10 ps step and a
+       0.43 us run (hand run at tt, before the DTC's line drivers).
+     - Largest 3.12 ps, mean −1.95 ps.
+     - The step settles; what is left is the static offset and the pattern.
+   * - The DTC's line drivers (INL from 0.52 to 0.38 LSB), and a clean start (idle
+       states, vctrl clamped through the ring's start), loop bench at tt.
+     - Largest 3.11 ps, mean −2.03 ps, start error −9.96 ps.
+     - As above. The pattern shrank a little; the offset did not move.
+   * - The pump's output doubled, with R1 halved and C1 and C2 doubled, so that the
+       ring's current moves the lock point half as far (model bench on the variant at
+       every corner).
+     - Static offset at the preset codes and vmid +1.8 ps (tt), +0.66 ps (ss) and
+       +2.45 ps (ff), against −1.0, −1.3 and −0.1 ps now.
+     - The PFD and pump's own offset grew with the wider switches (+2.85 ps at tt
+       against +1.20 ps), so the sum is no smaller. The variant was not kept.
+
+What would meet it is an offset that is trimmed rather than matched: for example the
+sampler's centring loop acting on a delay at the PFD's input, so that the loop locks where
+the sampler decides, or a control device in the ring with less gate current. lock_typical
+stands in ``signoff/pending`` with its best figure.
+
+9. Agreement of the model with the transistors
+----------------------------------------------
+
+The model replays each transistor run's phase step from the same state (loop bench,
+``step_error_pct``). It agrees within the specification's 20 % at tt (19.6 %, whole
+settling run) and ss (8.6 %, the run started in lock), but not at ff, where the
+transistors take back the 10 ps step at about half the model's rate over the ten cycles
+(−10.0 to −5.0 ps against −10.0 to −0.4 ps). Three attempts were made, each a replay of
+the same transistor runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Attempt
+     - Result
+     - Why it fails
+   * - Pump current taken as the charge per unit skew that the PFD and pump deliver
+       near balance, and the ring's current onto vctrl added to the model.
+     - tt 24.8 %, where the model had settled to +2 ps against the transistors'
+       −2 ps before; the tails then met within 1.2 ps.
+     - The first reference cycle still differed by 1.4 ps, see the next row.
+   * - Replay started at the second reference edge, after the ring's own start.
+     - tt 19.6 %, ss 8.6 %, ff 46.2 %.
+     - At ff the transistors correct at half the model's rate from the first cycle.
+   * - Start state of vctrl taken as its mean over the half period before the edge,
+       free of the ring's ripple, in place of its value at the edge.
+     - tt 23.1 %, ss 25.7 %, ff 41.0 %.
+     - Worse at tt and ss, and ff is still out; the sample at the edge was kept.
+
+The ff miss points at a part of the loop whose small-signal gain the block runs do not
+see. The charge per unit skew is measured near balance, while the step drives pulses of
+10 ps and more, and the ring's response to vctrl is measured with vctrl held, without
+its own ripple. A PFD and pump run at 5, 10 and 20 ps of skew at ff and a ring run with
+the filter in place are the next runs. model_agreement stands in ``signoff/pending``
+with its best figure.
