@@ -9,14 +9,16 @@ Doura is a fractional-N clock generator with a duty-cycle corrector for ASAP7 at
 312.5 MHz reference at ratios of 20.0 to 25.6. A three-stage ring oscillator with a
 six-bit band bank is locked by a charge-pump loop. A 7-bit DTC on the retimed divider
 output delays each edge by the accumulator's residue, so the PFD sees no fractional
-ramp. This release is a first cut: every analog block exists as transistors and the
-whole loop locks at tt. The sequencer, band search, LMS, centring, duty-cycle control
-and the loop model are not built yet.
+ramp. This release is a first cut. Every analog block exists as transistors and the
+whole loop locks at tt. The loop control logic (sequencer, band search, LMS and sampler
+centring) and the loop model are built. The duty-cycle control logic, the slow tuning
+path, the offset mismatch bench, the whole-divider bench and the OpenROAD flow are not.
 
-Every figure below is from the schematic, which means the transistor netlists in
-``circuits/`` with the estimated wire load of 0.15 fF on every net and ideal resistors
-and capacitors with ±20 % spread over corners. None is from an extracted layout, and
-none is from the model.
+The figures of sections 4 to 6 are from the schematic, which means the transistor
+netlists in ``circuits/`` with the estimated wire load of 0.15 fF on every net and ideal
+resistors and capacitors with ±20 % spread over corners. The loop model of section 8
+takes its parameters from transistor runs of the same schematic, and the logic bench of
+section 7 runs on that model. None is from an extracted layout.
 
 2. Frequency plan
 -----------------
@@ -53,14 +55,13 @@ words come from the logic at 0 or vdd.
      - program and swallow counts, sampled three VCO periods after div rises
    * - c0..c6
      - in
-     - DTC code; the code lines carry the varactor bank's charge and need a
-       low-impedance driver
+     - DTC code, each line buffered inside the DTC
    * - icp0..icp2
      - in
-     - pump current, 19 uA × (4 + k)/7
+     - pump current, 9.5 uA × (4 + k)/7 at vdd/2, from the bias's vlo/Rref
    * - hold0, hold1
      - in
-     - 0 releases vctrl, 1, 2, 3 hold it at vlo, vmid, vhi
+     - 0 releases vctrl, 1, 2, 3 hold it at vml, vmid, vmh (vmid ∓ vdd/14)
    * - t0..t5
      - in
      - sampler ref delay trim, 0.28 ps a step at tt, mid code 32
@@ -90,7 +91,10 @@ words come from the logic at 0 or vdd.
 ---------
 
 The table gives each block's device count and its measured figure. Device count sets the
-CPU time of the whole-loop run.
+CPU time of the whole-loop run. Figures marked "model bench" are the block measurements
+that the model bench makes before it runs the model
+(``build/venv/bin/python benches/model_bench.py --corner tt``), kept in
+``model/corners/tt.json``.
 
 .. list-table::
    :header-rows: 1
@@ -101,11 +105,11 @@ CPU time of the whole-loop run.
      - Run
    * - bias
      - 10
-     - ibcp 18.95 uA, 28.5 uW
-     - hand DC run of the block
+     - ibcp 9.5 uA (vlo/Rref), hold levels 0.3044, 0.3533 and 0.4019 V
+     - hand DC run of the block; hold levels from the model bench
    * - vco
      - 27
-     - 3.38 to 14.03 GHz over 64 bands, K_vco 1.04 to 1.36 GHz/V, 2.81 mW at 8 GHz
+     - 3.38 to 14.03 GHz over 64 bands, 2.81 mW at 8 GHz
      - vco bench
    * - vcobuf
      - 10
@@ -113,32 +117,36 @@ CPU time of the whole-loop run.
      - vco bench
    * - prescaler, pcounter, scounter, retime
      - 24, 60, 32, 11
-     - no miss at 6.25, 7.1 and 8.0 GHz at every corner and at 0 and 105 °C
-     - prescaler bench; ``benches/divider.sp`` for N = 25, 26 and the step between them
+     - no miss at 6.25, 7.1 and 8.0 GHz at every corner and at 0 and 105 °C; retimer
+       clock to div_clk 7.6 ps
+     - prescaler bench; ``benches/divider.sp`` for N = 25, 26 and the step between
+       them; retimer delay from the model bench
    * - dtc
-     - 15
-     - 215 ps range, 1.69 ps a code, INL 0.52 LSB, DNL 0.03 LSB
-     - dtc bench
+     - 43
+     - 213.8 ps range, 1.684 ps a code; |INL| at most 0.38 LSB and |DNL| at most
+       0.02 LSB at every corner and both temperature ends
+     - range and step from the model bench; INL and DNL from hand runs of the dtc bench
    * - pfd
      - 26
-     - reset pulse 38 ps (30 ps at ff, 53 ps at ss and 105 °C)
-     - ``benches/pfd.sp``
+     - reset pulse 37.7 ps
+     - model bench
    * - cp
      - 30
-     - 19.5 uA up, 19.2 uA down at code 3 and vdd/2, static offset with the PFD −0.27 ps
-     - ``benches/cp.sp``
+     - 10.22 uA up and 10.25 uA down at code 3 and vdd/2; 9.43 uA of charge a unit
+       of skew near balance; static offset with the PFD +1.20 ps
+     - model bench
    * - lpf
      - 0
-     - R1 20 kOhm, C1 11 pF, C2 0.7 pF
-     -
+     - R1 20 kOhm, C1 11 pF, C2 0.7 pF (0.76 pF with the wire loads and pump output)
+     - model bench (admittance fit)
    * - vwin
      - 12
      - trips at 0.150 and 0.551 V
-     - hand DC run of the block
+     - model bench
    * - bbpd
      - 34
-     - offset 0.59 ps at trim 32, trim span 17.7 ps
-     - ``benches/bbpd.sp``
+     - threshold −0.19 ps at trim 32, −8.41 to +8.42 ps over the trim
+     - model bench
    * - outbuf
      - 22
      - duty 40.8 to 59.1 % over the trim codes, 0.55 mW
@@ -147,6 +155,10 @@ CPU time of the whole-loop run.
      - 4, 24
      - tau 20 ns; comparator offset trim ±29 mV
      - ``benches/duty.sp`` and hand runs
+
+The running ring puts 6.0 nA onto vctrl at tt (band 22, vmid; model bench), which the
+pump must draw back each reference period. With the PFD's own offset it sets the loop's
+static phase offset, −1.0 ps at code 2 and vmid by the model.
 
 5. Results against the specification
 ------------------------------------
@@ -187,32 +199,67 @@ gives the worst figure of each transistor row over tt, ss and ff at 0 and 105 °
 6. Lock and power
 -----------------
 
-The whole transistor loop at tt, ratio 25.6, with the logic in Icarus, was run by the
-loop bench (schematic) from preset band 16, pump code 3, a DTC gain of 75.09 codes and
-vctrl 0.320 V, with fb 15 ps ahead of ref. The table gives its figures.
+The loop bench (``benches/loop.py``, schematic, the logic in Icarus through ``d_cosim``)
+runs at ratio 25.6. It finds the preset band, measures the ring at vmid and vmid ∓ vdd/14
+in that band with its loads, sets vctrl from a parabola through the three points and the
+pump code from their slope by the logic's rule, and measures the DTC's step for G. A
+probe run with vctrl clamped at its preset then times the ring's fb edges, and the
+reference of every later run follows them with fb 10 ps ahead. vctrl stays clamped
+through the ring's start and is let go 0.3 ns before the first reference edge. Lock is
+judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
+summing to 128, and |fb − ref| at the PFD within 2 ps. The table gives the figures of the
+hand runs of this bench (``build/venv/bin/python benches/loop.py --corner C``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - phase error at 0.4, 0.8 and 1.2 us
-     - −2.45, 0.16, 0.53 ps
-   * - largest and mean phase error over the last 32 cycles
-     - 0.99 ps, −0.23 ps
-   * - count misses over the last 32 cycles
-     - 0
-   * - the logic's lock flag (32-cycle window)
-     - 1
-   * - supply power of the analog blocks
-     - 3.12 mW
+     - tt
+     - ss
+     - ff
+   * - preset band, pump code, G (codes)
+     - 16, 2, 75.58
+     - 2, 4, 62.91
+     - 42, 2, 81.81
+   * - run judged for lock
+     - whole transistor loop, 0.43 us
+     - settling run on the fitted oscillator and divider, 0.43 us
+     - as ss
+   * - phase error at 0.1, 0.2, 0.3, 0.4 us (ps)
+     - −4.61, −1.99, −1.82, −1.48
+     - −5.24, −2.27, −2.79, −1.23
+     - −6.67, −0.88, −1.83, −2.06
+   * - largest and mean error, last 32 cycles (ps)
+     - 3.11, −2.03
+     - 2.86, −1.22
+     - 2.35, −0.92
+   * - count misses, last 32 cycles; logic's lock flag
+     - 0; 1
+     - 0; 1
+     - 0; 1
+   * - transistor run started in lock: misses in 10 cycles, change of the filter's zero node
+     -
+     - 0, −0.073 mV (right sign)
+     - 0, −0.183 mV (right sign)
+   * - model replay, largest difference in % of the step
+     - 19.6 (whole run)
+     - 8.6 (run started in lock)
+     - 46.2 (run started in lock)
+   * - supply power of the analog blocks, last 32 cycles
+     - 3.10 mW
+     -
+     -
    * - CPU time
-     - 4.1 s a simulated ns, 90 minutes for 1.3 us
+     - 24.2 min (2.8 s a simulated ns in the settling run)
+     - 9.4 min
+     - 9.8 min
 
-vctrl started 25 mV above its preset, because the pump holds vctrl at vmid from reset
-until the bench writes HOLD, so the first 0.15 us show an excursion of −140 ps before the
-loop pulls in. The logic runs in Icarus, so its power is not in that run and will come
-from its routed netlist once the flow is built.
+Every run locks with the right counts and the logic's lock flag set, and every corner
+misses the 2 ps band by its static offset and the DTC's rounding pattern (Design failures,
+section 8). The settling runs at ss and ff carry the ring's measured current onto vctrl
+(2.3 and 13.1 nA at the preset), which the fitted oscillator lacks. The logic runs in
+Icarus, so its power is not in the figure above and will come from its routed netlist
+once the flow is built.
 
 .. image:: lock_tt.png
 
@@ -220,11 +267,877 @@ The tuning curves at tt come from the vco bench (schematic).
 
 .. image:: tuning_tt.png
 
-7. Limits of this release
+7. Loop control logic
+---------------------
+
+The logic is ``doura_ctrl`` in ``rtl/doura_ctrl.sv``, one synthesisable SystemVerilog
+module with two clocks. ref_clk (312.5 MHz) runs the register block, the ratio commit,
+the sequencer with its band search and K_vco count, and the lock detect. div_clk, the
+retimed divider output, runs the accumulator, the near-integer pattern, the LMS on the
+DTC gain G and the centring of the sampler threshold, all on its falling edge. rst_n is
+asserted asynchronously and released through two flops in each domain, so a register
+write in the first two ref_clk cycles after its release is lost. Every output comes
+from flops, directly or through a multiplexer or decode of them, and none is unknown in
+or after reset.
+
+The ports are listed in the table. The outputs drive the analog ports of section 3 with
+the same names, except that bbtrim drives t0..t5 and dcc_os drives o0..o4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Width
+     - Clock
+     - Meaning
+   * - ref_clk, div_clk, rst_n
+     - in
+     - 1
+     -
+     - clocks and asynchronous reset, active low
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 4, 16, 1
+     - ref_clk
+     - register port
+   * - reg_rdata
+     - out
+     - 16
+     - ref_clk
+     - read data, combinational from reg_addr
+   * - early
+     - in
+     - 1
+     - div_clk
+     - sampler decision, 1 when fb leads ref
+   * - dcc_q, vwin_low, vwin_high
+     - in
+     - 1
+     - none
+     - duty comparator and vctrl window, synchronised inside
+   * - band, icp
+     - out
+     - 6, 3
+     - ref_clk
+     - band and pump code
+   * - p, s, code
+     - out
+     - 4, 2, 7
+     - div_clk
+     - divider words and DTC code
+   * - bbtrim
+     - out
+     - 6
+     - div_clk
+     - sampler ref delay trim
+   * - hold
+     - out
+     - 2
+     - ref_clk
+     - 0 released, 1 vml, 2 vmid, 3 vmh
+   * - slow_hold
+     - out
+     - 1
+     - ref_clk
+     - slow path held at its preset
+   * - locked, lol, cal_fail, search_fail
+     - out
+     - 1
+     - ref_clk
+     - status
+   * - trim, dcc_os, dcc_az, dcc_clk
+     - out
+     - 6, 5, 1, 1
+     -
+     - duty-cycle control, not built, held at 32, 16, 0 and 0
+
+The registers are listed in the next table. Addresses are in hex, unused bits read 0
+and a write to a read-only register is ignored. BAND, ICP, G and BBTRIM are written as
+presets and read back as the live value on the outputs. NINT, K and M are written to
+staging registers and read back as the running ratio after reduction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Meaning
+   * - 0
+     - NINT
+     - w, r
+     - 20
+     - staged integer part, reads the running N_int
+   * - 1
+     - K
+     - w, r
+     - 0
+     - staged numerator, reads the running K
+   * - 2
+     - M
+     - w, r
+     - 1
+     - staged modulus, reads the running M
+   * - 3
+     - COMMIT
+     - w, r
+     - 0
+     - a write commits the staged ratio, bit 1 reads busy and bit 0 the error
+   * - 4
+     - BAND
+     - w, r
+     - 32
+     - preset band, reads the live band
+   * - 5
+     - ICP
+     - w, r
+     - 3
+     - preset pump code, reads the live code
+   * - 6
+     - G
+     - w, r
+     - 19456
+     - G0 in 7.8 fixed point (19456 is 76.0 codes), reads the live G
+   * - 7
+     - BBTRIM
+     - w, r
+     - 32
+     - preset sampler trim, reads the live trim
+   * - 8
+     - WINDOW
+     - rw
+     - 256
+     - lock window W in ref_clk cycles, 0 stops the lock detect
+   * - 9
+     - HOLD
+     - w, r
+     - 2
+     - hold word while the sequencer waits, bits 1:0 read the live hold and bit 2
+       slow_hold
+   * - A
+     - MODE
+     - w, r
+     - 0
+     - bit 0 ENTRY and bit 1 START are commands and read 0 (both set is a START),
+       bit 2 KEEP_SLOW keeps the slow path held after settling
+   * - B
+     - STATUS
+     - r
+     - 0
+     - status bits, a read clears lol
+   * - C
+     - TARGET
+     - rw
+     - 100
+     - loop gain target T of the pump code rule, 12 bits
+   * - D
+     - KVCO
+     - r
+     - 0
+     - last D, two's complement
+   * - E
+     - COUNT
+     - r
+     - 0
+     - div_clk edges in the last lock window
+   * - F
+     - MEASURE
+     - r
+     - 0
+     - last band search or K_vco count
+
+A commit refuses M = 0, M > 1023, K ≥ M and a ratio outside 20.0 to 25.6, sets the
+error bit and leaves the running ratio unchanged. An accepted ratio is reduced by the
+greatest common divisor of K and M and carried to the div_clk side, where the
+accumulator is cleared, so a ratio should be committed before START. G goes with it
+only while the sequencer waits, so a commit in lock keeps the calibrated G.
+
+The sequencer waits after reset. band, icp and bbtrim then follow their preset
+registers, hold follows HOLD (vmid at reset), slow_hold is 1 and G follows the G
+register at every commit. A write of START to MODE runs the states of the table in
+order. Lengths are in ref_clk cycles as measured in the unit tests, hand-off between
+steps included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - hold
+     - slow_hold
+     - Length
+   * - 0
+     - WAIT
+     - HOLD register
+     - 1
+     - until START or a preset entry
+   * - 1
+     - BIAS
+     - vmid
+     - 1
+     - 65
+   * - 2
+     - SEARCH
+     - vmid
+     - 1
+     - 966 (seven counts of 138), 828 when band 63 is chosen
+   * - 3
+     - KVCO
+     - vml, then vmh
+     - 1
+     - 1083
+   * - 4
+     - SETTLE
+     - 0
+     - KEEP_SLOW
+     - whole lock windows, at least one
+   * - 5
+     - CENTRE
+     - 0
+     - KEEP_SLOW
+     - 9 to 2048
+   * - 6
+     - CALIBRATE
+     - 0
+     - KEEP_SLOW
+     - 640 or more at 25.6, at most 8192
+   * - 7
+     - LOCKED
+     - 0
+     - KEEP_SLOW
+     - until a command, a loss of lock or a failure
+   * - 8
+     - SEARCH_FAIL
+     - vmid
+     - 1
+     - until a command
+   * - 9
+     - CAL_FAIL
+     - 0
+     - KEEP_SLOW
+     - until a command or a loss of lock
+
+START loads the running ratio and G into the div_clk side and clears the accumulator,
+which runs at the target ratio through the band search while vctrl is held at vmid.
+Each trial sets a band, waits 8 cycles and counts div_clk edges over 128 cycles. A
+higher band code is slower, so a count above 128 means the trial band is too fast and
+its bit is kept. Six trials set the six bits from the MSB down. The band on the other
+side of the target is then counted (one code higher, or band 0 when no bit was kept),
+and of the two bands on either side of the target the one whose count lies nearer 128
+is kept. A tie keeps the lower code. The search leaves vctrl within about half a band
+step of vmid.
+
+For the K_vco count vctrl is held at vml for 16 cycles and div_clk edges are counted
+over 512 cycles, and the same is then done at vmh. D = count(vmh) − count(vml) is read
+in KVCO. The loop gain goes as D (4 + k), and the pump code k is the one whose D (4 + k)
+lies nearest T on a log scale. The logic steps from k to k + 1 when
+``T² > D² (4 + k)(5 + k)``, so a tie keeps the lower code and no logarithm is needed.
+D is clipped at 1023, which changes no code while T is below 4096. D of zero or less
+restarts the search.
+
+Settling releases vctrl with the DTC code running at G0, and releases the slow path
+unless KEEP_SLOW is set. The lock windows start at the release, and settling ends at
+the first window whose count equals W exactly. When vctrl leaves its window the band
+steps by one, to a lower code when vctrl is high (the ring is too slow) and to a higher
+code when it is low. vctrl is then held at vmid for 64 cycles and settling starts
+again.
+
+From centring on, bbtrim steps by one on every div_clk falling edge, down after
+early = 1 and up after early = 0, saturating at 0 and 63. A higher code delays the
+sampler's ref. Centring has converged when the direction reverses four times within 64
+div_clk cycles, and it keeps tracking in every later state. If it has not converged
+within 2048 cycles, cal_fail is set.
+
+Calibration runs a sign-sign LMS on G, with e = +1 when early and −1 otherwise, where a
+is the residue that set the code of the edge the decision belongs to:
+
+.. math::
+
+   G \leftarrow G + \mu \, e \, \mathrm{sgn}(2a - (M - 1))
+
+G holds 7 integer and 8 fraction bits and saturates at 0 and 0x7FFF. The step μ is
+geared in updates. It is 2^-2 for the first 256 updates, 2^-4 for the next 128 and
+2^-6 after that. An edge with 2a = M − 1 makes no update. G has settled when, at the
+2^-6 step, the net change over a block of 64 updates has the opposite sign to that of
+the block before, or either is zero, so calibration takes at least 512 updates. The
+sequencer then moves to LOCKED, where the LMS keeps tracking at 2^-6. With K = 0 the
+code is 0, calibration is skipped and the LMS stays off.
+
+A ratio is near an integer when 16 min(K, M − K) < M, that is when the residue's
+sawtooth repeats more slowly than every 16 reference cycles (25.001 and 20.001, not
+25.6). The LMS then runs on a pattern instead of the residue. From the first falling
+edge where the residue is 0 the accumulator is held there, and counts of N_c − 1 and
+N_c + 1 alternate, where N_c is N_int, or N_int + 1 when 2K > M. The edge that closes
+N_c − 1 arrives one VCO period early and carries the code G, with regressor +1, and
+the edge that closes N_c + 1 carries code 0, with regressor −1. The code G is floor(G)
+raised by one on the carry of an 8-bit accumulator of G's fraction bits, so the mean
+code equals G. Once G has settled the pattern ends after an N_c + 1 count, the
+accumulator is released and G stays frozen in LOCKED.
+
+The lock detect counts div_clk falling edges in a 16-bit Gray counter and differences
+its synchronised value at the end of every window of W ref_clk cycles. locked rises at
+the end of a window whose count equals W once centring has converged, and falls when a
+count differs from W by 2 or more. An error of one edge is ignored, because a div_clk
+edge close to the sampling ref_clk edge can fall in either window. A count error of 2
+or more after locked has been set is a loss of lock. lol is then latched until STATUS
+is read, and the sequencer restarts acquisition from the band search.
+
+A write of ENTRY to MODE enters settling from any state with band, icp, G and bbtrim
+taken from their presets, and then runs settling and centring and goes to LOCKED
+without calibration. G stays at its preset with the LMS off. The entry serves fast
+relock and the loop bench of section 6.
+
+The failure rules are listed in the table. cal_fail and search_fail clear at the next
+START or entry, and a loss of lock does not clear them. In SEARCH_FAIL vctrl is held at
+vmid with the slow path held. In CAL_FAIL the loop stays closed, centring keeps
+tracking and the LMS stops with G where it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - State
+     - Result
+   * - D ≤ 0
+     - KVCO
+     - new search
+   * - third vwin flag, or a step past band 0 or 63
+     - SETTLE
+     - new search
+   * - eight lock windows without an exact count
+     - SETTLE
+     - new search
+   * - a new search after two searches since START or entry
+     -
+     - search_fail, SEARCH_FAIL
+   * - no convergence within 2048 cycles
+     - CENTRE
+     - cal_fail, CAL_FAIL
+   * - G reaches 0 or 0x7FFF
+     - CALIBRATE, LOCKED
+     - cal_fail, CAL_FAIL
+   * - G not settled within 8192 cycles
+     - CALIBRATE
+     - cal_fail, CAL_FAIL
+   * - count error of 2 or more after lock
+     - CENTRE onwards
+     - lol latched, new search
+
+The STATUS bits are listed in the next table. A read of STATUS is any ref_clk cycle with
+reg_addr = B and reg_we low, and lol clears at the end of it unless a new loss of lock
+arrives in that cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Meaning
+   * - 0
+     - ratio error, the last commit was refused
+   * - 1
+     - commit busy, until the div_clk side has taken the ratio
+   * - 2
+     - locked
+   * - 3
+     - lol, latched
+   * - 4
+     - cal_fail
+   * - 5
+     - search_fail
+   * - 6, 7, 8
+     - dcc_q, vwin_low and vwin_high, synchronised
+   * - 12:9
+     - sequencer state code
+   * - 13
+     - centring has converged
+   * - 14
+     - G has settled
+   * - 15
+     - near-integer pattern running
+
+The clock-domain crossings are listed in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - To
+     - Method
+   * - rst_n release
+     - pin
+     - ref_clk, div_clk (falling)
+     - two flops in each domain
+   * - transfer request and acknowledge
+     - ref_clk, div_clk
+     - div_clk, ref_clk
+     - toggle handshake, two flops
+   * - N_int, K, M, G and its load flag
+     - ref_clk
+     - div_clk
+     - bundle held still under the handshake
+   * - centring on, LMS on
+     - ref_clk
+     - div_clk
+     - levels from flops, two flops each
+   * - BBTRIM preset
+     - ref_clk
+     - div_clk
+     - quasi-static word, two flops a bit
+   * - snapshot request and acknowledge
+     - div_clk, ref_clk
+     - ref_clk, div_clk
+     - toggle handshake, two flops
+   * - live G and trim
+     - div_clk
+     - ref_clk
+     - bundle held still under the handshake
+   * - div_clk edge count
+     - div_clk
+     - ref_clk
+     - 16-bit Gray code, two flops
+   * - centred, settled, railed, pattern running
+     - div_clk
+     - ref_clk
+     - levels, two flops each
+   * - dcc_q, vwin_low, vwin_high
+     - pins
+     - ref_clk
+     - two flops
+   * - early
+     - sampler
+     - div_clk
+     - one capture flop, timed in lock
+
+early has no synchroniser. It is used only from centring on, when the loop is locked
+and early settles between the rising and falling edges of div_clk, and a synchroniser
+would add an edge of latency to both loops. A write of BBTRIM while centring is off can
+show a mixed code on bbtrim for one div_clk cycle.
+
+The logic bench (``build/venv/bin/python benches/logic.py``) runs the logic in Icarus
+under cocotb, closed around the model plant of section 8 with each corner's parameter
+file and no noise. Its cases are listed in the table. The run passed all 410 checks and
+printed failures = 0, in 68.3 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Content
+     - Result
+   * - reset_no_unknown
+     - reset before any clock, held and released with the plant running, every
+       address read
+     - no X or Z on any output, reset values right, 7 of 7 checks
+   * - cold_C_R, 15 cases
+     - cold start from G0 = 76 at tt, ss and ff and ratios 20.0, 23.5, 25.001, 20.001
+       and 25.6 (25.6 written unreduced at ss and ff)
+     - every case locked in order within 12 us with the band, D and pump code of the
+       rules, no count miss and G within 2 %, 16 to 19 checks a case
+   * - pattern_ss_25.001_far
+     - near-integer pattern at ss from G0 = 100, 37 codes above target
+     - locked in 11.9 us, G 62.5 against 63, 19 of 19 checks
+   * - sampler_offset_high, sampler_offset_low
+     - tt at 25.6 with the sampler threshold moved 3 ps later or earlier
+     - trim settled at 14 and 39, locked in 10.5 us, 17 of 17 checks each
+   * - cal_fail_dtc_short
+     - tt at 25.6 with the DTC step halved, target G 148
+     - CAL_FAIL from CALIBRATE after 9.29 us, G railed at 0x7FFF, 11 of 11 checks
+   * - cal_fail_sampler_stuck
+     - preset entry with early stuck at 1
+     - CAL_FAIL from CENTRE after 2048 cycles, trim at 0, 10 of 10 checks
+   * - band_reach_search_fail
+     - tt with every band's swing cut to 0.15, target between two bands
+     - band stepped in settling, two searches, SEARCH_FAIL held at vmid, 11 of 11
+       checks
+   * - refused_writes
+     - six refused ratios written in lock (K = M, K > M, M = 0, 25.8, 19.5, 26.0)
+     - error bit set each time, ratio and counts kept over 398 cycles, 25 + 6/10 then
+       accepted as 25 + 3/5, 20 of 20 checks
+   * - lol_recovery
+     - ring frequency dropped 6 % in lock at tt
+     - lol after 0.58 us, relock by a new search in 10.3 us (band 16 to 14), lol
+       cleared by the STATUS read, 14 of 14 checks
+   * - reset_mid_calibration
+     - reset 64 cycles into calibration at 23.5, then a new cold start
+     - no X or Z, STATUS 0 after reset, locked in 10.1 us, 23 of 23 checks
+
+The cold starts gave the lock times and G errors below. Lock time here runs from START
+to LOCKED, and the G error is taken against one VCO period over the DTC LSB at the end
+of the run. At 20.0 K is 0, so the LMS stays off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - tt
+     - ss
+     - ff
+   * - 20.0
+     - 7.67 us
+     - 8.50 us
+     - 8.47 us
+   * - 23.5
+     - 10.1 us, 0.08 %
+     - 10.1 us, 0.08 %
+     - 10.1 us, 0.49 %
+   * - 25.001
+     - 11.5 us, 0.71 %
+     - 11.9 us, 0.82 %
+     - 11.1 us, 0.75 %
+   * - 20.001
+     - 11.2 us, 0.54 %
+     - 11.8 us, 0.30 %
+     - 10.8 us, 0.18 %
+   * - 25.6
+     - 10.5 us, 0.07 %
+     - 10.5 us, 1.13 %
+     - 10.5 us, 1.08 %
+
+The logic's power and timing will come from its OpenROAD flow, which is not built yet.
+The longest path is the code, a 15 by 10 bit multiply and an eight-step restoring
+division within one div_clk period. The sampler decision must also reach its capture
+flop before div_clk falls, three VCO periods after its rise.
+
+8. Loop model
+-------------
+
+The loop model is an edge-by-edge, event-driven time-domain model in numpy and scipy,
+in ``model/``. The reference, divider, DTC, PFD and sampler edges are events, and
+between them the filter state and the VCO phase are advanced in closed form. The logic
+in Icarus closes the loop around it for the cold starts, and the linear loop built from
+the same parameters gives bandwidth, phase margin and noise.
+
+Between events a constant current I flows onto vctrl (v), and the filter is solved
+exactly for it. z is the node between R1 and C1, C = C1 + C2 and
+τp = R1 C1 C2 / C:
+
+.. math::
+
+   m &= (C_2 v + C_1 z)/C + I\,dt/C \\
+   d &= I \tau_p / C_2 + (v - z - I \tau_p / C_2)\, e^{-dt/\tau_p} \\
+   v' &= m + (C_1/C)\, d, \qquad z' = m - (C_2/C)\, d
+
+While hold is set, v stays at its hold level and z relaxes to it with R1 C1. The
+current is the ring's own current onto vctrl plus the pump currents while up or dn is
+high. The pump's plateau currents and their slopes against vctrl are scaled so that
+code 3 delivers the measured charge per unit skew Q_eff (pump_effective):
+
+.. math::
+
+   I &= I_\mathrm{ring} + \mathrm{up}\, I_\mathrm{up}(k, v) - \mathrm{dn}\, I_\mathrm{dn}(k, v) \\
+   I_\mathrm{up}(k, v) &= g \max(0,\ I_{\mathrm{up},k} + s_{\mathrm{up},k} (v - v_\mathrm{mid})),
+   \qquad g = 2 Q_\mathrm{eff} / (I_{\mathrm{up},3} + I_{\mathrm{dn},3})
+
+and likewise for dn. The VCO phase in cycles is the integral of the tuning law,
+taken over v(t) of the filter solution by three-point Gauss-Legendre, and an edge time
+is found by Newton steps on φ:
+
+.. math::
+
+   \varphi(t + dt) = \varphi(t) + \int_0^{dt} f(\mathrm{band}, v(s))\, ds
+
+f(band, v) is a monotone cubic (PCHIP) through the measured bands' curves. A band between
+them is interpolated in period and scaled to the coarse table of frequency by band.
+The divider loads ``N = 3P + S`` three VCO periods after a div rising edge, the next
+rise comes when φ has advanced by N, and div falls div_high_cycles after the rise. Both
+edges reach the logic and the DTC after the retime delay, and the DTC gives
+``t_fb = t_div + t_dtc[code]`` from its measured delay by code.
+
+The PFD sets up at ref and dn at fb and clears both t_reset after the later of the
+two. The ref input is delayed by ``skew = pfd_offset − b(I_up3, I_dn3)`` (fb by −skew
+when it is negative) so that the balance point at code 3 and vmid is the measured
+offset, where
+
+.. math::
+
+   b(I_\mathrm{up}, I_\mathrm{dn}) = t_\mathrm{reset} (I_\mathrm{dn} - I_\mathrm{up}) / \min(I_\mathrm{up}, I_\mathrm{dn})
+
+The sampler reads early = 1 when an fb rising edge lies in
+``(t_ref + θ[trim] − t_high, t_ref + θ[trim]]``, where θ is the measured threshold by
+trim code and t_high is div_high_cycles VCO periods.
+
+The linear loop is the type II third-order loop of the same parts:
+
+.. math::
+
+   Z(s) &= \frac{1 + s R_1 C_1}{s C (1 + s \tau_p)} \\
+   G_\mathrm{ol}(s) &= \frac{I_\mathrm{cp}}{2\pi}\, Z(s)\, \frac{2\pi K_\mathrm{vco}}{s}\, \frac{1}{N},
+   \qquad H(s) = \frac{N\, G_\mathrm{ol}}{1 + G_\mathrm{ol}}
+
+The phase margin is ``180° + arg G_ol`` where ``|G_ol| = 1``, and the bandwidth is the
+highest frequency where ``|H|`` falls through N/√2. I_cp is the mean of the scaled up
+and down currents at vmid. The static offset is the skew at which the pump delivers no
+net charge in a reference period, with the ring's current drawn back:
+
+.. math::
+
+   \Delta t = \mathrm{skew} + b(I_\mathrm{up}(k, v), I_\mathrm{dn}(k, v))
+              - I_\mathrm{ring}\, T_\mathrm{ref} / ((I_\mathrm{up} + I_\mathrm{dn})/2)
+
+Its row is the worst over the vwin range at the codes in use. The bandwidth and margin
+rows take every band in use (one whose range between vwin_low and vwin_high overlaps
+6.25 to 8.0 GHz), every ratio it serves from 20.0 to 25.6 in steps of 1/64, and every
+D that the 512-cycle counts at vml and vmh can give. The pump code is the one whose
+D (4 + k) lies nearest T = 100 on a log scale, the lower on a tie, as in the logic. Each
+band is judged at the local K_vco, the slope of f against v, over the vctrl range that
+acquisition can leave, where the target lies within half a band step of the band's
+frequency at vmid. The weakest and strongest K_vco I_cp / N of each band set the least
+and greatest bandwidth.
+
+The parameters by corner are listed in the table. Each corner file in
+``model/corners`` was written by the model bench, as its generated_by field records
+(``build/venv/bin/python benches/model_bench.py --corner C --out build/model/C --write
+model/corners/C.json``). The bench measures each figure on transistor benches of the
+schematic at the corner, with no layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - supply, temperature
+     - 0.70 V, 25 °C
+     - 0.665 V, 105 °C
+     - 0.735 V, 0 °C
+   * - bands in use
+     - 16 to 28
+     - 2 to 8
+     - 40 to 62
+   * - retime delay
+     - 7.58 ps
+     - 9.79 ps
+     - 6.38 ps
+   * - DTC delay at code 0, code 127
+     - 86.0, 299.9 ps
+     - 124.4, 382.4 ps
+     - 63.3, 261.3 ps
+   * - DTC LSB
+     - 1.684 ps
+     - 2.032 ps
+     - 1.558 ps
+   * - R1, C1, C2
+     - 20.0 kOhm, 11.0 pF, 0.757 pF
+     - 24.0 kOhm, 13.2 pF, 0.885 pF
+     - 16.0 kOhm, 8.80 pF, 0.634 pF
+   * - pump up, down at code 3 and vdd/2
+     - 10.22, 10.25 uA
+     - 8.29, 8.36 uA
+     - 13.53, 13.70 uA
+   * - pump charge per unit skew (pump_effective)
+     - 9.43 uA
+     - 7.33 uA
+     - 12.75 uA
+   * - ring current onto vctrl (vctrl_leak)
+     - 5.99 nA
+     - 2.23 nA
+     - 9.03 nA
+   * - PFD reset, offset
+     - 37.7, 1.20 ps
+     - 52.1, −0.24 ps
+     - 30.0, 2.37 ps
+   * - sampler threshold at trim 0, 32, 63
+     - −8.41, −0.19, 8.42 ps
+     - −10.13, −0.44, 9.15 ps
+     - −8.02, −0.93, 7.58 ps
+   * - vwin low, high
+     - 0.150, 0.551 V
+     - 0.141, 0.523 V
+     - 0.158, 0.579 V
+   * - hold vml, vmid, vmh
+     - 0.304, 0.353, 0.402 V
+     - 0.292, 0.338, 0.383 V
+     - 0.319, 0.371, 0.422 V
+
+The noise is estimated on the linear loop from each corner file's noise field, filled
+by ngspice noise and transient runs of the schematic in the same bench. The ring follows
+Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators"),
+``L = Γ² (i_n²/Δf) / (2 q_max² Δω²)`` with Γ_rms for white noise and its mean Γ_0 for
+flicker, scaled to the output as f² and shaped by ``|1 / (1 + G_ol)|²``. The reference,
+the pump (2π / I_cp per ampere), the DTC (2π f_ref per second of edge jitter) and R1
+(4kT R1, through C2 against R1 and C1 into the VCO) are shaped by the closed loop.
+The jitter of each source is
+
+.. math::
+
+   \sigma_t = \frac{\sqrt{2 \int_{1\,\mathrm{MHz}}^{156\,\mathrm{MHz}} L(f)\, df}}{2 \pi f_\mathrm{out}}
+
+and the total adds them in quadrature. It is given at the loop setting with the largest
+total, searched over each band's weakest and strongest gain and both ends of its ratios.
+
+The kit's model cards carry an empty noise section, so every device's flicker noise
+comes from the default coefficients of BSIM-CMG, and the table repeats the figures with
+all flicker ten times larger. The reference is not simulated. Its phase noise is an
+assumed floor of −150 dBc/Hz with a 1/f rise below 1 MHz, taken for a 312.5 MHz
+crystal-derived clock with its input buffer in the model bench's noise runs
+(``benches/noise_runs.py``). The table gives the jitter by source from 1 to 156 MHz,
+from the model bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - tt, flicker ×10
+     - ss
+     - ss, flicker ×10
+     - ff
+     - ff, flicker ×10
+   * - loop setting (band, ratio, code)
+     - 25, 20.078, 2
+     - 25, 20.078, 2
+     - 7, 20.203, 3
+     - 7, 20.203, 3
+     - 40, 25.297, 2
+     - 40, 25.297, 2
+   * - ring
+     - 0.582 ps
+     - 0.818 ps
+     - 0.821 ps
+     - 1.081 ps
+     - 0.420 ps
+     - 0.602 ps
+   * - R1
+     - 0.742 ps
+     - 0.742 ps
+     - 0.777 ps
+     - 0.777 ps
+     - 0.636 ps
+     - 0.636 ps
+   * - pump
+     - 0.361 ps
+     - 0.361 ps
+     - 0.387 ps
+     - 0.387 ps
+     - 0.312 ps
+     - 0.312 ps
+   * - DTC
+     - 0.122 ps
+     - 0.136 ps
+     - 0.171 ps
+     - 0.187 ps
+     - 0.104 ps
+     - 0.115 ps
+   * - reference (assumed)
+     - 0.059 ps
+     - 0.059 ps
+     - 0.053 ps
+     - 0.053 ps
+     - 0.066 ps
+     - 0.066 ps
+   * - total
+     - 1.019 ps
+     - 1.172 ps
+     - 1.208 ps
+     - 1.400 ps
+     - 0.833 ps
+     - 0.939 ps
+
+The phase noise by source at tt, at the loop setting of the table, is shown below. It
+comes from the model, with parameters from the schematic's block runs, in the model
+bench at tt (``build/venv/bin/python benches/model_bench.py --corner tt``).
+
+.. image:: phase_noise_tt.png
+
+The model bench also runs three cold starts at each corner (25.6, 20.2 and 25.001) with
+the logic in Icarus and the plant's noise drawn from the corner's noise field, and the
+spur at 25.6 once the LMS has settled. Lock time here runs from the release of rst_n to
+the point from which locked stays high and G stays within 2 % of its target, and the G
+error is taken at that point. The model rows by corner are listed in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - bw_min_mhz (band, ratio, vctrl)
+     - at least 2.5
+     - 2.65 (18, 25.391, 0.400 V)
+     - 1.83 (3, 23.703, 0.442 V)
+     - 3.50 (44, 25.531, 0.396 V)
+   * - bw_max_mhz
+     - at most 6.0
+     - 5.37
+     - 5.01
+     - 5.70
+   * - pm_min_deg
+     - at least 50
+     - 58.8
+     - 59.0
+     - 56.2
+   * - jitter_ps
+     - at most 5
+     - 1.02
+     - 1.21
+     - 0.83
+   * - spur_dbc
+     - at most −30
+     - −87.5 at 62.5 MHz
+     - −88.1 at 62.5 MHz
+     - −69.7 at 31.25 MHz
+   * - lock_us (worst ratio)
+     - at most 12
+     - 9.32 (20.2)
+     - 10.53 (25.001)
+     - 9.59 (25.001)
+   * - dtc_gain_err_pct
+     - at most 2
+     - 0.36
+     - 1.99
+     - 1.99
+   * - static_offset_ps
+     - none
+     - −4.98
+     - −6.52
+     - −3.60
+
+bandwidth_low is not met at ss, where the least bandwidth is 1.83 MHz against 2.5 MHz.
+The row stands in the pending list, and the reasons and the attempts made are given in
+Design failures, section 7. Every other row meets its limit at every corner. Because the
+lock point is where G has come within 2 % of its target, dtc_gain_err_pct can lie just
+under 2 %, as at ss and ff at 25.001. Each corner's model bench took 94.5 to 99.1 s of CPU.
+
+The cold start at 25.6 at tt is shown below. It comes from the model with the logic in
+Icarus, with parameters from the schematic's block runs, run by ``make lock``
+(``build/venv/bin/python benches/model_bench.py --params model/corners/tt.json --cases
+25.6 --out build/model/lock_tt``). It locked 8.51 us after the release of rst_n, with G
+74.25 against a target of 74.24.
+
+.. image:: lock_cold_tt.png
+
+9. Limits of this release
 -------------------------
 
-The following are not built yet and stand in ``signoff/pending``: the sequencer, band
-search and band stepping, the LMS, sampler centring, the duty-cycle control logic, the
-loop model and every model row, the duty and mismatch benches, the logic bench, the
-OpenROAD flow, and the four planted faults. The whole-transistor loop is run at tt only,
-because it takes about an hour of CPU.
+The rows below are not met and stand in ``signoff/pending``, each with its best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Cause
+   * - lock_typical, lock_every_corner
+     - 3.11 ps (tt), 2.86 ps (ss), 2.35 ps (ff) against 2 ps
+     - static offset of the PFD and pump and of the ring's current onto vctrl, with
+       the DTC's rounding pattern (Design failures, section 8)
+   * - model_agreement
+     - 46.2 % at ff
+     - the transistors take back the step at half the model's rate at ff (Design
+       failures, section 9)
+   * - bandwidth_low
+     - 1.83 MHz at ss
+     - K_vco spread over the vctrl range that acquisition can leave at ss (Design
+       failures, section 7)
+
+The duty-cycle control logic and the duty benches, the slow tuning path, the offset
+mismatch bench and a wider sampler trim, the whole-divider bench with an edge select,
+the OpenROAD flow of the logic, and the circuit and layout faults that come with them
+are not built yet and stand in ``signoff/pending`` as well. No figure here is from an
+extracted layout.

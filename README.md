@@ -6,8 +6,10 @@ temperature of 0 to 105 °C. It makes the 6.25 to 8.0 GHz forwarded clock of a
 die-to-die link from a 312.5 MHz reference, at ratios from 20.0 to 25.6. A three-stage
 ring oscillator is locked by a charge-pump loop. A 7-bit digital-to-time converter (DTC)
 delays each divided edge by the first-order accumulator's residue, so the phase detector
-sees no fractional ramp. The DTC gain is to be calibrated by sign-sign LMS on a
-bang-bang sampler. The output buffer carries a duty-cycle corrector.
+sees no fractional ramp, and the logic calibrates the DTC gain by sign-sign LMS on a
+bang-bang sampler. The logic also runs the start-up: band search, the K_vco count that
+sets the pump code, settling, centring of the sampler and lock detection. The output
+buffer carries a duty-cycle corrector, whose control logic is not built yet.
 
 ```
 ref ──┬───────────────────────► PFD ──► CP ──► LPF ──vctrl──► VCO ──► vcobuf ──┬──► outbuf ──► clk_out
@@ -15,42 +17,71 @@ ref ──┬──────────────────────�
       └──► BBPD (ref trim) ◄─────┤ fb                            │               │    dcccmp ◄ dccdet
             │ early             DTC ◄── retime ◄── pcounter ◄── scounter ◄── prescaler ÷3/4
             ▼                    ▲ code    ▲ vco     ▲ P           ▲ S, mc
-         logic (doura_ctrl): registers, accumulator, preset entry, lock detect
+         logic (doura_ctrl): sequencer, band search, K_vco, LMS, centring, lock, registers
 ```
+
+The main command is `make lock`. It runs the logic in Icarus against the loop model with
+the tt parameters in `model/corners/tt.json`, from reset to lock at ratio 25.6, prints
+the lock figures and draws `doc/lock_cold_tt.png`.
+
+![Cold start of the logic and the model at tt](doc/lock_cold_tt.png)
 
 ## Results
 
-The table gives every row of the specification with its figure as it stands. Each figure
-names the run that made it and says whether it comes from the schematic (transistor
-netlists of `circuits/`, no layout) or the model. Rows marked pending are listed with
-their reasons in `signoff/pending`; CI prints that list.
+The table gives every row of the specification with its worst figure over the corners
+tt, ss and ff (and 0 and 105 °C where the row asks). Each figure names the bench that
+made it and says whether it comes from the schematic (transistor netlists of
+`circuits/`, no layout) or the model, whose parameters come from transistor runs of the
+same schematic at the same corner. Rows that are not met stand in `signoff/pending` with
+their reasons; CI prints that list.
 
-| Row | Limit | Figure | Source and run |
+| Row | Limit | Worst figure | Source and bench |
 |---|---|---|---|
-| bands_low | ≤ 6.25 GHz | 5.80 GHz worst (ff, 0 °C) | schematic, vco bench, `signoff sim … vco` at every corner and 0 and 105 °C |
-| bands_high | ≥ 8.0 GHz | 8.88 GHz worst (ss, 105 °C) | schematic, vco bench, as above |
-| bands_overlap | ≥ 15 % | 29.9 % worst (ss, 105 °C) | schematic, vco bench, as above |
-| prescaler | 0 misses | 0 misses in 129 periods at every point | schematic, prescaler bench at every corner and 0 and 105 °C |
-| dtc_range | ≥ 180 ps | 199.2 ps worst (ff, 0 °C) | schematic, dtc bench at every corner and 0 and 105 °C |
-| duty | ≤ 2 % | pending: 0.03 to 0.48 % from a check deck whose trim search stands in for the logic | schematic, `benches/duty.sp` at tt, ss and ff |
-| duty_mismatch | ≤ 2 % | pending, not built | |
-| power | ≤ 32 mW | 3.12 mW, analog blocks only | schematic, loop bench at tt, averaged over the last 32 reference cycles |
-| lock_typical | 1 | 1: phase error within 0.99 ps (mean −0.23 ps) and no count miss over the last 32 cycles | schematic, loop bench at tt, whole transistor loop with the logic in Icarus |
-| lock_every_corner | 1 | 1 at tt; ss and ff pending, where a 10-cycle transistor check shows the right count and sign | schematic, loop bench |
-| model_agreement, bandwidth, phase margin, jitter, spur, lock_time, dtc_gain | | pending, the model is not built | |
-| logic_bench, logic slack and routing | | pending, not built | |
+| bands_low | ≤ 6.25 GHz | 5.81 GHz (ff, 0 °C) | schematic, vco bench |
+| bands_high | ≥ 8.0 GHz | 8.89 GHz (ss, 105 °C) | schematic, vco bench |
+| bands_overlap | ≥ 15 % | 30.2 % (ss, 105 °C) | schematic, vco bench |
+| prescaler | 0 misses | 0 misses at every point | schematic, prescaler bench |
+| dtc_range | ≥ 180 ps | 198.0 ps (ff, 0 °C) | schematic, dtc bench |
+| duty | ≤ 2 % | not built; pending | |
+| duty_mismatch | ≤ 2 % | not built; pending | |
+| power | ≤ 32 mW | 3.10 mW, analog blocks, tt | schematic, loop bench |
+| lock_typical | 1 | 0: largest phase error 3.11 ps, mean −2.03 ps over the last 32 cycles; counts right, logic locked; pending | schematic, loop bench at tt, whole transistor loop |
+| lock_every_corner | 1 | 0 at every corner: ss and ff settling runs end at 2.86 and 2.35 ps; their transistor runs started in lock show right counts and corrections; pending | schematic, loop bench |
+| model_agreement | ≤ 20 % | 46.2 % at ff (tt 19.6 %, ss 8.6 %); pending | model against schematic, loop bench |
+| bandwidth_low | ≥ 2.5 MHz | 1.83 MHz at ss (tt 2.65, ff 3.50); pending | model bench |
+| bandwidth_high | ≤ 6.0 MHz | 5.70 MHz at ff | model bench |
+| phase_margin | ≥ 50° | 56.2° at ff | model bench |
+| jitter | ≤ 5.0 ps | 1.21 ps at ss (1.40 ps with flicker ×10) | model bench, estimate |
+| jitter_stretch | ≤ 4.0 ps | 1.21 ps | model bench, estimate |
+| spur | ≤ −30 dBc | −69.7 dBc at ff | model bench |
+| spur_stretch | ≤ −35 dBc | −69.7 dBc | model bench |
+| lock_time | ≤ 12 µs | 10.5 µs at ss, ratio 25.001 | model bench, the logic in Icarus against the model |
+| dtc_gain | ≤ 2 % | 1.99 % at ff | model bench, as above |
+| logic_bench | 0 | 0 failures | logic bench, the logic in Icarus against the model |
+| logic_setup_slack, logic_hold_slack, logic_route | | not built; pending | |
 
-The lock rule of the loop bench is given in numbers: over the last 32 reference cycles
-every divided count must be 25 or 26 with every five in a row summing to 128, and the
-phase error at the PFD must stay within ±8 ps. The run starts from preset band, pump code,
-DTC gain and vctrl with fb leading ref by 15 ps, and lasts 1.2 µs after the first
-reference edge. In the tt run the phase error was −2.45, 0.16 and 0.53 ps at 0.4, 0.8 and
-1.2 µs. Note that vctrl also started 25 mV above its preset, because the pump holds vctrl
-at vmid from reset until the bench releases it, so the first 0.15 µs carry a larger
-excursion (−140 ps at its peak) than the 15 ps step. The loop bench took 4.1 CPU seconds
-a simulated nanosecond at tt, about 100 minutes with its presets.
+The kit's model cards carry an empty noise section, so every jitter figure takes its
+flicker noise from BSIM-CMG's defaults; the model bench prints the jitter with the
+flicker coefficients ten times higher as a margin. The reference's phase noise is an
+assumed floor, given in the datasheet.
+
+The loop bench judges lock over the last 32 reference cycles: every divided count 25 or
+26 with every five in a row summing to 128, and the phase error at the PFD within 2 ps.
+At tt the whole transistor loop with the logic in Icarus starts from preset band, pump
+code, DTC gain and vctrl with fb 10 ps ahead of ref and runs 0.43 µs. The step settles
+(−4.6, −2.0, −1.8 and −1.5 ps at 0.1 to 0.4 µs) into a static offset of about −2 ps with
+a pattern of ±1.2 ps from the DTC's rounding, so the 2 ps band is missed; the design
+failures note, section 8, gives the cause and the attempts. At ss and ff the loop bench
+runs the two shorter runs of the specification.
 
 ![Lock transient at tt](doc/lock_tt.png)
+
+## CI time
+
+The CPU time of each bench was measured in hand runs before it joined CI: the loop bench
+24.2 CPU minutes at tt and 9.4 and 9.8 at ss and ff, the model bench 1.6 minutes a
+corner, the logic bench 1.1 minutes. The wall time and CPU time of the clean-clone CI
+run are given here once that run has finished.
 
 ## Sign-off
 
@@ -58,7 +89,9 @@ The project needs the `signoff` command, which is installed on the build machine
 the project's sign-off. `signoff run signoff/doura.toml` judges every row of the locked
 limits file `signoff/doura.limits.toml` at the corners tt, ss and ff. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in
-`signoff/pending` the verdict is SIGNOFF OPEN.
+`signoff/pending` the verdict is SIGNOFF OPEN. signoff starts the bench runs in the order
+of the limits file's rows, one core each, so the block benches start first and the
+loop's tt run, the longest, starts as soon as the first of them finish.
 
 ## Building and testing
 
@@ -81,7 +114,8 @@ The table lists the make targets.
 | `make wireload` | every bench again with doubled wire load (cwire = 0.3 fF) |
 | `make loop C=tt` | the whole transistor loop by hand, outside signoff |
 | `make loop-behavioural` | the loop with behavioural blocks, as it was first closed |
-| `make lock` | the model's cold start; fails until the model is built |
+| `make lock` | the model's cold start at 25.6 from the tt corner file, and its plot |
+| `make corners` | the corner files of the model, from the model bench at tt, ss and ff |
 | `make plots` | the PNG plots in `doc/` |
 
 ## Layout of the repository
