@@ -161,12 +161,11 @@ pump must draw back each reference period. With the PFD's own offset it sets the
 static phase offset, −1.0 ps at code 2 and vmid by the model.
 
 5. Results against the specification
-------------------------------------
+-------------------------------------
 
-The README carries the table of every row and its state. The bench figures at each
-corner point are printed by ``signoff run signoff/doura.toml`` in CI. The table below
-gives the worst figure of each transistor row over tt, ss and ff at 0 and 105 °C, from
-``signoff sim`` runs of the benches.
+The README carries the table of every row and its state. The table below gives the worst
+figure of each transistor row over tt, ss and ff at 0 and 105 °C, from the clean-clone CI
+run of commit 0a921f1 (``signoff run signoff/doura.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -177,24 +176,28 @@ gives the worst figure of each transistor row over tt, ss and ff at 0 and 105 °
      - Where
    * - bands_low
      - at most 6.25 GHz
-     - 5.80 GHz
+     - 5.81 GHz
      - ff, 0 °C
    * - bands_high
      - at least 8.0 GHz
-     - 8.88 GHz
+     - 8.89 GHz
      - ss, 105 °C
    * - bands_overlap
      - at least 15 %
-     - 29.9 %
+     - 30.2 %
      - ss, 105 °C
    * - prescaler
      - 0 misses
-     - 0 misses in 129 periods a point
+     - 0 misses
      - every point
    * - dtc_range
      - at least 180 ps
-     - 199.2 ps
+     - 198.0 ps
      - ff, 0 °C
+   * - power
+     - at most 32 mW
+     - 3.10 mW, analog blocks
+     - tt
 
 6. Lock and power
 -----------------
@@ -208,7 +211,7 @@ reference of every later run follows them with fb 10 ps ahead. vctrl stays clamp
 through the ring's start and is let go 0.3 ns before the first reference edge. Lock is
 judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
 summing to 128, and |fb − ref| at the PFD within 2 ps. The table gives the figures of the
-hand runs of this bench (``build/venv/bin/python benches/loop.py --corner C``).
+clean-clone CI run of commit 0a921f1.
 
 .. list-table::
    :header-rows: 1
@@ -226,13 +229,13 @@ hand runs of this bench (``build/venv/bin/python benches/loop.py --corner C``).
      - settling run on the fitted oscillator and divider, 0.43 us
      - as ss
    * - phase error at 0.1, 0.2, 0.3, 0.4 us (ps)
-     - −4.61, −1.99, −1.82, −1.48
+     - −4.35, −1.54, −1.93, −1.41
      - −5.24, −2.27, −2.79, −1.23
-     - −6.67, −0.88, −1.83, −2.06
+     - −6.71, −0.90, −1.87, −2.03
    * - largest and mean error, last 32 cycles (ps)
-     - 3.11, −2.03
+     - 3.20, −2.03
      - 2.86, −1.22
-     - 2.35, −0.92
+     - 2.31, −0.90
    * - count misses, last 32 cycles; logic's lock flag
      - 0; 1
      - 0; 1
@@ -242,24 +245,25 @@ hand runs of this bench (``build/venv/bin/python benches/loop.py --corner C``).
      - 0, −0.073 mV (right sign)
      - 0, −0.183 mV (right sign)
    * - model replay, largest difference in % of the step
-     - 19.6 (whole run)
+     - 18.2 (whole run)
      - 8.6 (run started in lock)
-     - 46.2 (run started in lock)
+     - 47.4 (run started in lock)
    * - supply power of the analog blocks, last 32 cycles
      - 3.10 mW
      -
      -
    * - CPU time
-     - 24.2 min (2.8 s a simulated ns in the settling run)
-     - 9.4 min
-     - 9.8 min
+     - 23.4 min (2.66 s a simulated ns in the settling run)
+     - 10.3 min
+     - 10.7 min
 
 Every run locks with the right counts and the logic's lock flag set, and every corner
 misses the 2 ps band by its static offset and the DTC's rounding pattern (Design failures,
 section 8). The settling runs at ss and ff carry the ring's measured current onto vctrl
 (2.3 and 13.1 nA at the preset), which the fitted oscillator lacks. The logic runs in
 Icarus, so its power is not in the figure above and will come from its routed netlist
-once the flow is built.
+once the flow is built. The plot is from a hand run of the bench at tt (``make loop
+C=tt``), whose figures differ from the CI run's by up to 0.5 ps.
 
 .. image:: lock_tt.png
 
@@ -1124,11 +1128,11 @@ The rows below are not met and stand in ``signoff/pending``, each with its best 
      - Figure
      - Cause
    * - lock_typical, lock_every_corner
-     - 3.11 ps (tt), 2.86 ps (ss), 2.35 ps (ff) against 2 ps
+     - 3.20 ps (tt), 2.86 ps (ss), 2.31 ps (ff) against 2 ps
      - static offset of the PFD and pump and of the ring's current onto vctrl, with
        the DTC's rounding pattern (Design failures, section 8)
    * - model_agreement
-     - 46.2 % at ff
+     - 47.4 % at ff
      - the transistors take back the step at half the model's rate at ff (Design
        failures, section 9)
    * - bandwidth_low

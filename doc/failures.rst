@@ -348,7 +348,8 @@ figure, 1.83 MHz.
 
 The whole transistor loop at tt locks, with every count right and the logic's lock flag
 set, but its phase error over the last 32 cycles sits at −2.0 ps on average with a
-largest value of 3.1 ps, so lock_typical reads 0 against the 2 ps band. The DTC's
+largest value of 3.1 to 3.2 ps (hand runs and CI), so lock_typical reads 0 against the
+2 ps band. The DTC's
 rounding of G · residue and its INL leave a pattern of about ±1.2 ps at ratio 25.6, so the
 band needs the loop's static offset under about 0.8 ps. That offset is the PFD and
 pump's own (+1.2 ps at tt, −0.2 ps at ss, +2.4 ps at ff, model bench) plus the ring's
@@ -388,11 +389,12 @@ stands in ``signoff/pending`` with its best figure.
 ----------------------------------------------
 
 The model replays each transistor run's phase step from the same state (loop bench,
-``step_error_pct``). It agrees within the specification's 20 % at tt (19.6 %, whole
-settling run) and ss (8.6 %, the run started in lock), but not at ff, where the
+``step_error_pct``). It agrees within the specification's 20 % at tt (18.2 % in CI,
+19.6 % in a hand run, whole settling run) and ss (8.6 %, the run started in lock), but
+not at ff (47.4 % in CI), where the
 transistors take back the 10 ps step at about half the model's rate over the ten cycles
 (−10.0 to −5.0 ps against −10.0 to −0.4 ps). Three attempts were made, each a replay of
-the same transistor runs.
+the same transistor runs by hand.
 
 .. list-table::
    :header-rows: 1

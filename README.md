@@ -29,11 +29,11 @@ the lock figures and draws `doc/lock_cold_tt.png`.
 ## Results
 
 The table gives every row of the specification with its worst figure over the corners
-tt, ss and ff (and 0 and 105 °C where the row asks). Each figure names the bench that
-made it and says whether it comes from the schematic (transistor netlists of
-`circuits/`, no layout) or the model, whose parameters come from transistor runs of the
-same schematic at the same corner. Rows that are not met stand in `signoff/pending` with
-their reasons; CI prints that list.
+tt, ss and ff (and 0 and 105 °C where the row asks), from the clean-clone CI run of
+commit 0a921f1. Each figure names the bench that made it and says whether it comes from
+the schematic (transistor netlists of `circuits/`, no layout) or the model, whose
+parameters come from transistor runs of the same schematic at the same corner. Rows that
+are not met stand in `signoff/pending` with their reasons; CI prints that list.
 
 | Row | Limit | Worst figure | Source and bench |
 |---|---|---|---|
@@ -45,9 +45,9 @@ their reasons; CI prints that list.
 | duty | ≤ 2 % | not built; pending | |
 | duty_mismatch | ≤ 2 % | not built; pending | |
 | power | ≤ 32 mW | 3.10 mW, analog blocks, tt | schematic, loop bench |
-| lock_typical | 1 | 0: largest phase error 3.11 ps, mean −2.03 ps over the last 32 cycles; counts right, logic locked; pending | schematic, loop bench at tt, whole transistor loop |
-| lock_every_corner | 1 | 0 at every corner: ss and ff settling runs end at 2.86 and 2.35 ps; their transistor runs started in lock show right counts and corrections; pending | schematic, loop bench |
-| model_agreement | ≤ 20 % | 46.2 % at ff (tt 19.6 %, ss 8.6 %); pending | model against schematic, loop bench |
+| lock_typical | 1 | 0: largest phase error 3.20 ps, mean −2.03 ps over the last 32 cycles; counts right, logic locked; pending | schematic, loop bench at tt, whole transistor loop |
+| lock_every_corner | 1 | 0 at every corner: ss and ff settling runs end at 2.86 and 2.31 ps; their transistor runs started in lock show right counts and corrections; pending | schematic, loop bench |
+| model_agreement | ≤ 20 % | 47.4 % at ff (tt 18.2 %, ss 8.6 %); pending | model against schematic, loop bench |
 | bandwidth_low | ≥ 2.5 MHz | 1.83 MHz at ss (tt 2.65, ff 3.50); pending | model bench |
 | bandwidth_high | ≤ 6.0 MHz | 5.70 MHz at ff | model bench |
 | phase_margin | ≥ 50° | 56.2° at ff | model bench |
@@ -69,19 +69,28 @@ The loop bench judges lock over the last 32 reference cycles: every divided coun
 26 with every five in a row summing to 128, and the phase error at the PFD within 2 ps.
 At tt the whole transistor loop with the logic in Icarus starts from preset band, pump
 code, DTC gain and vctrl with fb 10 ps ahead of ref and runs 0.43 µs. The step settles
-(−4.6, −2.0, −1.8 and −1.5 ps at 0.1 to 0.4 µs) into a static offset of about −2 ps with
+(−4.4, −1.5, −1.9 and −1.4 ps at 0.1 to 0.4 µs) into a static offset of about −2 ps with
 a pattern of ±1.2 ps from the DTC's rounding, so the 2 ps band is missed; the design
 failures note, section 8, gives the cause and the attempts. At ss and ff the loop bench
-runs the two shorter runs of the specification.
+runs the two shorter runs of the specification. The plot below is from a hand run of the
+same bench at tt (`make loop C=tt`). It builds its netlist from `circuits/` rather than
+from signoff's, so its time steps and figures differ from the CI run's by up to 0.5 ps.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
 ## CI time
 
-The CPU time of each bench was measured in hand runs before it joined CI: the loop bench
-24.2 CPU minutes at tt and 9.4 and 9.8 at ss and ff, the model bench 1.6 minutes a
-corner, the logic bench 1.1 minutes. The wall time and CPU time of the clean-clone CI
-run are given here once that run has finished.
+A clean clone of commit 0a921f1 with an empty HOME ran `.ci/run` green in 28.8 minutes
+on 8 cores, using 79.5 CPU minutes (4730 s user and 42 s system), so a 2-core machine
+needs about 40 minutes. signoff's spec check took 1546 s and its faults 119 s. The table
+gives each bench's CPU time in that run, as the bench printed it.
+
+| Bench | CPU a corner point |
+|---|---|
+| loop | tt 23.4 min (the settling run 2.66 s a simulated ns); ss 10.3 min; ff 10.7 min |
+| model | 1.7 to 1.8 min |
+| logic | 1.0 min (no corners) |
+| vco, prescaler, dtc | 0.9 to 1.5, 1.1 to 1.3 and 0.8 to 1.3 min at each of six points (wall time of each one-thread run, read from its run folder) |
 
 ## Sign-off
 
