@@ -417,8 +417,13 @@ the same transistor runs by hand.
      - Worse at tt and ss, and ff is still out; the sample at the edge was kept.
 
 The ff miss points at a part of the loop whose small-signal gain the block runs do not
-see. The charge per unit skew is measured near balance, while the step drives pulses of
-10 ps and more, and the ring's response to vctrl is measured with vctrl held, without
-its own ripple. A PFD and pump run at 5, 10 and 20 ps of skew at ff and a ring run with
-the filter in place are the next runs. model_agreement stands in ``signoff/pending``
-with its best figure.
+see. Replayed by hand with the pump's charge per unit skew halved, the ff case agrees at
+20.0 % (31.5 % at 0.7 of it), so the transistor loop's gain at ff is about half the
+model's. A hand run of the PFD and pump at ff over skews of −20 to +20 ps (code 3, vmid)
+gives 14.7 uA of charge per unit skew within 2 ps of balance and 10.4 to 11.0 uA beyond
+it, against the 12.7 uA that the model takes from ±2 and ±6 ps. The pump therefore
+explains about a fifth of the gap, and the rest is looked for in the ring's response to
+a moving vctrl, which the block runs measure with vctrl held. Adding up to 0.6 pF to C2
+in the replay made the ff case worse (53.6 to 65.9 %). A ring run with the filter in
+place and a small current step into vctrl is the next run. model_agreement stands in
+``signoff/pending`` with its best figure.
