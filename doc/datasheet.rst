@@ -9,8 +9,9 @@ Doura is a fractional-N clock generator with a duty-cycle corrector for ASAP7 at
 312.5 MHz reference at ratios of 20.0 to 25.6. A three-stage ring oscillator with a
 six-bit band bank is locked by a charge-pump loop. A 7-bit DTC on the retimed divider
 output delays each edge by the accumulator's residue, so the PFD sees no fractional
-ramp. This release is a first cut. Every analog block exists as transistors and the
-whole loop locks at tt. The loop control logic (sequencer, band search, LMS and sampler
+ramp. This release is a first cut. Every analog block exists as transistors, and the
+loop holds the right counts with the logic's lock flag set at every corner, though its
+static offset keeps it outside the 2 ps lock band (section 6). The loop control logic (sequencer, band search, LMS and sampler
 centring) and the loop model are built. The duty-cycle control logic, the slow tuning
 path, the offset mismatch bench, the whole-divider bench and the OpenROAD flow are not.
 
@@ -165,7 +166,7 @@ static phase offset, −1.0 ps at code 2 and vmid by the model.
 
 The README carries the table of every row and its state. The table below gives the worst
 figure of each transistor row over tt, ss and ff at 0 and 105 °C, from the clean-clone CI
-run of commit 0a921f1 (``signoff run signoff/doura.toml``).
+run of commit 4664352 (``signoff run signoff/doura.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +212,7 @@ reference of every later run follows them with fb 10 ps ahead. vctrl stays clamp
 through the ring's start and is let go 0.3 ns before the first reference edge. Lock is
 judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
 summing to 128, and |fb − ref| at the PFD within 2 ps. The table gives the figures of the
-clean-clone CI run of commit 0a921f1.
+clean-clone CI run of commit 4664352.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +254,9 @@ clean-clone CI run of commit 0a921f1.
      -
      -
    * - CPU time
-     - 23.4 min (2.66 s a simulated ns in the settling run)
-     - 10.3 min
-     - 10.7 min
+     - 25.3 min (2.89 s a simulated ns in the settling run)
+     - 11.7 min
+     - 12.3 min
 
 Every run locks with the right counts and the logic's lock flag set, and every corner
 misses the 2 ps band by its static offset and the DTC's rounding pattern (Design failures,

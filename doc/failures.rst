@@ -422,8 +422,11 @@ see. Replayed by hand with the pump's charge per unit skew halved, the ff case a
 model's. A hand run of the PFD and pump at ff over skews of −20 to +20 ps (code 3, vmid)
 gives 14.7 uA of charge per unit skew within 2 ps of balance and 10.4 to 11.0 uA beyond
 it, against the 12.7 uA that the model takes from ±2 and ±6 ps. The pump therefore
-explains about a fifth of the gap, and the rest is looked for in the ring's response to
-a moving vctrl, which the block runs measure with vctrl held. Adding up to 0.6 pF to C2
-in the replay made the ff case worse (53.6 to 65.9 %). A ring run with the filter in
-place and a small current step into vctrl is the next run. model_agreement stands in
-``signoff/pending`` with its best figure.
+explains about a fifth of the gap. The ring is not slow to follow vctrl: a hand run at ff
+(band 42) with a 3 mV step of vctrl gives 2.30 GHz/V within 0.5 ns of the step and
+2.24 GHz/V 6 to 12 ns after it, as the model's 2.28 GHz/V. Adding up to 0.6 pF to C2 in
+the replay made the ff case worse (53.6 to 65.9 %). What is left to look at is the
+start of the run started in lock, whose first cycles drift by about 0.4 ps a cycle in
+the transistors and 0.7 to 0.9 ps in the model, as a frequency offset would, and the
+state that the replay takes from vctrl, which carries the ring's ripple. model_agreement
+stands in ``signoff/pending`` with its best figure.
