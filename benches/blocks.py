@@ -458,8 +458,8 @@ def dtc(setup):
 # Filter
 # ----------------------------------------------------------------------------
 
-def vctrl_loads(setup, vdd):
-    """Everything on vctrl in the top, with the pump idle and released."""
+def idle_pump(setup, vdd):
+    """Bias, PFD with its inputs held low, and the pump at code 3, idle and released."""
     return f"""{driven("en", vdd)}
 {instance(setup, "xbias", "bias")}
 vref ref_src 0 0
@@ -469,7 +469,12 @@ rfb fb_src fb {REF_R}
 {instance(setup, "xpfd", "pfd")}
 {instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
 {word("icp", 3, 3, vdd)}
-{word("hold", 0, 2, vdd)}
+{word("hold", 0, 2, vdd)}"""
+
+
+def vctrl_loads(setup, vdd):
+    """Everything on vctrl in the top, with the pump idle and released."""
+    return f"""{idle_pump(setup, vdd)}
 {instance(setup, "xlpf", "lpf", out="vctrl")}
 {instance(setup, "xvwin", "vwin")}
 {logic_input("low")}
@@ -623,16 +628,7 @@ def leak_deck(setup):
 .option gmin=1e-10 gminsteps=0 noopiter
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vdd / 2}
-{driven("en", vdd)}
-{instance(setup, "xbias", "bias")}
-vref ref_src 0 0
-rref ref_src ref {REF_R}
-vfb fb_src 0 0
-rfb fb_src fb {REF_R}
-{instance(setup, "xpfd", "pfd")}
-{instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
-{word("icp", 3, 3, vdd)}
-{word("hold", 0, 2, vdd)}
+{idle_pump(setup, vdd)}
 {wires("ref", "fb", "up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}
 """ + control("op", "let leak = i(vctl)", "let pulses = max(v(up), v(dn))",
               'echo "leak = $&leak"', 'echo "pfd_out = $&pulses"')
@@ -999,18 +995,18 @@ def sampler(setup):
 # Corner
 # ----------------------------------------------------------------------------
 
-def measure_corner(setup, generated_by=None):
-    """Every block figure of the loop model at the setup's corner."""
-    vdd = setup.vdd
+def measure_blocks(setup, generated_by):
+    """The model's block figures at the setup's corner, all but the ring's tuning and current."""
     params = {
         "corner": setup.corner,
-        "vdd": vdd,
+        "vdd": setup.vdd,
         "temp": float(setup.temp),
         "rfac": float(setup.rfac),
         "cfac": float(setup.cfac),
         "cwire": float(setup.cwire),
-        "generated_by": generated_by or f"measure_corner in benches/blocks.py at {setup.corner}",
+        "generated_by": generated_by,
         "f_ref": F_REF,
+        "noise": {},
     }
     params.update(window_and_hold(setup))
     params.update(loop_filter(setup))
@@ -1019,11 +1015,16 @@ def measure_corner(setup, generated_by=None):
     params.update(pump_currents(setup))
     params.update(pfd_offset(setup, leakage(setup)))
     params.update(sampler(setup))
+    return params
 
+
+def measure_corner(setup, generated_by=None):
+    """Every block figure of the loop model at the setup's corner."""
+    vdd = setup.vdd
+    params = measure_blocks(setup, generated_by or f"measure_corner in benches/blocks.py at {setup.corner}")
     window = (params["vwin_low"], params["vwin_high"])
     params.update(tuning(setup, vdd / 2, vctrl_grid(vdd, *window), window))
     params.update(ring_leak(setup, params["vco_bands"][len(params["vco_bands"]) // 2], vdd / 2))
-    params["noise"] = {}
 
     for name, value in params.items():
         if name in ("corner", "generated_by", "noise"):

@@ -372,10 +372,10 @@ def pulse_train(first_edges, period, stop, vdd, rise=20e-12):
 
 def launching(div, fb):
     """The div_clk edge that each fb edge follows, within one DTC delay."""
-    index = np.searchsorted(div, fb) - 1
-    if np.any(index < 0) or np.any(fb - div[np.maximum(index, 0)] > 0.6e-9):
-        raise BenchError("an fb edge without a div_clk edge just before it")
-    return div[index]
+    try:
+        return div[loop_settle.launching(div, fb)]
+    except ValueError as error:
+        raise BenchError(str(error)) from error
 
 
 def probe(setup, chosen):
@@ -394,16 +394,11 @@ def probe(setup, chosen):
         raise BenchError(f"probe: only {len(fb)} fb edges")
     intervals = np.diff(fb[:PROBE_EDGES + 1])
     counted = counts.count_between(vco, launching(div, fb[:PROBE_EDGES + 1]))
-
-    # Until the ratio reaches the div_clk side the divider counts 20 with
-    # code 0, so those intervals time the ring itself. The first is left out,
-    # because the ring is still starting.
-    reset_count = counted == 20
-    reset_count[0] = False
-    if np.count_nonzero(reset_count) < 2 or counted[-1] not in (N_INT, N_INT + 1):
-        raise BenchError(f"probe: counts {counted.tolist()} do not show the reset count and then the ratio")
-    ring = 20 / np.mean(intervals[reset_count])
-    period = (N_INT + K / M) / ring
+    try:
+        period = loop_settle.reference_period(intervals, counted, N_INT, K, M)
+    except ValueError as error:
+        raise BenchError(f"probe: {error}") from error
+    ring = (N_INT + K / M) / period
     print(f"probe_cpu_s = {cpu:.1f}")
     print(f"probe_counts = {' '.join(map(str, counted))}")
     print(f"probe_interval_error_ps = {' '.join(f'{(x - period) * 1e12:.2f}' for x in intervals)}")
@@ -513,16 +508,7 @@ def replay_params(setup, chosen, ring):
     from the same frequency as the transistors.
     """
     before = setup.cpu
-    params = {"corner": setup.corner, "vdd": setup.vdd, "temp": float(setup.temp),
-              "rfac": float(setup.rfac), "cfac": float(setup.cfac), "cwire": float(setup.cwire),
-              "generated_by": f"benches/loop.py at {setup.corner}", "f_ref": F_REF, "noise": {}}
-    params.update(blocks.window_and_hold(setup))
-    params.update(blocks.loop_filter(setup))
-    params.update(blocks.dtc(setup))
-    params.update(blocks.divider(setup))
-    params.update(blocks.pump_currents(setup))
-    params.update(blocks.pfd_offset(setup, blocks.leakage(setup)))
-    params.update(blocks.sampler(setup))
+    params = blocks.measure_blocks(setup, f"benches/loop.py at {setup.corner}")
 
     band, vmid = chosen["band"], setup.vdd / 2
     params.update(blocks.ring_leak(setup, band, chosen["vctrl"]))

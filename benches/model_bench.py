@@ -28,7 +28,7 @@ from model.plant import Noise  # noqa: E402
 
 import blocks  # noqa: E402
 import spice  # noqa: E402
-from benches import noise_runs  # noqa: E402
+import noise_runs  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Cases and settings
@@ -55,7 +55,7 @@ RECORD_NAMES   = ("ref", "vctrl", "error", "n", "code")
 PLANT_NOISE    = (("ref_jitter", "fs", 1e15), ("vco_jitter", "fs", 1e15),
                   ("vco_flicker_corner", "hz", 1), ("pump_density", "a2_hz", 1))
 
-ERRORS = (spice.BenchError, noise_runs.BenchError, ValueError, RuntimeError, OSError, KeyError)
+ERRORS = (spice.BenchError, ValueError, RuntimeError, OSError, KeyError)
 
 
 def ratio_value(written):

@@ -18,10 +18,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from benches import spice  # noqa: E402
-from benches.spice import BenchError  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 from measure import edges, wave  # noqa: E402
 from measure.supply import mean_between  # noqa: E402
 

@@ -12,9 +12,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from benches import noise_runs  # noqa: E402
+import noise_runs  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop_math import FIRST_CUT, Loop, bandwidth_hz  # noqa: E402
 
