@@ -455,8 +455,9 @@ staging registers and read back as the running ratio after reduction.
 
 A commit refuses M = 0, M > 1023, K ≥ M and a ratio outside 20.0 to 25.6, sets the
 error bit and leaves the running ratio unchanged. An accepted ratio is reduced by the
-greatest common divisor of K and M and carried to the div_clk side, where the
-accumulator is cleared, so a ratio should be committed before START. G goes with it
+greatest common divisor of K and M and carried to the div_clk side, where a ratio
+other than the running one clears the accumulator, so a ratio should be committed
+before START. G goes with it
 only while the sequencer waits, so a commit in lock keeps the calibrated G.
 
 The sequencer waits after reset. band, icp and bbtrim then follow their preset
@@ -524,8 +525,8 @@ steps included.
      - KEEP_SLOW
      - until a command or a loss of lock
 
-START loads the running ratio and G into the div_clk side and clears the accumulator,
-which runs at the target ratio through the band search while vctrl is held at vmid.
+START loads the running ratio and G into the div_clk side. A load clears the
+accumulator only when it brings a new ratio, and the accumulator runs at the target ratio through the band search while vctrl is held at vmid.
 Each trial sets a band, waits 8 cycles and counts div_clk edges over 128 cycles. A
 higher band code is slower, so a count above 128 means the trial band is too fast and
 its bit is kept. Six trials set the six bits from the MSB down. The band on the other
