@@ -166,7 +166,7 @@ static phase offset, −1.0 ps at code 2 and vmid by the model.
 
 The README carries the table of every row and its state. The table below gives the worst
 figure of each transistor row over tt, ss and ff at 0 and 105 °C, from the clean-clone CI
-run of commit 4664352 (``signoff run signoff/doura.toml``).
+run of commit e471fd4 (``signoff run signoff/doura.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ reference of every later run follows them with fb 10 ps ahead. vctrl stays clamp
 through the ring's start and is let go 0.3 ns before the first reference edge. Lock is
 judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
 summing to 128, and |fb − ref| at the PFD within 2 ps. The table gives the figures of the
-clean-clone CI run of commit 4664352.
+clean-clone CI run of commit e471fd4.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +254,9 @@ clean-clone CI run of commit 4664352.
      -
      -
    * - CPU time
-     - 25.3 min (2.89 s a simulated ns in the settling run)
-     - 11.7 min
-     - 12.3 min
+     - 23.6 min (2.76 s a simulated ns in the settling run)
+     - 10.3 min
+     - 10.9 min
 
 Every run locks with the right counts and the logic's lock flag set, and every corner
 misses the 2 ps band by its static offset and the DTC's rounding pattern (Design failures,

@@ -30,7 +30,7 @@ the lock figures and draws `doc/lock_cold_tt.png`.
 
 The table gives every row of the specification with its worst figure over the corners
 tt, ss and ff (and 0 and 105 °C where the row asks), from the clean-clone CI run of
-commit 4664352. Each figure names the bench that made it and says whether it comes from
+commit e471fd4. Each figure names the bench that made it and says whether it comes from
 the schematic (transistor netlists of `circuits/`, no layout) or the model, whose
 parameters come from transistor runs of the same schematic at the same corner. Rows that
 are not met stand in `signoff/pending` with their reasons; CI prints that list.
@@ -80,20 +80,19 @@ from signoff's, so its time steps and figures differ from the CI run's by up to 
 
 ## CI time
 
-A clean clone of commit 4664352 with an empty HOME ran `.ci/run` green in 30.5 minutes
-on 8 cores, using 82.3 CPU minutes (4897 s user and 43 s system), so a 2-core machine
-needs about 45 minutes. signoff's spec check took 1641 s and its faults 118 s. An
-earlier clean-clone run of commit 0a921f1, which differs only in documents and the
-pending list's reasons, took 28.8 minutes and 79.5 CPU minutes and printed the same
-figures. The table gives each bench's CPU time in the run of 4664352, as the bench
+A clean clone of commit e471fd4 with an empty HOME ran `.ci/run` green in 28.2 minutes
+on 8 cores, using 73.8 CPU minutes (4390 s user and 37 s system), so a 2-core machine
+needs about 40 minutes. signoff's spec check took 1530 s and its faults 104 s. Earlier
+clean-clone runs of 0a921f1 and 4664352 printed the same figures in 28.8 and 30.5
+minutes. The table gives each bench's CPU time in the run of e471fd4, as the bench
 printed it.
 
 | Bench | CPU a corner point |
 |---|---|
-| loop | tt 25.3 min (the settling run 2.89 s a simulated ns); ss 11.7 min; ff 12.3 min |
-| model | 1.8 to 2.1 min |
-| logic | 1.1 min (no corners) |
-| vco, prescaler, dtc | 0.8 to 1.2, 1.1 to 1.2 and 0.8 to 1.1 min at each of six points (wall time of each one-thread run, read from its run folder) |
+| loop | tt 23.6 min (the settling run 2.76 s a simulated ns); ss 10.3 min; ff 10.9 min |
+| model | 1.5 to 1.6 min |
+| logic | 0.9 min (no corners) |
+| vco, prescaler, dtc | 0.7 to 1.0, 0.9 to 1.0 and 0.7 to 1.1 min at each of six points (wall time of each one-thread run, read from its run folder) |
 
 ## Sign-off
 
