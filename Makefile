@@ -10,7 +10,7 @@ C       ?= tt
 BENCHES := loop model vco prescaler dtc
 
 .PHONY: all venv rtl test pytest signoff bench benches wireload loop loop-behavioural \
-        behavioural lock corners plots clean
+        behavioural lock corners plots crossings margins supply clean
 
 # ----------------------------------------------------------------- build
 all: venv rtl
@@ -24,7 +24,7 @@ build/venv/.installed: requirements.txt
 
 rtl: build/rtl/loop_ctrl.vvp
 
-build/rtl/loop_ctrl.vvp: benches/loop_ctrl.sv rtl/doura_ctrl.sv
+build/rtl/loop_ctrl.vvp: benches/loop_ctrl.sv rtl/doura_ctrl.sv rtl/doura_dcc.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
@@ -50,10 +50,24 @@ bench: all
 benches: all
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
-# Doubled wire loads stand in for layout
+# Doubled wire loads stand in for layout. Every bench with a row runs at every
+# corner with cwire = 0.3 fF, the loop at tt by the specification's two runs;
+# margins then sets its figures beside those of the last signoff run.
+CORES   ?= $(shell nproc)
+WIRE    := build/wireload
+
 wireload: all
-	for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --at cwire=0.3e-15 || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --at cwire=0.3e-15 -D loop_runs=two -j $(CORES) --out $(WIRE)
+
+# Each block's shortest bench once at the corner crossings, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
+SHORT     := model vco prescaler dtc divider duty slow cp pfd bbpd
+
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml $(SHORT) --corner $(CROSSINGS) -j $(CORES) --out build/crossings
+
+margins:
+	$(PYTHON) doc/margins.py build/signoff/doura/spec/values.csv $(WIRE)/spec/values.csv
 
 loop: all
 	$(PYTHON) benches/loop.py --corner $(C) --out build/loop/$(C)
@@ -66,6 +80,12 @@ loop-behavioural: all behavioural
 lock: all
 	$(PYTHON) benches/model_bench.py --params model/corners/tt.json --cases 25.6 --out build/model/lock_tt
 	$(PYTHON) doc/plots.py --only lock_cold --cold build/model/lock_tt
+
+# 10 mV supply steps in lock at 25.6 from the committed corner files
+supply: all
+	$(PYTHON) benches/model_bench.py --supply model/corners/tt.json model/corners/ss.json \
+	  model/corners/ff.json --out build/model/supply
+	$(PYTHON) doc/plots.py --only supply --supply build/model/supply
 
 # The committed corner files of the model, with their noise fields
 corners: all

@@ -96,6 +96,38 @@ def word(name, value, width, vdd):
     return "\n".join(driven(f"{name}{bit}", vdd if value >> bit & 1 else 0) for bit in range(width))
 
 
+def slow_preset(setup):
+    """vfix of the held slow path at this corner, from an operating point of its preset cell."""
+    deck = setup.head("slow path preset", top=False) + f"""
+vdd vdd 0 {setup.vdd}
+vhold hold 0 {setup.vdd}
+xpre hold rep vdd 0 slow_preset
+.control
+op
+print v(rep)
+.endc
+.end
+"""
+    if getattr(setup, "vfix_preset", None) is None:
+        setup.vfix_preset = spice.printed(spice.run(setup, "slow_preset", deck), "v(rep)")
+    return setup.vfix_preset
+
+
+def vfix_drive(setup):
+    """vfix held by the slow path's own preset cell and integrating capacitor.
+
+    The capacitor keeps the foot's swing, coupled through Nfix, off vfix as
+    in the top. It starts charged to the preset, so no run waits for it.
+    """
+    found = re.search(r"(?m)^Cint\s+vfix\s+vss\s+(\{[^}]*\})", (ROOT / "circuits" / "slow.sp").read_text())
+    if not found:
+        raise BenchError("circuits/slow.sp: no integrating capacitor Cint on vfix")
+    return (f"vvfix vfix_hold 0 {setup.vdd}\n"
+            "xvfix vfix_hold vfix vdd 0 slow_preset\n"
+            f"cvfix vfix 0 {found[1]}\n"
+            f".ic v(vfix)={slow_preset(setup):.6g}")
+
+
 def wires(*nets):
     return "\n".join(f"Cw{net} {net} 0 {{cwire}}" for net in nets)
 
@@ -143,6 +175,7 @@ vctl vctrl 0 {staircase(levels, starts)}
 
 * ring, buffer and its loads, as in the loop
 {instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
+{vfix_drive(setup)}
 {instance(setup, "xbuf", "vcobuf", **{"in": "ph0", "out_div": "clk_div", "out_rt": "clk_rt", "out_clk": "clk_oc"})}
 {instance(setup, "xpre", "prescaler", clk="clk_div", out="pre_out")}
 {instance(setup, "xrt", "retime", d="div", clk="clk_rt", q="div_clk")}
@@ -480,6 +513,7 @@ def vctrl_loads(setup, vdd):
 {logic_input("low")}
 {logic_input("high")}
 {instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
+{vfix_drive(setup)}
 {word("band", 0, 6, vdd)}
 {wires("ref", "fb", "up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi",
        "ph0", "ph1", "ph2")}"""
@@ -723,7 +757,7 @@ PHASE_STEP  = 2e-12     # ngspice gave up at 3 ps on a nearly balanced decision
 FB_GUESS    = 12e-12    # ramp middle to fb, a first guess
 OFFSET_SKEWS = (-6e-12, -2e-12, 2e-12, 6e-12)
 TRIM_ORDER  = (32, 0, 63, 16, 48)
-TRIM_GUESS  = 0.28e-12  # threshold step a trim code, a first guess
+TRIM_GUESS  = 0.55e-12  # threshold step a trim code, a first guess
 RESOLUTION  = 0.15e-12  # sampler threshold bracket, as asked
 GAP_LIMIT   = 0.5e-12   # and as measured at the pins
 WARM_UP     = 2         # cycles before the first one used
@@ -844,17 +878,17 @@ def cycles_of(setup, t, columns, count):
     return found
 
 
-def pfd_offset(setup, leak):
+def pfd_offset(setup, leak, skews=OFFSET_SKEWS, extrapolate=False):
     """PFD and pump balance point and reset overlap at code 3 and vmid.
 
     Cycles are shorter than a reference period, so the pump's leakage at
     rest over the rest of one is added. The tail of each cycle's falling
     edges runs into the next, which is alike.
     """
-    cycles = WARM_UP + len(OFFSET_SKEWS)
+    cycles = WARM_UP + len(skews)
     stop = cycles * CYCLE
     script = skew_script(setup.vdd, stop, cycles)
-    for skew in OFFSET_SKEWS:
+    for skew in skews:
         script += [f"let volts = (s0 - ({skew:.4e}))*scale", "alter vskew dc = $&volts",
                    *advance(cycles)]
     script += ["wrdata phase.txt ref fb up dn i(vctl)"]
@@ -869,7 +903,7 @@ def pfd_offset(setup, leak):
         overlaps.append(pump.overlap(t, columns["up"], columns["dn"], setup.vdd / 2, start, end))
         skews.append(fb_at - ref_at)
     offset = pump.zero_crossing(skews, charges)
-    if not min(skews) < offset < max(skews):
+    if not (extrapolate or min(skews) < offset < max(skews)):
         raise BenchError(f"pfd offset {offset * 1e12:.2f} ps lies outside the skews run")
     reset = float(np.polyval(np.polyfit(skews, overlaps, 1), 0.0))
 
@@ -880,14 +914,14 @@ def pfd_offset(setup, leak):
     return {"pfd_offset": offset, "pfd_reset": reset, "pump_effective": effective}
 
 
-def sampler_script(vdd, stop, limit):
+def sampler_script(vdd, stop, limit, order=TRIM_ORDER, resolution=RESOLUTION):
     """Bisection on the fb skew at each trim code, one decision a cycle.
 
     Each code starts from a guess and steps outward until the decision
     flips, then halves the bracket down to the resolution. The thresholds
     found only steer the guesses; the figures come from the waveforms.
     """
-    codes = " ".join(str(code) for code in TRIM_ORDER)
+    codes = " ".join(str(code) for code in order)
     return skew_script(vdd, stop, limit) + [
         f"compose codes values {codes}",
         "let found = codes*0",
@@ -942,7 +976,7 @@ def sampler_script(vdd, stop, limit):
         "  end",
 
         # halve the bracket
-        f"  while high - low > {RESOLUTION:.4e}",
+        f"  while high - low > {resolution:.4e}",
         "    let skew = (low + high)/2",
         "    let volts = (s0 - skew)*scale",
         "    alter vskew dc = $&volts",
@@ -961,13 +995,17 @@ def sampler_script(vdd, stop, limit):
         "wrdata sampler.txt ref fb early t0 t1 t2 t3 t4 t5"]
 
 
-def sampler(setup):
-    """Sampler threshold at the trim codes of TRIM_ORDER, linear between them."""
+def sampler(setup, order=TRIM_ORDER, resolution=RESOLUTION):
+    """Sampler threshold at the trim codes of order, linear between them.
+
+    order starts with 32, 0 and 63, which steer the guesses for the rest.
+    """
     vdd = setup.vdd
-    limit = WARM_UP + 10 * len(TRIM_ORDER)
+    halvings = max(0, math.ceil(math.log2(RESOLUTION / resolution)))
+    limit = WARM_UP + (10 + halvings) * len(order)
     stop = limit * CYCLE
     text = spice.run(setup, "sampler",
-                     phase_deck(setup, False, limit, sampler_script(vdd, stop, limit)))
+                     phase_deck(setup, False, limit, sampler_script(vdd, stop, limit, order, resolution)))
     used = int(spice.printed(text, "sampler_cycles"))
     t, columns = reached(setup, "sampler.txt", used * CYCLE - STOP_EARLY)
 
@@ -977,7 +1015,7 @@ def sampler(setup):
         code = sum(int(np.interp(at, t, columns[f"t{bit}"]) > vdd / 2) << bit for bit in range(6))
         early = int(np.interp(at, t, columns["early"]) > vdd / 2)
         decisions.setdefault(code, []).append((fb_at - ref_at, early))
-    if sorted(decisions) != sorted(TRIM_ORDER):
+    if sorted(decisions) != sorted(order):
         raise BenchError(f"sampler: decisions at trim codes {sorted(decisions)}")
 
     codes = sorted(decisions)
@@ -992,11 +1030,269 @@ def sampler(setup):
 
 
 # ----------------------------------------------------------------------------
+# Slow path and the ring's vfix, temperature and supply law
+# ----------------------------------------------------------------------------
+
+SLOW_TEMPS   = (0.0, 105.0)
+SLOW_SWEEP   = 0.02      # vctrl either side of vmid in the gm sweep, V
+SLOW_FIT     = 0.01      # and the part fitted for gm
+SLOW_DRIVE   = 0.1       # vctrl off vmid that runs the pair to one side
+SLOW_SHARE   = 0.5       # full drive current left at an output limit
+SLOW_STEP    = 2e-3      # vfix step of the limit sweeps, V
+HEAT_VCTRL   = (-0.1, 0.0, 0.1)    # tuning grid about vmid, V
+HEAT_VFIX    = (-0.04, -0.02, 0.0, 0.04)   # grid about the preset, V, then two up to the limit
+HEAT_PERIODS = 6         # periods timed at each grid point
+HEAT_SPAN    = (1.15, 1.8)         # fastest and slowest period against the band's at vmid, guessed
+SUPPLY_SHIFT = 0.01      # vdd either side for the supply sensitivity, V
+
+
+def slow_deck(setup, vmid):
+    """The slow block released, vctrl and vfix on sources, at both temperature ends.
+
+    vmid comes from the bias cell, as in the top. A held copy gives the
+    preset at the corner's temperature, and a ring on its own vfix source
+    at the preset gives the current that its gate draws, at its operating
+    point with every phase mid-rail. The ring's mean current while it runs
+    was tried in the tuning run and rode on the foot's settling after each
+    vctrl step (tens of nA), so the operating point is used.
+    """
+    vdd = setup.vdd
+    low, high = vmid - SLOW_SWEEP, vmid + SLOW_SWEEP
+    lines = ["op", "let preset = v(vfix_held)", 'echo "slow_preset = $&preset"',
+             "alter vfr dc = $&preset", "destroy all"]
+    for index, temp in enumerate(SLOW_TEMPS):
+        lines += [f"option temp={temp:g}",
+                  f"dc vctl {low:.6f} {high:.6f} 1m",
+                  f"wrdata slow_gm_{index}.txt i(vfx)",
+                  "destroy all",
+                  "op",
+                  "let leak = i(vfr)",
+                  f'echo "ring_gate_{index} = $&leak"',
+                  "destroy all"]
+    lines += [f"option temp={setup.temp:g}"]
+    for name, shift in (("up", SLOW_DRIVE), ("down", -SLOW_DRIVE)):
+        lines += [f"alter vctl dc = {vmid + shift:.6f}",
+                  f"dc vfx 0 {vdd:.4f} {SLOW_STEP:g}",
+                  f"wrdata slow_{name}.txt i(vfx)",
+                  "destroy all"]
+    # The ring's operating point at ff and 105 C needs gmin stepping
+    return setup.head("slow path transconductance, limits and preset", top=False) + f"""
+.option gmin=1e-10
+vdd vdd 0 {vdd}
+vctl vctrl 0 {vmid:.6f}
+vfx vfix 0 {vdd / 2:.6f}
+{driven("en", vdd)}
+{instance(setup, "xbias", "bias")}
+{instance(setup, "xslow", "slow", hold="hold_low", vmid="vmid")}
+{driven("hold_low", 0)}
+{instance(setup, "xheld", "slow", hold="hold_high", vfix="vfix_held", vmid="vmid")}
+{driven("hold_high", vdd)}
+vfr vfix_ring 0 {vdd / 2:.6f}
+{instance(setup, "xring", "vco", vfix="vfix_ring", p0="ph0", p1="ph1", p2="ph2")}
+{word("band", 0, 6, vdd)}
+{wires("ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi", "vfix_held", "ph0", "ph1", "ph2")}
+""" + control(*lines)
+
+
+def output_limit(sweep, current, level, rising):
+    """vfix where the output current falls through level, walking away from the middle."""
+    sweep, current = np.asarray(sweep), np.asarray(current)
+    middle = int(np.argmin(np.abs(sweep - sweep[-1] / 2)))
+    order = range(middle, sweep.size - 1) if rising else range(middle, 0, -1)
+    for i in order:
+        j = i + 1 if rising else i - 1
+        if (current[i] - level) * (current[j] - level) <= 0 and current[i] != current[j]:
+            return float(sweep[i] + (level - current[i]) * (sweep[j] - sweep[i]) / (current[j] - current[i]))
+    raise BenchError(f"slow path: the output never falls to {level * 1e9:.3f} nA")
+
+
+def slow_path(setup, vmid):
+    """gm and offset current at both temperature ends, output limits and preset.
+
+    Current is taken into vfix. The offset is the output current at
+    vctrl = vmid (the held vmid that the loop returns to), so the pair's
+    offset, the bias cell's vmid and the switches' leakage all fall in it.
+    A limit is the vfix at which the output, driven hard to that side,
+    keeps only SLOW_SHARE of its current at mid-supply.
+    """
+    text = spice.run(setup, "slow", slow_deck(setup, vmid))
+    found = {"slow_gm": [], "slow_offset": []}
+    for index in range(len(SLOW_TEMPS)):
+        sweep, columns = wave.read_wrdata(setup.folder / f"slow_gm_{index}.txt")
+        if sweep[0] > vmid - SLOW_SWEEP + 1e-4 or sweep[-1] < vmid + SLOW_SWEEP - 1e-4:
+            raise BenchError(f"slow_gm_{index}.txt: the sweep stopped short")
+        current = columns["i(vfx)"]
+        inside = np.abs(sweep - vmid) <= SLOW_FIT + 1e-6
+        gm = float(np.polyfit(sweep[inside], current[inside], 1)[0])
+        found["slow_gm"].append(gm)
+        found["slow_offset"].append(float(np.interp(vmid, sweep, current)))
+
+    limits = {}
+    for name, rising in (("up", True), ("down", False)):
+        sweep, columns = wave.read_wrdata(setup.folder / f"slow_{name}.txt")
+        if sweep[-1] < setup.vdd - SLOW_STEP * 1.001:
+            raise BenchError(f"slow_{name}.txt: the sweep stopped short")
+        current = columns["i(vfx)"]
+        middle = float(np.interp(setup.vdd / 2, sweep, current))
+        if (middle <= 0) == rising:
+            raise BenchError(f"slow path: driven {name}, the output pushes vfix the wrong way")
+        limits[name] = output_limit(sweep, current, SLOW_SHARE * middle, rising)
+    found.update(slow_vfix_low=limits["down"], slow_vfix_high=limits["up"],
+                 slow_preset=spice.printed(text, "slow_preset"),
+                 slow_leak=[spice.printed(text, f"ring_gate_{index}") for index in range(len(SLOW_TEMPS))])
+    if not found["slow_vfix_low"] < found["slow_preset"] < found["slow_vfix_high"]:
+        raise BenchError(f"slow path: preset {found['slow_preset']:.4f} V outside its limits "
+                         f"{found['slow_vfix_low']:.4f} to {found['slow_vfix_high']:.4f} V")
+    found["slow_cap"] = slow_capacitor(setup)
+    return found
+
+
+def slow_capacitor(setup):
+    """The integrating capacitor as written in the cell, times cfac."""
+    body = re.search(r"(?ims)^\.subckt\s+slow\b.*?^\.ends", setup.cells)
+    if not body:
+        raise BenchError("no subcircuit slow among the cells")
+    found = re.search(r"(?im)^Cint\s+vfix\s+\S+\s+\{([0-9.]+)p\*cfac\}", body[0])
+    if not found:
+        raise BenchError("slow: no Cint from vfix in pF*cfac")
+    return float(found[1]) * 1e-12 * setup.cfac
+
+
+def heat_deck(setup, name, band, levels, starts, stop, step, supply=None):
+    """The ring as in vco_deck, with vctrl and vfix stepped together, at each temperature.
+
+    vfix is driven through the logic's output resistance, because the
+    staircase must settle within a cycle. In lock it sits on the slow
+    path's 50 pF and is stiffer still.
+
+    supply, where given, steps vdd instead and the run is made at the
+    corner's temperature only.
+    """
+    vdd = setup.vdd
+    vctrl = staircase([level[0] for level in levels], starts)
+    vfix = staircase([level[1] for level in levels], starts)
+    source = staircase(supply, starts) if supply else vdd
+    runs = []
+    temps = [setup.temp] if supply else SLOW_TEMPS
+    for index, temp in enumerate(temps):
+        runs += [f"option temp={temp:g}",
+                 f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                 f"wrdata {name}_{index}.txt clk_rt",
+                 "destroy all"]
+    # The ring's operating point at ff and 105 C needs gmin stepping
+    return setup.head(f"oscillator band {band} over vctrl, vfix and temperature", top=False) + f"""
+.option gmin=1e-10
+vdd vdd 0 {source}
+vctl vctrl 0 {vctrl}
+vvfix vfix_src 0 {vfix}
+rvfix vfix_src vfix {LOGIC_R}
+{driven("en", vdd)}
+{word("band", band, 6, vdd)}
+
+* ring, buffer and its loads, as in the loop
+{instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
+{instance(setup, "xbuf", "vcobuf", **{"in": "ph0", "out_div": "clk_div", "out_rt": "clk_rt", "out_clk": "clk_oc"})}
+{instance(setup, "xpre", "prescaler", clk="clk_div", out="pre_out")}
+{instance(setup, "xrt", "retime", d="div", clk="clk_rt", q="div_clk")}
+{instance(setup, "xout", "outbuf", **{"in": "clk_oc", "out": "clk_out"})}
+{driven("mc", 0)}
+{driven("div", 0)}
+{word("trim", 32, 6, vdd)}
+Cload clk_out 0 100f
+{wires("ph0", "ph1", "ph2", "clk_div", "clk_rt", "clk_oc", "pre_out", "div_clk", "vfix")}
+
+* a low ph0 at the operating point starts the ring at full swing
+.ic v(ph0)=0
+""" + control("save clk_rt", *runs)
+
+
+def stepped_ring(setup, name, band, levels, period, supply=None):
+    """Frequency at each level of one stepped run per temperature.
+
+    Every level is first held for the settling cycle and the timed periods
+    of HEAT_SPAN's slowest guess. Where a level gives too few periods, the
+    run is made once more with each level held for its own measured period,
+    the longer of the temperatures.
+    """
+    fastest = period / HEAT_SPAN[0]
+    step = min(fastest / STEPS, MAX_STEP)
+    runs = 1 if supply else len(SLOW_TEMPS)
+    slowest = [period * HEAT_SPAN[1]] * len(levels)
+    for _ in range(2):
+        holds = [(SETTLE + HEAT_PERIODS + 1) * slow for slow in slowest]
+        starts = [sum(holds[:index]) for index in range(len(levels))]
+        stop = sum(holds)
+        spice.run(setup, name, heat_deck(setup, name, band, levels, starts, stop, step, supply),
+                  end_time=stop, data=f"{name}_{runs - 1}.txt")
+        tables, seen = [], [0.0] * len(levels)
+        for index in range(runs):
+            t, columns = reached(setup, f"{name}_{index}.txt", stop)
+            clock = rising(t, columns["clk_rt"], setup.vdd)
+            rows = []
+            for level, (start, hold, slow) in enumerate(zip(starts, holds, slowest)):
+                inside = clock[(clock > start) & (clock < start + hold)]
+                if inside.size > 2:
+                    seen[level] = max(seen[level], float(np.mean(np.diff(inside[1:]))))
+                else:
+                    seen[level] = math.inf
+                settled = inside[inside > start + SETTLE * slow]
+                try:
+                    frequency = timing.window_frequency(settled, start, start + hold, HEAT_PERIODS)
+                except ValueError:
+                    rows = None
+                    continue
+                if rows is not None:
+                    rows.append(frequency)
+            tables.append(rows)
+        if all(rows is not None for rows in tables):
+            return tables
+        if not all(math.isfinite(value) for value in seen):
+            raise BenchError(f"{name}, band {band}: the ring ran too slowly to time at some level")
+        slowest = [1.1 * value for value in seen]
+    raise BenchError(f"{name}, band {band}: no run timed {HEAT_PERIODS} periods at every level")
+
+
+def ring_heat(setup, params):
+    """The ring's tuning in the band nearest 8.0 GHz over vctrl and vfix, at 0 and 105 C.
+
+    The band is picked at vmid with vfix at its preset at the corner's
+    temperature. The vfix grid is dense about the preset and then runs to
+    the path's upper limit. The ring slows steeply below the preset (tt,
+    0 C: 217 ps 40 mV below it against 138 ps at it), so the grid stops well
+    above the path's lower limit and the model clips vfix at its lowest point.
+    """
+    vmid = params["hold_levels"][2]
+    bands, freqs = params["vco_coarse_bands"], params["vco_coarse_freq"]
+    band = min(range(64), key=lambda b: abs(1 / period_at(bands, freqs, b) - F_HIGH))
+    preset, low, high = params["slow_preset"], params["slow_vfix_low"], params["slow_vfix_high"]
+    vctrl = [round(vmid + shift, 6) for shift in HEAT_VCTRL]
+    near = [preset + shift for shift in HEAT_VFIX]
+    vfix = near + [(near[-1] + high) / 2, high]
+    if near[0] <= low or near[-1] >= high:
+        raise BenchError(f"heat: vfix grid {near[0]:.3f} to {near[-1]:.3f} V runs past the path's "
+                         f"limits {low:.3f} to {high:.3f} V")
+    levels = [(v, x) for x in vfix for v in vctrl]
+    tables = stepped_ring(setup, "heat", band, levels, period_at(bands, freqs, band))
+
+    freq = [[[rows[i * len(vctrl) + j] for j in range(len(vctrl))] for i in range(len(vfix))]
+            for rows in tables]
+    middle_row = vfix.index(preset)
+    if abs(freq[0][middle_row][1] / freq[1][middle_row][1] - 1) < 1e-3:
+        raise BenchError(f"heat: band {band} runs alike at 0 and 105 C; temperature not applied?")
+
+    supply = [setup.vdd - SUPPLY_SHIFT, setup.vdd + SUPPLY_SHIFT]
+    ends = stepped_ring(setup, "supply", band, [(vmid, preset)] * 2, period_at(bands, freqs, band),
+                        supply=supply)[0]
+    return {"ring_band": band, "ring_vctrl": vctrl, "ring_vfix": vfix, "ring_freq": freq,
+            "ring_kvdd": (ends[1] - ends[0]) / (2 * SUPPLY_SHIFT)}
+
+
+# ----------------------------------------------------------------------------
 # Corner
 # ----------------------------------------------------------------------------
 
 def measure_blocks(setup, generated_by):
-    """The model's block figures at the setup's corner, all but the ring's tuning and current."""
+    """The model's block figures at the setup's corner, all but the ring's and the slow path's."""
     params = {
         "corner": setup.corner,
         "vdd": setup.vdd,
@@ -1025,6 +1321,8 @@ def measure_corner(setup, generated_by=None):
     window = (params["vwin_low"], params["vwin_high"])
     params.update(tuning(setup, vdd / 2, vctrl_grid(vdd, *window), window))
     params.update(ring_leak(setup, params["vco_bands"][len(params["vco_bands"]) // 2], vdd / 2))
+    params.update(slow_path(setup, params["hold_levels"][2]))
+    params.update(ring_heat(setup, params))
 
     for name, value in params.items():
         if name in ("corner", "generated_by", "noise"):

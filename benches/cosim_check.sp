@@ -55,7 +55,7 @@ aout [band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 s1 s0
 .control
 shell rm -f build/rtl/loop_ctrl.vvp
 shell mkdir -p build/rtl
-shell iverilog -g2012 -o build/rtl/loop_ctrl.vvp benches/loop_ctrl.sv rtl/doura_ctrl.sv
+shell iverilog -g2012 -o build/rtl/loop_ctrl.vvp benches/loop_ctrl.sv rtl/doura_ctrl.sv rtl/doura_dcc.sv
 
 tran 10p 320n
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 from logic_results import CASES, RESULTS_ENV  # noqa: E402
 
-SOURCES = [ROOT / "rtl" / "doura_ctrl.sv"]
+SOURCES = [ROOT / "rtl" / "doura_ctrl.sv", ROOT / "rtl" / "doura_dcc.sv"]
 TEST_MODULE = "test_logic_bench"
 SEED = 1
 
@@ -158,7 +158,7 @@ def main():
     if args.results:
         return report(args.results)
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     try:
         results, failed_tests = simulate(folder)
     except Exception as error:

@@ -95,7 +95,8 @@ vctl vctrl 0 {vctrl}
 vmc mc 0 0
 vp p 0 0
 vtr trim 0 {vdd}
-xvco vctrl band0 band1 band2 band3 band4 band5 en ph0 ph1 ph2 vdd 0 vco
+xvco vctrl vfix band0 band1 band2 band3 band4 band5 en ph0 ph1 ph2 vdd 0 vco
+{blocks.vfix_drive(setup)}
 xbuf ph0 clk_div clk_rt clk_oc vdd 0 vcobuf
 xpre clk_div mc pre_out vdd 0 prescaler
 xrt p clk_rt q vdd 0 retime
@@ -217,7 +218,7 @@ def presets(setup):
     lsb = (dtc_delay(setup, 127) - dtc_delay(setup, 0)) / 127
     gain = T_VCO / lsb
     chosen = {"band": band, "icp": pump_code(slope, setup.vdd), "g": int(round(gain * 256)),
-              "vctrl": vctrl, "tuning": (volts, hertz)}
+              "vctrl": vctrl, "tuning": (volts, hertz), "vfix": blocks.slow_preset(setup)}
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_kvco_local_ghz_per_v = {slope / 1e9:.3f}")
@@ -237,10 +238,11 @@ CONTROL = ["band5", "band4", "band3", "band2", "band1", "band0", "p3", "p2", "p1
            "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "o4", "o3", "o2", "o1", "o0", "hold1", "hold0",
            "dcc_az", "dcc_clk", "locked", "lol", "cal_fail", "search_fail", "slow_hold"]
 
-# Status flags and slow_hold, whose slow path is not built yet, see a light load.
+# Status flags and the logic's slow_hold see a light load. The top's slow_hold
+# is tied high, because this bench keeps the slow path at its preset.
 FLAGS = ("locked", "lol", "cal_fail", "search_fail", "slow_hold")
 TOP_PORTS = ("ref en band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 s0 s1 c0 c1 c2 c3 c4 c5 c6 "
-             "icp0 icp1 icp2 hold0 hold1 t0 t1 t2 t3 t4 t5 trim0 trim1 trim2 trim3 trim4 trim5 "
+             "icp0 icp1 icp2 hold0 hold1 slow_held t0 t1 t2 t3 t4 t5 trim0 trim1 trim2 trim3 trim4 trim5 "
              "dcc_az dcc_clk o0 o1 o2 o3 o4 div_clk fb early low high dcc_q vctrl clk_out vdd 0")
 CODE_BITS = [f"v(c{bit})" for bit in range(7)]
 
@@ -288,6 +290,7 @@ def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), step=
     vctrl = chosen["vctrl"]
     start = ".ic " + " ".join(f"v({node})={vdd if high else 0}" for node, high in IDLE)
     start += f"\n.ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}"
+    start += f"\n.ic v(xdut.vfix)={chosen['vfix']:.6g} v(xdut.xslow.rep)={chosen['vfix']:.6g}"
 
     # The ring starts from a symmetric state, every phase high, where the
     # least difference between two decks moves its first edge by a cycle.
@@ -326,6 +329,8 @@ aout [{" ".join("d_" + line for line in CONTROL)}]
 + [{" ".join("a_" + line for line in CONTROL)}] from_logic
 {drivers}
 {flags}
+vslow slow_held_src 0 {vdd}
+rslow slow_held_src slow_held {LOGIC_R}
 
 xdut {TOP_PORTS} doura
 
@@ -597,6 +602,8 @@ def main():
     parser.add_argument("--slice", type=float, help="only time a slice of this many ns of the settling run")
     parser.add_argument("--settle", type=float, default=SETTLE * 1e6, help="settling run in us")
     parser.add_argument("--rtl", nargs="+", help="wrapper and logic sources of a hand run, in place of the project's")
+    parser.add_argument("--runs", choices=("corner", "two"), default="corner",
+                        help="two: the specification's two runs at any corner, as for doubled wire loads")
     args = parser.parse_args()
     setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
     compile_logic(setup, args.rtl)
@@ -604,7 +611,7 @@ def main():
     chosen = presets(setup)
     first, period, ring = probe(setup, chosen)
 
-    if setup.corner not in WHOLE_RUN and not args.slice:
+    if (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice:
         # the specification's two runs: a transistor run started in lock,
         # and the settling run on the fitted oscillator and divider
         held, t, columns = short_check(setup, chosen, first, period)

@@ -14,6 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
+import blocks  # noqa: E402
 import spice  # noqa: E402
 from measure import edges, lock, wave  # noqa: E402
 from measure.checks import increasing, series  # noqa: E402
@@ -381,7 +382,8 @@ vctl vctrl 0 {chosen["vctrl"]}
 {spice.bits("p", 6, 4, vdd)}
 {spice.bits("s", 2, 2, vdd)}
 vtr trim 0 {vdd}
-xvco    vctrl band0 band1 band2 band3 band4 band5 en ph0 ph1 ph2 vdd 0  vco
+xvco    vctrl vfix band0 band1 band2 band3 band4 band5 en ph0 ph1 ph2 vdd 0  vco
+{blocks.vfix_drive(setup)}
 xvcobuf ph0 clk_div clk_rt clk_oc vdd 0  vcobuf
 xpre    clk_div mc pre_out vdd 0  prescaler
 xpcnt   pre_out p0 p1 p2 p3 div vdd 0  pcounter

@@ -22,8 +22,8 @@ import os  # noqa: E402
 
 import numpy as np  # noqa: E402
 
-from model import analysis, loop_math, noise as noise_model  # noqa: E402
-from model.params import CornerParams  # noqa: E402
+from model import analysis, locked, loop_math, noise as noise_model  # noqa: E402
+from model.params import SLOW_TEMPS, CornerParams  # noqa: E402
 from model.plant import Noise  # noqa: E402
 
 import blocks  # noqa: E402
@@ -48,12 +48,16 @@ NOISE_AT       = 1e6                 # offset at which the ring's noise is split
 PLOT_HZ        = (1e5, 1e9)          # offsets of the phase noise record
 PLOT_POINTS    = 241
 CONFIG_ENV     = "COLD_START_CONFIG"
-RTL            = [ROOT / "rtl" / "doura_ctrl.sv"]
+RTL            = [ROOT / "rtl" / "doura_ctrl.sv", ROOT / "rtl" / "doura_dcc.sv"]
 TRACE_NAMES    = ("time", "state", "locked", "lol", "cal_fail", "search_fail", "band", "icp",
                   "bbtrim", "hold", "div_g", "pattern_active")
 RECORD_NAMES   = ("ref", "vctrl", "error", "n", "code")
 PLANT_NOISE    = (("ref_jitter", "fs", 1e15), ("vco_jitter", "fs", 1e15),
                   ("vco_flicker_corner", "hz", 1), ("pump_density", "a2_hz", 1))
+
+HEATING_RATIO  = (25, 3, 5)
+SUPPLY_STEPS   = (10e-3, -10e-3)
+SAVED_EVERY    = 16                  # reference cycles between saved heating rows
 
 ERRORS = (spice.BenchError, ValueError, RuntimeError, OSError, KeyError)
 
@@ -400,6 +404,98 @@ def spur_line(times, phase, start, end, f_out, f_ref):
 
 
 # ----------------------------------------------------------------------------
+# Heating run and supply step
+# ----------------------------------------------------------------------------
+
+def needs_slow(params):
+    if not params.has_slow:
+        raise ValueError(f"{params.corner}: the corner file carries no slow path or ring "
+                         "temperature table, so the heating and supply runs cannot run")
+
+
+def heating_figures(params, folder):
+    """Both heating runs at 25.6, each judged after its first lock, and the edge-plant check."""
+    needs_slow(params)
+    value = ratio_value(HEATING_RATIO)
+    found = {"phase_ps": 0.0, "count_errors": 0, "outside": 0, "vctrl_mv": 0.0,
+             "bw_min_mhz": math.inf, "bw_max_mhz": 0.0, "pm_min_deg": math.inf,
+             "vfix_min_v": math.inf, "vfix_max_v": -math.inf}
+    saved = {}
+    for start, end in ((SLOW_TEMPS[0], SLOW_TEMPS[1]), (SLOW_TEMPS[1], SLOW_TEMPS[0])):
+        run = locked.heating_run(params, HEATING_RATIO, start, end)
+        key = "cold" if start < end else "hot"
+        phase = locked.phase_figures(run, params.t_ref)
+        loops = locked.excursion_loops(params, run, value)
+        found["phase_ps"] = max(found["phase_ps"], phase["phase_ps"])
+        found["count_errors"] += phase["count_errors"]
+        found["outside"] += phase["outside"]
+        found["vctrl_mv"] = max(found["vctrl_mv"], loops["vctrl_mv"])
+        found["bw_min_mhz"] = min(found["bw_min_mhz"], loops["bw_min_mhz"])
+        found["bw_max_mhz"] = max(found["bw_max_mhz"], loops["bw_max_mhz"])
+        found["pm_min_deg"] = min(found["pm_min_deg"], loops["pm_min_deg"])
+        found["vfix_min_v"] = min(found["vfix_min_v"], float(np.min(run.vfix)))
+        found["vfix_max_v"] = max(found["vfix_max_v"], float(np.max(run.vfix)))
+        found[f"phase_{key}_ps"] = phase["phase_ps"]
+        found[f"band_{key}"] = run.band
+        found[f"icp_{key}"] = run.icp
+        found[f"slipped_{key}"] = int(run.slipped is not None)
+        if run.slipped:
+            print(f"# heating run from {start:g} C: {run.slipped}", file=sys.stderr)
+        saved.update({f"{key}_{name}": getattr(run, name)[::SAVED_EVERY]
+                      for name in ("time", "error", "vctrl", "vfix", "temperature")})
+    np.savez(folder / "heating.npz", **saved)
+
+    check = locked.edge_agreement(params, HEATING_RATIO, SLOW_TEMPS[0], SLOW_TEMPS[1])
+    found["check_difference_ps"] = check["difference_ps"]
+    found["check_code_differs"] = check["code_differs"]
+    found["check_peak_ps"] = check["edge_peak_ps"]
+    found["ramp_error_mv"] = locked.ramp_error(params, params.ring_band) * 1e3
+    low, high = params.vfix_limits()
+    found["vfix_low_v"], found["vfix_high_v"] = low, high
+    return found
+
+
+def supply_figures(params, folder):
+    """A 10 mV step of vdd each way, locked at 25.6, at the corner's temperature."""
+    needs_slow(params)
+    found = {"phase_ps": 0.0, "count_errors": 0}
+    saved = {}
+    for step in SUPPLY_STEPS:
+        run = locked.supply_run(params, HEATING_RATIO, step)
+        after = run.time >= locked.SETTLE
+        if run.slipped:
+            print(f"# supply step of {step * 1e3:+g} mV: {run.slipped}", file=sys.stderr)
+        if not np.any(after):
+            raise ValueError(f"supply step of {step * 1e3:+g} mV: the run ended before the step")
+        key = "up" if step > 0 else "down"
+        peak = float(np.max(np.abs(run.error[after]))) * 1e12
+        found["phase_ps"] = max(found["phase_ps"], peak)
+        found["count_errors"] += locked.slips(run, params.t_ref)
+        found[f"phase_{key}_ps"] = peak
+        found[f"vctrl_{key}_mv"] = float(np.max(np.abs(run.vctrl[after] - run.vctrl[~after][-1]))) * 1e3
+        saved.update({f"{key}_time": run.time - locked.SETTLE, f"{key}_error": run.error,
+                      f"{key}_vctrl": run.vctrl})
+    found["kvdd_ghz_v"] = params.ring_kvdd / 1e9
+    np.savez(folder / "supply.npz", corner=params.corner, generated_by=params.generated_by, **saved)
+    return found
+
+
+def heating_lines(figures, heating):
+    for name in ("phase_ps", "count_errors", "vctrl_mv", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
+                 "outside", "phase_cold_ps", "phase_hot_ps", "slipped_cold", "slipped_hot",
+                 "band_cold", "band_hot", "icp_cold", "icp_hot", "vfix_min_v", "vfix_max_v",
+                 "vfix_low_v", "vfix_high_v", "ramp_error_mv", "check_difference_ps", "check_code_differs",
+                 "check_peak_ps"):
+        figures.add(f"heating_{name}", heating[name])
+
+
+def supply_lines(figures, supply):
+    for name in ("phase_ps", "count_errors", "phase_up_ps", "phase_down_ps", "vctrl_up_mv",
+                 "vctrl_down_mv", "kvdd_ghz_v"):
+        figures.add(f"supply_step_{name}", supply[name])
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -514,6 +610,12 @@ def run(args):
     figures.add("static_offset_vctrl_v", offset["vctrl"])
     figures.add("static_offset_code", offset["code"])
 
+    # heating and supply step, cycle by cycle
+    before = cpu_now()
+    heating_lines(figures, heating_figures(params, setup.folder))
+    supply_lines(figures, supply_figures(params, setup.folder))
+    figures.add("cpu_heating_s", cpu_now() - before, 3)
+
     # cold starts, spur
     names = args.cases or list(CASES)
     f_out = {name: ratio_value(CASES[name]) * params.f_ref for name in names}
@@ -583,6 +685,20 @@ def run(args):
     return 0
 
 
+def supply_only(args):
+    """The supply steps alone, for each corner file given."""
+    out = Path(args.out or "build/model/supply")
+    for path in args.supply:
+        params = CornerParams.load(path)
+        folder = out / params.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        figures = Figures()
+        supply_lines(figures, supply_figures(params, folder))
+        print(f"# corner {params.corner}, parameters from {params.generated_by}")
+        print(figures.text())
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="hand run outside signoff")
@@ -590,7 +706,10 @@ def main():
     parser.add_argument("--params", help="corner file to use in place of the block measurements")
     parser.add_argument("--cases", nargs="+", choices=list(CASES), help="cold start cases, all by default")
     parser.add_argument("--write", help="also write the measured corner file, noise included, here")
+    parser.add_argument("--supply", nargs="+", help="corner files: run only the supply steps on each")
     args = parser.parse_args()
+    if args.supply:
+        return supply_only(args)
     if not os.environ.get("SIGNOFF_HEADER") and not args.corner and not args.params:
         parser.error("give --corner or --params outside signoff")
     return run(args)

@@ -20,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import blocks  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 from measure import edges, wave  # noqa: E402
@@ -41,7 +42,7 @@ FOOT_EVERY      = 4          # every fourth kick goes to the foot
 DOUBLE_EVERY    = 5          # every fifth ring kick carries twice the charge
 CYCLES_PER_KICK = 4          # ring cycles from one kick to the next
 SKIP_CYCLES     = 1.5        # edges this soon after a kick are not fitted
-KICK_CHARGE     = 3e-15      # about 2 % of q_max at ph0
+KICK_CHARGE     = 3e-15      # about 1 % of q_max at ph0; 6 fC was not linear at ss
 FOOT_CHARGE     = 30e-15     # the foot is about ten times less sensitive
 KICK_WIDTH      = 2e-12      # base of the triangular kick
 LINEAR_LIMIT    = 0.1        # largest relative error of the doubled kicks
@@ -148,13 +149,14 @@ def edge_steps(edge_sets, kick_times, skip, guard=KICK_WIDTH):
     span = rows[:, 2].max() - rows[:, 2].min()
     x = (rows[:, 2] - rows[:, 2].min()) / span
 
-    matrix = np.zeros((rows.shape[0], kinds + 3 + kick_times.size))
+    drift = DRIFT_ORDER - 1
+    matrix = np.zeros((rows.shape[0], kinds + 1 + drift + kick_times.size))
     matrix[np.arange(rows.shape[0]), rows[:, 0].astype(int)] = 1
     matrix[:, kinds] = rows[:, 1]
-    matrix[:, kinds + 1] = x ** 2
-    matrix[:, kinds + 2] = x ** 3
+    for order in range(2, DRIFT_ORDER + 1):
+        matrix[:, kinds + order - 1] = x ** order
     for kick in range(kick_times.size):
-        matrix[:, kinds + 3 + kick] = rows[:, 3] > kick
+        matrix[:, kinds + 1 + drift + kick] = rows[:, 3] > kick
     for kick in range(kick_times.size):
         after = rows[:, 3] == kick + 1
         before = rows[:, 3] == kick
@@ -165,7 +167,7 @@ def edge_steps(edge_sets, kick_times, skip, guard=KICK_WIDTH):
     if rank < matrix.shape[1]:
         raise ValueError("edge fit is singular")
     residual = rows[:, 2] - matrix @ solution
-    return solution[kinds + 3:], float(np.sqrt(np.mean(residual ** 2)))
+    return solution[kinds + 1 + drift:], float(np.sqrt(np.mean(residual ** 2)))
 
 
 def kick_phases(rises, kick_times, period):
@@ -183,6 +185,28 @@ def kick_phases(rises, kick_times, period):
     return np.array(phases)
 
 
+GLITCH = 10e-12    # a rise and a fall closer than this are one kick's glitch
+
+
+def clean_crossings(t, wave_of, level, glitch=GLITCH):
+    """Rising and falling crossings of a phase, less the glitches of kicks.
+
+    A kick that lands while its node sits at the level can carry it back
+    across for a few ps (ff: a rise and a fall 2 to 4 ps apart); such a pair
+    is no edge of the ring, so it is dropped.
+    """
+    marks = sorted([(at, 1) for at in edges.crossings(t, wave_of, level, "rise")] +
+                   [(at, -1) for at in edges.crossings(t, wave_of, level, "fall")])
+    kept = []
+    for mark in marks:
+        if kept and kept[-1][1] != mark[1] and mark[0] - kept[-1][0] < glitch:
+            kept.pop()
+            continue
+        kept.append(mark)
+    return (np.array([at for at, kind in kept if kind > 0]),
+            np.array([at for at, kind in kept if kind < 0]))
+
+
 def extract_isf(t, phases_of, level, kicks, settled_before):
     """Phase shift per charge of every kick, from the ring's own edges.
 
@@ -192,8 +216,7 @@ def extract_isf(t, phases_of, level, kicks, settled_before):
     edge of ph0), the sensitivity (rad/C, positive for an advance) and the
     fit's residual.
     """
-    edge_sets = [edges.crossings(t, wave_of, level, edge)
-                 for wave_of in phases_of for edge in ("rise", "fall")]
+    edge_sets = [edge for wave_of in phases_of for edge in clean_crossings(t, wave_of, level)]
     rises = edge_sets[0]
     settled = rises[rises < settled_before]
     if settled.size < 4:
@@ -208,12 +231,51 @@ def extract_isf(t, phases_of, level, kicks, settled_before):
     return period, phases, -2 * np.pi * steps / period / charges, residual
 
 
-def linearity(kicks, sensitivity):
-    """Regression of every doubled ring kick's sensitivity on its single partner's.
+DRIFT_ORDER   = 3    # order of the slow drift in the edge fit
+ISF_HARMONICS = 4    # Fourier terms of the single kicks' fit in the linearity check
 
-    Returns the slope, 1 for a shift exactly proportional to the charge.
+
+def isf_fit(phases, sensitivity, harmonics=ISF_HARMONICS):
+    """Least-squares Fourier series through (phase, sensitivity), as a function."""
+    phases, sensitivity = np.asarray(phases, dtype=float), np.asarray(sensitivity, dtype=float)
+    if phases.size < 2 * harmonics + 2:
+        raise ValueError(f"{phases.size} single kicks, at least {2 * harmonics + 2} needed")
+
+    def basis(phase):
+        phase = np.atleast_1d(np.asarray(phase, dtype=float))
+        columns = [np.ones_like(phase)]
+        for order in range(1, harmonics + 1):
+            columns += [np.cos(2 * np.pi * order * phase), np.sin(2 * np.pi * order * phase)]
+        return np.column_stack(columns)
+
+    weights = np.linalg.lstsq(basis(phases), sensitivity, rcond=None)[0]
+    return lambda phase: basis(phase) @ weights
+
+
+def linearity(kicks, sensitivity, phases=None):
+    """Regression of the doubled ring kicks' sensitivity on the single kicks'.
+
+    With phases, each doubled kick is set against a Fourier fit of the single
+    kicks at its own measured phase. The doubled kick repeats its partner's
+    planned phase, but a ring period a fraction of a percent off the planned
+    one moves it by a few hundredths of a cycle, which on the steep parts of
+    the ISF read as a 13 % slope error at tt. Without phases it is set
+    against its partner. Returns the slope, 1 for a shift exactly
+    proportional to the charge.
     """
     sensitivity = np.asarray(sensitivity, dtype=float)
+    ring = [index for index, (node, _, _) in enumerate(kicks) if node == "ph0"]
+    singles = [index for index in ring if kicks[index][1] == KICK_CHARGE]
+    doubles = [index for index in ring if kicks[index][1] != KICK_CHARGE]
+    if phases is not None:
+        phases = np.asarray(phases, dtype=float)
+        if len(doubles) < 2:
+            raise ValueError(f"{len(doubles)} doubled kicks, at least 2 needed")
+        fit = isf_fit(phases[singles], sensitivity[singles])
+        single = fit(phases[doubles])
+        double = sensitivity[doubles]
+        return float(np.sum(double * single) / np.sum(single ** 2))
+
     single, double = [], []
     partner = None
     for index, (node, charge, _) in enumerate(kicks):
@@ -332,6 +394,7 @@ ren    en_d    en {LOGIC_R}
 
 * ring and buffer as in the top
 {top_instance("xvco", {"vss": "0"})[0]}
+{blocks.vfix_drive(setup)}
 {top_instance("xvcobuf", {"vss": "0"})[0]}
 cwph0  ph0     0  {{cwire}}
 cwph1  ph1     0  {{cwire}}
@@ -508,7 +571,7 @@ def ring_noise(setup, params):
                                                         start - period / 4)
     nodes = np.array([node for node, _, _ in kicks])
     charges = np.array([charge for _, charge, _ in kicks])
-    slope = linearity(kicks, sensitivity)
+    slope = linearity(kicks, sensitivity, phases)
     if abs(slope - 1) > LINEAR_LIMIT:
         raise BenchError(f"ring: doubled kicks give {slope:.3f} of the single kicks' shift, "
                          f"not linear within {LINEAR_LIMIT:.0%}")

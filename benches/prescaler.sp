@@ -27,6 +27,14 @@ Xrt    div_hold clk_rt retimed vdd 0  retime
 Vhold  div_hold 0  0
 Coc    clk_oc 0    {3f*cfac}
 
+* wire loads, as on the top's nets
+Cwring ring    0  {cwire}
+Cwdiv  clk_div 0  {cwire}
+Cwrt   clk_rt  0  {cwire}
+Cwoc   clk_oc  0  {cwire}
+Cwmc   mc      0  {cwire}
+Cwout  out     0  {cwire}
+
 * ============================================================================
 * Modulus toggle
 * ============================================================================

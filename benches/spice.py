@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import wave  # noqa: E402
 
-BLOCKS = ["bias", "vco", "vcobuf", "prescaler", "pcounter", "scounter", "retime", "dtc",
+BLOCKS = ["bias", "vco", "slow", "vcobuf", "prescaler", "pcounter", "scounter", "retime", "dtc",
           "pfd", "cp", "lpf", "vwin", "bbpd", "outbuf", "dccdet", "dcccmp"]
 
 # name: (model file, vdd, temperature, rfac and cfac)

@@ -10,6 +10,7 @@ vco bench: band coverage, K_vco and power at 8 GHz
 * band bits, vctrl levels l1 to l4 and the step times s1 to s3 of one run,
 * set by alterparam before each reset
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param vfix_start=0.32
 .param l1=0.15 l2=0.55 l3=0.55 l4=0.55
 .param s1=1n s2=2n s3=3n ramp=20p
 .csparam supply={vdd}
@@ -17,6 +18,7 @@ vco bench: band coverage, K_vco and power at 8 GHz
 
 * ---------------------------------------------------------------- supplies
 Vvco   vdd_vco   0  {vdd}
+Vslow  vdd_slow  0  {vdd}
 Vbuf   vdd_buf   0  {vdd}
 Vload  vdd_load  0  {vdd}
 
@@ -69,8 +71,20 @@ Cwtrim4  trim4  0  {cwire}
 Cwtrim5  trim5  0  {cwire}
 
 * ---------------------------------------------------------------- ring and buffer
-Xvco  vctrl band0 band1 band2 band3 band4 band5 en p0 p1 p2 vdd_vco 0  vco
+Xvco  vctrl vfix band0 band1 band2 band3 band4 band5 en p0 p1 p2 vdd_vco 0  vco
 Xbuf  p0 out_div out_rt out_clk vdd_buf 0  vcobuf
+
+* ---------------------------------------------------------------- slow path
+* Held at its preset, on its own supply so that the ring's power is read
+* alone. Its 100 pF would take microseconds to reach the preset, so a copy of
+* the preset cell on a bare node is read first and vfix starts there.
+Vmid   vmid  0  {vdd/2}
+Rhold  high  hold  {2k*rfac}
+Xslow  vctrl vmid hold vfix vdd_slow 0  slow
+Xref   hold  vfix_ref vdd_slow 0  slow_preset
+Cwhold hold  0  {cwire}
+Cwvfix vfix  0  {cwire}
+Cwvref vfix_ref  0  {cwire}
 
 Cwp0   p0       0  {cwire}
 Cwp1   p1       0  {cwire}
@@ -105,6 +119,7 @@ Cwdck  div_clk  0  {cwire}
 * The ring starts near its mid level and every bank node at the level that
 * its bit holds, so the 1.5 ns bank time constant is not excited.
 .ic v(p0)={vdd/2-0.05} v(p1)={vdd/2} v(p2)={vdd/2+0.05} v(en)={vdd}
++   v(vfix)={vfix_start} v(xslow.rep)={vfix_start} v(hold)={vdd}
 +   v(band0)={b0*vdd} v(band1)={b1*vdd} v(band2)={b2*vdd}
 +   v(band3)={b3*vdd} v(band4)={b4*vdd} v(band5)={b5*vdd}
 +   v(xvco.xbank0.x0)={(1-b0)*vdd} v(xvco.xbank1.x0)={(1-b0)*vdd} v(xvco.xbank2.x0)={(1-b0)*vdd}
@@ -167,6 +182,18 @@ set low_1 = 1.5e-10
 set high_1 = 1.5e-10
 set low_2 = 1.5e-10
 set high_2 = 1.5e-10
+
+* ---------------------------------------------------------------- preset
+tran 2p 3n 0 2p uic
+meas tran vfix_preset find v(vfix_ref) at=2.9n
+if vfix_preset < 0.1
+  echo Error: the slow path's preset did not settle
+  quit 1
+end
+set vfix_v = "$&vfix_preset"
+echo vco_vfix $vfix_v
+alterparam vfix_start = $vfix_v
+destroy all
 
 set step_cap = 0.8e-12
 set best_band = -1
@@ -278,14 +305,14 @@ while $finished = 0
   alterparam s2 = $s2
   alterparam s3 = $s3
   reset
-  save p0 out_clk vvco#branch vbuf#branch
+  save p0 out_clk vvco#branch vbuf#branch vfix
   tran $step $stop 0 $step uic
   let reached = time[length(time)-1]
   if reached < $stop*0.999
     echo Error: run $run stopped at $&reached s of $stop s
     quit 1
   end
-  wrdata vco_wave_$run v(p0) v(out_clk) i(vvco) i(vbuf)
+  wrdata vco_wave_$run v(p0) v(out_clk) i(vvco) i(vbuf) v(vfix)
 
   echo vco_run $run $bits $kind $stop
   if $mode = 0

@@ -21,6 +21,7 @@ BANDS = 64
 WINDOW_MARGIN = 0.15
 MID_SPAN = 0.05
 MIN_STEPS = 50
+VFIX_DRIFT = 2e-3       # V, most that the held vfix may move in a run
 
 # Crossings of p0 skipped and periods timed in each segment, by kind of run.
 # The deck sizes its segments from the same table.
@@ -55,6 +56,8 @@ def read_log(folder):
                 done = True
             elif words[0] == "vco_supply" and len(words) == 2:
                 supply = float(words[1])
+            elif words[0] == "vco_vfix" and len(words) == 2:
+                float(words[1])
             elif words[0] == "vco_run" and len(words) == 5 and words[3] in RULES:
                 number = int(words[1])
                 if number in runs:
@@ -88,11 +91,41 @@ def levels(supply, kind):
 
 
 # ---------------------------------------------------------------- one run
-def measure_run(folder, supply, run):
-    """Points of every segment of a run, with the waveform for power."""
+def held_vfix(folder):
+    """The slow path's preset that the deck read and started vfix at."""
+    found = [line.split() for line in (Path(folder) / "run.log").read_text(errors="replace").splitlines()
+             if line.startswith("vco_vfix")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise ValueError(f"run.log holds {len(found)} vco_vfix lines, one needed")
+    try:
+        value = float(found[0][1])
+    except ValueError:
+        raise ValueError(f"vco_vfix {found[0][1]!r} is not a number") from None
+    if not 0 < value < 1:
+        raise ValueError(f"vco_vfix {value} V is outside the supply")
+    return value
+
+
+def check_vfix(t, vfix, start, preset):
+    """vfix must stay within VFIX_DRIFT of the preset from start on."""
+    held = np.asarray(vfix, dtype=float)[np.asarray(t) >= start]
+    if held.size == 0 or not np.all(np.isfinite(held)):
+        raise ValueError("no finite vfix in the segments")
+    worst = float(np.max(np.abs(held - preset)))
+    if worst > VFIX_DRIFT:
+        raise ValueError(f"vfix moved {worst * 1e3:.2f} mV from its preset of {preset:.4f} V")
+
+
+def measure_run(folder, supply, run, preset=None):
+    """Points of every segment of a run, with the waveform for power.
+
+    Given the preset, vfix is checked over the segments as well.
+    """
     t, columns = wave.read_wrdata(Path(folder) / f"vco_wave_{run.number}")
     if t[-1] < 0.999 * run.stop:
         raise ValueError(f"the run stopped at {t[-1]:.4g} s of {run.stop:.4g} s")
+    if preset is not None:
+        check_vfix(t, columns["v(vfix)"], run.segments[0].start, preset)
     points = []
     for segment, (skip, periods) in zip(run.segments, RULES[run.kind]):
         timing = bands.segment_timing(t, columns["v(p0)"], supply / 2,
@@ -111,7 +144,7 @@ def measure_run(folder, supply, run):
 
 
 # ---------------------------------------------------------------- figures
-def sweep(folder, supply, runs):
+def sweep(folder, supply, runs, preset=None):
     """Points of every band and the set of bands run near the range."""
     points, near = {}, set()
     for run in runs:
@@ -124,7 +157,7 @@ def sweep(folder, supply, runs):
                for segment, level in zip(run.segments, expected)):
             raise ValueError(f"run {run.number}: vctrl levels are not those of a {run.kind} run")
         try:
-            points[run.band] = measure_run(folder, supply, run)[0]
+            points[run.band] = measure_run(folder, supply, run, preset)[0]
         except (ValueError, KeyError) as error:
             raise ValueError(f"run {run.number}: {error}") from None
         if run.kind == "near":
@@ -156,7 +189,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         supply, runs = read_log(folder)
-        points, near = sweep(folder, supply, runs)
+        preset = held_vfix(folder)
+        points, near = sweep(folder, supply, runs, preset)
         f_low, f_high, overlap, slopes = band_figures(points, near, supply)
     except ValueError as error:
         fail(str(error))
@@ -176,13 +210,14 @@ def main():
     if any(each.band != run.band for each in refine):
         fail("the runs at 8.0 GHz changed band")
     try:
-        (point,), t, columns = measure_run(folder, supply, run)
+        (point,), t, columns = measure_run(folder, supply, run, preset)
         power_vco = -supply * mean_between(t, columns["i(vvco)"], point.first, point.last)
         power_buf = -supply * mean_between(t, columns["i(vbuf)"], point.first, point.last)
     except (ValueError, KeyError) as error:
         fail(f"run {run.number}: {error}")
     if abs(point.frequency - TARGET) > TOLERANCE:
         fail(f"band {run.band} ends at {point.frequency / 1e9:.4f} GHz, more than 5 MHz from 8.0 GHz")
+    print(f"vfix_v = {preset:.4f}")
     print(f"band_8g0 = {run.band}")
     print(f"vctrl_8g0 = {point.vctrl:.4f}")
     print(f"f_8g0_ghz = {point.frequency / 1e9:.4f}")

@@ -11,25 +11,26 @@ Nprin   refb        ref       vdd         vdd  pmos_lvt l=20n nfin=2   ; isolate
 Nnrin   refb        ref       vss         vss  nmos_lvt l=20n nfin=2   ; matches the pull-up
 Nprd    refd        refb      vdd         vdd  pmos_lvt l=20n nfin=3   ; its current against the bank sets the step
 Nnrd    refd        refb      vss         vss  nmos_lvt l=20n nfin=3   ; matches the pull-up
-Ntrim0  t0          refd      t0          vdd  pmos_lvt l=40n nfin=1   ; LSB, about 0.28 ps at tt
-Ntrim1  t1          refd      t1          vdd  pmos_lvt l=40n nfin=2   ; 2 LSB
-Ntrim2  t2          refd      t2          vdd  pmos_lvt l=40n nfin=4   ; 4 LSB
-Ntrim3  t3          refd      t3          vdd  pmos_lvt l=40n nfin=8   ; 8 LSB
-Ntrim4  t4          refd      t4          vdd  pmos_lvt l=40n nfin=16  ; 16 LSB
-Ntrim5  t5          refd      t5          vdd  pmos_lvt l=40n nfin=32  ; 32 LSB
+Ntrim0  t0          refd      t0          vdd  pmos_lvt l=40n nfin=2   ; LSB, about 0.55 ps at tt, two short fins for matching
+Ntrim1  t1          refd      t1          vdd  pmos_lvt l=40n nfin=4   ; 2 LSB, as ntrim0
+Ntrim2  t2          refd      t2          vdd  pmos_lvt l=80n nfin=4   ; 4 LSB, long for reach
+Ntrim3  t3          refd      t3          vdd  pmos_lvt l=80n nfin=8   ; 8 LSB
+Ntrim4  t4          refd      t4          vdd  pmos_lvt l=80n nfin=16  ; 16 LSB
+Ntrim5  t5          refd      t5          vdd  pmos_lvt l=80n nfin=34  ; 32 LSB, 2 fins more for the carry at 31 to 32
 
 * ============================================================================
 * Fb path
 * ============================================================================
-* A copy of the ref path with the bank fixed at mid code (32 fins on, 31 off)
-* and a dummy for the clock gates on ref, so the two paths track over corners
-* and the threshold stays near zero at t = 32.
+* A copy of the ref path with the bank near its mid code load and a dummy
+* for the clock gates on ref, so the two paths track over corners. At tt the
+* threshold at t = 32 sits about 2 ps below the PFD and pump lock point,
+* which the ring's current onto vctrl moves back by about 2 ps in the loop.
 Npfin   fbb         fb        vdd         vdd  pmos_lvt l=20n nfin=2   ; copy of the ref input stage
 Nnfin   fbb         fb        vss         vss  nmos_lvt l=20n nfin=2   ; copy of the ref input stage
 Npfd    fbd         fbb       vdd         vdd  pmos_lvt l=20n nfin=3   ; copy of the trim driver
 Nnfd    fbd         fbb       vss         vss  nmos_lvt l=20n nfin=3   ; copy of the trim driver
-Nmaton  vdd         fbd       vdd         vdd  pmos_lvt l=40n nfin=32  ; trim bits on at mid code
-Nmatoff vss         fbd       vss         vdd  pmos_lvt l=40n nfin=31  ; trim bits off at mid code
+Nmaton  vdd         fbd       vdd         vdd  pmos_lvt l=80n nfin=32  ; trim bits on at mid code, less two
+Nmatoff vss         fbd       vss         vdd  pmos_lvt l=80n nfin=33  ; trim bits off at mid code, and two
 Nmatclk vss         fb        vss         vss  nmos_lvt l=20n nfin=9   ; tail and precharge gates on ref, fitted at tt
 
 * ============================================================================

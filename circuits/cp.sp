@@ -27,11 +27,11 @@ Nph0   arh   hold0 arr   vdd   pmos_slvt l=20n nfin=4   ; series cut, slvt so ar
 Nph1   pk    hold1 arh   vdd   pmos_slvt l=20n nfin=4   ; series cut
 
 * Source mirrors
-Npk    pk    pk    vdd   vdd   pmos_lvt l=40n nfin=16   ; 4.75 uA at k = 3, weak inversion
-Npsrc  srcp  pk    vdd   vdd   pmos_lvt l=40n nfin=32   ; up source, twice npk, wide for headroom at vhi
-Npk2   nk    pk    vdd   vdd   pmos_lvt l=40n nfin=15   ; copy of npk, one fin short to offset its larger Vsd
-Nnk    nk    nk    vss   vss   nmos_lvt l=40n nfin=16   ; down reference
-Nnsrc  srcn  nk    vss   vss   nmos_lvt l=40n nfin=32   ; down source, twice nnk, wide for headroom at vlo
+Npk    pk    pk    vdd   vdd   pmos_slvt l=640n nfin=48  ; 4.75 uA at k = 3, long to lower gm/Id for match
+Npsrc  srcp  pk    vdd   vdd   pmos_slvt l=640n nfin=96  ; up source, twice npk, slvt for headroom at vhi
+Npk2   nk    pk    vdd   vdd   pmos_slvt l=640n nfin=93  ; 9.5 uA down reference, 93 not 96 sets up = down at vmid
+Nnk    nk    nk    vss   vss   nmos_slvt l=1000n nfin=64 ; down reference, long to lower gm/Id for match
+Nnsrc  srcn  nk    vss   vss   nmos_slvt l=1000n nfin=64 ; down source, equal to nnk, wide for headroom at vlo
 
 * ============================================================================
 * Steering switches
@@ -48,10 +48,10 @@ Nndd   dump  dnb   srcn  vss   nmos_lvt l=20n nfin=4    ; down current from dump
 * is switched to a preset and dump is tied to out, and Rsel then carries no
 * current, so out settles on the preset.
 Rsel   out   sel   {2000k*rfac}
-Nnip   fold  sel   tail  vss   nmos_slvt l=40n nfin=8   ; input, slvt to reach toward vlo
-Nnin   dump  dump  tail  vss   nmos_slvt l=40n nfin=8   ; feedback input, matches nnip
-Nplf   fold  fold  vdd   vdd   pmos_slvt l=40n nfin=8   ; mirror load, slvt keeps nnip saturated near vhi
-Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=8   ; mirror load, output side
+Nnip   fold  sel   tail  vss   nmos_slvt l=40n nfin=32  ; input, slvt to reach toward vlo, wide for offset
+Nnin   dump  dump  tail  vss   nmos_slvt l=40n nfin=32  ; feedback input, matches nnip
+Nplf   fold  fold  vdd   vdd   pmos_slvt l=40n nfin=32  ; mirror load, slvt keeps nnip saturated near vhi
+Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=32  ; mirror load, output side
 Rtail  tail  vss   {10k*rfac}
 
 * Preset select

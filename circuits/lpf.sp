@@ -4,7 +4,7 @@
 
 .subckt lpf out vss
 
-R1     out   zero  {20k*rfac}
+R1     out   zero  {18k*rfac}
 C1     zero  vss   {11p*cfac}
 C2     out   vss   {0.7p*cfac}
 

@@ -4,10 +4,11 @@
 .subckt outbuf in trim0 trim1 trim2 trim3 trim4 trim5 out vdd vss
 
 * ---------------------------------------------------------------- input stages
-* The first stage is skewed to offset the strong output pull-up, so that code
-* 32 lands near 50 % at every corner.
-Npa a  in vdd vdd pmos_lvt l=20n nfin=8   ; skewed, see above
-Nna a  in vss vss nmos_lvt l=20n nfin=4   ; skewed, see above
+* The first stage is balanced. The ring's phase, starved at its foot, comes
+* through vcobuf at 43 to 45 % duty, and the earlier pull-down of 4 fins left
+* code 63 at only 50.3 % at ff and 0 C.
+Npa a  in vdd vdd pmos_lvt l=20n nfin=8   ; light load on vcobuf
+Nna a  in vss vss nmos_lvt l=20n nfin=8   ; equal to the pull-up, see above
 Npb b  a  vdd vdd pmos_lvt l=20n nfin=24  ; fanout 4 into the trim stage
 Nnb b  a  vss vss nmos_lvt l=20n nfin=24  ; fanout 4 into the trim stage
 

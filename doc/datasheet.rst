@@ -1118,8 +1118,110 @@ Icarus, with parameters from the schematic's block runs, run by ``make lock``
 
 .. image:: lock_cold_tt.png
 
-9. Limits of this release
--------------------------
+9. Slow path, divider, sampler trim and duty correction
+-------------------------------------------------------
+
+The ring's foot has a fixed share on vfix, which the slow path (``circuits/slow.sp``)
+drives. While slow_hold is high a diode copy of the foot device presets vfix (about
+0.333 V at 0 °C and 0.315 V at 105 °C at every corner). Released, a transconductor with
+a 2 to 5 nA tail compares vctrl with vmid and integrates into 100 pF, so vctrl is pulled
+back to vmid with a crossover of 1.2 to 2.8 kHz. The control device is slvt, so the ring
+tunes from the bottom of the vctrl window. The table gives the slow bench's figures
+(schematic, hand runs of ``benches/slow_bench.py`` through signoff, before the control
+device became slvt). Reach is the range in the direction that the die's drift asks over
+the drift at fixed vfix plus half a band step, times 4/3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Reach
+     - Need (MHz)
+     - Crossover (kHz)
+     - gm (nS)
+     - Leakage (nA)
+     - K_vdd, held (GHz/V)
+   * - ss, 0 °C
+     - 1.93
+     - 1786
+     - 1.38
+     - 43
+     - −0.16
+     - 10.0 (18.6)
+   * - ss, 105 °C
+     - 8.38
+     - 629
+     - 1.18
+     - 41
+     - −0.41
+     - 11.1 (16.8)
+   * - tt, 0 °C
+     - 2.14
+     - 1655
+     - 1.84
+     - 58
+     - −0.20
+     - 7.6 (15.6)
+   * - tt, 105 °C
+     - 9.25
+     - 644
+     - 1.70
+     - 55
+     - −0.55
+     - 9.3 (15.0)
+   * - ff, 0 °C
+     - 2.64
+     - 1300
+     - 2.84
+     - 80
+     - −0.25
+     - 5.9 (13.3)
+   * - ff, 105 °C
+     - 12.5
+     - 460
+     - 2.74
+     - 75
+     - −0.74
+     - 7.7 (13.1)
+
+The last column is the ring's supply sensitivity at 8.0 GHz with vfix in place, released
+and (in parentheses) held, where the preset follows vdd. In the model (hand runs of
+the model bench) a 10 mV supply step while locked at 25.6 moves the phase by up to
+524 ps at tt, 1055 ps at ss and 173 ps at ff. The count never errs, so the logic keeps lock, but the
+phase leaves the 2 ps lock window for the length of the transient. The model moves
+only the ring's frequency with the supply and leaves the pump, bias, DTC, retimer and
+sampler where they are. ``make supply`` runs the case and plots it.
+
+The whole divider (``benches/divider.sp``, schematic) steps N through every count from
+19 to 26 by one and by two, both ways, at 6.25 GHz, 8.0 GHz and the fastest band that
+band search visits (8.10 GHz at tt, 8.29 GHz at ss, 9.38 GHz at ff, from the model's
+search path on each corner file), at both temperature ends. In hand runs it miscounted
+no interval and no DTC edge, and the retimer kept at least 30.9 ps of setup and 30.6 ps
+of hold beyond the flop's own 18 ps and 6 ps, so the edge select of the plan is not
+needed. A code change reaches the DTC 6.9 ps after the fed-back edge has left it at ss,
+105 °C and 8.29 GHz, the tightest point.
+
+The sampler's ref delay trim spans about ±15 ps in six bits, at no more than 0.4 of a
+DTC LSB a step. Over 24 fixed seeds of threshold mismatch (15 mV/√nfin on every device
+of PFD, pump, sampler and bias) the offset between the pump's lock point and the
+sampler's threshold has a sigma of 4.48 ps at tt with the pump's long slvt mirrors
+(``benches/offset_mc.py``, hand run), so the trim reaches 3.22 sigma and covers every
+seed.
+
+The duty-cycle corrector runs from the start of settling: five auto-zero decisions set
+the comparator's offset trim, six decisions set the buffer's trim by binary search, and
+tracking then steps one code when two decisions agree, one decision every 32 reference
+cycles. The logic bench checks the sequence against a duty plant. On transistors the
+closed run met the duty row in hand runs (0.18 % at tt and 25 °C and 0.15 % at ff and
+0 °C, from 6.3 and 3.6 % before correction), but a point costs 10 to 19 CPU minutes,
+so the duty rows are not yet in CI.
+
+The crossings of section 3 of the specification are set up in
+``benches/crossings.toml`` (``make crossings``), and ``make wireload`` reruns the benches
+with doubled wire loads; neither has been run for this release.
+
+10. Limits of this release
+--------------------------
 
 The rows below are not met and stand in ``signoff/pending``, each with its best figure.
 
@@ -1138,12 +1240,11 @@ The rows below are not met and stand in ``signoff/pending``, each with its best 
      - the transistors take back the step at half the model's rate at ff (Design
        failures, section 9)
    * - bandwidth_low
-     - 1.83 MHz at ss
+     - 1.74 MHz at ss
      - K_vco spread over the vctrl range that acquisition can leave at ss (Design
        failures, section 7)
 
-The duty-cycle control logic and the duty benches, the slow tuning path, the offset
-mismatch bench and a wider sampler trim, the whole-divider bench with an edge select,
-the OpenROAD flow of the logic, and the circuit and layout faults that come with them
-are not built yet and stand in ``signoff/pending`` as well. No figure here is from an
-extracted layout.
+The duty rows, the heating rows, the slow path's crossover at ff and the bandwidth rows
+stand in ``signoff/pending`` with their best figures and causes. The OpenROAD flow of
+the logic and its layout fault are not built yet. No figure here is from an extracted
+layout.

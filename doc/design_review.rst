@@ -275,3 +275,89 @@ and the offset bench, and stand in ``signoff/pending``.
        the local slope over the vctrl range that acquisition can leave.
      - The model bench's bandwidth rows, the loop bench's preset code, and the logic
        bench's cold starts on each corner's measured (curved) tuning law.
+
+5. Review of the slow path and the items built with it
+------------------------------------------------------
+
+Before the slow path was designed, the change (the slow block and the ring's vfix
+input, the wider sampler trim, the retimer's edge select, the DCC sequence and the
+ring's supply sensitivity) was given to one reviewer with only the specification and
+the plan, who worked cases in short numeric models; nothing was simulated. A second
+reading covered the DCC's decision slot when it was cut from 64 to 32 reference
+cycles. The findings and what was done are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With the tuning law curved, vctrl held 90 mV off vmid during heating leaves the
+       loop at 0.61 of its gain at vmid (2.33 MHz at ss).
+     - Serious
+     - The slow path keeps vctrl near vmid; the control device made slvt so the law
+       rises from the bottom of the window.
+     - The model's heating rows (heating_bandwidth_low and _high,
+       heating_phase_margin); unmet rows stand in ``signoff/pending``.
+   * - P2
+     - A 1 kHz crossover on 10 pF needs 24 nS, a 2 nA tail, as small as a nA of
+       leakage.
+     - Serious
+     - 100 pF, a 2 to 5 nA tail, long mirrors that bring the net current onto vfix to
+       0.16 to 0.74 nA; the tail is 6.5 to 13 times the leakage, short of the
+       review's ten at 105 °C.
+     - The slow bench prints gm, leakage and the crossover at every corner and both
+       temperature ends (slow_crossover, slow_reach).
+   * - P3
+     - The other VCO edge trades 62.5 ps between setup and hold, so an edge select
+       guarantees only 9.75 ps.
+     - Serious
+     - Not needed: the divider bench measures at least 30.9 ps of setup and 30.6 ps of
+       hold beyond the flop's own, at every corner and both temperature ends.
+     - divider_setup and divider_hold.
+   * - P4
+     - Threshold mismatch between PFD and sampler on a slow DTC edge gives a
+       code-dependent gain error.
+     - Serious if the DTC ends unbuffered
+     - The DTC ends in line drivers, so PFD and sampler see one restored edge.
+     - The dtc bench's INL and DNL; not run with mismatch.
+   * - P5
+     - No vmid ± 50 mV preset for the K_vco count.
+     - Moderate
+     - Already built: the bias taps vml and vmh.
+     - The logic bench's cold starts.
+   * - P6
+     - The range budget leaves out the search's one band step plus one count, the
+       transconductor's offset and leakage, and the supply.
+     - Moderate
+     - The slow bench prints the fuller budget beside the rule; the reach at fixed
+       vfix is at least 1.93 of the rule.
+     - slow_reach.
+   * - P7
+     - The ring's supply sensitivity has no figure (about 117 MHz per 10 mV).
+     - Moderate
+     - Measured at every corner (5.9 to 11.1 GHz/V released) and a 10 mV step run in
+       the model; the phase leaves the lock window, the count does not err. No design
+       change in this release.
+     - The slow bench's K_vdd and ``make supply``; the datasheet, section 9.
+   * - P8
+     - The release and heating offsets add about 3 ps to what the trim must reach.
+     - Moderate
+     - The trim spans ±15 ps against a sigma of 4.48 ps, 3.22 sigma about the mean.
+     - offset_reach and offset_uncovered.
+   * - P9
+     - Scaled by the plan's delays, the band bank misses both ends.
+     - Moderate
+     - The vco bench with vfix held covers 6.25 to 8.0 GHz at every corner and end.
+     - bands_low, bands_high, bands_overlap.
+   * - P10
+     - With a slot of 32 cycles, an auto-zero short that pulls a slow reference
+       divider (350 ns) toward the output's mean leaves the search 7.5 codes off.
+     - Serious for a slow divider
+     - Not the case here: the reference divider's filter is 200 kohm and 100 fF, the
+       same 20 ns as the averaging filter, so it settles with it.
+     - The logic bench's DCC cases; the duty bench by hand.

@@ -430,3 +430,94 @@ start of the run started in lock, whose first cycles drift by about 0.4 ps a cyc
 the transistors and 0.7 to 0.9 ps in the model, as a frequency offset would, and the
 state that the replay takes from vctrl, which carries the ring's ripple. model_agreement
 stands in ``signoff/pending`` with its best figure.
+
+10. Slow path and the starved ring
+----------------------------------
+
+A ring lightly starved by the old foot (Nfix 480 fins at vdd) gained only about 5 % above
+its preset, far short of the range rule (7 to 10 % of drift from 0 to 105 °C at a fixed
+gate voltage, plus half a band step, with a third to spare). The ring is now starved at
+the preset. A preset taken as a share of vdd reached only 0.3 to 0.65 of the rule over
+corners, so vfix is preset by a diode-connected copy of Nfix, which follows the kit's
+threshold. With Nfix 1440 fins the bands overlapped by only 0.26 % at ss and 105 °C,
+because 8 GHz fell among the first bands, whose 5 % steps exceeded the vctrl window; the
+ring, foot and fixed load were scaled by 1.5 and the bank by 1.2 (23.5 % there). The
+first transconductor (12 nA tail, 50 pF) crossed over at 10.5 kHz against K_fix about 20
+times K_vco; a 2 to 5 nA tail on 100 pF gives 1.2 to 2.8 kHz. Its mirror imbalance at
+100 nm put −0.80 nA onto vfix at ss and 105 °C; 400 nm brings it to −0.31 nA. The
+crossover still spreads 2.4 times over corners with the tail's V/R reference and stands
+at 2.74 to 2.84 kHz at ff, listed in ``signoff/pending``.
+
+The control device at lvt left K_vco at zero or below over the bottom 50 to 90 mV of the
+vctrl window (tt band 17: 7.746, 7.731, 7.742 GHz at 0.15, 0.20, 0.25 V), which the
+model's tuning-curve check rejects and where the loop has no gain. At slvt the curve
+rises from 0.20 V at every corner and temperature end and falls by at most 3.4 parts in
+1e4 below it (ss, 0 °C); a fall under 1e-3 is now read as flat.
+
+The ring's impulse sensitivity, from charge kicks, failed its linearity check with the
+new ring (doubled kicks gave 0.86 of the single kicks' shift at tt, 0.44 to 0.60 at ss
+and 0.06 at ff). Two causes were found. At tt the doubled kicks landed a few hundredths
+of a cycle from their partners, on steep parts of the ISF, so each doubled kick is now
+set against a Fourier fit of the single kicks at its own measured phase. At ff a kick
+that landed while ph0 sat at the threshold carried it back across for 2 to 4 ps, and
+the extra rise and fall misaligned the edge fit; such pairs are now dropped. On the
+stored runs the check then reads 1.03 (tt), 1.04 (ss) and 1.01 (ff). Tried and not
+kept: kicks of 4.5 and 6 fC (6 fC gave −0.21 at ss), 60 settling cycles in place of 12,
+and vfix on a stiff source.
+
+11. Pump offset against the sampler's trim
+------------------------------------------
+
+The mismatch run of pump, PFD and sampler (24 seeds at tt) gave 13.1 ps (1 sigma)
+against the 6.3 ps first estimated, and a trim of ±8.9 ps. The trim was widened to
+about ±15 ps at steps of at most 0.4 of a DTC LSB, which alone gives 1.02 sigma. The
+offset comes from the pump's mirrors, which ran in weak inversion (about 3 % of current
+a mV, 1.1 ps against the 37.7 ps reset overlap). The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Result
+     - Kept
+   * - Mirrors and dump buffer with four times the fins.
+     - Mirror share still 7.6 ps; the buffer's share rose; up and down 4.5 % apart.
+     - No.
+   * - Faster PFD reset (overlap 37.7 to 29.0 ps).
+     - Pump share 10.8 ps.
+     - No.
+   * - Mirrors long and slvt (l = 640 and 1000 nm), down reference at 9.5 uA, dump
+       buffer at 32 fins.
+     - 4.48 ps over the same seeds, trim reach 3.22 sigma, no seed uncovered. Up
+       current at vhi at ss falls from 0.916 to 0.896 of its mid value.
+     - Yes.
+
+12. Duty bench cost
+-------------------
+
+The closed duty run (5 auto-zero and 6 trim decisions of 64 reference cycles, 2.3 us of
+an 8 GHz clock from the ring) met the row at tt and 25 °C (0.18 %) and at ff and 0 °C
+(0.15 %) but took 17 to 19 CPU minutes a point against the plan's 1.5. Steps of 5 to
+8 ps stop with "timestep too small". With the ring running at 43 to 45 % duty, trim code
+63 reached only 50.3 % at ff and 0 °C; the buffer's first stage was balanced (Nna 4 to
+8 fins), which gives 39.5 to 53.8 % there. The decision slot was then cut to 32 cycles
+after a reading of the change (design review, section 5) and the clock was driven from
+a pulse shaped on the ring's measured phase: 10.2 to 10.4 CPU minutes a point with the
+clock stopped during auto-zero (tt 0.37 %, ss and 105 °C 0.94 %). Stopping the clock
+moved dcc_os from 16 to 14 at tt, and the pulse gave a duty before correction 0.94 %
+away from the ring's, so neither shortcut was kept. The duty rows stay in
+``signoff/pending`` with these hand-run figures; the benches are hand runs until a
+point fits the CI budget.
+
+13. Divider bench
+-----------------
+
+The divider bench needs one transient, because Icarus under d_cosim cannot restart
+after a reset, and reads the search path's fastest band back with ``source`` and
+``setcirc`` because ngspice swallows a shell redirect. A 5 ps largest step aborted, so
+the sweep at three rates costs 464 to 500 CPU seconds a point against the plan's 2
+minutes. A circuit fault aimed at it (a program-counter stage loading from p1 in place
+of p0, which turns 19 and 20 into 22 and 23) was caught in a hand run at tt and 105 °C
+(15 misses), but its reruns at every corner would cost about 49 CPU minutes in CI, so the
+circuit fault in CI is aimed at the prescaler bench.

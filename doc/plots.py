@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Makes doc/tuning_tt.png and doc/lock_tt.png from the run folders of the vco
 bench and the loop bench at tt, doc/phase_noise_tt.png from a model bench run
-at tt and doc/lock_cold_tt.png from the model's cold start (make lock). Each
-plot names its run in its footer."""
+at tt, doc/lock_cold_tt.png from the model's cold start (make lock) and
+doc/supply_step.png from the model's supply steps (make supply). Each plot
+names its run in its footer."""
 
 import argparse
 import json
@@ -171,6 +172,28 @@ def lock_cold(folder, out, case="25_6"):
     figure.savefig(out, dpi=100)
 
 
+def supply_step(folder, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    corners = sorted(path.parent.name for path in Path(folder).glob("*/supply.npz"))
+    if not corners:
+        sys.exit(f"plots: no supply.npz under {folder}; run make supply")
+    for index, corner in enumerate(corners):
+        data = np.load(Path(folder) / corner / "supply.npz")
+        for key, style in (("up", "-"), ("down", ":")):
+            time_us = data[f"{key}_time"] * 1e6
+            shown_part = time_us > -2
+            axes.plot(*thinned(time_us[shown_part], data[f"{key}_error"][shown_part] * 1e12), style,
+                      color=f"C{index}", lw=0.8, label=f"{corner}, {'+' if key == 'up' else '−'}10 mV")
+    axes.set_xlabel("time from the vdd step (µs)")
+    axes.set_ylabel("fb − ref (ps)")
+    axes.set_title("Locked at 25.6: 10 mV step of the ring's supply")
+    axes.grid(True, lw=0.3, color="0.85")
+    axes.legend(fontsize=7, ncol=3)
+    footer(figure, f"Model, cycle by cycle, run {shown(folder)}. Only the ring's frequency follows vdd.")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=100)
+
+
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
@@ -180,6 +203,7 @@ PLOTS = {
     "lock":        ("loop", lock, "doc/lock_tt.png"),
     "phase_noise": ("model", phase_noise, "doc/phase_noise_tt.png"),
     "lock_cold":   ("cold", lock_cold, "doc/lock_cold_tt.png"),
+    "supply":      ("supply", supply_step, "doc/supply_step.png"),
 }
 
 
@@ -189,6 +213,7 @@ def main():
     parser.add_argument("--loop", type=Path, default=ROOT / "build/signoff/doura.sim.loop/spec/loop/tt")
     parser.add_argument("--model", type=Path, default=ROOT / "build/model/tt", help="model bench run at tt")
     parser.add_argument("--cold", type=Path, default=ROOT / "build/model/lock_tt", help="run of make lock")
+    parser.add_argument("--supply", type=Path, default=ROOT / "build/model/supply", help="run of make supply")
     parser.add_argument("--only", nargs="+", choices=list(PLOTS), help="some plots, all by default")
     args = parser.parse_args()
     chosen = args.only or list(PLOTS)

@@ -17,6 +17,13 @@ DTC_CODES = 128
 PUMP_CODES = 8
 TRIM_CODES = 64
 HOLD_WORDS = 4
+SLOW_TEMPS = (0.0, 105.0)      # temperature ends of the slow path's and ring's tables, C
+
+# Where vctrl is below the control device's threshold the ring does not tune,
+# and the timed frequency then wanders, by up to 3.4 parts in 1e4 at ss and
+# 0 C. A fall under 1e-3 is taken as flat; the curve is built on the running
+# maximum.
+FLAT_TOLERANCE = 1e-3
 
 
 # ----------------------------------------------------------------------------
@@ -92,6 +99,29 @@ class BandCurve:
         period_slope = -((1 - self.weight) * self.lower.slope(vctrl) / f0 ** 2
                          + self.weight * self.upper.slope(vctrl) / f1 ** 2)
         return -period_slope / (self.scale * period ** 2)
+
+
+class TunedCurve:
+    """A band's curve times a factor that is piecewise linear in vctrl."""
+
+    def __init__(self, curve, knots, factors):
+        self.curve = curve
+        self.knots = knots
+        self.factors = factors
+        self.last = len(knots) - 2
+
+    def _factor(self, vctrl):
+        knots = self.knots
+        i = min(max(bisect.bisect_right(knots, vctrl) - 1, 0), self.last)
+        slope = (self.factors[i + 1] - self.factors[i]) / (knots[i + 1] - knots[i])
+        return self.factors[i] + slope * (vctrl - knots[i]), slope
+
+    def frequency(self, vctrl):
+        return self.curve.frequency(vctrl) * self._factor(vctrl)[0]
+
+    def slope(self, vctrl):
+        factor, slope = self._factor(vctrl)
+        return self.curve.slope(vctrl) * factor + self.curve.frequency(vctrl) * slope
 
 
 # ----------------------------------------------------------------------------
@@ -192,6 +222,18 @@ class CornerParams:
     vwin_high:         float
     hold_levels:       list
     noise:             dict = field(default_factory=dict)
+    slow_gm:           list = None     # S at each of SLOW_TEMPS, signed as measured
+    slow_cap:          float = None
+    slow_vfix_low:     float = None
+    slow_vfix_high:    float = None
+    slow_preset:       float = None
+    slow_offset:       list = None     # A into vfix at vctrl = vmid, each temperature
+    slow_leak:         list = None     # A into vfix from the ring's gate, each temperature
+    ring_band:         int = None
+    ring_vctrl:        list = None
+    ring_vfix:         list = None
+    ring_freq:         list = None     # Hz, [temperature][vfix][vctrl]
+    ring_kvdd:         float = None    # Hz/V at ring_band, vmid and the preset
 
     def __post_init__(self):
         self.corner = _text("corner", self.corner)
@@ -227,7 +269,7 @@ class CornerParams:
         if min(self.vco_coarse_freq) <= 0 or min(min(row) for row in self.vco_freq) <= 0:
             raise ValueError("vco frequencies must be positive")
         for band, row in zip(self.vco_bands, self.vco_freq):
-            if any(b <= a for a, b in zip(row, row[1:])):
+            if any(b < a * (1 - FLAT_TOLERANCE) for a, b in zip(row, row[1:])) or row[-1] <= row[0]:
                 raise ValueError(f"band {band}: frequency does not rise with vctrl")
 
         # blocks
@@ -255,6 +297,7 @@ class CornerParams:
         if not isinstance(self.noise, dict):
             raise ValueError("noise: expected a mapping")
         _finite_tree("noise", self.noise)
+        self._check_slow()
         self._build_curves()
 
     # ------------------------------------------------------------------------
@@ -278,11 +321,111 @@ class CornerParams:
         return 1 / self.f_ref
 
     # ------------------------------------------------------------------------
+    # Slow path and the ring's vfix, temperature and supply law
+    # ------------------------------------------------------------------------
+
+    @classmethod
+    def slow_names(cls):
+        return [item.name for item in fields(cls) if item.name.startswith(("slow_", "ring_"))]
+
+    @property
+    def has_slow(self):
+        return self.slow_gm is not None
+
+    def _check_slow(self):
+        given = [name for name in self.slow_names() if getattr(self, name) is not None]
+        if not given:
+            return
+        if len(given) != len(self.slow_names()):
+            absent = [name for name in self.slow_names() if name not in given]
+            raise ValueError(f"slow path fields incomplete, missing {absent}")
+        ends = len(SLOW_TEMPS)
+        for name in ("slow_gm", "slow_offset", "slow_leak"):
+            setattr(self, name, _numbers(name, getattr(self, name), ends))
+        if 0.0 in self.slow_gm:
+            raise ValueError("slow_gm: zero transconductance")
+        self.slow_cap = _positive("slow_cap", self.slow_cap)
+        for name in ("slow_vfix_low", "slow_vfix_high", "slow_preset", "ring_kvdd"):
+            setattr(self, name, _number(name, getattr(self, name)))
+        if not self.slow_vfix_low <= self.slow_preset <= self.slow_vfix_high \
+                or self.slow_vfix_low >= self.slow_vfix_high:
+            raise ValueError("slow path limits must bracket the preset")
+        band = self.ring_band
+        if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < BANDS:
+            raise ValueError(f"ring_band {band!r} outside 0..{BANDS - 1}")
+        self.ring_band = int(band)
+        for name in ("ring_vctrl", "ring_vfix"):
+            values = _numbers(name, getattr(self, name), minimum=2)
+            if any(b <= a for a, b in zip(values, values[1:])):
+                raise ValueError(f"{name}: not strictly increasing")
+            setattr(self, name, values)
+        table = self.ring_freq
+        if not isinstance(table, (list, tuple)) or len(table) != ends:
+            raise ValueError(f"ring_freq: expected {ends} temperatures")
+        rows = []
+        for t, plane in enumerate(table):
+            if not isinstance(plane, (list, tuple)) or len(plane) != len(self.ring_vfix):
+                raise ValueError(f"ring_freq[{t}]: expected {len(self.ring_vfix)} vfix rows")
+            rows.append([_numbers(f"ring_freq[{t}][{i}]", row, len(self.ring_vctrl))
+                         for i, row in enumerate(plane)])
+        if min(min(min(row) for row in plane) for plane in rows) <= 0:
+            raise ValueError("ring_freq: frequencies must be positive")
+        self.ring_freq = rows
+        self._ring = np.array(rows)
+        self._ring_base = None
+
+    def vfix_limits(self):
+        """vfix range of the model: the path's output limits inside the ring's table."""
+        return max(self.slow_vfix_low, self.ring_vfix[0]), min(self.slow_vfix_high, self.ring_vfix[-1])
+
+    def slow_at(self, name, temperature):
+        """A slow-path figure at a temperature, linear between the two ends."""
+        low, high = getattr(self, name)
+        weight = (temperature - SLOW_TEMPS[0]) / (SLOW_TEMPS[1] - SLOW_TEMPS[0])
+        return low + weight * (high - low)
+
+    def ring_ratios(self, vfix, temperature, supply=0.0):
+        """Frequency factor at each ring_vctrl point against vfix at its preset and the corner's temperature.
+
+        Bilinear in vctrl and vfix, linear in temperature between 0 and
+        105 C, and straight beyond the table's edges. supply is vdd less the
+        corner's vdd.
+        """
+        weight = (temperature - SLOW_TEMPS[0]) / (SLOW_TEMPS[1] - SLOW_TEMPS[0])
+        corner = (self.temp - SLOW_TEMPS[0]) / (SLOW_TEMPS[1] - SLOW_TEMPS[0])
+
+        def plane(w):
+            return self._ring[0] + w * (self._ring[1] - self._ring[0])
+
+        def column(table, x):
+            grid = self.ring_vfix
+            i = min(max(bisect.bisect_right(grid, x) - 1, 0), len(grid) - 2)
+            u = (x - grid[i]) / (grid[i + 1] - grid[i])
+            return table[i] + u * (table[i + 1] - table[i])
+
+        if self._ring_base is None:
+            base = column(plane(corner), self.slow_preset)
+            self._ring_base = (base, float(np.interp(self.vmid, self.ring_vctrl, base)))
+        base, f_mid = self._ring_base
+        ratios = column(plane(weight), vfix) / base
+        return ratios * (1 + self.ring_kvdd / f_mid * supply)
+
+    def tuned_curve(self, band, vfix, temperature, supply=0.0):
+        """Tuning curve of a band with vfix, the die temperature and the supply applied.
+
+        The measured band's factor is applied to every band, so the ring's
+        vfix and temperature law is taken as a ratio that does not depend on
+        the band.
+        """
+        return TunedCurve(self.band_curve(band), self.ring_vctrl,
+                          self.ring_ratios(vfix, temperature, supply).tolist())
+
+    # ------------------------------------------------------------------------
     # Tuning law
     # ------------------------------------------------------------------------
 
     def _build_curves(self):
-        self._measured = {band: Curve(self.vco_vctrl, row)
+        self._measured = {band: Curve(self.vco_vctrl, np.maximum.accumulate(row))
                           for band, row in zip(self.vco_bands, self.vco_freq)}
         coarse_period = [1 / f for f in self.vco_coarse_freq]
         self._coarse = lambda band: float(np.interp(band, self.vco_coarse_bands, coarse_period))
@@ -370,7 +513,7 @@ class CornerParams:
             raise ValueError(f"{path}: not JSON ({error})") from None
         if not isinstance(data, dict):
             raise ValueError(f"{path}: expected an object at the top")
-        missing = [name for name in cls.names() if name not in data]
+        missing = [name for name in cls.names() if name not in data and name not in cls.slow_names()]
         unknown = [name for name in data if name not in cls.names()]
         if missing or unknown:
             raise ValueError(f"{path}: missing fields {missing}, unknown fields {unknown}")
@@ -380,7 +523,8 @@ class CornerParams:
             raise ValueError(f"{path}: {error}") from None
 
     def save(self, path):
-        values = {name: getattr(self, name) for name in self.names()}
+        values = {name: getattr(self, name) for name in self.names()
+                  if getattr(self, name) is not None or name not in self.slow_names()}
         values["hold_levels"] = [None] + list(self.hold_levels[1:])
         lines = [f'  "{name}": {json.dumps(value, allow_nan=False)}' for name, value in values.items()]
         Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")

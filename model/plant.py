@@ -12,6 +12,7 @@ LATCH_CYCLES  = 3          # VCO periods from a div rising edge to the P, S load
 SAMPLER_DELAY = 20e-12     # sampler decision to early
 FLICKER_LOW   = 1e3        # lowest corner of the flicker bank, Hz
 FLICKER_STEP  = 10 ** 0.5  # two corners a decade
+VFIX_REBUILD  = 1e-6       # vfix change that rebuilds the tuning curve, V
 
 EXTERNAL = ("ref_rise", "ref_fall", "div_rise", "div_fall", "early")
 
@@ -89,9 +90,15 @@ class Plant:
 
     Controls (band, icp, hold, bbtrim, code, p, s, forced, slow_hold, en) are
     attributes that the caller sets between events. forced holds vctrl at a
-    voltage with the pump off, as a bench source on vctrl would. slow_hold is
-    kept for the logic but has no effect, because the slow path is not
-    modelled. vctrl and zero may also be set directly.
+    voltage with the pump off, as a bench source on vctrl would. vctrl and
+    zero may also be set directly.
+
+    Where the parameters carry the slow path, vfix is a state that
+    integrates gm (vctrl - vmid) + offset + leak on its capacitor between
+    its limits, and sits at its preset while slow_hold is high. temperature
+    (C) and supply (V off the corner's vdd) then move the ring's tuning and
+    the slow path's figures; nothing else follows them. Without the slow
+    path's parameters slow_hold, temperature and supply have no effect.
     """
 
     def __init__(self, params, *, band, vctrl, zero=None, icp=3, hold=0, bbtrim=32,
@@ -107,6 +114,12 @@ class Plant:
         self.s = s
         self.forced = None
         self.slow_hold = 1
+        self.temperature = params.temp
+        self.supply = 0.0
+        self._slow = params.has_slow
+        self.vfix = params.slow_preset if self._slow else None
+        self._tuned = None
+        self._slow_figures = None
 
         self.time = float(start)
         self.vctrl = float(vctrl)
@@ -214,7 +227,38 @@ class Plant:
         return None
 
     def frequency(self):
-        return self.params.band_curve(self.band).frequency(self.vctrl)
+        return self.curve().frequency(self.vctrl)
+
+    def curve(self):
+        """Tuning curve of the present band, vfix, temperature and supply."""
+        if not self._slow:
+            if self.supply:
+                raise ValueError("a supply step needs the ring's supply sensitivity")
+            return self.params.band_curve(self.band)
+        key = (self.band, self.temperature, self.supply)
+        if self._tuned is None or self._tuned[0] != key or abs(self._tuned[1] - self.vfix) > VFIX_REBUILD:
+            curve = self.params.tuned_curve(self.band, self.vfix, self.temperature, self.supply)
+            self._tuned = (key, self.vfix, curve)
+        return self._tuned[2]
+
+    def slow_current(self, vctrl):
+        """Current onto the slow path's capacitor at a vctrl and the present temperature."""
+        if self._slow_figures is None or self._slow_figures[0] != self.temperature:
+            params = self.params
+            self._slow_figures = (self.temperature, params.slow_at("slow_gm", self.temperature),
+                                  params.slow_at("slow_offset", self.temperature)
+                                  + params.slow_at("slow_leak", self.temperature))
+        _, gm, error = self._slow_figures
+        return gm * (vctrl - self.params.vmid) + error
+
+    def _move_vfix(self, mean_vctrl, dt):
+        params = self.params
+        if self.slow_hold:
+            self.vfix = params.slow_preset
+            return
+        low, high = params.vfix_limits()
+        vfix = self.vfix + self.slow_current(mean_vctrl) * dt / params.slow_cap
+        self.vfix = min(max(vfix, low), high)
 
     # ------------------------------------------------------------------------
     # Event queue
@@ -289,7 +333,19 @@ class Plant:
             total += weight * curve.frequency(vctrl)
         return self.phase + total * dt
 
+    def _mean_vctrl(self, held, current, dt):
+        """Mean of vctrl over the next dt, exact for a constant current."""
+        if held is not None:
+            return held
+        mean = (self.params.c2 * self.vctrl + self.params.c1 * self.zero) / self._c_total
+        final = current * self._tau / self.params.c2
+        start = self.vctrl - self.zero - final
+        decay = self._tau * -math.expm1(-dt / self._tau) / dt
+        return mean + current * dt / (2 * self._c_total) + self._share * (final + start * decay)
+
     def _advance(self, curve, held, current, dt, phase):
+        if dt > 0 and self._slow:
+            self._move_vfix(self._mean_vctrl(held, current, dt), dt)
         if dt > 0:
             self.vctrl, self.zero = self._state_after(held, current, dt)
             if held is None:
@@ -322,10 +378,13 @@ class Plant:
             if not self._queue:
                 raise RuntimeError("no event left: reference edges exhausted and ring stopped")
             t_next = self._queue[0][0]
-            if self.band != self._curve_band:
-                self._curve = self.params.band_curve(self.band)
-                self._curve_band = self.band
-            curve = self._curve
+            if self._slow:
+                curve = self.curve()
+            else:
+                if self.band != self._curve_band:
+                    self._curve = self.params.band_curve(self.band)
+                    self._curve_band = self.band
+                curve = self._curve
             held, current = self._segment()
             dt = max(t_next - self.time, 0.0)
             phase = self._phase_after(curve, held, current, dt)
@@ -466,7 +525,7 @@ class Plant:
         pending = [item for item in self._queue if item[2] in ("div_rise", "fb")]
         if pending:
             raise ValueError("align_reference called between div_clk rise and fb")
-        frequency = self.params.band_curve(self.band).frequency(held)
+        frequency = self.curve().frequency(held)
         rise = self.time + (self._rise_at - self.phase) / frequency + self.params.retime_delay
         fb = rise + self.params.dtc_delay[self.code]
 
@@ -488,7 +547,7 @@ class Plant:
         noise = self.noise
         if not (noise.vco_flicker_corner and noise.vco_jitter):
             return []
-        f_vco = self.params.band_curve(self.band).frequency(self.vctrl)
+        f_vco = self.curve().frequency(self.vctrl)
         level = 2 * f_vco * noise.vco_jitter ** 2 * noise.vco_flicker_corner
         sigma = math.sqrt(level * math.log(FLICKER_STEP))
         bank = []
@@ -503,7 +562,7 @@ class Plant:
         noise = self.noise
         if not noise.vco_jitter:
             return 0.0
-        f_vco = self.params.band_curve(self.band).frequency(self.vctrl)
+        f_vco = self.curve().frequency(self.vctrl)
         extra = math.sqrt(cycles) * noise.vco_jitter * f_vco * self._rng.standard_normal()
         interval = cycles / f_vco
         for state in self._flicker:

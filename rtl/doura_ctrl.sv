@@ -71,10 +71,6 @@ module doura_ctrl (
     localparam logic [1:0]  HOLD_VMID     = 2'd2;
     localparam logic [1:0]  HOLD_VMH      = 2'd3;
 
-    // Later blocks, held at mid-scale or idle
-    localparam logic [5:0]  DCC_TRIM_MID = 6'd32;
-    localparam logic [4:0]  DCC_OS_MID   = 5'd16;
-
     // ------------------------------------------------------------------------
     // Sequencer and loop constants
     // ------------------------------------------------------------------------
@@ -201,6 +197,7 @@ module doura_ctrl (
     logic [1:0]  hold_field;
     logic [11:0] gain_target;
     logic        keep_slow;
+    logic        dcc_off;
     logic        commit_request;
     logic        entry_request;
     logic        start_request;
@@ -219,6 +216,7 @@ module doura_ctrl (
             hold_field    <= RESET_HOLD;
             gain_target   <= RESET_TARGET;
             keep_slow     <= 1'b0;
+            dcc_off       <= 1'b0;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_NINT:   stage_nint    <= reg_wdata;
@@ -230,7 +228,10 @@ module doura_ctrl (
                 ADDR_BBTRIM: preset_bbtrim <= reg_wdata[5:0];
                 ADDR_WINDOW: lock_window   <= reg_wdata;
                 ADDR_HOLD:   hold_field    <= reg_wdata[1:0];
-                ADDR_MODE:   keep_slow     <= reg_wdata[2];
+                ADDR_MODE: begin
+                    keep_slow <= reg_wdata[2];
+                    dcc_off   <= reg_wdata[3];
+                end
                 ADDR_TARGET: gain_target   <= reg_wdata[11:0];
                 default: ;
             endcase
@@ -1341,6 +1342,33 @@ module doura_ctrl (
         end
 
     // ------------------------------------------------------------------------
+    // Duty-cycle corrector
+    // ------------------------------------------------------------------------
+
+    // The DCC runs while the loop is closed, so a new search or START stops it
+    // with the trim held, and the next settling runs it again from auto-zero.
+    logic dcc_start;
+    logic dcc_done;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) dcc_start <= 1'b0;
+        else            dcc_start <= !dcc_off && (state == SEQ_SETTLE || state == SEQ_CENTRE ||
+                                                  state == SEQ_CALIBRATE || state == SEQ_LOCKED ||
+                                                  state == SEQ_CAL_FAIL);
+
+    doura_dcc dcc (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .start   (dcc_start),
+        .dcc_q   (dcc_q),
+        .trim    (trim),
+        .dcc_os  (dcc_os),
+        .dcc_az  (dcc_az),
+        .dcc_clk (dcc_clk),
+        .done    (dcc_done)
+    );
+
+    // ------------------------------------------------------------------------
     // Outputs and read back
     // ------------------------------------------------------------------------
 
@@ -1356,10 +1384,6 @@ module doura_ctrl (
     assign lol         = lol_latched;
     assign cal_fail    = cal_fail_flag;
     assign search_fail = search_fail_flag;
-    assign trim        = DCC_TRIM_MID;
-    assign dcc_os      = DCC_OS_MID;
-    assign dcc_az      = 1'b0;
-    assign dcc_clk     = 1'b0;
 
     logic commit_busy;
     assign commit_busy = commit_pending || (commit_state != COMMIT_IDLE) ||
@@ -1382,7 +1406,7 @@ module doura_ctrl (
             ADDR_BBTRIM:  reg_rdata = {10'd0, live_trim};
             ADDR_WINDOW:  reg_rdata = lock_window;
             ADDR_HOLD:    reg_rdata = {13'd0, slow_hold, hold};
-            ADDR_MODE:    reg_rdata = {13'd0, keep_slow, 2'd0};
+            ADDR_MODE:    reg_rdata = {dcc_done, dcc_os, trim, dcc_off, keep_slow, 2'd0};
             ADDR_STATUS:  reg_rdata = status_word;
             ADDR_TARGET:  reg_rdata = {4'd0, gain_target};
             ADDR_KVCO:    reg_rdata = kvco_difference;

@@ -39,7 +39,8 @@ class ClosedLoop:
     port and rst_n are left to the test.
 
     dcc_q comes from a stand-in for the duty detector: 1 while the output
-    duty trim lies above duty_centre.
+    duty trim lies above duty_centre. With duty_centre None dcc_q is left to
+    the test.
     """
 
     def __init__(self, dut, plant, duty_centre=32):
@@ -126,6 +127,8 @@ class ClosedLoop:
         low, high = self.plant.vwin()
         self._set("vwin_low", int(low))
         self._set("vwin_high", int(high))
+        if self.duty_centre is None:
+            return
         trim = _read(self._trim)
         if trim is not None:
             self._set("dcc_q", int(trim > self.duty_centre))

@@ -25,7 +25,8 @@ BAND, ICP, G, BBTRIM = 0x4, 0x5, 0x6, 0x7
 WINDOW, HOLD, MODE, STATUS = 0x8, 0x9, 0xA, 0xB
 TARGET, KVCO, COUNT, MEASURE = 0xC, 0xD, 0xE, 0xF
 
-ENTRY, START, KEEP_SLOW = 0x1, 0x2, 0x4
+ENTRY, START, KEEP_SLOW, DCC_OFF = 0x1, 0x2, 0x4, 0x8
+MODE_BITS = 0xF
 
 WAIT, BIAS, SEARCH, KVCO_COUNT, SETTLE = 0, 1, 2, 3, 4
 CENTRE, CALIBRATE, LOCKED, SEARCH_FAIL, CAL_FAIL = 5, 6, 7, 8, 9
@@ -33,17 +34,19 @@ CENTRE, CALIBRATE, LOCKED, SEARCH_FAIL, CAL_FAIL = 5, 6, 7, 8, 9
 LOCKED_BIT, LOL_BIT, CAL_FAIL_BIT, SEARCH_FAIL_BIT = 1 << 2, 1 << 3, 1 << 4, 1 << 5
 
 REF_PERIOD_PS = 3200
+DCC_SLOT = 32
 G_76 = 76 * 256
 STEP_COARSE, STEP_MEDIUM, STEP_FINE = 64, 16, 4
 
-# Reset value of every output, and of the register reads that depend on it
+# Reset value of every output, and of the register reads that depend on it.
+# MODE reads trim 32 and dcc_os 16 in its DCC fields.
 RESET_OUTPUTS = {
     "band": 32, "p": 6, "s": 2, "code": 0, "icp": 3, "bbtrim": 32, "trim": 32,
     "dcc_os": 16, "hold": 2, "slow_hold": 1, "dcc_az": 0, "dcc_clk": 0,
     "locked": 0, "lol": 0, "cal_fail": 0, "search_fail": 0,
 }
 RESET_READS = {NINT: 20, K: 0, M: 1, COMMIT: 0, BAND: 32, ICP: 3, G: G_76, BBTRIM: 32,
-               WINDOW: 256, HOLD: 0b110, MODE: 0, STATUS: 0, TARGET: 100, KVCO: 0,
+               WINDOW: 256, HOLD: 0b110, MODE: 0x4200, STATUS: 0, TARGET: 100, KVCO: 0,
                COUNT: 0, MEASURE: 0}
 
 # round(76 a / 5) from a cleared accumulator at 25 + 3/5, as (P, S, code)
@@ -506,7 +509,7 @@ async def preset_entry(dut):
     assert state(dut) == SETTLE
     assert dut.hold.value.to_unsigned() == 0 and dut.slow_hold.value == 1
     assert (dut.band.value.to_unsigned(), dut.icp.value.to_unsigned()) == (41, 5)
-    assert await read(dut, MODE) == KEEP_SLOW
+    assert await read(dut, MODE) & MODE_BITS == KEEP_SLOW
     assert await read(dut, G) == 100 * 256
     # the ratio is unchanged, so the accumulator keeps running with the new G
     assert rotated(sequence, reference_sequence(25, 3, 5, 100 * 256, 5)) is not None
@@ -523,7 +526,7 @@ async def preset_entry(dut):
     await write(dut, MODE, ENTRY)
     await ClockCycles(dut.ref_clk, 2)
     assert state(dut) == SETTLE and dut.slow_hold.value == 0 and dut.hold.value == 0
-    assert await read(dut, MODE) == 0
+    assert await read(dut, MODE) & MODE_BITS == 0
     loop.running = False
 
 
@@ -882,3 +885,63 @@ async def near_integer_pattern_at_20_001(dut):
         carried_g = trace[first + update][0] == 21
         assert changes[update] == (step if carried_g else -step), (update, changes[update])
     loop.running = False
+
+
+# ----------------------------------------------------------------------------
+# Duty-cycle corrector
+# ----------------------------------------------------------------------------
+
+def mode_fields(word):
+    """(done, dcc_os, trim, DCC_OFF) from a MODE read."""
+    return word >> 15, (word >> 10) & 0x1F, (word >> 4) & 0x3F, (word >> 3) & 1
+
+
+@cocotb.test()
+async def dcc_runs_while_the_loop_is_closed(dut):
+    loop = await start(dut)
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, WINDOW, 0)
+    await ClockCycles(dut.ref_clk, 64)
+    assert dut.dcc_az.value == 0 and dut.dcc_clk.value == 0
+
+    # entry starts the DCC, q = 0 raises both codes to the top
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, SETTLE, 8)
+    for cycle in range(8):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if dut.dcc_az.value == 1:
+            break
+    else:
+        raise AssertionError("dcc_az not raised within 8 cycles of settling")
+    await ClockCycles(dut.ref_clk, 11 * DCC_SLOT + 8)
+    assert state(dut) == SETTLE
+    assert (number(dut.trim), number(dut.dcc_os), int(dut.dcc_az.value)) == (63, 31, 0)
+    assert mode_fields(await read(dut, MODE)) == (1, 31, 63, 0)
+
+    # DCC_OFF holds both codes whatever the comparator says
+    dut.dcc_q.value = 1
+    await write(dut, MODE, ENTRY | DCC_OFF)
+    await ClockCycles(dut.ref_clk, 4 * 64)
+    assert state(dut) == SETTLE
+    assert (number(dut.trim), number(dut.dcc_os), int(dut.dcc_az.value), int(dut.dcc_clk.value)) == \
+        (63, 31, 0, 0)
+    assert mode_fields(await read(dut, MODE)) == (0, 31, 63, 1)
+
+    # released, the whole sequence runs again, now down to 0
+    await write(dut, MODE, ENTRY)
+    await ClockCycles(dut.ref_clk, 8)
+    assert dut.dcc_az.value == 1 and number(dut.dcc_os) == 16 and number(dut.trim) == 63
+    await ClockCycles(dut.ref_clk, 11 * DCC_SLOT)
+    assert mode_fields(await read(dut, MODE)) == (1, 0, 0, 0)
+
+    # a START stops it with the codes held
+    dut.dcc_q.value = 0
+    await write(dut, MODE, START)
+    await ClockCycles(dut.ref_clk, 4 * 64)
+    assert state(dut) in (BIAS, SEARCH)
+    assert (number(dut.trim), number(dut.dcc_os), int(dut.dcc_az.value), int(dut.dcc_clk.value)) == \
+        (0, 0, 0, 0)
+    assert mode_fields(await read(dut, MODE)) == (0, 0, 0, 0)
+    loop.running = False
+

@@ -2,18 +2,23 @@
 # test_logic_bench.py   doura_ctrl closed around the model plant
 # ----------------------------------------------------------------------------
 
+import math
+
 import cocotb
 import numpy as np
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
+import duty_plant as dp
 import logic_support as bench
 from closed_loop import ClosedLoop
 from logic_results import ResultFile, CaseRecord
 from logic_support import (BAND, BIAS, BBTRIM, CAL_FAIL, CAL_FAIL_BIT, CALIBRATE, CENTRE, COLD_ORDER,
                            COUNT, ENTRY, G, G_ONE, G_RESET, ICP, KVCO, LOCKED, LOCKED_BIT,
                            LOL_BIT, MODE, PATTERN_BIT, SEARCH, SEARCH_FAIL, SEARCH_FAIL_BIT,
-                           START, STATUS, WAIT, WINDOW_RESET, bit, read, status_state,
-                           write)
+                           SETTLE, START, STATUS, WAIT, WINDOW, WINDOW_RESET, bit, read,
+                           status_state, write)
 
 # ----------------------------------------------------------------------------
 # Pass rules
@@ -56,6 +61,26 @@ LOL_LIMIT       = 1024      # cycles from the jump to lol
 LOL_HELD        = 512       # cycles lol must stay latched after the relock
 RESET_AT        = 64        # cycles into calibration when reset is asserted
 RESET_CYCLES    = 8
+
+REF_PERIOD_PS   = 3200
+DIV_PERIOD_PS   = 81920     # 25.6 reference periods, only for the handshakes
+DCC_SLOT        = 32        # reference cycles a decision
+DCC_DECISIONS   = 11        # 5 auto-zero, 6 trim
+DCC_LATENCY     = 8         # cycles from settling to dcc_az
+DCC_DONE_LIMIT  = DCC_DECISIONS * DCC_SLOT + 4 * DCC_LATENCY
+DCC_TRACK       = 16        # tracking decisions judged after a search
+DUTY_ERROR      = 0.06      # duty error before correction
+CMP_OFFSET      = 0.020     # comparator offset of design review R7
+NARROW_OS_STEP  = 1.3e-3    # a smaller dcc_os step, so +20 mV is past the trim span
+DRIFT           = 1000.0    # duty a second, 0.1 % a microsecond
+DRIFT_DECISIONS = 200       # 20.5 us, 2 % of drift
+DRIFT_LAG       = 2         # codes the tracking may trail the balance
+NOISE           = 2.0e-3    # comparator noise rms, about one trim step at avg
+NOISE_DECISIONS = 200
+NOISE_WALK      = 2         # codes from the balance
+NOISE_RMS       = 1.0       # codes from the balance, rms
+NOISE_STEPS     = 0.5       # trim steps a decision, the most that pairs allow
+DCC_SEED        = 1
 
 results = ResultFile()
 
@@ -327,8 +352,16 @@ def sampler_offset_test(name, offset):
         plant, harness, monitor = await cold_start(dut, record, shifted, written)
         await judge_lock(dut, record, shifted, plant, harness, monitor, written)
         monitor.running = False
-        record.check("trim moved", (bench.number(dut.bbtrim.value) - 32) * offset < 0,
-                     bench.number(dut.bbtrim.value), "below 32 for a later threshold, above for an earlier")
+
+        # The loop's own static offset sets where centring lands without the
+        # shift, so the direction is judged against the code whose unshifted
+        # threshold lies nearest the run's mean phase error.
+        mean = record.figures["error_mean_ps"] * 1e-12
+        unshifted = min(range(len(params.sampler_trim)), key=lambda code: abs(params.sampler_trim[code] - mean))
+        record.figure("unshifted_code", unshifted)
+        trim = bench.number(dut.bbtrim.value)
+        record.check("trim moved", (trim - unshifted) * offset < 0, trim,
+                     "below %d for a later threshold, above for an earlier" % unshifted)
 
     return body
 
@@ -418,13 +451,17 @@ async def judge_cal_fail(dut, record, monitor, from_state):
 # ----------------------------------------------------------------------------
 
 def unreachable_ratio(params):
-    """A ratio midway between two bands near 8 GHz that neither reaches."""
+    """A ratio midway between two bands near 8 GHz that neither reaches.
+
+    The gap is the first whose middle lies at or below 7.95 GHz, so that the
+    ratio stays inside 20.0 to 25.6 and is not refused.
+    """
     for band in range(64):
         high = params.frequency(band, params.vmid)
         low = params.frequency(band + 1, params.vmid)
-        if low < 7.9e9:
+        middle = (high * low) ** 0.5
+        if middle <= 7.95e9:
             break
-    middle = (high * low) ** 0.5
     thousandths = round(1000 * middle / params.f_ref)
     n_int, k = divmod(thousandths, 1000)
     return band, (n_int, k, 1000)
@@ -635,3 +672,305 @@ async def reset_mid_calibration(dut, record):
     plant, harness, monitor = await start_and_lock(dut, record, plant, harness, written, G_RESET)
     await judge_lock(dut, record, params, plant, harness, monitor, written)
     monitor.running = False
+
+
+# ----------------------------------------------------------------------------
+# Duty-cycle corrector
+# ----------------------------------------------------------------------------
+
+def mode_fields(word):
+    """(done, dcc_os, trim, DCC_OFF) from a MODE read."""
+    return word >> 15, (word >> 10) & 0x1F, (word >> 4) & 0x3F, (word >> 3) & 1
+
+
+async def dcc_frame(dut, plant):
+    """Clocks without the loop model, and an entry with the lock window at 0,
+    so the sequencer waits in settling and the DCC runs from its start."""
+    bench.idle_inputs(dut)
+    for name in ("early", "dcc_q", "vwin_low", "vwin_high"):
+        getattr(dut, name).value = 0
+    Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start()
+    Clock(dut.div_clk, DIV_PERIOD_PS, unit="ps").start(start_high=False)
+    await ClockCycles(dut.ref_clk, 4)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.ref_clk, 4)
+    cocotb.start_soon(plant.run())
+    refused = await bench.commit(dut, *RATIOS["25.6"])
+    if refused:
+        raise AssertionError("25.6 refused")
+    await write(dut, WINDOW, 0)
+    written = plant.cycle
+    await write(dut, MODE, ENTRY)
+    return written
+
+
+async def until_dcc_done(dut, limit):
+    for cycle in range(limit):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if dut.dcc.done.value == 1:
+            return cycle
+    return None
+
+
+def judge_search(record, plant, started=None):
+    """Checks of the five auto-zero and six search decisions."""
+    decisions = plant.decisions
+    zero = [item for item in decisions[:DCC_DECISIONS] if item[1] == 1]
+    search = [item for item in decisions[:DCC_DECISIONS] if item[1] == 0]
+    record.check("decision count", len(zero) == 5 and len(search) == 6,
+                 (len(zero), len(search)), "5 with az high, then 6")
+    gaps = sorted({b[0] - a[0] for a, b in zip(decisions, decisions[1:])})
+    record.check("decision interval", gaps == [DCC_SLOT], gaps, "every %d cycles" % DCC_SLOT)
+    if decisions and started is not None:
+        record.figure("first_decision_cycles", decisions[0][0] - started)
+        record.check("first decision", decisions[0][0] - started <= DCC_SLOT + DCC_LATENCY,
+                     decisions[0][0] - started, "<= %d cycles after the entry" % (DCC_SLOT + DCC_LATENCY))
+
+
+async def dcc_search_case(dut, record, before, offset=0.0, os_step=dp.OS_STEP, track=DCC_TRACK):
+    plant = dp.DutyPlant(dut, before_error=before, offset=offset, os_step=os_step)
+    record.figure("duty_before_pct", 100 * (0.5 + before))
+    record.figure("offset_mV", 1000 * offset)
+    started = await dcc_frame(dut, plant)
+    waited = await until_dcc_done(dut, DCC_DONE_LIMIT)
+    record.check("done", waited is not None, waited, "within %d cycles" % DCC_DONE_LIMIT)
+    if waited is None:
+        plant.stop()
+        return
+    now = plant.cycle
+    trim, os_code = bench.number(dut.trim.value), bench.number(dut.dcc_os.value)
+    error = plant.duty_error(trim, 0.0)
+    record.figure("done_cycles", now - started)
+    record.figure("dcc_os", os_code)
+    record.figure("trim", trim)
+    record.figure("duty_after_pct", 100 * (0.5 + error))
+    judge_search(record, plant, started)
+
+    wanted = dp.expected_codes(before, offset, os_step=os_step)
+    record.check("codes", (os_code, trim) == wanted, (os_code, trim), "== %s" % (wanted,))
+    record.check("duty after search", abs(error) <= dp.TRIM_STEP, "%.3f %%" % (100 * error),
+                 "within one trim step (%.2f %%)" % (100 * dp.TRIM_STEP))
+    fields = mode_fields(await read(dut, MODE))
+    record.check("MODE read", fields == (1, os_code, trim, 0), fields, (1, os_code, trim, 0))
+
+    # tracking on a settled duty dithers across the balance, one code either side
+    # at most (both codes next to it, or three when it falls on a code)
+    first = len(plant.decisions)
+    await ClockCycles(dut.ref_clk, track * DCC_SLOT)
+    trims = sorted({item[2] for item in plant.decisions[first:]})
+    balance = dp.balance_code(before, offset, os_code, os_step=os_step)
+    worst = max((abs(code - balance) for code in trims), default=math.inf)
+    record.figure("tracking_trims", trims)
+    record.figure("balance_code", balance)
+    record.check("tracking", worst <= 1 + 1e-9, trims, "within one code of %.2f" % balance)
+    record.check("codes held", bench.number(dut.dcc_os.value) == os_code and dut.dcc_az.value == 0,
+                 (bench.number(dut.dcc_os.value), int(dut.dcc_az.value)), "dcc_os %d, az 0" % os_code)
+    plant.stop()
+
+
+def dcc_search_test(name, before, offset=0.0, os_step=dp.OS_STEP):
+    @case(name)
+    async def body(dut, record):
+        await dcc_search_case(dut, record, before, offset, os_step)
+    return body
+
+
+dcc_duty_low = dcc_search_test("dcc_duty_low", -DUTY_ERROR)
+dcc_duty_zero = dcc_search_test("dcc_duty_zero", 0.0)
+dcc_duty_high = dcc_search_test("dcc_duty_high", DUTY_ERROR)
+dcc_offset_high = dcc_search_test("dcc_offset_high", 0.0, CMP_OFFSET)
+dcc_offset_low = dcc_search_test("dcc_offset_low", 0.0, -CMP_OFFSET)
+dcc_offset_high_narrow = dcc_search_test("dcc_offset_high_narrow", 0.0, CMP_OFFSET, NARROW_OS_STEP)
+dcc_offset_low_narrow = dcc_search_test("dcc_offset_low_narrow", 0.0, -CMP_OFFSET, NARROW_OS_STEP)
+
+
+# ----------------------------------------------------------------------------
+# Tracking under drift and noise
+# ----------------------------------------------------------------------------
+
+async def dcc_tracking_case(dut, record, drift, noise, decisions):
+    plant = dp.DutyPlant(dut, noise=noise, seed=DCC_SEED)
+    record.figure("drift_pct_per_us", 100 * drift * 1e-6)
+    record.figure("noise_mV", 1000 * noise)
+    await dcc_frame(dut, plant)
+    waited = await until_dcc_done(dut, DCC_DONE_LIMIT)
+    record.check("done", waited is not None, waited, "within %d cycles" % DCC_DONE_LIMIT)
+    if waited is None:
+        plant.stop()
+        return None
+    trim_done = bench.number(dut.trim.value)
+    os_code = bench.number(dut.dcc_os.value)
+    plant.drift = drift
+    plant.drift_from = get_sim_time("ps") * 1e-12
+    first = len(plant.decisions)
+    await ClockCycles(dut.ref_clk, decisions * DCC_SLOT)
+    plant.stop()
+
+    # distance of each tracking decision's trim from the balance at its time
+    offsets = []
+    for _, _, trim, _, _, _, now in plant.decisions[first:]:
+        balance = dp.balance_code(plant.error_now(now), 0.0, os_code)
+        offsets.append(trim - balance)
+    worst = max(offsets, key=abs)
+    record.figure("dcc_os", os_code)
+    record.figure("trim_done", trim_done)
+    record.figure("trim_end", bench.number(dut.trim.value))
+    record.figure("worst_codes", worst)
+    record.figure("steps", sum(1 for a, b in zip(plant.decisions[first:], plant.decisions[first + 1:])
+                               if a[2] != b[2]))
+    record.figure("decisions", len(offsets))
+    return plant, offsets, worst, trim_done
+
+
+@case("dcc_drift_up")
+async def dcc_drift_up(dut, record):
+    found = await dcc_tracking_case(dut, record, DRIFT, 0.0, DRIFT_DECISIONS)
+    if found is not None:
+        judge_drift(record, dut, *found, -1)
+
+
+@case("dcc_drift_down")
+async def dcc_drift_down(dut, record):
+    found = await dcc_tracking_case(dut, record, -DRIFT, 0.0, DRIFT_DECISIONS)
+    if found is not None:
+        judge_drift(record, dut, *found, 1)
+
+
+def judge_drift(record, dut, plant, offsets, worst, trim_done, sign):
+    moved = bench.number(dut.trim.value) - trim_done
+    span = DRIFT * DRIFT_DECISIONS * DCC_SLOT * REF_PERIOD / dp.TRIM_STEP
+    record.check("followed", sign * moved >= span - DRIFT_LAG, moved,
+                 "%+.1f codes or more, the drift being %.1f codes" % (sign * (span - DRIFT_LAG), sign * span))
+    record.check("lag", abs(worst) <= DRIFT_LAG, "%.2f codes" % worst, "within %d codes" % DRIFT_LAG)
+
+
+@case("dcc_noise")
+async def dcc_noise(dut, record):
+    found = await dcc_tracking_case(dut, record, 0.0, NOISE, NOISE_DECISIONS)
+    if found is None:
+        return
+    plant, offsets, worst, trim_done = found
+    spread = math.sqrt(sum(value * value for value in offsets) / len(offsets))
+    record.figure("rms_codes", spread)
+    record.check("walk", abs(worst) <= NOISE_WALK, "%.2f codes" % worst, "within %d codes" % NOISE_WALK)
+    record.check("rms", spread <= NOISE_RMS, "%.2f codes" % spread, "<= %.1f code" % NOISE_RMS)
+    steps = sum(1 for a, b in zip(plant.decisions[-len(offsets):], plant.decisions[1 - len(offsets):])
+                if a[2] != b[2])
+    record.check("steps", steps <= NOISE_STEPS * len(offsets), steps,
+                 "<= %d in %d decisions" % (NOISE_STEPS * len(offsets), len(offsets)))
+
+
+# ----------------------------------------------------------------------------
+# DCC timing in the closed loop, and reset
+# ----------------------------------------------------------------------------
+
+@case("dcc_timing_in_loop")
+async def dcc_timing_in_loop(dut, record):
+    params, own = bench.load_corner("tt")
+    corner_check(record, "tt", own)
+    written = RATIOS["25.6"]
+    before = -DUTY_ERROR / 2
+    plant = bench.new_plant(params)
+    bench.idle_inputs(dut)
+    dut.dcc_q.value = 0
+    harness = ClosedLoop(dut, plant, duty_centre=None)
+    cocotb.start_soon(harness.run())
+    await ClockCycles(dut.ref_clk, 4)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.ref_clk, 4)
+    band, icp, g_word = bench.presets(params, bench.ratio_value(*written))
+    await preset_entry(dut, record, written, band, icp, g_word)
+
+    duty = dp.DutyPlant(dut, before_error=before)
+    monitor = bench.start_monitor(dut)
+    cocotb.start_soon(duty.run())
+    await write(dut, MODE, ENTRY)
+    waited = await until_dcc_done(dut, DCC_DONE_LIMIT + DCC_SLOT)
+    record.check("done", waited is not None, waited, "within %d cycles" % (DCC_DONE_LIMIT + DCC_SLOT))
+    await monitor.until(lambda watch: watch.state() == LOCKED, LOCK_LIMIT)
+    record.check("loop locks", monitor.state() == LOCKED, monitor.states(), "LOCKED within %d cycles" % LOCK_LIMIT)
+    await ClockCycles(dut.ref_clk, 2 * DCC_SLOT)
+    harness.stop()
+    duty.stop()
+
+    # az from settling, five decisions with az, six without, one slot apart
+    settle = monitor.first(SETTLE)
+    rises = [cycle for cycle, az in duty.az_changes if az == 1]
+    falls = [cycle for cycle, az in duty.az_changes if az == 0]
+    decisions = duty.decisions
+    record.figure("states", monitor.states())
+    if settle is None or not rises or not falls or len(decisions) < DCC_DECISIONS:
+        record.check("sequence seen", False, (settle, duty.az_changes, len(decisions)),
+                     "settling, az high then low, %d decisions" % DCC_DECISIONS)
+        return
+    record.figure("az_after_settle", rises[0] - settle)
+    record.figure("az_cycles", falls[0] - rises[0])
+    record.check("az start", 1 <= rises[0] - settle <= DCC_LATENCY, rises[0] - settle,
+                 "1 to %d cycles after settling" % DCC_LATENCY)
+    record.check("az length", falls[0] - rises[0] == 5 * DCC_SLOT, falls[0] - rises[0], "== %d" % (5 * DCC_SLOT))
+    record.check("one az period", len(rises) == 1, duty.az_changes, "az raised once")
+    record.check("first decision", decisions[0][0] - rises[0] == DCC_SLOT - 4, decisions[0][0] - rises[0],
+                 "%d cycles after az" % (DCC_SLOT - 4))
+    judge_search(record, duty)
+
+    trim, os_code = bench.number(dut.trim.value), bench.number(dut.dcc_os.value)
+    wanted = dp.expected_codes(before, 0.0)
+    search_trim = decisions[DCC_DECISIONS][2] if len(decisions) > DCC_DECISIONS else trim
+    record.figure("trim_after_search", search_trim)
+    record.figure("dcc_os", os_code)
+    record.check("codes", (os_code, search_trim) == wanted, (os_code, search_trim), "== %s" % (wanted,))
+    error = duty.duty_error(search_trim, 0.0)
+    record.figure("duty_after_pct", 100 * (0.5 + error))
+    record.check("duty after search", abs(error) <= dp.TRIM_STEP, "%.3f %%" % (100 * error),
+                 "within one trim step")
+
+
+@case("dcc_reset_mid_search")
+async def dcc_reset_mid_search(dut, record):
+    plant = dp.DutyPlant(dut, before_error=DUTY_ERROR / 2)
+    await dcc_frame(dut, plant)
+    for _ in range(DCC_DECISIONS * DCC_SLOT):
+        await RisingEdge(dut.ref_clk)
+        if len(plant.decisions) >= 8:
+            break
+    record.check("in the trim search", len(plant.decisions) == 8 and dut.dcc_az.value == 0,
+                 len(plant.decisions), "8 decisions, az low")
+
+    outputs = bench.output_ports()
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 0
+    unknown = []
+    wrong = []
+    for _ in range(RESET_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        unknown += bench.unknown_bits(dut, outputs)
+        wrong += bench.wrong_reset_values(dut)
+    record.check("no X or Z in reset", not unknown, sorted(set(unknown)), "none")
+    record.check("reset values", not wrong, sorted(set(wrong)), "none")
+
+    # released, the DCC waits for the loop
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.ref_clk, 8)
+    mode = await read(dut, MODE)
+    record.check("MODE after reset", mode == 0x4200, "0x%04x" % mode, "0x4200 (trim 32, dcc_os 16)")
+    count = len(plant.decisions)
+    await ClockCycles(dut.ref_clk, 2 * DCC_SLOT)
+    record.check("idle until settling", len(plant.decisions) == count and dut.dcc_az.value == 0,
+                 len(plant.decisions) - count, "no decision, az low")
+
+    # a new entry runs the whole sequence
+    refused = await bench.commit(dut, *RATIOS["25.6"])
+    record.check("ratio accepted", refused == 0, refused, "== 0")
+    await write(dut, WINDOW, 0)
+    await write(dut, MODE, ENTRY)
+    waited = await until_dcc_done(dut, DCC_DONE_LIMIT)
+    record.check("done after reset", waited is not None, waited, "within %d cycles" % DCC_DONE_LIMIT)
+    codes = (bench.number(dut.dcc_os.value), bench.number(dut.trim.value))
+    wanted = dp.expected_codes(DUTY_ERROR / 2, 0.0)
+    record.check("codes", codes == wanted, codes, "== %s" % (wanted,))
+    record.check("decisions after reset", len(plant.decisions) - count == DCC_DECISIONS,
+                 len(plant.decisions) - count, "== %d" % DCC_DECISIONS)
+    plant.stop()

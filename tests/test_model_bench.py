@@ -420,3 +420,29 @@ def test_cold_start_on_the_synthetic_corner(tmp_path):
     level, _ = bench.spur_line(phase["phase_times"], phase["phase"], spur["start"], spur["end"],
                                25.6 * params.f_ref, params.f_ref)
     assert level < -30
+
+
+# ----------------------------------------------------------------------------
+# Heating and supply step
+# ----------------------------------------------------------------------------
+
+def test_heating_needs_the_slow_path(params, tmp_path):
+    with pytest.raises(ValueError):
+        bench.heating_figures(params, tmp_path)
+    with pytest.raises(ValueError):
+        bench.supply_figures(params, tmp_path)
+
+
+def test_supply_step_figures(tmp_path):
+    data = json.loads(CORNER.read_text())
+    data.update(json.loads((CASES / "model_slow_fields.json").read_text()))
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(data))
+    slow = CornerParams.load(path)
+    found = bench.supply_figures(slow, tmp_path)
+
+    # 10 mV moves the ring 1 %, 80 MHz: vctrl must take it back at about 2.4 GHz/V
+    assert found["vctrl_up_mv"] == pytest.approx(80e6 / slow.local_slope(17, slow.vmid) * 1e3, rel=0.25)
+    assert found["phase_up_ps"] > 20 and found["count_errors"] == 0
+    with np.load(tmp_path / "supply.npz") as saved:
+        assert saved["up_error"].size == saved["up_time"].size > 0

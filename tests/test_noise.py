@@ -404,3 +404,37 @@ def test_top_instance_follows_the_top():
     assert nets == ["vctrl", "0"]
     with pytest.raises(noise_runs.BenchError):
         noise_runs.top_instance("xnokit", {})
+
+
+def test_linearity_at_measured_phases():
+    kicks = noise_runs.kick_plan(0.0, PERIOD)
+    doubled = [index for index, (node, charge, _) in enumerate(kicks)
+               if node == "ph0" and charge > noise_runs.KICK_CHARGE]
+    phases = np.array([at / PERIOD % 1.0 for _, _, at in kicks])
+    phases[doubled] += 0.03
+    for factor in (1.0, 0.5):
+        sensitivity = true_sensitivity(phases)
+        sensitivity[doubled] *= factor
+        assert noise_runs.linearity(kicks, sensitivity, phases) == pytest.approx(factor, rel=0.02)
+
+
+def test_linearity_needs_enough_single_kicks():
+    with pytest.raises(ValueError):
+        noise_runs.isf_fit([0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+
+
+def test_kick_glitch_is_dropped():
+    t = np.linspace(0, 200e-12, 20001)
+    wave_of = np.where(t < 50e-12, 0.0, 0.7)
+    glitch = (t > 120e-12) & (t < 123e-12)
+    wave_of = np.where(glitch, 0.0, wave_of)
+    rises, falls = noise_runs.clean_crossings(t, wave_of, 0.35)
+    assert rises.size == 1 and rises[0] == pytest.approx(50e-12, abs=0.1e-12)
+    assert falls.size == 0
+
+
+def test_real_edges_are_kept():
+    t = np.linspace(0, 200e-12, 20001)
+    wave_of = np.where((t > 50e-12) & (t < 110e-12), 0.7, 0.0)
+    rises, falls = noise_runs.clean_crossings(t, wave_of, 0.35)
+    assert rises.size == 1 and falls.size == 1

@@ -11,12 +11,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
-SOURCES = [ROOT / "rtl" / "doura_ctrl.sv"]
+SOURCES = [ROOT / "rtl" / "doura_ctrl.sv", ROOT / "rtl" / "doura_dcc.sv"]
 
 # test module, its build folder and the number of tests it holds
-UNIT_TESTS   = ("test_doura_ctrl", "cocotb", 21)
+UNIT_TESTS   = ("test_doura_ctrl", "cocotb", 22)
 MODEL_LOOP   = ("test_closed_loop", "closed_loop", 3)
 CONTROL_LOOP = ("test_ctrl_loop", "ctrl_loop", 2)
+DCC_UNIT     = ("test_doura_dcc", "dcc", 9)
 
 # (N, code) pairs at 25 + 3/5 and G = 76, in accumulator order
 PAIRS_25_6 = [(25, 0), (26, 46), (25, 15), (26, 61), (26, 30)]
@@ -31,16 +32,16 @@ def figures(text):
 # cocotb on Icarus
 # ----------------------------------------------------------------------------
 
-def run_cocotb(module, folder, expected):
+def run_cocotb(module, folder, expected, top="doura_ctrl", sources=SOURCES):
     from cocotb_tools.runner import get_results, get_runner
 
     build = BUILD / folder
     results_file = build / "results.xml"
     results_file.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="doura_ctrl", build_dir=build,
+    runner.build(sources=sources, hdl_toplevel=top, build_dir=build,
                  timescale=("1ps", "1ps"), always=True)
-    results = runner.test(hdl_toplevel="doura_ctrl", test_module=module,
+    results = runner.test(hdl_toplevel=top, test_module=module,
                           test_dir=ROOT / "tb", build_dir=build, results_xml=str(results_file))
     total, failed = get_results(results)
     assert total == expected, "%s ran %d of %d cocotb tests" % (module, total, expected)
@@ -59,13 +60,17 @@ def test_closed_loop_cold_starts():
     run_cocotb(*CONTROL_LOOP)
 
 
+def test_dcc_alone():
+    run_cocotb(*DCC_UNIT, top="doura_dcc", sources=[ROOT / "rtl" / "doura_dcc.sv"])
+
+
 # ----------------------------------------------------------------------------
 # Synthesis
 # ----------------------------------------------------------------------------
 
 def test_synthesis():
     result = subprocess.run(
-        ["yosys", "-p", "read_slang rtl/doura_ctrl.sv; synth -top doura_ctrl; check -assert"],
+        ["yosys", "-p", "read_slang rtl/doura_ctrl.sv rtl/doura_dcc.sv; synth -top doura_ctrl; check -assert"],
         cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
 

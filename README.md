@@ -122,7 +122,10 @@ The table lists the make targets.
 | `make test` | everything CI does |
 | `make pytest` | the unit tests, the cocotb tests and the synthesis check |
 | `make bench B=vco C=tt` | one bench at one corner through `signoff sim` |
-| `make wireload` | every bench again with doubled wire load (cwire = 0.3 fF) |
+| `make wireload` | every bench with a row again at every corner with doubled wire load (cwire = 0.3 fF), the loop at tt by the two runs |
+| `make margins` | the datasheet's margins table from the last signoff run and the wireload run |
+| `make crossings` | each block's shortest bench at the corner crossings of `benches/crossings.toml` |
+| `make supply` | the model's phase transient for a 10 mV supply step while locked, and its plot |
 | `make loop C=tt` | the whole transistor loop by hand, outside signoff |
 | `make loop-behavioural` | the loop with behavioural blocks, as it was first closed |
 | `make lock` | the model's cold start at 25.6 from the tt corner file, and its plot |
