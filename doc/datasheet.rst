@@ -1199,7 +1199,10 @@ search path on each corner file), at both temperature ends. In hand runs it misc
 no interval and no DTC edge, and the retimer kept at least 30.9 ps of setup and 30.6 ps
 of hold beyond the flop's own 18 ps and 6 ps, so the edge select of the plan is not
 needed. A code change reaches the DTC 6.9 ps after the fed-back edge has left it at ss,
-105 °C and 8.29 GHz, the tightest point.
+105 °C and 8.29 GHz, the tightest point. With the corner files regenerated for the
+starved ring, the search path visits 8.75 GHz at ss, and there the bench's largest codes
+(120 and 127, about 385 ps) outlast div_clk's high time, so the divider rows at ss and
+105 °C stand in ``signoff/pending``. The logic's own codes at ss stay under 76.
 
 The sampler's ref delay trim spans about ±15 ps in six bits, at no more than 0.4 of a
 DTC LSB a step. Over 24 fixed seeds of threshold mismatch (15 mV/√nfin on every device

@@ -316,8 +316,10 @@ cycles. The findings and what was done are below.
      - The other VCO edge trades 62.5 ps between setup and hold, so an edge select
        guarantees only 9.75 ps.
      - Serious
-     - Not needed: the divider bench measures at least 30.9 ps of setup and 30.6 ps of
-       hold beyond the flop's own, at every corner and both temperature ends.
+     - Not needed: the divider bench measured at least 30.9 ps of setup and 30.6 ps of
+       hold beyond the flop's own, at every corner and both temperature ends, on the
+       search path before the ring was starved; at ss and 105 °C on the new search path
+       (8.75 GHz) the run stops on the DTC case and is listed.
      - divider_setup and divider_hold.
    * - P4
      - Threshold mismatch between PFD and sampler on a slow DTC edge gives a
