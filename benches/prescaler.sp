@@ -27,7 +27,9 @@ Xrt    div_hold clk_rt retimed vdd 0  retime
 Vhold  div_hold 0  0
 Coc    clk_oc 0    {3f*cfac}
 
-* wire loads, as on the top's nets
+* wire loads, as on the top's nets; drive carries one too, because a
+* resistor into a gate alone made a node that stopped trap at ff and 0 C
+Cwdrv  drive   0  {cwire}
 Cwring ring    0  {cwire}
 Cwdiv  clk_div 0  {cwire}
 Cwrt   clk_rt  0  {cwire}

@@ -521,3 +521,12 @@ minutes. A circuit fault aimed at it (a program-counter stage loading from p1 in
 of p0, which turns 19 and 20 into 22 and 23) was caught in a hand run at tt and 105 °C
 (15 misses), but its reruns at every corner would cost about 49 CPU minutes in CI, so the
 circuit fault in CI is aimed at the prescaler bench.
+
+14. Prescaler bench with wire loads
+-----------------------------------
+
+Wire loads were added to the prescaler bench's nets so that ``make wireload`` can set
+cwire there. In the clean-clone CI run of 5512f98 the run at ff and 0 °C then stopped
+with "Timestep too small" on the node drive, a resistor into the source inverter's gate.
+That node now carries a wire load as well, and the hand run at ff passes at both
+temperature ends with no miss.
