@@ -164,6 +164,20 @@ def rising(t, v, vdd):
 # Oscillator
 # ----------------------------------------------------------------------------
 
+def ring_and_loads(setup):
+    """The ring with its buffer, prescaler, retimer and output buffer, as in the top."""
+    vdd = setup.vdd
+    return f"""{instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
+{instance(setup, "xbuf", "vcobuf", **{"in": "ph0", "out_div": "clk_div", "out_rt": "clk_rt", "out_clk": "clk_oc"})}
+{instance(setup, "xpre", "prescaler", clk="clk_div", out="pre_out")}
+{instance(setup, "xrt", "retime", d="div", clk="clk_rt", q="div_clk")}
+{instance(setup, "xout", "outbuf", **{"in": "clk_oc", "out": "clk_out"})}
+{driven("mc", 0)}
+{driven("div", 0)}
+{word("trim", 32, 6, vdd)}
+Cload clk_out 0 100f"""
+
+
 def vco_deck(setup, band, levels, starts, stop, step):
     vdd = setup.vdd
     return setup.head(f"oscillator band {band}", top=False) + f"""
@@ -174,16 +188,8 @@ vctl vctrl 0 {staircase(levels, starts)}
 {word("band", band, 6, vdd)}
 
 * ring, buffer and its loads, as in the loop
-{instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
+{ring_and_loads(setup)}
 {vfix_drive(setup)}
-{instance(setup, "xbuf", "vcobuf", **{"in": "ph0", "out_div": "clk_div", "out_rt": "clk_rt", "out_clk": "clk_oc"})}
-{instance(setup, "xpre", "prescaler", clk="clk_div", out="pre_out")}
-{instance(setup, "xrt", "retime", d="div", clk="clk_rt", q="div_clk")}
-{instance(setup, "xout", "outbuf", **{"in": "clk_oc", "out": "clk_out"})}
-{driven("mc", 0)}
-{driven("div", 0)}
-{word("trim", 32, 6, vdd)}
-Cload clk_out 0 100f
 {wires("ph0", "ph1", "ph2", "clk_div", "clk_rt", "clk_oc", "pre_out", "div_clk")}
 
 * a low ph0 at the operating point starts the ring at full swing
@@ -1190,15 +1196,7 @@ rvfix vfix_src vfix {LOGIC_R}
 {word("band", band, 6, vdd)}
 
 * ring, buffer and its loads, as in the loop
-{instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2")}
-{instance(setup, "xbuf", "vcobuf", **{"in": "ph0", "out_div": "clk_div", "out_rt": "clk_rt", "out_clk": "clk_oc"})}
-{instance(setup, "xpre", "prescaler", clk="clk_div", out="pre_out")}
-{instance(setup, "xrt", "retime", d="div", clk="clk_rt", q="div_clk")}
-{instance(setup, "xout", "outbuf", **{"in": "clk_oc", "out": "clk_out"})}
-{driven("mc", 0)}
-{driven("div", 0)}
-{word("trim", 32, 6, vdd)}
-Cload clk_out 0 100f
+{ring_and_loads(setup)}
 {wires("ph0", "ph1", "ph2", "clk_div", "clk_rt", "clk_oc", "pre_out", "div_clk", "vfix")}
 
 * a low ph0 at the operating point starts the ring at full swing
