@@ -627,6 +627,22 @@ async def lol_recovery(dut, record):
 # Reset in calibration
 # ----------------------------------------------------------------------------
 
+async def reset_checked(dut, record):
+    """Holds rst_n low for RESET_CYCLES and checks every output on each cycle."""
+    outputs = bench.output_ports()
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 0
+    unknown = []
+    wrong = []
+    for _ in range(RESET_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        unknown += bench.unknown_bits(dut, outputs)
+        wrong += bench.wrong_reset_values(dut)
+    record.check("no X or Z in reset", not unknown, sorted(set(unknown)), "none")
+    record.check("reset values", not wrong, sorted(set(wrong)), "none")
+
+
 @case("reset_mid_calibration")
 async def reset_mid_calibration(dut, record):
     params, own = bench.load_corner("tt")
@@ -645,18 +661,7 @@ async def reset_mid_calibration(dut, record):
     record.check("still calibrating", monitor.state() == CALIBRATE, monitor.state(), "== %d" % CALIBRATE)
 
     # asserted
-    outputs = bench.output_ports()
-    await FallingEdge(dut.ref_clk)
-    dut.rst_n.value = 0
-    unknown = []
-    wrong = []
-    for _ in range(RESET_CYCLES):
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
-        unknown += bench.unknown_bits(dut, outputs)
-        wrong += bench.wrong_reset_values(dut)
-    record.check("no X or Z in reset", not unknown, sorted(set(unknown)), "none")
-    record.check("reset values", not wrong, sorted(set(wrong)), "none")
+    await reset_checked(dut, record)
 
     # released, then a clean start
     await FallingEdge(dut.ref_clk)
@@ -937,18 +942,7 @@ async def dcc_reset_mid_search(dut, record):
     record.check("in the trim search", len(plant.decisions) == 8 and dut.dcc_az.value == 0,
                  len(plant.decisions), "8 decisions, az low")
 
-    outputs = bench.output_ports()
-    await FallingEdge(dut.ref_clk)
-    dut.rst_n.value = 0
-    unknown = []
-    wrong = []
-    for _ in range(RESET_CYCLES):
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
-        unknown += bench.unknown_bits(dut, outputs)
-        wrong += bench.wrong_reset_values(dut)
-    record.check("no X or Z in reset", not unknown, sorted(set(unknown)), "none")
-    record.check("reset values", not wrong, sorted(set(wrong)), "none")
+    await reset_checked(dut, record)
 
     # released, the DCC waits for the loop
     await FallingEdge(dut.ref_clk)
