@@ -7,7 +7,7 @@ SIGNOFF := signoff
 CONFIG  := signoff/doura.toml
 B       ?= vco
 C       ?= tt
-BENCHES := loop model vco prescaler dtc
+BENCHES := loop model vco prescaler dtc divider slow offset_mc
 
 .PHONY: all venv rtl test pytest signoff bench benches wireload loop loop-behavioural \
         behavioural lock corners plots crossings margins supply clean

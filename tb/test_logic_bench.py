@@ -352,6 +352,9 @@ def sampler_offset_test(name, offset):
         plant, harness, monitor = await cold_start(dut, record, shifted, written)
         await judge_lock(dut, record, shifted, plant, harness, monitor, written)
         monitor.running = False
+        if "error_mean_ps" not in record.figures:
+            record.check("phase judged", False, "no phase figures", "a lock whose phase error was judged")
+            return
 
         # The loop's own static offset sets where centring lands without the
         # shift, so the direction is judged against the code whose unshifted
