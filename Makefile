@@ -61,7 +61,7 @@ wireload: all
 
 # Each block's shortest bench once at the corner crossings, outside CI
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
-SHORT     := model vco prescaler dtc divider duty slow cp pfd bbpd
+SHORT     := model vco prescaler dtc divider dutycheck slow cp pfd bbpd
 
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml $(SHORT) --corner $(CROSSINGS) -j $(CORES) --out build/crossings

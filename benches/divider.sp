@@ -108,19 +108,22 @@ Cwc6   c6    0     {cwire}
 * point. The first window holds two start-up intervals and at least 27 more,
 * and each later one at least 28, so every window sees all 26 steps of the
 * sequencer's cycle. The fastest rate is that of the fastest band that band
-* search visits at this corner, read from the model's corner file. The whole
+* search visits at this corner, read from the model's corner file, and the
+* codes reach the largest that the logic writes there (G0 in search, about a
+* VCO period over the LSB in lock, with a tenth to spare). The whole
 * sweep is one transient because the sequencer's Icarus run cannot be
 * restarted after a reset. The largest step is a fiftieth of the fastest
 * period.
 .control
 set wr_singlescale wr_vecnames
 shell rm -f divider_seq.vvp fastest.cir divider_windows.txt divider.dat
-shell iverilog -g2012 -o divider_seq.vvp $ROOT/benches/divider_seq.sv
 shell OPENBLAS_NUM_THREADS=1 $ROOT/build/venv/bin/python $ROOT/benches/divider_search.py --vdd $&supply --rfac $&rspread --cfac $&cspread --out fastest.cir
 * source loads the file as a second, empty circuit and selects it, and
 * setcirc 2 selects the bench again
 source fastest.cir
 setcirc 2
+echo "code_top = $&code_top"
+shell iverilog -g2012 -Pdivider_seq.CODE_TOP=$&code_top -o divider_seq.vvp $ROOT/benches/divider_seq.sv
 let fastest_ghz = fastest / 1e9
 echo "fastest_ghz = $&fastest_ghz"
 echo "fastest_band = $&fastest_band"

@@ -204,9 +204,10 @@ def read_windows(path):
     return windows
 
 
-def fastest_rate(corner):
+def search_plan(corner):
+    """The fastest rate that band search visits and the largest DTC code."""
     params = CornerParams.load(ROOT / "model" / "corners" / f"{corner}.json")
-    return divider_search.fastest(params)[0]
+    return divider_search.fastest(params)[0], divider_search.code_top(params)
 
 
 # ----------------------------------------------------------------------------
@@ -223,7 +224,7 @@ def judge(folder, vdd, corner):
             raise ValueError(f"no column v({name})")
 
     # the fastest window must run at the search's fastest band
-    expected_fast = fastest_rate(corner)
+    expected_fast, top = search_plan(corner)
     if not math.isclose(windows[-1][3], expected_fast, rel_tol=1e-5):
         raise ValueError(f"the last window ran at {windows[-1][3]:.6g} Hz, the search "
                          f"at {corner} visits {expected_fast:.6g} Hz")
@@ -241,12 +242,14 @@ def judge(folder, vdd, corner):
     asked = asked_counts(read_word(t, columns, P_BITS, launch[:-1], vdd),
                          read_word(t, columns, S_BITS, launch[:-1], vdd))
     codes = read_word(t, columns, CODE_BITS, launch[:-1], vdd)
+    if codes.size and codes.max() != top:
+        raise ValueError(f"the largest code is {codes.max()}, the logic's at {corner} is {top}")
     delays = edge_delays(launch, fb)
     line_edges = [np.sort(np.concatenate([edges.crossings(t, columns[f"v({name})"], half, edge)
                                           for edge in ("rise", "fall")]))
                   for name in CODE_BITS]
 
-    figures = {"misses": 0, "dtc_misses": 0, "intervals": 0}
+    figures = {"misses": 0, "dtc_misses": 0, "intervals": 0, "code_top": top}
     setup_least, hold_least, room_least = math.inf, math.inf, math.inf
     for name, start, stop, rate in windows:
         chosen = (launch[:-1] >= start) & (launch[:-1] < stop)
@@ -264,7 +267,7 @@ def judge(folder, vdd, corner):
         missed = counts.misses(found[chosen], asked[chosen])
         transitions = div[(div >= max(start, launch[0])) & (div < stop)]
         setup, hold = retimer_rooms(clock, transitions)
-        dtc_missed, lsb, worst = code_misses(codes[chosen], delays[chosen])
+        dtc_missed, lsb, worst = code_misses(codes[chosen], delays[chosen], high=top)
         rooms = code_rooms(launch[:-1][chosen], delays[chosen], codes[chosen], line_edges)
         if rooms.size == 0:
             raise ValueError(f"window {name} holds no code change")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.params import BANDS, CornerParams  # noqa: E402
+from model.params import BANDS, DTC_CODES, CornerParams  # noqa: E402
 
 CORNER_FOLDER = ROOT / "model" / "corners"
 SEARCH_CYCLES = 128
@@ -16,6 +16,13 @@ BITS = 6
 RATIO_LOW = 20.0
 RATIO_HIGH = 25.6
 RATIO_STEP = 1 / 1000
+
+# The logic's DTC codes: G starts at G0 (76.0 codes, the register's reset)
+# through band search, and in lock G is about one VCO period over the LSB,
+# largest at the lowest ratio. A tenth more covers the LSB's move between
+# the corner file's temperature and 0 C.
+G0_CODES = 76
+LSB_SPREAD = 1.1
 
 
 def outcomes(params, band, ratio):
@@ -71,6 +78,13 @@ def fastest(params, grid=None):
     return best
 
 
+def code_top(params):
+    """Largest DTC code that the logic writes at this corner."""
+    period = 1 / (RATIO_LOW * params.f_ref)
+    in_lock = math.ceil(LSB_SPREAD * period / params.dtc_lsb())
+    return min(DTC_CODES - 1, max(G0_CODES, in_lock))
+
+
 def corner_file(vdd, rfac, cfac, folder=CORNER_FOLDER):
     """The corner file whose supply and spreads match the run's."""
     found = []
@@ -94,7 +108,9 @@ def main():
     options = parser.parse_args()
     try:
         path = corner_file(options.vdd, options.rfac, options.cfac)
-        frequency, band, ratio = fastest(CornerParams.load(path))
+        params = CornerParams.load(path)
+        frequency, band, ratio = fastest(params)
+        top = code_top(params)
     except ValueError as error:
         sys.exit(f"Error: {error}")
 
@@ -104,6 +120,7 @@ def main():
                                  f"let fastest = {frequency:.6e}\n"
                                  f"let fastest_band = {band}\n"
                                  f"let fastest_ratio = {ratio:.4f}\n"
+                                 f"let code_top = {top}\n"
                                  ".endc\n")
 
 

@@ -3,7 +3,10 @@
 // ----------------------------------------------------------------------------
 `timescale 1ps/1ps
 
-module divider_seq (
+module divider_seq #(
+    // largest code the logic writes at the corner, set by the deck
+    parameter int CODE_TOP = 127
+) (
     input  logic       div_clk,
     output logic [3:0] p,
     output logic [1:0] s,
@@ -46,18 +49,24 @@ module divider_seq (
         endcase
     endfunction
 
+    // Codes from 64 up are squeezed into 64 to CODE_TOP, so the table's top
+    // is the largest code of the corner, and 63 to 64 still turns every bit.
+    function automatic logic [6:0] fit(input int raw);
+        fit = (raw < 64) ? 7'(raw) : 7'(64 + ((raw - 64) * (CODE_TOP - 64) + 31) / 63);
+    endfunction
+
     // Each code is held for three edges, so the middle edge is a steady
     // reference and the last one sees the change to the next code.
     function automatic logic [6:0] code_at(input int index);
         case (index / 3)
-            0: code_at = 7'd127;
-            1: code_at = 7'd0;
-            2: code_at = 7'd127;
-            3: code_at = 7'd64;
-            4: code_at = 7'd127;
-            5: code_at = 7'd96;
-            6: code_at = 7'd120;
-            default: code_at = 7'd63;
+            0: code_at = fit(127);
+            1: code_at = fit(0);
+            2: code_at = fit(127);
+            3: code_at = fit(64);
+            4: code_at = fit(127);
+            5: code_at = fit(96);
+            6: code_at = fit(120);
+            default: code_at = fit(63);
         endcase
     endfunction
 

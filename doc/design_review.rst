@@ -108,9 +108,13 @@ built yet says so, and that part stands in ``signoff/pending``.
      - Locked at ss and 0 C near vdd/2, the ring slows as the die heats to 105 C and the
        band's window may not hold the drift.
      - Serious
-     - Still open. A hand run of the vco deck at ss shows the case holds: band 4 at
-       0 C gives 8.0 GHz with 310 MHz to spare, and the ring falls 681 MHz by 105 C.
-     - Listed in ``signoff/pending``.
+     - A hand run of the vco deck at ss showed the case: band 4 at 0 C gives 8.0 GHz
+       with 310 MHz to spare, and the ring falls 681 MHz by 105 C. Closed by the slow
+       path on vfix (section 5, P1 and P2): its reach is 2.08 or more of the drift plus
+       half a band step at every corner and end (CI run of 5512f98).
+     - slow_reach and slow_crossover (slow bench); the model's heating runs
+       (heating_counts met; heating and the heating bandwidth rows unmet, listed in
+       ``signoff/pending``).
    * - S2
      - At a ratio near an integer (25.001) the residue repeats inside the loop bandwidth
        and the LMS cannot see the gain error.
@@ -124,13 +128,18 @@ built yet says so, and that part stands in ``signoff/pending``.
      - To be taken into the centring design: a trim range from a mismatch run of pump,
        PFD and sampler covering 3 sigma, and a centring time-out that sets cal_fail. The
        pump's gm/Id gives about 6.3 ps (1 sigma) of offset at tt, so the case holds.
-     - Still open, listed in ``signoff/pending``.
+       Closed: the trim spans about +-15 ps at no more than 0.4 LSB a step, and the
+       pump's mirrors are long and slvt (sigma 4.48 ps over 24 seeds).
+     - offset_mc: offset_reach 3.22 sigma, offset_step 0.40 LSB, offset_uncovered 0
+       (CI run of 5512f98); the centring time-out in the logic bench.
    * - S4
      - No fixed retimer edge is safe over corners and frequency.
      - Serious
      - The retimer takes the rising VCO edge, which keeps at least 46 ps of setup and
        36 ps of hold at tt, ss and ff from 6.25 to 8.0 GHz at 25 C. No edge select yet.
-     - Hand runs of the retimer; 0 and 105 C and jitter are still open and listed.
+     - The divider bench's retimer margins at every corner and both temperature ends
+       up to the search's fastest band (divider_setup, divider_hold): at least 24.8 ps
+       beyond the flop's own, so no edge select (section 5, P3).
    * - S5
      - K and M written one at a time and reduced at once make some ratios unreachable.
      - Serious
@@ -142,8 +151,8 @@ built yet says so, and that part stands in ``signoff/pending``.
        S = 0 passes every row.
      - Serious
      - The swallow counter never asserts mc at S = 0.
-     - ``benches/divider.sp`` steps N on transistors. A row for every adjacent pair from 20
-       to 26 at every corner is still to come.
+     - ``benches/divider.sp`` steps N through every count from 19 to 26 by one and two,
+       both ways, at three rates, every corner and both ends (divider_misses).
 
 3. Review of the amended plan
 -----------------------------
@@ -196,8 +205,8 @@ findings as noted when they were taken in, each with what was done.
    * - M5
      - The sampler's trim range against the pump's random offset.
      - Serious
-     - Taken with L7 in the next issue.
-     - Listed in ``signoff/pending``.
+     - As S3: the trim widened and the pump's mirrors long and slvt.
+     - offset_mc (offset_reach, offset_step, offset_uncovered).
    * - M6
      - The plan's ladder and compliance text did not say that vlo also sets the pump's
        current reference.
@@ -207,14 +216,21 @@ findings as noted when they were taken in, each with what was done.
    * - M7
      - The divider is not run at the fastest ring frequency that band search visits.
      - Serious
-     - Taken with the divider bench of the next issue.
-     - Listed in ``signoff/pending``.
+     - The divider bench runs its third window at the fastest band of the model's
+       search path at each corner (8.75 GHz at ss, from the regenerated corner files).
+     - divider_misses, divider_setup and divider_hold at every corner and both
+       temperature ends; at ss and 105 °C in a hand run, 0 misses, 24.8 ps of setup
+       and 50.9 ps of hold beyond the flop's own.
    * - M8
      - At ss with large codes a code change can reach the DTC while an edge is still
        inside it.
      - Serious
-     - Not run yet.
-     - Listed in ``signoff/pending``, to be covered with the whole divider bench.
+     - The divider bench's codes reach the largest that the logic writes at the corner
+       (G0 in search, 1.1 VCO periods over the LSB in lock: 87 at ss). The bench's
+       first cut ran to 127 at every corner, where 120 and 127 outlast div_clk's high
+       time at 8.75 GHz; the logic never writes them at ss.
+     - divider_dtc; at ss and 105 °C in a hand run, 0 DTC misses and 69 ps from the
+       last fb edge to the next code at 8.75 GHz.
 
 4. Review of the first cut
 --------------------------
@@ -318,8 +334,8 @@ cycles. The findings and what was done are below.
      - Serious
      - Not needed: the divider bench measured at least 30.9 ps of setup and 30.6 ps of
        hold beyond the flop's own, at every corner and both temperature ends, on the
-       search path before the ring was starved; at ss and 105 °C on the new search path
-       (8.75 GHz) the run stops on the DTC case and is listed.
+       search path before the ring was starved, and 24.8 ps of setup and 50.9 ps of
+       hold at ss and 105 °C on the new search path (8.75 GHz, hand run).
      - divider_setup and divider_hold.
    * - P4
      - Threshold mismatch between PFD and sampler on a slow DTC edge gives a

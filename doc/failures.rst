@@ -522,6 +522,18 @@ of p0, which turns 19 and 20 into 22 and 23) was caught in a hand run at tt and 
 (15 misses), but its reruns at every corner would cost about 49 CPU minutes in CI, so the
 circuit fault in CI is aimed at the prescaler bench.
 
+When the corner files were regenerated for the starved ring, the search path's fastest
+band at ss moved from 8.29 to 8.75 GHz. The bench's codes ran to 127 at every corner,
+and codes 120 and 127 (about 385 ps) then outlasted div_clk's high time of three VCO
+periods, so the post stopped on "code 120 has no steady edge" at ss and 105 °C. The
+logic never writes such codes there: G sits at G0 (76 codes) through band search, and in
+lock G is about one VCO period over the LSB (79 codes at ss for ratio 20.0). The
+sequencer now squeezes its codes from 64 up into 64 to the corner's largest code, G0 or
+1.1 times that period over the LSB, whichever is larger (87 at ss, 105 at tt, 113 at
+ff), and the post checks that the run reached that code. At ss and 105 °C the bench then
+met every divider row in a hand run (0 misses, 0 DTC misses, setup 24.8 ps beyond the
+flop's own, hold 50.9 ps, 69 ps from the last fb edge to the next code at 8.75 GHz).
+
 14. Prescaler bench with wire loads
 -----------------------------------
 

@@ -232,3 +232,26 @@ def test_code_rooms_of_changing_edges():
     assert post.code_rooms(launch, delays, codes, early) / PS == pytest.approx([-50])
     with pytest.raises(ValueError):
         post.code_rooms(launch, delays, codes, [np.array([]) for _ in range(7)])
+
+
+class LsbOnly:
+    """Stand-in corner with a DTC LSB alone."""
+
+    def __init__(self, lsb):
+        self.f_ref = F_REF
+        self.lsb = lsb
+
+    def dtc_lsb(self):
+        return self.lsb
+
+
+def test_code_top_is_a_tenth_over_one_period_at_20():
+    # 1.1 * 160 ps / 2.1 ps = 83.8, up to 84 codes
+    assert search.code_top(LsbOnly(2.1 * PS)) == 84
+    # 1.1 * 160 ps / 2.3 ps = 76.5, up to 77, just over G0
+    assert search.code_top(LsbOnly(2.3 * PS)) == 77
+
+
+def test_code_top_keeps_g0_and_the_code_range():
+    assert search.code_top(LsbOnly(4.0 * PS)) == search.G0_CODES
+    assert search.code_top(LsbOnly(1.0 * PS)) == 127
