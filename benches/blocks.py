@@ -239,28 +239,67 @@ LEAK_CYCLES = 80
 LEAK_SETTLE = 5e-9
 
 
-def ring_leak(setup, band, vctrl):
-    """Mean current that the running ring and its buffer put onto vctrl.
+def ring_currents(setup, band, vctrl, temp=None):
+    """Mean currents that the running ring and its buffer put onto vctrl and vfix.
 
-    The ring's control device couples its foot's swing onto vctrl and leaks
-    through its gate, so a held vctrl source sees a small net current. In the
-    loop the pump must draw it back every reference period, which moves the
-    lock point. It is averaged over whole ring cycles.
+    The ring's control and fixed devices couple the foot's swing onto their
+    gates and leak through them, so a held source on either sees a small net
+    current. On vctrl the pump must draw it back every reference period,
+    which moves the lock point. On vfix the held preset carries it through
+    its switch, which moves vfix off the preset's own operating point. Both
+    are averaged over whole ring cycles, positive into the node. temp, where
+    given, replaces the corner's temperature.
     """
     period = 1 / F_HIGH
     stop = LEAK_SETTLE + (LEAK_CYCLES + 4) * period * 1.3
     step = min(period / STEPS, MAX_STEP)
     deck = vco_deck(setup, band, [vctrl], [0.0], stop, step)
-    deck = deck.replace("save clk_rt", "save clk_rt i(vctl)").replace(
-        "wrdata vco.txt clk_rt", "wrdata vco.txt clk_rt i(vctl)")
+    ring_line = "xvco vctrl vfix "
+    if deck.count(ring_line) != 1:
+        raise BenchError("ring currents: the tuning deck does not hold one ring on vfix")
+    deck = deck.replace(ring_line, "vfixm vfix vfix_ring 0\nxvco vctrl vfix_ring ").replace(
+        "save clk_rt", "save clk_rt i(vctl) i(vfixm)").replace(
+        "wrdata vco.txt clk_rt", "wrdata vco.txt clk_rt i(vctl) i(vfixm)")
+    if temp is not None:
+        deck = deck.replace(".control\n", f".control\noption temp={temp:g}\n", 1)
     spice.run(setup, "leak_ring", deck, end_time=stop, data="vco.txt")
     t, columns = reached(setup, "vco.txt", stop)
     clock = rising(t, columns["clk_rt"], setup.vdd)
     clock = clock[clock > LEAK_SETTLE]
     if clock.size < LEAK_CYCLES + 1:
-        raise BenchError(f"ring leak: {clock.size} cycles after the settling")
+        raise BenchError(f"ring currents: {clock.size} cycles after the settling")
     start, end = clock[0], clock[LEAK_CYCLES]
-    return {"vctrl_leak": pump.charge(t, columns["i(vctl)"], start, end) / (end - start)}
+    # a source's branch current flows into it from its positive node
+    return {"vctrl": pump.charge(t, columns["i(vctl)"], start, end) / (end - start),
+            "vfix": -pump.charge(t, columns["i(vfixm)"], start, end) / (end - start)}
+
+
+def ring_leak(setup, band, vctrl):
+    """The ring's current onto vctrl, as the model's parameter."""
+    return {"vctrl_leak": ring_currents(setup, band, vctrl)["vctrl"]}
+
+
+def held_vfix(setup, vctrl, current):
+    """vfix of the held slow path in the top with the ring's current onto it.
+
+    An operating point of the whole slow block with hold high: the preset
+    reaches vfix through its switch, so the ring's current moves vfix by that
+    current times the switch and replica's resistance.
+    """
+    deck = setup.head("held slow path with the ring's current", top=False) + f"""
+vdd vdd 0 {setup.vdd}
+vhold hold 0 {setup.vdd}
+vctl vctrl 0 {vctrl}
+vmid vmid 0 {setup.vdd / 2}
+xslow vctrl vmid hold vfix vdd 0 slow
+iring 0 vfix {current:.6e}
+.control
+op
+print v(vfix)
+.endc
+.end
+"""
+    return spice.printed(spice.run(setup, "held_vfix", deck), "v(vfix)")
 
 
 def coarse_table(setup, vmid):
@@ -1285,6 +1324,20 @@ def ring_heat(setup, params):
             "ring_kvdd": (ends[1] - ends[0]) / (2 * SUPPLY_SHIFT)}
 
 
+def running_ring_leak(setup, params):
+    """The running ring's current onto vfix at both temperature ends.
+
+    The slow path's deck takes the ring's gate current at an operating point,
+    with the ring stopped (tenths of a nA). Running, the foot swings above
+    the fixed device's gate and its gate current is tens of nA into vfix
+    (about 30 nA at tt), which the slow path must carry in lock. It is taken
+    in the heating runs' band at vmid and the preset.
+    """
+    vmid = params["hold_levels"][2]
+    found = [ring_currents(setup, params["ring_band"], vmid, temp)["vfix"] for temp in SLOW_TEMPS]
+    return {"slow_leak": found}
+
+
 # ----------------------------------------------------------------------------
 # Corner
 # ----------------------------------------------------------------------------
@@ -1321,6 +1374,7 @@ def measure_corner(setup, generated_by=None):
     params.update(ring_leak(setup, params["vco_bands"][len(params["vco_bands"]) // 2], vdd / 2))
     params.update(slow_path(setup, params["hold_levels"][2]))
     params.update(ring_heat(setup, params))
+    params.update(running_ring_leak(setup, params))
 
     for name, value in params.items():
         if name in ("corner", "generated_by", "noise"):

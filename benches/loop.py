@@ -127,7 +127,7 @@ cwpre pre_out 0 {cwire}"""
 
 
 def vco_frequency(setup, band, vctrl, loaded=True, known={}):
-    key = (band, round(vctrl, 6), loaded)
+    key = (band, round(vctrl, 6), loaded, blocks.slow_preset(setup))
     if key not in known:
         # the band bank's switch nodes start at 0 V under uic and settle in about 1.5 ns
         t, columns = transient(setup, "vco", vco_deck(setup, band, vctrl, loaded), 4e-9)
@@ -211,6 +211,24 @@ def dtc_delay(setup, code):
 
 
 def presets(setup):
+    """Band, vctrl, pump code and G, with vfix where the held preset settles.
+
+    In the top the preset reaches vfix through the slow path's switch, and
+    the running ring's current onto vfix moves it off the preset cell's own
+    operating point (about 0.5 mV at tt). The path settles there long before
+    settling starts, so the presets are taken twice: once at the preset
+    cell's point, to find the ring's current, and again at the settled vfix.
+    """
+    band = preset_band(setup)
+    volts, hertz = tuning_points(setup, band)
+    vctrl = preset_vctrl(setup, band, volts, hertz)
+    current = blocks.ring_currents(setup, band, vctrl)["vfix"]
+    own = blocks.slow_preset(setup)
+    setup.vfix_preset = blocks.held_vfix(setup, vctrl, current)
+    print(f"preset_vfix_own_v = {own:.6f}")
+    print(f"preset_vfix_ring_na = {current * 1e9:.2f}")
+    print(f"preset_vfix_v = {setup.vfix_preset:.6f}")
+
     band = preset_band(setup)
     volts, hertz = tuning_points(setup, band)
     slope = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
@@ -218,7 +236,8 @@ def presets(setup):
     lsb = (dtc_delay(setup, 127) - dtc_delay(setup, 0)) / 127
     gain = T_VCO / lsb
     chosen = {"band": band, "icp": pump_code(slope, setup.vdd), "g": int(round(gain * 256)),
-              "vctrl": vctrl, "tuning": (volts, hertz), "vfix": blocks.slow_preset(setup)}
+              "vctrl": vctrl, "tuning": (volts, hertz), "vfix": blocks.slow_preset(setup),
+              "rep": own}
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_kvco_local_ghz_per_v = {slope / 1e9:.3f}")
@@ -290,7 +309,7 @@ def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), step=
     vctrl = chosen["vctrl"]
     start = ".ic " + " ".join(f"v({node})={vdd if high else 0}" for node, high in IDLE)
     start += f"\n.ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}"
-    start += f"\n.ic v(xdut.vfix)={chosen['vfix']:.6g} v(xdut.xslow.rep)={chosen['vfix']:.6g}"
+    start += f"\n.ic v(xdut.vfix)={chosen['vfix']:.6g} v(xdut.xslow.rep)={chosen['rep']:.6g}"
 
     # The ring starts from a symmetric state, every phase high, where the
     # least difference between two decks moves its first edge by a cycle.

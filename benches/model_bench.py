@@ -419,7 +419,7 @@ def heating_figures(params, folder):
     value = ratio_value(HEATING_RATIO)
     found = {"phase_ps": 0.0, "count_errors": 0, "outside": 0, "vctrl_mv": 0.0,
              "bw_min_mhz": math.inf, "bw_max_mhz": 0.0, "pm_min_deg": math.inf,
-             "vfix_min_v": math.inf, "vfix_max_v": -math.inf}
+             "vfix_min_v": math.inf, "vfix_max_v": -math.inf, "gainless_cycles": 0}
     saved = {}
     for start, end in ((SLOW_TEMPS[0], SLOW_TEMPS[1]), (SLOW_TEMPS[1], SLOW_TEMPS[0])):
         run = locked.heating_run(params, HEATING_RATIO, start, end)
@@ -430,9 +430,16 @@ def heating_figures(params, folder):
         found["count_errors"] += phase["count_errors"]
         found["outside"] += phase["outside"]
         found["vctrl_mv"] = max(found["vctrl_mv"], loops["vctrl_mv"])
-        found["bw_min_mhz"] = min(found["bw_min_mhz"], loops["bw_min_mhz"])
-        found["bw_max_mhz"] = max(found["bw_max_mhz"], loops["bw_max_mhz"])
-        found["pm_min_deg"] = min(found["pm_min_deg"], loops["pm_min_deg"])
+        found["gainless_cycles"] += loops["gainless"]
+        if loops["gainless"]:
+            # no crossover where K_vco <= 0: the loop figures stay undecided
+            found["bw_min_mhz"] = found["bw_max_mhz"] = found["pm_min_deg"] = None
+            print(f"# heating run from {start:g} C: local K_vco down to "
+                  f"{loops['kvco_min_ghz_v']:.3f} GHz/V, no loop figures", file=sys.stderr)
+        elif found["pm_min_deg"] is not None:
+            found["bw_min_mhz"] = min(found["bw_min_mhz"], loops["bw_min_mhz"])
+            found["bw_max_mhz"] = max(found["bw_max_mhz"], loops["bw_max_mhz"])
+            found["pm_min_deg"] = min(found["pm_min_deg"], loops["pm_min_deg"])
         found["vfix_min_v"] = min(found["vfix_min_v"], float(np.min(run.vfix)))
         found["vfix_max_v"] = max(found["vfix_max_v"], float(np.max(run.vfix)))
         found[f"phase_{key}_ps"] = phase["phase_ps"]
@@ -465,11 +472,15 @@ def supply_figures(params, folder):
         after = run.time >= locked.SETTLE
         if run.slipped:
             print(f"# supply step of {step * 1e3:+g} mV: {run.slipped}", file=sys.stderr)
-        if not np.any(after):
-            raise ValueError(f"supply step of {step * 1e3:+g} mV: the run ended before the step")
         key = "up" if step > 0 else "down"
+        if not np.any(after):
+            # lock was lost before the step: a count error, and no phase figure
+            found["count_errors"] += locked.slips(run, params.t_ref) if run.time.size else 1
+            found["phase_ps"] = found[f"phase_{key}_ps"] = found[f"vctrl_{key}_mv"] = None
+            continue
         peak = float(np.max(np.abs(run.error[after]))) * 1e12
-        found["phase_ps"] = max(found["phase_ps"], peak)
+        if found["phase_ps"] is not None:
+            found["phase_ps"] = max(found["phase_ps"], peak)
         found["count_errors"] += locked.slips(run, params.t_ref)
         found[f"phase_{key}_ps"] = peak
         found[f"vctrl_{key}_mv"] = float(np.max(np.abs(run.vctrl[after] - run.vctrl[~after][-1]))) * 1e3
@@ -485,14 +496,22 @@ def heating_lines(figures, heating):
                  "outside", "phase_cold_ps", "phase_hot_ps", "slipped_cold", "slipped_hot",
                  "band_cold", "band_hot", "icp_cold", "icp_hot", "vfix_min_v", "vfix_max_v",
                  "vfix_low_v", "vfix_high_v", "ramp_error_mv", "check_difference_ps", "check_code_differs",
-                 "check_peak_ps"):
-        figures.add(f"heating_{name}", heating[name])
+                 "check_peak_ps", "gainless_cycles"):
+        decided(figures, f"heating_{name}", heating[name])
 
 
 def supply_lines(figures, supply):
     for name in ("phase_ps", "count_errors", "phase_up_ps", "phase_down_ps", "vctrl_up_mv",
                  "vctrl_down_mv", "kvdd_ghz_v"):
-        figures.add(f"supply_step_{name}", supply[name])
+        decided(figures, f"supply_step_{name}", supply.get(name))
+
+
+def decided(figures, name, value):
+    """Print a figure, or say on stderr that it is undecided; a row on it then has no value."""
+    if value is None:
+        print(f"# {name}: undecided, not printed", file=sys.stderr)
+        return
+    figures.add(name, value)
 
 
 # ----------------------------------------------------------------------------

@@ -534,6 +534,10 @@ ff), and the post checks that the run reached that code. At ss and 105 °C the b
 met every divider row in a hand run (0 misses, 0 DTC misses, setup 24.8 ps beyond the
 flop's own, hold 50.9 ps, 69 ps from the last fb edge to the next code at 8.75 GHz).
 
+To bring the bench nearer the plan's 2 minutes a point, the largest step was doubled to
+a 25th of the fastest period; the run at tt and 105 °C then stopped at 0.52 ns with
+"Timestep too small", so the step stays at a 50th and the bench stays over the plan.
+
 14. Prescaler bench with wire loads
 -----------------------------------
 
@@ -542,3 +546,46 @@ cwire there. In the clean-clone CI run of 5512f98 the run at ff and 0 °C then s
 with "Timestep too small" on the node drive, a resistor into the source inverter's gate.
 That node now carries a wire load as well, and the hand run at ff passes at both
 temperature ends with no miss.
+
+15. The running ring's current onto vfix
+----------------------------------------
+
+In the clean-clone CI run of 5512f98 the loop bench at tt no longer locked: the counts
+were right, but the phase error ran from −10 to −30 ps and stayed there (mean −29.9 ps
+over the last 32 cycles), and vctrl fell steadily, 2.8 mV in the 0.43 µs run. A hand
+run of the tuning deck at tt with the ring's vfix pin on its own source showed that the
+running ring puts 31 to 37 nA into vfix (averages over 3 ns windows from 5 to 18 ns),
+where the slow path's deck had taken the ring's gate current at an operating point with
+the ring stopped (−0.05 to −0.12 nA into vfix at tt). Held, the preset reaches vfix
+through the slow path's switch: the switch and replica together are 13.4 kΩ (a DC sweep
+of the held slow block at tt), against 1.5 kΩ for the replica alone, which is how the
+block decks drive vfix. vfix therefore settles 0.35 to 0.46 mV above the preset cell's
+own point with a time constant of 1.3 µs on 100 pF, and the loop bench, which started
+vfix at that point, tracked the drift for the whole run.
+
+The loop bench now takes its presets twice: once at the preset cell's point, which finds
+the ring's current onto vfix (35 nA at tt), then again with vfix where the held path
+settles with that current (an operating point of the whole slow block). The model
+bench now takes the slow path's ring current (slow_leak) from the running ring at both
+temperature ends, in the heating runs' band at vmid and the preset: 4.2 nA at 0 °C and
+33 nA at 105 °C at tt, against the transconductor's 2 to 5 nA tail.
+
+Two faults of the slow path's design follow, and neither is mended in this issue:
+
+- Released, the transconductor can carry no more than its tail, so at 105 °C vfix runs
+  up, the loop pulls vctrl down to the edge of its window and lock is lost. With the
+  running ring's current in the model, both heating runs slip at every corner (hand runs
+  of the model bench), the 10 mV supply step runs lose lock, and the heating rows
+  stand in ``signoff/pending``. The cold starts still lock within the lock-time row,
+  because the drift is slow against the 12 µs.
+- The held preset settles with a time constant of 1.3 µs, against 0.2 µs of bias before
+  band search, so a cold start from an empty capacitor searches on a vfix that is still
+  moving.
+
+The mend needs the slow path redesigned: the integrator's output must carry tens of nA
+at low impedance without adding noise inside the loop's bandwidth on a node of about
+20 times K_vco, and the preset must settle within the bias phase. A Miller integrator
+whose amplifier drives vfix, with the amplifier's bandwidth held to tens of kHz and a
+separate strong preset driver, is the candidate; its noise and the step at release need
+a design review before it is built.
+

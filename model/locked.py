@@ -369,11 +369,18 @@ def slips(run, t_ref):
     return int(np.count_nonzero(np.abs(run.error[judged]) >= t_ref / 2)) + (run.slipped is not None)
 
 
-def phase_figures(run, t_ref):
+def judged_cycles(run):
+    """Cycles from judged_from on; a run that slipped before it is judged on every cycle it ran."""
     judged = run.time >= run.judged_from
-    error = run.error[judged]
-    if error.size == 0:
+    if not np.any(judged) and run.slipped is not None:
+        judged = np.ones(run.time.size, dtype=bool)
+    if not np.any(judged):
         raise ValueError(f"no cycle judged ({run.slipped or 'empty run'})")
+    return judged
+
+
+def phase_figures(run, t_ref):
+    error = run.error[judged_cycles(run)]
     return {"phase_ps": float(np.max(np.abs(error))) * 1e12,
             "outside": int(np.count_nonzero(np.abs(error) > LOCK_WINDOW)),
             "count_errors": slips(run, t_ref)}
@@ -383,21 +390,32 @@ def excursion_loops(params, run, ratio_value):
     """Loop at the weakest and strongest local K_vco that the run passed through.
 
     Returns the largest |vctrl - vmid|, the least bandwidth and margin over
-    those two loops, and the K_vco at each.
+    those two loops, and the K_vco at each. Where the run reached a point
+    whose local K_vco is zero or negative, the loop there has no crossover,
+    so the bandwidths and the margin are None (undecided) and gainless
+    counts the cycles examined there.
     """
-    judged = run.time >= run.judged_from
+    judged = judged_cycles(run)
     vctrl, vfix, temp = run.vctrl[judged], run.vfix[judged], run.temperature[judged]
     stride = max(1, vctrl.size // 4000)
     slopes = np.array([params.tuned_curve(run.band, x, t).slope(v)
                        for v, x, t in zip(vctrl[::stride], vfix[::stride], temp[::stride])])
     current = analysis.pump_current(params, run.icp)
-    loops = [loop_math.Loop(icp=current, r1=params.r1, c1=params.c1, c2=params.c2, kvco=kvco, n=ratio_value)
-             for kvco in (float(np.min(slopes)), float(np.max(slopes)))]
-    return {"vctrl_mv": float(np.max(np.abs(vctrl - params.vmid))) * 1e3,
-            "bw_min_mhz": min(loop_math.bandwidth_hz(loop) for loop in loops) / 1e6,
-            "bw_max_mhz": max(loop_math.bandwidth_hz(loop) for loop in loops) / 1e6,
-            "pm_min_deg": min(loop_math.phase_margin_deg(loop) for loop in loops),
-            "kvco_min_ghz_v": loops[0].kvco / 1e9, "kvco_max_ghz_v": loops[1].kvco / 1e9}
+
+    def loop(kvco):
+        return loop_math.Loop(icp=current, r1=params.r1, c1=params.c1, c2=params.c2, kvco=kvco, n=ratio_value)
+
+    low, high = float(np.min(slopes)), float(np.max(slopes))
+    found = {"vctrl_mv": float(np.max(np.abs(vctrl - params.vmid))) * 1e3,
+             "kvco_min_ghz_v": low / 1e9, "kvco_max_ghz_v": high / 1e9,
+             "gainless": int(np.count_nonzero(slopes <= 0)),
+             "bw_min_mhz": None, "bw_max_mhz": None, "pm_min_deg": None}
+    if low > 0:
+        loops = [loop(low), loop(high)]
+        found.update(bw_min_mhz=min(loop_math.bandwidth_hz(item) for item in loops) / 1e6,
+                     bw_max_mhz=max(loop_math.bandwidth_hz(item) for item in loops) / 1e6,
+                     pm_min_deg=min(loop_math.phase_margin_deg(item) for item in loops))
+    return found
 
 
 def ramp_error(params, band, temperature=None):
@@ -454,14 +472,18 @@ def edge_agreement(params, ratio, start, end, cycles=CHECK_CYCLES):
     cycle = run_profile(loop, stop, temperature=profile)
     drive_locked(plant, logic, stop + params.t_ref / 2, temperature=profile)
     record = plant.record()
-    edge = record.error[:cycles]
-    if edge.size != cycles or np.any(np.abs(record.ref[:cycles] - cycle.time) > 1e-15):
+    # a cycle loop that slipped is compared over the cycles it ran
+    compared = cycle.time.size
+    if compared < cycles // 2:
+        raise ValueError(f"the cycle loop slipped after {compared} of {cycles} cycles ({cycle.slipped})")
+    edge = record.error[:compared]
+    if edge.size != compared or np.any(np.abs(record.ref[:compared] - cycle.time) > 1e-15):
         raise ValueError("edge plant and cycle loop do not pair reference edges")
-    same = record.code[:cycles] == cycle.code
-    if np.count_nonzero(same) < cycles // 2:
+    same = record.code[:compared] == cycle.code
+    if np.count_nonzero(same) < compared // 2:
         raise ValueError(f"edge plant and cycle loop chose the same DTC code on {np.count_nonzero(same)} "
-                         f"of {cycles} edges")
+                         f"of {compared} edges")
     return {"difference_ps": float(np.max(np.abs(edge - cycle.error)[same])) * 1e12,
-            "code_differs": int(cycles - np.count_nonzero(same)),
+            "code_differs": int(compared - np.count_nonzero(same)),
             "edge_peak_ps": float(np.max(np.abs(edge))) * 1e12,
             "vfix_difference_mv": abs(plant.vfix - cycle.vfix[-1]) * 1e3}

@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 from logic_results import CASES  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
 SCRIPT = ROOT / "benches" / "logic.py"
 GARBLED = ROOT / "tests" / "cases" / "logic_results_garbled.json"
 
@@ -112,3 +115,46 @@ def test_unfinished_case_counts_and_exits_non_zero(tmp_path):
     code, out, _ = run_script(write(tmp_path / "cases.json", cases))
     assert code != 0
     assert failures_line(out) == 1
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+def records_of(cases):
+    return {item["name"]: item for item in cases}
+
+
+def test_listed_miss_is_printed_and_not_counted():
+    cases = [case(name) for name in CASES]
+    cases[2] = case(CASES[2], failed=3)
+    cases[4] = case(CASES[4], failed=1)
+    lines, failures, complete = logic.judge(records_of(cases), listed={CASES[2]: "known cause"})
+    assert failures == 1
+    assert complete
+    assert "listed_misses = 1" in lines
+    assert any("listed miss: known cause" in line for line in lines)
+    # the other way round: the other case listed
+    lines, failures, _ = logic.judge(records_of(cases), listed={CASES[4]: "known cause"})
+    assert failures == 3
+
+
+def test_listed_case_that_does_not_finish_is_counted():
+    cases = [case(name) for name in CASES]
+    cases[2] = case(CASES[2], finished=False)
+    lines, failures, complete = logic.judge(records_of(cases), listed={CASES[2]: "known cause"})
+    assert failures == 1
+    assert not complete
+    assert "listed_misses = 0" in lines
+
+
+def test_listed_case_that_passes_is_said_so():
+    cases = [case(name) for name in CASES]
+    lines, failures, _ = logic.judge(records_of(cases), listed={CASES[2]: "known cause"})
+    assert failures == 0
+    assert any("listed miss, passed this run" in line for line in lines)
+
+
+def test_listed_misses_name_real_cases():
+    assert set(logic.LISTED_MISSES) <= set(CASES)
+

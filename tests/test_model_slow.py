@@ -280,3 +280,52 @@ def test_flat_foot_of_a_tuning_curve(tmp_path, dip, loads):
     band = params.vco_bands[0]
     values = [params.frequency(band, v) for v in np.linspace(params.vco_vctrl[0], params.vco_vctrl[2], 41)]
     assert all(b >= a for a, b in zip(values, values[1:]))
+
+
+def test_run_slipped_before_judging_is_judged_on_what_it_ran(slow):
+    # judged from 10 s, slipped at 2 s: all three cycles count, with the slip
+    run = locked.Run(time=np.arange(3.0), error=np.array([1e-12, -5e-12, 2e-12]), vctrl=np.zeros(3),
+                     vfix=np.zeros(3), temperature=np.zeros(3), band=17, icp=3, judged_from=10.0,
+                     slipped="fb off the reference")
+    found = locked.phase_figures(run, slow.t_ref)
+    assert found["phase_ps"] == pytest.approx(5.0)
+    assert found["count_errors"] == 1
+
+
+def test_run_before_judging_without_a_slip_fails(slow):
+    run = locked.Run(time=np.arange(3.0), error=np.zeros(3), vctrl=np.zeros(3), vfix=np.zeros(3),
+                     temperature=np.zeros(3), band=17, icp=3, judged_from=10.0)
+    with pytest.raises(ValueError, match="no cycle judged"):
+        locked.phase_figures(run, slow.t_ref)
+
+
+def excursion_run(slow, vctrl):
+    size = len(vctrl)
+    return locked.Run(time=np.arange(float(size)), error=np.zeros(size), vctrl=np.array(vctrl),
+                      vfix=np.full(size, PRESET), temperature=np.full(size, 25.0), band=17, icp=3,
+                      judged_from=0.0)
+
+
+def test_excursion_loops_at_a_positive_slope(slow):
+    found = locked.excursion_loops(slow, excursion_run(slow, [slow.vmid, slow.vmid + 0.02]), 25.6)
+    assert found["gainless"] == 0
+    assert 0 < found["bw_min_mhz"] <= found["bw_max_mhz"]
+    assert found["pm_min_deg"] > 0
+    assert found["kvco_min_ghz_v"] > 0
+
+
+def test_excursion_loops_leave_a_gainless_loop_undecided(slow, monkeypatch):
+    # a tuning law whose slope turns negative above vmid
+    class Curve:
+        def __init__(self, slope):
+            self.value = slope
+
+        def slope(self, vctrl):
+            return self.value * (1 if vctrl <= slow.vmid else -1)
+
+    monkeypatch.setattr(type(slow), "tuned_curve", lambda self, band, vfix, temp: Curve(1e9))
+    found = locked.excursion_loops(slow, excursion_run(slow, [slow.vmid, slow.vmid + 0.1,
+                                                              slow.vmid + 0.2]), 25.6)
+    assert found["gainless"] == 2
+    assert found["bw_min_mhz"] is None and found["bw_max_mhz"] is None and found["pm_min_deg"] is None
+    assert found["kvco_min_ghz_v"] == pytest.approx(-1.0)
