@@ -402,7 +402,8 @@ Cwpre   pre_out 0 {{cwire}}
 Cwdv    div     0 {{cwire}}
 .control
 save v(xvco.foot) v(xvco.tail) v(clk_rt) v(div_clk)
-tran 1p {stop} 0 2p uic
+* a 2 ps largest step stopped at ff when en rose ("Timestep too small")
+tran 1p {stop} 0 1p uic
 set wr_singlescale
 set wr_vecnames
 wrdata ring_start.txt v(xvco.foot) v(xvco.tail) v(clk_rt) v(div_clk)

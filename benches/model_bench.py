@@ -456,6 +456,7 @@ def heating_figures(params, folder):
     found["check_difference_ps"] = check["difference_ps"]
     found["check_code_differs"] = check["code_differs"]
     found["check_peak_ps"] = check["edge_peak_ps"]
+    found["check_cycles"] = check["compared"]
     found["ramp_error_mv"] = locked.ramp_error(params, params.ring_band) * 1e3
     low, high = params.vfix_limits()
     found["vfix_low_v"], found["vfix_high_v"] = low, high
@@ -473,6 +474,8 @@ def supply_figures(params, folder):
         if run.slipped:
             print(f"# supply step of {step * 1e3:+g} mV: {run.slipped}", file=sys.stderr)
         key = "up" if step > 0 else "down"
+        saved.update({f"{key}_time": run.time - locked.SETTLE, f"{key}_error": run.error,
+                      f"{key}_vctrl": run.vctrl})
         if not np.any(after):
             # lock was lost before the step: a count error, and no phase figure
             found["count_errors"] += locked.slips(run, params.t_ref) if run.time.size else 1
@@ -484,8 +487,6 @@ def supply_figures(params, folder):
         found["count_errors"] += locked.slips(run, params.t_ref)
         found[f"phase_{key}_ps"] = peak
         found[f"vctrl_{key}_mv"] = float(np.max(np.abs(run.vctrl[after] - run.vctrl[~after][-1]))) * 1e3
-        saved.update({f"{key}_time": run.time - locked.SETTLE, f"{key}_error": run.error,
-                      f"{key}_vctrl": run.vctrl})
     found["kvdd_ghz_v"] = params.ring_kvdd / 1e9
     np.savez(folder / "supply.npz", corner=params.corner, generated_by=params.generated_by, **saved)
     return found
@@ -496,7 +497,7 @@ def heating_lines(figures, heating):
                  "outside", "phase_cold_ps", "phase_hot_ps", "slipped_cold", "slipped_hot",
                  "band_cold", "band_hot", "icp_cold", "icp_hot", "vfix_min_v", "vfix_max_v",
                  "vfix_low_v", "vfix_high_v", "ramp_error_mv", "check_difference_ps", "check_code_differs",
-                 "check_peak_ps", "gainless_cycles"):
+                 "check_peak_ps", "check_cycles", "gainless_cycles"):
         decided(figures, f"heating_{name}", heating[name])
 
 

@@ -1185,24 +1185,62 @@ the drift at fixed vfix plus half a band step, times 4/3.
      - 7.7 (13.1)
 
 The last column is the ring's supply sensitivity at 8.0 GHz with vfix in place, released
-and (in parentheses) held, where the preset follows vdd. In the model (hand runs of
-the model bench) a 10 mV supply step while locked at 25.6 moves the phase by up to
-524 ps at tt, 1055 ps at ss and 173 ps at ff. The count never errs, so the logic keeps lock, but the
-phase leaves the 2 ps lock window for the length of the transient. The model moves
-only the ring's frequency with the supply and leaves the pump, bias, DTC, retimer and
-sampler where they are. ``make supply`` runs the case and plots it.
+and (in parentheses) held, where the preset follows vdd. The leakage column is the slow
+path's own current onto vfix with the ring stopped.
+
+The running ring puts a further current into vfix through its fixed device's gate: the
+model bench measures it in the heating runs' band at vmid and the preset, at both
+temperature ends, and the table gives it (schematic, hand runs of the model bench on
+0dbd220).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 °C (nA)
+     - 105 °C (nA)
+   * - tt
+     - 4.2
+     - 33.3
+   * - ss
+     - −2.7
+     - 14.8
+   * - ff
+     - 20.1
+     - 68.5
+
+That is up to 14 times the transconductor's 2 to 5 nA tail, which is all that the
+released path can carry, so vfix runs away once the path is released and the loop loses
+lock: both heating runs slip at every corner in the model, and at ss the cold starts miss
+the lock time and DTC gain rows (15.2 µs, 10.5 %). Held, the preset reaches vfix through
+a switch of 13.4 kΩ with its replica, so vfix settles 0.35 to 0.46 mV above the preset
+cell's own point at tt with a time constant of 1.3 µs on 100 pF, longer than the 0.2 µs
+of bias before band search. Both are design faults of the slow path, listed in
+``signoff/pending`` (slow_path_ring_current) and in the design failures note, section
+15; the slow path needs a redesign before the heating rows can be met.
+
+Supply step. Before the running ring's current was in the model (hand runs of the model
+bench on 5512f98), a 10 mV supply step while locked at 25.6 moved the phase by up to
+524 ps at tt, 1055 ps at ss and 173 ps at ff; the count never erred, so the logic kept
+lock, but the phase left the 2 ps lock window for the length of the transient. With the
+current in the model (hand runs on 0dbd220) the released slow path loses lock before the
+step at every corner (2 count errors each), so the step itself is not measured on this
+design: the 10 mV supply step loses lock. The model moves only the ring's frequency with
+the supply and leaves the pump, bias, DTC, retimer and sampler where they are. ``make
+supply`` runs the case and plots it.
 
 The whole divider (``benches/divider.sp``, schematic) steps N through every count from
 19 to 26 by one and by two, both ways, at 6.25 GHz, 8.0 GHz and the fastest band that
-band search visits (8.10 GHz at tt, 8.29 GHz at ss, 9.38 GHz at ff, from the model's
-search path on each corner file), at both temperature ends. In hand runs it miscounted
-no interval and no DTC edge, and the retimer kept at least 30.9 ps of setup and 30.6 ps
-of hold beyond the flop's own 18 ps and 6 ps, so the edge select of the plan is not
-needed. A code change reaches the DTC 6.9 ps after the fed-back edge has left it at ss,
-105 °C and 8.29 GHz, the tightest point. With the corner files regenerated for the
-starved ring, the search path visits 8.75 GHz at ss, and there the bench's largest codes
-(120 and 127, about 385 ps) outlast div_clk's high time, so the divider rows at ss and
-105 °C stand in ``signoff/pending``. The logic's own codes at ss stay under 76.
+band search visits (from the model's search path on each corner file: 8.75 GHz at ss),
+at both temperature ends. Its DTC codes run up to the largest that the logic writes at
+the corner: G0 (76 codes) through band search, or 1.1 times a VCO period at ratio 20.0
+over the DTC's LSB in lock, whichever is larger (105 at tt, 87 at ss, 113 at ff). Before
+the ring was starved, hand runs at every point miscounted no interval and no DTC edge,
+and the retimer kept at least 30.9 ps of setup and 30.6 ps of hold beyond the flop's own
+18 ps and 6 ps. On the regenerated corner files a hand run at ss and 105 °C, 8.75 GHz,
+kept 24.8 ps of setup and 50.9 ps of hold, with 69 ps from the last fed-back edge to the
+next code change, so the edge select of the plan is not needed. Section 5 gives the CI
+figures at every point.
 
 The sampler's ref delay trim spans about ±15 ps in six bits, at no more than 0.4 of a
 DTC LSB a step. Over 24 fixed seeds of threshold mismatch (15 mV/√nfin on every device
@@ -1219,11 +1257,91 @@ closed run met the duty row in hand runs (0.18 % at tt and 25 °C and 0.15 % at 
 0 °C, from 6.3 and 3.6 % before correction), but a point costs 10 to 19 CPU minutes,
 so the duty rows are not yet in CI.
 
-The crossings of section 3 of the specification are set up in
-``benches/crossings.toml`` (``make crossings``), and ``make wireload`` reruns the benches
-with doubled wire loads; neither has been run for this release.
+10. Corner crossings
+--------------------
 
-10. Limits of this release
+Beyond its three corners the specification's ranges allow crossings of devices,
+temperature, supply and passives. ``make crossings`` ran each block's shortest bench
+once at the four crossings of ``benches/crossings.toml``, outside CI, on commit d372c89
+(schematic; the model bench before it took the running ring's current onto vfix, section
+9). The table gives the crossings. Benches whose rows ask for both temperature ends ran
+at both, so the crossing's own temperature applies to the model, duty and check benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - vdd (V)
+     - Temperature (°C)
+     - R and C
+   * - ss_cold
+     - ss
+     - 0.665
+     - 0
+     - +20 %
+   * - ff_hot_low
+     - ff
+     - 0.665
+     - 105
+     - −20 %
+   * - ff_rc_high
+     - ff
+     - 0.735
+     - 0
+     - +20 %
+   * - ss_rc_low
+     - ss
+     - 0.665
+     - 105
+     - −20 %
+
+The results are listed in the next table. Where a row is missed or a bench stopped, the
+case is listed in ``signoff/pending`` under crossings; none is mended in this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at the crossings
+     - Missed or stopped
+   * - vco
+     - bands_low 4.89 GHz at most (ff_hot_low, 0 °C), bands_high 9.62 GHz at least
+       (ss_rc_low, 105 °C), bands_overlap 12.2 to 86.9 %
+     - bands_overlap 12.2 % at ss_rc_low and 105 °C, against 15 %
+   * - prescaler
+     - 0 misses at seven of eight points
+     - ff_rc_high at 0 °C stopped with "Timestep too small" on the node drive
+   * - dtc
+     - dtc_range 198.1 ps at least (ff_rc_high, 0 °C); INL at most 0.40 LSB
+     - none
+   * - model
+     - ss_cold: bandwidth 2.86 to 4.36 MHz, margin 61.9°, jitter 1.22 ps, spur −45.9 dBc,
+       lock 10.3 µs, DTC gain 1.70 %. ff_rc_high: 8.39 to 10.19 MHz, 51.0°, 1.25 ps,
+       −54.7 dBc, 9.94 µs, 1.99 %. ss_rc_low: 1.05 to 2.12 MHz, 26.6°, 1.29 ps, −81.0 dBc,
+       10.0 µs, 1.99 %
+     - bandwidth_high at ff_rc_high (10.19 MHz against 6); bandwidth_low and phase_margin
+       at ss_rc_low (1.05 MHz, 26.6°); at ff_hot_low the tuning run stopped with
+       "Transient op failed, timestep too small", so no model figure there
+   * - divider
+     - not run: the bench takes its fastest rate from the model's corner file, and
+       corner files exist for tt, ss and ff only
+     - every point
+   * - slow
+     - slow_reach 1.37 at least (ss_rc_low, 105 °C); crossover 0.85 to 2.58 kHz
+     - slow_crossover over 2 kHz at four of eight points (2.58 kHz at ss_rc_low, 0 °C)
+   * - dutycheck
+     - ss_cold: 0.65 % before and 0.31 % after correction; ff_hot_low: 1.16 % and 0.13 %
+     - ff_rc_high and ss_rc_low: the bench's clock measures found no edge
+   * - cp, pfd, bbpd
+     - pump mismatch at code 3 and vmid −2.2 to +0.9 %; sampler offset −0.52 to −0.72 ps,
+       trim span 33.5 to 38.1 ps
+     - none
+
+The loop bench was not run at the crossings: it is the longest run, and its rows are
+judged at the specification's three corners.
+
+11. Limits of this release
 --------------------------
 
 The rows below are not met and stand in ``signoff/pending``, each with its best figure.

@@ -359,8 +359,8 @@ cycles. The findings and what was done are below.
      - The ring's supply sensitivity has no figure (about 117 MHz per 10 mV).
      - Moderate
      - Measured at every corner (5.9 to 11.1 GHz/V released) and a 10 mV step run in
-       the model; the phase leaves the lock window, the count does not err. No design
-       change in this release.
+       the model. Without the ring's current onto vfix the count did not err; with it
+       (P11) the step runs lose lock before the step. No design change in this release.
      - The slow bench's K_vdd and ``make supply``; the datasheet, section 9.
    * - P8
      - The release and heating offsets add about 3 ps to what the trim must reach.
@@ -379,3 +379,13 @@ cycles. The findings and what was done are below.
      - Not the case here: the reference divider's filter is 200 kohm and 100 fF, the
        same 20 ns as the averaging filter, so it settles with it.
      - The logic bench's DCC cases; the duty bench by hand.
+   * - P11
+     - Not found by the reading: found by the loop bench in CI. The running ring puts
+       -2.7 to 68 nA into vfix through its fixed device's gate (model bench, every
+       corner and end), up to 14 times the transconductor's tail, so the released path
+       cannot hold vfix; and the held preset settles with 1.3 us against 0.2 us of bias.
+     - Serious
+     - Not mended in this release. The model and the loop bench now carry the current;
+       the slow path needs a redesign (design failures, section 15).
+     - The model's heating rows, lock_time and dtc_gain at ss, all listed in
+       ``signoff/pending`` with slow_path_ring_current.

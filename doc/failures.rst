@@ -510,6 +510,17 @@ away from the ring's, so neither shortcut was kept. The duty rows stay in
 ``signoff/pending`` with these hand-run figures; the benches are hand runs until a
 point fits the CI budget.
 
+The third attempt kept the pulse clock running through auto-zero. At two corner
+crossings (``make crossings`` on d372c89, datasheet section 10) it corrected 0.65 % to
+0.31 % (ss devices, 0.665 V, 0 °C, R and C +20 %) and 1.16 % to 0.13 % (ff devices,
+0.665 V, 105 °C, R and C −20 %), at about 12 minutes of one core a point, eight times
+the plan's 1.5. At the other two crossings its clock measures found no edge. The cost is
+the 8 GHz clock simulated through the eleven decisions of 32 reference cycles each; a
+point within the plan needs the decisions fewer or shorter, or the buffer and detector
+run at one trim code at a time against a table, which the issue's sequence through
+d_cosim does not allow. The duty rows stay pending with the figures of these three
+attempts.
+
 13. Divider bench
 -----------------
 

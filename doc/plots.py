@@ -181,12 +181,18 @@ def supply_step(folder, out):
         data = np.load(Path(folder) / corner / "supply.npz")
         for key, style in (("up", "-"), ("down", ":")):
             time_us = data[f"{key}_time"] * 1e6
-            shown_part = time_us > -2
+            # a run that lost lock before the step ends before time 0
+            shown_part = time_us > min(-2, time_us[-1] - 2) if time_us.size else time_us > 0
             axes.plot(*thinned(time_us[shown_part], data[f"{key}_error"][shown_part] * 1e12), style,
                       color=f"C{index}", lw=0.8, label=f"{corner}, {'+' if key == 'up' else '−'}10 mV")
     axes.set_xlabel("time from the vdd step (µs)")
     axes.set_ylabel("fb − ref (ps)")
-    axes.set_title("Locked at 25.6: 10 mV step of the ring's supply")
+    lost = [corner for corner in corners
+            if np.load(Path(folder) / corner / "supply.npz")["up_time"][-1] < 0]
+    title = "Locked at 25.6: 10 mV step of the ring's supply"
+    if lost:
+        title += f"\nlock lost before the step at {', '.join(lost)} (released slow path)"
+    axes.set_title(title, fontsize=10)
     axes.grid(True, lw=0.3, color="0.85")
     axes.legend(fontsize=7, ncol=3)
     footer(figure, f"Model, cycle by cycle, run {shown(folder)}. Only the ring's frequency follows vdd.")

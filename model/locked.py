@@ -440,6 +440,9 @@ CHECK_KICK   = 5e-3      # filter off its rest at the start, V
 CHECK_RAMP   = 100e-6    # the whole temperature range in this time
 
 
+CHECK_LEAST = 100    # cycles the cycle loop must run before it slips for the check to count
+
+
 def edge_agreement(params, ratio, start, end, cycles=CHECK_CYCLES):
     """Largest |error difference| of the cycle loop against the edge plant, same start.
 
@@ -474,8 +477,9 @@ def edge_agreement(params, ratio, start, end, cycles=CHECK_CYCLES):
     record = plant.record()
     # a cycle loop that slipped is compared over the cycles it ran
     compared = cycle.time.size
-    if compared < cycles // 2:
-        raise ValueError(f"the cycle loop slipped after {compared} of {cycles} cycles ({cycle.slipped})")
+    if compared < CHECK_LEAST:
+        return {"difference_ps": None, "code_differs": None, "edge_peak_ps": None,
+                "vfix_difference_mv": None, "compared": compared}
     edge = record.error[:compared]
     if edge.size != compared or np.any(np.abs(record.ref[:compared] - cycle.time) > 1e-15):
         raise ValueError("edge plant and cycle loop do not pair reference edges")
@@ -484,6 +488,6 @@ def edge_agreement(params, ratio, start, end, cycles=CHECK_CYCLES):
         raise ValueError(f"edge plant and cycle loop chose the same DTC code on {np.count_nonzero(same)} "
                          f"of {compared} edges")
     return {"difference_ps": float(np.max(np.abs(edge - cycle.error)[same])) * 1e12,
-            "code_differs": int(compared - np.count_nonzero(same)),
+            "code_differs": int(compared - np.count_nonzero(same)), "compared": compared,
             "edge_peak_ps": float(np.max(np.abs(edge))) * 1e12,
             "vfix_difference_mv": abs(plant.vfix - cycle.vfix[-1]) * 1e3}

@@ -329,3 +329,10 @@ def test_excursion_loops_leave_a_gainless_loop_undecided(slow, monkeypatch):
     assert found["gainless"] == 2
     assert found["bw_min_mhz"] is None and found["bw_max_mhz"] is None and found["pm_min_deg"] is None
     assert found["kvco_min_ghz_v"] == pytest.approx(-1.0)
+
+
+def test_edge_check_of_a_loop_that_slips_at_once_is_undecided(slow, monkeypatch):
+    monkeypatch.setattr(locked, "CHECK_KICK", 0.3)
+    check = locked.edge_agreement(slow, RATIO, 0.0, 105.0, cycles=800)
+    assert check["compared"] < locked.CHECK_LEAST
+    assert check["difference_ps"] is None and check["edge_peak_ps"] is None
