@@ -51,8 +51,9 @@ benches: all
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
 # Doubled wire loads stand in for layout. Every bench with a row runs at every
-# corner with cwire = 0.3 fF, the loop at tt by the specification's two runs;
-# margins then sets its figures beside those of the last signoff run.
+# corner with cwire = 0.3 fF, the loop by the specification's two runs; signoff
+# sim exits non-zero when a row misses there. margins then sets its figures
+# beside those of a signoff run (NOMINAL).
 CORES   ?= $(shell nproc)
 WIRE    := build/wireload
 
@@ -66,8 +67,10 @@ SHORT     := model vco prescaler dtc divider dutycheck slow cp pfd bbpd
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml $(SHORT) --corner $(CROSSINGS) -j $(CORES) --out build/crossings
 
+NOMINAL ?= build/signoff/doura/spec/values.csv
+
 margins:
-	$(PYTHON) doc/margins.py build/signoff/doura/spec/values.csv $(WIRE)/spec/values.csv
+	$(PYTHON) doc/margins.py $(NOMINAL) $(WIRE)/spec/values.csv
 
 loop: all
 	$(PYTHON) benches/loop.py --corner $(C) --out build/loop/$(C)

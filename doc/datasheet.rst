@@ -124,7 +124,7 @@ that the model bench makes before it runs the model
        them; retimer delay from the model bench
    * - dtc
      - 43
-     - 213.8 ps range, 1.684 ps a code; |INL| at most 0.38 LSB and |DNL| at most
+     - 213.8 ps range, 1.684 ps a code; \|INL\| at most 0.38 LSB and \|DNL\| at most
        0.02 LSB at every corner and both temperature ends
      - range and step from the model bench; INL and DNL from hand runs of the dtc bench
    * - pfd
@@ -164,9 +164,10 @@ static phase offset, −1.0 ps at code 2 and vmid by the model.
 5. Results against the specification
 -------------------------------------
 
-The README carries the table of every row and its state. The table below gives the worst
-figure of each transistor row over tt, ss and ff at 0 and 105 °C, from the clean-clone CI
-run of commit e471fd4 (``signoff run signoff/doura.toml``).
+The README carries the table of every row and its state, and section 11 gives every
+row's worst figure and margin with wire loads at 0.15 and 0.3 fF. The table below gives
+the worst figure of each transistor row over tt, ss and ff at 0 and 105 °C, from the
+clean-clone CI run of commit d5771c8 (``signoff run signoff/doura.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -177,15 +178,15 @@ run of commit e471fd4 (``signoff run signoff/doura.toml``).
      - Where
    * - bands_low
      - at most 6.25 GHz
-     - 5.81 GHz
+     - 5.66 GHz
      - ff, 0 °C
    * - bands_high
      - at least 8.0 GHz
-     - 8.89 GHz
+     - 9.76 GHz
      - ss, 105 °C
    * - bands_overlap
      - at least 15 %
-     - 30.2 %
+     - 34.1 %
      - ss, 105 °C
    * - prescaler
      - 0 misses
@@ -197,8 +198,24 @@ run of commit e471fd4 (``signoff run signoff/doura.toml``).
      - ff, 0 °C
    * - power
      - at most 32 mW
-     - 3.10 mW, analog blocks
+     - 3.68 mW, analog blocks
      - tt
+   * - divider_misses, divider_dtc (project rows)
+     - 0
+     - 0
+     - every point
+   * - divider_setup, divider_hold (project rows)
+     - at least 20 ps
+     - 24.8 ps, 30.6 ps
+     - ss, 105 °C; ff, 0 °C
+   * - offset_reach, offset_step, offset_uncovered (project rows)
+     - at least 3; at most 0.5; 0
+     - 3.22; 0.398; 0
+     - tt, 24 seeds
+   * - slow_reach (project row)
+     - at least 1
+     - 2.08
+     - ss, 0 °C
 
 6. Lock and power
 -----------------
@@ -208,11 +225,13 @@ runs at ratio 25.6. It finds the preset band, measures the ring at vmid and vmid
 in that band with its loads, sets vctrl from a parabola through the three points and the
 pump code from their slope by the logic's rule, and measures the DTC's step for G. A
 probe run with vctrl clamped at its preset then times the ring's fb edges, and the
-reference of every later run follows them with fb 10 ps ahead. vctrl stays clamped
+reference of every later run follows them with fb 10 ps ahead. The presets are taken
+twice: the first pass finds the running ring's current onto vfix, and the second takes
+vfix where the held slow path settles with it (section 9). vctrl stays clamped
 through the ring's start and is let go 0.3 ns before the first reference edge. Lock is
 judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
-summing to 128, and |fb − ref| at the PFD within 2 ps. The table gives the figures of the
-clean-clone CI run of commit e471fd4.
+summing to 128, and \|fb − ref\| at the PFD within 2 ps. The table gives the figures of the
+clean-clone CI run of commit d5771c8.
 
 .. list-table::
    :header-rows: 1
@@ -222,49 +241,56 @@ clean-clone CI run of commit e471fd4.
      - ss
      - ff
    * - preset band, pump code, G (codes)
-     - 16, 2, 75.58
-     - 2, 4, 62.91
-     - 42, 2, 81.81
+     - 18, 2, 75.58
+     - 4, 6, 62.91
+     - 41, 1, 81.81
+   * - running ring's current onto vfix at the preset (nA)
+     - 35.2
+     - 21.2
+     - 20.9
    * - run judged for lock
      - whole transistor loop, 0.43 us
      - settling run on the fitted oscillator and divider, 0.43 us
      - as ss
    * - phase error at 0.1, 0.2, 0.3, 0.4 us (ps)
-     - −4.35, −1.54, −1.93, −1.41
-     - −5.24, −2.27, −2.79, −1.23
-     - −6.71, −0.90, −1.87, −2.03
+     - −6.34, −1.47, −0.80, 1.45
+     - −6.27, −2.33, −2.60, −0.70
+     - −7.47, 1.90, 0.85, 0.07
    * - largest and mean error, last 32 cycles (ps)
-     - 3.20, −2.03
-     - 2.86, −1.22
-     - 2.31, −0.90
+     - 1.94, 0.76
+     - 2.53, −0.85
+     - 2.59, 1.39
    * - count misses, last 32 cycles; logic's lock flag
      - 0; 1
      - 0; 1
      - 0; 1
    * - transistor run started in lock: misses in 10 cycles, change of the filter's zero node
      -
-     - 0, −0.073 mV (right sign)
-     - 0, −0.183 mV (right sign)
+     - 0, −0.084 mV (right sign)
+     - 0, −0.131 mV (right sign)
    * - model replay, largest difference in % of the step
-     - 18.2 (whole run)
-     - 8.6 (run started in lock)
-     - 47.4 (run started in lock)
+     - 116.9 (whole run)
+     - 42.1 (run started in lock)
+     - 83.2 (run started in lock)
    * - supply power of the analog blocks, last 32 cycles
-     - 3.10 mW
+     - 3.68 mW
      -
      -
    * - CPU time
-     - 23.6 min (2.76 s a simulated ns in the settling run)
-     - 10.3 min
-     - 10.9 min
+     - 26.5 min (2.95 s a simulated ns in the settling run)
+     - 11.9 min
+     - 15.6 min
 
-Every run locks with the right counts and the logic's lock flag set, and every corner
-misses the 2 ps band by its static offset and the DTC's rounding pattern (Design failures,
-section 8). The settling runs at ss and ff carry the ring's measured current onto vctrl
-(2.3 and 13.1 nA at the preset), which the fitted oscillator lacks. The logic runs in
-Icarus, so its power is not in the figure above and will come from its routed netlist
-once the flow is built. The plot is from a hand run of the bench at tt (``make loop
-C=tt``), whose figures differ from the CI run's by up to 0.5 ps.
+At tt the whole transistor loop meets the lock rule (lock_typical), but the phase error is
+still rising 7.5 ps/µs over the last 32 cycles and the model's replay settles at +8.3
+ps, so the run ends before the loop's static state, and a longer run would likely leave
+the band; this stands open in ``signoff/pending`` (lock_settled). At ss and ff
+the settling runs on the fitted oscillator end 0.5 and 0.6 ps outside it, so
+lock_every_corner stands in ``signoff/pending`` (Design failures, section 8). The model's
+replay does not follow the starved ring (model_agreement, Design failures, section 9).
+The logic runs in Icarus, so its power is not in the figure above and will come from
+its routed netlist once the flow is built. The plot is from a hand run of the bench at
+tt (``make loop C=tt``), whose figures differ from the CI run's by a few tenths of a ps.
 
 .. image:: lock_tt.png
 
@@ -1125,11 +1151,11 @@ The ring's foot has a fixed share on vfix, which the slow path (``circuits/slow.
 drives. While slow_hold is high a diode copy of the foot device presets vfix (about
 0.333 V at 0 °C and 0.315 V at 105 °C at every corner). Released, a transconductor with
 a 2 to 5 nA tail compares vctrl with vmid and integrates into 100 pF, so vctrl is pulled
-back to vmid with a crossover of 1.2 to 2.8 kHz. The control device is slvt, so the ring
+back to vmid with a crossover of 0.94 to 2.58 kHz. The control device is slvt, so the ring
 tunes from the bottom of the vctrl window. The table gives the slow bench's figures
-(schematic, hand runs of ``benches/slow_bench.py`` through signoff, before the control
-device became slvt). Reach is the range in the direction that the die's drift asks over
-the drift at fixed vfix plus half a band step, times 4/3.
+(schematic, ``benches/slow_bench.py`` in the clean-clone CI run of d5771c8). Reach is the
+range in the direction that the die's drift asks over the drift at fixed vfix plus half
+a band step, times 4/3.
 
 .. list-table::
    :header-rows: 1
@@ -1142,47 +1168,47 @@ the drift at fixed vfix plus half a band step, times 4/3.
      - Leakage (nA)
      - K_vdd, held (GHz/V)
    * - ss, 0 °C
-     - 1.93
-     - 1786
-     - 1.38
+     - 2.08
+     - 1465
+     - 0.94
      - 43
      - −0.16
-     - 10.0 (18.6)
+     - 10.9 (18.4)
    * - ss, 105 °C
-     - 8.38
-     - 629
-     - 1.18
+     - 13.2
+     - 456
+     - 0.96
      - 41
      - −0.41
-     - 11.1 (16.8)
+     - 12.0 (17.1)
    * - tt, 0 °C
-     - 2.14
-     - 1655
-     - 1.84
+     - 2.36
+     - 1333
+     - 1.44
      - 58
      - −0.20
-     - 7.6 (15.6)
+     - 8.7 (15.7)
    * - tt, 105 °C
-     - 9.25
-     - 644
-     - 1.70
+     - 13.6
+     - 433
+     - 1.51
      - 55
      - −0.55
-     - 9.3 (15.0)
+     - 10.0 (15.0)
    * - ff, 0 °C
-     - 2.64
-     - 1300
-     - 2.84
+     - 3.04
+     - 993
+     - 2.43
      - 80
-     - −0.25
-     - 5.9 (13.3)
+     - −0.26
+     - 7.0 (13.4)
    * - ff, 105 °C
-     - 12.5
-     - 460
-     - 2.74
+     - 22.9
+     - 254
+     - 2.58
      - 75
      - −0.74
-     - 7.7 (13.1)
+     - 8.4 (13.2)
 
 The last column is the ring's supply sensitivity at 8.0 GHz with vfix in place, released
 and (in parentheses) held, where the preset follows vdd. The leakage column is the slow
@@ -1341,10 +1367,38 @@ case is listed in ``signoff/pending`` under crossings; none is mended in this re
 The loop bench was not run at the crossings: it is the longest run, and its rows are
 judged at the specification's three corners.
 
-11. Limits of this release
+11. Margins with doubled wire loads
+-----------------------------------
+
+Nothing analog is drawn, so wire loads stand in for layout: every net of the benches
+carries cwire, 0.15 fF in CI, and ``make wireload`` reruns every bench with a row and
+the model, whose parameters it measures again from the wire-loaded blocks, with cwire =
+0.3 fF at every corner; the loop runs the specification's two runs at every corner
+there. The table gives each row's worst figure and its margin to the limit at both
+loads: at 0.15 fF from the clean-clone CI run of d5771c8, at 0.3 fF from ``make
+wireload`` on the same commit (schematic and model; no extracted layout). It is made by
+``make margins NOMINAL=<values.csv of the CI run>`` and included from
+``doc/margins.rst``. A row with no value gave none in that run.
+
+.. include:: margins.rst
+
+Doubling the wire loads moves most rows by little. It costs the divider's retimer its
+setup margin at ss and 105 °C (24.8 ps to 4.7 ps beyond the flop's own, against 20 ps),
+where the plan's edge select would then be needed, and the sampler trim's reach (3.22 to
+2.82 sigma). The loop's lock at tt with doubled wire loads is shown by the
+specification's two runs: the transistor run started in lock keeps every count right for
+10 cycles and corrects with the right sign, and the settling run on the fitted
+oscillator ends at 2.54 ps largest and 1.30 ps mean over its last 32 cycles, so the
+2 ps band is missed there as at ss and ff with 0.15 fF. power, lock_typical and
+logic_bench have no value at 0.3 fF: the loop runs the two runs there, and the logic
+bench has no wire loads. These moves are listed under wireload in
+``signoff/pending``.
+
+12. Limits of this release
 --------------------------
 
-The rows below are not met and stand in ``signoff/pending``, each with its best figure.
+The rows below are not met and stand in ``signoff/pending``, each with its best figure
+from the CI run of d5771c8.
 
 .. list-table::
    :header-rows: 1
@@ -1352,20 +1406,32 @@ The rows below are not met and stand in ``signoff/pending``, each with its best 
    * - Row
      - Figure
      - Cause
-   * - lock_typical, lock_every_corner
-     - 3.20 ps (tt), 2.86 ps (ss), 2.31 ps (ff) against 2 ps
-     - static offset of the PFD and pump and of the ring's current onto vctrl, with
-       the DTC's rounding pattern (Design failures, section 8)
+   * - heating, heating_counts, heating_bandwidth_low and _high, heating_phase_margin
+     - 1600 ps and 2 count errors at every corner; the loop figures undecided
+     - the running ring's current onto vfix, up to 14 times what the released slow path
+       carries (Design failures, section 15); a design fault of this release
+   * - lock_time, dtc_gain
+     - 15.2 µs and 10.5 % at ss
+     - as the heating rows: at ss vfix drifts through calibration
+   * - lock_every_corner
+     - 2.53 ps (ss) and 2.59 ps (ff) against 2 ps; tt met at 1.94 ps
+     - static offset of the PFD and pump with the DTC's rounding pattern (Design
+       failures, section 8)
    * - model_agreement
-     - 47.4 % at ff
-     - the transistors take back the step at half the model's rate at ff (Design
-       failures, section 9)
+     - 116.9 % at tt
+     - the model's replay does not follow the starved ring (Design failures, section 9)
    * - bandwidth_low
      - 1.74 MHz at ss
      - K_vco spread over the vctrl range that acquisition can leave at ss (Design
        failures, section 7)
+   * - slow_crossover
+     - 2.58 kHz at ff and 105 °C against 2
+     - the transconductor's tail follows a V/R reference that spreads over corners
+   * - duty, duty_mismatch
+     - no bench in CI; 0.13 to 0.31 % in hand runs
+     - the closed run costs 10 to 19 CPU minutes a point (Design failures, section 12)
 
-The duty rows, the heating rows, the slow path's crossover at ff and the bandwidth rows
-stand in ``signoff/pending`` with their best figures and causes. The OpenROAD flow of
-the logic and its layout fault are not built yet. No figure here is from an extracted
-layout.
+The 10 mV supply step loses lock on this design, because the released slow path cannot
+hold vfix (section 9). The corner crossings' misses of section 10 are listed under
+crossings in ``signoff/pending``. The OpenROAD flow of the logic and its layout fault
+are not built yet. No figure here is from an extracted layout.

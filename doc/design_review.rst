@@ -109,11 +109,13 @@ built yet says so, and that part stands in ``signoff/pending``.
        band's window may not hold the drift.
      - Serious
      - A hand run of the vco deck at ss showed the case: band 4 at 0 C gives 8.0 GHz
-       with 310 MHz to spare, and the ring falls 681 MHz by 105 C. Closed by the slow
-       path on vfix (section 5, P1 and P2): its reach is 2.08 or more of the drift plus
-       half a band step at every corner and end (CI run of 5512f98).
+       with 310 MHz to spare, and the ring falls 681 MHz by 105 C. The slow path on
+       vfix (section 5, P1 and P2) has the range: its reach is 2.08 or more of the drift
+       plus half a band step at every corner and end (CI run of d5771c8). Not closed:
+       released, the path cannot carry the running ring's current onto vfix (P11), so
+       the heating runs lose lock; listed.
      - slow_reach and slow_crossover (slow bench); the model's heating runs
-       (heating_counts met; heating and the heating bandwidth rows unmet, listed in
+       (heating and heating_counts unmet, the heating loop rows without a value, listed in
        ``signoff/pending``).
    * - S2
      - At a ratio near an integer (25.001) the residue repeats inside the loop bandwidth
@@ -260,7 +262,7 @@ and the offset bench, and stand in ``signoff/pending``.
      - Serious
      - The hold is released before the ring starts (a fast logic clock for the first
        40 cycles, and the wrapper keeps the reset hold off the pump); a 10 ps step; lock
-       over the last 32 cycles with every count right and |error| within 2 ps.
+       over the last 32 cycles with every count right and \|error\| within 2 ps.
      - The loop bench at tt: ``start_vctrl_error_mv`` and the lock figures, and
        ``step_error_pct`` at every corner.
    * - L3

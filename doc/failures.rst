@@ -292,8 +292,8 @@ on the way, all in hand runs at tt.
      - The varactor bank's charge returns through its code lines while the ramp rises,
        and the MSB line bounced.
      - Each line has its own two-inverter driver sized to a third of its varactor's
-       fins, so every line has the same time constant (DTC bench: |DNL| within 0.02
-       and |INL| within 0.38 LSB, every corner and both temperature ends, hand runs).
+       fins, so every line has the same time constant (DTC bench: \|DNL\| within 0.02
+       and \|INL\| within 0.38 LSB, every corner and both temperature ends, hand runs).
    * - The model settled the transistor run's phase step to +2 ps where the transistors
        sat at −2 ps, and more slowly.
      - The model took the pump's plateau current and no current onto vctrl. The
@@ -576,7 +576,12 @@ vfix at that point, tracked the drift for the whole run.
 
 The loop bench now takes its presets twice: once at the preset cell's point, which finds
 the ring's current onto vfix (35 nA at tt), then again with vfix where the held path
-settles with that current (an operating point of the whole slow block). The model
+settles with that current (an operating point of the whole slow block). In the CI run
+of d5771c8 the bench at tt then met the lock rule (1.94 ps largest, 0.76 ps mean over the
+last 32 cycles), but the phase error was still rising 7.5 ps/µs at the run's end and the
+model's replay settles at +8.3 ps, so this stands open as lock_settled. The current is
+taken at the first pass's band and vctrl (17, 0.318 V) and the second pass moved them
+(18, 0.385 V); whether vfix still moves in the run was not checked. The model
 bench now takes the slow path's ring current (slow_leak) from the running ring at both
 temperature ends, in the heating runs' band at vmid and the preset: 4.2 nA at 0 °C and
 33 nA at 105 °C at tt, against the transconductor's 2 to 5 nA tail.
