@@ -141,7 +141,9 @@ built yet says so, and that part stands in ``signoff/pending``.
        36 ps of hold at tt, ss and ff from 6.25 to 8.0 GHz at 25 C. No edge select yet.
      - The divider bench's retimer margins at every corner and both temperature ends
        up to the search's fastest band (divider_setup, divider_hold): at least 24.8 ps
-       beyond the flop's own, so no edge select (section 5, P3).
+       beyond the flop's own in the CI run of d5771c8, so no edge select (section 5,
+       P3). With wire loads doubled the setup margin at ss and 105 C falls to 4.7 ps,
+       where the edge select would be needed; listed under wireload.
    * - S5
      - K and M written one at a time and reduced at once make some ratios unreachable.
      - Serious

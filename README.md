@@ -89,7 +89,10 @@ figures differ from the CI run's by a few tenths of a ps (1.73 against 1.94 ps).
 A clean clone of commit d5771c8 with an empty HOME ran `.ci/run` to SIGNOFF OPEN (exit
 0) in 36.9 minutes on 8 cores, using 170.8 CPU minutes (10171 s user and 79 s system),
 within the plan's 210 CPU minutes in all; a 2-core machine needs about 90 minutes.
-signoff's spec check took 1796 s and its faults 351 s. The table gives each bench's CPU
+signoff's spec check took 1796 s and its faults 351 s; another bench ran beside it on
+the machine. A second clean-clone run, of 02c9bce (documents only changed), with the
+machine otherwise idle, printed the same figures in 31.3 minutes and 152.5 CPU minutes
+(9084 s user, 66 s system). The table gives each bench's CPU
 time in that run, as the bench printed it or, for the decks, as the wall time of each
 one-thread run read from its run folder.
 
