@@ -1095,24 +1095,17 @@ def slow_deck(setup, vmid):
     """The slow block released, vctrl and vfix on sources, at both temperature ends.
 
     vmid comes from the bias cell, as in the top. A held copy gives the
-    preset at the corner's temperature, and a ring on its own vfix source
-    at the preset gives the current that its gate draws, at its operating
-    point with every phase mid-rail. The ring's mean current while it runs
-    was tried in the tuning run and rode on the foot's settling after each
-    vctrl step (tens of nA), so the operating point is used.
+    preset at the corner's temperature. The ring's current onto vfix is
+    taken from the running ring (running_ring_leak): with the ring stopped
+    at an operating point it is tenths of a nA, running it is tens of nA.
     """
     vdd = setup.vdd
     low, high = vmid - SLOW_SWEEP, vmid + SLOW_SWEEP
-    lines = ["op", "let preset = v(vfix_held)", 'echo "slow_preset = $&preset"',
-             "alter vfr dc = $&preset", "destroy all"]
+    lines = ["op", "let preset = v(vfix_held)", 'echo "slow_preset = $&preset"', "destroy all"]
     for index, temp in enumerate(SLOW_TEMPS):
         lines += [f"option temp={temp:g}",
                   f"dc vctl {low:.6f} {high:.6f} 1m",
                   f"wrdata slow_gm_{index}.txt i(vfx)",
-                  "destroy all",
-                  "op",
-                  "let leak = i(vfr)",
-                  f'echo "ring_gate_{index} = $&leak"',
                   "destroy all"]
     lines += [f"option temp={setup.temp:g}"]
     for name, shift in (("up", SLOW_DRIVE), ("down", -SLOW_DRIVE)):
@@ -1120,9 +1113,7 @@ def slow_deck(setup, vmid):
                   f"dc vfx 0 {vdd:.4f} {SLOW_STEP:g}",
                   f"wrdata slow_{name}.txt i(vfx)",
                   "destroy all"]
-    # The ring's operating point at ff and 105 C needs gmin stepping
     return setup.head("slow path transconductance, limits and preset", top=False) + f"""
-.option gmin=1e-10
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vmid:.6f}
 vfx vfix 0 {vdd / 2:.6f}
@@ -1132,10 +1123,7 @@ vfx vfix 0 {vdd / 2:.6f}
 {driven("hold_low", 0)}
 {instance(setup, "xheld", "slow", hold="hold_high", vfix="vfix_held", vmid="vmid")}
 {driven("hold_high", vdd)}
-vfr vfix_ring 0 {vdd / 2:.6f}
-{instance(setup, "xring", "vco", vfix="vfix_ring", p0="ph0", p1="ph1", p2="ph2")}
-{word("band", 0, 6, vdd)}
-{wires("ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi", "vfix_held", "ph0", "ph1", "ph2")}
+{wires("ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi", "vfix_held")}
 """ + control(*lines)
 
 
@@ -1183,8 +1171,7 @@ def slow_path(setup, vmid):
             raise BenchError(f"slow path: driven {name}, the output pushes vfix the wrong way")
         limits[name] = output_limit(sweep, current, SLOW_SHARE * middle, rising)
     found.update(slow_vfix_low=limits["down"], slow_vfix_high=limits["up"],
-                 slow_preset=spice.printed(text, "slow_preset"),
-                 slow_leak=[spice.printed(text, f"ring_gate_{index}") for index in range(len(SLOW_TEMPS))])
+                 slow_preset=spice.printed(text, "slow_preset"))
     if not found["slow_vfix_low"] < found["slow_preset"] < found["slow_vfix_high"]:
         raise BenchError(f"slow path: preset {found['slow_preset']:.4f} V outside its limits "
                          f"{found['slow_vfix_low']:.4f} to {found['slow_vfix_high']:.4f} V")
@@ -1325,13 +1312,13 @@ def ring_heat(setup, params):
 
 
 def running_ring_leak(setup, params):
-    """The running ring's current onto vfix at both temperature ends.
+    """The running ring's current onto vfix at both temperature ends (the model's slow_leak).
 
-    The slow path's deck takes the ring's gate current at an operating point,
-    with the ring stopped (tenths of a nA). Running, the foot swings above
-    the fixed device's gate and its gate current is tens of nA into vfix
-    (about 30 nA at tt), which the slow path must carry in lock. It is taken
-    in the heating runs' band at vmid and the preset.
+    With the ring stopped at an operating point it is tenths of a nA; running,
+    it is tens of nA into vfix (4 nA at 0 C and 33 nA at 105 C at tt; steady
+    over 3 ns windows from 5 to 18 ns in a hand run at tt at one vctrl), which the slow
+    path must carry in lock. It is taken in the heating runs' band at vmid
+    and the preset.
     """
     vmid = params["hold_levels"][2]
     found = [ring_currents(setup, params["ring_band"], vmid, temp)["vfix"] for temp in SLOW_TEMPS]

@@ -438,9 +438,7 @@ def ramp_error(params, band, temperature=None):
 CHECK_CYCLES = 3000
 CHECK_KICK   = 5e-3      # filter off its rest at the start, V
 CHECK_RAMP   = 100e-6    # the whole temperature range in this time
-
-
-CHECK_LEAST = 100    # cycles the cycle loop must run before it slips for the check to count
+CHECK_LEAST  = 100       # cycles the cycle loop must run before a slip for the check to count
 
 
 def edge_agreement(params, ratio, start, end, cycles=CHECK_CYCLES):
