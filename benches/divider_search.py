@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model.accumulator import G_ONE, gain_word  # noqa: E402
 from model.params import BANDS, DTC_CODES, CornerParams  # noqa: E402
 
 CORNER_FOLDER = ROOT / "model" / "corners"
@@ -17,8 +18,8 @@ RATIO_LOW = 20.0
 RATIO_HIGH = 25.6
 RATIO_STEP = 1 / 1000
 
-# The logic's DTC codes: G starts at G0 (76.0 codes, the register's reset)
-# through band search, and in lock G is about one VCO period over the LSB,
+# The logic's DTC codes: G starts at G0 (76.0 codes, RESET_G of
+# rtl/doura_ctrl.sv) through band search, and in lock G is about one VCO period over the LSB,
 # largest at the lowest ratio. A tenth more covers the LSB's move between
 # the corner file's temperature and 0 C.
 G0_CODES = 76
@@ -80,8 +81,7 @@ def fastest(params, grid=None):
 
 def code_top(params):
     """Largest DTC code that the logic writes at this corner."""
-    period = 1 / (RATIO_LOW * params.f_ref)
-    in_lock = math.ceil(LSB_SPREAD * period / params.dtc_lsb())
+    in_lock = math.ceil(LSB_SPREAD * gain_word(params, RATIO_LOW * params.f_ref) / G_ONE)
     return min(DTC_CODES - 1, max(G0_CODES, in_lock))
 
 
