@@ -4,8 +4,14 @@
 
 from math import gcd
 
-CODE_MAX = 127
-G_ONE    = 256          # G is held in 7.8 fixed point
+CODE_MAX   = 127
+G_ONE      = 256        # G is held in 7.8 fixed point
+PHASE_BITS = 16         # a / M as the logic holds it
+
+
+def phase_word(residue, m):
+    """The residue over M in 0.16 fixed point, rounded down."""
+    return (residue << PHASE_BITS) // m
 
 
 class Accumulator:
@@ -26,7 +32,7 @@ class Accumulator:
         residue = self.residue
         carry = residue + self.k >= self.m
         count = self.n_int + carry
-        code = min(CODE_MAX, (self.g_word * residue + 128 * self.m) // (G_ONE * self.m))
+        code = min(CODE_MAX, (self.g_word * phase_word(residue, self.m) + (1 << 23)) >> 24)
         self.residue = residue + self.k - (self.m if carry else 0)
         return count, code
 

@@ -142,25 +142,14 @@ module doura_ctrl (
             if (value[i]) trailing_zeros = 4'(i);
     endfunction
 
-    // round(g * a / m) with g in 7.8 fixed point, saturated to 7 bits.
-    // The quotient never exceeds 128, so eight restoring steps are enough.
+    // round(g * f) with g in 7.8 fixed point and f = a / m in 0.16,
+    // saturated to 7 bits. The product never exceeds 128 codes.
     function automatic logic [6:0] dtc_code(input logic [14:0] g_word,
-                                            input logic [9:0]  residue,
-                                            input logic [9:0]  modulus);
-        logic [25:0] remainder;
-        logic [25:0] divisor;
-        logic [7:0]  quotient;
+                                            input logic [15:0] fraction);
+        logic [31:0] product;
 
-        remainder = 26'(g_word) * 26'(residue) + (26'(modulus) << 7);
-        quotient  = 8'd0;
-        for (int i = 7; i >= 0; i--) begin
-            divisor = (26'(modulus) << 8) << i;
-            if (remainder >= divisor) begin
-                remainder   = remainder - divisor;
-                quotient[i] = 1'b1;
-            end
-        end
-        dtc_code = (quotient > 8'd127) ? 7'd127 : quotient[6:0];
+        product  = 32'(g_word) * 32'(fraction) + 32'h0080_0000;
+        dtc_code = product[31] ? 7'd127 : product[30:24];
     endfunction
 
     function automatic logic [15:0] gray_to_binary(input logic [15:0] gray);
@@ -250,7 +239,8 @@ module doura_ctrl (
     typedef enum logic [1:0] {
         COMMIT_IDLE,
         COMMIT_GCD,
-        COMMIT_DIVIDE
+        COMMIT_DIVIDE,
+        COMMIT_FRACTION
     } commit_state_t;
 
     commit_state_t commit_state;
@@ -258,6 +248,8 @@ module doura_ctrl (
     logic          ratio_error;
     logic [4:0]    run_nint;
     logic [9:0]    run_k, run_m;
+    logic [15:0]   run_fraction;
+    logic [9:0]    run_rest;
     logic [4:0]    work_nint;
     logic [9:0]    work_k, work_m;
     logic [9:0]    gcd_u, gcd_v;
@@ -266,6 +258,10 @@ module doura_ctrl (
     logic [9:0]    quotient_k, quotient_m;
     logic [10:0]   remainder_k, remainder_m;
     logic [3:0]    divide_bit;
+    logic [15:0]   fraction;
+    logic [9:0]    fraction_rest;
+    logic [3:0]    fraction_digit;
+    logic [9:0]    fraction_next;
     logic          ratio_refused;
     logic          publish;
 
@@ -283,6 +279,18 @@ module doura_ctrl (
     assign next_remainder_k = {remainder_k[9:0], work_k[divide_bit]};
     assign next_remainder_m = {remainder_m[9:0], work_m[divide_bit]};
 
+    // Four restoring steps of K / M a cycle
+    always_comb begin
+        logic [10:0] doubled;
+
+        fraction_next = fraction_rest;
+        for (int i = 3; i >= 0; i--) begin
+            doubled = {fraction_next, 1'b0};
+            fraction_digit[i] = doubled >= 11'(work_m);
+            fraction_next     = fraction_digit[i] ? 10'(doubled - 11'(work_m)) : doubled[9:0];
+        end
+    end
+
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             commit_state   <= COMMIT_IDLE;
@@ -291,6 +299,8 @@ module doura_ctrl (
             run_nint       <= RESET_NINT[4:0];
             run_k          <= RESET_K[9:0];
             run_m          <= RESET_M[9:0];
+            run_fraction   <= '0;
+            run_rest       <= '0;
             work_nint      <= '0;
             work_k         <= '0;
             work_m         <= '0;
@@ -303,6 +313,8 @@ module doura_ctrl (
             remainder_k    <= '0;
             remainder_m    <= '0;
             divide_bit     <= '0;
+            fraction       <= '0;
+            fraction_rest  <= '0;
             publish        <= 1'b0;
         end else begin
             publish <= 1'b0;
@@ -316,11 +328,13 @@ module doura_ctrl (
                         if (ratio_refused) begin
                             ratio_error <= 1'b1;
                         end else if (stage_k == 16'd0) begin
-                            ratio_error <= 1'b0;
-                            run_nint    <= stage_nint[4:0];
-                            run_k       <= 10'd0;
-                            run_m       <= 10'd1;
-                            publish     <= 1'b1;
+                            ratio_error  <= 1'b0;
+                            run_nint     <= stage_nint[4:0];
+                            run_k        <= 10'd0;
+                            run_m        <= 10'd1;
+                            run_fraction <= 16'd0;
+                            run_rest     <= 10'd0;
+                            publish      <= 1'b1;
                         end else begin
                             work_nint    <= stage_nint[4:0];
                             work_k       <= stage_k[9:0];
@@ -337,12 +351,10 @@ module doura_ctrl (
                 // Binary gcd on odd operands, one subtraction a cycle
                 COMMIT_GCD:
                     if (gcd_u == gcd_v && gcd_u == 10'd1 && gcd_shift == 4'd0) begin
-                        ratio_error  <= 1'b0;
-                        run_nint     <= work_nint;
-                        run_k        <= work_k;
-                        run_m        <= work_m;
-                        publish      <= 1'b1;
-                        commit_state <= COMMIT_IDLE;
+                        fraction      <= '0;
+                        fraction_rest <= work_k;
+                        divide_bit    <= 4'd3;
+                        commit_state  <= COMMIT_FRACTION;
                     end else if (gcd_u == gcd_v) begin
                         divisor      <= gcd_u << gcd_shift;
                         quotient_k   <= '0;
@@ -373,10 +385,30 @@ module doura_ctrl (
                     end
 
                     if (divide_bit == 4'd0) begin
+                        work_k        <= (next_remainder_k >= 11'(divisor)) ? quotient_k | 10'd1 : quotient_k;
+                        work_m        <= (next_remainder_m >= 11'(divisor)) ? quotient_m | 10'd1 : quotient_m;
+                        fraction      <= '0;
+                        fraction_rest <= (next_remainder_k >= 11'(divisor)) ? quotient_k | 10'd1 : quotient_k;
+                        divide_bit    <= 4'd3;
+                        commit_state  <= COMMIT_FRACTION;
+                    end else begin
+                        divide_bit <= divide_bit - 4'd1;
+                    end
+                end
+
+                // K / M as a 0.16 binary fraction and its remainder, so that
+                // div_clk needs no division
+                COMMIT_FRACTION: begin
+                    fraction      <= {fraction[11:0], fraction_digit};
+                    fraction_rest <= fraction_next;
+
+                    if (divide_bit == 4'd0) begin
                         ratio_error  <= 1'b0;
                         run_nint     <= work_nint;
-                        run_k        <= (next_remainder_k >= 11'(divisor)) ? quotient_k | 10'd1 : quotient_k;
-                        run_m        <= (next_remainder_m >= 11'(divisor)) ? quotient_m | 10'd1 : quotient_m;
+                        run_k        <= work_k;
+                        run_m        <= work_m;
+                        run_fraction <= {fraction[11:0], fraction_digit};
+                        run_rest     <= fraction_next;
                         publish      <= 1'b1;
                         commit_state <= COMMIT_IDLE;
                     end else begin
@@ -409,6 +441,8 @@ module doura_ctrl (
     logic        transfer_busy;
     logic [4:0]  bundle_nint;
     logic [9:0]  bundle_k, bundle_m;
+    logic [15:0] bundle_fraction;
+    logic [9:0]  bundle_rest;
     logic [14:0] bundle_g;
     logic        bundle_load_g;
 
@@ -422,6 +456,8 @@ module doura_ctrl (
             bundle_nint      <= RESET_NINT[4:0];
             bundle_k         <= RESET_K[9:0];
             bundle_m         <= RESET_M[9:0];
+            bundle_fraction  <= '0;
+            bundle_rest      <= '0;
             bundle_g         <= RESET_G;
             bundle_load_g    <= 1'b0;
         end else begin
@@ -429,6 +465,8 @@ module doura_ctrl (
                 bundle_nint      <= run_nint;
                 bundle_k         <= run_k;
                 bundle_m         <= run_m;
+                bundle_fraction  <= run_fraction;
+                bundle_rest      <= run_rest;
                 bundle_g         <= preset_g;
                 bundle_load_g    <= transfer_with_g;
                 transfer_request <= ~transfer_request;
@@ -480,11 +518,20 @@ module doura_ctrl (
     logic        div_load;
     logic [4:0]  div_nint;
     logic [9:0]  div_k, div_m;
+    logic [15:0] div_fraction;
+    logic [9:0]  div_rest;
     logic [14:0] div_g;
     logic [9:0]  residue;
     logic [10:0] residue_sum;
     logic        carry;
     logic [4:0]  modulus_n;
+
+    // The residue over M as a 0.16 fraction, floor(a 2^16 / M), kept exact
+    // by its own remainder and wrapping with the residue's carry
+    logic [15:0] phase;
+    logic [9:0]  phase_rest;
+    logic [10:0] phase_rest_sum;
+    logic        phase_carry;
 
     logic        ratio_load;
 
@@ -494,6 +541,9 @@ module doura_ctrl (
     assign residue_sum = 11'(residue) + 11'(div_k);
     assign carry       = residue_sum >= 11'(div_m);
     assign modulus_n   = div_nint + 5'(carry);
+
+    assign phase_rest_sum = 11'(phase_rest) + 11'(div_rest);
+    assign phase_carry    = phase_rest_sum >= 11'(div_m);
 
     // Pattern: counts N_c - 1 and N_c + 1 alternate with the residue held at
     // zero, and the edge that closes N_c - 1 carries the dithered G.
@@ -532,7 +582,7 @@ module doura_ctrl (
             next_eligible = 1'b1;
         end else begin
             next_count    = modulus_n;
-            next_code     = dtc_code(div_g, residue, div_m);
+            next_code     = dtc_code(div_g, phase);
             next_up       = {residue, 1'b0} > 11'(div_m) - 11'd1;
             next_eligible = !div_near && ({residue, 1'b0} != 11'(div_m) - 11'd1);
         end
@@ -550,7 +600,11 @@ module doura_ctrl (
             div_nint       <= RESET_NINT[4:0];
             div_k          <= RESET_K[9:0];
             div_m          <= RESET_M[9:0];
+            div_fraction   <= '0;
+            div_rest       <= '0;
             residue        <= '0;
+            phase          <= '0;
+            phase_rest     <= '0;
             p              <= 4'(RESET_NINT / 3);
             s              <= 2'(RESET_NINT % 3);
             code           <= '0;
@@ -577,7 +631,11 @@ module doura_ctrl (
                 div_nint       <= bundle_nint;
                 div_k          <= bundle_k;
                 div_m          <= bundle_m;
+                div_fraction   <= bundle_fraction;
+                div_rest       <= bundle_rest;
                 residue        <= '0;
+                phase          <= '0;
+                phase_rest     <= '0;
                 pattern_active <= 1'b0;
                 pattern_low    <= 1'b0;
                 dither         <= '0;
@@ -597,6 +655,9 @@ module doura_ctrl (
                 end else begin
                     pattern_active <= 1'b0;
                     residue        <= carry ? 10'(residue_sum - 11'(div_m)) : residue_sum[9:0];
+                    phase          <= phase + div_fraction + 16'(phase_carry);
+                    phase_rest     <= phase_carry ? 10'(phase_rest_sum - 11'(div_m))
+                                                  : phase_rest_sum[9:0];
                 end
             end
         end

@@ -49,7 +49,8 @@ RESET_READS = {NINT: 20, K: 0, M: 1, COMMIT: 0, BAND: 32, ICP: 3, G: G_76, BBTRI
                WINDOW: 256, HOLD: 0b110, MODE: 0x4200, STATUS: 0, TARGET: 100, KVCO: 0,
                COUNT: 0, MEASURE: 0}
 
-# round(76 a / 5) from a cleared accumulator at 25 + 3/5, as (P, S, code)
+# round(76 a / 5) from a cleared accumulator at 25 + 3/5, as (P, S, code);
+# a / 5 is held in 0.16 fixed point, which moves none of these codes
 SEQUENCE_25_6 = [(8, 1, 0), (8, 2, 46), (8, 1, 15), (8, 2, 61), (8, 2, 30)]
 
 
@@ -245,7 +246,7 @@ def reference_sequence(n_int, k, m, g_raw, count):
     residue = 0
     sequence = []
     for _ in range(count):
-        code = min(127, (g_raw * residue + 128 * m) // (256 * m))
+        code = min(127, (g_raw * ((residue << 16) // m) + (1 << 23)) >> 24)
         n = n_int + (residue + k >= m)
         sequence.append((n // 3, n % 3, code))
         residue = (residue + k) % m
@@ -752,7 +753,8 @@ async def window_steps_band_then_restarts_search(dut):
                 raise AssertionError("hold word %d not seen in settling" % wanted)
         steps.append(dut.band.value.to_unsigned())
         assert steps[-1] == expected
-    await wait_state(dut, CENTRE, 400)
+    # the step can land anywhere in a window, so settling may take two
+    await wait_state(dut, CENTRE, 600)
     assert dut.band.value.to_unsigned() == 18
 
     # always flagged: two steps, then a new search, and after two searches search_fail
