@@ -10,7 +10,7 @@ C       ?= tt
 BENCHES := loop model vco prescaler dtc divider slow offset_mc
 
 .PHONY: all venv rtl test pytest signoff bench benches wireload loop loop-behavioural \
-        behavioural lock corners plots crossings margins supply clean
+        behavioural lock corners plots crossings margins supply flow clean
 
 # ----------------------------------------------------------------- build
 all: venv rtl
@@ -96,8 +96,20 @@ corners: all
 	  $(PYTHON) benches/model_bench.py --corner $$corner --out build/model/$$corner \
 	    --write model/corners/$$corner.json || exit 1; done
 
+# The logic through the kit's stock OpenROAD flow into build/flow, then its
+# slack at both corners, routing violations, power, area and cells
+flow: all
+	$(PYTHON) benches/flow_bench.py
+
+# The datasheet's plots from run folders that must exist: the vco bench at each
+# corner (signoff sim $(CONFIG) vco --corner C --out build/docs/vco_C), the loop
+# bench at tt (signoff sim $(CONFIG) loop --corner tt --out build/loop_ci_tt),
+# the model bench at tt (build/model/tt, as make corners writes it), make lock,
+# make supply and make flow. A missing folder stops it with an error.
 plots: all
 	$(PYTHON) doc/plots.py
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} doc/layout_png.py build/flow/run/results/asap7/doura_ctrl/base/6_final.gds \
+	  doc/logic_layout.png
 
 clean:
 	rm -rf build
