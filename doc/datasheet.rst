@@ -4,40 +4,144 @@ Doura datasheet
 1. Description
 --------------
 
-Doura is a fractional-N clock generator with a duty-cycle corrector for ASAP7 at 0.7 V
-±5 % and a junction temperature of 0 to 105 °C. It makes 6.25 to 8.0 GHz from a
-312.5 MHz reference at ratios of 20.0 to 25.6. A three-stage ring oscillator with a
-six-bit band bank is locked by a charge-pump loop. A 7-bit DTC on the retimed divider
-output delays each edge by the accumulator's residue, so the PFD sees no fractional
-ramp. This release is a first cut. Every analog block exists as transistors, and the
-loop holds the right counts with the logic's lock flag set at every corner, though its
-static offset keeps it outside the 2 ps lock band (section 6). The loop control logic (sequencer, band search, LMS and sampler
-centring) and the loop model are built. The duty-cycle control logic, the slow tuning
-path, the offset mismatch bench, the whole-divider bench and the OpenROAD flow are not.
+Doura is a fractional-N clock generator with a duty-cycle corrector, delivered as
+pre-layout IP on the ASAP7 predictive FinFET kit at 0.7 V ±5 % and a junction
+temperature of 0 to 105 °C. It makes the 6.25 to 8.0 GHz forwarded clock of a
+die-to-die link from a 312.5 MHz reference, at ratios from 20.0 to 25.6.
 
-The figures of sections 4 to 6 are from the schematic, which means the transistor
-netlists in ``circuits/`` with the estimated wire load of 0.15 fF on every net and ideal
-resistors and capacitors with ±20 % spread over corners. The loop model of section 8
-takes its parameters from transistor runs of the same schematic, and the logic bench of
-section 7 runs on that model. None is from an extracted layout.
+A three-stage ring oscillator with a six-bit band bank is locked by a charge-pump loop,
+and a slow second path on the ring's vfix input holds vctrl near the middle of its
+window while the die heats or cools. A 7-bit DTC on the retimed divider output delays
+each divided edge by the accumulator's residue, so the PFD sees no fractional ramp. The
+logic calibrates the DTC gain by a sign-sign LMS on a bang-bang sampler, and a second
+loop on the same sampler centres its threshold with a delay trim on its ref input. The
+logic also runs the start-up (band search, the K_vco count that sets the pump code,
+settling, centring, calibration and lock detection) and the duty-cycle corrector, which
+sets the output buffer's trim from an averaging detector and a clocked comparator. The
+block diagram is shown below.
+
+.. code-block:: text
+
+   ref ─┬──────────────────────► PFD ─► CP ─► LPF ──vctrl──┬──► VCO ─► vcobuf ─┬─► outbuf ─► clk_out
+        │                         ▲           hold ┘        │    ▲ ▲ band       │      ▲ trim  │
+        │                         │                 vwin ◄──┤    │ vfix         │   dcccmp ◄ dccdet
+        │                         │                 slow ◄──┘────┘              │
+        └─► BBPD (ref trim) ◄─────┤ fb                                          │
+             │ early             DTC ◄─ retime ◄─ pcounter ◄─ scounter ◄─ prescaler ÷3/4
+             ▼                    ▲ code  ▲ vco   ▲ P          ▲ S, mc
+           logic: sequencer, band search, accumulator, LMS, centring, lock detect, DCC, registers
+
+This release is a first cut. Every analog block exists as transistors and none is
+drawn. The logic is ``doura_ctrl`` with its DCC sequence ``doura_dcc``, and it runs in
+Icarus in every bench that needs it. The rows that are not met and the parts that are
+not built stand in the pending list, section 14.
+
+Every figure names its run and its source. The schematic is the transistor netlists in
+``circuits/`` with an estimated wire load of 0.15 fF on every net and ideal resistors
+and capacitors with ±20 % spread over corners. The model is the loop model of section
+12.3, whose parameters come from transistor runs of the same schematic at the same
+corner in the same run. The routed netlist is the logic after the kit's OpenROAD flow
+in the flow bench. No figure comes from an extracted layout. Most figures come from the
+clean-clone CI run of commit d5771c8 (``signoff run signoff/doura.toml``), written "CI
+d5771c8" in the tables. The changes made since then (the ring's current onto vfix taken
+from the running ring, regenerated corner files, the divider search's in-lock code and
+the DTC code of section 2) have had no CI run yet.
 
 2. Frequency plan
 -----------------
 
-The output is ``(N_int + K/M) · f_ref``. The first-order accumulator gives
-``N[n] = N_int + carry[n]``, split as ``N = 3P + S`` with P of 6 to 8 and S of 0 to 2. At
-25.6 the ratio is 25 + 3/5 and N toggles between 25 and 26. The DTC code for the edge
-that closes count n is ``round(G · a[n+1] / M)``, written on the falling edge of div_clk,
-where G is the DTC gain in codes per VCO period.
+The output frequency is set by an integer part and a fraction K/M, where M is the
+programmable modulus of a first-order accumulator:
 
-3. Analog ports
----------------
+.. code-block:: text
 
-The analog top is ``doura`` in ``circuits/doura.sp``. Its ports are listed below. Control
-words come from the logic at 0 or vdd.
+   f_out = (N_int + K/M) · f_ref       20.0 ≤ N_int + K/M ≤ 25.6,  0 ≤ K < M ≤ 1023
+   a[n+1] = (a[n] + K) mod M            N[n] = N_int + (a[n] + K ≥ M)
+   N = 3P + S                           P of 6 to 8, S of 0 to 2
+
+K/M is reduced by its greatest common divisor at the commit, so the accumulator visits
+every residue. At 25.6 the ratio is 25 + 3/5, and N toggles between 25 and 26 with
+modulus 5. The near-integer pattern of section 5 asks for counts from 19 to 26.
+
+The edge that closes a count arrives early by the residue's share of a VCO period,
+because the sum of the counts falls short of the ideal by exactly the residue. The DTC
+delays that edge by code LSBs, where
+
+.. code-block:: text
+
+   code = round(G · f),   f = floor(a · 2^16 / M) / 2^16,   G = T_vco / t_lsb
+
+G is held in 7 integer and 8 fraction bits. f is the residue over M, held by the logic
+as a 0.16 binary fraction and kept exact by its own remainder (a · 2^16 mod M). On every
+falling edge of div_clk it is updated with the residue, by adding floor(K · 2^16 / M)
+and the carry of the remainders, so the div_clk path carries a 15 × 16 bit multiply and
+no division. The code saturates at 127. It differs from round(G a / M) only where G a /
+M lies within G / 2^16 of a half code, by at most one code, and never at 25.6 with
+G = 76. The CI run of d5771c8 ran the earlier logic, which formed round(G a / M) by an
+eight-step restoring division within the div_clk period. That path did not fit div_clk's
+period of 1.9 ns at the slow corner, and the design failures note gives the case.
+
+A word written at the falling edge after div edge k sets the count from edge k + 1 to
+k + 2 and the code of edge k + 1. The sequence at 25.6 from a cleared accumulator with
+G = 76 is given in the table. It repeats every five edges.
 
 .. list-table::
    :header-rows: 1
+
+   * - Edge
+     - a before
+     - code
+     - N
+     - P
+     - S
+   * - 0
+     - 0
+     - 0
+     - 25
+     - 8
+     - 1
+   * - 1
+     - 3
+     - 46
+     - 26
+     - 8
+     - 2
+   * - 2
+     - 1
+     - 15
+     - 25
+     - 8
+     - 1
+   * - 3
+     - 4
+     - 61
+     - 26
+     - 8
+     - 2
+   * - 4
+     - 2
+     - 30
+     - 26
+     - 8
+     - 2
+
+The code of an edge goes on the DTC at its rising edge, and its sampler decision is
+captured at the following falling edge of div_clk. The LMS uses the pair at the falling
+edge after that, and the residue and the regressor's sign travel with the code through
+the same two stages.
+
+3. Ports
+--------
+
+3.1 Analog top
+~~~~~~~~~~~~~~
+
+The analog top is ``doura`` in ``circuits/doura.sp``. Its ports are listed in the table,
+supplies (vdd, vss) aside. Control words come from the logic at 0 or vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
 
    * - Port
      - Dir
@@ -59,19 +163,22 @@ words come from the logic at 0 or vdd.
      - DTC code, each line buffered inside the DTC
    * - icp0..icp2
      - in
-     - pump current, 9.5 uA × (4 + k)/7 at vdd/2, from the bias's vlo/Rref
+     - pump current, 9.5 µA × (4 + k) / 7 at vdd/2, from the bias's vlo/Rref
    * - hold0, hold1
      - in
-     - 0 releases vctrl, 1, 2, 3 hold it at vml, vmid, vmh (vmid ∓ vdd/14)
+     - 0 releases vctrl, 1, 2 and 3 hold it at vml, vmid and vmh (vmid ∓ vdd/14)
+   * - slow_hold
+     - in
+     - 1 holds vfix at its preset, 0 releases the slow path
    * - t0..t5
      - in
-     - sampler ref delay trim, 0.28 ps a step at tt, mid code 32
+     - sampler ref delay trim, mid code 32
    * - trim0..trim5
      - in
      - output duty trim, a higher code raises the duty
-   * - dcc_az, dcc_clk, o0..o4
+   * - az, dcc_clk, o0..o4
      - in
-     - duty detector auto-zero, comparator clock and offset trim
+     - duty detector auto-zero, comparator clock and comparator offset trim
    * - div_clk
      - out
      - retimed divider output, the logic's second clock
@@ -88,234 +195,17 @@ words come from the logic at 0 or vdd.
      - out
      - control voltage, and the output into 100 fF
 
-4. Blocks
----------
-
-The table gives each block's device count and its measured figure. Device count sets the
-CPU time of the whole-loop run. Figures marked "model bench" are the block measurements
-that the model bench makes before it runs the model
-(``build/venv/bin/python benches/model_bench.py --corner tt``), kept in
-``model/corners/tt.json``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Devices
-     - Figure (schematic, tt unless named)
-     - Run
-   * - bias
-     - 10
-     - ibcp 9.5 uA (vlo/Rref), hold levels 0.3044, 0.3533 and 0.4019 V
-     - hand DC run of the block; hold levels from the model bench
-   * - vco
-     - 27
-     - 3.38 to 14.03 GHz over 64 bands, 2.81 mW at 8 GHz
-     - vco bench
-   * - vcobuf
-     - 10
-     - 0.05 mW at 8 GHz
-     - vco bench
-   * - prescaler, pcounter, scounter, retime
-     - 24, 60, 32, 11
-     - no miss at 6.25, 7.1 and 8.0 GHz at every corner and at 0 and 105 °C; retimer
-       clock to div_clk 7.6 ps
-     - prescaler bench; ``benches/divider.sp`` for N = 25, 26 and the step between
-       them; retimer delay from the model bench
-   * - dtc
-     - 43
-     - 213.8 ps range, 1.684 ps a code; \|INL\| at most 0.38 LSB and \|DNL\| at most
-       0.02 LSB at every corner and both temperature ends
-     - range and step from the model bench; INL and DNL from hand runs of the dtc bench
-   * - pfd
-     - 26
-     - reset pulse 37.7 ps
-     - model bench
-   * - cp
-     - 30
-     - 10.22 uA up and 10.25 uA down at code 3 and vdd/2; 9.43 uA of charge a unit
-       of skew near balance; static offset with the PFD +1.20 ps
-     - model bench
-   * - lpf
-     - 0
-     - R1 20 kOhm, C1 11 pF, C2 0.7 pF (0.76 pF with the wire loads and pump output)
-     - model bench (admittance fit)
-   * - vwin
-     - 12
-     - trips at 0.150 and 0.551 V
-     - model bench
-   * - bbpd
-     - 34
-     - threshold −0.19 ps at trim 32, −8.41 to +8.42 ps over the trim
-     - model bench
-   * - outbuf
-     - 22
-     - duty 40.8 to 59.1 % over the trim codes, 0.55 mW
-     - ``benches/duty.sp``
-   * - dccdet, dcccmp
-     - 4, 24
-     - tau 20 ns; comparator offset trim ±29 mV
-     - ``benches/duty.sp`` and hand runs
-
-The running ring puts 6.0 nA onto vctrl at tt (band 22, vmid; model bench), which the
-pump must draw back each reference period. With the PFD's own offset it sets the loop's
-static phase offset, −1.0 ps at code 2 and vmid by the model.
-
-5. Results against the specification
--------------------------------------
-
-The README carries the table of every row and its state, and section 11 gives every
-row's worst figure and margin with wire loads at 0.15 and 0.3 fF. The table below gives
-the worst figure of each transistor row over tt, ss and ff at 0 and 105 °C, from the
-clean-clone CI run of commit d5771c8 (``signoff run signoff/doura.toml``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst figure
-     - Where
-   * - bands_low
-     - at most 6.25 GHz
-     - 5.66 GHz
-     - ff, 0 °C
-   * - bands_high
-     - at least 8.0 GHz
-     - 9.76 GHz
-     - ss, 105 °C
-   * - bands_overlap
-     - at least 15 %
-     - 34.1 %
-     - ss, 105 °C
-   * - prescaler
-     - 0 misses
-     - 0 misses
-     - every point
-   * - dtc_range
-     - at least 180 ps
-     - 198.0 ps
-     - ff, 0 °C
-   * - power
-     - at most 32 mW
-     - 3.68 mW, analog blocks
-     - tt
-   * - divider_misses, divider_dtc (project rows)
-     - 0
-     - 0
-     - every point
-   * - divider_setup, divider_hold (project rows)
-     - at least 20 ps
-     - 24.8 ps, 30.6 ps
-     - ss, 105 °C; ff, 0 °C
-   * - offset_reach, offset_step, offset_uncovered (project rows)
-     - at least 3; at most 0.5; 0
-     - 3.22; 0.398; 0
-     - tt, 24 seeds
-   * - slow_reach (project row)
-     - at least 1
-     - 2.08
-     - ss, 0 °C
-
-6. Lock and power
------------------
-
-The loop bench (``benches/loop.py``, schematic, the logic in Icarus through ``d_cosim``)
-runs at ratio 25.6. It finds the preset band, measures the ring at vmid and vmid ∓ vdd/14
-in that band with its loads, sets vctrl from a parabola through the three points and the
-pump code from their slope by the logic's rule, and measures the DTC's step for G. A
-probe run with vctrl clamped at its preset then times the ring's fb edges, and the
-reference of every later run follows them with fb 10 ps ahead. The presets are taken
-twice: the first pass finds the running ring's current onto vfix, and the second takes
-vfix where the held slow path settles with it (section 9). vctrl stays clamped
-through the ring's start and is let go 0.3 ns before the first reference edge. Lock is
-judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
-summing to 128, and \|fb − ref\| at the PFD within 2 ps. The table gives the figures of the
-clean-clone CI run of commit d5771c8.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - preset band, pump code, G (codes)
-     - 18, 2, 75.58
-     - 4, 6, 62.91
-     - 41, 1, 81.81
-   * - running ring's current onto vfix at the preset (nA)
-     - 35.2
-     - 21.2
-     - 20.9
-   * - run judged for lock
-     - whole transistor loop, 0.43 us
-     - settling run on the fitted oscillator and divider, 0.43 us
-     - as ss
-   * - phase error at 0.1, 0.2, 0.3, 0.4 us (ps)
-     - −6.34, −1.47, −0.80, 1.45
-     - −6.27, −2.33, −2.60, −0.70
-     - −7.47, 1.90, 0.85, 0.07
-   * - largest and mean error, last 32 cycles (ps)
-     - 1.94, 0.76
-     - 2.53, −0.85
-     - 2.59, 1.39
-   * - count misses, last 32 cycles; logic's lock flag
-     - 0; 1
-     - 0; 1
-     - 0; 1
-   * - transistor run started in lock: misses in 10 cycles, change of the filter's zero node
-     -
-     - 0, −0.084 mV (right sign)
-     - 0, −0.131 mV (right sign)
-   * - model replay, largest difference in % of the step
-     - 116.9 (whole run)
-     - 42.1 (run started in lock)
-     - 83.2 (run started in lock)
-   * - supply power of the analog blocks, last 32 cycles
-     - 3.68 mW
-     -
-     -
-   * - CPU time
-     - 26.5 min (2.95 s a simulated ns in the settling run)
-     - 11.9 min
-     - 15.6 min
-
-At tt the whole transistor loop meets the lock rule (lock_typical), but the phase error is
-still rising 7.5 ps/µs over the last 32 cycles and the model's replay settles at +8.3
-ps, so the run ends before the loop's static state, and a longer run would likely leave
-the band; this stands open in ``signoff/pending`` (lock_settled). At ss and ff
-the settling runs on the fitted oscillator end 0.5 and 0.6 ps outside it, so
-lock_every_corner stands in ``signoff/pending`` (Design failures, section 8). The model's
-replay does not follow the starved ring (model_agreement, Design failures, section 9).
-The logic runs in Icarus, so its power is not in the figure above and will come from
-its routed netlist once the flow is built. The plot is from a hand run of the bench at
-tt (``make loop C=tt``), whose figures differ from the CI run's by a few tenths of a ps.
-
-.. image:: lock_tt.png
-
-The tuning curves at tt come from the vco bench (schematic).
-
-.. image:: tuning_tt.png
-
-7. Loop control logic
----------------------
+3.2 Logic
+~~~~~~~~~
 
 The logic is ``doura_ctrl`` in ``rtl/doura_ctrl.sv``, one synthesisable SystemVerilog
-module with two clocks. ref_clk (312.5 MHz) runs the register block, the ratio commit,
-the sequencer with its band search and K_vco count, and the lock detect. div_clk, the
-retimed divider output, runs the accumulator, the near-integer pattern, the LMS on the
-DTC gain G and the centring of the sampler threshold, all on its falling edge. rst_n is
-asserted asynchronously and released through two flops in each domain, so a register
-write in the first two ref_clk cycles after its release is lost. Every output comes
-from flops, directly or through a multiplexer or decode of them, and none is unknown in
-or after reset.
-
-The ports are listed in the table. The outputs drive the analog ports of section 3 with
-the same names, except that bbtrim drives t0..t5 and dcc_os drives o0..o4.
+module with two clocks and the DCC sequence ``doura_dcc`` inside. Its ports are listed
+in the table. The outputs drive the analog ports with the same names, except that
+bbtrim drives t0..t5, dcc_os drives o0..o4 and dcc_az drives az.
 
 .. list-table::
    :header-rows: 1
+   :widths: 26 7 10 12 45
 
    * - Port
      - Dir
@@ -362,6 +252,11 @@ the same names, except that bbtrim drives t0..t5 and dcc_os drives o0..o4.
      - 6
      - div_clk
      - sampler ref delay trim
+   * - trim, dcc_os, dcc_az, dcc_clk
+     - out
+     - 6, 5, 1, 1
+     - ref_clk
+     - buffer trim, comparator offset trim, auto-zero and comparator clock
    * - hold
      - out
      - 2
@@ -377,123 +272,215 @@ the same names, except that bbtrim drives t0..t5 and dcc_os drives o0..o4.
      - 1
      - ref_clk
      - status
-   * - trim, dcc_os, dcc_az, dcc_clk
-     - out
-     - 6, 5, 1, 1
-     -
-     - duty-cycle control, not built, held at 32, 16, 0 and 0
 
-The registers are listed in the next table. Addresses are in hex, unused bits read 0
-and a write to a read-only register is ignored. BAND, ICP, G and BBTRIM are written as
-presets and read back as the live value on the outputs. NINT, K and M are written to
-staging registers and read back as the running ratio after reduction.
+rst_n is asserted asynchronously and released through two flops in each domain, so a
+register write in the first two ref_clk cycles after its release is lost. Every output
+comes from flops, directly or through a multiplexer or decode of them, and none is
+unknown in or after reset.
+
+4. Registers
+------------
+
+The registers are listed in the table. Addresses are in hex, unused bits read 0 and a
+write to a read-only register is ignored. BAND, ICP, G and BBTRIM are written as presets
+and read back as the live value on the outputs. NINT, K and M are written to staging
+registers and read back as the running ratio after reduction.
 
 .. list-table::
    :header-rows: 1
+   :widths: 7 11 9 9 9 55
 
    * - Addr
      - Name
-     - Access
+     - Bits
      - Reset
+     - Access
      - Meaning
    * - 0
      - NINT
-     - w, r
+     - 15:0
      - 20
+     - w, r
      - staged integer part, reads the running N_int
    * - 1
      - K
-     - w, r
+     - 15:0
      - 0
+     - w, r
      - staged numerator, reads the running K
    * - 2
      - M
-     - w, r
+     - 15:0
      - 1
+     - w, r
      - staged modulus, reads the running M
    * - 3
      - COMMIT
-     - w, r
+     - 1:0
      - 0
+     - w, r
      - a write commits the staged ratio, bit 1 reads busy and bit 0 the error
    * - 4
      - BAND
-     - w, r
+     - 5:0
      - 32
+     - w, r
      - preset band, reads the live band
    * - 5
      - ICP
-     - w, r
+     - 2:0
      - 3
+     - w, r
      - preset pump code, reads the live code
    * - 6
      - G
-     - w, r
+     - 14:0
      - 19456
+     - w, r
      - G0 in 7.8 fixed point (19456 is 76.0 codes), reads the live G
    * - 7
      - BBTRIM
-     - w, r
+     - 5:0
      - 32
+     - w, r
      - preset sampler trim, reads the live trim
    * - 8
      - WINDOW
-     - rw
+     - 15:0
      - 256
+     - rw
      - lock window W in ref_clk cycles, 0 stops the lock detect
    * - 9
      - HOLD
-     - w, r
+     - 1:0, 2
      - 2
+     - w, r
      - hold word while the sequencer waits, bits 1:0 read the live hold and bit 2
        slow_hold
    * - A
      - MODE
+     - 15:0
+     - 0x4200
      - w, r
-     - 0
-     - bit 0 ENTRY and bit 1 START are commands and read 0 (both set is a START),
-       bit 2 KEEP_SLOW keeps the slow path held after settling
+     - commands, KEEP_SLOW and DCC_OFF, and the DCC's state (next table)
    * - B
      - STATUS
-     - r
+     - 15:0
      - 0
-     - status bits, a read clears lol
+     - r
+     - status bits (table below), a read clears lol
    * - C
      - TARGET
-     - rw
+     - 11:0
      - 100
-     - loop gain target T of the pump code rule, 12 bits
+     - rw
+     - loop gain target T of the pump code rule
    * - D
      - KVCO
-     - r
+     - 15:0
      - 0
+     - r
      - last D, two's complement
    * - E
      - COUNT
-     - r
+     - 15:0
      - 0
+     - r
      - div_clk edges in the last lock window
    * - F
      - MEASURE
-     - r
+     - 15:0
      - 0
+     - r
      - last band search or K_vco count
 
-A commit refuses M = 0, M > 1023, K ≥ M and a ratio outside 20.0 to 25.6, sets the
-error bit and leaves the running ratio unchanged. An accepted ratio is reduced by the
-greatest common divisor of K and M and carried to the div_clk side, where a ratio
-other than the running one clears the accumulator, so a ratio should be committed
-before START. G goes with it
-only while the sequencer waits, so a commit in lock keeps the calibrated G.
+The MODE bits are listed in the next table. Bits 0 and 1 are commands and read 0, and a
+write with both set is a START. Bits 2 and 3 are stored by every write, so a command
+that should keep one of them set must carry it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 0
+     - ENTRY
+     - write 1 for the preset entry
+   * - 1
+     - START
+     - write 1 for a cold start
+   * - 2
+     - KEEP_SLOW
+     - slow path stays held after settling
+   * - 3
+     - DCC_OFF
+     - DCC stopped with trim and dcc_os held
+   * - 9:4
+     -
+     - reads trim
+   * - 14:10
+     -
+     - reads dcc_os
+   * - 15
+     -
+     - reads 1 once the DCC's search is done and it tracks
+
+The STATUS bits are listed in the next table. A read of STATUS is any ref_clk cycle with
+reg_addr = B and reg_we low, and lol clears at the end of it unless a new loss of lock
+arrives in that cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Meaning
+   * - 0
+     - ratio error, the last commit was refused
+   * - 1
+     - commit busy, until the div_clk side has taken the ratio
+   * - 2
+     - locked
+   * - 3
+     - lol, latched
+   * - 4
+     - cal_fail
+   * - 5
+     - search_fail
+   * - 6, 7, 8
+     - dcc_q, vwin_low and vwin_high, synchronised
+   * - 12:9
+     - sequencer state code (section 5)
+   * - 13
+     - centring has converged
+   * - 14
+     - G has settled
+   * - 15
+     - near-integer pattern running
+
+A commit refuses M = 0, M > 1023, K ≥ M and a ratio outside 20.0 to 25.6, sets the error
+bit and leaves the running ratio unchanged. An accepted ratio is reduced by the greatest
+common divisor of K and M (a binary gcd and a restoring division, skipped when K and M
+are coprime), and K = 0 becomes 0/1. K/M is then formed as the 0.16 fraction of section
+2 and its remainder, four restoring steps a ref_clk cycle, so a commit with K above 0
+takes four more ref_clk cycles than the reduction alone. The ratio and the fraction are carried to the
+div_clk side by a toggle handshake, where a ratio other than the running one clears the
+accumulator, so a ratio should be committed before START. G goes with it only while the
+sequencer waits, so a commit in lock keeps the calibrated G. A commit written while
+another is in progress is queued, and the newest staging values are used.
+
+5. Start-up sequence and its timing
+-----------------------------------
 
 The sequencer waits after reset. band, icp and bbtrim then follow their preset
 registers, hold follows HOLD (vmid at reset), slow_hold is 1 and G follows the G
 register at every commit. A write of START to MODE runs the states of the table in
-order. Lengths are in ref_clk cycles as measured in the unit tests, hand-off between
-steps included.
+order. Lengths are in ref_clk cycles (3.2 ns) as measured in the unit tests, hand-off
+between steps included.
 
 .. list-table::
    :header-rows: 1
+   :widths: 8 16 16 14 46
 
    * - Code
      - State
@@ -551,80 +538,79 @@ steps included.
      - KEEP_SLOW
      - until a command or a loss of lock
 
-START loads the running ratio and G into the div_clk side. A load clears the
-accumulator only when it brings a new ratio, and the accumulator runs at the target ratio through the band search while vctrl is held at vmid.
-Each trial sets a band, waits 8 cycles and counts div_clk edges over 128 cycles. A
-higher band code is slower, so a count above 128 means the trial band is too fast and
-its bit is kept. Six trials set the six bits from the MSB down. The band on the other
-side of the target is then counted (one code higher, or band 0 when no bit was kept),
-and of the two bands on either side of the target the one whose count lies nearer 128
-is kept. A tie keeps the lower code. The search leaves vctrl within about half a band
-step of vmid.
+Band search. START loads the running ratio and G into the div_clk side, and the
+accumulator runs at the target ratio through the search while vctrl is held at vmid.
+Each trial sets a band, waits 8 cycles and counts div_clk edges over 128 cycles. A higher
+band code is slower, so a count above 128 means the trial band is too fast and its bit
+is kept. Six trials set the six bits from the MSB down. The band on the other side of
+the target is then counted (one code higher, or band 0 when no bit was kept), and of the
+two bands on either side of the target the one whose count lies nearer 128 is kept. A
+tie keeps the lower code. The search leaves vctrl within about half a band step of vmid.
 
-For the K_vco count vctrl is held at vml for 16 cycles and div_clk edges are counted
-over 512 cycles, and the same is then done at vmh. D = count(vmh) − count(vml) is read
-in KVCO. The loop gain goes as D (4 + k), and the pump code k is the one whose D (4 + k)
-lies nearest T on a log scale. The logic steps from k to k + 1 when
-``T² > D² (4 + k)(5 + k)``, so a tie keeps the lower code and no logarithm is needed.
-D is clipped at 1023, which changes no code while T is below 4096. D of zero or less
-restarts the search.
+K_vco count. vctrl is held at vml for 16 cycles and div_clk edges are counted over 512
+cycles, and the same is then done at vmh. D = count(vmh) − count(vml) is read in KVCO.
+The loop gain goes as D (4 + k), and the pump code k is the one whose D (4 + k) lies
+nearest T on a log scale. The logic steps from k to k + 1 when ``T² > D² (4 + k)(5 + k)``,
+so a tie keeps the lower code and no logarithm is needed. D is clipped at 1023, which
+changes no code while T is below 4096. D of zero or less restarts the search.
 
-Settling releases vctrl with the DTC code running at G0, and releases the slow path
-unless KEEP_SLOW is set. The lock windows start at the release, and settling ends at
-the first window whose count equals W exactly. When vctrl leaves its window the band
-steps by one, to a lower code when vctrl is high (the ring is too slow) and to a higher
-code when it is low. vctrl is then held at vmid for 64 cycles and settling starts
-again.
+Settling. vctrl is released with the DTC code running at G0, and the slow path is
+released unless KEEP_SLOW is set. The lock windows start at the release, and settling
+ends at the first window whose count equals W exactly. When vctrl leaves its window the
+band steps by one, to a lower code when vctrl is high (the ring is too slow) and to a
+higher code when it is low. vctrl is then held at vmid for 64 cycles and settling starts
+again. The DCC sequence starts with settling (section 12.7).
 
-From centring on, bbtrim steps by one on every div_clk falling edge, down after
-early = 1 and up after early = 0, saturating at 0 and 63. A higher code delays the
+Centring. From centring on, bbtrim steps by one on every div_clk falling edge, down
+after early = 1 and up after early = 0, saturating at 0 and 63. A higher code delays the
 sampler's ref. Centring has converged when the direction reverses four times within 64
-div_clk cycles, and it keeps tracking in every later state. If it has not converged
-within 2048 cycles, cal_fail is set.
+div_clk cycles, and it keeps tracking in every later state.
 
-Calibration runs a sign-sign LMS on G, with e = +1 when early and −1 otherwise, where a
+Calibration. The LMS on G is sign-sign, with e = +1 when early and −1 otherwise, where a
 is the residue that set the code of the edge the decision belongs to:
 
 .. math::
 
    G \leftarrow G + \mu \, e \, \mathrm{sgn}(2a - (M - 1))
 
-G holds 7 integer and 8 fraction bits and saturates at 0 and 0x7FFF. The step μ is
-geared in updates. It is 2^-2 for the first 256 updates, 2^-4 for the next 128 and
-2^-6 after that. An edge with 2a = M − 1 makes no update. G has settled when, at the
-2^-6 step, the net change over a block of 64 updates has the opposite sign to that of
-the block before, or either is zero, so calibration takes at least 512 updates. The
-sequencer then moves to LOCKED, where the LMS keeps tracking at 2^-6. With K = 0 the
-code is 0, calibration is skipped and the LMS stays off.
+G saturates at 0 and 0x7FFF. The step μ is geared in updates. It is 2^-2 for the first
+256 updates, 2^-4 for the next 128 and 2^-6 after that. An edge with 2a = M − 1 makes no
+update. G has settled when, at the 2^-6 step, the net change over a block of 64 updates
+has the opposite sign to that of the block before, or either is zero, so calibration
+takes at least 512 updates. The sequencer then moves to LOCKED, where the LMS keeps
+tracking at 2^-6. With K = 0 the code is 0, calibration is skipped and the LMS stays off.
 
-A ratio is near an integer when 16 min(K, M − K) < M, that is when the residue's
-sawtooth repeats more slowly than every 16 reference cycles (25.001 and 20.001, not
-25.6). The LMS then runs on a pattern instead of the residue. From the first falling
-edge where the residue is 0 the accumulator is held there, and counts of N_c − 1 and
-N_c + 1 alternate, where N_c is N_int, or N_int + 1 when 2K > M. The edge that closes
-N_c − 1 arrives one VCO period early and carries the code G, with regressor +1, and
-the edge that closes N_c + 1 carries code 0, with regressor −1. The code G is floor(G)
-raised by one on the carry of an 8-bit accumulator of G's fraction bits, so the mean
-code equals G. Once G has settled the pattern ends after an N_c + 1 count, the
-accumulator is released and G stays frozen in LOCKED.
+Near-integer ratios. A ratio is near an integer when 16 min(K, M − K) < M, that is when
+the residue's sawtooth repeats more slowly than every 16 reference cycles (25.001 and
+20.001, not 25.6). The loop would track such a slow residue, so the LMS runs on a
+pattern instead. From the first falling edge where the residue is 0 the accumulator is
+held there, and counts of N_c − 1 and N_c + 1 alternate, where N_c is N_int, or
+N_int + 1 when 2K > M. The edge that closes N_c − 1 arrives one VCO period early and
+carries the code G with regressor +1, and the edge that closes N_c + 1 carries code 0
+with regressor −1. The code G is floor(G) raised by one on the carry of an 8-bit
+accumulator of G's fraction bits, so the mean code equals G. Once G has settled the
+pattern ends after an N_c + 1 count, the accumulator is released and G stays frozen in
+LOCKED.
 
-The lock detect counts div_clk falling edges in a 16-bit Gray counter and differences
-its synchronised value at the end of every window of W ref_clk cycles. locked rises at
-the end of a window whose count equals W once centring has converged, and falls when a
-count differs from W by 2 or more. An error of one edge is ignored, because a div_clk
-edge close to the sampling ref_clk edge can fall in either window. A count error of 2
-or more after locked has been set is a loss of lock. lol is then latched until STATUS
-is read, and the sequencer restarts acquisition from the band search.
+Lock detect. div_clk falling edges are counted in a 16-bit Gray counter whose
+synchronised value is differenced at the end of every window of W ref_clk cycles.
+locked rises at the end of a window whose count equals W once centring has converged,
+and falls when a count differs from W by 2 or more. An error of one edge is ignored,
+because a div_clk edge close to the sampling ref_clk edge can fall in either window. A
+count error of 2 or more after locked has been set is a loss of lock. lol is then
+latched until STATUS is read, and the sequencer restarts acquisition from the band
+search.
 
-A write of ENTRY to MODE enters settling from any state with band, icp, G and bbtrim
-taken from their presets, and then runs settling and centring and goes to LOCKED
-without calibration. G stays at its preset with the LMS off. The entry serves fast
-relock and the loop bench of section 6.
+Preset entry. A write of ENTRY to MODE enters settling from any state with band, icp, G
+and bbtrim taken from their presets, and then runs settling and centring and goes to
+LOCKED without calibration. The accumulator keeps running, so the divided edge keeps its
+phase, and G stays at its preset with the LMS off. The entry serves fast relock and the
+loop bench of section 10.
 
 The failure rules are listed in the table. cal_fail and search_fail clear at the next
 START or entry, and a loss of lock does not clear them. In SEARCH_FAIL vctrl is held at
-vmid with the slow path held. In CAL_FAIL the loop stays closed, centring keeps
-tracking and the LMS stops with G where it was.
+vmid with the slow path held. In CAL_FAIL the loop stays closed, centring keeps tracking
+and the LMS stops with G where it was.
 
 .. list-table::
    :header-rows: 1
@@ -657,39 +643,776 @@ tracking and the LMS stops with G where it was.
      - CENTRE onwards
      - lol latched, new search
 
-The STATUS bits are listed in the next table. A read of STATUS is any ref_clk cycle with
-reg_addr = B and reg_we low, and lol clears at the end of it unless a new loss of lock
-arrives in that cycle.
+Timing. The logic bench (``benches/logic.py``) runs the logic in Icarus under cocotb,
+closed around the model plant with each corner's parameter file and no noise. Its cold
+starts from G0 = 76 in the CI run of d5771c8 are listed in the table, with the time from
+START to LOCKED and the G error against one VCO period over the DTC's LSB at the end of
+the run. At 20.0 K is 0, so the LMS stays off. At ss every cold start misses, and the
+bench lists these cases as known misses. Its ss plant carries the running ring's current
+onto vfix (14.8 nA at 105 °C), more than the released slow path can carry, so vfix
+drifts, the sampler's trim runs to 0 and calibration either fails or ends late
+(section 12.4).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bit
-     - Meaning
-   * - 0
-     - ratio error, the last commit was refused
-   * - 1
-     - commit busy, until the div_clk side has taken the ratio
-   * - 2
-     - locked
-   * - 3
-     - lol, latched
-   * - 4
-     - cal_fail
-   * - 5
-     - search_fail
-   * - 6, 7, 8
-     - dcc_q, vwin_low and vwin_high, synchronised
-   * - 12:9
-     - sequencer state code
-   * - 13
-     - centring has converged
-   * - 14
-     - G has settled
-   * - 15
-     - near-integer pattern running
+   * - Ratio
+     - tt
+     - ss
+     - ff
+   * - 20.0
+     - 8.49 µs
+     - CAL_FAIL, listed miss
+     - 8.49 µs
+   * - 23.5
+     - 10.1 µs, 0.15 %
+     - CAL_FAIL, listed miss
+     - 10.1 µs, 0.42 %
+   * - 25.001
+     - 11.5 µs, 0.66 %
+     - 15.0 µs, 3.15 %, listed miss
+     - 11.1 µs, 0.75 %
+   * - 20.001
+     - 11.1 µs, 0.30 %
+     - 14.8 µs, 2.24 %, listed miss
+     - 10.8 µs, 0.18 %
+   * - 25.6
+     - 10.5 µs, 0.09 %
+     - 10.6 µs, 6.44 %, listed miss
+     - 10.5 µs, 1.03 %
 
-The clock-domain crossings are listed in the table.
+The lock_time and dtc_gain rows come from the model bench instead, which runs three
+cold starts at each corner with the logic in Icarus and the plant's noise drawn from the
+corner's noise field. Its lock time runs from the release of rst_n to the point from
+which locked stays high and G stays within 2 % of its target, and the G error is taken
+at that point. The table gives its cold starts in the CI run of d5771c8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - tt
+     - ss
+     - ff
+   * - 25.6
+     - 9.33 µs, 0.32 %
+     - 11.65 µs, 10.5 %, G not within 2 %
+     - 9.32 µs, 0.67 %
+   * - 20.2
+     - 9.32 µs, 0.17 %
+     - 15.2 µs, 2.53 %, CAL_FAIL
+     - 9.45 µs, 1.88 %
+   * - 25.001
+     - 8.51 µs, 0.03 %
+     - 14.1 µs, 1.99 %
+     - 9.66 µs, 1.99 %
+
+lock_time (12 µs) and dtc_gain (2 %) are met at tt and ff and missed at ss, where the
+worst figures are 15.2 µs and 10.5 %. The cause is the slow path's fault of section
+12.4. Because the lock point is where G has come within 2 % of its target, dtc_gain can
+lie just under 2 %, as at ff at 25.001. Each corner's model bench took 180 to 226 s of
+CPU.
+
+6. Results at each corner
+-------------------------
+
+Every row of the specification is listed in the first table, with its figure at tt, ss
+and ff, and at 0 °C and 105 °C (written 0 °C / 105 °C) where the row asks for both
+temperature ends. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C) and ff
+(0.735 V, 0 °C), with resistors and capacitors at ×1.0, ×1.2 and ×0.8. Rows marked (tt)
+are judged at tt alone. The margin is that of the worst figure, positive when the row is
+met. Stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 11 12 11 11 12 17 11
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+     - Source
+     - Run
+   * - bands_low
+     - ≤ 6.25 GHz
+     - 3.46 / 3.40
+     - 2.16 / 2.12
+     - 5.66 / 5.52
+     - +0.59 (ff, 0 °C)
+     - schematic, vco bench
+     - CI d5771c8
+   * - bands_high
+     - ≥ 8.0 GHz
+     - 14.98 / 13.87
+     - 10.45 / 9.76
+     - 20.77 / 19.05
+     - +1.76 (ss, 105 °C)
+     - schematic, vco bench
+     - CI d5771c8
+   * - bands_overlap
+     - ≥ 15 %
+     - 76.3 / 63.1
+     - 57.2 / 34.1
+     - 86.5 / 78.6
+     - +19.1 (ss, 105 °C)
+     - schematic, vco bench
+     - CI d5771c8
+   * - prescaler
+     - 0 misses
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - met at every point
+     - schematic, prescaler bench
+     - CI d5771c8
+   * - dtc_range
+     - ≥ 180 ps
+     - 205.5 / 235.0
+     - 225.0 / 258.1
+     - 198.0 / 224.9
+     - +18.0 (ff, 0 °C)
+     - schematic, dtc bench
+     - CI d5771c8
+   * - duty
+     - ≤ 2 %
+     - 0.18 (25 °C)
+     -
+     - 0.15 (0 °C)
+     - no CI value
+     - schematic, dutycheck bench
+     - hand runs, not in CI
+   * - duty_mismatch
+     - ≤ 2 % (tt)
+     - 0.013 (seed 1 only)
+     -
+     -
+     - no CI value
+     - schematic, duty bench
+     - hand run, not in CI
+   * - power
+     - ≤ 32 mW (tt)
+     - 3.68
+     -
+     -
+     - +28.3
+     - schematic, loop bench, analog blocks
+     - CI d5771c8
+   * - lock_typical
+     - 1 (tt)
+     - 1
+     -
+     -
+     - met
+     - schematic, loop bench, whole loop
+     - CI d5771c8
+   * - lock_every_corner
+     - 1
+     - 1
+     - 0
+     - 0
+     - missed at ss and ff
+     - schematic, loop bench (ss and ff by the two runs)
+     - CI d5771c8
+   * - model_agreement
+     - ≤ 20 %
+     - 116.9
+     - 42.1
+     - 83.2
+     - −96.9 (tt)
+     - model against schematic, loop bench
+     - CI d5771c8
+   * - bandwidth_low
+     - ≥ 2.5 MHz
+     - 3.58
+     - 1.74
+     - 4.77
+     - −0.76 (ss)
+     - model, model bench
+     - CI d5771c8
+   * - bandwidth_high
+     - ≤ 6.0 MHz
+     - 4.56
+     - 3.18
+     - 5.79
+     - +0.21 (ff)
+     - model, model bench
+     - CI d5771c8
+   * - phase_margin
+     - ≥ 50°
+     - 61.2
+     - 57.3
+     - 59.7
+     - +7.3 (ss)
+     - model, model bench
+     - CI d5771c8
+   * - jitter
+     - ≤ 5.0 ps
+     - 1.02
+     - 1.25
+     - 0.85
+     - +3.75 (ss)
+     - model estimate, model bench
+     - CI d5771c8
+   * - jitter_stretch
+     - ≤ 4.0 ps (stretch)
+     - 1.02
+     - 1.25
+     - 0.85
+     - +2.75 (ss)
+     - model estimate, model bench
+     - CI d5771c8
+   * - spur
+     - ≤ −30 dBc
+     - −85.3
+     - −70.7
+     - −66.2
+     - +36.2 (ff)
+     - model, model bench
+     - CI d5771c8
+   * - spur_stretch
+     - ≤ −35 dBc (stretch)
+     - −85.3
+     - −70.7
+     - −66.2
+     - +31.2 (ff)
+     - model, model bench
+     - CI d5771c8
+   * - lock_time
+     - ≤ 12 µs
+     - 9.33
+     - 15.2
+     - 9.66
+     - −3.2 (ss)
+     - model with the logic in Icarus, model bench
+     - CI d5771c8
+   * - dtc_gain
+     - ≤ 2 %
+     - 0.32
+     - 10.5
+     - 1.99
+     - −8.5 (ss)
+     - model with the logic in Icarus, model bench
+     - CI d5771c8
+   * - logic_bench
+     - 0 failures (tt)
+     - 0 (6 listed misses)
+     -
+     -
+     - met
+     - logic in Icarus around the model, logic bench
+     - CI d5771c8
+   * - logic_setup_slack
+     - ≥ 0 ps (tt)
+     - 22.7 (slow Liberty), 344.3 (fast)
+     -
+     -
+     - +22.7 (slow)
+     - extracted layout of the routed logic, flow bench
+     - make flow (section 11)
+   * - logic_hold_slack
+     - ≥ 0 ps (tt)
+     - 40.6 (slow Liberty), 14.5 (fast)
+     -
+     -
+     - +14.5 (fast)
+     - extracted layout of the routed logic, flow bench
+     - make flow (section 11)
+   * - logic_route
+     - 0 violations (tt)
+     - 0 routing, 0 antenna
+     -
+     -
+     - 0
+     - routed logic, flow bench
+     - make flow (section 11)
+
+The project's own rows are listed in the next table with the same columns. Their limits
+are the project's, set in the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 11 12 11 11 12 17 11
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+     - Source
+     - Run
+   * - divider_misses
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - met at every point
+     - schematic, divider bench
+     - CI d5771c8
+   * - divider_setup
+     - ≥ 20 ps
+     - 48.5 / 43.6
+     - 30.7 / 24.8
+     - 44.6 / 40.3
+     - +4.8 (ss, 105 °C)
+     - schematic, divider bench
+     - CI d5771c8
+   * - divider_hold
+     - ≥ 20 ps
+     - 37.3 / 40.8
+     - 46.7 / 50.9
+     - 30.6 / 33.7
+     - +10.6 (ff, 0 °C)
+     - schematic, divider bench
+     - CI d5771c8
+   * - divider_dtc
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - met at every point
+     - schematic, divider bench
+     - CI d5771c8
+   * - offset_reach
+     - ≥ 3 sigma (tt)
+     - 3.22
+     -
+     -
+     - +0.22
+     - schematic, offset_mc, 24 seeds
+     - CI d5771c8
+   * - offset_step
+     - ≤ 0.5 LSB (tt)
+     - 0.398
+     -
+     -
+     - +0.10
+     - schematic, offset_mc
+     - CI d5771c8
+   * - offset_uncovered
+     - 0 seeds (tt)
+     - 0
+     -
+     -
+     - met
+     - schematic, offset_mc
+     - CI d5771c8
+   * - slow_reach
+     - ≥ 1
+     - 2.36 / 13.6
+     - 2.08 / 13.2
+     - 3.04 / 22.9
+     - +1.08 (ss, 0 °C)
+     - schematic, slow bench
+     - CI d5771c8
+   * - slow_crossover
+     - 0.5 to 2 kHz
+     - 1.44 / 1.51
+     - 0.94 / 0.96
+     - 2.43 / 2.58
+     - −0.58 (ff, 105 °C)
+     - schematic, slow bench
+     - CI d5771c8
+   * - heating
+     - ≤ 2 ps
+     - 1597
+     - 1600
+     - 1597
+     - −1598 (ss)
+     - model, model bench
+     - CI d5771c8
+   * - heating_counts
+     - 0 errors
+     - 2
+     - 2
+     - 2
+     - −2
+     - model, model bench
+     - CI d5771c8
+   * - heating_bandwidth_low
+     - ≥ 2.5 MHz
+     - no value
+     - no value
+     - no value
+     - undecided
+     - model, model bench
+     - CI d5771c8
+   * - heating_bandwidth_high
+     - ≤ 6.0 MHz
+     - no value
+     - no value
+     - no value
+     - undecided
+     - model, model bench
+     - CI d5771c8
+   * - heating_phase_margin
+     - ≥ 50°
+     - no value
+     - no value
+     - no value
+     - undecided
+     - model, model bench
+     - CI d5771c8
+
+The misses share few causes. At ss, lock_time, dtc_gain and the logic bench's listed
+cases, and the heating rows at every corner, come from the running ring's current onto
+vfix, which the released slow path cannot carry (section 12.4). lock_every_corner misses
+at ss and ff by 0.5 and 0.6 ps on the 2 ps band (section 10), and model_agreement misses
+because the model's replay does not follow the starved ring (section 10).
+bandwidth_low misses at ss because the local K_vco spreads over the vctrl range that
+acquisition can leave, and slow_crossover misses at ff because the slow path's tail
+follows a V/R reference that spreads over corners. The duty rows have no bench in CI.
+Each stands in the pending list (section 14) with its reason.
+
+7. Margins with doubled wire loads
+----------------------------------
+
+Nothing analog is drawn, so wire loads stand in for layout. Every net of the benches
+carries cwire, 0.15 fF in CI, and ``make wireload`` reruns every bench with a row, and
+the model, whose parameters it measures again from the wire-loaded blocks, with
+cwire = 0.3 fF at every corner. The loop runs the specification's two runs at every
+corner there. The table gives each row's worst figure and its margin to the limit at
+both loads, at 0.15 fF from the CI run of d5771c8 and at 0.3 fF from ``make wireload``
+on the same commit (schematic and model). It is made by ``make margins`` from the two
+runs' values. A row with no value gave none in that run.
+
+.. include:: margins.rst
+
+Doubling the wire loads moves most rows by little. It costs the divider's retimer its
+setup margin at ss and 105 °C (24.8 ps to 4.7 ps beyond the flop's own, against 20 ps),
+where an edge select on the retimer would then be needed, and the sampler trim's reach
+(3.22 to 2.82 sigma). dtc_gain at ss rises to 21.4 %. At tt the specification's two runs
+show the loop's lock with doubled wire loads. The transistor run started in lock keeps
+every count right for 10 cycles and corrects with the right sign, and the settling run
+on the fitted oscillator ends at 2.54 ps largest and 1.30 ps mean over its last 32
+cycles, so the 2 ps band is missed there as at ss and ff with 0.15 fF. power,
+lock_typical and logic_bench have no value at 0.3 fF, because the loop runs the two runs
+there and the logic bench has no wire loads. These moves stand under wireload in the
+pending list.
+
+8. Jitter and phase noise by source
+-----------------------------------
+
+The noise is estimated on the linear loop from each corner's noise field, which the
+model bench fills by ngspice noise and transient runs of the schematic. ngspice has no
+periodic noise analysis and its devices are silent in transient, so no figure here is
+the jitter of a noiseless run. The ring follows Hajimiri and Lee ("A General Theory of
+Phase Noise in Electrical Oscillators"), ``L = Γ² (i_n²/Δf) / (2 q_max² Δω²)`` with
+Γ_rms for white noise and its mean Γ_0 for flicker, scaled to the output as f² and
+shaped by ``|1 / (1 + G_ol)|²``. The reference, the pump (2π / I_cp per ampere), the DTC
+(2π f_ref per second of edge jitter) and R1 (4kT R1, through C2 against R1 and C1 into
+the VCO) are shaped by the closed loop. The jitter of each source is
+
+.. math::
+
+   \sigma_t = \frac{\sqrt{2 \int_{1\,\mathrm{MHz}}^{156\,\mathrm{MHz}} L(f)\, df}}{2 \pi f_\mathrm{out}}
+
+and the total adds them in quadrature. It is given at the loop setting with the largest
+total, searched over each band's weakest and strongest gain and both ends of its ratios.
+
+The kit's model cards carry an empty noise section, so every device's flicker noise
+comes from the default coefficients of BSIM-CMG, and the table repeats the figures with
+all flicker ten times larger. The reference is not simulated. Its phase noise is an
+assumed floor of −150 dBc/Hz with a 1/f rise below 1 MHz, taken for a 312.5 MHz
+crystal-derived clock with its input buffer. The table gives the jitter by source from
+1 to 156 MHz (model estimate, model bench, CI d5771c8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - tt, flicker ×10
+     - ss
+     - ss, flicker ×10
+     - ff
+     - ff, flicker ×10
+   * - loop setting (band, ratio, pump code)
+     - 26, 20.0, 1
+     - 26, 20.0, 1
+     - 8, 22.0625, 4
+     - 8, 22.0625, 4
+     - 38, 25.375, 1
+     - 38, 25.375, 1
+   * - ring
+     - 0.653 ps
+     - 0.742 ps
+     - 1.127 ps
+     - 1.332 ps
+     - 0.466 ps
+     - 0.528 ps
+   * - R1
+     - 0.736 ps
+     - 0.736 ps
+     - 0.497 ps
+     - 0.497 ps
+     - 0.664 ps
+     - 0.664 ps
+   * - pump
+     - 0.250 ps
+     - 0.250 ps
+     - 0.177 ps
+     - 0.177 ps
+     - 0.222 ps
+     - 0.222 ps
+   * - DTC
+     - 0.126 ps
+     - 0.141 ps
+     - 0.106 ps
+     - 0.119 ps
+     - 0.113 ps
+     - 0.124 ps
+   * - reference (assumed)
+     - 0.061 ps
+     - 0.061 ps
+     - 0.035 ps
+     - 0.035 ps
+     - 0.070 ps
+     - 0.070 ps
+   * - total
+     - 1.024 ps
+     - 1.085 ps
+     - 1.249 ps
+     - 1.438 ps
+     - 0.852 ps
+     - 0.888 ps
+
+The phase noise by source at tt, at the loop setting of the table, is shown below. It
+comes from the model, in the model bench run at tt that wrote the committed tt corner
+file of e54d72d (``make corners``, ``build/model/tt``). Its jitter by source lies within
+1 fs of the CI run's.
+
+.. image:: phase_noise_tt.png
+
+9. Spur
+-------
+
+The spur row is taken at ratio 25.6 in the model bench's cold start once the LMS has
+settled. The model's DTC takes its delay by code from the dtc bench at the corner, so
+the DTC's nonlinearity is in the figure (\|INL\| at most 0.38 LSB and \|DNL\| at most
+0.02 LSB at every corner and both temperature ends, schematic, dtc bench, CI d5771c8).
+The spur is the largest line of the output's excess phase over the settled record,
+lines at multiples of f_ref left out. The table gives it by corner (model, model bench,
+CI d5771c8), with the G at which the record was taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spur
+     - Offset
+     - G (target)
+   * - tt
+     - −85.3 dBc
+     - 62.5 MHz
+     - 74.2 (74.24)
+   * - ss
+     - −70.7 dBc
+     - 62.5 MHz
+     - 67.98 (61.53)
+   * - ff
+     - −66.2 dBc
+     - 20.78 MHz
+     - 79.39 (80.21)
+
+The worst spur, −66.2 dBc at ff, meets the −30 dBc row and the −35 dBc stretch row.
+Note that at ss the record was taken with G 10.5 % above its target, after the cold
+start of section 5 that missed dtc_gain.
+
+10. Lock transient
+------------------
+
+The loop bench (``benches/loop.py``, schematic, with the logic in Icarus through
+``d_cosim``) runs at ratio 25.6. It finds the preset band, measures the ring at vmid and
+vmid ∓ vdd/14 in that band with its loads, sets vctrl from a parabola through the three
+points and the pump code from their slope by the logic's rule, and measures the DTC's
+step for G. A probe run with vctrl clamped at its preset then times the ring's fb edges,
+and the reference of every later run follows them with fb 10 ps ahead. The presets are
+taken twice. The first pass finds the running ring's current onto vfix, and the second
+takes vfix where the held slow path settles with it. vctrl stays clamped through the
+ring's start and is let go 0.3 ns before the first reference edge, and the logic enters
+through the preset entry. Lock is judged over the last 32 reference cycles: every count
+25 or 26 with every five in a row summing to 128, and \|fb − ref\| at the PFD within
+2 ps. At tt the whole transistor loop runs. At ss and ff the bench runs the
+specification's two runs, a settling run with the oscillator and divider fitted to
+their benches at the corner, and ten reference cycles on transistors alone started in
+lock. The table gives the figures of the CI run of d5771c8 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset band, pump code, G (codes)
+     - 18, 2, 75.58
+     - 4, 6, 62.91
+     - 41, 1, 81.81
+   * - running ring's current onto vfix at the preset (nA)
+     - 35.2
+     - 21.2
+     - 20.9
+   * - run judged for lock
+     - whole transistor loop, 0.43 µs
+     - settling run on the fitted oscillator and divider, 0.43 µs
+     - as ss
+   * - phase error at 0.1, 0.2, 0.3, 0.4 µs (ps)
+     - −6.34, −1.47, −0.80, 1.45
+     - −6.27, −2.33, −2.60, −0.70
+     - −7.47, 1.90, 0.85, 0.07
+   * - largest and mean error, last 32 cycles (ps)
+     - 1.94, 0.76
+     - 2.53, −0.85
+     - 2.59, 1.39
+   * - count misses, last 32 cycles, and the logic's lock flag
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - transistor run started in lock, misses in 10 cycles and change of the filter's
+       zero node
+     -
+     - 0, −0.084 mV (right sign)
+     - 0, −0.131 mV (right sign)
+   * - model replay, largest difference in % of the step
+     - 116.9 (whole run)
+     - 42.1 (run started in lock)
+     - 83.2 (run started in lock)
+   * - supply power of the analog blocks, last 32 cycles
+     - 3.68 mW
+     -
+     -
+   * - CPU time
+     - 26.5 min
+     - 11.9 min
+     - 15.6 min
+
+At tt the whole transistor loop meets the lock rule (lock_typical), but the phase error
+is still rising 7.5 ps/µs over the last 32 cycles and the model's replay settles at
++8.3 ps. The run ends before the loop's static state, and a longer run would likely
+leave the band, so this stands open in the pending list (lock_settled). At ss and ff the
+settling runs on the fitted oscillator end 0.5 and 0.6 ps outside the band, so
+lock_every_corner stands in the pending list (Design failures, section 8). The transient
+at tt is shown below, from a ``signoff sim`` run of the loop bench at tt
+(``build/loop_ci_tt``) whose waveforms and figures are identical to those of the CI run.
+
+.. image:: lock_tt.png
+
+The model is compared with the transistors on the same run. The replay starts from the
+filter's state at the second reference edge of the transistor run and is driven by the
+same reference edges, codes and counts. model_agreement is the largest cycle-by-cycle
+difference of the two phase errors as a share of the 10 ps step, and its limit of 20 %
+allows 2 ps. The lock plot above draws both traces but not their difference against
+that limit, so the plot below adds it. At tt the difference reaches 11.7 ps (116.9 %)
+near 0.17 µs. The replay does not follow the starved ring (Design failures, section 9).
+
+.. image:: agreement_tt.png
+
+The model's cold start at 25.6 and tt, with the logic in Icarus, is shown below. It is
+the run of ``make lock`` in ``build/model/lock_tt``, made on the tt corner file of
+0dbd220 (the same file as at d5771c8, regenerated since in e54d72d). It locked 9.32 µs
+after the release of rst_n, with G 74.5 against a target of 74.24 (0.35 %).
+
+.. image:: lock_cold_tt.png
+
+11. Power and area
+------------------
+
+The power of the analog blocks and of the routed logic, and the logic's area and cell
+count, are given below from the loop bench and the flow bench.
+
+.. include:: power_area.rst
+
+12. Blocks, loop model, slow path, divider, trim, DCC and corner crossings
+--------------------------------------------------------------------------
+
+12.1 Blocks
+~~~~~~~~~~~
+
+The table gives each block's device count and its figure at tt. Device count sets the
+CPU time of the whole-loop run. Figures from the model bench are the block measurements
+that it makes before it fits and runs the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 42 30
+
+   * - Block
+     - Devices
+     - Figure (schematic, tt)
+     - Run
+   * - bias
+     - 10
+     - ibcp 9.5 µA (vlo/Rref), hold levels 0.305, 0.354 and 0.403 V
+     - hand DC run of the block for ibcp, model bench in CI d5771c8 for the hold
+       levels
+   * - vco
+     - 27
+     - 3.46 to 14.98 GHz over 64 bands at 0 °C, 3.36 mW at 8.0 GHz
+     - vco bench, CI d5771c8
+   * - vcobuf
+     - 10
+     - 0.044 mW at 8.0 GHz and 0 °C
+     - vco bench, CI d5771c8
+   * - prescaler, pcounter, scounter, retime
+     - 24, 60, 32, 11
+     - no miss at 6.25, 7.1 and 8.0 GHz at every corner and both temperature ends,
+       retimer clock to div_clk 7.58 ps
+     - prescaler and divider benches and model bench, CI d5771c8
+   * - dtc
+     - 43
+     - 213.8 ps from code 0 to 127 at 25 °C, 1.684 ps a code
+     - model bench, CI d5771c8
+   * - pfd
+     - 26
+     - reset pulse 37.7 ps, static offset with the pump +1.25 ps
+     - model bench, CI d5771c8
+   * - cp
+     - 30
+     - 9.12 µA of charge a unit of skew near balance at code 3
+     - model bench, CI d5771c8
+   * - lpf
+     - 0
+     - R1 20 kΩ, C1 11 pF and C2 0.7 pF drawn, fitted as 18.0 kΩ, 11.0 pF and 0.709 pF
+       with the wire loads and the pump's output
+     - model bench (admittance fit), CI d5771c8
+   * - vwin
+     - 12
+     - trips at 0.150 and 0.551 V
+     - model bench, CI d5771c8
+   * - bbpd
+     - 34
+     - threshold −0.70 ps at trim 32, −16.5 to +15.6 ps over the trim
+     - model bench, CI d5771c8
+   * - slow
+     - 18
+     - vfix preset 0.333 V at 0 °C and 0.314 V at 105 °C, crossover 1.44 to 1.51 kHz
+     - slow bench, CI d5771c8
+   * - outbuf
+     - 22
+     - duty 40.8 to 59.1 % over the trim codes, 0.55 mW
+     - hand run of ``benches/duty.sp``
+   * - dccdet, dcccmp
+     - 4, 24
+     - tau 20 ns, comparator offset trim ±29 mV
+     - hand runs of ``benches/duty.sp`` and of the blocks
+
+The running ring puts 1.64 nA onto vctrl at tt (model bench, CI d5771c8), which the
+pump must draw back each reference period. With the PFD's own offset it sets the loop's
+static phase offset, which the model gives as its worst over the vctrl window at the
+codes in use (15.7 ps at tt, −23.5 ps at ss and 17.8 ps at ff). The sampler's trim
+centres on it (section 12.6).
+
+12.2 Logic clocks, crossings and bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ref_clk (312.5 MHz) runs the register block, the ratio commit, the sequencer with its
+band search and K_vco count, the lock detect and the DCC. div_clk, the retimed divider
+output, runs the accumulator with the residue's fraction, the near-integer pattern, the
+LMS on G and the centring of the sampler threshold, all on its falling edge. The
+clock-domain crossings are listed in the table.
 
 .. list-table::
    :header-rows: 1
@@ -700,13 +1423,13 @@ The clock-domain crossings are listed in the table.
      - Method
    * - rst_n release
      - pin
-     - ref_clk, div_clk (falling)
+     - ref_clk, div_clk (falling), ref_clk in doura_dcc
      - two flops in each domain
    * - transfer request and acknowledge
      - ref_clk, div_clk
      - div_clk, ref_clk
      - toggle handshake, two flops
-   * - N_int, K, M, G and its load flag
+   * - N_int, K, M, the fraction and its remainder, G and its load flag
      - ref_clk
      - div_clk
      - bundle held still under the handshake
@@ -746,15 +1469,20 @@ The clock-domain crossings are listed in the table.
 early has no synchroniser. It is used only from centring on, when the loop is locked
 and early settles between the rising and falling edges of div_clk, and a synchroniser
 would add an edge of latency to both loops. A write of BBTRIM while centring is off can
-show a mixed code on bbtrim for one div_clk cycle.
+show a mixed code on bbtrim for one div_clk cycle. The longest paths are the code's
+15 × 16 bit multiply within one div_clk period, and the sampler decision, which must
+reach its capture flop before div_clk falls, three VCO periods after its rise. The
+routed logic's timing is given by the flow bench (section 11).
 
-The logic bench (``build/venv/bin/python benches/logic.py``) runs the logic in Icarus
-under cocotb, closed around the model plant of section 8 with each corner's parameter
-file and no noise. Its cases are listed in the table. The run passed all 410 checks and
-printed failures = 0, in 68.3 s of CPU.
+The logic bench runs the logic in Icarus under cocotb, closed around the model plant of
+section 12.3 with each corner's parameter file and no noise. Its cases are listed in the
+table. In the CI run of d5771c8 it passed 466 of 479 checks and printed failures = 0
+with 6 listed misses, all of them ss cases that the slow path's fault causes
+(section 12.4), in 69.4 s of CPU.
 
 .. list-table::
    :header-rows: 1
+   :widths: 24 40 36
 
    * - Case
      - Content
@@ -765,86 +1493,58 @@ printed failures = 0, in 68.3 s of CPU.
      - no X or Z on any output, reset values right, 7 of 7 checks
    * - cold_C_R, 15 cases
      - cold start from G0 = 76 at tt, ss and ff and ratios 20.0, 23.5, 25.001, 20.001
-       and 25.6 (25.6 written unreduced at ss and ff)
-     - every case locked in order within 12 us with the band, D and pump code of the
-       rules, no count miss and G within 2 %, 16 to 19 checks a case
+       and 25.6
+     - tt and ff locked with the band, D and pump code of the rules, no count miss and
+       G within 2 % (section 5), every ss case a listed miss
    * - pattern_ss_25.001_far
-     - near-integer pattern at ss from G0 = 100, 37 codes above target
-     - locked in 11.9 us, G 62.5 against 63, 19 of 19 checks
+     - near-integer pattern at ss from G0 = 100
+     - G 62.4 against 63, LOCKED only after 15.0 µs with the trim at 0, listed miss
    * - sampler_offset_high, sampler_offset_low
      - tt at 25.6 with the sampler threshold moved 3 ps later or earlier
-     - trim settled at 14 and 39, locked in 10.5 us, 17 of 17 checks each
+     - trim settled at 27 and 39, locked in 10.5 µs, 17 of 17 checks each
    * - cal_fail_dtc_short
      - tt at 25.6 with the DTC step halved, target G 148
-     - CAL_FAIL from CALIBRATE after 9.29 us, G railed at 0x7FFF, 11 of 11 checks
+     - CAL_FAIL from CALIBRATE after 9.29 µs, 11 of 11 checks
    * - cal_fail_sampler_stuck
      - preset entry with early stuck at 1
-     - CAL_FAIL from CENTRE after 2048 cycles, trim at 0, 10 of 10 checks
+     - CAL_FAIL from CENTRE after 2048 cycles, 10 of 10 checks
    * - band_reach_search_fail
-     - tt with every band's swing cut to 0.15, target between two bands
-     - band stepped in settling, two searches, SEARCH_FAIL held at vmid, 11 of 11
-       checks
+     - tt with every band's swing cut, target between two bands
+     - band stepped in settling, two searches, SEARCH_FAIL, 11 of 11 checks
    * - refused_writes
      - six refused ratios written in lock (K = M, K > M, M = 0, 25.8, 19.5, 26.0)
-     - error bit set each time, ratio and counts kept over 398 cycles, 25 + 6/10 then
-       accepted as 25 + 3/5, 20 of 20 checks
+     - error bit set each time, ratio and counts kept over 398 cycles, 20 of 20 checks
    * - lol_recovery
      - ring frequency dropped 6 % in lock at tt
-     - lol after 0.58 us, relock by a new search in 10.3 us (band 16 to 14), lol
-       cleared by the STATUS read, 14 of 14 checks
+     - lol after 0.59 µs, relock by a new search in 10.3 µs (band 18 to 15), 14 of 14
+       checks
    * - reset_mid_calibration
-     - reset 64 cycles into calibration at 23.5, then a new cold start
-     - no X or Z, STATUS 0 after reset, locked in 10.1 us, 23 of 23 checks
+     - reset during calibration at 23.5, then a new cold start
+     - no X or Z, locked in 10.1 µs, 23 of 23 checks
+   * - dcc_duty_low, _zero, _high
+     - DCC against a duty plant at 44, 50 and 56 % before correction
+     - 49.8, 50.0 and 49.9 % after, 9 of 9 checks each
+   * - dcc_offset_high, _low, _high_narrow, _low_narrow
+     - comparator offset of ±20 mV
+     - auto-zero sets dcc_os to 27, 4, 31 and 0, duty 50.0 %, 9 of 9 checks each
+   * - dcc_drift_up, _down, dcc_noise
+     - duty drifting ±0.1 % a µs, or 2 mV of comparator noise
+     - tracking within 1.8 codes, 3 of 3, 3 of 3 and 4 of 4 checks
+   * - dcc_timing_in_loop, dcc_reset_mid_search
+     - DCC inside a preset entry, and reset in the middle of its search
+     - 12 of 12 and 9 of 9 checks
 
-The cold starts gave the lock times and G errors below. Lock time here runs from START
-to LOCKED, and the G error is taken against one VCO period over the DTC LSB at the end
-of the run. At 20.0 K is 0, so the LMS stays off.
+12.3 Loop model
+~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - Ratio
-     - tt
-     - ss
-     - ff
-   * - 20.0
-     - 7.67 us
-     - 8.50 us
-     - 8.47 us
-   * - 23.5
-     - 10.1 us, 0.08 %
-     - 10.1 us, 0.08 %
-     - 10.1 us, 0.49 %
-   * - 25.001
-     - 11.5 us, 0.71 %
-     - 11.9 us, 0.82 %
-     - 11.1 us, 0.75 %
-   * - 20.001
-     - 11.2 us, 0.54 %
-     - 11.8 us, 0.30 %
-     - 10.8 us, 0.18 %
-   * - 25.6
-     - 10.5 us, 0.07 %
-     - 10.5 us, 1.13 %
-     - 10.5 us, 1.08 %
-
-The logic's power and timing will come from its OpenROAD flow, which is not built yet.
-The longest path is the code, a 15 by 10 bit multiply and an eight-step restoring
-division within one div_clk period. The sampler decision must also reach its capture
-flop before div_clk falls, three VCO periods after its rise.
-
-8. Loop model
--------------
-
-The loop model is an edge-by-edge, event-driven time-domain model in numpy and scipy,
-in ``model/``. The reference, divider, DTC, PFD and sampler edges are events, and
-between them the filter state and the VCO phase are advanced in closed form. The logic
-in Icarus closes the loop around it for the cold starts, and the linear loop built from
-the same parameters gives bandwidth, phase margin and noise.
+The loop model is an edge-by-edge, event-driven time-domain model in numpy and scipy, in
+``model/``. The reference, divider, DTC, PFD and sampler edges are events, and between
+them the filter state and the VCO phase are advanced in closed form. The logic in Icarus
+closes the loop around it for the cold starts, and the linear loop built from the same
+parameters gives bandwidth, phase margin and noise.
 
 Between events a constant current I flows onto vctrl (v), and the filter is solved
-exactly for it. z is the node between R1 and C1, C = C1 + C2 and
-τp = R1 C1 C2 / C:
+exactly for it. z is the node between R1 and C1, C = C1 + C2 and τp = R1 C1 C2 / C:
 
 .. math::
 
@@ -852,10 +1552,10 @@ exactly for it. z is the node between R1 and C1, C = C1 + C2 and
    d &= I \tau_p / C_2 + (v - z - I \tau_p / C_2)\, e^{-dt/\tau_p} \\
    v' &= m + (C_1/C)\, d, \qquad z' = m - (C_2/C)\, d
 
-While hold is set, v stays at its hold level and z relaxes to it with R1 C1. The
-current is the ring's own current onto vctrl plus the pump currents while up or dn is
-high. The pump's plateau currents and their slopes against vctrl are scaled so that
-code 3 delivers the measured charge per unit skew Q_eff (pump_effective):
+While hold is set, v stays at its hold level and z relaxes to it with R1 C1. The current
+is the ring's own current onto vctrl plus the pump currents while up or dn is high. The
+pump's plateau currents and their slopes against vctrl are scaled so that code 3
+delivers the measured charge per unit skew Q_eff (pump_effective):
 
 .. math::
 
@@ -863,33 +1563,32 @@ code 3 delivers the measured charge per unit skew Q_eff (pump_effective):
    I_\mathrm{up}(k, v) &= g \max(0,\ I_{\mathrm{up},k} + s_{\mathrm{up},k} (v - v_\mathrm{mid})),
    \qquad g = 2 Q_\mathrm{eff} / (I_{\mathrm{up},3} + I_{\mathrm{dn},3})
 
-and likewise for dn. The VCO phase in cycles is the integral of the tuning law,
-taken over v(t) of the filter solution by three-point Gauss-Legendre, and an edge time
-is found by Newton steps on φ:
+and likewise for dn. The VCO phase in cycles is the integral of the tuning law, taken
+over v(t) of the filter solution by three-point Gauss-Legendre, and an edge time is
+found by Newton steps on φ:
 
 .. math::
 
    \varphi(t + dt) = \varphi(t) + \int_0^{dt} f(\mathrm{band}, v(s))\, ds
 
-f(band, v) is a monotone cubic (PCHIP) through the measured bands' curves. A band between
-them is interpolated in period and scaled to the coarse table of frequency by band.
-The divider loads ``N = 3P + S`` three VCO periods after a div rising edge, the next
-rise comes when φ has advanced by N, and div falls div_high_cycles after the rise. Both
-edges reach the logic and the DTC after the retime delay, and the DTC gives
+f(band, v) is a monotone cubic (PCHIP) through the measured bands' curves. A band
+between them is interpolated in period and scaled to the coarse table of frequency by
+band. The divider loads ``N = 3P + S`` three VCO periods after a div rising edge, the
+next rise comes when φ has advanced by N, and div falls div_high_cycles after the rise.
+Both edges reach the logic and the DTC after the retime delay, and the DTC gives
 ``t_fb = t_div + t_dtc[code]`` from its measured delay by code.
 
-The PFD sets up at ref and dn at fb and clears both t_reset after the later of the
-two. The ref input is delayed by ``skew = pfd_offset − b(I_up3, I_dn3)`` (fb by −skew
-when it is negative) so that the balance point at code 3 and vmid is the measured
-offset, where
+The PFD sets up at ref and dn at fb and clears both t_reset after the later of the two.
+The ref input is delayed by ``skew = pfd_offset − b(I_up3, I_dn3)`` (fb by −skew when it
+is negative) so that the balance point at code 3 and vmid is the measured offset, where
 
 .. math::
 
    b(I_\mathrm{up}, I_\mathrm{dn}) = t_\mathrm{reset} (I_\mathrm{dn} - I_\mathrm{up}) / \min(I_\mathrm{up}, I_\mathrm{dn})
 
 The sampler reads early = 1 when an fb rising edge lies in
-``(t_ref + θ[trim] − t_high, t_ref + θ[trim]]``, where θ is the measured threshold by
-trim code and t_high is div_high_cycles VCO periods.
+``(t_ref + θ[trim] − t_high, t_ref + θ[trim]]``, where θ is the measured threshold by trim
+code and t_high is div_high_cycles VCO periods.
 
 The linear loop is the type II third-order loop of the same parts:
 
@@ -900,30 +1599,49 @@ The linear loop is the type II third-order loop of the same parts:
    \qquad H(s) = \frac{N\, G_\mathrm{ol}}{1 + G_\mathrm{ol}}
 
 The phase margin is ``180° + arg G_ol`` where ``|G_ol| = 1``, and the bandwidth is the
-highest frequency where ``|H|`` falls through N/√2. I_cp is the mean of the scaled up
-and down currents at vmid. The static offset is the skew at which the pump delivers no
-net charge in a reference period, with the ring's current drawn back:
+highest frequency where ``|H|`` falls through N/√2. I_cp is the mean of the scaled up and
+down currents at vmid. The static offset is the skew at which the pump delivers no net
+charge in a reference period, with the ring's current drawn back:
 
 .. math::
 
    \Delta t = \mathrm{skew} + b(I_\mathrm{up}(k, v), I_\mathrm{dn}(k, v))
               - I_\mathrm{ring}\, T_\mathrm{ref} / ((I_\mathrm{up} + I_\mathrm{dn})/2)
 
-Its row is the worst over the vwin range at the codes in use. The bandwidth and margin
-rows take every band in use (one whose range between vwin_low and vwin_high overlaps
-6.25 to 8.0 GHz), every ratio it serves from 20.0 to 25.6 in steps of 1/64, and every
-D that the 512-cycle counts at vml and vmh can give. The pump code is the one whose
-D (4 + k) lies nearest T = 100 on a log scale, the lower on a tie, as in the logic. Each
-band is judged at the local K_vco, the slope of f against v, over the vctrl range that
-acquisition can leave, where the target lies within half a band step of the band's
-frequency at vmid. The weakest and strongest K_vco I_cp / N of each band set the least
-and greatest bandwidth.
+The bandwidth and margin rows take every band in use (one whose range between vwin_low
+and vwin_high overlaps 6.25 to 8.0 GHz), every ratio it serves from 20.0 to 25.6 in
+steps of 1/64, and every D that the 512-cycle counts at vml and vmh can give. The pump
+code is the one whose D (4 + k) lies nearest T = 100 on a log scale, the lower on a tie,
+as in the logic. Each band is judged at the local K_vco, the slope of f against v, over
+the vctrl range that acquisition can leave, where the target lies within half a band
+step of the band's frequency at vmid. The weakest and strongest K_vco I_cp / N of each
+band set the least and greatest bandwidth. The table gives where each bound falls
+(model, model bench, CI d5771c8).
 
-The parameters by corner are listed in the table. Each corner file in
-``model/corners`` was written by the model bench, as its generated_by field records
-(``build/venv/bin/python benches/model_bench.py --corner C --out build/model/C --write
-model/corners/C.json``). The bench measures each figure on transistor benches of the
-schematic at the corner, with no layout.
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - tt
+     - ss
+     - ff
+   * - least bandwidth (band, ratio, vctrl, pump code)
+     - 3.58 MHz (20, 25.203, 0.390 V, 2)
+     - 1.74 MHz (5, 25.484, 0.450 V, 5)
+     - 4.77 MHz (45, 25.5, 0.389 V, 1)
+   * - greatest bandwidth (band, ratio, vctrl, pump code)
+     - 4.56 MHz (26, 20.0, 0.329 V, 2)
+     - 3.18 MHz (10, 20.078, 0.311 V, 7)
+     - 5.79 MHz (38, 25.375, 0.352 V, 0)
+   * - least phase margin
+     - 61.2° at the least bandwidth's point
+     - 57.3°, as tt
+     - 59.7°, as tt
+
+The parameters by corner are listed in the next table. The model bench measures each on
+transistor benches of the schematic at the corner and writes them to a corner file. The
+figures are those of the CI run of d5771c8. The committed files in ``model/corners``
+come from hand runs of the same bench (``make corners``), last on e54d72d.
 
 .. list-table::
    :header-rows: 1
@@ -936,14 +1654,10 @@ schematic at the corner, with no layout.
      - 0.70 V, 25 °C
      - 0.665 V, 105 °C
      - 0.735 V, 0 °C
-   * - bands in use
-     - 16 to 28
-     - 2 to 8
-     - 40 to 62
    * - retime delay
      - 7.58 ps
-     - 9.79 ps
-     - 6.38 ps
+     - 9.78 ps
+     - 6.37 ps
    * - DTC delay at code 0, code 127
      - 86.0, 299.9 ps
      - 124.4, 382.4 ps
@@ -952,210 +1666,50 @@ schematic at the corner, with no layout.
      - 1.684 ps
      - 2.032 ps
      - 1.558 ps
-   * - R1, C1, C2
-     - 20.0 kOhm, 11.0 pF, 0.757 pF
-     - 24.0 kOhm, 13.2 pF, 0.885 pF
-     - 16.0 kOhm, 8.80 pF, 0.634 pF
-   * - pump up, down at code 3 and vdd/2
-     - 10.22, 10.25 uA
-     - 8.29, 8.36 uA
-     - 13.53, 13.70 uA
+   * - R1, C1, C2 (fitted)
+     - 18.0 kΩ, 11.0 pF, 0.709 pF
+     - 21.6 kΩ, 13.2 pF, 0.847 pF
+     - 14.4 kΩ, 8.80 pF, 0.572 pF
    * - pump charge per unit skew (pump_effective)
-     - 9.43 uA
-     - 7.33 uA
-     - 12.75 uA
+     - 9.12 µA
+     - 7.09 µA
+     - 12.32 µA
    * - ring current onto vctrl (vctrl_leak)
-     - 5.99 nA
-     - 2.23 nA
-     - 9.03 nA
+     - 1.64 nA
+     - 0.62 nA
+     - 2.05 nA
    * - PFD reset, offset
-     - 37.7, 1.20 ps
-     - 52.1, −0.24 ps
-     - 30.0, 2.37 ps
+     - 37.7, 1.25 ps
+     - 52.1, −0.78 ps
+     - 30.0, 2.23 ps
    * - sampler threshold at trim 0, 32, 63
-     - −8.41, −0.19, 8.42 ps
-     - −10.13, −0.44, 9.15 ps
-     - −8.02, −0.93, 7.58 ps
+     - −16.5, −0.70, 15.6 ps
+     - −18.9, −0.31, 16.7 ps
+     - −16.2, −2.54, 13.7 ps
    * - vwin low, high
      - 0.150, 0.551 V
      - 0.141, 0.523 V
      - 0.158, 0.579 V
    * - hold vml, vmid, vmh
-     - 0.304, 0.353, 0.402 V
-     - 0.292, 0.338, 0.383 V
-     - 0.319, 0.371, 0.422 V
+     - 0.305, 0.354, 0.403 V
+     - 0.293, 0.339, 0.385 V
+     - 0.320, 0.371, 0.423 V
+   * - ring's supply sensitivity used in the supply step
+     - 7.00 GHz/V
+     - 11.41 GHz/V
+     - 2.95 GHz/V
 
-The noise is estimated on the linear loop from each corner file's noise field, filled
-by ngspice noise and transient runs of the schematic in the same bench. The ring follows
-Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators"),
-``L = Γ² (i_n²/Δf) / (2 q_max² Δω²)`` with Γ_rms for white noise and its mean Γ_0 for
-flicker, scaled to the output as f² and shaped by ``|1 / (1 + G_ol)|²``. The reference,
-the pump (2π / I_cp per ampere), the DTC (2π f_ref per second of edge jitter) and R1
-(4kT R1, through C2 against R1 and C1 into the VCO) are shaped by the closed loop.
-The jitter of each source is
-
-.. math::
-
-   \sigma_t = \frac{\sqrt{2 \int_{1\,\mathrm{MHz}}^{156\,\mathrm{MHz}} L(f)\, df}}{2 \pi f_\mathrm{out}}
-
-and the total adds them in quadrature. It is given at the loop setting with the largest
-total, searched over each band's weakest and strongest gain and both ends of its ratios.
-
-The kit's model cards carry an empty noise section, so every device's flicker noise
-comes from the default coefficients of BSIM-CMG, and the table repeats the figures with
-all flicker ten times larger. The reference is not simulated. Its phase noise is an
-assumed floor of −150 dBc/Hz with a 1/f rise below 1 MHz, taken for a 312.5 MHz
-crystal-derived clock with its input buffer in the model bench's noise runs
-(``benches/noise_runs.py``). The table gives the jitter by source from 1 to 156 MHz,
-from the model bench at each corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Source
-     - tt
-     - tt, flicker ×10
-     - ss
-     - ss, flicker ×10
-     - ff
-     - ff, flicker ×10
-   * - loop setting (band, ratio, code)
-     - 25, 20.078, 2
-     - 25, 20.078, 2
-     - 7, 20.203, 3
-     - 7, 20.203, 3
-     - 40, 25.297, 2
-     - 40, 25.297, 2
-   * - ring
-     - 0.582 ps
-     - 0.818 ps
-     - 0.821 ps
-     - 1.081 ps
-     - 0.420 ps
-     - 0.602 ps
-   * - R1
-     - 0.742 ps
-     - 0.742 ps
-     - 0.777 ps
-     - 0.777 ps
-     - 0.636 ps
-     - 0.636 ps
-   * - pump
-     - 0.361 ps
-     - 0.361 ps
-     - 0.387 ps
-     - 0.387 ps
-     - 0.312 ps
-     - 0.312 ps
-   * - DTC
-     - 0.122 ps
-     - 0.136 ps
-     - 0.171 ps
-     - 0.187 ps
-     - 0.104 ps
-     - 0.115 ps
-   * - reference (assumed)
-     - 0.059 ps
-     - 0.059 ps
-     - 0.053 ps
-     - 0.053 ps
-     - 0.066 ps
-     - 0.066 ps
-   * - total
-     - 1.019 ps
-     - 1.172 ps
-     - 1.208 ps
-     - 1.400 ps
-     - 0.833 ps
-     - 0.939 ps
-
-The phase noise by source at tt, at the loop setting of the table, is shown below. It
-comes from the model, with parameters from the schematic's block runs, in the model
-bench at tt (``build/venv/bin/python benches/model_bench.py --corner tt``).
-
-.. image:: phase_noise_tt.png
-
-The model bench also runs three cold starts at each corner (25.6, 20.2 and 25.001) with
-the logic in Icarus and the plant's noise drawn from the corner's noise field, and the
-spur at 25.6 once the LMS has settled. Lock time here runs from the release of rst_n to
-the point from which locked stays high and G stays within 2 % of its target, and the G
-error is taken at that point. The model rows by corner are listed in the table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - bw_min_mhz (band, ratio, vctrl)
-     - at least 2.5
-     - 2.65 (18, 25.391, 0.400 V)
-     - 1.83 (3, 23.703, 0.442 V)
-     - 3.50 (44, 25.531, 0.396 V)
-   * - bw_max_mhz
-     - at most 6.0
-     - 5.37
-     - 5.01
-     - 5.70
-   * - pm_min_deg
-     - at least 50
-     - 58.8
-     - 59.0
-     - 56.2
-   * - jitter_ps
-     - at most 5
-     - 1.02
-     - 1.21
-     - 0.83
-   * - spur_dbc
-     - at most −30
-     - −87.5 at 62.5 MHz
-     - −88.1 at 62.5 MHz
-     - −69.7 at 31.25 MHz
-   * - lock_us (worst ratio)
-     - at most 12
-     - 9.32 (20.2)
-     - 10.53 (25.001)
-     - 9.59 (25.001)
-   * - dtc_gain_err_pct
-     - at most 2
-     - 0.36
-     - 1.99
-     - 1.99
-   * - static_offset_ps
-     - none
-     - −4.98
-     - −6.52
-     - −3.60
-
-bandwidth_low is not met at ss, where the least bandwidth is 1.83 MHz against 2.5 MHz.
-The row stands in the pending list, and the reasons and the attempts made are given in
-Design failures, section 7. Every other row meets its limit at every corner. Because the
-lock point is where G has come within 2 % of its target, dtc_gain_err_pct can lie just
-under 2 %, as at ss and ff at 25.001. Each corner's model bench took 94.5 to 99.1 s of CPU.
-
-The cold start at 25.6 at tt is shown below. It comes from the model with the logic in
-Icarus, with parameters from the schematic's block runs, run by ``make lock``
-(``build/venv/bin/python benches/model_bench.py --params model/corners/tt.json --cases
-25.6 --out build/model/lock_tt``). It locked 8.51 us after the release of rst_n, with G
-74.25 against a target of 74.24.
-
-.. image:: lock_cold_tt.png
-
-9. Slow path, divider, sampler trim and duty correction
--------------------------------------------------------
+12.4 Slow path
+~~~~~~~~~~~~~~
 
 The ring's foot has a fixed share on vfix, which the slow path (``circuits/slow.sp``)
-drives. While slow_hold is high a diode copy of the foot device presets vfix (about
-0.333 V at 0 °C and 0.315 V at 105 °C at every corner). Released, a transconductor with
-a 2 to 5 nA tail compares vctrl with vmid and integrates into 100 pF, so vctrl is pulled
-back to vmid with a crossover of 0.94 to 2.58 kHz. The control device is slvt, so the ring
-tunes from the bottom of the vctrl window. The table gives the slow bench's figures
-(schematic, ``benches/slow_bench.py`` in the clean-clone CI run of d5771c8). Reach is the
-range in the direction that the die's drift asks over the drift at fixed vfix plus half
-a band step, times 4/3.
+drives. While slow_hold is high a diode copy of the foot device presets vfix. Released,
+a transconductor with a 2 to 5 nA tail compares vctrl with vmid and integrates into
+100 pF, so vctrl is pulled back to vmid with a crossover of 0.94 to 2.58 kHz. The control
+device is slvt, so the ring tunes from the bottom of the vctrl window. The table gives
+the slow bench's figures (schematic, ``benches/slow_bench.py``, CI d5771c8). Reach is
+the range in the direction that the die's drift asks over the drift at fixed vfix plus
+half a band step, times 4/3.
 
 .. list-table::
    :header-rows: 1
@@ -1210,12 +1764,13 @@ a band step, times 4/3.
      - −0.74
      - 8.4 (13.2)
 
-The last column is the ring's supply sensitivity at 8.0 GHz with vfix in place, released
-and (in parentheses) held, where the preset follows vdd. The leakage column is the slow
-path's own current onto vfix with the ring stopped.
+The last column is the ring's supply sensitivity at 8.0 GHz with vfix released and, in
+parentheses, held, where the preset follows vdd. The leakage column is the slow path's
+own current onto vfix with the ring stopped. The crossover spreads 2.7 times over the
+corners because the tail follows a V/R reference, so slow_crossover is missed at ff.
 
-The running ring puts a further current into vfix through its fixed device's gate: the
-model bench measures it in the heating runs' band at vmid and the preset, at both
+The running ring puts a further current into vfix through its fixed device's gate. The
+model bench measures it in the heating runs' band at vmid and the preset at both
 temperature ends, and the table gives it (schematic, hand runs of the model bench on
 0dbd220).
 
@@ -1235,62 +1790,76 @@ temperature ends, and the table gives it (schematic, hand runs of the model benc
      - 20.1
      - 68.5
 
-That is up to 14 times the transconductor's 2 to 5 nA tail, which is all that the
-released path can carry, so vfix runs away once the path is released and the loop loses
-lock: both heating runs slip at every corner in the model, and at ss the cold starts miss
-the lock time and DTC gain rows (15.2 µs, 10.5 %). Held, the preset reaches vfix through
-a switch of 13.4 kΩ with its replica, so vfix settles 0.35 to 0.46 mV above the preset
-cell's own point at tt with a time constant of 1.3 µs on 100 pF, longer than the 0.2 µs
-of bias before band search. Both are design faults of the slow path, listed in
-``signoff/pending`` (slow_path_ring_current) and in the design failures note, section
-15; the slow path needs a redesign before the heating rows can be met.
+That is up to 14 times the transconductor's tail, which is all that the released path
+can carry, so vfix runs away once the path is released and the loop loses lock. Both
+heating runs slip at every corner in the model, and at ss the cold starts miss lock_time
+and dtc_gain. Held, the preset reaches vfix through a switch of 13.4 kΩ with its
+replica, so vfix settles 0.35 to 0.46 mV above the preset cell's own point at tt with a
+time constant of 1.3 µs on 100 pF, longer than the 0.2 µs of bias before band search.
+Both are design faults of the slow path in this release (Design failures, section 15),
+listed as slow_path_ring_current, and the slow path needs a redesign before the heating
+rows can be met.
 
 Supply step. Before the running ring's current was in the model (hand runs of the model
 bench on 5512f98), a 10 mV supply step while locked at 25.6 moved the phase by up to
-524 ps at tt, 1055 ps at ss and 173 ps at ff; the count never erred, so the logic kept
-lock, but the phase left the 2 ps lock window for the length of the transient. With the
-current in the model (hand runs on 0dbd220) the released slow path loses lock before the
-step at every corner (2 count errors each), so the step itself is not measured on this
-design: the 10 mV supply step loses lock. The model moves only the ring's frequency with
-the supply and leaves the pump, bias, DTC, retimer and sampler where they are. ``make
-supply`` runs the case and plots it.
+524 ps at tt, 1055 ps at ss and 173 ps at ff. The count never erred, so the logic kept
+lock, but the phase left the 2 ps window for the length of the transient. With the
+current in the model (``make supply`` on 0dbd220, ``build/model/supply``) the released
+slow path loses lock before the step at every corner, with 2 count errors each, so the
+step itself is not measured on this design. The model moves only the ring's frequency
+with the supply and leaves the pump, bias, DTC, retimer and sampler where they are. The
+plot is shown below.
+
+.. image:: supply_step.png
+
+12.5 Divider
+~~~~~~~~~~~~
 
 The whole divider (``benches/divider.sp``, schematic) steps N through every count from
 19 to 26 by one and by two, both ways, at 6.25 GHz, 8.0 GHz and the fastest band that
-band search visits (from the model's search path on each corner file: 8.75 GHz at ss),
+band search visits (from the model's search path on each corner file, 8.75 GHz at ss),
 at both temperature ends. Its DTC codes run up to the largest that the logic writes at
-the corner: G0 (76 codes) through band search, or 1.1 times a VCO period at ratio 20.0
-over the DTC's LSB in lock, whichever is larger (105 at tt, 87 at ss, 113 at ff). Before
-the ring was starved, hand runs at every point miscounted no interval and no DTC edge,
-and the retimer kept at least 30.9 ps of setup and 30.6 ps of hold beyond the flop's own
-18 ps and 6 ps. On the regenerated corner files a hand run at ss and 105 °C, 8.75 GHz,
-kept 24.8 ps of setup and 50.9 ps of hold, with 69 ps from the last fed-back edge to the
-next code change, so the edge select of the plan is not needed. Section 5 gives the CI
-figures at every point.
+the corner, G0 (76 codes) through band search or 1.1 times a VCO period at ratio 20.0
+over the DTC's LSB in lock, whichever is larger (105 at tt, 87 at ss, 113 at ff). In the
+CI run of d5771c8 it miscounted no interval and no DTC edge at any point, and the
+retimer kept at least 24.8 ps of setup (ss, 105 °C) and 30.6 ps of hold (ff, 0 °C)
+beyond the flop's own 18 ps and 6 ps, so no edge select is needed on the retimer at
+0.15 fF. A hand run at ss and 105 °C, 8.75 GHz, measured 69 ps from the last fed-back
+edge to the next code change.
 
-The sampler's ref delay trim spans about ±15 ps in six bits, at no more than 0.4 of a
+12.6 Sampler trim
+~~~~~~~~~~~~~~~~~
+
+The sampler's ref delay trim spans about ±16 ps in six bits, at no more than 0.4 of a
 DTC LSB a step. Over 24 fixed seeds of threshold mismatch (15 mV/√nfin on every device
 of PFD, pump, sampler and bias) the offset between the pump's lock point and the
 sampler's threshold has a sigma of 4.48 ps at tt with the pump's long slvt mirrors
-(``benches/offset_mc.py``, hand run), so the trim reaches 3.22 sigma and covers every
-seed.
+(``benches/offset_mc.py``). In the CI run of d5771c8 the trim reached 3.22 sigma about
+the mean offset on its shorter side, its largest step was 0.398 LSB and no seed lay
+outside its reach.
 
-The duty-cycle corrector runs from the start of settling: five auto-zero decisions set
-the comparator's offset trim, six decisions set the buffer's trim by binary search, and
-tracking then steps one code when two decisions agree, one decision every 32 reference
-cycles. The logic bench checks the sequence against a duty plant. On transistors the
-closed run met the duty row in hand runs (0.18 % at tt and 25 °C and 0.15 % at ff and
-0 °C, from 6.3 and 3.6 % before correction), but a point costs 10 to 19 CPU minutes,
-so the duty rows are not yet in CI.
+12.7 Duty-cycle correction
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-10. Corner crossings
---------------------
+The DCC sets the output buffer's trim so that the clock's duty is 50 %. An RC detector
+averages the output (tau 20 ns) against a mid-supply reference, and a clocked comparator
+with a 5-bit offset trim compares the two. The sequence starts with settling and works
+in slots of 32 reference cycles, one decision a slot. Five auto-zero decisions set the
+comparator's offset trim, six decisions set the buffer's trim by binary search, and
+tracking then steps one code when two decisions agree. The logic bench checks the
+sequence against a duty plant (section 12.2). On transistors the closed run met the
+duty row in hand runs of the dutycheck bench (0.18 % at tt and 25 °C and 0.15 % at ff
+and 0 °C, from 6.3 and 3.6 % before correction), but a point costs 10 to 19 CPU minutes,
+so the duty rows are not in CI.
+
+12.8 Corner crossings
+~~~~~~~~~~~~~~~~~~~~~
 
 Beyond its three corners the specification's ranges allow crossings of devices,
 temperature, supply and passives. ``make crossings`` ran each block's shortest bench
 once at the four crossings of ``benches/crossings.toml``, outside CI, on commit d372c89
-(schematic; the model bench before it took the running ring's current onto vfix, section
-9). The table gives the crossings. Benches whose rows ask for both temperature ends ran
+(schematic, before the model bench took the running ring's current onto vfix). The
+crossings are listed in the table. Benches whose rows ask for both temperature ends ran
 at both, so the crossing's own temperature applies to the model, duty and check benches.
 
 .. list-table::
@@ -1323,10 +1892,11 @@ at both, so the crossing's own temperature applies to the model, duty and check 
      - −20 %
 
 The results are listed in the next table. Where a row is missed or a bench stopped, the
-case is listed in ``signoff/pending`` under crossings; none is mended in this release.
+case stands under crossings in the pending list, and none is mended in this release.
 
 .. list-table::
    :header-rows: 1
+   :widths: 12 52 36
 
    * - Bench
      - Figures at the crossings
@@ -1339,99 +1909,299 @@ case is listed in ``signoff/pending`` under crossings; none is mended in this re
      - 0 misses at seven of eight points
      - ff_rc_high at 0 °C stopped with "Timestep too small" on the node drive
    * - dtc
-     - dtc_range 198.1 ps at least (ff_rc_high, 0 °C); INL at most 0.40 LSB
+     - dtc_range 198.1 ps at least (ff_rc_high, 0 °C), INL at most 0.40 LSB
      - none
    * - model
-     - ss_cold: bandwidth 2.86 to 4.36 MHz, margin 61.9°, jitter 1.22 ps, spur −45.9 dBc,
-       lock 10.3 µs, DTC gain 1.70 %. ff_rc_high: 8.39 to 10.19 MHz, 51.0°, 1.25 ps,
-       −54.7 dBc, 9.94 µs, 1.99 %. ss_rc_low: 1.05 to 2.12 MHz, 26.6°, 1.29 ps, −81.0 dBc,
-       10.0 µs, 1.99 %
-     - bandwidth_high at ff_rc_high (10.19 MHz against 6); bandwidth_low and phase_margin
-       at ss_rc_low (1.05 MHz, 26.6°); at ff_hot_low the tuning run stopped with
-       "Transient op failed, timestep too small", so no model figure there
+     - ss_cold: bandwidth 2.86 to 4.36 MHz, margin 61.9°, jitter 1.22 ps, spur
+       −45.9 dBc, lock 10.3 µs, DTC gain 1.70 %. ff_rc_high: 8.39 to 10.19 MHz, 51.0°,
+       1.25 ps, −54.7 dBc, 9.94 µs, 1.99 %. ss_rc_low: 1.05 to 2.12 MHz, 26.6°,
+       1.29 ps, −81.0 dBc, 10.0 µs, 1.99 %
+     - bandwidth_high at ff_rc_high (10.19 MHz against 6), bandwidth_low and
+       phase_margin at ss_rc_low (1.05 MHz, 26.6°), and at ff_hot_low the tuning run
+       stopped with "Transient op failed, timestep too small", so no model figure there
    * - divider
-     - not run: the bench takes its fastest rate from the model's corner file, and
-       corner files exist for tt, ss and ff only
+     - not run, because the bench takes its fastest rate from the model's corner file
+       and corner files exist for tt, ss and ff only
      - every point
    * - slow
-     - slow_reach 1.37 at least (ss_rc_low, 105 °C); crossover 0.85 to 2.58 kHz
+     - slow_reach 1.37 at least (ss_rc_low, 105 °C), crossover 0.85 to 2.58 kHz
      - slow_crossover over 2 kHz at four of eight points (2.58 kHz at ss_rc_low, 0 °C)
    * - dutycheck
-     - ss_cold: 0.65 % before and 0.31 % after correction; ff_hot_low: 1.16 % and 0.13 %
-     - ff_rc_high and ss_rc_low: the bench's clock measures found no edge
+     - ss_cold: 0.65 % before and 0.31 % after correction. ff_hot_low: 1.16 % and
+       0.13 %
+     - ff_rc_high and ss_rc_low, where the bench's clock measures found no edge
    * - cp, pfd, bbpd
-     - pump mismatch at code 3 and vmid −2.2 to +0.9 %; sampler offset −0.52 to −0.72 ps,
-       trim span 33.5 to 38.1 ps
+     - pump mismatch at code 3 and vmid −2.2 to +0.9 %, sampler offset −0.52 to
+       −0.72 ps, trim span 33.5 to 38.1 ps
      - none
 
-The loop bench was not run at the crossings: it is the longest run, and its rows are
+The loop bench was not run at the crossings. It is the longest run, and its rows are
 judged at the specification's three corners.
 
-11. Margins with doubled wire loads
------------------------------------
+13. Design review
+-----------------
 
-Nothing analog is drawn, so wire loads stand in for layout: every net of the benches
-carries cwire, 0.15 fF in CI, and ``make wireload`` reruns every bench with a row and
-the model, whose parameters it measures again from the wire-loaded blocks, with cwire =
-0.3 fF at every corner; the loop runs the specification's two runs at every corner
-there. The table gives each row's worst figure and its margin to the limit at both
-loads: at 0.15 fF from the clean-clone CI run of d5771c8, at 0.3 fF from ``make
-wireload`` on the same commit (schematic and model; no extracted layout). It is made by
-``make margins NOMINAL=<values.csv of the CI run>`` and included from
-``doc/margins.rst``. A row with no value gave none in that run.
-
-.. include:: margins.rst
-
-Doubling the wire loads moves most rows by little. It costs the divider's retimer its
-setup margin at ss and 105 °C (24.8 ps to 4.7 ps beyond the flop's own, against 20 ps),
-where the plan's edge select would then be needed, and the sampler trim's reach (3.22 to
-2.82 sigma). The loop's lock at tt with doubled wire loads is shown by the
-specification's two runs: the transistor run started in lock keeps every count right for
-10 cycles and corrects with the right sign, and the settling run on the fitted
-oscillator ends at 2.54 ps largest and 1.30 ps mean over its last 32 cycles, so the
-2 ps band is missed there as at ss and ff with 0.15 fF. power, lock_typical and
-logic_bench have no value at 0.3 fF: the loop runs the two runs there, and the logic
-bench has no wire loads. These moves are listed under wireload in
-``signoff/pending``.
-
-12. Limits of this release
---------------------------
-
-The rows below are not met and stand in ``signoff/pending``, each with its best figure
-from the CI run of d5771c8.
+The design review keeps every finding of the reviews of the plan, the amended plan, the
+first cut and the slow path, with its fix. The table lists each finding with the test or
+run that covers it now and its state in this release. Closed means that the fix is built
+and its test or row passes in the CI run of d5771c8 or the run named. L4 and L5 are named
+in the design review's section 4 without entries of their own, and are listed here with
+the slow path that carries them.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 36 28
 
-   * - Row
+   * - Id
+     - Finding
+     - Test or run
+     - State
+   * - R1
+     - loop bandwidth past 6 MHz at 1.6 times nominal gain
+     - pump code from the K_vco count, bandwidth rows over every band, ratio and corner
+       (model bench)
+     - bandwidth_high met (5.79 MHz), bandwidth_low open at ss (section 14)
+   * - R2
+     - a noiseless lock sits off the sampler's threshold and stalls the LMS
+     - centring loop, logic bench sampler_offset and cal_fail_sampler_stuck cases,
+       offset_mc
+     - closed at tt and ff, the ss cases listed with the slow path's fault
+   * - R3
+     - LMS regressor with a mean at K = 0 or an unreduced K/M
+     - cocotb cases (3/5 and 6/10 give one sequence, K = 0 gives code 0), logic bench
+       refused_writes
+     - closed
+   * - R4
+     - a fixed LMS step cannot reach the gain within 12 µs
+     - geared steps, lock_time and dtc_gain (model bench), logic bench cold starts
+     - met at tt and ff, open at ss (section 14)
+   * - R5
+     - five band bits leave a gap at ss
+     - six band bits, bands rows at every corner and both ends (vco bench)
+     - closed
+   * - R6
+     - band search keeps a band that cannot reach the target
+     - vwin band step, new search and search_fail, logic bench band_reach_search_fail
+     - closed
+   * - R7
+     - the DCC stops anywhere inside the comparator's offset
+     - auto-zero and offset trim, logic bench DCC cases, duty rows by hand
+     - logic closed, duty rows not in CI (section 14)
+   * - R8
+     - loop bench too short, and reset overwrites its presets
+     - preset entry and lock window, loop bench at tt (lock_typical)
+     - met, with lock_settled open (section 14)
+   * - R9
+     - CI does not fit 30 minutes
+     - loop bench first, each bench's time in the CI log
+     - open, 36.9 minutes on 8 cores for d5771c8 and 31.3 minutes for 02c9bce
+   * - R10
+     - the power row cannot hold the logic, which runs in Icarus
+     - power row for the analog blocks, logic's power from its routed netlist
+     - section 11
+   * - R11
+     - a DTC index fault would not move the spur row
+     - the planted logic fault (LMS paired with the next residue)
+     - aimed at logic_bench rather than at dtc_gain or lock_time
+   * - S1
+     - the heating drift at ss may leave the band's window
+     - slow path, slow_reach and slow_crossover (slow bench), heating rows (model)
+     - open, the slow path cannot carry the ring's current (P11)
+   * - S2
+     - near an integer ratio the LMS cannot see the gain error
+     - near-integer pattern, logic bench and model bench cases at 25.001 and 20.001
+     - built, met at tt and ff, the ss cases open with P11
+   * - S3
+     - pump mismatch beyond the sampler's trim, centring without time-out
+     - trim of about ±16 ps, long slvt pump mirrors, offset_mc, centring time-out
+     - closed (3.22 sigma), 2.82 sigma with doubled wire loads (section 7)
+   * - S4
+     - no fixed retimer edge is safe over corners and frequency
+     - divider_setup and divider_hold at every corner and both ends
+     - closed at 0.15 fF (24.8 ps), 4.7 ps with doubled wire loads (section 7)
+   * - S5
+     - K and M written one at a time make some ratios unreachable
+     - staging registers and one commit, cocotb cases
+     - closed
+   * - S6
+     - a swallow counter that asserts mc at S = 0 passes every row
+     - divider bench, counts 19 to 26 by one and two (divider_misses)
+     - closed
+   * - M1
+     - a preset vctrl off a secant looks like a frequency step
+     - reference timed from the bench's own probe, vctrl from a parabola (loop bench)
+     - closed
+   * - M2
+     - at ff near an integer the LMS takes most of 12 µs
+     - geared steps, lock_time at ff and the logic bench at 25.001 and 20.001
+     - closed at ff (9.66 µs model, 11.1 µs logic bench)
+   * - M3
+     - the loop can settle where the local K_vco is lower
+     - bandwidth rows over the vctrl range that acquisition can leave (model bench)
+     - open at ss (bandwidth_low)
+   * - M4
+     - bands rows with the ring's real loads
+     - vco bench with its loads
+     - closed
+   * - M5
+     - sampler trim against the pump's random offset
+     - as S3
+     - closed
+   * - M6
+     - vlo also sets the pump's current reference
+     - the bias row of section 12.1
+     - closed
+   * - M7
+     - divider not run at the fastest band that band search visits
+     - divider bench at the search's fastest band (8.75 GHz at ss)
+     - closed
+   * - M8
+     - a code change can reach the DTC while an edge is inside it
+     - divider_dtc with codes up to the largest the logic writes
+     - closed
+   * - L1
+     - CI had no room left, the tt loop run starting last
+     - loop bench first, tt run cut to 0.43 µs, CI time in the README
+     - as R9
+   * - L2
+     - vctrl started off its preset, a large step judged loosely
+     - hold released before the ring starts, 10 ps step, 2 ps band (loop bench)
+     - closed (vctrl −0.21 mV off its preset at tt)
+   * - L3
+     - a 40 ps step cannot settle within the run's budget
+     - 10 ps step and a 0.43 µs run
+     - closed, lock_settled open (section 14)
+   * - L4
+     - the slow path offsets the loop's phase when it acts
+     - crossover near 1 kHz (slow_crossover), the model's heating runs
+     - open (P2, P11)
+   * - L5
+     - the slow path's range was half what it must be
+     - range rule and slow_reach (slow bench), the model's heating runs
+     - slow_reach met (2.08), heating rows open (P11)
+   * - L6
+     - the near-integer pattern parks G half a code off, and needs N = 19
+     - dithered pattern code, cold starts at 25.001 and 20.001, divider bench from 19
+     - closed at tt and ff, ss open with P11
+   * - L7
+     - centring runs for ever when the trim cannot reach the lock point
+     - 2048-cycle time-out, logic bench cal_fail_sampler_stuck
+     - closed
+   * - L8
+     - the loop sits where K_vco is twice its window average
+     - K_vco counted at vmid ± 50 mV, bandwidth rows at the local slope
+     - as M3
+   * - P1
+     - with a curved tuning law, held vctrl off vmid during heating halves the gain
+     - slow path keeps vctrl near vmid, heating bandwidth and margin rows
+     - open, no value (P11)
+   * - P2
+     - a 1 kHz crossover on 10 pF needs a tail as small as the leakage
+     - 100 pF and a 2 to 5 nA tail, slow_crossover and slow_reach
+     - open, slow_crossover 2.58 kHz at ff
+   * - P3
+     - an edge select on the retimer guarantees only 9.75 ps
+     - none built, divider_setup and divider_hold
+     - closed at 0.15 fF, see S4
+   * - P4
+     - PFD and sampler mismatch on a slow DTC edge
+     - DTC ends in line drivers, dtc INL and DNL
+     - fix built, not run with mismatch
+   * - P5
+     - no vmid ± 50 mV preset for the K_vco count
+     - bias taps vml and vmh, logic bench cold starts
+     - closed
+   * - P6
+     - the range budget leaves out search, offset, leakage and supply
+     - slow bench prints the fuller budget, slow_reach
+     - closed
+   * - P7
+     - the ring's supply sensitivity has no figure
+     - K_vdd in the slow bench, ``make supply``
+     - measured, the step loses lock with P11 (section 12.4)
+   * - P8
+     - release and heating offsets add to what the trim must reach
+     - offset_reach and offset_uncovered
+     - closed
+   * - P9
+     - the band bank misses both ends when scaled by the plan's delays
+     - bands rows with vfix held
+     - closed
+   * - P10
+     - a 32-cycle DCC slot and a slow reference divider leave the search off
+     - reference divider's filter of 20 ns, logic bench DCC cases
+     - closed by the netlist, duty bench by hand
+   * - P11
+     - the running ring's current onto vfix is more than the released slow path carries
+     - heating rows, lock_time and dtc_gain at ss, the logic bench's ss cases
+     - open design fault (section 14)
+
+14. Pending
+-----------
+
+The pending list holds every row that is not met and every part that is not built.
+While any item stands there, ``signoff run`` ends at SIGNOFF OPEN at best. The table gives each key with
+its figure and its reason. Keys without a colon are the project's own items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Key
      - Figure
-     - Cause
-   * - heating, heating_counts, heating_bandwidth_low and _high, heating_phase_margin
-     - 1600 ps and 2 count errors at every corner; the loop figures undecided
-     - the running ring's current onto vfix, up to 14 times what the released slow path
-       carries (Design failures, section 15); a design fault of this release
-   * - lock_time, dtc_gain
-     - 15.2 µs and 10.5 % at ss
-     - as the heating rows: at ss vfix drifts through calibration
-   * - lock_every_corner
-     - 2.53 ps (ss) and 2.59 ps (ff) against 2 ps; tt met at 1.94 ps
-     - static offset of the PFD and pump with the DTC's rounding pattern (Design
-       failures, section 8)
-   * - model_agreement
-     - 116.9 % at tt
-     - the model's replay does not follow the starved ring (Design failures, section 9)
-   * - bandwidth_low
+     - Reason
+   * - doura:spec:duty
+     - no CI value, 0.13 to 0.31 % in hand runs
+     - the closed DCC run on transistors costs 10 to 19 CPU minutes a point against the
+       plan's 1.5, so the bench (dutycheck) is a hand run (Design failures, section 12)
+   * - doura:spec:duty_mismatch
+     - no CI value, one seed by hand (0.013 %)
+     - the mismatch run needs the duty bench's cost cut first
+   * - lock_settled
+     - 1.94 ps largest, still rising 7.5 ps/µs
+     - the 0.43 µs run ends before the loop's static state, and the model's replay
+       settles at +8.3 ps
+   * - doura:spec:lock_every_corner
+     - 2.53 ps at ss and 2.59 ps at ff against 2 ps
+     - the loop's static offset with the DTC's pattern of about 1.2 ps (Design failures,
+       section 8)
+   * - doura:spec:model_agreement
+     - 116.9 % at tt, 42.1 % at ss, 83.2 % at ff
+     - the replay does not follow the starved ring (Design failures, section 9)
+   * - doura:spec:bandwidth_low
      - 1.74 MHz at ss
-     - K_vco spread over the vctrl range that acquisition can leave at ss (Design
-       failures, section 7)
-   * - slow_crossover
-     - 2.58 kHz at ff and 105 °C against 2
-     - the transconductor's tail follows a V/R reference that spreads over corners
-   * - duty, duty_mismatch
-     - no bench in CI; 0.13 to 0.31 % in hand runs
-     - the closed run costs 10 to 19 CPU minutes a point (Design failures, section 12)
+     - the ss tuning law's local K_vco spreads over the vctrl range that acquisition can
+       leave (Design failures, section 7)
+   * - doura:spec:heating, heating_counts
+     - 1597 to 1600 ps and 2 count errors at every corner
+     - the released slow path cannot carry the ring's current onto vfix, so both heating
+       runs slip (Design failures, section 15)
+   * - doura:spec:heating_bandwidth_high, heating_bandwidth_low, heating_phase_margin
+     - no value
+     - the heating runs reach points of zero or negative local K_vco before they slip,
+       so the model bench leaves these figures undecided
+   * - doura:spec:lock_time, dtc_gain
+     - 15.2 µs and 10.5 % at ss
+     - at ss and 105 °C the ring puts 14.8 nA into vfix, so vfix drifts through
+       calibration, cause as heating
+   * - slow_path_ring_current
+     - −2.7 to 68 nA onto vfix, a held preset settling with 1.3 µs
+     - open design fault, the slow path must be redesigned (Design failures, section 15)
+   * - doura:spec:slow_crossover
+     - 2.43 and 2.58 kHz at ff against 2 kHz
+     - the tail comes from a V/R reference that spreads 2.3 times over corners
+   * - pump_code_table
+     - down currents 9.4 to 10.2 µA over codes 0 to 7 at tt, up 5.9 to 10.3 µA
+     - the model bench's pump table does not follow the (4 + k)/14 design on the down
+       side; whether the bench holds each code too briefly for the down mirror or the
+       circuit does not scale has not been examined
+   * - wireload
+     - make wireload on d5771c8 (section 7)
+     - not mended: divider_setup 4.7 ps, offset_reach 2.82, the loop's settling run at
+       tt 2.54 ps and dtc_gain at ss 21.4 % with cwire = 0.3 fF
+   * - crossings
+     - make crossings on d372c89 (section 12.8)
+     - not mended: the misses and stopped runs of section 12.8
 
-The 10 mV supply step loses lock on this design, because the released slow path cannot
-hold vfix (section 9). The corner crossings' misses of section 10 are listed under
-crossings in ``signoff/pending``. The OpenROAD flow of the logic and its layout fault
-are not built yet. No figure here is from an extracted layout.
+No release is cut while a row stands here, except one that analysis and three recorded
+attempts show out of reach, which stays printed as unmet with its best figure.

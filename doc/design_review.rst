@@ -24,8 +24,8 @@ built yet says so, and that part stands in ``signoff/pending``.
      - I_cp of 19 uA with a 3-bit trim in steps of 1.15, chosen from K_vco measured at
        band search, keeps the loop gain within 0.70 to 1.50 times nominal.
      - ``tests/test_loop_math.py`` computes the bandwidth at 1.45 and 1.6 times nominal
-       (5.47 and 6.03 MHz). The sweep over bands, ratios and corners comes with the model
-       bench and is still to come. Note that the computed first cut is a crossover of
+       (5.47 and 6.03 MHz). The model bench sweeps the bands, the ratios and the corners
+       (bandwidth_low, bandwidth_high; bandwidth_low unmet at ss, listed). Note that the computed first cut is a crossover of
        2.52 MHz and a bandwidth of 3.79 MHz, and 1.6 times gives 6.03 MHz rather than the
        6.3 to 6.4 MHz first quoted; the conclusion holds.
    * - R2
@@ -34,20 +34,24 @@ built yet says so, and that part stands in ``signoff/pending``.
      - Serious
      - A centring loop on a 6-bit delay trim of the sampler's ref input (built in the
        sampler, +-8 ps); lock needs converged centring.
-     - The sampler's trim is in ``circuits/bbpd.sp``. The centring logic, its logic-bench
-       cases and the model's offset run are still to come.
+     - The sampler's trim is in ``circuits/bbpd.sp``, the centring in the logic with its
+       logic bench cases (every cold start centres before the LMS, and
+       ``cal_fail_sampler_stuck``), and the trim's reach in offset_mc.
    * - R3
      - At K = 0 or with an unreduced K/M the LMS regressor has a mean, and pairing early
        with the next residue flips the correlation.
      - Serious
      - K/M reduced by their gcd at commit, K = 0 gives code 0, the indices corrected.
      - cocotb cases in ``tb/test_doura_ctrl.py``: 25.6 written as 3/5 and as 6/10 give one
-       sequence, and K = 0 gives code 0. The LMS cases at 20.0 and 24.0 come with the LMS.
+       sequence, and K = 0 gives code 0. The logic bench's cold starts at 20.0, 23.5,
+       25.001, 20.001 and 25.6 (written unreduced at ss and ff) reach LOCKED with G on
+       target.
    * - R4
      - A fixed LMS step cannot reach a gain between 39 and 113 codes within 12 us.
      - Serious
      - Geared steps 2^-2, 2^-4, 2^-6 from G0 = 76.
-     - Still to come with the LMS and the model (lock_time and dtc_gain rows).
+     - The model bench's lock_time and dtc_gain rows (met at tt and ff; missed at ss,
+       where the slow path's fault of P11 sets the figure, listed).
    * - R5
      - Five band bits leave a gap at ss.
      - Serious
@@ -58,22 +62,24 @@ built yet says so, and that part stands in ``signoff/pending``.
      - Serious
      - vwin flags vctrl outside its window, the band steps, then the search restarts,
        then search_fail.
-     - The comparators are in ``circuits/vwin.sp``. The band-step logic and its cases are
-       still to come.
+     - The comparators are in ``circuits/vwin.sp``, the band step in the logic, with the
+       cocotb case ``window_steps_band_then_restarts_search`` and the logic bench case
+       ``band_reach_search_fail``.
    * - R7
      - The duty-cycle corrector stops anywhere inside its comparator's offset.
      - Serious
      - Auto-zero and a 5-bit offset trim on the comparator, a 20 ns detector and a 6-step
        search.
-     - The trim and auto-zero are in ``circuits/dcccmp.sp`` and ``circuits/dccdet.sp``.
-       The duty and duty_mc benches come with the DCC logic.
+     - The trim and auto-zero are in ``circuits/dcccmp.sp`` and ``circuits/dccdet.sp``,
+       the search in ``rtl/doura_dcc.sv`` with its logic bench cases. The duty bench met
+       the row in hand runs but is not in CI (duty and duty_mismatch listed).
    * - R8
      - The loop bench was too short, and reset would overwrite its presets.
      - Serious
-     - A preset entry mode, a 32-cycle lock window, at least 1.2 us, and the CPU time
-       measured on a 50 ns slice first.
+     - A preset entry mode, a 32-cycle lock window, and the CPU time measured on a 50 ns
+       slice first. The run was later cut to 0.43 us after a 10 ps step (L1, L3).
      - The loop bench at tt (``benches/loop.py``) prints its CPU time per simulated
-       nanosecond and the phase error at 0.4, 0.8 and 1.2 us.
+       nanosecond and the phase error at 0.1, 0.2, 0.3 and 0.4 us.
    * - R9
      - CI does not fit 30 minutes.
      - Serious
@@ -85,12 +91,14 @@ built yet says so, and that part stands in ``signoff/pending``.
      - Moderate
      - loop.power_mw is the analog blocks' power. The datasheet adds the logic's power
        from its routed netlist.
-     - The datasheet's power table. The routed netlist comes with the flow.
+     - The datasheet's power table (section 11): 3.68 mW of analog blocks and 1.40 mW of
+       routed logic from the flow bench.
    * - R11
      - A DTC index fault would not move the spur row.
      - Moderate
-     - Aim the planted DTC fault at dtc_gain or lock_time.
-     - The fault's entry, still to come with the model.
+     - Aim the planted logic fault at a row that it moves.
+     - The fault ``fault-logic`` pairs the LMS with the next residue and fails
+       logic_bench; the DTC's own fault was not planted.
 
 2. Second review
 ----------------
@@ -121,9 +129,10 @@ built yet says so, and that part stands in ``signoff/pending``.
      - At a ratio near an integer (25.001) the residue repeats inside the loop bandwidth
        and the LMS cannot see the gain error.
      - Serious
-     - To be taken into the LMS design: calibrate near-integer ratios with the
-       accumulator held at zero, alternating counts N - 1 and N + 1.
-     - Not built yet, listed in ``signoff/pending``.
+     - Near-integer ratios are calibrated with the accumulator held at zero and the
+       counts N - 1 and N + 1 alternating (the pattern, with L6's dither).
+     - Logic bench cold starts at 25.001 and 20.001 at every corner, and the model
+       bench's lock_time and dtc_gain cases at 25.001.
    * - S3
      - Pump mismatch can exceed the sampler's +-8 ps trim, and centring has no time-out.
      - Serious
@@ -133,7 +142,7 @@ built yet says so, and that part stands in ``signoff/pending``.
        Closed: the trim spans about +-15 ps at no more than 0.4 LSB a step, and the
        pump's mirrors are long and slvt (sigma 4.48 ps over 24 seeds).
      - offset_mc: offset_reach 3.22 sigma, offset_step 0.40 LSB, offset_uncovered 0
-       (CI run of 5512f98); the centring time-out in the logic bench.
+       (CI run of d5771c8); the centring time-out in the logic bench.
    * - S4
      - No fixed retimer edge is safe over corners and frequency.
      - Serious
@@ -241,8 +250,8 @@ findings as noted when they were taken in, each with what was done.
 
 The first cut was read as at a design review, and the amended plan once more; the
 findings L1 to L8 are in the design review's section 4. This issue took L1, L2, L3, L6,
-L8 and the centring time-out of L7. L4, L5 and the trim of L7 come with the slow path
-and the offset bench, and stand in ``signoff/pending``.
+L8 and the centring time-out of L7. L4 and L5 were taken with the slow path and are in
+section 5 (P1, P2 and P11), and the trim of L7 with the offset bench (S3).
 
 .. list-table::
    :header-rows: 1
@@ -278,8 +287,8 @@ and the offset bench, and stand in ``signoff/pending``.
      - Serious
      - The pattern's code is dithered by G's fraction bits.
      - Logic bench cold starts at 25.001 and 20.001 at every corner's parameters, and
-       the model bench's lock_time and dtc_gain cases at 25.001. The divider's 19 comes
-       with the divider bench of the next issue.
+       the model bench's lock_time and dtc_gain cases at 25.001. The divider bench runs the count
+       of 19 (divider_misses 0 at every count from 19 to 26).
    * - L7
      - Centring can run for ever when the trim cannot reach the pump's lock point.
      - Serious

@@ -605,3 +605,27 @@ whose amplifier drives vfix, with the amplifier's bandwidth held to tens of kHz 
 separate strong preset driver, is the candidate; its noise and the step at release need
 a design review before it is built.
 
+
+16. The DTC code's division on div_clk
+--------------------------------------
+
+The first cut of the logic computed the DTC code as round(G a / M) in one div_clk
+period: a 15 by 10 bit multiply followed by an eight-step restoring division by M. In the
+logic's first run through the stock flow, the synthesised netlist timed at the slow
+corner before placement put 6.5 ns on that path against div_clk's 1.9 ns, the period at
+the fastest band that band search visits divided by the smallest count, so the flow's
+repair stood at −4.6 ns and could not close it. A pipeline would have needed five
+stages, a lead accumulator and a G lagging by five updates.
+
+The division now leaves div_clk. At a commit the logic forms K / M as a 0.16 binary
+fraction and its remainder, four restoring steps a ref_clk cycle, and the div_clk side
+keeps a / M in the same form next to the residue, exact through its own remainder. The
+code is round(G f), a 15 by 16 bit multiply, which a synthesis of the multiply alone
+times at 1.1 ns at the slow corner.
+It differs from round(G a / M) by one code at most, only where G a / M lies within
+G / 2^16 of a half code. The cocotb code sequences, the logic bench (0 failures, the
+same 6 listed misses at ss; signoff sim of the logic bench on the working tree) and the
+model's accumulator, which now holds the same fraction, agree with it. A commit takes
+four ref_clk cycles longer, and one cocotb case that waited 400 cycles for centring,
+less than a lock window after a band step that can land anywhere in the window, was
+given 600.

@@ -2,15 +2,10 @@
 # ----------------------------------------------------------------------------
 # plots.py   PNG plots for the datasheet from bench runs
 # ----------------------------------------------------------------------------
-"""Makes doc/tuning_tt.png and doc/lock_tt.png from the run folders of the vco
-bench and the loop bench at tt, doc/phase_noise_tt.png from a model bench run
-at tt, doc/lock_cold_tt.png from the model's cold start (make lock) and
-doc/supply_step.png from the model's supply steps (make supply). Each plot
-names its run in its footer."""
-
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -24,26 +19,47 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import vco_post  # noqa: E402
+from loop import PHASE_STEP  # noqa: E402
 from measure import bands, wave  # noqa: E402
+from model.replay import largest_difference_pct  # noqa: E402
 
+LIMITS = ROOT / "signoff/doura.limits.toml"
+CORNERS = ("tt", "ss", "ff")
+TEMPERATURES = (0, 105)
 
 
 def footer(figure, text):
     figure.text(0.01, 0.01, f"Made by doc/plots.py. {text}", fontsize=7, color="0.35")
 
 
-def tuning(folder, out):
+# ----------------------------------------------------------------------------
+# vco bench
+# ----------------------------------------------------------------------------
+
+def vco_run(folder, corner, temperature):
+    """Point folder of a vco bench run made with signoff sim --out folder."""
+    point = Path(folder) / "spec" / "vco" / f"{corner}_temp_{temperature}"
+    if not (point / "run.log").is_file():
+        raise FileNotFoundError(f"{point} holds no run.log; run the vco bench at {corner}")
+    return point
+
+
+def draw_tuning(axes, folder, width=0.8, dot=3):
     supply, runs = vco_post.read_log(folder)
     points, near = vco_post.sweep(folder, supply, runs)
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
     ends = [(band, point[0], point[1]) for band, band_points in points.items()
             for point in (band_points[0], band_points[-1])]
     table = bands.band_table(ends, vco_post.BANDS)
     for band, band_points in sorted(points.items()):
         shade = "C0" if bands.reaches(table[band], 6.25e9, 8.0e9) else "0.75"
         axes.plot([point[0] for point in band_points], [point[1] / 1e9 for point in band_points],
-                  color=shade, lw=0.8, marker="." if band in near else None, ms=3)
+                  color=shade, lw=width, marker="." if band in near else None, ms=dot)
     axes.axhspan(6.25, 8.0, color="C1", alpha=0.12, lw=0)
+
+
+def tuning(folder, out):
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    draw_tuning(axes, folder)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title("Ring tuning over the 64 bands, tt, 0 °C")
@@ -52,9 +68,58 @@ def tuning(folder, out):
     figure.savefig(out, dpi=110)
 
 
+def tuning_corners(folders, out):
+    figure, grid = plt.subplots(len(TEMPERATURES), len(CORNERS), figsize=(9.0, 5.8),
+                                sharex=True, sharey=True)
+    for column, corner in enumerate(CORNERS):
+        for row, temperature in enumerate(TEMPERATURES):
+            axes = grid[row, column]
+            draw_tuning(axes, vco_run(folders[corner], corner, temperature), width=0.5, dot=1.5)
+            axes.set_title(f"{corner}, {temperature} °C", fontsize=9)
+            axes.grid(True, lw=0.3, color="0.85")
+        grid[-1, column].set_xlabel("vctrl (V)")
+    for row in range(len(TEMPERATURES)):
+        grid[row, 0].set_ylabel("frequency (GHz)")
+    runs = ", ".join(shown(folders[corner]) for corner in CORNERS)
+    footer(figure, f"Schematic, vco bench runs {runs}. Blue: bands reaching 6.25 to 8.0 GHz (shaded). "
+                   f"Dots: four vctrl points.")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=100)
+
+
+# ----------------------------------------------------------------------------
+# Loop bench
+# ----------------------------------------------------------------------------
+
+def read_phase_error(path):
+    """Reference edges, transistor and model fb - ref (s) of a loop bench run."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 2:
+        raise ValueError(f"{path}: {table.shape} values, three columns of two rows or more needed")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise ValueError(f"{path}: reference edges out of order")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def agreement_limit(path=LIMITS):
+    """The model_agreement row's limit, in % of the phase step."""
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", [])
+            if row.get("name") == "model_agreement"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise ValueError(f"{path} holds no single model_agreement row with a max")
+    return float(rows[0]["max"])
+
+
+def rule_band_ps(limit_pct, step=PHASE_STEP):
+    """Largest model - transistor difference (ps) that the limit allows."""
+    return limit_pct / 100 * abs(step) * 1e12
+
+
 def lock(folder, out):
-    table = np.loadtxt(folder / "phase_error.txt")
-    ref, error, model = table[:, 0], table[:, 1] * 1e12, table[:, 2] * 1e12
+    ref, error, model = read_phase_error(folder / "phase_error.txt")
+    error, model = error * 1e12, model * 1e12
     t, columns = wave.read_wrdata(folder / "loop.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     start = ref[0]
@@ -72,10 +137,36 @@ def lock(folder, out):
                 label="filter zero node")
     bottom.legend(fontsize=7)
     bottom.set_ylabel("voltage (mV)")
-    bottom.set_xlabel("time from the first reference edge (µs)")
+    bottom.set_xlabel("time from the second reference edge (µs)")
     footer(figure, f"Schematic, loop bench at tt ({shown(folder)}); the band of ±2 ps is the lock rule.")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, dpi=110)
+
+
+def agreement(folder, out):
+    ref, error, model = read_phase_error(folder / "phase_error.txt")
+    limit = agreement_limit()
+    band = rule_band_ps(limit)
+    largest = largest_difference_pct(model, error, PHASE_STEP)
+    time_us = (ref - ref[0]) * 1e6
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot(time_us, error * 1e12, ".", ms=3, label="transistors")
+    top.plot(time_us, model * 1e12, "-", lw=0.8, label="model replay")
+    top.set_ylabel("fb − ref (ps)")
+    top.set_title(f"Model replay against the transistors at tt after a {PHASE_STEP * 1e12:.0f} ps step\n"
+                  f"largest difference {largest:.1f} % of the step", fontsize=10)
+    top.legend(fontsize=7)
+    bottom.plot(time_us, (model - error) * 1e12, lw=0.8, color="C3")
+    bottom.axhspan(-band, band, color="C2", alpha=0.15, lw=0)
+    bottom.set_ylabel("model − transistors (ps)")
+    bottom.set_xlabel("time from the second reference edge (µs)")
+    for axes in (top, bottom):
+        axes.grid(True, lw=0.3, color="0.85")
+    footer(figure, f"Schematic and model, loop bench at tt ({shown(folder)}).\n"
+                   f"Shaded: ±{limit:g} % of the step, the limit of model_agreement.")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(out, dpi=100)
 
 
 # ----------------------------------------------------------------------------
@@ -205,31 +296,45 @@ def supply_step(folder, out):
 # ----------------------------------------------------------------------------
 
 PLOTS = {
-    "tuning":      ("vco", tuning, "doc/tuning_tt.png"),
-    "lock":        ("loop", lock, "doc/lock_tt.png"),
-    "phase_noise": ("model", phase_noise, "doc/phase_noise_tt.png"),
-    "lock_cold":   ("cold", lock_cold, "doc/lock_cold_tt.png"),
-    "supply":      ("supply", supply_step, "doc/supply_step.png"),
+    "tuning":         (("vco",), tuning, "doc/tuning_tt.png"),
+    "tuning_corners": (("vco_tt", "vco_ss", "vco_ff"), tuning_corners, "doc/tuning_corners.png"),
+    "lock":           (("loop",), lock, "doc/lock_tt.png"),
+    "agreement":      (("loop",), agreement, "doc/agreement_tt.png"),
+    "phase_noise":    (("model",), phase_noise, "doc/phase_noise_tt.png"),
+    "lock_cold":      (("cold",), lock_cold, "doc/lock_cold_tt.png"),
+    "supply":         (("supply",), supply_step, "doc/supply_step.png"),
 }
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--vco", type=Path, default=ROOT / "build/signoff/doura.sim.vco/spec/vco/tt_temp_0")
-    parser.add_argument("--loop", type=Path, default=ROOT / "build/signoff/doura.sim.loop/spec/loop/tt")
+    parser.add_argument("--vco", type=Path, default=ROOT / "build/docs/vco_tt/spec/vco/tt_temp_0",
+                        help="point folder of a vco bench run")
+    for corner in CORNERS:
+        parser.add_argument(f"--vco-{corner}", type=Path, default=ROOT / f"build/docs/vco_{corner}",
+                            help=f"signoff sim --out folder of the vco bench at {corner}")
+    parser.add_argument("--loop", type=Path, default=ROOT / "build/loop_ci_tt/spec/loop/tt",
+                        help="loop bench run at tt")
     parser.add_argument("--model", type=Path, default=ROOT / "build/model/tt", help="model bench run at tt")
     parser.add_argument("--cold", type=Path, default=ROOT / "build/model/lock_tt", help="run of make lock")
     parser.add_argument("--supply", type=Path, default=ROOT / "build/model/supply", help="run of make supply")
     parser.add_argument("--only", nargs="+", choices=list(PLOTS), help="some plots, all by default")
     args = parser.parse_args()
     chosen = args.only or list(PLOTS)
+
     for name in chosen:
-        folder = getattr(args, PLOTS[name][0])
-        if not folder.is_dir():
-            sys.exit(f"plots: {folder} is missing; run its bench at tt first")
+        for option in PLOTS[name][0]:
+            folder = getattr(args, option)
+            if not folder.is_dir():
+                sys.exit(f"plots: {folder} is missing; make its run first")
+
     for name in chosen:
-        option, plot, out = PLOTS[name]
-        plot(getattr(args, option), ROOT / out)
+        options, plot, out = PLOTS[name]
+        folders = [getattr(args, option) for option in options]
+        if len(folders) == 1:
+            plot(folders[0], ROOT / out)
+        else:
+            plot(dict(zip(CORNERS, folders)), ROOT / out)
 
 
 if __name__ == "__main__":
