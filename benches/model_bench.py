@@ -321,6 +321,19 @@ def lock_index(flags):
     return int(clear[-1] + 1) if clear.size else 0
 
 
+def lock_row(cases):
+    """Worst lock time over the cold starts, or None and the cases that never locked.
+
+    A run that ends unlocked gives no lock time: its length would read as one
+    and could lie under the limit.
+    """
+    unreached = sorted(name for name, found in cases.items() if not found["reached"])
+    if unreached:
+        return None, unreached
+    value, case = worst(cases, "lock_us")
+    return value, [case]
+
+
 def gain_target(params, ratio):
     """T_vco / t_lsb in codes."""
     return 1 / (ratio * params.f_ref * params.dtc_lsb())
@@ -660,16 +673,19 @@ def run(args):
     (setup.folder / "cases.json").write_text(json.dumps(
         {case_key(name): found for name, found in cases.items()}, indent=1) + "\n")
 
-    lock_us, lock_case = worst(cases, "lock_us")
+    lock_us, lock_cases = lock_row(cases)
     gain_err, gain_case = worst(cases, "gain_err_pct")
-    figures.add("lock_us", lock_us)
-    figures.add("lock_worst_ratio", ratio_value(CASES[lock_case]), 8)
+    if lock_us is None:
+        figures.add("lock_unreached", len(lock_cases))
+    else:
+        figures.add("lock_us", lock_us)
+        figures.add("lock_worst_ratio", ratio_value(CASES[lock_cases[0]]), 8)
     figures.add("dtc_gain_err_pct", gain_err)
     figures.add("dtc_gain_worst_ratio", ratio_value(CASES[gain_case]), 8)
     figures.add("locked_all", min(figures_case["reached"] for figures_case in cases.values()))
     for name, found in cases.items():
         key = case_key(name)
-        figures.add(f"lock_us_{key}", found["lock_us"])
+        figures.add(f"lock_us_{key}" if found["reached"] else f"run_us_{key}", found["lock_us"])
         figures.add(f"locked_{key}", found["reached"])
         figures.add(f"dtc_gain_err_pct_{key}", found["gain_err_pct"])
         figures.add(f"dtc_gain_{key}", found["gain"])
@@ -701,7 +717,8 @@ def run(args):
     for name, found in cases.items():
         if not found["reached"]:
             print(f"# {name}: the run ended without the locked flag and G within "
-                  f"{GAIN_TOLERANCE:.0%}, so lock_us_{case_key(name)} is the run's length", file=sys.stderr)
+                  f"{GAIN_TOLERANCE:.0%}, so it gives no lock time (run_us_{case_key(name)} is the "
+                  f"run's length)", file=sys.stderr)
     return 0
 
 

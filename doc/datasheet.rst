@@ -40,12 +40,18 @@ Every figure names its run and its source. The schematic is the transistor netli
 ``circuits/`` with an estimated wire load of 0.15 fF on every net and ideal resistors
 and capacitors with ±20 % spread over corners. The model is the loop model of section
 12.3, whose parameters come from transistor runs of the same schematic at the same
-corner in the same run. The routed netlist is the logic after the kit's OpenROAD flow
-in the flow bench. No figure comes from an extracted layout. Most figures come from the
+corner in the same run. The logic's timing, power and routing figures come from its
+own layout, routed by the kit's OpenROAD flow in the flow bench with parasitics
+extracted by OpenRCX. No analog block has a layout, so no analog figure comes from an
+extracted layout. Most figures come from the
 clean-clone CI run of commit d5771c8 (``signoff run signoff/doura.toml``), written "CI
 d5771c8" in the tables. The changes made since then (the ring's current onto vfix taken
 from the running ring, regenerated corner files, the divider search's in-lock code and
-the DTC code of section 2) have had no CI run yet.
+the DTC code of section 2) have had no CI run. The release run of commit 6035728
+(``signoff run signoff/doura.toml --release``, written "release 6035728") covers them.
+Where it moved a figure (spur, lock_time, dtc_gain, heating and the logic bench's
+cases), the figure given is the release run's, and a figure that it printed unchanged
+keeps the CI run's name.
 
 2. Frequency plan
 -----------------
@@ -645,13 +651,13 @@ and the LMS stops with G where it was.
 
 Timing. The logic bench (``benches/logic.py``) runs the logic in Icarus under cocotb,
 closed around the model plant with each corner's parameter file and no noise. Its cold
-starts from G0 = 76 in the CI run of d5771c8 are listed in the table, with the time from
-START to LOCKED and the G error against one VCO period over the DTC's LSB at the end of
-the run. At 20.0 K is 0, so the LMS stays off. At ss every cold start misses, and the
-bench lists these cases as known misses. Its ss plant carries the running ring's current
-onto vfix (14.8 nA at 105 °C), more than the released slow path can carry, so vfix
-drifts, the sampler's trim runs to 0 and calibration either fails or ends late
-(section 12.4).
+starts from G0 = 76 in the release run of 6035728 are listed in the table, with the
+time from START to LOCKED and the G error against one VCO period over the DTC's LSB at
+the end of the run. At 20.0 K is 0, so the LMS stays off. At ss every cold start misses,
+and the bench lists these cases as known misses. Its ss plant carries the running
+ring's current onto vfix (14.8 nA at 105 °C), more than the released slow path can
+carry, so vfix drifts and the sampler's trim runs to 0. Calibration then fails or ends
+late, or G or the sampler's centring fails its check (section 12.4).
 
 .. list-table::
    :header-rows: 1
@@ -665,27 +671,27 @@ drifts, the sampler's trim runs to 0 and calibration either fails or ends late
      - CAL_FAIL, listed miss
      - 8.49 µs
    * - 23.5
-     - 10.1 µs, 0.15 %
+     - 10.1 µs, 0.10 %
      - CAL_FAIL, listed miss
-     - 10.1 µs, 0.42 %
+     - 9.28 µs, 0.42 %
    * - 25.001
-     - 11.5 µs, 0.66 %
+     - 11.4 µs, 0.70 %
      - 15.0 µs, 3.15 %, listed miss
      - 11.1 µs, 0.75 %
    * - 20.001
-     - 11.1 µs, 0.30 %
-     - 14.8 µs, 2.24 %, listed miss
+     - 11.1 µs, 0.535 %
+     - 11.6 µs, 0.97 %, listed miss (sampler off centre)
      - 10.8 µs, 0.18 %
    * - 25.6
-     - 10.5 µs, 0.09 %
-     - 10.6 µs, 6.44 %, listed miss
-     - 10.5 µs, 1.03 %
+     - 10.5 µs, 0.11 %
+     - 10.6 µs, 12.8 %, listed miss
+     - 10.5 µs, 0.99 %
 
 The lock_time and dtc_gain rows come from the model bench instead, which runs three
 cold starts at each corner with the logic in Icarus and the plant's noise drawn from the
 corner's noise field. Its lock time runs from the release of rst_n to the point from
 which locked stays high and G stays within 2 % of its target, and the G error is taken
-at that point. The table gives its cold starts in the CI run of d5771c8.
+at that point. The table gives its cold starts in the release run of 6035728.
 
 .. list-table::
    :header-rows: 1
@@ -695,23 +701,26 @@ at that point. The table gives its cold starts in the CI run of d5771c8.
      - ss
      - ff
    * - 25.6
-     - 9.33 µs, 0.32 %
-     - 11.65 µs, 10.5 %, G not within 2 %
-     - 9.32 µs, 0.67 %
+     - 8.52 µs, 0.01 %
+     - not locked, G 10.45 % off at the run's end (11.66 µs)
+     - 8.51 µs, 1.20 %
    * - 20.2
-     - 9.32 µs, 0.17 %
-     - 15.2 µs, 2.53 %, CAL_FAIL
-     - 9.45 µs, 1.88 %
+     - 9.33 µs, 0.09 %
+     - 8.52 µs, 1.25 %
+     - 9.33 µs, 1.14 %
    * - 25.001
-     - 8.51 µs, 0.03 %
+     - 9.35 µs, 0.03 %
      - 14.1 µs, 1.99 %
-     - 9.66 µs, 1.99 %
+     - 9.67 µs, 1.99 %
 
 lock_time (12 µs) and dtc_gain (2 %) are met at tt and ff and missed at ss, where the
-worst figures are 15.2 µs and 10.5 %. The cause is the slow path's fault of section
-12.4. Because the lock point is where G has come within 2 % of its target, dtc_gain can
-lie just under 2 %, as at ff at 25.001. Each corner's model bench took 180 to 226 s of
-CPU.
+cold start at 25.6 never holds G within 2 % (10.45 % at the run's end) and 25.001 takes
+14.1 µs. A cold start that ends unlocked gives no lock time, so the bench prints none
+at ss. In the release run it still gave the run's length, 11.66 µs, and its worst
+figure of 14.1 µs came from 25.001; the bench was mended after that run. The cause is the slow
+path's fault of section 12.4. Because the lock point is where G has come within 2 % of
+its target, dtc_gain can lie just under 2 %, as at ff at 25.001. Each corner's model
+bench took 164 to 207 s of CPU.
 
 6. Results at each corner
 -------------------------
@@ -865,36 +874,36 @@ met. Stretch rows gate nothing.
      - CI d5771c8
    * - spur
      - ≤ −30 dBc
-     - −85.3
-     - −70.7
-     - −66.2
-     - +36.2 (ff)
+     - −85.25
+     - −70.67
+     - −66.75
+     - +36.75 (ff)
      - model, model bench
-     - CI d5771c8
+     - release 6035728
    * - spur_stretch
      - ≤ −35 dBc (stretch)
-     - −85.3
-     - −70.7
-     - −66.2
-     - +31.2 (ff)
+     - −85.25
+     - −70.67
+     - −66.75
+     - +31.75 (ff)
      - model, model bench
-     - CI d5771c8
+     - release 6035728
    * - lock_time
      - ≤ 12 µs
-     - 9.33
-     - 15.2
-     - 9.66
-     - −3.2 (ss)
+     - 9.35
+     - no value (25.6 never locked; 25.001 14.1)
+     - 9.67
+     - below −2.1 (ss)
      - model with the logic in Icarus, model bench
-     - CI d5771c8
+     - release 6035728
    * - dtc_gain
      - ≤ 2 %
-     - 0.32
-     - 10.5
+     - 0.093
+     - 10.45
      - 1.99
-     - −8.5 (ss)
+     - −8.45 (ss)
      - model with the logic in Icarus, model bench
-     - CI d5771c8
+     - release 6035728
    * - logic_bench
      - 0 failures (tt)
      - 0 (6 listed misses)
@@ -1017,12 +1026,12 @@ are the project's, set in the sign-off configuration.
      - CI d5771c8
    * - heating
      - ≤ 2 ps
-     - 1597
+     - 1590
      - 1600
-     - 1597
+     - 1596
      - −1598 (ss)
      - model, model bench
-     - CI d5771c8
+     - release 6035728
    * - heating_counts
      - 0 errors
      - 2
@@ -1195,7 +1204,7 @@ the DTC's nonlinearity is in the figure (\|INL\| at most 0.38 LSB and \|DNL\| at
 0.02 LSB at every corner and both temperature ends, schematic, dtc bench, CI d5771c8).
 The spur is the largest line of the output's excess phase over the settled record,
 lines at multiples of f_ref left out. The table gives it by corner (model, model bench,
-CI d5771c8), with the G at which the record was taken.
+release run of 6035728), with the G at which the record was taken.
 
 .. list-table::
    :header-rows: 1
@@ -1205,20 +1214,20 @@ CI d5771c8), with the G at which the record was taken.
      - Offset
      - G (target)
    * - tt
-     - −85.3 dBc
+     - −85.25 dBc
      - 62.5 MHz
-     - 74.2 (74.24)
+     - 74.23 (74.24)
    * - ss
-     - −70.7 dBc
+     - −70.67 dBc
      - 62.5 MHz
-     - 67.98 (61.53)
+     - 67.95 (61.53)
    * - ff
-     - −66.2 dBc
+     - −66.75 dBc
      - 20.78 MHz
-     - 79.39 (80.21)
+     - 79.38 (80.21)
 
-The worst spur, −66.2 dBc at ff, meets the −30 dBc row and the −35 dBc stretch row.
-Note that at ss the record was taken with G 10.5 % above its target, after the cold
+The worst spur, −66.75 dBc at ff, meets the −30 dBc row and the −35 dBc stretch row.
+Note that at ss the record was taken with G 10.45 % above its target, after the cold
 start of section 5 that missed dtc_gain.
 
 10. Lock transient
@@ -1476,9 +1485,9 @@ routed logic's timing is given by the flow bench (section 11).
 
 The logic bench runs the logic in Icarus under cocotb, closed around the model plant of
 section 12.3 with each corner's parameter file and no noise. Its cases are listed in the
-table. In the CI run of d5771c8 it passed 466 of 479 checks and printed failures = 0
-with 6 listed misses, all of them ss cases that the slow path's fault causes
-(section 12.4), in 69.4 s of CPU.
+table. In the release run of 6035728 it passed 468 of 479 checks and printed
+failures = 0 with 6 listed misses, all of them ss cases that the slow path's fault
+causes (section 12.4), in 65.9 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -1516,11 +1525,11 @@ with 6 listed misses, all of them ss cases that the slow path's fault causes
      - error bit set each time, ratio and counts kept over 398 cycles, 20 of 20 checks
    * - lol_recovery
      - ring frequency dropped 6 % in lock at tt
-     - lol after 0.59 µs, relock by a new search in 10.3 µs (band 18 to 15), 14 of 14
+     - lol after 0.595 µs, relock by a new search in 10.3 µs (band 18 to 15), 14 of 14
        checks
    * - reset_mid_calibration
      - reset during calibration at 23.5, then a new cold start
-     - no X or Z, locked in 10.1 µs, 23 of 23 checks
+     - no X or Z, locked in 9.3 µs, 23 of 23 checks
    * - dcc_duty_low, _zero, _high
      - DCC against a duty plant at 44, 50 and 56 % before correction
      - 49.8, 50.0 and 49.9 % after, 9 of 9 checks each
@@ -2034,7 +2043,7 @@ the slow path that carries them.
    * - M2
      - at ff near an integer the LMS takes most of 12 µs
      - geared steps, lock_time at ff and the logic bench at 25.001 and 20.001
-     - closed at ff (9.66 µs model, 11.1 µs logic bench)
+     - closed at ff (9.67 µs model in release 6035728, 11.1 µs logic bench)
    * - M3
      - the loop can settle where the local K_vco is lower
      - bandwidth rows over the vctrl range that acquisition can leave (model bench)
@@ -2173,7 +2182,7 @@ its figure and its reason. Keys without a colon are the project's own items.
      - the ss tuning law's local K_vco spreads over the vctrl range that acquisition can
        leave (Design failures, section 7)
    * - doura:spec:heating, heating_counts
-     - 1597 to 1600 ps and 2 count errors at every corner
+     - 1590 to 1600 ps (release 6035728) and 2 count errors at every corner
      - the released slow path cannot carry the ring's current onto vfix, so both heating
        runs slip (Design failures, section 15)
    * - doura:spec:heating_bandwidth_high, heating_bandwidth_low, heating_phase_margin
@@ -2181,7 +2190,7 @@ its figure and its reason. Keys without a colon are the project's own items.
      - the heating runs reach points of zero or negative local K_vco before they slip,
        so the model bench leaves these figures undecided
    * - doura:spec:lock_time, dtc_gain
-     - 15.2 µs and 10.5 % at ss
+     - 14.1 µs and 10.45 % at ss (release 6035728)
      - at ss and 105 °C the ring puts 14.8 nA into vfix, so vfix drifts through
        calibration, cause as heating
    * - slow_path_ring_current

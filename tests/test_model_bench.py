@@ -446,3 +446,15 @@ def test_supply_step_figures(tmp_path):
     assert found["phase_up_ps"] > 20 and found["count_errors"] == 0
     with np.load(tmp_path / "supply.npz") as saved:
         assert saved["up_error"].size == saved["up_time"].size > 0
+
+
+def test_lock_row_takes_the_worst_locked_case_either_order():
+    early, late = {"reached": 1, "lock_us": 8.5}, {"reached": 1, "lock_us": 11.2}
+    assert bench.lock_row({"25.6": early, "20.2": late}) == (11.2, ["20.2"])
+    assert bench.lock_row({"20.2": late, "25.6": early}) == (11.2, ["20.2"])
+
+
+def test_lock_row_gives_no_time_when_a_case_never_locked():
+    # the unlocked run is shorter than the locked one and than the limit
+    cases = {"25.6": {"reached": 0, "lock_us": 11.66}, "25.001": {"reached": 1, "lock_us": 14.1}}
+    assert bench.lock_row(cases) == (None, ["25.6"])

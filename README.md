@@ -27,6 +27,9 @@ tt, ss and ff (and 0 and 105 °C where the row asks). The schematic is the trans
 netlists of `circuits/` with estimated wire loads and no layout. The model takes its
 parameters from transistor runs of the same schematic at the same corner. Unless the run
 column says otherwise, the figures come from the clean-clone CI run of commit d5771c8.
+The rows whose figures the later logic moved come from the release run of commit
+6035728 (`signoff run signoff/doura.toml --release`), which printed the other rows'
+figures unchanged.
 The datasheet gives every figure at each corner with its margin, and the detail of
 every block, the logic and the model.
 
@@ -48,10 +51,10 @@ every block, the logic and the model.
 | phase_margin | ≥ 50° | 57.3° at ss | model bench | CI d5771c8 |
 | jitter | ≤ 5.0 ps | 1.25 ps at ss | model bench, estimate | CI d5771c8 |
 | jitter_stretch | ≤ 4.0 ps | 1.25 ps | model bench, estimate | CI d5771c8 |
-| spur | ≤ −30 dBc | −66.2 dBc at ff | model bench | CI d5771c8 |
-| spur_stretch | ≤ −35 dBc | −66.2 dBc | model bench | CI d5771c8 |
-| lock_time | ≤ 12 µs | 15.2 µs at ss (tt 9.3, ff 9.7), pending | model bench, logic in Icarus | CI d5771c8 |
-| dtc_gain | ≤ 2 % | 10.5 % at ss (tt 0.32, ff 1.99), pending | model bench, logic in Icarus | CI d5771c8 |
+| spur | ≤ −30 dBc | −66.75 dBc at ff | model bench | release 6035728 |
+| spur_stretch | ≤ −35 dBc | −66.75 dBc | model bench | release 6035728 |
+| lock_time | ≤ 12 µs | no value at ss: 25.6 never holds G within 2 %, 25.001 takes 14.1 µs (tt 9.35, ff 9.67), pending | model bench, logic in Icarus | release 6035728 |
+| dtc_gain | ≤ 2 % | 10.45 % at ss (tt 0.093, ff 1.99), pending | model bench, logic in Icarus | release 6035728 |
 | logic_bench | 0 | 0 failures, 6 listed misses at ss | logic bench, logic in Icarus | CI d5771c8 |
 | logic_setup_slack | ≥ 0 ps | 22.7 ps (slow Liberty, register read) | extracted layout of the routed logic, flow bench | make flow |
 | logic_hold_slack | ≥ 0 ps | 14.5 ps (fast Liberty) | extracted layout of the routed logic, flow bench | make flow |
