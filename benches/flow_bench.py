@@ -181,7 +181,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    # The flow's own make does not see a change of config.mk, so a run starts empty
     if not args.reuse:
+        shutil.rmtree(work / "run", ignore_errors=True)
         run_flow(work)
     results, reports = work / "run" / RESULTS, work / "run" / REPORTS
     logs = work / "run" / "logs" / "asap7" / "doura_ctrl" / "base"

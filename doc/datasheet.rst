@@ -2214,3 +2214,15 @@ its figure and its reason. Keys without a colon are the project's own items.
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.
+
+The release check was run once, on commit 6035728 (``signoff run signoff/doura.toml
+--release``, 65 minutes on 8 cores beside another run, 218 CPU minutes). It ended at
+SIGNOFF FAIL, so this release is not signed off. Of the 36 specification items, 23
+passed, and the 13 that failed are all on the pending list above: duty, duty_mismatch,
+lock_every_corner, model_agreement, bandwidth_low, lock_time, dtc_gain, slow_crossover
+and the five heating rows. All four planted faults were caught: the logic fault by
+logic_bench (17 failures), the circuit fault by prescaler (63 misses), the circuit and
+model fault by phase_margin (35.2° at ss) and the layout fault by logic_hold_slack
+(−98.1 ps). No row is marked out of reach in the locked limits file yet; bandwidth_low,
+lock_every_corner, model_agreement and duty carry three recorded attempts each (Design
+failures, sections 7, 8, 9 and 12).

@@ -72,7 +72,11 @@ of this repository. `signoff run signoff/doura.toml` is the check. It judges eve
 of the locked limits file `signoff/doura.limits.toml` at the corners tt, ss and ff, and
 its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every item that failed stands in `signoff/pending`, each with its reason, and this
-release stands at SIGNOFF OPEN.
+release stands at SIGNOFF OPEN. The release check, `signoff run signoff/doura.toml
+--release`, holds every pending item as a failure and runs the layout fault as well. Run
+once on commit 6035728, it ended at SIGNOFF FAIL with 23 of 36 specification items
+passed, the other 13 all pending, and all four planted faults caught, so nothing in this
+release is signed off.
 
 ## Getting started
 
@@ -108,7 +112,7 @@ run.
 | slow | 1.4 to 1.6 min at each of six points | none given |
 | vco, prescaler, dtc | 1.0 to 1.5, 1.1 and 0.8 to 1.2 min at each of six points | 3, 2, 2 |
 | logic | 1.2 min (no corners) | 3 |
-| flow | 35.1 min (no corners; make flow, not yet in a CI run) | 12 |
+| flow | 35.1 min (no corners; make flow); 28.2 min in the release run | 12 |
 
 ## Make targets
 
