@@ -96,23 +96,27 @@ CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## CI time
 
-A clean clone of d5771c8 ran `.ci/run` to SIGNOFF OPEN in 36.9 minutes on 8 cores and
-170.8 CPU minutes, with another bench running beside it. A second clean-clone run, of
-02c9bce (documents only changed), printed the same figures in 31.3 minutes and 152.5 CPU
-minutes on an otherwise idle machine. Both are over the 30 minutes that CI aims at and
-within the plan's 210 CPU minutes. The table gives each bench's CPU time in the second
-run.
+A clean clone of 3b28788, with an empty HOME, ran `.ci/run` to SIGNOFF OPEN in 43.4
+minutes on 8 cores and 214.4 CPU minutes (12686 s user, 180 s system), on an otherwise
+idle machine: pytest 820 passed, the spec check took 2148 s and the three CI faults
+384 s. Its values equal those of the release run of 6035728, except lock_time, which the
+mended model bench no longer gives at ss, where a cold start never locks. That is within the 50 minutes on 8 cores and about 2 % over the plan's 210 CPU
+minutes; on a machine with two cores it would take about 110 minutes of its 120. The
+flow bench is the new cost, 32.7 CPU minutes against the plan's 12, and the layout
+fault, which reruns it, runs with `--release` only. The table gives each bench's CPU
+time in that run, and in the second clean-clone run of 02c9bce for the deck benches,
+whose logic and circuits did not change.
 
 | Bench | CPU a corner point | Plan |
 |---|---|---|
-| loop | tt 26.5 min, ss 11.9 min, ff 15.6 min | tt 40, ss and ff 12 |
-| model | 3.0 to 3.8 min | 5 |
-| divider | 9.5 to 10.2 min at each of six points | 2 |
-| offset_mc | 8.3 min (one point) | 8 |
-| slow | 1.4 to 1.6 min at each of six points | none given |
-| vco, prescaler, dtc | 1.0 to 1.5, 1.1 and 0.8 to 1.2 min at each of six points | 3, 2, 2 |
+| loop | tt 27.9 min, ss 13.2 min, ff 17.1 min | tt 40, ss and ff 12 |
+| model | 3.2 to 4.0 min | 5 |
+| flow | 32.7 min (no corners) | 12 |
+| divider | 9.5 to 10.2 min at each of six points (02c9bce) | 2 |
+| offset_mc | 7.7 min (one point) | 8 |
+| slow | 1.2 to 1.5 min at each of six points | none given |
+| vco, prescaler, dtc | 1.0 to 1.5, 1.1 and 0.8 to 1.2 min at each of six points (02c9bce) | 3, 2, 2 |
 | logic | 1.2 min (no corners) | 3 |
-| flow | 35.1 min (no corners; make flow); 28.2 min in the release run | 12 |
 
 ## Make targets
 
