@@ -19,19 +19,8 @@ STA_SCRIPT = ROOT / "benches" / "flow_sta.tcl"
 RESULTS = Path("results") / "asap7" / "doura_ctrl" / "base"
 REPORTS = Path("reports") / "asap7" / "doura_ctrl" / "base"
 
-# Liberty of the kit's slow and fast corners, as the flow's platform lists them
-LIBRARY = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lib" / "NLDM"
-CORNER_LIBS = {
-    "slow": ["asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz",
-             "asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz", "asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib",
-             "asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz"],
-    "fast": ["asap7sc7p5t_AO_RVT_FF_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib.gz",
-             "asap7sc7p5t_OA_RVT_FF_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz",
-             "asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib"],
-    "typical": ["asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
-                "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
-                "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"],
-}
+# Liberty of each corner, as the flow's configuration lists it for repair
+CORNER_LISTS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 TIMED_CORNERS = ("slow", "fast")
 
 
@@ -134,23 +123,43 @@ def design_area(text):
 # Runs
 # ----------------------------------------------------------------------------
 
-def libraries(corner):
-    files = [LIBRARY / name for name in CORNER_LIBS[corner]]
-    missing = [str(path) for path in files if not path.exists()]
-    if missing:
-        raise FlowError("Liberty not found: " + ", ".join(missing))
-    return " ".join(str(path) for path in files)
+def printed_lists(text, names):
+    """Each variable's files from the flow's print-NAME lines."""
+    lists = {}
+    for name in names:
+        found = re.findall(rf"^{name}: (.*)$", text, re.MULTILINE)
+        if len(found) != 1 or not found[0].split():
+            raise FlowError(f"the flow printed no single list for {name}")
+        lists[name] = found[0].split()
+    return lists
 
 
-def openroad(results, corner, mode, log):
+def corner_libraries(work):
+    """Liberty files of each corner, asked of the flow with its configuration."""
+    names = list(CORNER_LISTS.values())
+    result = subprocess.run([str(FLOW_SCRIPT), str(work / "run")] + [f"print-{name}" for name in names],
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise FlowError(f"the flow could not print its Liberty lists: {result.stderr[-500:]}")
+    lists = printed_lists(result.stdout, names)
+    corners = {}
+    for corner, name in CORNER_LISTS.items():
+        missing = [path for path in lists[name] if not Path(path).exists()]
+        if missing:
+            raise FlowError("Liberty not found: " + ", ".join(missing))
+        corners[corner] = " ".join(lists[name])
+    return corners
+
+
+def openroad(results, libraries, mode, log):
     environment = dict(os.environ, FLOW_RESULTS=str(results), FLOW_SDC=str(SDC),
-                       FLOW_LIBS=libraries(corner), FLOW_MODE=mode)
+                       FLOW_LIBS=libraries, FLOW_MODE=mode)
     result = subprocess.run(["openroad", "-no_init", "-exit", str(STA_SCRIPT)], env=environment,
                             capture_output=True, text=True, timeout=1800)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
-        raise FlowError(f"openroad {mode} at {corner} exited {result.returncode}; see {log}")
+        raise FlowError(f"openroad {mode} exited {result.returncode}; see {log}")
     return text
 
 
@@ -192,9 +201,10 @@ def main():
             raise FlowError(f"the flow left no {name}")
 
     # Timing, one corner loaded at a time
+    libraries = corner_libraries(work)
     figures = {}
     for corner in TIMED_CORNERS:
-        text = openroad(results, corner, "timing", work / f"sta_{corner}.log")
+        text = openroad(results, libraries[corner], "timing", work / f"sta_{corner}.log")
         figures[corner] = timing_figures(text)
         for key in ("setup", "hold"):
             print(f"{key}_slack_{corner}_ps = {figures[corner][key]:.2f}")
@@ -212,7 +222,7 @@ def main():
     print(f"route_antenna_nets = {antenna}")
 
     # Power at tt in lock, area and cells
-    power_text = openroad(results, "typical", "power", work / "power_tt.log")
+    power_text = openroad(results, libraries["typical"], "power", work / "power_tt.log")
     cells = number(power_text, "flow_cells")
     area, utilisation = design_area(read(logs / "6_report.log"))
     print(f"power_tt_mw = {power_mw(power_text):.4f}")

@@ -125,3 +125,16 @@ def test_router_count_takes_the_last_iteration():
     assert flow_bench.router_count(text[:46]) == 2234
     with pytest.raises(FlowError):
         flow_bench.router_count("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_printed_lists_of_the_flow():
+    text = ("make: Entering directory '/opt/orfs/flow'\n"
+            "SLOW_LIB_FILES: /a/ss_1.lib /a/ss_2.lib.gz\n"
+            "FAST_LIB_FILES: /a/ff_1.lib\n"
+            "make: Leaving directory '/opt/orfs/flow'\n")
+    lists = flow_bench.printed_lists(text, ["SLOW_LIB_FILES", "FAST_LIB_FILES"])
+    assert lists == {"SLOW_LIB_FILES": ["/a/ss_1.lib", "/a/ss_2.lib.gz"], "FAST_LIB_FILES": ["/a/ff_1.lib"]}
+    with pytest.raises(FlowError):
+        flow_bench.printed_lists(text, ["TC_NLDM_LIB_FILES"])
+    with pytest.raises(FlowError):
+        flow_bench.printed_lists("FAST_LIB_FILES: \n", ["FAST_LIB_FILES"])
