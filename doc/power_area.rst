@@ -2,8 +2,9 @@ The table adds the logic's power to the analog blocks' figure. The analog figure
 supply power of every analog block over the last 32 reference cycles of the loop bench
 at tt, with the logic in Icarus (schematic; CI run of d5771c8, and 3.684 mW again in a
 signoff sim of the loop bench at tt on the changed logic). The logic's figure comes
-from the routed netlist with parasitics extracted by OpenRCX (``make flow``, the flow
-bench at the working tree of this release), timed with the kit's typical Liberty
+from the routed netlist with parasitics extracted by OpenRCX (``make flow`` on the
+working tree that became c3c8872, and the same figures from the flow bench in the clean-clone CI
+run of 3b28788 and the release run of 6035728), timed with the kit's typical Liberty
 (0.70 V) in lock at 25.6: ref_clk and div_clk at 312.5 MHz and every other net toggling
 0.2 times a reference period, a stated rate rather than a recorded one.
 
