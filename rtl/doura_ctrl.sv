@@ -748,8 +748,12 @@ module doura_ctrl (
     logic       have_direction;
     logic       centred;
     logic       step_up;
+    logic       trim_on_rail;
+    logic       trim_at_rail;
+    logic       trim_railed;
 
-    assign step_up = !early_sample;
+    assign step_up      = !early_sample;
+    assign trim_on_rail = bbtrim == 6'd0 || bbtrim == 6'd63;
 
     always_comb
         for (int i = 0; i < 3; i++)
@@ -761,6 +765,8 @@ module doura_ctrl (
             last_up         <= 1'b0;
             have_direction  <= 1'b0;
             centred         <= 1'b0;
+            trim_at_rail    <= 1'b0;
+            trim_railed     <= 1'b0;
             reversal_age[0] <= 7'd127;
             reversal_age[1] <= 7'd127;
             reversal_age[2] <= 7'd127;
@@ -768,10 +774,17 @@ module doura_ctrl (
             bbtrim          <= trim_preset_sync[1];
             have_direction  <= 1'b0;
             centred         <= 1'b0;
+            trim_at_rail    <= 1'b0;
+            trim_railed     <= 1'b0;
             reversal_age[0] <= 7'd127;
             reversal_age[1] <= 7'd127;
             reversal_age[2] <= 7'd127;
         end else begin
+            // A trim that leaves its rail for one edge holds trim_railed low
+            // for two, so the ref_clk side cannot miss the departure.
+            trim_at_rail <= trim_on_rail;
+            trim_railed  <= trim_on_rail && trim_at_rail;
+
             if (step_up && bbtrim != 6'd63)
                 bbtrim <= bbtrim + 6'd1;
             else if (!step_up && bbtrim != 6'd0)
@@ -857,12 +870,13 @@ module doura_ctrl (
         end
     end
 
-    // Flags: centred, settled, railed, pattern active
-    logic [3:0] flag_sync [2];
+    // Flags: centred, settled, railed, pattern active, trim at a rail
+    logic [4:0] flag_sync [2];
     logic       centred_sync;
     logic       settled_sync;
     logic       railed_sync;
     logic       pattern_sync;
+    logic       trim_railed_sync;
     logic [2:0] status_sync [2];
     logic       window_low;
     logic       window_high;
@@ -878,7 +892,7 @@ module doura_ctrl (
         end else begin
             edge_gray_sync[0] <= edge_count_gray;
             edge_gray_sync[1] <= edge_gray_sync[0];
-            flag_sync[0]      <= {pattern_active, lms_railed, lms_settled, centred};
+            flag_sync[0]      <= {trim_railed, pattern_active, lms_railed, lms_settled, centred};
             flag_sync[1]      <= flag_sync[0];
             status_sync[0]    <= {vwin_high, vwin_low, dcc_q};
             status_sync[1]    <= status_sync[0];
@@ -890,6 +904,7 @@ module doura_ctrl (
     assign settled_sync   = flag_sync[1][1];
     assign railed_sync    = flag_sync[1][2];
     assign pattern_sync   = flag_sync[1][3];
+    assign trim_railed_sync = flag_sync[1][4];
     assign window_low     = status_sync[1][1];
     assign window_high    = status_sync[1][2];
 
@@ -1071,6 +1086,31 @@ module doura_ctrl (
                 locked_flag <= 1'b0;
         end
     end
+
+    // Trim at a rail through a whole lock window. trim_fired remembers the
+    // first firing until the next register write, so the sequencer gives up
+    // on the second instead of restarting for ever.
+    logic rail_gap;
+    logic trim_lost;
+    logic trim_fired;
+
+    assign trim_lost = window_end && centred_ref && trim_railed_sync && !rail_gap;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)
+            rail_gap <= 1'b0;
+        else if (!lock_run || lock_restart || window_end)
+            rail_gap <= 1'b0;
+        else if (!trim_railed_sync)
+            rail_gap <= 1'b1;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)
+            trim_fired <= 1'b0;
+        else if (reg_we)
+            trim_fired <= 1'b0;
+        else if (trim_lost)
+            trim_fired <= 1'b1;
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -1384,6 +1424,23 @@ module doura_ctrl (
                     centred_ref    <= 1'b0;
                     searches       <= '0;
                     search_request <= 1'b1;
+                end
+
+                // Trim at a rail for a window: restart as on a loss of lock,
+                // or give up with the loop closed and G frozen on the second
+                if (trim_lost) begin
+                    lol_latched <= 1'b1;
+                    lock_seen   <= 1'b0;
+                    centred_ref <= 1'b0;
+                    if (trim_fired) begin
+                        cal_fail_flag    <= 1'b1;
+                        search_fail_flag <= 1'b1;
+                        search_request   <= 1'b0;
+                        state            <= SEQ_CAL_FAIL;
+                    end else begin
+                        searches       <= '0;
+                        search_request <= 1'b1;
+                    end
                 end
             end
         end

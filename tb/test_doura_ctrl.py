@@ -847,6 +847,10 @@ async def near_integer_pattern_at_20_001(dut):
 
     await write(dut, G, g_word)
     await reach_calibration(dut, loop, rule, 20, 1, 1000)
+
+    # A held early parks the trim on rail 0, which would restart acquisition
+    # after a lock window, so the window is stretched past the trace.
+    await write(dut, WINDOW, 0xFFFF)
     trace = await trace_div(dut, 1400)
     counts = [count for count, _, _ in trace]
     first = counts.index(19)
