@@ -629,6 +629,250 @@ async def extra_edges_and_stopped_clock_lose_lock(dut):
 
 
 # ----------------------------------------------------------------------------
+# Centring trim at a rail
+# ----------------------------------------------------------------------------
+
+RAIL_WINDOW = 32
+RAIL_LATENCY = 8    # cycles of synchronisers and hand-off allowed past 2 W
+
+
+class RailRule:
+    """early for the stand-in that parks the trim on a rail.
+
+    With rail None the decisions alternate. Otherwise early walks the trim to
+    the rail and holds it there; after sit edges on the rail it steps away
+    for away edges and comes back. sit None holds it for good.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.rail = None
+        self.sit = None
+        self.away = 1
+        self.resting = 0
+        self.leaving = 0
+
+    def hold(self, rail, sit=None, away=1):
+        self.rail, self.sit, self.away = rail, sit, away
+        self.resting = self.leaving = 0
+
+    def __call__(self, code, edge):
+        if self.rail is None:
+            return edge % 2
+        toward = int(self.rail == 0)
+        if self.leaving:
+            self.leaving -= 1
+            return 1 - toward
+        if self.dut.bbtrim.value.to_unsigned() == self.rail:
+            self.resting += 1
+            if self.sit is not None and self.resting >= self.sit:
+                self.resting = 0
+                self.leaving = self.away - 1
+                return 1 - toward
+        return toward
+
+
+class RailWatch:
+    """State, trim and firings at every ref_clk cycle."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.cycle = 0
+        self.fired = []
+        self.delays = []
+        self.off_rail = None
+        self.rail = None
+        self.states = []
+        self.running = True
+
+    async def run(self):
+        dut = self.dut
+        while self.running:
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            self.cycle += 1
+            now = state(dut)
+            if not self.states or self.states[-1] != now:
+                self.states.append(now)
+            if dut.trim_lost.value == 1:
+                self.fired.append(self.cycle)
+                self.delays.append(self.cycle - self.off_rail if self.off_rail else None)
+            if self.rail is not None and dut.bbtrim.value.to_unsigned() != self.rail:
+                self.off_rail = self.cycle
+
+
+def start_watch(dut):
+    watch = RailWatch(dut)
+    cocotb.start_soon(watch.run())
+    return watch
+
+
+async def rail_lock(dut, command=START):
+    """Lock at 25.6 on the stand-in with a 32-cycle window."""
+    loop = await start(dut)
+    rule = RailRule(dut)
+    loop.early_rule = rule
+    watch = start_watch(dut)
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, WINDOW, RAIL_WINDOW)
+    await write(dut, MODE, command)
+    await wait_state(dut, LOCKED, 4000)
+    await ClockCycles(dut.ref_clk, 2 * RAIL_WINDOW)
+    assert dut.locked.value == 1 and dut.lol.value == 0
+    return loop, rule, watch
+
+
+async def park_on_rail(dut, rule, watch, rail, wanted, limit=200 + 2 * RAIL_WINDOW):
+    """Hold the trim on a rail until the sequencer reaches wanted.
+
+    Returns the cycles from the trim's last cycle off the rail to the firing.
+    """
+    watch.rail = rail
+    rule.hold(rail)
+    await wait_state(dut, wanted, limit)
+    assert watch.fired, "state %d reached without a firing" % wanted
+    delay = watch.delays[-1]
+    dut._log.info("firing %d cycles after the trim settled on %d", delay, rail)
+    assert RAIL_WINDOW <= delay <= 2 * RAIL_WINDOW + RAIL_LATENCY, delay
+    watch.rail = None
+    return delay
+
+
+async def relock(dut, rule):
+    rule.hold(None)
+    await wait_state(dut, LOCKED, 4000)
+    await ClockCycles(dut.ref_clk, 2 * RAIL_WINDOW)
+    assert dut.locked.value == 1 and dut.cal_fail.value == 0 and dut.search_fail.value == 0
+
+
+async def g_words(dut, cycles):
+    words = set()
+    for _ in range(cycles):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        words.add(dut.div_g.value.to_unsigned())
+    return words
+
+
+async def gives_up_with_loop_closed(dut, loop, rule, watch, rail):
+    """Second firing with no write since the first: the final state."""
+    watch.rail = rail
+    rule.hold(rail)
+
+    # the LMS keeps tracking in LOCKED, so G moves while early is held
+    moving = set()
+    while state(dut) == LOCKED:
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        moving.add(dut.div_g.value.to_unsigned())
+    assert state(dut) == CAL_FAIL, state(dut)
+    assert len(moving) > 1
+    delay = watch.delays[-1]
+    assert RAIL_WINDOW <= delay <= 2 * RAIL_WINDOW + RAIL_LATENCY, delay
+
+    # flags, pins and state word
+    await ClockCycles(dut.ref_clk, 8)
+    assert (int(dut.cal_fail.value), int(dut.search_fail.value), int(dut.lol.value),
+            int(dut.locked.value)) == (1, 1, 1, 0)
+    assert dut.hold.value.to_unsigned() == 0 and dut.slow_hold.value == 0
+    status = await read(dut, STATUS)
+    assert status & (LOL_BIT | CAL_FAIL_BIT | SEARCH_FAIL_BIT) == LOL_BIT | CAL_FAIL_BIT | SEARCH_FAIL_BIT
+    assert not status & LOCKED_BIT and not status & (1 << 13)
+    assert (status >> 9) & 0xF == CAL_FAIL
+
+    # sticky: G frozen, loop closed and counting, no restart over 20 windows
+    frozen = await g_words(dut, 20 * RAIL_WINDOW)
+    assert len(frozen) == 1, sorted(frozen)
+    assert watch.states[-1] == CAL_FAIL and SEARCH not in watch.states[watch.states.index(CAL_FAIL):]
+    assert await read(dut, COUNT) == RAIL_WINDOW
+    assert (int(dut.cal_fail.value), int(dut.search_fail.value), int(dut.locked.value)) == (1, 1, 0)
+    assert dut.bbtrim.value.to_unsigned() == rail
+
+    # only a command leaves it
+    await write(dut, MODE, START)
+    await ClockCycles(dut.ref_clk, 2)
+    assert state(dut) == BIAS and dut.cal_fail.value == 0 and dut.search_fail.value == 0
+    loop.running = False
+    watch.running = False
+
+
+def rail_twice_test(rail):
+    async def run(dut):
+        loop, rule, watch = await rail_lock(dut)
+
+        # first firing: lol latched and a new search, flags clear
+        await park_on_rail(dut, rule, watch, rail, SEARCH)
+        assert (int(dut.lol.value), int(dut.locked.value), int(dut.cal_fail.value),
+                int(dut.search_fail.value)) == (1, 0, 0, 0)
+        assert dut.hold.value.to_unsigned() == 2 and dut.slow_hold.value == 1
+        assert len(watch.fired) == 1
+
+        # a STATUS read clears lol and does not rearm the rule
+        assert (await read(dut, STATUS)) & LOL_BIT
+        assert dut.lol.value == 0 and dut.trim_fired.value == 1
+
+        await relock(dut, rule)
+        await gives_up_with_loop_closed(dut, loop, rule, watch, rail)
+        assert len(watch.fired) == 2
+
+    run.__name__ = run.__qualname__ = "trim_rail_%d_restarts_then_gives_up" % rail
+    return cocotb.test()(run)
+
+
+trim_rail_0_restarts_then_gives_up = rail_twice_test(0)
+trim_rail_63_restarts_then_gives_up = rail_twice_test(63)
+
+
+@cocotb.test()
+async def trim_rail_rearmed_by_a_write(dut):
+    loop, rule, watch = await rail_lock(dut)
+    await park_on_rail(dut, rule, watch, 0, SEARCH)
+    await relock(dut, rule)
+
+    # any write between firings rearms, here HOLD, which acts only while waiting
+    assert dut.trim_fired.value == 1
+    await write(dut, HOLD, 2)
+    await ClockCycles(dut.ref_clk, 1)
+    assert dut.trim_fired.value == 0
+    await park_on_rail(dut, rule, watch, 63, SEARCH)
+    assert dut.cal_fail.value == 0 and dut.search_fail.value == 0 and dut.lol.value == 1
+
+    # no write since: the next firing gives up
+    await relock(dut, rule)
+    await gives_up_with_loop_closed(dut, loop, rule, watch, 0)
+    assert len(watch.fired) == 3
+
+
+@cocotb.test()
+async def trim_touching_rail_stays_locked(dut):
+    loop, rule, watch = await rail_lock(dut, ENTRY)
+    windows = 16
+
+    async def stays_locked(rail, sit, away):
+        watch.rail = rail
+        rule.hold(rail, sit, away)
+        for _ in range(windows * RAIL_WINDOW):
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            assert state(dut) == LOCKED and dut.locked.value == 1 and dut.lol.value == 0
+        assert not watch.fired and watch.off_rail is not None
+
+    # on a rail for less than a window at a time, both rails
+    await stays_locked(0, RAIL_WINDOW - 8, 8)
+    await stays_locked(63, RAIL_WINDOW - 8, 8)
+
+    # one edge off the rail in every window is seen, both rails
+    await stays_locked(0, RAIL_WINDOW - 12, 1)
+    await stays_locked(63, RAIL_WINDOW - 12, 1)
+
+    # held for good from there, it fires
+    await park_on_rail(dut, rule, watch, 63, SEARCH)
+    assert dut.lol.value == 1 and dut.cal_fail.value == 0
+    loop.running = False
+    watch.running = False
+
+
+# ----------------------------------------------------------------------------
 # Sequencer
 # ----------------------------------------------------------------------------
 
