@@ -16,7 +16,7 @@ CASES = (
     + tuple(f"cold_{corner}_{ratio}" for corner in CORNERS for ratio in RATIO_NAMES)
     + ("pattern_ss_25.001_far", "sampler_offset_high", "sampler_offset_low", "cal_fail_dtc_short",
        "cal_fail_sampler_stuck", "band_reach_search_fail", "refused_writes", "lol_recovery",
-       "reset_mid_calibration")
+       "reset_mid_calibration", "trim_walk_relock", "trim_walk_gives_up", "trim_rail_ss_boundary")
     + ("dcc_duty_low", "dcc_duty_zero", "dcc_duty_high", "dcc_offset_high", "dcc_offset_low",
        "dcc_offset_high_narrow", "dcc_offset_low_narrow", "dcc_drift_up", "dcc_drift_down", "dcc_noise",
        "dcc_timing_in_loop", "dcc_reset_mid_search")

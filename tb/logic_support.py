@@ -12,7 +12,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 from closed_loop import ROOT, ClosedLoop
 from measure import lock
 from model.params import CornerParams
-from model.plant import Event, Plant
+from model.plant import Event, Plant, pfd_skew
 from registers import read, write
 
 # ----------------------------------------------------------------------------
@@ -187,14 +187,23 @@ def sampler_shifted(params, offset):
 
 
 class BenchPlant(Plant):
-    """The model plant, with a sampler that can be stuck at one decision."""
+    """The model plant, with a sampler that can be stuck at one decision and
+    a lock point that can be moved."""
 
     stuck_early = None
+    lock_shift = 0.0
 
     def _on_early(self, ref_time):
         if self.stuck_early is None:
             return super()._on_early(ref_time)
         return Event("early", self.time, int(self.stuck_early))
+
+    def shift_lock_point(self, offset):
+        """Move the PFD's balance, and so the loop's lock point, by offset (fb later)."""
+        skew = pfd_skew(self.params) + offset
+        self._ref_delay = max(skew, 0.0)
+        self._fb_delay = max(-skew, 0.0)
+        self.lock_shift = offset
 
 
 def new_plant(params):
@@ -265,6 +274,37 @@ def presets(params, ratio):
     return band, pump_rule(max(difference, 1)), round(gain_target(params, ratio) * G_ONE)
 
 
+def boundary_ratio(params, middle=22.8):
+    """The ratio halfway between two bands, at the boundary nearest middle.
+
+    Halfway is the geometric mean of the two bands' frequencies at vmid, so
+    after the search vctrl lies about half a band step from vmid in either
+    band. Returns the lower band and the ratio as N_int + K/1000.
+    """
+    target = middle * params.f_ref
+    best = None
+    for band in range(63):
+        boundary = (params.frequency(band, params.vmid) * params.frequency(band + 1, params.vmid)) ** 0.5
+        if best is None or abs(boundary - target) < abs(best[1] - target):
+            best = (band, boundary)
+    band, boundary = best
+    n_int, k = divmod(round(1000 * boundary / params.f_ref), 1000)
+    return band, (n_int, k, 1000)
+
+
+def vctrl_for(params, band, frequency):
+    """vctrl at which a band runs at frequency, by bisection over the vctrl window."""
+    low, high = params.vwin_low, params.vwin_high
+    rising = params.frequency(band, high) > params.frequency(band, low)
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (params.frequency(band, middle) < frequency) == rising:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def near_integer(k, m):
     return k != 0 and 16 * min(k, m - k) < m
 
@@ -308,6 +348,9 @@ class Monitor:
         self.pattern_counts = set()
         self.g_at_locked = None
         self.early = []
+        self.fired = []
+        self.rail_run = 0
+        self.rail_longest = 0
         self.running = True
 
     def state(self):
@@ -343,6 +386,14 @@ class Monitor:
                 self.pattern_counts.add(3 * dut.p.value.to_unsigned() + dut.s.value.to_unsigned())
             if self.locked_at is None and dut.locked.value == 1:
                 self.locked_at = self.cycle
+            if dut.trim_lost.value == 1:
+                self.fired.append(self.cycle)
+            trim = dut.bbtrim.value.to_unsigned()
+            if dut.centred_ref.value == 1 and trim in (0, 63):
+                self.rail_run += 1
+                self.rail_longest = max(self.rail_longest, self.rail_run)
+            else:
+                self.rail_run = 0
 
     async def until(self, predicate, limit):
         """Waits up to limit cycles for predicate(self) and returns whether it held."""

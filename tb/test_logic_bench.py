@@ -61,6 +61,14 @@ LOL_LIMIT       = 1024      # cycles from the jump to lol
 LOL_HELD        = 512       # cycles lol must stay latched after the relock
 RESET_AT        = 64        # cycles into calibration when reset is asserted
 RESET_CYCLES    = 8
+WALK_RATE       = 1e-5      # lock point walk, 10 ps a microsecond
+WALK_END        = 30e-12    # walk, past the trim's reach at either end
+WALK_LIMIT      = 2000      # cycles from LOCKED to the firing
+HOLD_WINDOWS    = 8         # lock windows a final state must hold
+BOUNDARY_OFFSET = 60e-3     # vctrl from vmid at the band boundary, either band
+BOUNDARY_LIMIT  = 20000     # cycles for three acquisitions
+RAIL_ALLOWED    = 2 * WINDOW_RESET + 16     # cycles centred on a rail before a firing
+LMS_STOP        = 8         # cycles for the LMS to stop through its synchroniser
 
 REF_PERIOD_PS   = 3200
 DIV_PERIOD_PS   = 81920     # 25.6 reference periods, only for the handshakes
@@ -680,6 +688,237 @@ async def reset_mid_calibration(dut, record):
     plant, harness, monitor = await start_and_lock(dut, record, plant, harness, written, G_RESET)
     await judge_lock(dut, record, params, plant, harness, monitor, written)
     monitor.running = False
+
+
+# ----------------------------------------------------------------------------
+# Lock point past the centring trim's reach
+# ----------------------------------------------------------------------------
+
+def trim_reach(params):
+    """Lock points that the trim's end codes can still centre on."""
+    return params.sampler_trim[0], params.sampler_trim[63]
+
+
+async def walk_lock_point(dut, plant, monitor, direction, repeat):
+    """Walk the lock point at WALK_RATE from each LOCKED entry, up to WALK_END.
+
+    A restart brings it back, as a restart re-holds vfix at ss. With repeat
+    False the lock point walks off once and stays home after the restart.
+    """
+    step = direction * WALK_RATE * REF_PERIOD
+    walked = False
+    while monitor.running:
+        await RisingEdge(dut.ref_clk)
+        now = monitor.state()
+        if now == SEARCH and plant.lock_shift:
+            plant.shift_lock_point(0.0)
+            walked = True
+        elif now == LOCKED and (repeat or not walked) and abs(plant.lock_shift) < WALK_END:
+            plant.shift_lock_point(plant.lock_shift + step)
+
+
+async def hold_checked(dut, monitor, cycles):
+    """Run on and return the states seen and the set of div_g words."""
+    states, words = set(), set()
+    for _ in range(cycles):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        states.add(monitor.state())
+        words.add(bench.number(dut.div_g.value))
+    return states, words
+
+
+async def judge_gave_up(dut, record, monitor, rail):
+    """Checks of the final state after a second firing with no write between."""
+    await ClockCycles(dut.ref_clk, LMS_STOP)
+    states, words = await hold_checked(dut, monitor, HOLD_WINDOWS * WINDOW_RESET)
+    record.check("stays given up", states == {CAL_FAIL}, sorted(states),
+                 "CAL_FAIL over %d windows" % HOLD_WINDOWS)
+    record.check("G frozen", len(words) == 1, len(words), "one div_g word over %d windows" % HOLD_WINDOWS)
+    pins = (int(dut.cal_fail.value), int(dut.search_fail.value), int(dut.lol.value), int(dut.locked.value))
+    record.check("pins", pins == (1, 1, 1, 0), pins, "cal_fail, search_fail, lol 1, locked 0")
+    closed = (dut.hold.value.to_unsigned(), int(dut.slow_hold.value))
+    record.check("loop closed", closed == (0, 0), closed, "hold 0, slow_hold 0")
+    if rail is not None:
+        trim = bench.number(dut.bbtrim.value)
+        record.check("trim on its rail", trim == rail, trim, "== %d" % rail)
+    count = await read(dut, COUNT)
+    record.check("window count", count == WINDOW_RESET, count, "== %d" % WINDOW_RESET)
+    status = await read(dut, STATUS)
+    record.figure("status", "0x%04x" % status)
+    wanted = (1 << LOL_BIT) | (1 << CAL_FAIL_BIT) | (1 << SEARCH_FAIL_BIT) | (CAL_FAIL << 9)
+    record.check("STATUS", status & 0x3E3C == wanted, "0x%04x" % status,
+                 "lol, cal_fail, search_fail set, locked and centred clear, state %d" % CAL_FAIL)
+
+
+@case("trim_walk_relock")
+async def trim_walk_relock(dut, record):
+    params, own = bench.load_corner("tt")
+    corner_check(record, "tt", own)
+    written = RATIOS["25.6"]
+    low, high = trim_reach(params)
+    record.figure("reach_ps", (low * 1e12, high * 1e12))
+    record.check("premise", -WALK_END < low, "%.1f ps" % (-WALK_END * 1e12),
+                 "walk past the trim's low end %.1f ps" % (low * 1e12))
+
+    plant, harness, monitor = await cold_start(dut, record, params, written)
+    record.check("LOCKED reached", monitor.state() == LOCKED, monitor.states(), "LOCKED")
+    if monitor.state() != LOCKED:
+        harness.stop()
+        return
+    first_lock = monitor.cycle
+    cocotb.start_soon(walk_lock_point(dut, plant, monitor, -1, repeat=False))
+
+    # first firing: lol and a new search
+    await monitor.until(lambda watch: watch.first(SEARCH, first_lock) is not None, WALK_LIMIT)
+    restart = monitor.first(SEARCH, first_lock)
+    record.check("restarted", restart is not None and len(monitor.fired) == 1,
+                 (restart, monitor.fired), "one firing, then SEARCH")
+    if restart is None:
+        harness.stop()
+        return
+    record.figure("fired_after_lock_us", (monitor.fired[0] - first_lock) * REF_PERIOD * 1e6)
+    record.check("lol at the restart", dut.lol.value == 1 and dut.cal_fail.value == 0,
+                 (int(dut.lol.value), int(dut.cal_fail.value)), "lol 1, cal_fail 0")
+
+    # the lock point is home again, so the part relocks and stays locked
+    await monitor.until(lambda watch: watch.first(LOCKED, restart) is not None, LOCK_LIMIT)
+    relock = monitor.first(LOCKED, restart)
+    record.check("relocked", relock is not None, monitor.states(), "LOCKED within %d cycles" % LOCK_LIMIT)
+    if relock is None:
+        harness.stop()
+        return
+    record.figure("relock_us", (relock - restart) * REF_PERIOD * 1e6)
+    states, _ = await hold_checked(dut, monitor, HOLD_WINDOWS * WINDOW_RESET)
+    record.check("stays locked", states == {LOCKED} and len(monitor.fired) == 1, (sorted(states), monitor.fired),
+                 "LOCKED over %d windows, no second firing" % HOLD_WINDOWS)
+    pins = (int(dut.locked.value), int(dut.lol.value), int(dut.cal_fail.value), int(dut.search_fail.value))
+    record.check("pins", pins == (1, 1, 0, 0), pins, "locked 1, lol latched, cal_fail and search_fail 0")
+    g_word = await read(dut, G)
+    target = bench.gain_target(params, bench.ratio_value(*written))
+    error = abs(g_word / G_ONE - target) / target
+    record.figure("G_error_pct", error * 100)
+    record.check("G", error <= G_TOLERANCE, "%.3f %%" % (error * 100),
+                 "<= %.1f %% of %.2f codes" % (G_TOLERANCE * 100, target))
+    judge_phase(record, plant.record().error[-JUDGED:], bench.number(dut.bbtrim.value), monitor.early[-JUDGED:])
+    monitor.running = False
+    harness.stop()
+
+
+@case("trim_walk_gives_up")
+async def trim_walk_gives_up(dut, record):
+    params, own = bench.load_corner("tt")
+    corner_check(record, "tt", own)
+    written = RATIOS["25.6"]
+    low, high = trim_reach(params)
+    record.figure("reach_ps", (low * 1e12, high * 1e12))
+    record.check("premise", WALK_END > high, "%.1f ps" % (WALK_END * 1e12),
+                 "walk past the trim's high end %.1f ps" % (high * 1e12))
+
+    plant, harness, monitor = await cold_start(dut, record, params, written)
+    record.check("LOCKED reached", monitor.state() == LOCKED, monitor.states(), "LOCKED")
+    if monitor.state() != LOCKED:
+        harness.stop()
+        return
+    first_lock = monitor.cycle
+    cocotb.start_soon(walk_lock_point(dut, plant, monitor, 1, repeat=True))
+
+    # every lock walks off again; no write is made, so the second firing gives up
+    await monitor.until(lambda watch: watch.first(CAL_FAIL, first_lock) is not None,
+                        2 * WALK_LIMIT + LOCK_LIMIT)
+    states = [state for state, cycle in monitor.visits if cycle > first_lock]
+    record.figure("states", states)
+    record.figure("fired_us", [(cycle - first_lock) * REF_PERIOD * 1e6 for cycle in monitor.fired])
+    record.check("two firings", len(monitor.fired) == 2, len(monitor.fired), "== 2")
+    record.check("one restart", states.count(SEARCH) == 1 and states[-1:] == [CAL_FAIL], states,
+                 "one SEARCH, ending in CAL_FAIL")
+    if states[-1:] != [CAL_FAIL]:
+        harness.stop()
+        return
+    await judge_gave_up(dut, record, monitor, 63)
+    trace = plant.record()
+    errors = bench.count_errors(trace.n[-JUDGED:], *bench.reduced(*written))
+    record.check("counts", errors == 0, errors, "0 misses over the last %d cycles" % JUDGED)
+    monitor.running = False
+    harness.stop()
+
+
+@case("trim_rail_ss_boundary")
+async def trim_rail_ss_boundary(dut, record):
+    params, own = bench.load_corner("ss")
+    corner_check(record, "ss", own)
+    band, written = bench.boundary_ratio(params)
+    ratio = bench.ratio_value(*written)
+    target = ratio * params.f_ref
+    offsets = [bench.vctrl_for(params, b, target) - params.vmid for b in (band, band + 1)]
+    record.figure("ratio", ratio)
+    record.figure("vctrl_needed_mV", [round(offset * 1e3, 1) for offset in offsets])
+    record.check("premise", min(abs(offset) for offset in offsets) >= BOUNDARY_OFFSET,
+                 "%.0f mV" % (min(abs(offset) for offset in offsets) * 1e3),
+                 ">= %.0f mV from vmid in both bands %d and %d" % (BOUNDARY_OFFSET * 1e3, band, band + 1))
+
+    plant = bench.new_plant(params)
+    harness = await bench.power_up(dut, plant)
+    refused = await bench.commit(dut, *written)
+    record.check("ratio accepted", refused == 0, refused, "== 0")
+    monitor = bench.start_monitor(dut)
+    settled = []
+
+    async def note_vctrl():
+        previous = None
+        while monitor.running:
+            await RisingEdge(dut.ref_clk)
+            now = monitor.state()
+            if now == CENTRE and previous != CENTRE:
+                settled.append(plant.vctrl)
+            previous = now
+
+    cocotb.start_soon(note_vctrl())
+    await write(dut, MODE, START)
+
+    # run until a failure state or LOCKED has held for the hold windows
+    def ended(watch):
+        now = watch.state()
+        since = watch.visits[-1][1]
+        return (now in (CAL_FAIL, SEARCH_FAIL) or
+                (now == LOCKED and watch.cycle - since >= HOLD_WINDOWS * WINDOW_RESET))
+
+    await monitor.until(ended, BOUNDARY_LIMIT)
+    record.figure("states", monitor.states())
+    record.figure("vctrl_after_settling_mV", [round((v - params.vmid) * 1e3, 1) for v in settled])
+    record.figure("fired", len(monitor.fired))
+    record.figure("rail_in_lock_cycles", monitor.rail_longest)
+    record.figure("trim", bench.number(dut.bbtrim.value))
+    record.check("not locked on a rail", monitor.rail_longest <= RAIL_ALLOWED, monitor.rail_longest,
+                 "<= %d cycles centred with the trim on a rail" % RAIL_ALLOWED)
+    record.check("restarts bounded", len(monitor.fired) <= 2, len(monitor.fired), "<= 2 firings")
+    now = monitor.state()
+    states = monitor.states()
+    if len(monitor.fired) == 2:
+        record.figure("outcome", "gave up")
+        record.check("ends given up", now == CAL_FAIL, states, "CAL_FAIL after the second firing")
+        if now == CAL_FAIL:
+            await judge_gave_up(dut, record, monitor, None)
+    elif now == CAL_FAIL and states[-2:] == [CENTRE, CAL_FAIL]:
+        record.figure("outcome", "centring time-out")
+        after, _ = await hold_checked(dut, monitor, HOLD_WINDOWS * WINDOW_RESET)
+        pins = (int(dut.cal_fail.value), int(dut.search_fail.value), int(dut.locked.value))
+        record.check("stays failed", after == {CAL_FAIL} and pins == (1, 0, 0), (sorted(after), pins),
+                     "CAL_FAIL over %d windows, cal_fail 1, search_fail 0, locked 0" % HOLD_WINDOWS)
+    else:
+        record.figure("outcome", "locked")
+        record.check("ends locked", now == LOCKED and dut.locked.value == 1 and dut.cal_fail.value == 0,
+                     (states, int(dut.locked.value), int(dut.cal_fail.value)), "LOCKED, locked 1, cal_fail 0")
+        g_word = await read(dut, G)
+        gain = bench.gain_target(params, ratio)
+        error = abs(g_word / G_ONE - gain) / gain
+        record.figure("G_error_pct", error * 100)
+        record.check("G", error <= G_TOLERANCE, "%.3f %%" % (error * 100),
+                     "<= %.1f %% of %.2f codes" % (G_TOLERANCE * 100, gain))
+        judge_phase(record, plant.record().error[-JUDGED:], bench.number(dut.bbtrim.value),
+                    monitor.early[-JUDGED:])
+    monitor.running = False
+    harness.stop()
 
 
 # ----------------------------------------------------------------------------
