@@ -680,6 +680,7 @@ class RailWatch:
         self.cycle = 0
         self.fired = []
         self.delays = []
+        self.after = []
         self.off_rail = None
         self.rail = None
         self.states = []
@@ -694,8 +695,11 @@ class RailWatch:
             now = state(dut)
             if not self.states or self.states[-1] != now:
                 self.states.append(now)
+            if self.fired and self.cycle - self.fired[-1] <= 3:
+                self.after[-1].append((now, int(dut.lol.value), int(dut.locked.value)))
             if dut.trim_lost.value == 1:
                 self.fired.append(self.cycle)
+                self.after.append([(now, int(dut.lol.value), int(dut.locked.value))])
                 self.delays.append(self.cycle - self.off_rail if self.off_rail else None)
             if self.rail is not None and dut.bbtrim.value.to_unsigned() != self.rail:
                 self.off_rail = self.cycle
@@ -732,6 +736,7 @@ async def park_on_rail(dut, rule, watch, rail, wanted, limit=200 + 2 * RAIL_WIND
     await wait_state(dut, wanted, limit)
     assert watch.fired, "state %d reached without a firing" % wanted
     delay = watch.delays[-1]
+    await ClockCycles(dut.ref_clk, 4)
     dut._log.info("firing %d cycles after the trim settled on %d", delay, rail)
     assert RAIL_WINDOW <= delay <= 2 * RAIL_WINDOW + RAIL_LATENCY, delay
     watch.rail = None
@@ -807,6 +812,9 @@ def rail_twice_test(rail):
         assert dut.hold.value.to_unsigned() == 2 and dut.slow_hold.value == 1
         assert len(watch.fired) == 1
 
+        # lol one cycle after the window's end, locked low and SEARCH one later
+        assert watch.after[0][:3] == [(LOCKED, 0, 1), (LOCKED, 1, 1), (SEARCH, 1, 0)], watch.after[0]
+
         # a STATUS read clears lol and does not rearm the rule
         assert (await read(dut, STATUS)) & LOL_BIT
         assert dut.lol.value == 0 and dut.trim_fired.value == 1
@@ -814,6 +822,7 @@ def rail_twice_test(rail):
         await relock(dut, rule)
         await gives_up_with_loop_closed(dut, loop, rule, watch, rail)
         assert len(watch.fired) == 2
+        assert watch.after[1][:3] == [(LOCKED, 0, 1), (CAL_FAIL, 1, 1), (CAL_FAIL, 1, 0)], watch.after[1]
 
     run.__name__ = run.__qualname__ = "trim_rail_%d_restarts_then_gives_up" % rail
     return cocotb.test()(run)
