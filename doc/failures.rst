@@ -629,3 +629,88 @@ model's accumulator, which now holds the same fraction, agree with it. A commit 
 four ref_clk cycles longer, and one cocotb case that waited 400 cycles for centring,
 less than a lock window after a band step that can land anywhere in the window, was
 given 600.
+
+
+17. Lock on a railed centring trim
+----------------------------------
+
+A logic run on the ss corner file at a band-boundary ratio reached LOCKED with the
+sampler's trim at code 0, early 1 on every cycle, a mean phase error of −25 ps and G
+9.5 % off. The lock rule asked only for an exact count and converged centring, and
+centring can converge on a rail when the DTC's pattern still flips early now and then.
+The trim-at-rail rule of the logic notes (section 2.8) now restarts acquisition after
+a whole lock window with the trim at a rail, and gives up with the loop closed on a
+second firing with no register write between, because at ss a restart re-holds vfix and
+brings back the same lock point. The failures met while it was built are listed in the
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The unit test of the pattern at 20.001 ended its pattern after 92 edges
+       instead of at least 512.
+     - The test holds early at 1 through calibration to drive the LMS one way,
+       which parks the trim on code 0. The new rule fired after a lock window and
+       restarted acquisition in the middle of the pattern.
+     - The test writes a lock window of 0xFFFF once calibration begins, so no window
+       ends during its trace. The rule itself is tested on its own.
+   * - The logic bench's check of a frozen G in the final state saw two G words.
+     - It sampled from the first cycle of CAL_FAIL. lms_on is a flop and crosses to
+       div_clk on two flops, so the LMS makes its last updates a few edges later.
+     - G is judged from 8 cycles after the firing, and the logic notes give that
+       figure.
+   * - Five of the six ss cold starts still end unlocked, now on the rule.
+     - See the text below. The cause lies in the ss corner file, not in the logic.
+     - Not mended here. The cases stay listed misses until the corner files come
+       from converged block runs.
+
+A trace of the five ss cold starts with the logic before the rule (hand runs of the
+logic and the model plant, 9000 cycles each) splits the lock point into two parts.
+The PFD and pump balance at the pump code chosen at ss lies at −11.5 ps (code 5),
+−15.7 ps (code 6) and −19.0 ps (code 7), where code 3 gives −0.8 ps, because the
+corner file's down current barely follows the code (8.2 to 8.8 µA over codes 3 to 7
+while up runs from 6.0 to 8.6 µA). The slow path cannot hold vfix against the running
+ring's current (section 15), so vctrl falls at 1.2 to 1.5 mV/µs, and the pump must
+deliver the 17 to 20 nA that this takes, which adds −6.6 to −8.0 ps. The two parts add
+to within 0.6 ps of the measured means of −19.6 to −27.1 ps, all past the trim's low
+end of −18.9 ps. The ss cases fail as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Result and cause
+   * - cold_ss_20.0
+     - Band 11, code 5, lock point −19.6 ps. K = 0 leaves no DTC pattern, so early is 1
+       on every cycle, centring never reverses and times out into CAL_FAIL. The rule
+       does not act, because centring never converged.
+   * - cold_ss_23.5
+     - Band 6 with vctrl 70 mV below vmid, code 6, lock point −25.1 ps. At M = 2 the
+       pattern at G0 = 76 is too small to flip early, and centring times out as at 20.0.
+   * - cold_ss_25.001
+     - Band 5, code 6, lock point −23.4 ps. Centring converges on the rail, the rule
+       fires in calibration and restarts, and the case runs out of its 8000 cycles in
+       the second acquisition.
+   * - cold_ss_20.001
+     - Band 11, code 6, lock point −22.9 ps. It locks with the trim at 0 and early 1 on
+       88 % of the judged cycles. The frozen G of the pattern leaves enough error to
+       move the trim off its rail in every window, so the rule does not fire, and the
+       sampler check fails.
+   * - cold_ss_25.6
+     - Band 4 with vctrl 39 mV below vmid, code 7, lock point −27.1 ps. It reaches
+       LOCKED, and the rule fires during the 300 cycles that the case runs on before it
+       judges, so the case reads a new search.
+   * - pattern_ss_25.001_far
+     - As cold_ss_25.001 from G0 = 100. Both acquisitions fire in calibration, and the
+       second firing ends in the final state within the case's 8000 cycles.
+
+The logic bench's case at the ss band boundary nearest 22.8 (22.557, bands 7 and 8,
+vctrl 86 mV below vmid after settling) reached LOCKED twice and then gave up as the
+rule says. With settled pump tables (up and down within 1 % of each other at every
+code) and the slow path's vfix currents taken from operating points, neither part of
+the lock point is expected to remain.
