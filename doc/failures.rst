@@ -663,7 +663,8 @@ table.
        div_clk on two flops, so the LMS makes its last updates a few edges later.
      - G is judged from 8 cycles after the firing, and the logic notes give that
        figure.
-   * - Five of the six ss cold starts still end unlocked, now on the rule.
+   * - The six ss cold starts still fail. Three now end on the rule, two on the
+       centring time-out, and one locks with the sampler off centre.
      - See the text below. The cause lies in the ss corner file, not in the logic.
      - Not mended here. The cases stay listed misses until the corner files come
        from converged block runs.
@@ -676,7 +677,7 @@ corner file's down current barely follows the code (8.2 to 8.8 µA over codes 3 
 while up runs from 6.0 to 8.6 µA). The slow path cannot hold vfix against the running
 ring's current (section 15), so vctrl falls at 1.2 to 1.5 mV/µs, and the pump must
 deliver the 17 to 20 nA that this takes, which adds −6.6 to −8.0 ps. The two parts add
-to within 0.6 ps of the measured means of −19.6 to −27.1 ps, all past the trim's low
+to within 0.8 ps of the measured means of −19.6 to −27.1 ps, all past the trim's low
 end of −18.9 ps. The ss cases fail as follows.
 
 .. list-table::
@@ -698,9 +699,9 @@ end of −18.9 ps. The ss cases fail as follows.
        the second acquisition.
    * - cold_ss_20.001
      - Band 11, code 6, lock point −22.9 ps. It locks with the trim at 0 and early 1 on
-       88 % of the judged cycles. The frozen G of the pattern leaves enough error to
-       move the trim off its rail in every window, so the rule does not fire, and the
-       sampler check fails.
+       88 % of the judged cycles. The decisions of 0 move the trim off its rail often
+       enough that the rule has not fired by the end of the case, and the sampler
+       check fails.
    * - cold_ss_25.6
      - Band 4 with vctrl 39 mV below vmid, code 7, lock point −27.1 ps. It reaches
        LOCKED, and the rule fires during the 300 cycles that the case runs on before it
