@@ -5,7 +5,7 @@
 import math
 import numbers
 
-from . import (bands, counts, duty, edges, impedance, linearity, lock, phase, pump, supply,
+from . import (bands, counts, cycle, duty, edges, impedance, linearity, lock, phase, pump, supply,
                threshold, timing, wave)
 
 
