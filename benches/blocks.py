@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import spice  # noqa: E402
-from measure import edges, impedance, pump, threshold, timing, wave  # noqa: E402
+from measure import cycle, edges, impedance, pump, threshold, timing, wave  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -178,12 +178,13 @@ def ring_and_loads(setup):
 Cload clk_out 0 100f"""
 
 
-def vco_deck(setup, band, levels, starts, stop, step):
+def vco_circuit(setup, band, vctrl):
+    """The tuning deck's circuit, vctrl on a source of the given value or PWL."""
     vdd = setup.vdd
     return setup.head(f"oscillator band {band}", top=False) + f"""
 .option gmin=1e-10 gminsteps=0 noopiter
 vdd vdd 0 {vdd}
-vctl vctrl 0 {staircase(levels, starts)}
+vctl vctrl 0 {vctrl}
 {driven("en", vdd)}
 {word("band", band, 6, vdd)}
 
@@ -194,7 +195,12 @@ vctl vctrl 0 {staircase(levels, starts)}
 
 * a low ph0 at the operating point starts the ring at full swing
 .ic v(ph0)=0
-""" + control("save clk_rt", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata vco.txt clk_rt")
+"""
+
+
+def vco_deck(setup, band, levels, starts, stop, step):
+    return vco_circuit(setup, band, staircase(levels, starts)) + control(
+        "save clk_rt", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata vco.txt clk_rt")
 
 
 def ring(setup, band, levels, bounds):
@@ -232,46 +238,298 @@ def ring(setup, band, levels, bounds):
     raise BenchError(f"band {band}: no run timed {PERIODS} periods at {STEPS} steps a cycle")
 
 
-# The ring's current onto vctrl read 11.7 nA after 2 ns of settling and
-# 6.3 to 6.8 nA after 4 to 6 ns (tt, band 16, 0.3207 V), so it is averaged
-# over 80 cycles after 5 ns.
-LEAK_CYCLES = 80
-LEAK_SETTLE = 5e-9
+# ----------------------------------------------------------------------------
+# Ring pin currents
+# ----------------------------------------------------------------------------
+
+# A pin's only DC path into the ring is the gate of its one device, so the
+# figure is that device's gate current at operating points over one running
+# cycle, averaged. A transient's own mean of the pin current is mostly the
+# integration's residue, because the gate carries about 200 uA of
+# displacement current each edge and the solver's tolerance leaves nA in
+# the mean (tt, 105 C, vfix: 19 nA at trap 2.5 ps, -16 nA at Gear-2). The
+# run instead records the devices' own tunnelling components, whose cycle
+# mean must match the operating points.
+PIN_DEVICES    = {"vctrl": "Nctl", "vfix": "Nfix"}
+GATE_PARTS     = ("igs", "igd", "igcs", "igcd", "igbs", "igbd")
+PIN_SETTLE     = 6e-9       # ring run before the first cycle used
+PIN_CYCLES     = 8          # cycles run after it
+PIN_POINTS     = 40         # operating points a cycle
+PIN_CLOSE      = 1e-3       # largest move of a terminal over a cycle or the run, V
+PARTS_LIMIT    = 0.02       # operating points against the run's own components, relative
+STOPPED_LIMIT  = 0.01       # device alone against the stopped ring, relative
+PICOAMP        = 1e-12      # floor of both
 
 
-def ring_currents(setup, band, vctrl, temp=None):
-    """Mean currents that the running ring and its buffer put onto vctrl and vfix.
+def pin_devices(setup):
+    """Name, drain, gate, source and bulk nets, model and sizes of each pin's device."""
+    body = re.search(r"(?ims)^\.subckt\s+vco\b.*?^\.ends", setup.cells)
+    if not body:
+        raise BenchError("no subcircuit vco among the cells")
+    found = {}
+    for pin, name in PIN_DEVICES.items():
+        line = re.search(rf"(?im)^({name})\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)([^;\n]*)", body[0])
+        if not line:
+            raise BenchError(f"vco: no device {name}")
+        nets = [net.lower() for net in line.group(2, 3, 4, 5)]
+        if nets[1] != pin:
+            raise BenchError(f"vco: the gate of {name} is on {nets[1]}, not {pin}")
+        found[pin] = {"name": line[1], "nets": nets, "model": line[6], "sizes": line[7].split(),
+                      "parts": [f"@n.xvco.{line[1].lower()}[{part}]" for part in GATE_PARTS]}
+    return found
 
-    The ring's control and fixed devices couple the foot's swing onto their
-    gates and leak through them, so a held source on either sees a small net
-    current. On vctrl the pump must draw it back every reference period,
-    which moves the lock point. On vfix the held preset carries it through
-    its switch, which moves vfix off the preset's own operating point. Both
-    are averaged over whole ring cycles, positive into the node. temp, where
-    given, replaces the corner's temperature.
+
+def ring_net(setup, net):
+    """The ring deck's vector of a net of the vco cell, or None for ground."""
+    renamed = {"p0": "ph0", "p1": "ph1", "p2": "ph2", "vfix": "vfix_ring", "vss": None}
+    if net in [port.lower() for port in ports(setup, "vco")]:
+        net = renamed.get(net, net)
+        return None if net is None else f"v({net})"
+    return f"v(xvco.{net})"
+
+
+def pin_vectors(setup, devices):
+    """Vectors of the pin devices' terminals in the ring deck, ground left out."""
+    return sorted({ring_net(setup, net) for device in devices.values() for net in device["nets"]} - {None})
+
+
+def metered_ring(setup, band, vctrl):
+    """The tuning deck with the ring's vfix pin on its own meter.
+
+    The deck's start value of vfix becomes a first guess only, so the
+    operating point finds the preset cell's own point at the run's
+    temperature. Held at the corner's preset, vfix would drift at another
+    temperature (tt, 105 C: 0.09 mV/ns).
     """
-    period = 1 / F_HIGH
-    stop = LEAK_SETTLE + (LEAK_CYCLES + 4) * period * 1.3
-    step = min(period / STEPS, MAX_STEP)
-    deck = vco_deck(setup, band, [vctrl], [0.0], stop, step)
+    deck = vco_circuit(setup, band, f"{vctrl:.6f}")
     ring_line = "xvco vctrl vfix "
     if deck.count(ring_line) != 1:
         raise BenchError("ring currents: the tuning deck does not hold one ring on vfix")
-    deck = deck.replace(ring_line, "vfixm vfix vfix_ring 0\nxvco vctrl vfix_ring ").replace(
-        "save clk_rt", "save clk_rt i(vctl) i(vfixm)").replace(
-        "wrdata vco.txt clk_rt", "wrdata vco.txt clk_rt i(vctl) i(vfixm)")
-    if temp is not None:
-        deck = deck.replace(".control\n", f".control\noption temp={temp:g}\n", 1)
-    spice.run(setup, "leak_ring", deck, end_time=stop, data="vco.txt")
-    t, columns = reached(setup, "vco.txt", stop)
+    deck = deck.replace(ring_line, "vfixm vfix vfix_ring 0\nxvco vctrl vfix_ring ")
+    deck, count = re.subn(r"(?m)^\.ic v\(vfix\)=", ".nodeset v(vfix)=", deck)
+    if count != 1:
+        raise BenchError("ring currents: no start value of vfix in the tuning deck")
+    return deck
+
+
+def first_row(path):
+    """Every vector's first value in a wrdata file of all vectors, by name.
+
+    A name written twice keeps its first column.
+    """
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error.strerror})") from error
+    if len(lines) < 2 or len(lines[0]) != len(lines[1]):
+        raise BenchError(f"{path}: no first row under the header")
+    try:
+        values = [float(value) for value in lines[1]]
+    except ValueError as error:
+        raise BenchError(f"{path}: unparsed first row") from error
+    found = {}
+    for name, value in zip(lines[0], values):
+        found.setdefault(name, value)
+    return found
+
+
+def ring_start(setup, band, vctrl, temp, step, name):
+    """Every node of the ring's operating point with ph0 held low, at ngspice's
+    default tolerance.
+
+    It starts the ring run, whose own operating point does not converge at
+    a tight reltol (tt, 25 C, band 23: none at 1e-4 or below), and it is the
+    stopped ring whose pin currents check the devices taken alone.
+    """
+    deck = metered_ring(setup, band, vctrl) + control(
+        f"option temp={temp:g}", f"tran {step:.4e} {step:.4e} 0 {step:.4e}", f"wrdata {name}.txt all")
+    spice.run(setup, name, deck)
+    found = first_row(setup.folder / f"{name}.txt")
+    for vector in ("vctl#branch", "vfixm#branch"):
+        if vector not in found:
+            raise BenchError(f"{name}.txt: no {vector}")
+    return found
+
+
+def ring_run_deck(setup, band, vctrl, vfix, temp, stop, step, reltol, saved, start, data):
+    """The metered ring run from every node of start, vfix replaced where given,
+    at reltol where given."""
+    deck = re.sub(r"(?m)^\.(ic|nodeset) .*\n", "", metered_ring(setup, band, vctrl))
+    nodes = {name: value for name, value in start.items() if "#" not in name and name != "time"}
+    if vfix is not None:
+        nodes.update(vfix=vfix, vfix_ring=vfix)
+    deck += "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(nodes.items())) + "\n"
+    if reltol is not None:
+        deck += f".option reltol={reltol:g}\n"
+    return deck + control(f"option temp={temp:g}", f"save {' '.join(saved)}",
+                          f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata {data} {' '.join(saved)}")
+
+
+def ring_run(setup, band, vctrl, vfix=None, temp=None, cycles=PIN_CYCLES, step=None, reltol=None,
+             name="ring_pins"):
+    """The running ring from its stopped operating point, cycles whole cycles after PIN_SETTLE.
+
+    The step is the tuning deck's unless given. Returns the waveform, the
+    cycle edges, the devices and the stopped ring (its nodes, and its pin
+    currents by pin).
+    """
+    temp = setup.temp if temp is None else temp
+    step = MAX_STEP if step is None else step
+    devices = pin_devices(setup)
+    saved = ["clk_rt", "i(vctl)", "i(vfixm)", *pin_vectors(setup, devices)]
+    saved += [part for device in devices.values() for part in device["parts"]]
+    stop = PIN_SETTLE + (cycles + 2) * 1.3 / F_HIGH
+    step = min(step, 1 / F_HIGH / STEPS)
+    start = ring_start(setup, band, vctrl, temp, step, f"{name}_start")
+    data = f"{name}.txt"
+    spice.run(setup, name, ring_run_deck(setup, band, vctrl, vfix, temp, stop, step, reltol, saved, start,
+                                         data), end_time=stop, data=data)
+    t, columns = reached(setup, data, stop)
     clock = rising(t, columns["clk_rt"], setup.vdd)
-    clock = clock[clock > LEAK_SETTLE]
-    if clock.size < LEAK_CYCLES + 1:
-        raise BenchError(f"ring currents: {clock.size} cycles after the settling")
-    start, end = clock[0], clock[LEAK_CYCLES]
+    clock = clock[clock > PIN_SETTLE]
+    if clock.size < cycles + 1:
+        raise BenchError(f"ring currents: {max(clock.size - 1, 0)} cycles after the settling, "
+                         f"{cycles} needed")
+
     # a source's branch current flows into it from its positive node
-    return {"vctrl": pump.charge(t, columns["i(vctl)"], start, end) / (end - start),
-            "vfix": -pump.charge(t, columns["i(vfixm)"], start, end) / (end - start)}
+    stopped = {"vctrl": start["vctl#branch"], "vfix": -start["vfixm#branch"]}
+    for vector in pin_vectors(setup, devices):
+        if vector[2:-1] not in start:
+            raise BenchError(f"{name}_start.txt: no {vector[2:-1]}")
+        stopped[vector] = start[vector[2:-1]]
+    return t, columns, clock[:cycles + 1], devices, stopped
+
+
+def terminal_volts(setup, devices, values):
+    """(drain, gate, source, bulk) of each pin's device from vectors' values."""
+    return {pin: tuple(0.0 if ring_net(setup, net) is None else float(values[ring_net(setup, net)])
+                       for net in device["nets"]) for pin, device in devices.items()}
+
+
+def device_deck(setup, devices, points, temp):
+    """Each pin's device alone with its four terminals on sources, an operating
+    point at each bias point, printing the current out of its gate."""
+    netlist = []
+    for pin, device in devices.items():
+        terminals = [f"{pin}_{role}" for role in "dgsb"]
+        netlist += [f"v{net} {net} 0 0" for net in terminals]
+        netlist.append(" ".join([device["name"], *terminals, device["model"], *device["sizes"]]))
+    lines = [f"option temp={temp:g}"]
+    for index, point in enumerate(points):
+        for pin, volts in point.items():
+            lines += [f"alter v{pin}_{role} dc = {value:.7f}" for role, value in zip("dgsb", volts)]
+        lines.append("op")
+        for pin in devices:
+            lines += [f"let value = i(v{pin}_g)", f'echo "{pin}_{index} = $&value"']
+        lines.append("destroy all")
+    return (setup.head("ring pin devices at bias points", top=False) + "\n".join(netlist) + "\n"
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+
+
+def gate_currents(setup, devices, points, temp, name):
+    """Current out of each pin's gate at each bias point, A, by pin."""
+    text = spice.run(setup, name, device_deck(setup, devices, points, temp))
+    return {pin: np.array([spice.printed(text, f"{pin}_{index}") for index in range(len(points))])
+            for pin in devices}
+
+
+def agree(found, reference, share):
+    return abs(found - reference) <= share * abs(reference) + PICOAMP
+
+
+def ring_pin_currents(setup, band, vctrl, vfix=None, temp=None, name="ring_pins"):
+    """Mean current onto vctrl and vfix from the running ring's gates, A, from operating points.
+
+    The ring runs at band and vctrl, with vfix started at the given value
+    (the preset cell's own point where None) and temp in place of the
+    corner's. Each pin's device is solved alone at PIN_POINTS bias points
+    over the last cycle, and its gate current averaged over the cycle. The
+    cycle must close and the terminals' means must match those of the
+    first cycle, so the ring has settled. The same device alone at the
+    stopped ring's operating point must give the stopped ring's own pin
+    current, and the cycle mean must match that of the gate's tunnelling
+    components in the run.
+
+    Returns the figure by pin, with "PIN_parts" (the run's components),
+    "PIN_stopped" and "PIN_transient" (the run's own mean pin current,
+    residue and all, for the record).
+    """
+    temp = setup.temp if temp is None else temp
+    t, columns, clock, devices, stopped = ring_run(setup, band, vctrl, vfix, temp, name=name)
+    vectors = pin_vectors(setup, devices)
+    wanted = {vector: columns[vector] for vector in vectors}
+    try:
+        phases, last = cycle.bias_points(t, wanted, clock[-2], clock[-1], PIN_POINTS, PIN_CLOSE)
+        _, first = cycle.bias_points(t, wanted, clock[0], clock[1], PIN_POINTS, PIN_CLOSE)
+    except ValueError as error:
+        raise BenchError(f"ring currents: {error}") from error
+    for vector in vectors:
+        moved = np.mean(last[vector]) - np.mean(first[vector])
+        if abs(moved) > PIN_CLOSE:
+            raise BenchError(f"ring currents: {vector} moved {moved * 1e3:.2f} mV from the first "
+                             "cycle to the last, not settled")
+
+    bias = [terminal_volts(setup, devices, {vector: last[vector][k] for vector in vectors})
+            for k in range(PIN_POINTS)]
+    bias.append(terminal_volts(setup, devices, stopped))
+    found = gate_currents(setup, devices, bias, temp, f"{name}_devices")
+    begin, end = clock[0], clock[-1]
+    meter = {"vctrl": columns["i(vctl)"], "vfix": -columns["i(vfixm)"]}
+    result = {}
+    for pin, device in devices.items():
+        figure = cycle.cycle_mean(phases, found[pin][:-1])
+        parts = -sum(pump.charge(t, columns[part], begin, end) for part in device["parts"]) / (end - begin)
+        if not agree(found[pin][-1], stopped[pin], STOPPED_LIMIT):
+            raise BenchError(f"ring currents: {device['name']} alone gives {found[pin][-1] * 1e9:.4f} nA "
+                             f"at the stopped ring's point, the ring {stopped[pin] * 1e9:.4f} nA")
+        if not agree(figure, parts, PARTS_LIMIT):
+            raise BenchError(f"ring currents: {device['name']} gives {figure * 1e9:.4f} nA from "
+                             f"operating points, its tunnelling in the run {parts * 1e9:.4f} nA")
+        result.update({pin: figure, f"{pin}_parts": parts, f"{pin}_stopped": stopped[pin],
+                       f"{pin}_transient": pump.charge(t, meter[pin], begin, end) / (end - begin)})
+    return result
+
+
+def ring_currents(setup, band, vctrl, temp=None):
+    """Mean currents that the running ring puts onto vctrl and vfix, A, positive into the net.
+
+    temp, where given, replaces the corner's temperature.
+    """
+    found = ring_pin_currents(setup, band, vctrl, temp=temp, name="leak_ring")
+    temp = setup.temp if temp is None else temp
+    for pin in PIN_DEVICES:
+        print(f"# ring onto {pin} at {temp:g} C, band {band}, vctrl {vctrl:.4f} V: "
+              f"{found[pin] * 1e9:.4f} nA from operating points over a cycle, "
+              f"{found[pin + '_parts'] * 1e9:.4f} nA of tunnelling in the run, "
+              f"{found[pin + '_stopped'] * 1e9:.4f} nA with the ring stopped")
+    return found
+
+
+# The ring and its loads repeat every eight ring cycles (pin currents in
+# blocks of four alternate in sign), so the transient's scatter is taken
+# over blocks of eight.
+BOUND_BLOCK = 8
+
+
+def transient_bound(setup, band, vctrl, temp=None, cycles=80, step=None, reltol=None,
+                    name="ring_bound"):
+    """The running ring's own mean pin currents over cycles whole cycles, A, positive into the net.
+
+    Returns (mean, standard error) by pin, the error from the scatter of
+    blocks of BOUND_BLOCK cycles.
+    """
+    if cycles < 2 * BOUND_BLOCK or cycles % BOUND_BLOCK:
+        raise BenchError(f"transient bound: {cycles} cycles is not a whole number of blocks, at least two")
+    t, columns, clock, _, _ = ring_run(setup, band, vctrl, temp=temp, cycles=cycles, step=step,
+                                       reltol=reltol, name=name)
+    meter = {"vctrl": columns["i(vctl)"], "vfix": -columns["i(vfixm)"]}
+    found = {}
+    for pin, current in meter.items():
+        means = np.array([pump.charge(t, current, clock[k], clock[k + BOUND_BLOCK])
+                          / (clock[k + BOUND_BLOCK] - clock[k]) for k in range(0, cycles, BOUND_BLOCK)])
+        mean = pump.charge(t, current, clock[0], clock[-1]) / (clock[-1] - clock[0])
+        found[pin] = (float(mean), float(np.std(means, ddof=1) / math.sqrt(means.size)))
+    return found
 
 
 def ring_leak(setup, band, vctrl):
@@ -1095,9 +1353,8 @@ def slow_deck(setup, vmid):
     """The slow block released, vctrl and vfix on sources, at both temperature ends.
 
     vmid comes from the bias cell, as in the top. A held copy gives the
-    preset at the corner's temperature. The ring's current onto vfix is
-    taken from the running ring (running_ring_leak): with the ring stopped
-    at an operating point it is tenths of a nA, running it is tens of nA.
+    preset at the corner's temperature. The ring's current onto vfix comes
+    from running_ring_leak.
     """
     vdd = setup.vdd
     low, high = vmid - SLOW_SWEEP, vmid + SLOW_SWEEP
@@ -1314,11 +1571,8 @@ def ring_heat(setup, params):
 def running_ring_leak(setup, params):
     """The running ring's current onto vfix at both temperature ends (the model's slow_leak).
 
-    With the ring stopped at an operating point it is tenths of a nA; running,
-    it is tens of nA into vfix (4 nA at 0 C and 33 nA at 105 C at tt; steady
-    over 3 ns windows from 5 to 18 ns in a hand run at tt at one vctrl), which the slow
-    path must carry in lock. It is taken in the heating runs' band at vmid
-    and the preset.
+    Taken in the heating runs' band at vmid, with vfix at the preset cell's
+    own point at each temperature.
     """
     vmid = params["hold_levels"][2]
     found = [ring_currents(setup, params["ring_band"], vmid, temp)["vfix"] for temp in SLOW_TEMPS]
