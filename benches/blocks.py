@@ -259,6 +259,7 @@ PIN_CLOSE      = 1e-3       # largest move of a terminal over a cycle or the run
 PARTS_LIMIT    = 0.02       # operating points against the run's own components, relative
 STOPPED_LIMIT  = 0.01       # device alone against the stopped ring, relative
 PICOAMP        = 1e-12      # floor of both
+START_APART    = False      # every ring run from a separate start, for a tight reltol set outside
 
 
 def pin_devices(setup):
@@ -337,8 +338,8 @@ def ring_start(setup, band, vctrl, temp, step, name):
     """Every node of the ring's operating point with ph0 held low, at ngspice's
     default tolerance.
 
-    It starts the ring run, whose own operating point does not converge at
-    a tight reltol (tt, 25 C, band 23: none at 1e-4 or below), and it is the
+    It starts a ring run at a tight reltol, whose own operating point does
+    not converge (tt, 25 C, band 23: none at 1e-4 or below), and it is the
     stopped ring whose pin currents check the devices taken alone.
     """
     deck = metered_ring(setup, band, vctrl) + control(
@@ -352,35 +353,47 @@ def ring_start(setup, band, vctrl, temp, step, name):
 
 
 def ring_run_deck(setup, band, vctrl, vfix, temp, stop, step, reltol, saved, start, data):
-    """The metered ring run from every node of start, vfix replaced where given,
-    at reltol where given."""
-    deck = re.sub(r"(?m)^\.(ic|nodeset) .*\n", "", metered_ring(setup, band, vctrl))
-    nodes = {name: value for name, value in start.items() if "#" not in name and name != "time"}
-    if vfix is not None:
-        nodes.update(vfix=vfix, vfix_ring=vfix)
-    deck += "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(nodes.items())) + "\n"
+    """The metered ring run, from its own operating point or, where start is
+    given, from every node of start with vfix replaced where given and at
+    reltol where given."""
+    deck = metered_ring(setup, band, vctrl)
+    begin = ""
+    if start is not None:
+        deck = re.sub(r"(?m)^\.(ic|nodeset) .*\n", "", deck)
+        nodes = {name: value for name, value in start.items() if "#" not in name and name != "time"}
+        if vfix is not None:
+            nodes.update(vfix=vfix, vfix_ring=vfix)
+        deck += "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(nodes.items())) + "\n"
+        begin = " uic"
     if reltol is not None:
         deck += f".option reltol={reltol:g}\n"
     return deck + control(f"option temp={temp:g}", f"save {' '.join(saved)}",
-                          f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata {data} {' '.join(saved)}")
+                          f"tran {step:.4e} {stop:.4e} 0 {step:.4e}{begin}", f"wrdata {data} {' '.join(saved)}")
 
 
 def ring_run(setup, band, vctrl, vfix=None, temp=None, cycles=PIN_CYCLES, step=None, reltol=None,
-             name="ring_pins"):
+             name="ring_pins", apart=False):
     """The running ring from its stopped operating point, cycles whole cycles after PIN_SETTLE.
 
-    The step is the tuning deck's unless given. Returns the waveform, the
-    cycle edges, the devices and the stopped ring (its nodes, and its pin
-    currents by pin).
+    The step is the tuning deck's unless given. A run at a given vfix or
+    reltol, or with apart or START_APART set, starts from a separate
+    operating point at the default reltol (ring_start). Such a start settles
+    about 0.14 % slower than the ring's own (tt, band 16, 6 to 45 ns), which
+    moves no pin current. Returns the
+    waveform, the cycle edges, the devices and the stopped ring (its pin
+    currents by pin and its terminals by vector).
     """
     temp = setup.temp if temp is None else temp
     step = MAX_STEP if step is None else step
     devices = pin_devices(setup)
-    saved = ["clk_rt", "i(vctl)", "i(vfixm)", *pin_vectors(setup, devices)]
+    vectors = pin_vectors(setup, devices)
+    saved = ["clk_rt", "i(vctl)", "i(vfixm)", *vectors]
     saved += [part for device in devices.values() for part in device["parts"]]
     stop = PIN_SETTLE + (cycles + 2) * 1.3 / F_HIGH
     step = min(step, 1 / F_HIGH / STEPS)
-    start = ring_start(setup, band, vctrl, temp, step, f"{name}_start")
+    start = None
+    if vfix is not None or reltol is not None or apart or START_APART:
+        start = ring_start(setup, band, vctrl, temp, step, f"{name}_start")
     data = f"{name}.txt"
     spice.run(setup, name, ring_run_deck(setup, band, vctrl, vfix, temp, stop, step, reltol, saved, start,
                                          data), end_time=stop, data=data)
@@ -392,8 +405,11 @@ def ring_run(setup, band, vctrl, vfix=None, temp=None, cycles=PIN_CYCLES, step=N
                          f"{cycles} needed")
 
     # a source's branch current flows into it from its positive node
+    if start is None:
+        start = {"vctl#branch": columns["i(vctl)"][0], "vfixm#branch": columns["i(vfixm)"][0],
+                 **{vector[2:-1]: columns[vector][0] for vector in vectors}}
     stopped = {"vctrl": start["vctl#branch"], "vfix": -start["vfixm#branch"]}
-    for vector in pin_vectors(setup, devices):
+    for vector in vectors:
         if vector[2:-1] not in start:
             raise BenchError(f"{name}_start.txt: no {vector[2:-1]}")
         stopped[vector] = start[vector[2:-1]]
@@ -485,8 +501,8 @@ def ring_pin_currents(setup, band, vctrl, vfix=None, temp=None, name="ring_pins"
         if not agree(figure, parts, PARTS_LIMIT):
             raise BenchError(f"ring currents: {device['name']} gives {figure * 1e9:.4f} nA from "
                              f"operating points, its tunnelling in the run {parts * 1e9:.4f} nA")
-        result.update({pin: figure, f"{pin}_parts": parts, f"{pin}_stopped": stopped[pin],
-                       f"{pin}_transient": pump.charge(t, meter[pin], begin, end) / (end - begin)})
+        result.update({pin: float(figure), f"{pin}_parts": float(parts), f"{pin}_stopped": float(stopped[pin]),
+                       f"{pin}_transient": float(pump.charge(t, meter[pin], begin, end) / (end - begin))})
     return result
 
 
@@ -521,7 +537,7 @@ def transient_bound(setup, band, vctrl, temp=None, cycles=80, step=None, reltol=
     if cycles < 2 * BOUND_BLOCK or cycles % BOUND_BLOCK:
         raise BenchError(f"transient bound: {cycles} cycles is not a whole number of blocks, at least two")
     t, columns, clock, _, _ = ring_run(setup, band, vctrl, temp=temp, cycles=cycles, step=step,
-                                       reltol=reltol, name=name)
+                                       reltol=reltol, name=name, apart=True)
     meter = {"vctrl": columns["i(vctl)"], "vfix": -columns["i(vfixm)"]}
     found = {}
     for pin, current in meter.items():
@@ -1057,6 +1073,7 @@ RAMP_AT     = 10e-12
 FB_HIGH     = 150e-12
 REF_HIGH    = 100e-12
 PHASE_STEP  = 2e-12     # ngspice gave up at 3 ps on a nearly balanced decision
+PFD_STEP    = 1e-12     # 2 ps read the balance offset 0.07 ps low (tt)
 FB_GUESS    = 12e-12    # ramp middle to fb, a first guess
 OFFSET_SKEWS = (-6e-12, -2e-12, 2e-12, 6e-12)
 TRIM_ORDER  = (32, 0, 63, 16, 48)
@@ -1136,7 +1153,7 @@ def advance(limit):
             "end"]
 
 
-def skew_script(vdd, stop, limit):
+def skew_script(vdd, stop, limit, step=None):
     """Warm-up cycles at no offset, and the skew of the last as s0.
 
     The first cycle leaves the operating point and runs off the steady
@@ -1144,7 +1161,7 @@ def skew_script(vdd, stop, limit):
     """
     script = [f"let until = {CYCLE - STOP_EARLY:.4e}",
               "stop when time > $&until",
-              f"tran 1p {stop:.4e} 0 {PHASE_STEP:.4e}",
+              f"tran 1p {stop:.4e} 0 {PHASE_STEP if step is None else step:.4e}",
               "let cycle = 1"]
     for _ in range(WARM_UP - 1):
         script += advance(limit)
@@ -1190,7 +1207,7 @@ def pfd_offset(setup, leak, skews=OFFSET_SKEWS, extrapolate=False):
     """
     cycles = WARM_UP + len(skews)
     stop = cycles * CYCLE
-    script = skew_script(setup.vdd, stop, cycles)
+    script = skew_script(setup.vdd, stop, cycles, PFD_STEP)
     for skew in skews:
         script += [f"let volts = (s0 - ({skew:.4e}))*scale", "alter vskew dc = $&volts",
                    *advance(cycles)]
