@@ -10,7 +10,7 @@ C       ?= tt
 BENCHES := loop model vco prescaler dtc divider slow offset_mc
 
 .PHONY: all venv rtl test pytest signoff bench benches wireload loop loop-behavioural \
-        behavioural lock corners plots crossings margins supply flow clean
+        behavioural lock corners plots crossings margins supply flow convergence clean
 
 # ----------------------------------------------------------------- build
 all: venv rtl
@@ -95,6 +95,12 @@ corners: all
 	for corner in tt ss ff; do \
 	  $(PYTHON) benches/model_bench.py --corner $$corner --out build/model/$$corner \
 	    --write model/corners/$$corner.json || exit 1; done
+
+# Every timing figure the model takes from a transient, rerun once at tt at
+# half the step, with Gear-2 and at reltol 1e-4, and the ring's pin currents
+# against transients; outside CI, two runs at a time, into build/convergence
+convergence: all
+	$(PYTHON) benches/convergence.py --jobs 2 --out build/convergence
 
 # The logic through the kit's stock OpenROAD flow into build/flow, then its
 # slack at both corners, routing violations, power, area and cells

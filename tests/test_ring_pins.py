@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
+import convergence  # noqa: E402
 from measure import cycle  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -188,3 +189,46 @@ def test_first_row_of_the_start_deck():
 def test_first_row_garbled_or_missing(path):
     with pytest.raises(BenchError):
         blocks.first_row(path)
+
+
+# ----------------------------------------------------------------------------
+# convergence table
+# ----------------------------------------------------------------------------
+
+DECK = "* a deck\n.include header.sp\n.option method=trap\nvdd vdd 0 0.7\n.end\n"
+
+
+def test_rewrite_for_gear2_and_reltol():
+    assert ".option method=gear maxord=2\n" in convergence.rewrite(DECK, "vco", "gear2")
+    tight = convergence.rewrite(DECK, "vco", "reltol")
+    assert ".option method=trap\n.option reltol=0.0001\n" in tight
+    assert convergence.rewrite(DECK, "leak_ring_start", "reltol") == DECK
+    assert convergence.rewrite(DECK, "vco", "half") == DECK
+
+
+def test_rewrite_without_a_method_line_fails():
+    with pytest.raises(BenchError):
+        convergence.rewrite(DECK.replace(".option method=trap\n", ""), "vco", "gear2")
+
+
+@pytest.mark.parametrize("value, reference, tolerance, expected", [
+    (8.004, 8.0, ("rel", 1e-3), False),
+    (8.0, 8.009, ("rel", 1e-3), True),
+    (8.009, 8.0, ("rel", 1e-3), True),
+    (1.05, 1.3, ("abs", 0.3), False),
+    (1.3, 0.9, ("abs", 0.3), True),
+    (0.9, 1.3, ("abs", 0.3), True),
+])
+def test_moved_both_orders(value, reference, tolerance, expected):
+    assert convergence.moved(value, reference, tolerance) is expected
+
+
+def test_bound_agreement():
+    assert convergence.agreeing((1.0e-9, 0.2e-9), (0.2e-9, 0.2e-9))
+    assert not convergence.agreeing((2.0e-9, 0.2e-9), (0.2e-9, 0.2e-9))
+    assert not convergence.agreeing((0.2e-9, 0.2e-9), (2.0e-9, 0.2e-9))
+
+
+@pytest.mark.parametrize("gear_half, expected", [(8.3138, True), (8.3050, True), (8.2950, False)])
+def test_gear2_closes_on_the_bench_value(gear_half, expected):
+    assert convergence.closes(8.2906, gear_half, 8.3137, ("rel", 1e-3)) is expected
