@@ -629,3 +629,44 @@ model's accumulator, which now holds the same fraction, agree with it. A commit 
 four ref_clk cycles longer, and one cocotb case that waited 400 cycles for centring,
 less than a lock window after a band step that can land anywhere in the window, was
 given 600.
+
+
+17. The ring's pin currents and the convergence of transient figures
+--------------------------------------------------------------------
+
+The model's vctrl_leak and slow_leak were the mean source currents on vctrl and vfix of a
+running ring in a trapezoidal transient at 2.5 ps (1.6 nA and 4.2 to 33 nA into the nets
+at tt). The only DC path into either pin is the gate of its one device, and its
+tunnelling is a few hundredths of a nA. Each edge of the foot puts about 200 µA of
+displacement current through Nfix's gate (ss, 0 °C), and the solver's tolerance leaves
+nA of it in a mean. At tt over 80 cycles the vfix mean was 18 to 24 nA at trap 2.5 ps,
+−0.30 to 0.10 nA at reltol 1e-5 (1.25 and 0.625 ps) and −41 to −175 nA with Gear-2 at
+1.25 ps and reltol 1e-5. The figures now come from operating points of each pin's device
+alone at 40 bias points over one running cycle, averaged over the cycle: −0.005 nA on
+vctrl and −0.035 nA (0 °C) and −0.078 nA (105 °C) on vfix at tt. Each run checks the
+figure against the device's own tunnelling components averaged over the transient, and
+the device alone against the stopped ring's pin current.
+
+Three faults of the old measurement were found on the way:
+
+- At 0 and 105 °C it started vfix at the preset of the corner's temperature, and vfix
+  drifted toward the preset at the run's temperature (0.09 mV/ns at tt and 105 °C).
+  Nfix's gate charge carried 16 nA of that drift through the pin. vfix now starts from
+  the preset cell's own operating point at the run's temperature.
+- The ring's foot takes about 5 ns to settle after the start, with a time constant of
+  about 1.5 ns, and its displacement current in that time is −3 to −14 nA on vfix. The
+  pin run now settles for 6 ns.
+- The ring's operating point does not converge at reltol 1e-4 or below (tt, 25 °C,
+  band 23), so a tight-tolerance run starts with uic from every node of an operating
+  point taken at the default tolerance. That start settles about 0.14 % slower than the
+  ring's own, which moves no pin current. The tuning deck's own reltol rerun was
+  therefore left out of the convergence table, and started rows stand in for it.
+
+The PFD and pump balance offset moved 0.07 ps when its largest step was halved from
+2 ps, and Richardson extrapolation of the trapezoidal and Gear-2 pairs put it 0.10 to
+0.12 ps above the 2 ps figure, the whole of its 0.1 ps tolerance. Its run now uses 1 ps
+(PFD_STEP), where half the step moves it by 0.002 ps. Every other figure stayed within
+its tolerance at half the step. Where Gear-2 moved a figure by more than its tolerance
+(the ring frequency by 0.17 to 0.35 %, the pump's charge per unit skew by 1.1 %, the
+sampler threshold at trim 32 and 63 by 0.26 and 0.34 ps), Gear-2 at half the step closed
+at least half of the gap, so the difference is Gear-2's own error at that step.
