@@ -247,9 +247,9 @@ def ring(setup, band, levels, bounds):
 # cycle, averaged. A transient's own mean of the pin current is mostly the
 # integration's residue, because the gate carries about 200 uA of
 # displacement current each edge and the solver's tolerance leaves nA in
-# the mean (tt, 105 C, vfix: 19 nA at trap 2.5 ps, -16 nA at Gear-2). The
-# run instead records the devices' own tunnelling components, whose cycle
-# mean must match the operating points.
+# the mean (tt, 105 C, vfix over 80 cycles: 18 nA at trap 2.5 ps, -41 nA at
+# Gear-2, 1.25 ps and reltol 1e-5). The run instead records the devices' own
+# tunnelling components, whose cycle mean must match the operating points.
 PIN_DEVICES    = {"vctrl": "Nctl", "vfix": "Nfix"}
 GATE_PARTS     = ("igs", "igd", "igcs", "igcd", "igbs", "igbd")
 PIN_SETTLE     = 6e-9       # ring run before the first cycle used
@@ -379,9 +379,9 @@ def ring_run(setup, band, vctrl, vfix=None, temp=None, cycles=PIN_CYCLES, step=N
     reltol, or with apart or START_APART set, starts from a separate
     operating point at the default reltol (ring_start). Such a start settles
     about 0.14 % slower than the ring's own (tt, band 16, 6 to 45 ns), which
-    moves no pin current. Returns the
-    waveform, the cycle edges, the devices and the stopped ring (its pin
-    currents by pin and its terminals by vector).
+    moves no pin current. Returns the waveform, the cycle edges, the devices
+    and the stopped ring (its pin currents by pin and its terminals by
+    vector).
     """
     temp = setup.temp if temp is None else temp
     step = MAX_STEP if step is None else step
@@ -507,7 +507,8 @@ def ring_pin_currents(setup, band, vctrl, vfix=None, temp=None, name="ring_pins"
 
 
 def ring_currents(setup, band, vctrl, temp=None):
-    """Mean currents that the running ring puts onto vctrl and vfix, A, positive into the net.
+    """Mean currents that the running ring puts onto vctrl and vfix, A, positive into the net,
+    from operating points (ring_pin_currents), with the checks printed beside them.
 
     temp, where given, replaces the corner's temperature.
     """
