@@ -199,7 +199,8 @@ GROUPS = {
 SKIPPED = {("ring", "reltol"): "the tuning deck's operating point does not converge at a tight reltol "
                                "(tt, 25 C, band 23), so the started rows stand in for it"}
 
-# The loop bench's first 0.1 us at tt is a row of its own, not run here.
+# The loop bench's first 0.1 us at tt joins GROUPS as "loop"; until then its
+# row is printed as not run.
 LOOP_ROW = "loop bench, first 0.1 us at tt"
 
 
@@ -326,7 +327,8 @@ def figure_table(results):
                      for variant, value in values.items()]
             rows.append([row["figure"], row["unit"], *cells, tolerance_text(row["tolerance"], row["unit"]),
                          flags["half"], flags["gear2"], gear, flags["reltol"], "yes" if converged else "no"])
-    rows.append([LOOP_ROW, "", *("not run" for _ in VARIANTS)])
+    if "loop" not in GROUPS:
+        rows.append([LOOP_ROW, "", *("not run" for _ in VARIANTS)])
     return aligned(header, [row + [""] * (len(header) - len(row)) for row in rows]), unconverged
 
 
