@@ -388,7 +388,7 @@ def run_all(args):
     groups = args.groups or list(GROUPS)
     bounds = [label for label, *_ in BOUND_SETTINGS] if args.bounds else []
     pending = tasks(groups, bounds)
-    running, results = [], {}
+    running, results, reused = [], {}, 0
     began = time.time()
     while pending or running:
         while pending and len(running) < args.jobs:
@@ -397,6 +397,7 @@ def run_all(args):
             if args.reuse and (folder / "result.json").exists():
                 results[(kind, name) if kind == "bound" else (kind, name, variant)] = \
                     json.loads((folder / "result.json").read_text())
+                reused += 1
                 continue
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "result.json").unlink(missing_ok=True)
@@ -434,7 +435,8 @@ def run_all(args):
         ok &= bound_ok
     failed = [" ".join(key) for key, result in results.items() if "error" in result]
     text += ["", f"failed runs: {', '.join(failed) if failed else 'none'}",
-             f"CPU {cpu:.0f} s (ngspice and Python of every task), wall {time.time() - began:.0f} s"]
+             f"CPU {cpu:.0f} s (ngspice and Python of every task), wall {time.time() - began:.0f} s"
+             + (f", {reused} tasks taken from an earlier run" if reused else "")]
     (out / "table.txt").write_text("\n".join(text) + "\n")
     (out / "results.json").write_text(json.dumps({" | ".join(key): result for key, result in results.items()},
                                                  indent=1) + "\n")
