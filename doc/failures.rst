@@ -647,6 +647,12 @@ vctrl and −0.035 nA (0 °C) and −0.078 nA (105 °C) on vfix at tt. Each run 
 figure against the device's own tunnelling components averaged over the transient, and
 the device alone against the stopped ring's pin current.
 
+With these figures in the model, neither heating run slips at any corner (0 count
+errors; the phase still moves 12 to 20 ps against the 2 ps row), and the cold starts at ss
+lock (lock_time 10.55 µs, dtc_gain 1.99 %), in signoff sim runs of the model bench at tt,
+ss and ff. The two faults of the slow path in section 15 that rested on the running
+ring's current therefore stand on figures that were residue.
+
 Three faults of the old measurement were found on the way:
 
 - At 0 and 105 °C it started vfix at the preset of the corner's temperature, and vfix
