@@ -20,7 +20,7 @@ module doura_ctrl (
     output logic [3:0]  p,
     output logic [1:0]  s,
     output logic [6:0]  code,
-    output logic [2:0]  icp,
+    output logic [3:0]  icp,
     output logic [5:0]  bbtrim,
     output logic [5:0]  trim,
     output logic [4:0]  dcc_os,
@@ -59,7 +59,7 @@ module doura_ctrl (
     localparam logic [15:0] RESET_K      = 16'd0;
     localparam logic [15:0] RESET_M      = 16'd1;
     localparam logic [5:0]  RESET_BAND   = 6'd32;
-    localparam logic [2:0]  RESET_ICP    = 3'd3;
+    localparam logic [3:0]  RESET_ICP    = 4'd3;
     localparam logic [14:0] RESET_G      = 15'd19456;   // 76.0 codes
     localparam logic [5:0]  RESET_BBTRIM = 6'd32;
     localparam logic [15:0] RESET_WINDOW = 16'd256;
@@ -179,7 +179,7 @@ module doura_ctrl (
 
     logic [15:0] stage_nint, stage_k, stage_m;
     logic [5:0]  preset_band;
-    logic [2:0]  preset_icp;
+    logic [3:0]  preset_icp;
     logic [14:0] preset_g;
     logic [5:0]  preset_bbtrim;
     logic [15:0] lock_window;
@@ -212,7 +212,7 @@ module doura_ctrl (
                 ADDR_K:      stage_k       <= reg_wdata;
                 ADDR_M:      stage_m       <= reg_wdata;
                 ADDR_BAND:   preset_band   <= reg_wdata[5:0];
-                ADDR_ICP:    preset_icp    <= reg_wdata[2:0];
+                ADDR_ICP:    preset_icp    <= reg_wdata[3:0];
                 ADDR_G:      preset_g      <= reg_wdata[14:0];
                 ADDR_BBTRIM: preset_bbtrim <= reg_wdata[5:0];
                 ADDR_WINDOW: lock_window   <= reg_wdata;
@@ -946,7 +946,7 @@ module doura_ctrl (
     // k + 1 is taken when T^2 > D^2 (4 + k)(5 + k), so a tie keeps the lower
     // code. D is clipped at 1023, which changes no code for T below 4096.
     // The squares are built by shift and add over 12 cycles, then the
-    // seven products by running sums, D^2 (5 + j)(6 + j) = D^2 (4 + j)(5 + j)
+    // fifteen products by running sums, D^2 (5 + j)(6 + j) = D^2 (4 + j)(5 + j)
     // + 2 D^2 (5 + j).
     logic        pump_start;
     logic        pump_busy;
@@ -958,9 +958,9 @@ module doura_ctrl (
     logic [11:0] square_t_bits;
     logic [19:0] d_squared;
     logic [23:0] t_squared;
-    logic [27:0] pump_product;
-    logic [23:0] pump_slope;
-    logic [2:0]  pump_result;
+    logic [28:0] pump_product;
+    logic [24:0] pump_slope;
+    logic [3:0]  pump_result;
     logic [15:0] kvco_difference;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -1001,14 +1001,14 @@ module doura_ctrl (
                     square_d_bits   <= square_d_bits >> 1;
                     square_t_bits   <= square_t_bits >> 1;
                 end else if (pump_cycle == 5'd12) begin
-                    pump_product <= (28'(d_squared) << 4) + (28'(d_squared) << 2);
-                    pump_slope   <= (24'(d_squared) << 2) + 24'(d_squared);
+                    pump_product <= (29'(d_squared) << 4) + (29'(d_squared) << 2);
+                    pump_slope   <= (25'(d_squared) << 2) + 25'(d_squared);
                 end else begin
-                    if (pump_product < 28'(t_squared))
-                        pump_result <= pump_result + 3'd1;
-                    pump_product <= pump_product + (28'(pump_slope) << 1);
-                    pump_slope   <= pump_slope + 24'(d_squared);
-                    if (pump_cycle == 5'd19) begin
+                    if (pump_product < 29'(t_squared))
+                        pump_result <= pump_result + 4'd1;
+                    pump_product <= pump_product + (29'(pump_slope) << 1);
+                    pump_slope   <= pump_slope + 25'(d_squared);
+                    if (pump_cycle == 5'd27) begin
                         pump_busy <= 1'b0;
                         pump_done <= 1'b1;
                     end
@@ -1097,7 +1097,7 @@ module doura_ctrl (
     logic        cal_fail_flag;
     logic        search_fail_flag;
     logic [5:0]  live_band;
-    logic [2:0]  live_icp;
+    logic [3:0]  live_icp;
     logic [1:0]  live_hold;
 
     // Search step: trial band and its decision
@@ -1462,7 +1462,7 @@ module doura_ctrl (
             ADDR_M:       reg_rdata = {6'd0, run_m};
             ADDR_COMMIT:  reg_rdata = {14'd0, commit_busy, ratio_error};
             ADDR_BAND:    reg_rdata = {10'd0, band};
-            ADDR_ICP:     reg_rdata = {13'd0, icp};
+            ADDR_ICP:     reg_rdata = {12'd0, icp};
             ADDR_G:       reg_rdata = {1'b0, live_g};
             ADDR_BBTRIM:  reg_rdata = {10'd0, live_trim};
             ADDR_WINDOW:  reg_rdata = lock_window;
