@@ -261,8 +261,8 @@ def is_rotation(sequence, period):
 
 def pump_rule(difference, target):
     """Code whose D (4 + k) is nearest T on a log scale, the lower on a tie."""
-    distances = [abs(math.log(difference * (4 + k) / target)) for k in range(8)]
-    return min(range(8), key=lambda k: (round(distances[k], 12), k))
+    distances = [abs(math.log(difference * (4 + k) / target)) for k in range(16)]
+    return min(range(16), key=lambda k: (round(distances[k], 12), k))
 
 
 def number(handle):
@@ -496,20 +496,24 @@ async def preset_entry(dut):
 
     # waiting: outputs follow the presets
     await write(dut, BAND, 41)
-    await write(dut, ICP, 5)
+    await write(dut, ICP, 0xFFF5)
+    await ClockCycles(dut.ref_clk, 2)
+    assert await read(dut, ICP) == 5
+    await write(dut, ICP, 13)
     await write(dut, BBTRIM, 17)
     await write(dut, G, 100 * 256)
     await write(dut, HOLD, 3)
     await ClockCycles(dut.ref_clk, 4)
     assert (dut.band.value.to_unsigned(), dut.icp.value.to_unsigned(),
-            dut.bbtrim.value.to_unsigned(), dut.hold.value.to_unsigned()) == (41, 5, 17, 3)
+            dut.bbtrim.value.to_unsigned(), dut.hold.value.to_unsigned()) == (41, 13, 17, 3)
+    assert await read(dut, ICP) == 13
     assert await read(dut, HOLD) == 0b111
 
     # entry with the slow path kept held
     sequence = await sequence_after_load(dut, lambda: write(dut, MODE, ENTRY | KEEP_SLOW), 5)
     assert state(dut) == SETTLE
     assert dut.hold.value.to_unsigned() == 0 and dut.slow_hold.value == 1
-    assert (dut.band.value.to_unsigned(), dut.icp.value.to_unsigned()) == (41, 5)
+    assert (dut.band.value.to_unsigned(), dut.icp.value.to_unsigned()) == (41, 13)
     assert await read(dut, MODE) & MODE_BITS == KEEP_SLOW
     assert await read(dut, G) == 100 * 256
     # the ratio is unchanged, so the accumulator keeps running with the new G
@@ -662,10 +666,10 @@ async def sequencer_order(dut):
     lengths = {now: visits[i + 1][1] - cycle for i, (now, cycle) in enumerate(visits[:-1])}
     dut._log.info("cycles in each state: %s", lengths)
     # seven counts of 8 + 128 cycles with two of hand-off, two of 16 + 512
-    # with four, then 19 for the pump code
+    # with four, then 27 for the pump code
     assert lengths[BIAS] == 65
     assert lengths[SEARCH] == 7 * 138
-    assert lengths[KVCO_COUNT] == 2 * 532 + 19
+    assert lengths[KVCO_COUNT] == 2 * 532 + 27
     assert 256 <= lengths[SETTLE] <= 2 * 256 + 4
     assert lengths[CALIBRATE] >= (384 + 128) * 5 // 4
 
@@ -701,8 +705,9 @@ async def band_search_rule(dut):
 async def pump_code_rule(dut):
     loop = await start(dut)
     assert await commit(dut, 25, 3, 5) == 0
-    # T around D (4 + k) D (5 + k) on both sides of two code steps, and the rails
-    cases = [(14, 90, 2), (14, 91, 3), (14, 104, 3), (14, 105, 4), (3, 100, 7), (60, 100, 0)]
+    # T around D (4 + k) D (5 + k) on both sides of three code steps, and the rails
+    cases = [(14, 90, 2), (14, 91, 3), (14, 104, 3), (14, 105, 4), (6, 98, 12), (6, 99, 13),
+             (3, 100, 15), (60, 100, 0), (4, 4095, 15)]
     for difference, target, expected in cases:
         assert pump_rule(difference, target) == expected
         loop.difference = difference
@@ -711,6 +716,16 @@ async def pump_code_rule(dut):
         await wait_state(dut, SETTLE, 2400)
         assert await read(dut, KVCO) == difference
         assert dut.icp.value.to_unsigned() == expected, "D %d, T %d" % (difference, target)
+
+    # near D = 1000 and T = 4095 a product of 28 bits wraps to below T^2 at one
+    # step; the stand-in counts a little under the D asked there
+    loop.difference = 1023
+    await write(dut, TARGET, 4095)
+    await write(dut, MODE, START)
+    await wait_state(dut, SETTLE, 2400)
+    measured = await read(dut, KVCO)
+    assert any(0 < measured ** 2 * (4 + j) * (5 + j) - 2 ** 28 < 4095 ** 2 for j in range(15)), measured
+    assert dut.icp.value.to_unsigned() == pump_rule(measured, 4095) == 0
     loop.running = False
 
 
