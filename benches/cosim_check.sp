@@ -32,7 +32,7 @@ ain [ref_clk div_clk rst_n early dcc_q vwin_low vwin_high]
 
 actrl [d_ref d_div d_rst d_early d_dccq d_low d_high]
 + [band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 s1 s0
-+  c6 c5 c4 c3 c2 c1 c0 icp2 icp1 icp0 t5 t4 t3 t2 t1 t0
++  c6 c5 c4 c3 c2 c1 c0 icp3 icp2 icp1 icp0 t5 t4 t3 t2 t1 t0
 +  trim5 trim4 trim3 trim2 trim1 trim0 o4 o3 o2 o1 o0 hold1 hold0
 +  dcc_az dcc_clk locked lol cal_fail search_fail slow_hold] loop_logic
 .model loop_logic d_cosim simulation="ivlng" delay=10p

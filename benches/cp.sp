@@ -20,8 +20,9 @@ Vsdn1b sdnb   0      {vdd}
 Vk0    k0     0      dc 0
 Vk1    k1     0      dc 0
 Vk2    k2     0      dc 0
+Vk3    k3     0      dc 0
 Vouts  outs   0      {vdd/2}
-xcps   sup supb sdn sdnb k0 k1 k2 0 0 vml vmid vmh ibs outs vdd 0  cp
+xcps   sup supb sdn sdnb k0 k1 k2 k3 0 0 vml vmid vmh ibs outs vdd 0  cp
 
 * ============================================================================
 * PFD and pump
@@ -43,7 +44,7 @@ Nnf1   fbb    fbin   0    0    nmos_lvt l=20n nfin=2
 Npf2   fb     fbb    vdd  vdd  pmos_lvt l=20n nfin=2
 Nnf2   fb     fbb    0    0    nmos_lvt l=20n nfin=2
 xpfd   ref fb up upb dn dnb vdd 0  pfd
-xcp    up upb dn dnb vdd vdd 0 0 0 vml2 vmid2 vmh2 ibcp out vdd 0  cp
+xcp    up upb dn dnb vdd vdd 0 0 0 0 vml2 vmid2 vmh2 ibcp out vdd 0  cp
 Vout   out    0      {vdd/2}
 
 .tran 1p 11.4n
@@ -71,13 +72,15 @@ let level = $hi - 0.15
 set top = "$&level"
 set points = ( 0.15 $mid $top )
 set names = ( lo mid hi )
-foreach code 0 3 7
+foreach code 0 3 15
   let bit = $hi * ($code % 2)
   alter vk0 dc=$&bit
   let bit = $hi * (floor($code / 2) % 2)
   alter vk1 dc=$&bit
   let bit = $hi * (floor($code / 4) % 2)
   alter vk2 dc=$&bit
+  let bit = $hi * (floor($code / 8) % 2)
+  alter vk3 dc=$&bit
   let n = 0
   foreach vo $points
     let n = n + 1

@@ -9,7 +9,6 @@ $SIGNOFF_NETLIST. By hand, --corner builds both from the kit and circuits/.
 """
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -25,6 +24,7 @@ import blocks  # noqa: E402
 import loop_settle  # noqa: E402
 import spice  # noqa: E402
 from measure import counts, edges, lock, wave  # noqa: E402
+from model import analysis  # noqa: E402
 from model import replay as model_replay  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 from spice import BLOCKS, BenchError  # noqa: E402
@@ -59,11 +59,10 @@ BURST_CYCLES = 40
 EN_AT = 1e-9
 CLAMP_LEAD = 0.3e-9
 
-# Pump code rule of the logic: the code k whose D (4 + k) lies nearest the
-# target on a log scale, D being the difference of the div_clk counts over
-# KVCO_WINDOW reference cycles at vmid + vdd/14 and vmid - vdd/14.
+# Pump code rule of the logic (analysis.pump_code), with D the difference of
+# the div_clk counts over KVCO_WINDOW reference cycles at vmid + vdd/14 and
+# vmid - vdd/14
 KVCO_WINDOW = 512
-KVCO_TARGET = 100
 
 
 # ----------------------------------------------------------------------------
@@ -176,7 +175,7 @@ def preset_vctrl(setup, band, volts, hertz):
 def pump_code(slope, vdd, ratio=N_INT + K / M):
     """The logic's rule, applied to the counts that the slope would give."""
     difference = KVCO_WINDOW * slope * (vdd / 7) / (ratio * F_REF)
-    return min(range(8), key=lambda code: abs(math.log(difference * (4 + code) / KVCO_TARGET)))
+    return analysis.pump_code(difference)
 
 
 def dtc_deck(setup, code):
@@ -253,7 +252,7 @@ def presets(setup):
 # ----------------------------------------------------------------------------
 
 CONTROL = ["band5", "band4", "band3", "band2", "band1", "band0", "p3", "p2", "p1", "p0", "s1", "s0",
-           "c6", "c5", "c4", "c3", "c2", "c1", "c0", "icp2", "icp1", "icp0", "t5", "t4", "t3", "t2", "t1", "t0",
+           "c6", "c5", "c4", "c3", "c2", "c1", "c0", "icp3", "icp2", "icp1", "icp0", "t5", "t4", "t3", "t2", "t1", "t0",
            "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "o4", "o3", "o2", "o1", "o0", "hold1", "hold0",
            "dcc_az", "dcc_clk", "locked", "lol", "cal_fail", "search_fail", "slow_hold"]
 
@@ -261,7 +260,7 @@ CONTROL = ["band5", "band4", "band3", "band2", "band1", "band0", "p3", "p2", "p1
 # is tied high, because this bench keeps the slow path at its preset.
 FLAGS = ("locked", "lol", "cal_fail", "search_fail", "slow_hold")
 TOP_PORTS = ("ref en band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 s0 s1 c0 c1 c2 c3 c4 c5 c6 "
-             "icp0 icp1 icp2 hold0 hold1 slow_held t0 t1 t2 t3 t4 t5 trim0 trim1 trim2 trim3 trim4 trim5 "
+             "icp0 icp1 icp2 icp3 hold0 hold1 slow_held t0 t1 t2 t3 t4 t5 trim0 trim1 trim2 trim3 trim4 trim5 "
              "dcc_az dcc_clk o0 o1 o2 o3 o4 div_clk fb early low high dcc_q vctrl clk_out vdd 0")
 CODE_BITS = [f"v(c{bit})" for bit in range(7)]
 

@@ -8,7 +8,7 @@
 //
 //   a<name> [ref_clk div_clk rst_n early dcc_q vwin_low vwin_high]
 //   + [band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 s1 s0
-//   +  c6 c5 c4 c3 c2 c1 c0 icp2 icp1 icp0 t5 t4 t3 t2 t1 t0
+//   +  c6 c5 c4 c3 c2 c1 c0 icp3 icp2 icp1 icp0 t5 t4 t3 t2 t1 t0
 //   +  trim5 trim4 trim3 trim2 trim1 trim0 o4 o3 o2 o1 o0 hold1 hold0
 //   +  dcc_az dcc_clk locked lol cal_fail search_fail slow_hold] <model>
 //
@@ -33,7 +33,7 @@ module loop_ctrl (
     output logic [3:0] p,
     output logic [1:0] s,
     output logic [6:0] code,
-    output logic [2:0] icp,
+    output logic [3:0] icp,
     output logic [5:0] bbtrim,
     output logic [5:0] trim,
     output logic [4:0] dcc_os,

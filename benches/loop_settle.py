@@ -266,7 +266,7 @@ xdtc    div_clk c0 c1 c2 c3 c4 c5 c6 fb vdd 0  dtc
 
 * phase detection and pump
 xpfd    ref fb up upb dn dnb vdd 0  pfd
-xcp     up upb dn dnb icp0 icp1 icp2 hold0 hold1 vml vmid vmh ibcp vctrl vdd 0  cp
+xcp     up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vml vmid vmh ibcp vctrl vdd 0  cp
 xlpf    vctrl 0  lpf
 xvwin   vctrl vlo vhi low high vdd 0  vwin
 xbbpd   ref fb t0 t1 t2 t3 t4 t5 early vdd 0  bbpd

@@ -51,6 +51,7 @@ BIAS_POINTS     = 12         # bias points over one cycle, a multiple of 3
 FLICKER_HZ      = 1e6        # flicker parts are given at this frequency
 SLOPE_HZ        = 1e8        # second point for the flicker exponent
 PUMP_CODE       = 3
+PUMP_BITS       = 4
 DTC_CODES       = 128
 DTC_STEP        = 0.5e-12
 DTC_LEAD        = 0.25e-9    # the retimer's first edge comes before this
@@ -623,7 +624,7 @@ def pump_deck(setup, vmid, state):
     vdd = setup.vdd
     up, dn = (vdd, vdd) if state == "on" else (0, 0)
     code = "\n".join(f"vicp{bit}  icp{bit}_d  0  {vdd if PUMP_CODE >> bit & 1 else 0}\n"
-                     f"ricp{bit}  icp{bit}_d  icp{bit}  {LOGIC_R}" for bit in range(3))
+                     f"ricp{bit}  icp{bit}_d  icp{bit}  {LOGIC_R}" for bit in range(PUMP_BITS))
     bias, bias_nets = top_instance("xbias", {"vss": "0"})
     pump, _ = top_instance("xcp", {"vss": "0", "vctrl": "out"})
     loads = "\n".join(f"cw{net}  {net}  0  {{cwire}}" for net in bias_nets

@@ -2,23 +2,16 @@
 * cp.sp   Current-steering charge pump with vctrl hold
 * ----------------------------------------------------------------------------
 
-.subckt cp up upb dn dnb icp0 icp1 icp2 hold0 hold1 vml vmid vmh ibias out vdd vss
+.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vml vmid vmh ibias out vdd vss
 
 * ============================================================================
-* Current reference and code
+* Current reference
 * ============================================================================
-* ibias is sourced by the bias cell into nref. The array copies (4 + k)/14 of
-* it, so k = 0 to 7 gives 5.4 to 14.9 uA at the output, 9.5 uA at k = 3. The
-* nominal sits there because the ring's local K_vco at vmid is about twice
-* its slope between the window ends.
-Nnref  ibias ibias vss   vss   nmos_lvt l=40n nfin=14   ; 9.5 uA input, one fin a unit
-Nnbase arr   ibias vss   vss   nmos_lvt l=40n nfin=4    ; base, 4 units
-Nnb0   a0    ibias vss   vss   nmos_lvt l=40n nfin=1    ; icp0, 1 unit
-Nnb1   a1    ibias vss   vss   nmos_lvt l=40n nfin=2    ; icp1, 2 units
-Nnb2   a2    ibias vss   vss   nmos_lvt l=40n nfin=4    ; icp2, 4 units
-Nns0   arr   icp0  a0    vss   nmos_lvt l=20n nfin=1    ; code switch
-Nns1   arr   icp1  a1    vss   nmos_lvt l=20n nfin=1    ; code switch
-Nns2   arr   icp2  a2    vss   nmos_lvt l=20n nfin=2    ; code switch
+* ibias is sourced by the bias cell into nref. Every mirror below carries a
+* fixed current at every code, so no reference diode's Vgs moves with the
+* code. The code switches whole units of the output sources instead.
+Nnref  ibias ibias vss   vss   nmos_lvt l=40n nfin=14   ; 9.5 uA input
+Nnarr  arr   ibias vss   vss   nmos_lvt l=40n nfin=14   ; equal to nref, 9.5 uA into pk
 
 * Pump off in hold
 * Either hold bit opens this pair, pk then floats up and both sources turn off,
@@ -26,12 +19,50 @@ Nns2   arr   icp2  a2    vss   nmos_lvt l=20n nfin=2    ; code switch
 Nph0   arh   hold0 arr   vdd   pmos_slvt l=20n nfin=4   ; series cut, slvt so arr stays above 0.1 V
 Nph1   pk    hold1 arh   vdd   pmos_slvt l=20n nfin=4   ; series cut
 
-* Source mirrors
-Npk    pk    pk    vdd   vdd   pmos_slvt l=640n nfin=48  ; 4.75 uA at k = 3, long to lower gm/Id for match
-Npsrc  srcp  pk    vdd   vdd   pmos_slvt l=640n nfin=96  ; up source, twice npk, slvt for headroom at vhi
-Npk2   nk    pk    vdd   vdd   pmos_slvt l=640n nfin=93  ; 9.5 uA down reference, 93 not 96 sets up = down at vmid
-Nnk    nk    nk    vss   vss   nmos_slvt l=1000n nfin=64 ; down reference, long to lower gm/Id for match
-Nnsrc  srcn  nk    vss   vss   nmos_slvt l=1000n nfin=64 ; down source, equal to nnk, wide for headroom at vlo
+* Mirror references
+Npk    pk    pk    vdd   vdd   pmos_slvt l=640n nfin=98  ; 9.5 uA, seven up units' worth, so pk settles in about 9 ns
+Npk2   nk    pk    vdd   vdd   pmos_slvt l=640n nfin=94  ; 9.1 uA down reference, 94 not 98 sets up = down at vmid
+Nnk    nk    nk    vss   vss   nmos_slvt l=1000n nfin=63 ; down reference, 9 fins a unit, long to lower gm/Id for match
+
+* ============================================================================
+* Code
+* ============================================================================
+* The pump gives 4 + k units on each side, I(3) (4 + k)/7 with I(3) about
+* 9.5 uA. Every unit has a series switch of 2 fins, the base's always on, so
+* every unit sees the same drop. The switches are lvt because off slvt
+* switches leaked about 4 % of I(3) into code 0 at ss.
+Npi0   icpb0 icp0  vdd   vdd   pmos_lvt l=20n nfin=1    ; code bit inverter
+Nni0   icpb0 icp0  vss   vss   nmos_lvt l=20n nfin=1    ; code bit inverter
+Npi1   icpb1 icp1  vdd   vdd   pmos_lvt l=20n nfin=1    ; code bit inverter
+Nni1   icpb1 icp1  vss   vss   nmos_lvt l=20n nfin=1    ; code bit inverter
+Npi2   icpb2 icp2  vdd   vdd   pmos_lvt l=20n nfin=1    ; code bit inverter
+Nni2   icpb2 icp2  vss   vss   nmos_lvt l=20n nfin=1    ; code bit inverter
+Npi3   icpb3 icp3  vdd   vdd   pmos_lvt l=20n nfin=1    ; code bit inverter
+Nni3   icpb3 icp3  vss   vss   nmos_lvt l=20n nfin=1    ; code bit inverter
+
+* Up source, 14 fins a unit, long to lower gm/Id for match
+Npub   pub   pk    vdd   vdd   pmos_slvt l=640n nfin=56  ; base, 4 units
+Npu0   pu0   pk    vdd   vdd   pmos_slvt l=640n nfin=14  ; icp0, 1 unit
+Npu1   pu1   pk    vdd   vdd   pmos_slvt l=640n nfin=28  ; icp1, 2 units
+Npu2   pu2   pk    vdd   vdd   pmos_slvt l=640n nfin=56  ; icp2, 4 units
+Npu3   pu3   pk    vdd   vdd   pmos_slvt l=640n nfin=112 ; icp3, 8 units
+Npsb   srcp  vss   pub   vdd   pmos_lvt l=20n nfin=8    ; always on, 2 fins a unit
+Nps0   srcp  icpb0 pu0   vdd   pmos_lvt l=20n nfin=2    ; code switch, 2 fins a unit
+Nps1   srcp  icpb1 pu1   vdd   pmos_lvt l=20n nfin=4    ; code switch, 2 fins a unit
+Nps2   srcp  icpb2 pu2   vdd   pmos_lvt l=20n nfin=8    ; code switch, 2 fins a unit
+Nps3   srcp  icpb3 pu3   vdd   pmos_lvt l=20n nfin=16   ; code switch, 2 fins a unit
+
+* Down source, 9 fins a unit, equal to nnk's, wide for headroom at vlo
+Nndb   ndb   nk    vss   vss   nmos_slvt l=1000n nfin=36 ; base, 4 units
+Nnd0   nd0   nk    vss   vss   nmos_slvt l=1000n nfin=9  ; icp0, 1 unit
+Nnd1   nd1   nk    vss   vss   nmos_slvt l=1000n nfin=18 ; icp1, 2 units
+Nnd2   nd2   nk    vss   vss   nmos_slvt l=1000n nfin=36 ; icp2, 4 units
+Nnd3   nd3   nk    vss   vss   nmos_slvt l=1000n nfin=72 ; icp3, 8 units
+Nnsb   srcn  vdd   ndb   vss   nmos_lvt l=20n nfin=8    ; always on, 2 fins a unit
+Nns0   srcn  icp0  nd0   vss   nmos_lvt l=20n nfin=2    ; code switch, 2 fins a unit
+Nns1   srcn  icp1  nd1   vss   nmos_lvt l=20n nfin=4    ; code switch, 2 fins a unit
+Nns2   srcn  icp2  nd2   vss   nmos_lvt l=20n nfin=8    ; code switch, 2 fins a unit
+Nns3   srcn  icp3  nd3   vss   nmos_lvt l=20n nfin=16   ; code switch, 2 fins a unit
 
 * ============================================================================
 * Steering switches
@@ -52,7 +83,7 @@ Nnip   fold  sel   tail  vss   nmos_slvt l=40n nfin=32  ; input, slvt to reach t
 Nnin   dump  dump  tail  vss   nmos_slvt l=40n nfin=32  ; feedback input, matches nnip
 Nplf   fold  fold  vdd   vdd   pmos_slvt l=40n nfin=32  ; mirror load, slvt keeps nnip saturated near vhi
 Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=32  ; mirror load, output side
-Rtail  tail  vss   {10k*rfac}
+Rtail  tail  vss   {3k*rfac}                             ; 37 to 61 uA, above the top code at every corner
 
 * Preset select
 Nmlo1  sel   hold1 sell  vdd   pmos_slvt l=20n nfin=1   ; hold1 = 0 branch
@@ -67,12 +98,23 @@ Nsh1   dump  hold1 out   vss   nmos_slvt l=20n nfin=8   ; hold = 2 or 3, slvt to
 
 * Wire loads
 Cwarr  arr   vss   {cwire}
-Cwa0   a0    vss   {cwire}
-Cwa1   a1    vss   {cwire}
-Cwa2   a2    vss   {cwire}
 Cwarh  arh   vss   {cwire}
 Cwpk   pk    vss   {cwire}
 Cwnk   nk    vss   {cwire}
+Cwib0  icpb0 vss   {cwire}
+Cwib1  icpb1 vss   {cwire}
+Cwib2  icpb2 vss   {cwire}
+Cwib3  icpb3 vss   {cwire}
+Cwpub  pub   vss   {cwire}
+Cwpu0  pu0   vss   {cwire}
+Cwpu1  pu1   vss   {cwire}
+Cwpu2  pu2   vss   {cwire}
+Cwpu3  pu3   vss   {cwire}
+Cwndb  ndb   vss   {cwire}
+Cwnd0  nd0   vss   {cwire}
+Cwnd1  nd1   vss   {cwire}
+Cwnd2  nd2   vss   {cwire}
+Cwnd3  nd3   vss   {cwire}
 Cwsrcp srcp  vss   {cwire}
 Cwsrcn srcn  vss   {cwire}
 Cwdump dump  vss   {cwire}

@@ -6,7 +6,7 @@
 + band0 band1 band2 band3 band4 band5
 + p0 p1 p2 p3 s0 s1
 + c0 c1 c2 c3 c4 c5 c6
-+ icp0 icp1 icp2 hold0 hold1 slow_hold
++ icp0 icp1 icp2 icp3 hold0 hold1 slow_hold
 + t0 t1 t2 t3 t4 t5
 + trim0 trim1 trim2 trim3 trim4 trim5
 + az dcc_clk o0 o1 o2 o3 o4
@@ -31,7 +31,7 @@ xdtc    div_clk c0 c1 c2 c3 c4 c5 c6 fb vdd vss  dtc
 
 * phase detection and pump
 xpfd    ref fb up upb dn dnb vdd vss  pfd
-xcp     up upb dn dnb icp0 icp1 icp2 hold0 hold1 vml vmid vmh ibcp vctrl vdd vss  cp
+xcp     up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vml vmid vmh ibcp vctrl vdd vss  cp
 xlpf    vctrl vss  lpf
 xslow   vctrl vmid slow_hold vfix vdd vss  slow
 xvwin   vctrl vlo vhi low high vdd vss  vwin

@@ -76,7 +76,7 @@ aout [dearly] [early] beh_out
 .ends bbpd
 
 * ----------------------------------------------------------------------- pump
-.subckt cp up upb dn dnb icp0 icp1 icp2 hold0 hold1 vlo vmid vhi ibias out vdd vss
+.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vlo vmid vhi ibias out vdd vss
 Bpump vss out I = 19u*(u(v(up) - {vdd}/2) - u(v(dn) - {vdd}/2))
 Rbias ibias vdd 20k
 .ends cp
