@@ -58,7 +58,8 @@ DTC_CODES    = 128
 DTC_STEPS    = (3e-12, 2e-12)   # the second where ngspice gives up on the first
 DTC_CAP      = 1.2e-9
 TRIM_CODES   = 64
-PUMP_CODES   = 8
+PUMP_BITS    = 4
+PUMP_CODES   = 1 << PUMP_BITS
 HOLD_WORDS   = 4
 
 
@@ -546,7 +547,7 @@ vfb fb_src 0 0
 rfb fb_src fb {REF_R}
 {instance(setup, "xpfd", "pfd")}
 {instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
-{word("icp", 3, 3, vdd)}
+{word("icp", 3, PUMP_BITS, vdd)}
 {word("hold", 0, 2, vdd)}"""
 
 
@@ -600,102 +601,87 @@ def loop_filter(setup):
 # Pump currents
 # ----------------------------------------------------------------------------
 
-PUMP_SETTLE = 200e-12   # after each code step
-PUMP_WINDOW = 60e-12    # averaged
-PUMP_GAP    = 10e-12    # left before the next code step
-PUMP_STEP   = 5e-12
-PUMP_SHIFT  = 0.05      # vctrl either side of vmid for the slopes
+# The pump's long mirrors take 6 to 12 ns to settle after a code step, so each
+# current is an operating point of its own code, level and side. The PFD's
+# output stage is copied at the pump's inputs and driven by static levels.
+#
+# Every code, side and level is held to I(3) (4 + k)/7 within 4 %, with I(3)
+# the mean of up and down at code 3 and vmid. The output conductance moves
+# each side by about 1.5 % between vmid and vml or vmh, and the steering
+# switch's drop takes up to 2 % off the top codes. 4 % stays under the 5.3 %
+# step between the two top codes, and a table read before the mirrors settle
+# (down 9.4 to 10.2 uA at every code) misses it by up to 117 %.
+PUMP_LAW_TOLERANCE = 0.04
 
 
-def pump_timeline():
-    """Edge times of the up phase, then the dn phase, each stepping every code."""
-    hold = PUMP_SETTLE + PUMP_WINDOW + PUMP_GAP
-    up_at = 50e-12
-    up_end = up_at + PUMP_CODES * hold
-    dn_at = up_end + 400e-12
-    dn_end = dn_at + PUMP_CODES * hold
-    return up_at, up_end, dn_at, dn_end, dn_end + 300e-12
+def pump_drivers():
+    """up, upb, dn and dnb from copies of the PFD's 2-fin output drivers."""
+    lines = []
+    for net in ("up", "upb", "dn", "dnb"):
+        lines += [f"v{net}_in {net}_in 0 0",
+                  f"Np{net}drv {net} {net}_in vdd vdd pmos_lvt l=20n nfin=2   ; as the pfd's drivers",
+                  f"Nn{net}drv {net} {net}_in 0 0 nmos_lvt l=20n nfin=2     ; as the pfd's drivers"]
+    return "\n".join(lines)
 
 
 def pump_deck(setup, levels):
     vdd = setup.vdd
-    up_at, up_end, dn_at, dn_end, stop = pump_timeline()
-    hold = PUMP_SETTLE + PUMP_WINDOW + PUMP_GAP
-
-    def pulse(rise, fall):
-        return [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-
-    # ref leads through the up phase, fb through the dn phase
-    ref = pwl([(0.0, 0.0)] + pulse(up_at, up_end + 150e-12) + pulse(dn_end, dn_end + 150e-12))
-    fb = pwl([(0.0, 0.0)] + pulse(up_end, up_end + 150e-12) + pulse(dn_at, dn_end + 150e-12))
-    bits = []
-    for bit in range(3):
-        points = [(0.0, 0.0)]
-        for phase in (up_at, dn_at):
-            for code in range(PUMP_CODES):
-                level = vdd if code >> bit & 1 else 0.0
-                at = phase + code * hold
-                points += [(at, points[-1][1]), (at + EDGE, level)]
-            at = phase + PUMP_CODES * hold + 100e-12
-            points += [(at, points[-1][1]), (at + EDGE, 0.0)]
-        bits.append(driven(f"icp{bit}", pwl(points)))
-
-    runs = []
+    lines = []
     for index, level in enumerate(levels):
-        runs += [f"alter vctl dc = {level:.6f}",
-                 f"tran 1p {stop:.4e} 0 {PUMP_STEP:.4e}",
-                 f"wrdata pump_{index}.txt i(vctl) up dn",
-                 "destroy all"]
+        lines.append(f"alter vctl dc = {level:.6f}")
+        for side, (up_in, upb_in, dn_in, dnb_in) in (("up", (0, vdd, vdd, 0)), ("dn", (vdd, 0, 0, vdd))):
+            # a driver's input is the complement of the net it drives
+            lines += [f"alter vup_in dc = {up_in}", f"alter vupb_in dc = {upb_in}",
+                      f"alter vdn_in dc = {dn_in}", f"alter vdnb_in dc = {dnb_in}"]
+            for code in range(PUMP_CODES):
+                lines += [f"alter vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(PUMP_BITS)]
+                lines += ["op",
+                          "let current = i(vctl)",
+                          f'echo "pump_{side}_{index}_{code} = $&current"',
+                          "destroy all"]
     return setup.head("pump currents", top=False) + f"""
 .option gmin=1e-10 gminsteps=0 noopiter
 vdd vdd 0 {vdd}
-vctl vctrl 0 {levels[0]}
+vctl vctrl 0 {levels[0]:.6f}
 {driven("en", vdd)}
 {instance(setup, "xbias", "bias")}
-vref ref_src 0 {ref}
-rref ref_src ref {REF_R}
-vfb fb_src 0 {fb}
-rfb fb_src fb {REF_R}
-{instance(setup, "xpfd", "pfd")}
 {instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
-{chr(10).join(bits)}
+{pump_drivers()}
+{word("icp", 0, PUMP_BITS, vdd)}
 {word("hold", 0, 2, vdd)}
-{wires("ref", "fb", "up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}
-""" + control("save i(vctl) up dn", *runs)
+{wires("up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}
+""" + control(*lines)
 
 
-def pump_currents(setup):
-    """Up and down currents at every code, at vmid and vmid -+ 50 mV.
+def pump_currents(setup, levels):
+    """Up and down currents at every code, at the hold levels vml, vmid and vmh.
 
-    The PFD holds up (or dn) high while the code steps, with the other input
-    held back, so each current is a plateau averaged once the code settles.
+    levels are the held vctrl of hold words 1 to 3. A source's branch
+    current flows into it from its positive node, so up reads positive and
+    down negative. Every code at every level must lie within
+    PUMP_LAW_TOLERANCE of I(3) (4 + k)/7, with I(3) the mean of up and down
+    at code 3 and vmid.
     """
-    vdd = setup.vdd
-    vmid = vdd / 2
-    levels = [vmid, vmid - PUMP_SHIFT, vmid + PUMP_SHIFT]
-    up_at, up_end, dn_at, dn_end, stop = pump_timeline()
-    hold = PUMP_SETTLE + PUMP_WINDOW + PUMP_GAP
-    spice.run(setup, "pump", pump_deck(setup, levels))
-
-    found = []
-    for index in range(len(levels)):
-        t, columns = reached(setup, f"pump_{index}.txt", stop)
-        current = columns["i(vctl)"]
-        for name, start, sign in (("up", up_at, 1), ("dn", dn_at, -1)):
-            line = columns[name]
-            for code in range(PUMP_CODES):
-                end = start + (code + 1) * hold - PUMP_GAP
-                inside = (t > end - PUMP_WINDOW) & (t < end)
-                if np.any(line[inside] < vdd / 2):
-                    raise BenchError(f"pump_{index}.txt: {name} not held high at code {code}")
-                found.append(sign * pump.charge(t, current, end - PUMP_WINDOW, end) / PUMP_WINDOW)
-    table = np.asarray(found).reshape(len(levels), 2, PUMP_CODES)
-    if np.any(table <= 0):
-        raise BenchError("pump: a current flows the wrong way")
-    slopes = (table[2] - table[1]) / (2 * PUMP_SHIFT)
+    if len(levels) != 3 or not levels[0] < levels[1] < levels[2]:
+        raise BenchError(f"pump: levels {levels} are not vml < vmid < vmh")
+    text = spice.run(setup, "pump", pump_deck(setup, levels))
+    into = np.array([[[spice.printed(text, f"pump_{side}_{index}_{code}") for code in range(PUMP_CODES)]
+                      for side in ("up", "dn")]
+                     for index in range(len(levels))])
+    reference = (into[1, 0, 3] - into[1, 1, 3]) / 2
+    for index, name in enumerate(("vml", "vmid", "vmh")):
+        try:
+            misses = pump.law_errors(into[index, 0], into[index, 1], PUMP_LAW_TOLERANCE, reference)
+        except ValueError as error:
+            raise BenchError(f"pump at {name}: {error}") from None
+        if misses:
+            raise BenchError(f"pump at {name} misses I(3) (4 + k)/7 by more than "
+                             f"{PUMP_LAW_TOLERANCE:.0%}: " + ", ".join(misses))
+    table = into * np.array([1, -1])[None, :, None]
+    slopes = (table[2] - table[0]) / (levels[2] - levels[0])
     return {
-        "pump_up": table[0, 0].tolist(),
-        "pump_dn": table[0, 1].tolist(),
+        "pump_up": table[1, 0].tolist(),
+        "pump_dn": table[1, 1].tolist(),
         "pump_up_slope": slopes[0].tolist(),
         "pump_dn_slope": slopes[1].tolist(),
     }
@@ -829,7 +815,7 @@ def phase_deck(setup, pump_on, cycles, script):
 vctl vctrl 0 {vdd / 2}
 {instance(setup, "xbias", "bias")}
 {instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
-{word("icp", 3, 3, vdd)}
+{word("icp", 3, PUMP_BITS, vdd)}
 {word("hold", 0, 2, vdd)}
 {wires("ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}"""
     return setup.head("phase detector and sampler", top=False) + f"""
@@ -1346,7 +1332,7 @@ def measure_blocks(setup, generated_by):
     params.update(loop_filter(setup))
     params.update(dtc(setup))
     params.update(divider(setup))
-    params.update(pump_currents(setup))
+    params.update(pump_currents(setup, params["hold_levels"][1:]))
     params.update(pfd_offset(setup, leakage(setup)))
     params.update(sampler(setup))
     return params

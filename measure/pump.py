@@ -51,3 +51,32 @@ def zero_crossing(x, y):
     if abs(slope) * np.ptp(x) <= 1e-9 * np.max(np.abs(y)):
         raise ValueError("y does not move with x")
     return float(-intercept / slope)
+
+
+def law_errors(up, dn, tolerance, reference=None):
+    """Codes whose current misses I(3) (4 + k) / 7 by more than tolerance.
+
+    up and dn are the currents into vctrl at codes 0, 1, ..., so up is
+    positive and dn negative. I(3) is reference where given, else the mean
+    of up and down at code 3. Returns one note a miss, empty when every code
+    lies on the law.
+    """
+    up = series("up", up, minimum=4)
+    dn = series("dn", dn, minimum=4)
+    if up.size != dn.size:
+        raise ValueError(f"{up.size} up codes against {dn.size} down codes")
+    if np.any(up <= 0) or np.any(dn >= 0):
+        raise ValueError("up must flow into vctrl and down out of it at every code")
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance {tolerance!r} outside 0 to 1")
+    unit = (up[3] - dn[3]) / 2 if reference is None else reference
+    if not (np.isfinite(unit) and unit > 0):
+        raise ValueError(f"I(3) of {unit!r}")
+
+    law = unit * (4 + np.arange(up.size)) / 7
+    misses = []
+    for name, current in (("up", up), ("down", -dn)):
+        for code, error in enumerate(current / law - 1):
+            if abs(error) > tolerance:
+                misses.append(f"{name} code {code} {error:+.1%}")
+    return misses

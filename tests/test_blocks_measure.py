@@ -194,6 +194,70 @@ def test_zero_crossing_bad(x, y):
         pump.zero_crossing(x, y)
 
 
+# pump law: 10 uA at code 3, I(3) (4 + k)/7 over 16 codes, currents into vctrl
+LAW_UP = 10e-6 * (4 + np.arange(16)) / 7
+
+
+def test_law_table_passes():
+    assert pump.law_errors(LAW_UP, -LAW_UP, 0.04) == []
+    assert pump.law_errors(LAW_UP * 1.03, -LAW_UP * 1.03, 0.04) == []
+    assert pump.law_errors(LAW_UP * 1.03, -LAW_UP * 1.03, 0.04, reference=10e-6) == []
+
+
+@pytest.mark.parametrize("side, code, scale, note", [
+    ("up", 12, 1.10, "up code 12 +10.0%"),
+    ("up", 0, 0.90, "up code 0 -10.0%"),
+    ("dn", 5, 0.90, "down code 5 -10.0%"),
+    ("dn", 15, 1.10, "down code 15 +10.0%"),
+])
+def test_law_one_code_off(side, code, scale, note):
+    up, dn = LAW_UP.copy(), -LAW_UP.copy()
+    (up if side == "up" else dn)[code] *= scale
+    assert pump.law_errors(up, dn, 0.04) == [note]
+
+
+def test_law_tolerance_is_tight():
+    up = LAW_UP.copy()
+    up[9] *= 1.03
+    assert pump.law_errors(up, -LAW_UP, 0.04) == []
+    assert pump.law_errors(up, -LAW_UP, 0.02) == ["up code 9 +3.0%"]
+
+
+def test_law_against_a_given_reference():
+    # both sides doubled: every code misses a reference taken elsewhere
+    misses = pump.law_errors(2 * LAW_UP, -2 * LAW_UP, 0.04, reference=10e-6)
+    assert len(misses) == 32 and misses[0] == "up code 0 +100.0%"
+
+
+def test_law_half_settled_table_fails():
+    # the earlier tt corner file, read 0.27 ns after each code step
+    up = np.array([5.94, 6.067, 6.392, 6.884, 7.537, 8.33, 9.259, 10.291]) * 1e-6
+    dn = -np.array([10.124, 9.951, 9.676, 9.467, 9.396, 9.495, 9.771, 10.222]) * 1e-6
+    misses = pump.law_errors(up, dn, 0.04)
+    assert len(misses) == 14
+    assert "down code 0 +116.7%" in misses and "up code 7 -19.9%" in misses
+
+
+@pytest.mark.parametrize("up, dn", [
+    (-LAW_UP, LAW_UP),                                  # up and down swapped
+    (LAW_UP, LAW_UP),                                   # down with the sign of up
+    (LAW_UP[:15], -LAW_UP),                             # a code missing
+    (LAW_UP[:3], -LAW_UP[:3]),                          # no code 3
+    (np.where(np.arange(16) == 4, math.nan, LAW_UP), -LAW_UP),
+    (["10 uA"] * 16, -LAW_UP),
+    ([], []),
+])
+def test_law_garbled(up, dn):
+    with pytest.raises(ValueError):
+        pump.law_errors(up, dn, 0.04)
+
+
+@pytest.mark.parametrize("tolerance, reference", [(0.0, None), (1.5, None), (0.04, 0.0), (0.04, math.nan)])
+def test_law_bad_settings(tolerance, reference):
+    with pytest.raises(ValueError):
+        pump.law_errors(LAW_UP, -LAW_UP, tolerance, reference)
+
+
 # ----------------------------------------------------------------------------
 # threshold
 # ----------------------------------------------------------------------------
@@ -317,7 +381,7 @@ def test_fit_filter_garbled(tmp_path):
 # ----------------------------------------------------------------------------
 
 CELLS = """
-.subckt cp up upb dn dnb icp0 icp1 icp2 hold0 hold1 vml vmid vmh
+.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vml vmid vmh
 + ibias out vdd vss
 .ends cp
 .subckt cpx a b
@@ -328,7 +392,7 @@ CELLS = """
 def test_instance_by_port_name():
     setup = SimpleNamespace(cells=CELLS)
     line = blocks.instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")
-    assert line == ("xcp up upb dn dnb icp0 icp1 icp2 hold0 hold1 vml vmid vmh "
+    assert line == ("xcp up upb dn dnb icp0 icp1 icp2 icp3 hold0 hold1 vml vmid vmh "
                     "ibcp vctrl vdd 0 cp")
 
 
@@ -356,3 +420,60 @@ def test_bands_in_use():
     expected = [b for b in range(64) if 1.04 / period[b] >= 6.25e9 and 0.96 / period[b] <= 8.0e9]
     assert reach == expected
     assert reach[0] > 0 and reach[-1] < 63
+
+
+# ----------------------------------------------------------------------------
+# pump table
+# ----------------------------------------------------------------------------
+
+LEVELS = (0.3, 0.35, 0.4)
+
+
+def pump_log(up_scale=(1.01, 1.0, 0.99), dn_scale=(0.99, 1.0, 1.01), change=None):
+    """Printed currents of the pump deck on the law, 1 % either way at vml and vmh."""
+    lines = []
+    for index in range(3):
+        for side, sign, scale in (("up", 1, up_scale), ("dn", -1, dn_scale)):
+            for code in range(16):
+                value = sign * LAW_UP[code] * scale[index]
+                if change:
+                    value = change(side, index, code, value)
+                lines.append(f"pump_{side}_{index}_{code} = {value:.9e}")
+    return "\n".join(lines)
+
+
+@pytest.fixture
+def fake_pump(monkeypatch):
+    def use(text):
+        monkeypatch.setattr(blocks, "pump_deck", lambda setup, levels: "")
+        monkeypatch.setattr(blocks.spice, "run", lambda setup, name, deck, **kw: text)
+        return SimpleNamespace()
+    return use
+
+
+def test_pump_table_on_the_law(fake_pump):
+    found = blocks.pump_currents(fake_pump(pump_log()), LEVELS)
+    assert found["pump_up"] == pytest.approx(LAW_UP.tolist(), rel=1e-6)
+    assert found["pump_dn"] == pytest.approx(LAW_UP.tolist(), rel=1e-6)
+    # 2 % of the current over 0.1 V, falling for up and rising for down
+    assert found["pump_up_slope"] == pytest.approx((-0.2 * LAW_UP).tolist(), rel=1e-5)
+    assert found["pump_dn_slope"] == pytest.approx((0.2 * LAW_UP).tolist(), rel=1e-5)
+
+
+@pytest.mark.parametrize("side, index", [("up", 0), ("dn", 2), ("up", 1)])
+def test_pump_table_one_code_off(fake_pump, side, index):
+    def change(s, i, code, value):
+        return value * 1.1 if (s, i, code) == (side, index, 11) else value
+    with pytest.raises(blocks.BenchError, match="code 11"):
+        blocks.pump_currents(fake_pump(pump_log(change=change)), LEVELS)
+
+
+def test_pump_table_swapped_or_missing(fake_pump):
+    swapped = pump_log().replace("pump_up", "pump_tmp").replace("pump_dn", "pump_up").replace("pump_tmp", "pump_dn")
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_currents(fake_pump(swapped), LEVELS)
+    short = "\n".join(line for line in pump_log().splitlines() if line != pump_log().splitlines()[40])
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_currents(fake_pump(short), LEVELS)
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_currents(fake_pump(pump_log()), (0.4, 0.35, 0.3))
