@@ -14,7 +14,8 @@ from scipy.interpolate import PchipInterpolator
 
 BANDS = 64
 DTC_CODES = 128
-PUMP_CODES = 8
+PUMP_CODES = 16
+OLD_PUMP_CODES = 8            # tables of the three-bit pump, refused by name
 TRIM_CODES = 64
 HOLD_WORDS = 4
 SLOW_TEMPS = (0.0, 105.0)      # temperature ends of the slow path's and ring's tables, C
@@ -274,6 +275,11 @@ class CornerParams:
 
         # blocks
         self.dtc_delay = _numbers("dtc_delay", self.dtc_delay, DTC_CODES)
+        for name in ("pump_up", "pump_dn", "pump_up_slope", "pump_dn_slope"):
+            values = getattr(self, name)
+            if isinstance(values, (list, tuple)) and len(values) == OLD_PUMP_CODES:
+                raise ValueError(f"{name}: {OLD_PUMP_CODES} codes, a table of the three-bit pump; "
+                                 f"the four-bit pump has {PUMP_CODES}, so the corner file must be measured again")
         for name in ("pump_up", "pump_dn"):
             values = _numbers(name, getattr(self, name), PUMP_CODES)
             if min(values) <= 0:

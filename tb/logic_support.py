@@ -11,7 +11,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
 from closed_loop import ROOT, ClosedLoop
 from measure import lock
-from model.params import CornerParams
+from model.params import PUMP_CODES, CornerParams
 from model.plant import Event, Plant
 from registers import read, write
 
@@ -252,7 +252,7 @@ def pump_rule(difference, target=GAIN_TARGET):
     """Step k up while T^2 > D^2 (4 + k)(5 + k)."""
     difference = min(difference, 1023)
     code = 0
-    while code < 7 and target * target > difference * difference * (4 + code) * (5 + code):
+    while code < PUMP_CODES - 1 and target * target > difference * difference * (4 + code) * (5 + code):
         code += 1
     return code
 

@@ -43,7 +43,9 @@ def straight(params, kvco, f_vmid):
     (10, 100, 6),      # exactly 100
     (25, 100, 0),      # exactly 100 at the lowest code
     (30, 100, 0),      # every product above the target
-    (5, 100, 7),       # every product below it
+    (5, 100, 15),      # every product below it
+    (6, 100, 13),      # 102 against 96, near the top of the range
+    (7, 100, 10),      # 98 against 105
     (10, 94.9, 6),     # 100 is nearer than 90 on a log scale, not on a linear one
     (10, 94.8, 5),     # and the other way round
     (13, 100, 4),      # 104 against 91
@@ -165,7 +167,7 @@ def test_static_offsets_worst_keeps_sign(params, sign):
                                pump_up_slope=[-sign * s for s in params.pump_up_slope],
                                pump_dn_slope=[-sign * s for s in params.pump_dn_slope])
     grid, table, worst = analysis.static_offsets(case)
-    assert grid[0] == 0.15 and grid[-1] == 0.55 and table.shape == (8, 41)
+    assert grid[0] == 0.15 and grid[-1] == 0.55 and table.shape == (16, 41)
     assert worst == pytest.approx(sign * 40 * PS * 0.2 / 9.4, rel=1e-9)
 
 

@@ -157,7 +157,8 @@ GARBLED = {
     "string for number":   lambda d: d.update(c1="11p"),
     "bool for number":     lambda d: d.update(c2=True),
     "short DTC table":     lambda d: d.update(dtc_delay=d["dtc_delay"][:127]),
-    "nine pump codes":     lambda d: d.update(pump_up=d["pump_up"] + [1e-5]),
+    "seventeen pump codes": lambda d: d.update(pump_up=d["pump_up"] + [1e-5]),
+    "fifteen pump slopes": lambda d: d.update(pump_dn_slope=d["pump_dn_slope"][:15]),
     "zero current":        lambda d: d["pump_dn"].__setitem__(2, 0.0),
     "falling curve":       lambda d: d["vco_freq"][1].__setitem__(5, 1e9),
     "short curve":         lambda d: d["vco_freq"][0].pop(),
@@ -179,6 +180,14 @@ def test_garbled_field(tmp_path, case):
     values = data()
     GARBLED[case](values)
     with pytest.raises(ValueError):
+        CornerParams.load(write(tmp_path, values))
+
+
+@pytest.mark.parametrize("field", ["pump_up", "pump_dn", "pump_up_slope", "pump_dn_slope"])
+def test_three_bit_pump_table_is_named(tmp_path, field):
+    values = data()
+    values[field] = values[field][:8]
+    with pytest.raises(ValueError, match=f"{field}: 8 codes, a table of the three-bit pump"):
         CornerParams.load(write(tmp_path, values))
 
 

@@ -18,7 +18,7 @@ from measure import lock
 from model import loop_math
 from model.accumulator import Accumulator, drive, gain_word, split, start_word
 from model.analysis import fold_pattern
-from model.params import CornerParams
+from model.params import PUMP_CODES, CornerParams
 from model.plant import Noise, Plant, balance_offset
 
 CORNER = ROOT / "tests" / "cases" / "corner_synthetic.json"
@@ -34,7 +34,7 @@ def params():
 @pytest.fixture(scope="module")
 def flat(params):
     """Pump without compliance slope or offset."""
-    return dataclasses.replace(params, pump_up_slope=[0.0] * 8, pump_dn_slope=[0.0] * 8,
+    return dataclasses.replace(params, pump_up_slope=[0.0] * PUMP_CODES, pump_dn_slope=[0.0] * PUMP_CODES,
                                pfd_offset=0.0)
 
 
