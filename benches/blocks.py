@@ -9,6 +9,7 @@ model's corner parameters. By hand:
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -685,6 +686,36 @@ def pump_currents(setup, levels):
         "pump_up_slope": slopes[0].tolist(),
         "pump_dn_slope": slopes[1].tolist(),
     }
+
+
+# Fields of a corner file that the pump's own runs give, which --pump rewrites
+PUMP_FIELDS = ("hold_levels", "pump_up", "pump_dn", "pump_up_slope", "pump_dn_slope",
+               "pfd_reset", "pfd_offset", "pump_effective")
+
+
+def measure_pump(setup):
+    """The hold levels, the pump table, and the PFD and pump at code 3."""
+    found = {"hold_levels": window_and_hold(setup)["hold_levels"]}
+    found.update(pump_currents(setup, found["hold_levels"][1:]))
+    found.update(pfd_offset(setup, leakage(setup)))
+    return found
+
+
+def update_pump_fields(path, setup, found, command):
+    """Rewrite the pump fields of a corner file of the same corner and keep the rest.
+
+    The file is read as plain JSON, since a table of the three-bit pump no
+    longer loads. generated_by names the command behind the new fields.
+    """
+    from model.params import CornerParams
+    data = json.loads(Path(path).read_text())
+    for name in ("corner", "vdd", "temp", "rfac", "cfac", "cwire"):
+        if data.get(name) != getattr(setup, name):
+            raise BenchError(f"{path}: {name} is {data.get(name)!r}, the run's is {getattr(setup, name)!r}")
+    marker = f"; {', '.join(PUMP_FIELDS)} from "
+    data.update(found)
+    data["generated_by"] = data["generated_by"].split(marker)[0] + marker + command
+    CornerParams(**data).save(path)
 
 
 def leak_deck(setup):
@@ -1381,24 +1412,42 @@ def summary(params):
     return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
 
 
+def pump_summary(found):
+    ua = 1e6
+    rows = [("hold 1, 2, 3", ", ".join(f"{v:.4f}" for v in found["hold_levels"][1:]) + " V")]
+    for name in ("pump_up", "pump_dn", "pump_up_slope", "pump_dn_slope"):
+        unit = "uA/V" if name.endswith("slope") else "uA"
+        rows.append((f"{name}, {unit}", " ".join(f"{value * ua:.3f}" for value in found[name])))
+    rows += [("pfd reset, offset", f"{found['pfd_reset'] * 1e12:.2f}, {found['pfd_offset'] * 1e12:.3f} ps"),
+             ("pump effective at code 3", f"{found['pump_effective'] * ua:.3f} uA")]
+    width = max(len(name) for name, _ in rows)
+    return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="hand run at tt, ss or ff, outside signoff")
     parser.add_argument("--out", help="run folder, build/blocks/CORNER by default")
     parser.add_argument("--write", help="corner parameter file to write")
+    parser.add_argument("--pump", metavar="FILE",
+                        help="measure the pump's fields alone and rewrite them in this corner file")
     args = parser.parse_args()
 
     setup = spice.Setup(args.corner, out=args.out or f"build/blocks/{args.corner or 'tt'}")
     command = " ".join([PYTHON, "benches/blocks.py", *sys.argv[1:]])
     before = os.times()
-    params = measure_corner(setup, command)
+    if args.pump:
+        found = measure_pump(setup)
+        update_pump_fields(args.pump, setup, found, command)
+        print(pump_summary(found))
+    else:
+        params = measure_corner(setup, command)
+        if args.write:
+            from model.params import CornerParams
+            CornerParams(**params).save(args.write)
+        print(summary(params))
     after = os.times()
     own = (after.user + after.system) - (before.user + before.system)
-
-    if args.write:
-        from model.params import CornerParams
-        CornerParams(**params).save(args.write)
-    print(summary(params))
     print(f"ngspice CPU {setup.cpu:.1f} s, Python {own:.1f} s, at {setup.corner}")
     return 0
 

@@ -477,3 +477,44 @@ def test_pump_table_swapped_or_missing(fake_pump):
         blocks.pump_currents(fake_pump(short), LEVELS)
     with pytest.raises(blocks.BenchError):
         blocks.pump_currents(fake_pump(pump_log()), (0.4, 0.35, 0.3))
+
+
+def pump_fields():
+    return {"hold_levels": [math.nan, 0.3, 0.35, 0.4],
+            "pump_up": LAW_UP.tolist(), "pump_dn": LAW_UP.tolist(),
+            "pump_up_slope": (-0.2 * LAW_UP).tolist(), "pump_dn_slope": (0.2 * LAW_UP).tolist(),
+            "pfd_reset": 38e-12, "pfd_offset": 1.1e-12, "pump_effective": 9.5e-6}
+
+
+def corner_setup():
+    return SimpleNamespace(corner="tt", vdd=0.7, temp=25.0, rfac=1.0, cfac=1.0, cwire=1.5e-16)
+
+
+def test_pump_fields_rewritten(tmp_path):
+    import json
+    source = json.loads((ROOT / "tests" / "cases" / "corner_synthetic.json").read_text())
+    source.update(pump_up=source["pump_up"][:8], pump_dn=source["pump_dn"][:8],
+                  pump_up_slope=source["pump_up_slope"][:8], pump_dn_slope=source["pump_dn_slope"][:8])
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(source))
+    for _ in range(2):
+        blocks.update_pump_fields(path, corner_setup(), pump_fields(), "pump command")
+    written = json.loads(path.read_text())
+    assert written["pump_up"] == pytest.approx(LAW_UP.tolist()) and written["pfd_offset"] == 1.1e-12
+    assert written["hold_levels"] == [None, 0.3, 0.35, 0.4]
+    assert written["r1"] == source["r1"] and written["vco_freq"] == source["vco_freq"]
+    assert written["generated_by"] == (source["generated_by"] + "; " + ", ".join(blocks.PUMP_FIELDS)
+                                       + " from pump command")
+
+
+def test_pump_fields_refuse_another_corner(tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text((ROOT / "tests" / "cases" / "corner_synthetic.json").read_text())
+    setup = corner_setup()
+    setup.vdd = 0.665
+    with pytest.raises(blocks.BenchError):
+        blocks.update_pump_fields(path, setup, pump_fields(), "pump command")
+    bad = pump_fields()
+    bad["pump_dn"] = bad["pump_dn"][:15]
+    with pytest.raises(ValueError):
+        blocks.update_pump_fields(path, corner_setup(), bad, "pump command")
