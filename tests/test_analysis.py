@@ -60,6 +60,14 @@ def test_pump_code_tie_takes_lower():
     assert analysis.pump_code(10, math.sqrt(9000)) == 5
 
 
+def test_gain_target_is_the_logic_reset_value():
+    import re
+    found = re.findall(r"RESET_TARGET\s*=\s*12'd(\d+);", (ROOT / "rtl" / "doura_ctrl.sv").read_text())
+    assert found == [str(analysis.GAIN_TARGET)]
+    plant = re.findall(r"(?m)^GAIN_TARGET\s*=\s*(\d+)$", (ROOT / "tb" / "logic_support.py").read_text())
+    assert plant == [str(analysis.GAIN_TARGET)]
+
+
 @pytest.mark.parametrize("difference, target", [(0, 100), (-3, 100), (10, 0)])
 def test_pump_code_refuses(difference, target):
     with pytest.raises(ValueError):
@@ -110,7 +118,7 @@ def test_band_loop_on_a_straight_law(params):
     per_edge = 25.6 * F_REF / 512
     kvco = (500.5 - 486.25) * per_edge / 0.1
     case = straight(params, kvco, (500.5 + 486.25) / 2 * per_edge)
-    result = analysis.band_loop(case, 17, ratios=[25.6])
+    result = analysis.band_loop(case, 17, ratios=[25.6], target=100)
     assert result.codes == (3, 4)
     assert result.kvco_low == pytest.approx(kvco, rel=1e-9)
     assert result.kvco_high == pytest.approx(kvco, rel=1e-9)
@@ -134,7 +142,8 @@ def test_band_serving_no_ratio(params):
 
 
 def test_loop_summary_over_bands(params):
-    results = analysis.loop_over_bands(params)
+    # the synthetic corner's first-cut loop sits inside both rows at T = 100
+    results = analysis.loop_over_bands(params, target=100)
     assert [r.band for r in results] == list(range(16, 34))
     summary = analysis.loop_summary(results)
     assert summary["bw_min_mhz"] == min(r.bandwidth_low for r in results) / 1e6
