@@ -614,6 +614,10 @@ def loop_filter(setup):
 # (down 9.4 to 10.2 uA at every code) misses it by up to 117 %.
 PUMP_LAW_TOLERANCE = 0.04
 
+# The currents go to a file of their own: in the log, ngspice's notes on
+# stderr from source stepping can land inside a buffered stdout line.
+PUMP_TABLE = "pump_table.txt"
+
 
 def pump_drivers():
     """up, upb, dn and dnb from copies of the PFD's 2-fin output drivers."""
@@ -638,7 +642,7 @@ def pump_deck(setup, levels):
                 lines += [f"alter vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(PUMP_BITS)]
                 lines += ["op",
                           "let current = i(vctl)",
-                          f'echo "pump_{side}_{index}_{code} = $&current"',
+                          f'echo "pump_{side}_{index}_{code} = $&current" >> {PUMP_TABLE}',
                           "destroy all"]
     return setup.head("pump currents", top=False) + f"""
 .option gmin=1e-10 gminsteps=0 noopiter
@@ -665,7 +669,13 @@ def pump_currents(setup, levels):
     """
     if len(levels) != 3 or not levels[0] < levels[1] < levels[2]:
         raise BenchError(f"pump: levels {levels} are not vml < vmid < vmh")
-    text = spice.run(setup, "pump", pump_deck(setup, levels))
+    written = Path(setup.folder) / PUMP_TABLE
+    written.unlink(missing_ok=True)
+    spice.run(setup, "pump", pump_deck(setup, levels))
+    try:
+        text = written.read_text()
+    except OSError as error:
+        raise BenchError(f"pump: no table from the deck ({error.strerror})") from None
     into = np.array([[[spice.printed(text, f"pump_{side}_{index}_{code}") for code in range(PUMP_CODES)]
                       for side in ("up", "dn")]
                      for index in range(len(levels))])

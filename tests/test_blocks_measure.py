@@ -443,11 +443,16 @@ def pump_log(up_scale=(1.01, 1.0, 0.99), dn_scale=(0.99, 1.0, 1.01), change=None
 
 
 @pytest.fixture
-def fake_pump(monkeypatch):
+def fake_pump(monkeypatch, tmp_path):
+    """A setup whose pump run writes text as the deck's table, or nothing for None."""
     def use(text):
+        def run(setup, name, deck, **kw):
+            if text is not None:
+                (tmp_path / blocks.PUMP_TABLE).write_text(text)
+            return "log"
         monkeypatch.setattr(blocks, "pump_deck", lambda setup, levels: "")
-        monkeypatch.setattr(blocks.spice, "run", lambda setup, name, deck, **kw: text)
-        return SimpleNamespace()
+        monkeypatch.setattr(blocks.spice, "run", run)
+        return SimpleNamespace(folder=tmp_path)
     return use
 
 
@@ -477,6 +482,11 @@ def test_pump_table_swapped_or_missing(fake_pump):
         blocks.pump_currents(fake_pump(short), LEVELS)
     with pytest.raises(blocks.BenchError):
         blocks.pump_currents(fake_pump(pump_log()), (0.4, 0.35, 0.3))
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_currents(fake_pump(None), LEVELS)
+    garbled = pump_log().replace("pump_dn_0_11 = -", "pump_dn_0_11 = -2.1Note: ")
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_currents(fake_pump(garbled), LEVELS)
 
 
 def pump_fields():
