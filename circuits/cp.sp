@@ -28,9 +28,11 @@ Nnk    nk    nk    vss   vss   nmos_slvt l=1000n nfin=63 ; down reference, 9 fin
 * Code
 * ============================================================================
 * The pump gives 4 + k units on each side, I(3) (4 + k)/7 with I(3) about
-* 9.5 uA. Every unit has a series switch of 2 fins, the base's always on, so
+* 9.5 uA. Every unit has a series switch of one fin, the base's always on, so
 * every unit sees the same drop. The switches are lvt because off slvt
-* switches leaked about 4 % of I(3) into code 0 at ss.
+* switches leaked about 4 % of I(3) into code 0 at ss, and small because
+* their capacitance on srcp and srcn turns the dump buffer's offset into
+* charge at every edge.
 Npi0   icpb0 icp0  vdd   vdd   pmos_lvt l=20n nfin=1    ; code bit inverter
 Nni0   icpb0 icp0  vss   vss   nmos_lvt l=20n nfin=1    ; code bit inverter
 Npi1   icpb1 icp1  vdd   vdd   pmos_lvt l=20n nfin=1    ; code bit inverter
@@ -46,11 +48,11 @@ Npu0   pu0   pk    vdd   vdd   pmos_slvt l=640n nfin=14  ; icp0, 1 unit
 Npu1   pu1   pk    vdd   vdd   pmos_slvt l=640n nfin=28  ; icp1, 2 units
 Npu2   pu2   pk    vdd   vdd   pmos_slvt l=640n nfin=56  ; icp2, 4 units
 Npu3   pu3   pk    vdd   vdd   pmos_slvt l=640n nfin=112 ; icp3, 8 units
-Npsb   srcp  vss   pub   vdd   pmos_lvt l=20n nfin=8    ; always on, 2 fins a unit
-Nps0   srcp  icpb0 pu0   vdd   pmos_lvt l=20n nfin=2    ; code switch, 2 fins a unit
-Nps1   srcp  icpb1 pu1   vdd   pmos_lvt l=20n nfin=4    ; code switch, 2 fins a unit
-Nps2   srcp  icpb2 pu2   vdd   pmos_lvt l=20n nfin=8    ; code switch, 2 fins a unit
-Nps3   srcp  icpb3 pu3   vdd   pmos_lvt l=20n nfin=16   ; code switch, 2 fins a unit
+Npsb   srcp  vss   pub   vdd   pmos_lvt l=20n nfin=4    ; always on, one fin a unit
+Nps0   srcp  icpb0 pu0   vdd   pmos_lvt l=20n nfin=1    ; code switch, one fin a unit
+Nps1   srcp  icpb1 pu1   vdd   pmos_lvt l=20n nfin=2    ; code switch, one fin a unit
+Nps2   srcp  icpb2 pu2   vdd   pmos_lvt l=20n nfin=4    ; code switch, one fin a unit
+Nps3   srcp  icpb3 pu3   vdd   pmos_lvt l=20n nfin=8    ; code switch, one fin a unit
 
 * Down source, 9 fins a unit, equal to nnk's, wide for headroom at vlo
 Nndb   ndb   nk    vss   vss   nmos_slvt l=1000n nfin=36 ; base, 4 units
@@ -58,11 +60,11 @@ Nnd0   nd0   nk    vss   vss   nmos_slvt l=1000n nfin=9  ; icp0, 1 unit
 Nnd1   nd1   nk    vss   vss   nmos_slvt l=1000n nfin=18 ; icp1, 2 units
 Nnd2   nd2   nk    vss   vss   nmos_slvt l=1000n nfin=36 ; icp2, 4 units
 Nnd3   nd3   nk    vss   vss   nmos_slvt l=1000n nfin=72 ; icp3, 8 units
-Nnsb   srcn  vdd   ndb   vss   nmos_lvt l=20n nfin=8    ; always on, 2 fins a unit
-Nns0   srcn  icp0  nd0   vss   nmos_lvt l=20n nfin=2    ; code switch, 2 fins a unit
-Nns1   srcn  icp1  nd1   vss   nmos_lvt l=20n nfin=4    ; code switch, 2 fins a unit
-Nns2   srcn  icp2  nd2   vss   nmos_lvt l=20n nfin=8    ; code switch, 2 fins a unit
-Nns3   srcn  icp3  nd3   vss   nmos_lvt l=20n nfin=16   ; code switch, 2 fins a unit
+Nnsb   srcn  vdd   ndb   vss   nmos_lvt l=20n nfin=4    ; always on, one fin a unit
+Nns0   srcn  icp0  nd0   vss   nmos_lvt l=20n nfin=1    ; code switch, one fin a unit
+Nns1   srcn  icp1  nd1   vss   nmos_lvt l=20n nfin=2    ; code switch, one fin a unit
+Nns2   srcn  icp2  nd2   vss   nmos_lvt l=20n nfin=4    ; code switch, one fin a unit
+Nns3   srcn  icp3  nd3   vss   nmos_lvt l=20n nfin=8    ; code switch, one fin a unit
 
 * ============================================================================
 * Steering switches
@@ -79,11 +81,11 @@ Nndd   dump  dnb   srcn  vss   nmos_lvt l=20n nfin=4    ; down current from dump
 * is switched to a preset and dump is tied to out, and Rsel then carries no
 * current, so out settles on the preset.
 Rsel   out   sel   {2000k*rfac}
-Nnip   fold  sel   tail  vss   nmos_slvt l=40n nfin=32  ; input, slvt to reach toward vlo, wide for offset
-Nnin   dump  dump  tail  vss   nmos_slvt l=40n nfin=32  ; feedback input, matches nnip
-Nplf   fold  fold  vdd   vdd   pmos_slvt l=40n nfin=32  ; mirror load, slvt keeps nnip saturated near vhi
-Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=32  ; mirror load, output side
-Rtail  tail  vss   {3k*rfac}                             ; 37 to 61 uA, above the top code at every corner
+Nnip   fold  sel   tail  vss   nmos_slvt l=40n nfin=96  ; input, slvt to reach toward vlo, wide for offset
+Nnin   dump  dump  tail  vss   nmos_slvt l=40n nfin=96  ; feedback input, matches nnip
+Nplf   fold  fold  vdd   vdd   pmos_slvt l=40n nfin=96  ; mirror load, slvt keeps nnip saturated near vhi, wide for offset
+Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=96  ; mirror load, output side
+Rtail  tail  vss   {3k*rfac}                             ; 49 to 85 uA, above the top code at every corner
 
 * Preset select
 Nmlo1  sel   hold1 sell  vdd   pmos_slvt l=20n nfin=1   ; hold1 = 0 branch
