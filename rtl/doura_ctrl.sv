@@ -64,7 +64,7 @@ module doura_ctrl (
     localparam logic [5:0]  RESET_BBTRIM = 6'd32;
     localparam logic [15:0] RESET_WINDOW = 16'd256;
     localparam logic [1:0]  RESET_HOLD   = 2'd2;
-    localparam logic [11:0] RESET_TARGET = 12'd120;
+    localparam logic [11:0] RESET_TARGET = 12'd119;
 
     localparam logic [1:0]  HOLD_RELEASED = 2'd0;
     localparam logic [1:0]  HOLD_VML      = 2'd1;

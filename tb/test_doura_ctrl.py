@@ -46,7 +46,7 @@ RESET_OUTPUTS = {
     "locked": 0, "lol": 0, "cal_fail": 0, "search_fail": 0,
 }
 RESET_READS = {NINT: 20, K: 0, M: 1, COMMIT: 0, BAND: 32, ICP: 3, G: G_76, BBTRIM: 32,
-               WINDOW: 256, HOLD: 0b110, MODE: 0x4200, STATUS: 0, TARGET: 120, KVCO: 0,
+               WINDOW: 256, HOLD: 0b110, MODE: 0x4200, STATUS: 0, TARGET: 119, KVCO: 0,
                COUNT: 0, MEASURE: 0}
 
 # round(76 a / 5) from a cleared accumulator at 25 + 3/5, as (P, S, code);
@@ -680,7 +680,7 @@ async def sequencer_order(dut):
 
     assert dut.band.value.to_unsigned() == 20
     assert await read(dut, KVCO) == 14
-    assert dut.icp.value.to_unsigned() == 5 == pump_rule(14, 120)
+    assert dut.icp.value.to_unsigned() == 5 == pump_rule(14, 119)
     await ClockCycles(dut.ref_clk, 300)
     assert dut.locked.value == 1 and dut.cal_fail.value == 0 and dut.search_fail.value == 0
     loop.running = False
