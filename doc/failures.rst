@@ -629,3 +629,98 @@ model's accumulator, which now holds the same fraction, agree with it. A commit 
 four ref_clk cycles longer, and one cocotb case that waited 400 cycles for centring,
 less than a lock window after a band step that can land anywhere in the window, was
 given 600.
+
+
+17. The pump's code law and its table
+-------------------------------------
+
+The model's pump table was read 0.27 ns after each code step in a transient, while the
+pump's mirrors need 6 to 12 ns, so the corner files held down currents of 9.4 to
+10.2 µA at every code at tt. The table now comes from operating points, code by code,
+up and down, at the hold levels vml, vmid and vmh (``blocks.pump_currents``), and the
+block measurement fails when any code misses I(3)·(4 + k)/7 by more than 4 %, with I(3)
+the mean of up and down at code 3 and vmid. ``blocks.py --pump`` rewrote the pump
+fields of the three corner files in this way.
+
+A fourth code bit was needed because the weakest ss settings sat at code 7. Added to
+the first cut as an array device of 8 units, it gave up 5.93 to 25.69 µA and down 6.05
+to 25.24 µA at tt and vmid over codes 0 to 15, from +4.2 % at code 0 to −8.5 % at
+code 15 against the law (operating points, hand run). The table gives what was found
+while the pump was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pump's current fell 6.8 % (up) and 8.5 % (down) below the law at code 15
+       and rose up to 4.2 % above it at code 0 (tt, vmid).
+     - Every code's current passed through the array and one or two mirrors, whose
+       diode devices' Vgs rose with the code (pk from 0.22 to 0.32 V over codes 0 to 15)
+       while the outputs' Vds was set by vctrl. The kit's nmos_lvt loses about 2.7 % of
+       its current for 100 mV less Vds at any length: the array alone lost 3.6 % at code 15
+       at l = 40 nm and 3.4 % at 80 and 160 nm. An always-on base switch and one switch
+       fin for each unit moved the ends by under 1 %.
+     - Every mirror now carries a fixed current, and the code switches whole units of
+       the two output sources, 4 + k of 14 fins on the up side and of 9 fins on the down
+       side, each behind its own switch. Over codes 0 to 15 at vmid the error is −1.0 to
+       +0.4 % at tt, −1.6 to +1.1 % at ss and −1.3 to +0.5 % at ff, and at most 3.2 % at
+       vml and vmh (up at ss and vmh, code 15).
+   * - With up on at code 15 the dump node fell to 0.11 V against 0.35 V on out, and
+       rose to 0.47 V with dn on (tt).
+     - The dump buffer's tail carried 17 µA, less than the top code's 27 µA, so the
+       buffer could not hold dump at out.
+     - Rtail 3 kΩ gives 49 to 85 µA over the corners. dump now stays within 36 mV of
+       out at code 15 and 17 mV at code 3 at every corner (it was 37 mV at code 3 at
+       tt).
+   * - Off code switches of slvt devices put 6.1 % of the law's current into code 0 at ss
+       (up, vmid).
+     - At 105 °C the off slvt switches leak enough to count at the low codes.
+     - The code switches are lvt.
+   * - With pk carrying 4.75 µA the pump took 16.7 ns to come within 1 % of its current
+       after the hold's release at tt, against 6.7 ns before.
+     - The output units put 410 fins of gate on pk, and its gm had not grown with them.
+     - pk carries 9.5 µA on 98 fins. Release to 1 % takes 8.7, 16.6 and 8.6 ns at tt, ss
+       and ff (6.7, 16.4 and 7.0 ns before), and a step from code 3 to 15 settles to 1 %
+       in 4.6 to 5.9 ns (hand transients at a 20 ps step, averaged over sample pairs
+       because trap alternates the source's current by ±0.5 %; not rerun at half the
+       step). The settled transient at code 15 gives the operating point's current
+       (26.956 against 26.951 µA at tt).
+   * - offset_reach fell to 2.72 sigma (sigma 5.40 ps over the 24 seeds, signoff sim of
+       offset_mc at tt) with 2-fin code switches and the 32-fin dump buffer.
+     - The code switches and the units behind them put more capacitance on srcp and
+       srcn, where the dump buffer's offset becomes charge at every edge. With one
+       device at a time moved by its sigma, the buffer's four devices moved the lock
+       point by 1.16, 1.16, 0.93 and 0.90 ps, twice as much as in the first cut, and the
+       pump's devices together, in quadrature, by 3.47 ps against 3.03 ps.
+     - One switch fin a unit, and the buffer's pair and mirror at 96 fins. The buffer's
+       devices then move the lock point by 0.42 to 0.51 ps each and the pump's devices
+       together by 2.68 ps. offset_mc gives 3.29 sigma (sigma 4.51 ps), a largest
+       step of 0.398 LSB and no seed outside the trim.
+   * - A read of the pump table from the log failed under signoff: a printed current
+       ran into "Note:" in the middle of its line.
+     - ngspice prints its source-stepping notes on stderr, unbuffered, into the same log
+       as its buffered stdout.
+     - The deck writes the currents to a file of its own.
+
+The PFD and pump offset at code 3 that the block deck gives moved from +1.25, −0.78 and
++2.23 ps to +0.81, −1.94 and +1.95 ps at tt, ss and ff. At ss, up now exceeds down by
+0.6 % at code 3, where down exceeded up by 0.2 % before, which accounts for about
+0.4 ps of the change there. The up-to-down ratio (Npk2) is set at tt.
+
+bandwidth_low. The model's loop analysis (``analysis.loop_over_bands``) on the corner
+files with the final pump fields gives a least bandwidth at ss of 2.16 MHz at the old
+gain target of 100. The sixteen codes let the target rise. Every target from 116 to 123
+gives a least bandwidth of 2.59 MHz (ss), a greatest of 5.64 MHz (ss) and a least
+margin of 57.1 to 57.6° (ff). At 124 to 126 the greatest is 5.99 MHz, from 127 to 129 the least
+is 2.81 MHz with the greatest still 5.99 MHz, and at 130 the greatest is 6.16 MHz. The
+reset target is 119, the geometric middle of 116 to 123. The least bandwidth at ss is
+now set by band 5's local K_vco at the top of its acquisition range (1.10 GHz/V at
+0.450 V, code 7), not by the code range.
+
+At targets of 120 to 123 one logic bench case (cold start at tt and 23.5) counts
+D = 16 and takes code 4 where 119 takes code 3, and the LMS then ends 2.34 % below its
+target G after the shortest calibration, 512 updates (signoff sim of the logic bench at
+120, hand runs at 123 and 116, which passed at 116). This is not mended.
