@@ -11,7 +11,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
 from closed_loop import ROOT, ClosedLoop
 from measure import lock
-from model.params import CornerParams
+from model.params import PUMP_CODES, CornerParams
 from model.plant import Event, Plant, pfd_skew
 from registers import read, write
 
@@ -36,7 +36,7 @@ CAL_FAIL_BIT, SEARCH_FAIL_BIT, PATTERN_BIT = 4, 5, 15
 G_ONE          = 256
 G_RESET        = 76 * G_ONE
 WINDOW_RESET   = 256
-GAIN_TARGET    = 100
+GAIN_TARGET    = 119
 SEARCH_CYCLES  = 128
 KVCO_CYCLES    = 512
 PARK_ADDRESS   = COUNT     # never STATUS, whose read clears lol
@@ -261,7 +261,7 @@ def pump_rule(difference, target=GAIN_TARGET):
     """Step k up while T^2 > D^2 (4 + k)(5 + k)."""
     difference = min(difference, 1023)
     code = 0
-    while code < 7 and target * target > difference * difference * (4 + code) * (5 + code):
+    while code < PUMP_CODES - 1 and target * target > difference * difference * (4 + code) * (5 + code):
         code += 1
     return code
 

@@ -43,7 +43,9 @@ def straight(params, kvco, f_vmid):
     (10, 100, 6),      # exactly 100
     (25, 100, 0),      # exactly 100 at the lowest code
     (30, 100, 0),      # every product above the target
-    (5, 100, 7),       # every product below it
+    (5, 100, 15),      # every product below it
+    (6, 100, 13),      # 102 against 96, near the top of the range
+    (7, 100, 10),      # 98 against 105
     (10, 94.9, 6),     # 100 is nearer than 90 on a log scale, not on a linear one
     (10, 94.8, 5),     # and the other way round
     (13, 100, 4),      # 104 against 91
@@ -56,6 +58,14 @@ def test_pump_code_rule(difference, target, code):
 def test_pump_code_tie_takes_lower():
     # 90 and 100 about sqrt(9000)
     assert analysis.pump_code(10, math.sqrt(9000)) == 5
+
+
+def test_gain_target_is_the_logic_reset_value():
+    import re
+    found = re.findall(r"RESET_TARGET\s*=\s*12'd(\d+);", (ROOT / "rtl" / "doura_ctrl.sv").read_text())
+    assert found == [str(analysis.GAIN_TARGET)]
+    plant = re.findall(r"(?m)^GAIN_TARGET\s*=\s*(\d+)$", (ROOT / "tb" / "logic_support.py").read_text())
+    assert plant == [str(analysis.GAIN_TARGET)]
 
 
 @pytest.mark.parametrize("difference, target", [(0, 100), (-3, 100), (10, 0)])
@@ -108,7 +118,7 @@ def test_band_loop_on_a_straight_law(params):
     per_edge = 25.6 * F_REF / 512
     kvco = (500.5 - 486.25) * per_edge / 0.1
     case = straight(params, kvco, (500.5 + 486.25) / 2 * per_edge)
-    result = analysis.band_loop(case, 17, ratios=[25.6])
+    result = analysis.band_loop(case, 17, ratios=[25.6], target=100)
     assert result.codes == (3, 4)
     assert result.kvco_low == pytest.approx(kvco, rel=1e-9)
     assert result.kvco_high == pytest.approx(kvco, rel=1e-9)
@@ -132,7 +142,8 @@ def test_band_serving_no_ratio(params):
 
 
 def test_loop_summary_over_bands(params):
-    results = analysis.loop_over_bands(params)
+    # the synthetic corner's first-cut loop sits inside both rows at T = 100
+    results = analysis.loop_over_bands(params, target=100)
     assert [r.band for r in results] == list(range(16, 34))
     summary = analysis.loop_summary(results)
     assert summary["bw_min_mhz"] == min(r.bandwidth_low for r in results) / 1e6
@@ -165,7 +176,7 @@ def test_static_offsets_worst_keeps_sign(params, sign):
                                pump_up_slope=[-sign * s for s in params.pump_up_slope],
                                pump_dn_slope=[-sign * s for s in params.pump_dn_slope])
     grid, table, worst = analysis.static_offsets(case)
-    assert grid[0] == 0.15 and grid[-1] == 0.55 and table.shape == (8, 41)
+    assert grid[0] == 0.15 and grid[-1] == 0.55 and table.shape == (16, 41)
     assert worst == pytest.approx(sign * 40 * PS * 0.2 / 9.4, rel=1e-9)
 
 
