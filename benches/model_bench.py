@@ -642,6 +642,12 @@ def run(args):
     figures.add("static_offset_ps", offset["offset"] * 1e12)
     figures.add("static_offset_vctrl_v", offset["vctrl"])
     figures.add("static_offset_code", offset["code"])
+    low, high = analysis.acquisition_offsets(params, analysis.loop_over_bands(params))
+    for name, found in (("low", low), ("high", high)):
+        figures.add(f"static_offset_acquisition_{name}_ps", found["offset"] * 1e12)
+        figures.add(f"static_offset_acquisition_{name}_band", found["band"])
+        figures.add(f"static_offset_acquisition_{name}_code", found["code"])
+        figures.add(f"static_offset_acquisition_{name}_vctrl_v", found["vctrl"])
 
     # heating and supply step, cycle by cycle
     before = cpu_now()

@@ -209,6 +209,28 @@ def static_offsets(params, codes=range(PUMP_CODES), points=41):
     return grid, table, worst
 
 
+def acquisition_offsets(params, results, points=21):
+    """Least and greatest static offset over each band's acquisition range at its codes.
+
+    The centring trim must reach both, beside the random offset, because the
+    loop can lock anywhere within half a band step of vmid before the slow
+    path brings vctrl back. Each end comes with its band, code and vctrl.
+    """
+    low = high = None
+    for result in results:
+        for vctrl in np.linspace(result.vctrl_low, result.vctrl_high, points):
+            for code in result.codes:
+                found = {"offset": static_offset(params, code, float(vctrl)), "band": result.band,
+                         "code": code, "vctrl": float(vctrl)}
+                if low is None or found["offset"] < low["offset"]:
+                    low = found
+                if high is None or found["offset"] > high["offset"]:
+                    high = found
+    if low is None:
+        raise ValueError("no band result to take the acquisition offsets from")
+    return low, high
+
+
 # ----------------------------------------------------------------------------
 # Spurs and patterns
 # ----------------------------------------------------------------------------

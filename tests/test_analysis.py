@@ -235,3 +235,28 @@ def test_fold_and_excess_refuse_bad_input():
         analysis.fold_pattern([1.0, 2.0, 3.0], 5)
     with pytest.raises(ValueError):
         analysis.excess_phase([0.0, 1.0], [0.0], 1e9)
+
+
+def test_acquisition_offsets_bracket_every_band_and_code(params):
+    results = analysis.loop_over_bands(params)
+    low, high = analysis.acquisition_offsets(params, results)
+    assert low["offset"] <= high["offset"]
+    for result in results:
+        for vctrl in (result.vctrl_low, result.vctrl_high):
+            for code in result.codes:
+                value = analysis.static_offset(params, code, vctrl)
+                assert low["offset"] - 1e-18 <= value <= high["offset"] + 1e-18
+    for found in (low, high):
+        assert analysis.static_offset(params, found["code"], found["vctrl"]) == pytest.approx(found["offset"])
+
+
+def test_acquisition_offsets_order_of_results_does_not_matter(params):
+    results = analysis.loop_over_bands(params)
+    forward = analysis.acquisition_offsets(params, results)
+    backward = analysis.acquisition_offsets(params, results[::-1])
+    assert forward[0]["offset"] == backward[0]["offset"] and forward[1]["offset"] == backward[1]["offset"]
+
+
+def test_acquisition_offsets_need_a_band():
+    with pytest.raises(ValueError):
+        analysis.acquisition_offsets(None, [])
