@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -23,8 +24,9 @@ sys.path.insert(0, str(ROOT))
 
 import blocks  # noqa: E402
 import loop_settle  # noqa: E402
+import slow_bench  # noqa: E402
 import spice  # noqa: E402
-from measure import counts, edges, lock, wave  # noqa: E402
+from measure import counts, edges, lock, residue, supply, wave  # noqa: E402
 from model import replay as model_replay  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 from spice import BLOCKS, BenchError  # noqa: E402
@@ -49,6 +51,18 @@ STEP = 2.5e-12            # largest time step, 50 a VCO cycle
 WHOLE_RUN = ("tt",)       # corners where the whole settling run fits its minutes
 CHECK_CYCLES = 10         # cycles of the short transistor check elsewhere
 REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
+
+# Whole-loop runs: largest step, integration method, reltol (None keeps
+# ngspice's default) and the ring's ammeters
+Settings = namedtuple("Settings", "step method reltol ammeters")
+SETTINGS = Settings(STEP, "trap", None, True)
+
+# Ring pin currents over whole VCO cycles
+PINS = ("vctrl", "vfix")
+AMMETERS = {pin: f"i(v.xdut.vring_{pin})" for pin in PINS}
+VCTRL_TOLERANCE = 1e-9    # 0.3 ps of phase at a 10 uA pump
+VFIX_SHIFT = 1e6          # ring frequency that the held vfix may move, Hz
+HELD_PROBE = 100e-9       # current pushed into the held vfix either way
 
 # Start-up. The logic is clocked fast for its first cycles, so the reset
 # hold at vmid is released within about 0.1 ns and barely moves the preset
@@ -298,7 +312,54 @@ def logic_clock(stop, vdd, rise=2e-12):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), step=STEP):
+def ammeter_top(text, ports):
+    """The top's text with an ammeter on each of the ring's tuning pins.
+
+    ports are the vco cell's ports in order. Each ammeter is a 0 V source
+    from the net to the ring's pin, so its branch current flows into the pin.
+    """
+    rings = re.findall(r"(?im)^x\w+\s[^\n]*\svco[ \t]*$", text)
+    if len(rings) != 1:
+        raise BenchError(f"the top holds {len(rings)} one-line instances of vco, one expected")
+    words = rings[0].split()
+    nets = words[1:-1]
+    if len(nets) != len(ports) or any(pin not in ports for pin in PINS):
+        raise BenchError("the ring's instance in the top does not match the ports of vco")
+    lines = []
+    for pin in PINS:
+        index = ports.index(pin)
+        lines.append(f"vring_{pin} {nets[index]} ring_{pin} 0")
+        nets[index] = f"ring_{pin}"
+    lines.append(" ".join([words[0], *nets, words[-1]]))
+    return text.replace(rings[0], "\n".join(lines))
+
+
+def probed_top(setup):
+    """A copy of the top in the run folder with the ring's ammeters, so the
+    top itself stays as it is."""
+    text = ammeter_top((ROOT / "circuits/doura.sp").read_text(), blocks.ports(setup, "vco"))
+    path = setup.folder / "doura_probed.sp"
+    path.write_text(text)
+    return path
+
+
+def loop_head(setup, title, settings):
+    head = setup.head(title, top=False)
+    if ".option method=trap\n" not in head:
+        raise BenchError("the deck head sets no trapezoidal rule to replace")
+    options = [f"method={settings.method}"]
+    if settings.method == "gear":
+        options.append("maxord=2")
+    elif settings.method != "trap":
+        raise BenchError(f"integration method {settings.method!r}, trap or gear expected")
+    if settings.reltol is not None:
+        options.append(f"reltol={settings.reltol:g}")
+    head = head.replace(".option method=trap\n", f".option {' '.join(options)}\n")
+    top = probed_top(setup) if settings.ammeters else ROOT / "circuits/doura.sp"
+    return head + f".include {top}\n"
+
+
+def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS):
     vdd = setup.vdd
     args = " ".join(f'"+{key}={value}"' for key, value in
                     (("nint", N_INT), ("k", K), ("m", M), ("band", chosen["band"]),
@@ -310,6 +371,11 @@ def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), step=
     start = ".ic " + " ".join(f"v({node})={vdd if high else 0}" for node, high in IDLE)
     start += f"\n.ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}"
     start += f"\n.ic v(xdut.vfix)={chosen['vfix']:.6g} v(xdut.xslow.rep)={chosen['rep']:.6g}"
+    if settings.ammeters:
+        # Under uic a pin node without its own start sits at 0 V, and the
+        # ammeter then charges the ring's gate from vfix's capacitor at the
+        # first step, which moved the probe's ring by 10 MHz at tt.
+        start += (f"\n.ic v(xdut.ring_vctrl)={vctrl} v(xdut.ring_vfix)={chosen['vfix']:.6g}")
 
     # The ring starts from a symmetric state, every phase high, where the
     # least difference between two decks moves its first edge by a cycle.
@@ -323,7 +389,7 @@ vclamp clamp 0 pwl(0 {vdd} {let_go} {vdd} {let_go + 10e-12} 0)
 sclamp vctrl preset clamp 0 preset_clamp
 .model preset_clamp sw vt={vdd / 2} vh=0 ron=10 roff=1e15"""
     vectors = " ".join(save)
-    return setup.head("whole loop") + f"""
+    return loop_head(setup, "whole loop", settings) + f"""
 vdd vdd 0 {vdd}
 
 * start: reset and program the logic, then run the analog
@@ -354,7 +420,7 @@ rslow slow_held_src slow_held {LOGIC_R}
 xdut {TOP_PORTS} doura
 
 {start}
-""" + spice.transient(name, vectors, stop, step)
+""" + spice.transient(name, vectors, stop, settings.step)
 
 
 def loop_run(setup, chosen, name, stop, reference, **options):
@@ -402,11 +468,11 @@ def launching(div, fb):
         raise BenchError(str(error)) from error
 
 
-def probe(setup, chosen):
+def probe(setup, chosen, settings=SETTINGS):
     """fb edges with vctrl clamped at its preset and no reference."""
     stop = EN_AT + (PROBE_EDGES + 1) * T_REF + 2e-9
     t, columns, cpu = loop_run(setup, chosen, "probe", stop, "0",
-                               save=("v(fb)", "v(div_clk)", "v(xdut.clk_rt)"))
+                               save=("v(fb)", "v(div_clk)", "v(xdut.clk_rt)"), settings=settings)
     vdd = setup.vdd
 
     # Edges before the oscillator starts are the uic start settling.
@@ -429,6 +495,107 @@ def probe(setup, chosen):
     print(f"probe_ring_ghz = {ring / 1e9:.5f}")
     print(f"reference_offset_ppm = {(T_REF / period - 1) * 1e6:.1f}")
     return fb[:PROBE_EDGES] + PHASE_STEP, period, ring
+
+
+# ----------------------------------------------------------------------------
+# Ring pin currents
+# ----------------------------------------------------------------------------
+
+def fix_gain(setup, chosen):
+    """K_fix at the loop's band, vctrl and held vfix, from the slow bench's ring runs."""
+    runs = [slow_bench.Run(setup.temp, chosen["band"], chosen["vctrl"],
+                           chosen["vfix"] + side * slow_bench.GRID, setup.vdd) for side in (-1, 1)]
+    low, high = slow_bench.ring_runs(setup, runs, "kfix")
+    return (high - low) / (2 * slow_bench.GRID)
+
+
+def held_resistance(setup, vctrl):
+    """Resistance of the held slow path seen from vfix, from two operating points."""
+    vdd = setup.vdd
+    deck = setup.head("held slow path resistance", top=False) + f"""
+.option reltol=1e-6
+vdd vdd 0 {vdd}
+vhold hold 0 {vdd}
+vctl vctrl 0 {vctrl}
+vmid vmid 0 {vdd / 2}
+{blocks.instance(setup, "xslow", "slow")}
+ipush 0 vfix {-HELD_PROBE}
+.control
+set numdgt=10
+op
+let held_vfix_low = v(vfix)
+print held_vfix_low
+alter ipush dc = {HELD_PROBE}
+op
+let held_vfix_high = v(vfix)
+print held_vfix_high
+.endc
+.end
+"""
+    text = spice.run(setup, "held_resistance", deck)
+    ohms = (spice.printed(text, "held_vfix_high") - spice.printed(text, "held_vfix_low")) / (2 * HELD_PROBE)
+    if not ohms > 0:
+        raise BenchError(f"held vfix moves {ohms:.4g} ohm against the current pushed into it")
+    return ohms
+
+
+def pin_tolerances(setup, chosen, ohms=None):
+    """Tolerance of each pin's residue: VCTRL_TOLERANCE on vctrl, and on vfix
+    the current that moves the ring by VFIX_SHIFT through the held driver.
+
+    ohms, where given, replaces the driver's measured resistance.
+    """
+    kfix = fix_gain(setup, chosen)
+    source = "given"
+    if ohms is None:
+        ohms, source = held_resistance(setup, chosen["vctrl"]), "held slow path, operating points"
+    try:
+        vfix = residue.vfix_tolerance(kfix, ohms, VFIX_SHIFT)
+    except ValueError as error:
+        raise BenchError(f"vfix tolerance: {error}") from error
+    print(f"pin_kfix_ghz_per_v = {kfix / 1e9:.3f}")
+    print(f"pin_vfix_ohms = {ohms:.1f}")
+    print(f"pin_vfix_ohms_from = {source}")
+    return {"vctrl": VCTRL_TOLERANCE, "vfix": vfix}
+
+
+def pin_currents(setup, t, columns, start, end):
+    """The ring's mean current onto vctrl and vfix over the whole VCO cycles
+    from start to end, and the number of cycles.
+
+    The ammeters' branch currents flow into the ring's pins, so the current
+    onto each node is their negative, as in blocks.ring_currents.
+    """
+    vco = rising(t, columns, "v(xdut.clk_rt)", setup.vdd)
+    found = {}
+    for pin in PINS:
+        if AMMETERS[pin] not in columns:
+            raise BenchError(f"the run saved no {AMMETERS[pin]}")
+        try:
+            found[pin], cycles = residue.whole_cycle_mean(t, -columns[AMMETERS[pin]], vco, start, end)
+        except ValueError as error:
+            raise BenchError(f"ring current onto {pin}: {error}") from error
+    return found, cycles
+
+
+def report_pins(prefix, found, cycles, tolerances, operating=None):
+    """Print the pin currents beside their tolerances, and the verdict where
+    the ring's operating-point currents are given."""
+    for pin in PINS:
+        print(f"{prefix}_{pin}_pin_na = {found[pin] * 1e9:.4g}")
+        print(f"{prefix}_{pin}_pin_tol_na = {tolerances[pin] * 1e9:.3g}")
+    print(f"{prefix}_pin_vco_cycles = {cycles}")
+    if operating is None:
+        print(f"{prefix}_pin_residue = not judged, no operating-point currents of the ring")
+        return None
+    try:
+        residues, held = residue.judge(found, operating, tolerances)
+    except ValueError as error:
+        raise BenchError(f"{prefix} pin residue: {error}") from error
+    for pin in PINS:
+        print(f"{prefix}_{pin}_residue_na = {residues[pin] * 1e9:.4g}")
+    print(f"{prefix}_pin_converged = {int(held)}")
+    return held
 
 
 # ----------------------------------------------------------------------------
@@ -480,7 +647,28 @@ def settle_figures(setup, t, columns, first_ref):
     return figures, ref, error
 
 
-def short_check(setup, chosen, first, period):
+def slice_figures(setup, t, columns, first_ref, tolerances=None):
+    """Phase error at every reference edge and the filter's state at the end
+    of a slice, and the pin currents from its second reference edge on."""
+    vdd = setup.vdd
+    ref = rising(t, columns, "v(ref)", vdd)
+    ref = ref[(ref > first_ref - T_REF / 4) & (ref < t[-1] - T_REF / 4)]
+    if len(ref) < 3:
+        raise BenchError(f"slice: {len(ref)} reference edges")
+    error = lock.nearest_error(ref, rising(t, columns, "v(fb)", vdd))
+    np.savetxt(setup.folder / "slice_phase.txt", np.column_stack([ref, error]), fmt="%.9e",
+               header="ref edge (s), fb - ref (s)")
+    print(f"slice_phase_error_ps = {' '.join(f'{e * 1e12:.3f}' for e in error)}")
+    print(f"slice_end_ns = {t[-1] * 1e9:.3f}")
+    print(f"slice_vctrl_end_v = {columns['v(vctrl)'][-1]:.6f}")
+    print(f"slice_vctrl_last_cycle_v = {supply.mean_between(t, columns['v(vctrl)'], ref[-2], ref[-1]):.6f}")
+    print(f"slice_zero_end_v = {columns['v(xdut.xlpf.zero)'][-1]:.6f}")
+    if tolerances is not None:
+        found, cycles = pin_currents(setup, t, columns, ref[1], ref[-1])
+        report_pins("slice", found, cycles, tolerances)
+
+
+def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
     """Ten reference cycles on transistors from the probe's lock: count and correction sign.
 
     Returns whether both hold, and the run's waveforms for the model's replay.
@@ -488,14 +676,18 @@ def short_check(setup, chosen, first, period):
     stop = first[-1] + CHECK_CYCLES * period
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
-            *CODE_BITS)
+            *CODE_BITS, *AMMETERS.values())
     t, columns, cpu = loop_run(setup, chosen, "check", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save)
+                               save=save, settings=settings)
     vdd = setup.vdd
     div = rising(t, columns, "v(div_clk)", vdd)
+    div = div[div > first[0]]
     vco = rising(t, columns, "v(xdut.clk_rt)", vdd)
-    counted = counts.count_between(vco, div[div > first[0]])[-CHECK_CYCLES:]
+    counted = counts.count_between(vco, div)[-CHECK_CYCLES:]
     wrong = lock.count_misses(counted, N_INT, K, M)
+    if len(div) < CHECK_CYCLES + 1:
+        raise BenchError(f"check: {len(div)} divided edges after the first reference edge")
+    found, cycles = pin_currents(setup, t, columns, div[-CHECK_CYCLES - 1], div[-1])
 
     # fb leads, so the pump's net charge must lower the filter's zero node,
     # which integrates it; vctrl itself carries the ring's ripple
@@ -506,17 +698,22 @@ def short_check(setup, chosen, first, period):
     print(f"check_count_misses = {wrong}")
     print(f"check_zero_change_mv = {change * 1e3:.4f}")
     print(f"check_correction_right = {int(change < 0)}")
+    report_pins("check", found, cycles, tolerances)
     return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns
 
 
-def behavioural_settle(setup, chosen):
-    """The settling run with the fitted oscillator and divider, on its own figures."""
+def behavioural_settle(setup, chosen, tolerances):
+    """The settling run with the fitted oscillator and divider, on its own figures.
+
+    The fitted ring has no vfix, so only its current onto vctrl is reported.
+    """
     settled = loop_settle.settle(setup, chosen, sys.modules[__name__])
     for name, value in settled.figures.items():
         if isinstance(value, float):
             print(f"settle_{name} = {value:.4g}")
         else:
             print(f"settle_{name} = {value}")
+    print(f"settle_vctrl_pin_tol_na = {tolerances['vctrl'] * 1e9:.3g}")
     return settled.figures["locked"] == 1
 
 
@@ -623,19 +820,34 @@ def main():
     parser.add_argument("--rtl", nargs="+", help="wrapper and logic sources of a hand run, in place of the project's")
     parser.add_argument("--runs", choices=("corner", "two"), default="corner",
                         help="two: the specification's two runs at any corner, as for doubled wire loads")
+    parser.add_argument("--step", type=float, default=STEP * 1e12,
+                        help="largest step of the whole-loop runs in ps")
+    parser.add_argument("--method", choices=("trap", "gear"), default="trap",
+                        help="integration of the whole-loop runs; gear is Gear-2")
+    parser.add_argument("--reltol", type=float, help="reltol of the whole-loop runs")
+    parser.add_argument("--vfix-ohms", type=float,
+                        help="resistance of the held vfix driver, in place of the measured one")
+    parser.add_argument("--plain-top", action="store_true",
+                        help="slices only: the top without the ring's ammeters")
     args = parser.parse_args()
+    if args.plain_top and not args.slice:
+        parser.error("--plain-top needs --slice")
+    settings = Settings(args.step * 1e-12, args.method, args.reltol, not args.plain_top)
     setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
     compile_logic(setup, args.rtl)
 
     chosen = presets(setup)
-    first, period, ring = probe(setup, chosen)
+    tolerances = None if args.plain_top else pin_tolerances(setup, chosen, args.vfix_ohms)
+    first, period, ring = probe(setup, chosen, settings)
+    print(f"loop_settings = {settings.method}, largest step {settings.step * 1e12:g} ps, "
+          f"reltol {settings.reltol or 'default'}")
 
     if (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice:
         # the specification's two runs: a transistor run started in lock,
         # and the settling run on the fitted oscillator and divider
-        held, t, columns = short_check(setup, chosen, first, period)
+        held, t, columns = short_check(setup, chosen, first, period, tolerances, settings)
         sys.stdout.flush()
-        settled = behavioural_settle(setup, chosen)
+        settled = behavioural_settle(setup, chosen, tolerances)
         print(f"locked = {int(held and settled)}")
         print("locked_runs = check: whole transistor loop started in lock, 10 cycles; "
               f"settle: {loop_settle.RUN}")
@@ -648,16 +860,23 @@ def main():
     stop = first[0] + (args.slice * 1e-9 if args.slice else args.settle * 1e-6)
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
-            "i(vdd)", "v(a_locked)", *CODE_BITS)
+            "i(vdd)", "v(a_locked)", *CODE_BITS, *(AMMETERS.values() if settings.ammeters else ()))
     t, columns, cpu = loop_run(setup, chosen, "loop", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save)
+                               save=save, settings=settings)
     print(f"settle_cpu_s = {cpu:.1f}")
     print(f"settle_cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
     if args.slice:
+        slice_figures(setup, t, columns, first[0], tolerances)
+        print(f"cpu_total_s = {setup.cpu:.1f}")
         return 0
     figures, ref, error = settle_figures(setup, t, columns, first[0])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    # The verdict waits for the ring's pin currents at an operating point;
+    # blocks.ring_currents is a transient at the bench's own step today, so
+    # it carries the same residue and is not passed as operating.
+    found, cycles = pin_currents(setup, t, columns, ref[-LOCK_CYCLES - 1], ref[-1])
+    report_pins("loop", found, cycles, tolerances, operating=None)
     sys.stdout.flush()
 
     # the model replays the same step

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 import blocks  # noqa: E402
 import spice  # noqa: E402
-from measure import edges, lock, wave  # noqa: E402
+from measure import edges, lock, residue, wave  # noqa: E402
 from measure.checks import increasing, series  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -219,9 +219,9 @@ def settle_deck(setup, chosen, law, bench, name, stop, reference, forced=None, s
     idle = " ".join(f"v({node.removeprefix('xdut.')})={vdd if high else 0}"
                     for node, high in bench.IDLE if not node.startswith(FITTED_NODES))
     if forced is None:
-        start = f".ic v(vctrl)={vctrl} v(xlpf.zero)={vctrl} {idle}"
+        start = f".ic v(vctrl)={vctrl} v(osc_vctrl)={vctrl} v(xlpf.zero)={vctrl} {idle}"
     else:
-        start = f"vforce vctrl 0 {forced}\n.ic {idle}"
+        start = f"vforce vctrl 0 {forced}\n.ic v(osc_vctrl)={forced} {idle}"
     vectors = " ".join(save)
     head = setup.head("settling loop, fitted oscillator and divider", top=False)
     if method != "trap":
@@ -253,8 +253,9 @@ rref ref_src ref 200
 * references and vctrl presets
 xbias   en ibcp ibdcc vlo vml vmid vmh vhi vdd 0  bias
 
-* oscillator and divider
-xosc    vctrl en p0 p1 p2 p3 s0 s1 div_clk psi theta foot tail vdd 0  oscillator_divider
+* oscillator and divider, with an ammeter on the control device's gate
+vosc_vctrl vctrl osc_vctrl 0
+xosc    osc_vctrl en p0 p1 p2 p3 s0 s1 div_clk psi theta foot tail vdd 0  oscillator_divider
 + v0={centre} f0={f0} f1={f1} f2={f2} f3={f3} edge={EDGE} start={phase0} threshold={vdd / 2}
 vfoot   foot 0 {sources["foot"]}
 vtail   tail 0 {sources["tail"]}
@@ -580,7 +581,8 @@ def settle(setup, chosen, bench, frequency=None, phase_step=None, cycles=None, b
                                                     wrapper)
     stop = first[0] + duration
     reference = bench.pulse_train(first, period, stop, vdd)
-    save = ("v(ref)", "v(fb)", "v(vctrl)", "v(psi)", "v(theta)", "v(a_locked)", *CODE_BITS)
+    save = ("v(ref)", "v(fb)", "v(vctrl)", "v(psi)", "v(theta)", "v(a_locked)", "i(vosc_vctrl)",
+            *CODE_BITS)
     started = setup.cpu
     method = "trap"
     try:
@@ -600,6 +602,10 @@ def settle(setup, chosen, bench, frequency=None, phase_step=None, cycles=None, b
     cpu = {"model_cpu_s": model_cpu, "probe_cpu_s": probe_cpu, "settle_cpu_s": run_cpu}
     try:
         settled = settle_figures(vdd, t, columns, first, bench, cycles, band)
+        ref = settled.cycles["ref"]
+        current, vco_cycles = residue.whole_cycle_mean(t, columns["i(vosc_vctrl)"],
+                                                       whole_cycles(t, columns["v(theta)"] * 1e3),
+                                                       ref[-cycles - 1], ref[-1])
     except ValueError as error:
         raise BenchError(f"settle: {error}") from error
     settled.figures.update(tuning_points=", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in points),
@@ -609,6 +615,8 @@ def settle(setup, chosen, bench, frequency=None, phase_step=None, cycles=None, b
                            largest_step_ps=step * 1e12,
                            integration=method,
                            ring_leak_na=leak * 1e9,
+                           vctrl_pin_na=(leak - current) * 1e9,
+                           vctrl_pin_vco_cycles=vco_cycles,
                            cpu_s=sum(cpu.values()), **cpu)
     table = settled.cycles
     np.savetxt(setup.folder / "settle_cycles.txt",

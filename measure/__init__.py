@@ -5,8 +5,8 @@
 import math
 import numbers
 
-from . import (bands, counts, duty, edges, impedance, linearity, lock, phase, pump, supply,
-               threshold, timing, wave)
+from . import (bands, counts, duty, edges, impedance, linearity, lock, phase, pump, residue,
+               supply, threshold, timing, wave)
 
 
 def worst(values, key=abs):
