@@ -10,7 +10,7 @@ C       ?= tt
 BENCHES := loop model vco prescaler dtc divider slow offset_mc
 
 .PHONY: all venv rtl test pytest signoff bench benches wireload loop loop-behavioural \
-        behavioural lock corners plots crossings margins supply flow clean
+        behavioural lock corners plots crossings margins supply flow convergence clean
 
 # ----------------------------------------------------------------- build
 all: venv rtl
@@ -74,6 +74,11 @@ margins:
 
 loop: all
 	$(PYTHON) benches/loop.py --corner $(C) --out build/loop/$(C)
+
+# The loop's first 0.1 us at tt with the bench's step, half of it and Gear-2,
+# one run after another, outside CI
+convergence: all
+	$(PYTHON) benches/loop_convergence.py --out build/convergence
 
 loop-behavioural: all behavioural
 	$(PYTHON) benches/loop.py --corner $(C) --behavioural all --out build/loop/behavioural-$(C)

@@ -559,6 +559,14 @@ def pin_tolerances(setup, chosen, ohms=None):
     return {"vctrl": VCTRL_TOLERANCE, "vfix": vfix}
 
 
+def vfix_change(t, columns, start, end):
+    """Change of the held vfix over the window, the residue's effect behind the driver."""
+    if "v(xdut.vfix)" not in columns:
+        raise BenchError("the run saved no v(xdut.vfix)")
+    vfix = columns["v(xdut.vfix)"]
+    return float(np.interp(end, t, vfix) - np.interp(start, t, vfix))
+
+
 def pin_currents(setup, t, columns, start, end):
     """The ring's mean current onto vctrl and vfix over the whole VCO cycles
     from start to end, and the number of cycles.
@@ -578,9 +586,22 @@ def pin_currents(setup, t, columns, start, end):
     return found, cycles
 
 
-def report_pins(prefix, found, cycles, tolerances, operating=None):
-    """Print the pin currents beside their tolerances, and the verdict where
-    the ring's operating-point currents are given."""
+def report_pins(prefix, setup, t, columns, window, tolerances, settings, operating=None):
+    """Print the pin currents over the window beside their tolerances, the
+    held vfix's change over it, and the verdict where the ring's
+    operating-point currents are given.
+
+    The trapezoidal mean of the ammeters' samples is the charge that the
+    ring drew only under the trapezoidal rule. Under Gear-2 it read 27 nA
+    onto vctrl and 337 nA onto vfix at tt while vctrl and vfix stayed with
+    the trapezoidal run, so no pin currents are given there.
+    """
+    moved = vfix_change(t, columns, *window)
+    print(f"{prefix}_vfix_change_uv = {moved * 1e6:.2f}")
+    if settings.method != "trap":
+        print(f"{prefix}_pin_currents = not measured under {settings.method}")
+        return None
+    found, cycles = pin_currents(setup, t, columns, *window)
     for pin in PINS:
         print(f"{prefix}_{pin}_pin_na = {found[pin] * 1e9:.4g}")
         print(f"{prefix}_{pin}_pin_tol_na = {tolerances[pin] * 1e9:.3g}")
@@ -647,7 +668,7 @@ def settle_figures(setup, t, columns, first_ref):
     return figures, ref, error
 
 
-def slice_figures(setup, t, columns, first_ref, tolerances=None):
+def slice_figures(setup, t, columns, first_ref, settings, tolerances=None):
     """Phase error at every reference edge and the filter's state at the end
     of a slice, and the pin currents from its second reference edge on."""
     vdd = setup.vdd
@@ -664,8 +685,7 @@ def slice_figures(setup, t, columns, first_ref, tolerances=None):
     print(f"slice_vctrl_last_cycle_v = {supply.mean_between(t, columns['v(vctrl)'], ref[-2], ref[-1]):.6f}")
     print(f"slice_zero_end_v = {columns['v(xdut.xlpf.zero)'][-1]:.6f}")
     if tolerances is not None:
-        found, cycles = pin_currents(setup, t, columns, ref[1], ref[-1])
-        report_pins("slice", found, cycles, tolerances)
+        report_pins("slice", setup, t, columns, (ref[1], ref[-1]), tolerances, settings)
 
 
 def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
@@ -676,7 +696,7 @@ def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
     stop = first[-1] + CHECK_CYCLES * period
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
-            *CODE_BITS, *AMMETERS.values())
+            "v(xdut.vfix)", *CODE_BITS, *AMMETERS.values())
     t, columns, cpu = loop_run(setup, chosen, "check", stop, reference, release=first[0] - CLAMP_LEAD,
                                save=save, settings=settings)
     vdd = setup.vdd
@@ -687,7 +707,6 @@ def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
     wrong = lock.count_misses(counted, N_INT, K, M)
     if len(div) < CHECK_CYCLES + 1:
         raise BenchError(f"check: {len(div)} divided edges after the first reference edge")
-    found, cycles = pin_currents(setup, t, columns, div[-CHECK_CYCLES - 1], div[-1])
 
     # fb leads, so the pump's net charge must lower the filter's zero node,
     # which integrates it; vctrl itself carries the ring's ripple
@@ -698,7 +717,7 @@ def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
     print(f"check_count_misses = {wrong}")
     print(f"check_zero_change_mv = {change * 1e3:.4f}")
     print(f"check_correction_right = {int(change < 0)}")
-    report_pins("check", found, cycles, tolerances)
+    report_pins("check", setup, t, columns, (div[-CHECK_CYCLES - 1], div[-1]), tolerances, settings)
     return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns
 
 
@@ -860,13 +879,14 @@ def main():
     stop = first[0] + (args.slice * 1e-9 if args.slice else args.settle * 1e-6)
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
-            "i(vdd)", "v(a_locked)", *CODE_BITS, *(AMMETERS.values() if settings.ammeters else ()))
+            "i(vdd)", "v(a_locked)", "v(xdut.vfix)", *CODE_BITS,
+            *(AMMETERS.values() if settings.ammeters else ()))
     t, columns, cpu = loop_run(setup, chosen, "loop", stop, reference, release=first[0] - CLAMP_LEAD,
                                save=save, settings=settings)
     print(f"settle_cpu_s = {cpu:.1f}")
     print(f"settle_cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
     if args.slice:
-        slice_figures(setup, t, columns, first[0], tolerances)
+        slice_figures(setup, t, columns, first[0], settings, tolerances)
         print(f"cpu_total_s = {setup.cpu:.1f}")
         return 0
     figures, ref, error = settle_figures(setup, t, columns, first[0])
@@ -875,8 +895,8 @@ def main():
     # The verdict waits for the ring's pin currents at an operating point;
     # blocks.ring_currents is a transient at the bench's own step today, so
     # it carries the same residue and is not passed as operating.
-    found, cycles = pin_currents(setup, t, columns, ref[-LOCK_CYCLES - 1], ref[-1])
-    report_pins("loop", found, cycles, tolerances, operating=None)
+    report_pins("loop", setup, t, columns, (ref[-LOCK_CYCLES - 1], ref[-1]), tolerances, settings,
+                operating=None)
     sys.stdout.flush()
 
     # the model replays the same step

@@ -213,6 +213,15 @@ def test_ammeters_garbled_top(text, ports):
         loop.ammeter_top(text, ports)
 
 
+def test_vfix_change_sign_and_size():
+    t = np.linspace(0.0, 100e-9, 101)
+    columns = {"v(xdut.vfix)": 0.33 + 2e3 * t}
+    assert loop.vfix_change(t, columns, 10e-9, 60e-9) == pytest.approx(100e-6)
+    assert loop.vfix_change(t, columns, 60e-9, 10e-9) == pytest.approx(-100e-6)
+    with pytest.raises(BenchError):
+        loop.vfix_change(t, {"v(vfix)": columns["v(xdut.vfix)"]}, 10e-9, 60e-9)
+
+
 # ----------------------------------------------------------------------------
 # Convergence runs against the bench's own
 # ----------------------------------------------------------------------------
