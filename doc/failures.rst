@@ -629,3 +629,74 @@ model's accumulator, which now holds the same fraction, agree with it. A commit 
 four ref_clk cycles longer, and one cocotb case that waited 400 cycles for centring,
 less than a lock window after a band step that can land anywhere in the window, was
 given 600.
+
+
+17. The ring's pin currents in the loop bench
+---------------------------------------------
+
+The loop bench now measures the ring's current onto vctrl and vfix in its own runs,
+averaged over whole VCO cycles, because the ring's ripple leaves an integration residue
+on both gate nodes. The figures below are from hand runs at tt over the first 50 ns of
+the settling run (355 VCO cycles from the second reference edge), with the bench's
+presets (band 18, vctrl 0.3849 V, held vfix 0.3297 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice's own current probe could not measure the ring's pins.
+     - ``.probe I(...)`` in ngspice 45 reaches only instances at the deck's top level.
+       The ring sits inside the top, and the probe of a nested instance is dropped
+       with a warning ("Could not find the instance line").
+     - The bench writes a copy of the top into its run folder with a 0 V source between
+       each net and the ring's pin. The top itself is unchanged.
+   * - With the ammeters the probe's ring ran at 7.99032 GHz against 8.00098 GHz on
+       the plain top, and the reference moved by 1330 ppm.
+     - Under ``uic`` the new pin nodes had no initial value and started at 0 V. At the
+       first step the ammeter charged Nfix's gate from vfix's 100 pF, and the held
+       driver (13.4 kΩ) restores vfix with a 1.3 µs time constant.
+     - The pin nodes start at the preset vctrl and vfix. The probe's ring then read
+       8.00085 GHz (16 ppm from the plain top), the filter's state at 50 ns agreed
+       within 2 µV, and the phase error at each reference edge within 0.46 ps, which
+       follows from the 16 ppm of reference period.
+   * - The residue at the bench's step exceeds both tolerances: 1.53 nA onto vctrl
+       against 1 nA, and 21.6 nA onto vfix against 1.8 nA, the current that moves the
+       ring by 1 MHz through the held driver (K_fix 41.3 GHz/V, 13.4 kΩ).
+     - The trapezoidal rule at a 2.5 ps largest step and the default reltol leaves a
+       net charge on the gate nodes each cycle, as in the ring-only runs. A 2 ps step
+       cut it only to 1.22 and 18.9 nA, a 1.25 ps step to 0.54 and 10.5 nA (first
+       100 ns), and reltol 1e-4 to 0.15 and 1.6 nA but at three times the CPU, so no
+       setting that fits the run's 40 CPU minutes meets the vctrl tolerance.
+     - Not mended. The step stays at 2.5 ps. The stiff preset driver raises the vfix
+       tolerance to about 80 nA at 300 Ω, and the vctrl residue (about 0.6 ps of
+       static phase at the tt pump code, about 8.7 µA) stays open until the bench
+       judges it against the ring's operating-point currents.
+   * - The ring's frequency moved with reltol: the probe read 8.00085, 8.00516 and
+       8.00902 GHz at the default, 1e-4 and 1e-5 (trap, 2.5 ps), and 8.00427 GHz at
+       a 2 ps step.
+     - The ring's period is not converged in reltol at a 2.5 ps step: it moved about
+       1000 ppm from the default to 1e-5.
+     - None in the loop bench, whose reference follows its own probe at each setting.
+       Whether the ring runs of the block benches carry the same error was not
+       checked.
+   * - Under Gear-2 the pin currents read 27.3 nA onto vctrl and 337 nA onto vfix over
+       the first 100 ns, while the filter's state at 100 ns stayed within 8 µV of the
+       trapezoidal run. In a 50 ns Gear-2 slice the same sum read 340 nA onto vfix,
+       but vfix fell 11.6 µV in 44.6 ns, a net −26 nA on 100 pF against the held
+       driver's pull of about 35 nA, so the ring put about 10 nA onto it.
+     - The bench takes each mean as the trapezoidal integral of the ammeter's samples,
+       which is the charge delivered only under the trapezoidal rule. Gear-2 relates
+       charge and current by its own formula, so the same sum is no charge.
+     - The bench gives no pin currents under Gear-2 and prints the held vfix's change
+       over the window in every run, which reads the residue's effect whatever the
+       method.
+
+The settling run on the fitted oscillator carries the ring's current onto vctrl as a
+fixed source taken from a ring-only transient at the same 2.5 ps step (1.86 nA at tt), so
+it reads 1.81 nA onto vctrl and inherits the same residue. In the transistor run started
+in lock at tt the pins read 1.53 and 22.2 nA over its ten cycles, and the held vfix fell
+5.3 µV, close to the 4.2 µV that the 13 nA between the presets' ring current
+(35.2 nA, from the ring-only transient) and the loop's own gives on 100 pF in that time.
