@@ -98,9 +98,11 @@ corners: all
 
 # Every timing figure the model takes from a transient, rerun once at tt at
 # half the step, with Gear-2 and at reltol 1e-4, and the ring's pin currents
-# against transients; outside CI, two runs at a time, into build/convergence
+# against transients, then the loop bench's first 0.1 us at tt at the bench's
+# step, half of it and Gear-2; outside CI, into build/convergence
 convergence: all
 	$(PYTHON) benches/convergence.py --jobs 2 --out build/convergence
+	$(PYTHON) benches/loop_convergence.py --out build/convergence/loop
 
 # The logic through the kit's stock OpenROAD flow into build/flow, then its
 # slack at both corners, routing violations, power, area and cells
