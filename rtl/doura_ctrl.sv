@@ -1140,6 +1140,11 @@ module doura_ctrl (
     logic [3:0]  live_icp;
     logic [1:0]  live_hold;
 
+    // Settling and after: vctrl released, the slow path too unless kept
+    logic loop_closed;
+    assign loop_closed = state == SEQ_SETTLE || state == SEQ_CENTRE || state == SEQ_CALIBRATE ||
+                         state == SEQ_LOCKED || state == SEQ_CAL_FAIL;
+
     // Search step: trial band and its decision
     logic [2:0] bit_index;
     logic       trial_fast;
@@ -1236,7 +1241,9 @@ module doura_ctrl (
                 load_pulse       <= 1'b1;
                 lock_restart     <= 1'b1;
 
-            // Begin a search, or give up after two
+            // Begin a search, or give up after two. A restart from a closed
+            // loop re-holds vfix wherever the released slow path left it, so
+            // it runs the bias phase before the first count.
             end else if (search_request) begin
                 search_request <= 1'b0;
                 centred_ref    <= 1'b0;
@@ -1247,6 +1254,8 @@ module doura_ctrl (
                 if (searches == 2'd2) begin
                     state            <= SEQ_SEARCH_FAIL;
                     search_fail_flag <= 1'b1;
+                end else if (loop_closed) begin
+                    state <= SEQ_BIAS;
                 end else begin
                     state         <= SEQ_SEARCH;
                     searches      <= searches + 2'd1;
@@ -1470,9 +1479,7 @@ module doura_ctrl (
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) dcc_start <= 1'b0;
-        else            dcc_start <= !dcc_off && (state == SEQ_SETTLE || state == SEQ_CENTRE ||
-                                                  state == SEQ_CALIBRATE || state == SEQ_LOCKED ||
-                                                  state == SEQ_CAL_FAIL);
+        else            dcc_start <= !dcc_off && loop_closed;
 
     doura_dcc dcc (
         .ref_clk (ref_clk),

@@ -593,7 +593,7 @@ async def lol_latched_until_read(dut):
 
     # two swallowed edges in one window
     loop.drop = 2
-    await wait_state(dut, SEARCH, 100)
+    await wait_state(dut, BIAS, 100)
     assert dut.lol.value == 1 and dut.locked.value == 0
     assert dut.hold.value.to_unsigned() == 2 and dut.slow_hold.value == 1
     assert await read(dut, COUNT) == 30
@@ -618,7 +618,7 @@ async def extra_edges_and_stopped_clock_lose_lock(dut):
     await ClockCycles(dut.ref_clk, 40)
 
     loop.extra = 2
-    await wait_state(dut, SEARCH, 100)
+    await wait_state(dut, BIAS, 100)
     assert dut.lol.value == 1 and await read(dut, COUNT) == 34
 
     await write(dut, MODE, ENTRY)
@@ -628,7 +628,7 @@ async def extra_edges_and_stopped_clock_lose_lock(dut):
     assert (await read(dut, STATUS)) & LOL_BIT
     assert dut.lol.value == 0
     loop.running = False
-    await wait_state(dut, SEARCH, 100)
+    await wait_state(dut, BIAS, 100)
     assert dut.lol.value == 1 and dut.locked.value == 0
 
 
@@ -810,14 +810,14 @@ def rail_twice_test(rail):
         loop, rule, watch = await rail_lock(dut)
 
         # first firing: lol latched and a new search, flags clear
-        await park_on_rail(dut, rule, watch, rail, SEARCH)
+        await park_on_rail(dut, rule, watch, rail, BIAS)
         assert (int(dut.lol.value), int(dut.locked.value), int(dut.cal_fail.value),
                 int(dut.search_fail.value)) == (1, 0, 0, 0)
         assert dut.hold.value.to_unsigned() == 2 and dut.slow_hold.value == 1
         assert len(watch.fired) == 1
 
-        # lol one cycle after the window's end, locked low and SEARCH one later
-        assert watch.after[0][:3] == [(LOCKED, 0, 1), (LOCKED, 1, 1), (SEARCH, 1, 0)], watch.after[0]
+        # lol one cycle after the window's end, locked low and BIAS one later
+        assert watch.after[0][:3] == [(LOCKED, 0, 1), (LOCKED, 1, 1), (BIAS, 1, 0)], watch.after[0]
 
         # a STATUS read clears lol and does not rearm the rule
         assert (await read(dut, STATUS)) & LOL_BIT
@@ -839,7 +839,7 @@ trim_rail_63_restarts_then_gives_up = rail_twice_test(63)
 @cocotb.test()
 async def trim_rail_rearmed_by_a_write(dut):
     loop, rule, watch = await rail_lock(dut)
-    await park_on_rail(dut, rule, watch, 0, SEARCH)
+    await park_on_rail(dut, rule, watch, 0, BIAS)
     await relock(dut, rule)
 
     # any write between firings rearms, here HOLD, which acts only while waiting
@@ -847,7 +847,7 @@ async def trim_rail_rearmed_by_a_write(dut):
     await write(dut, HOLD, 2)
     await ClockCycles(dut.ref_clk, 1)
     assert dut.trim_fired.value == 0
-    await park_on_rail(dut, rule, watch, 63, SEARCH)
+    await park_on_rail(dut, rule, watch, 63, BIAS)
     assert dut.cal_fail.value == 0 and dut.search_fail.value == 0 and dut.lol.value == 1
 
     # no write since: the next firing gives up
@@ -879,7 +879,7 @@ async def trim_touching_rail_stays_locked(dut):
     await stays_locked(63, RAIL_WINDOW - 12, 1)
 
     # held for good from there, it fires
-    await park_on_rail(dut, rule, watch, 63, SEARCH)
+    await park_on_rail(dut, rule, watch, 63, BIAS)
     assert dut.lol.value == 1 and dut.cal_fail.value == 0
     loop.running = False
     watch.running = False
@@ -985,6 +985,7 @@ async def pump_code_rule(dut):
 @cocotb.test()
 async def flat_tuning_fails_search(dut):
     loop = await start(dut)
+    watch = start_hold_watch(dut)
     loop.difference = 0
     await cold_start(dut)
     await wait_state(dut, SEARCH, 100)
@@ -997,7 +998,12 @@ async def flat_tuning_fails_search(dut):
     status = await read(dut, STATUS)
     assert status & SEARCH_FAIL_BIT and (status >> 9) & 0xF == SEARCH_FAIL
     assert await read(dut, KVCO) == 0
+
+    # the slow path stays held from START on, so the restarts skip the bias phase
+    assert watch.states() == [WAIT, BIAS, SEARCH, KVCO_COUNT, SEARCH, KVCO_COUNT, SEARCH_FAIL], \
+        watch.states()
     loop.running = False
+    watch.running = False
 
 
 @cocotb.test()
@@ -1034,6 +1040,172 @@ async def window_steps_band_then_restarts_search(dut):
     await wait_state(dut, SEARCH_FAIL, 3000)
     assert dut.search_fail.value == 1
     loop.running = False
+
+
+# ----------------------------------------------------------------------------
+# Bias phase before every search
+# ----------------------------------------------------------------------------
+
+BIAS_LENGTH = 65    # cycles in BIAS, hand-off to SEARCH included
+FIRST_COUNT = 74    # cycles from entering BIAS to the first search count
+
+
+class HoldWatch:
+    """State, hold, slow_hold and the search count at every ref_clk cycle."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.rows = []
+        self.running = True
+
+    async def run(self):
+        dut = self.dut
+        while self.running:
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            counting = dut.measure_busy.value == 1 and dut.measure_counting.value == 1
+            self.rows.append((state(dut), dut.hold.value.to_unsigned(), int(dut.slow_hold.value),
+                              int(counting)))
+
+    def states(self, after=0):
+        seen = []
+        for row in self.rows[after:]:
+            if not seen or seen[-1] != row[0]:
+                seen.append(row[0])
+        return seen
+
+    def bias_phases(self, after=0):
+        """(entry, length, cycles to the first search count, held) of every BIAS visit."""
+        phases = []
+        rows = self.rows
+        index = after
+        while index < len(rows):
+            if rows[index][0] != BIAS or (index > 0 and rows[index - 1][0] == BIAS):
+                index += 1
+                continue
+            end = index
+            while end < len(rows) and rows[end][0] == BIAS:
+                end += 1
+            held = all(row[1] == 2 and row[2] == 1 for row in rows[index:end])
+            first = next((j - index for j in range(end, len(rows))
+                          if rows[j][0] == SEARCH and rows[j][3] == 1), None)
+            phases.append((index, end - index, first, held))
+            index = end
+        return phases
+
+
+def start_hold_watch(dut):
+    watch = HoldWatch(dut)
+    cocotb.start_soon(watch.run())
+    return watch
+
+
+def check_restart_bias(watch, after, before):
+    """One bias phase after row after, entered from state before with the slow path released."""
+    phases = watch.bias_phases(after)
+    assert len(phases) == 1, phases
+    entry, length, first, held = phases[0]
+    previous = watch.rows[entry - 1]
+    assert previous[0] == before and previous[2] == 0, previous
+    assert held, watch.rows[entry:entry + length]
+    assert length == BIAS_LENGTH, length
+    assert first == FIRST_COUNT, first
+    assert watch.states(entry)[:2] == [BIAS, SEARCH], watch.states(entry)
+
+
+@cocotb.test()
+async def bias_after_loss_of_lock(dut):
+    loop = await start(dut)
+    watch = start_hold_watch(dut)
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, WINDOW, 32)
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, LOCKED, 300)
+    await ClockCycles(dut.ref_clk, 40)
+    assert dut.locked.value == 1 and dut.slow_hold.value == 0
+
+    mark = len(watch.rows)
+    loop.drop = 2
+    await wait_state(dut, SEARCH, 200)
+    await ClockCycles(dut.ref_clk, 2 * FIRST_COUNT)
+    assert dut.lol.value == 1
+    check_restart_bias(watch, mark, LOCKED)
+    loop.running = False
+    watch.running = False
+
+
+@cocotb.test()
+async def bias_after_trim_rail_restart(dut):
+    loop, rule, watch = await rail_lock(dut)
+    holds = start_hold_watch(dut)
+    await ClockCycles(dut.ref_clk, 2)
+    assert dut.slow_hold.value == 0
+
+    await park_on_rail(dut, rule, watch, 63, BIAS)
+    rule.hold(None)
+    await wait_state(dut, SEARCH, 100)
+    await ClockCycles(dut.ref_clk, 2 * FIRST_COUNT)
+    assert dut.lol.value == 1 and len(watch.fired) == 1
+    check_restart_bias(holds, 0, LOCKED)
+    loop.running = False
+    watch.running = False
+    holds.running = False
+
+
+@cocotb.test()
+async def bias_after_settling_restart(dut):
+    loop = await start(dut)
+    watch = start_hold_watch(dut)
+
+    # vctrl always above its window once released: two band steps, then a new search
+    loop.vwin_rule = lambda band, hold: (False, hold == 0)
+    assert await commit(dut, 25, 3, 5) == 0
+    await write(dut, BAND, 20)
+    await write(dut, MODE, ENTRY)
+    await wait_state(dut, SEARCH, 800)
+    await ClockCycles(dut.ref_clk, 2 * FIRST_COUNT)
+    check_restart_bias(watch, 0, SETTLE)
+
+    # the second search fails the same way; the third request gives up at once,
+    # with no bias phase, since SEARCH_FAIL holds vctrl and the slow path itself
+    await wait_state(dut, SEARCH_FAIL, 8000)
+    await ClockCycles(dut.ref_clk, 2)
+    assert watch.states()[-2:] == [SETTLE, SEARCH_FAIL], watch.states()
+    assert len(watch.bias_phases()) == 2
+    assert all(length == BIAS_LENGTH and first == FIRST_COUNT and held
+               for _, length, first, held in watch.bias_phases())
+    assert dut.search_fail.value == 1
+    loop.running = False
+    watch.running = False
+
+
+@cocotb.test()
+async def start_runs_one_bias_phase(dut):
+    loop = await start(dut)
+    watch = start_hold_watch(dut)
+    await cold_start(dut)
+    await wait_state(dut, LOCKED, 6000)
+
+    # from waiting: exactly one bias phase, and the slow path was already held
+    phases = watch.bias_phases()
+    assert [(length, first, held) for _, length, first, held in phases] == \
+        [(BIAS_LENGTH, FIRST_COUNT, True)], phases
+    entry = phases[0][0]
+    assert watch.rows[entry - 1][0] == WAIT and watch.rows[entry - 1][2] == 1
+    assert watch.states(entry - 1)[:4] == [WAIT, BIAS, SEARCH, KVCO_COUNT]
+
+    # from lock: the command's own bias phase, not a second one after it
+    await ClockCycles(dut.ref_clk, 100)
+    assert dut.slow_hold.value == 0
+    mark = len(watch.rows)
+    await write(dut, MODE, START)
+    await wait_state(dut, KVCO_COUNT, 1200)
+    phases = watch.bias_phases(mark)
+    assert [(length, first, held) for _, length, first, held in phases] == \
+        [(BIAS_LENGTH, FIRST_COUNT, True)], phases
+    assert watch.states(mark)[:4] == [LOCKED, BIAS, SEARCH, KVCO_COUNT], watch.states(mark)
+    loop.running = False
+    watch.running = False
 
 
 # ----------------------------------------------------------------------------

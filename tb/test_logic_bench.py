@@ -69,6 +69,7 @@ BOUNDARY_OFFSET = 60e-3     # vctrl from vmid at the band boundary, either band
 BOUNDARY_LIMIT  = 20000     # cycles for three acquisitions
 RAIL_ALLOWED    = 2 * WINDOW_RESET + 16     # cycles centred on a rail before a firing
 LMS_STOP        = 8         # cycles for the LMS to stop through its synchroniser
+BIAS_LENGTH     = 65        # cycles in BIAS before a restart's search, hand-off included
 
 REF_PERIOD_PS   = 3200
 DIV_PERIOD_PS   = 81920     # 25.6 reference periods, only for the handshakes
@@ -250,6 +251,16 @@ def judge_phase(record, error, trim, early):
                  "<= %.1f ps about the mean over the last %d cycles" % (PHASE_BAND * 1e12, len(error)))
     record.check("sampler centred", EARLY_SHARE[0] <= share <= EARLY_SHARE[1], "%.2f" % share,
                  "early share %.2f to %.2f over the last %d cycles" % (*EARLY_SHARE, len(early)))
+
+
+def judge_restart_bias(record, monitor, after):
+    """The first restart after cycle after runs one bias phase before its search."""
+    entry = monitor.first(BIAS, after)
+    search = monitor.first(SEARCH, after)
+    length = None if entry is None or search is None else search - entry
+    record.figure("bias_cycles", length)
+    record.check("bias phase", length == BIAS_LENGTH, length,
+                 "BIAS for %d cycles before the search" % BIAS_LENGTH)
 
 
 def cold_start_test(corner, ratio_name):
@@ -605,6 +616,7 @@ async def lol_recovery(dut, record):
     record.check("relocked", relock is not None, monitor.states(), "LOCKED within %d cycles" % LOCK_LIMIT)
     if relock is not None:
         record.figure("relock_us", (relock - lol_cycle) * REF_PERIOD * 1e6)
+    judge_restart_bias(record, monitor, lol_cycle)
     await ClockCycles(dut.ref_clk, LOL_HELD)
     record.check("lol latched", dut.lol.value == 1 and dut.locked.value == 1,
                  (int(dut.lol.value), int(dut.locked.value)), "lol and locked both 1")
@@ -702,15 +714,16 @@ def trim_reach(params):
 async def walk_lock_point(dut, plant, monitor, direction, repeat):
     """Walk the lock point at WALK_RATE from each LOCKED entry, up to WALK_END.
 
-    A restart brings it back, as a restart re-holds vfix at ss. With repeat
-    False the lock point walks off once and stays home after the restart.
+    A restart brings it back at its bias phase, as a restart re-holds vfix at
+    ss. With repeat False the lock point walks off once and stays home after
+    the restart.
     """
     step = direction * WALK_RATE * REF_PERIOD
     walked = False
     while monitor.running:
         await RisingEdge(dut.ref_clk)
         now = monitor.state()
-        if now == SEARCH and plant.lock_shift:
+        if now == BIAS and plant.lock_shift:
             plant.shift_lock_point(0.0)
             walked = True
         elif now == LOCKED and (repeat or not walked) and abs(plant.lock_shift) < WALK_END:
@@ -769,15 +782,16 @@ async def trim_walk_relock(dut, record):
     first_lock = monitor.cycle
     cocotb.start_soon(walk_lock_point(dut, plant, monitor, -1, repeat=False))
 
-    # first firing: lol and a new search
+    # first firing: lol, the bias phase and a new search
     await monitor.until(lambda watch: watch.first(SEARCH, first_lock) is not None, WALK_LIMIT)
-    restart = monitor.first(SEARCH, first_lock)
+    restart = monitor.first(BIAS, first_lock)
     record.check("restarted", restart is not None and len(monitor.fired) == 1,
-                 (restart, monitor.fired), "one firing, then SEARCH")
+                 (restart, monitor.fired), "one firing, then BIAS and SEARCH")
     if restart is None:
         harness.stop()
         return
     record.figure("fired_after_lock_us", (monitor.fired[0] - first_lock) * REF_PERIOD * 1e6)
+    judge_restart_bias(record, monitor, first_lock)
     record.check("lol at the restart", dut.lol.value == 1 and dut.cal_fail.value == 0,
                  (int(dut.lol.value), int(dut.cal_fail.value)), "lol 1, cal_fail 0")
 

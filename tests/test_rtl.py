@@ -14,7 +14,7 @@ BUILD = ROOT / "build" / "rtl"
 SOURCES = [ROOT / "rtl" / "doura_ctrl.sv", ROOT / "rtl" / "doura_dcc.sv"]
 
 # test module, its build folder and the number of tests it holds
-UNIT_TESTS   = ("test_doura_ctrl", "cocotb", 26)
+UNIT_TESTS   = ("test_doura_ctrl", "cocotb", 30)
 MODEL_LOOP   = ("test_closed_loop", "closed_loop", 3)
 CONTROL_LOOP = ("test_ctrl_loop", "ctrl_loop", 2)
 DCC_UNIT     = ("test_doura_dcc", "dcc", 9)
