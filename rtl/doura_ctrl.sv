@@ -142,14 +142,13 @@ module doura_ctrl (
             if (value[i]) trailing_zeros = 4'(i);
     endfunction
 
-    // round(g * f) with g in 7.8 fixed point and f = a / m in 0.16,
-    // saturated to 7 bits. The product never exceeds 128 codes.
-    function automatic logic [6:0] dtc_code(input logic [14:0] g_word,
-                                            input logic [15:0] fraction);
-        logic [31:0] product;
-
-        product  = 32'(g_word) * 32'(fraction) + 32'h0080_0000;
-        dtc_code = product[31] ? 7'd127 : product[30:24];
+    // g * f with g in 7.8 fixed point and f = a / m in 0.16, plus a carried
+    // fraction in the 8 bits below the code's LSB. The code is bits 30:24,
+    // and the sum never reaches 129 codes.
+    function automatic logic [31:0] dtc_product(input logic [14:0] g_word,
+                                                input logic [15:0] fraction,
+                                                input logic [7:0]  carried);
+        dtc_product = 32'(g_word) * 32'(fraction) + {8'd0, carried, 16'd0};
     endfunction
 
     function automatic logic [15:0] gray_to_binary(input logic [15:0] gray);
@@ -568,6 +567,18 @@ module doura_ctrl (
     assign dither_sum     = {1'b0, dither} + {1'b0, div_g[7:0]};
     assign pattern_code   = (div_g[14:8] == 7'd127) ? 7'd127 : div_g[14:8] + 7'(dither_sum[8]);
 
+    // Code rounding. While the LMS calibrates, the remainder of each code is
+    // carried to the next, so the mean code is G a / M. A short residue cycle
+    // otherwise leaves a band of G about two codes wide at M = 2 in which every
+    // code is the same, and the LMS cannot see where G lies in it. Once G has
+    // settled the codes are rounded again, which keeps the lock point's
+    // pattern within half a code.
+    logic        code_dither;
+    logic [7:0]  code_rest;
+    logic [31:0] code_product;
+
+    assign code_product = dtc_product(div_g, phase, code_dither ? code_rest : 8'h80);
+
     // Word of the next step, with the regressor of its code
     logic [4:0] next_count;
     logic [6:0] next_code;
@@ -582,7 +593,7 @@ module doura_ctrl (
             next_eligible = 1'b1;
         end else begin
             next_count    = modulus_n;
-            next_code     = dtc_code(div_g, phase);
+            next_code     = code_product[31] ? 7'd127 : code_product[30:24];
             next_up       = {residue, 1'b0} > 11'(div_m) - 11'd1;
             next_eligible = !div_near && ({residue, 1'b0} != 11'(div_m) - 11'd1);
         end
@@ -616,6 +627,7 @@ module doura_ctrl (
             early_sample   <= 1'b0;
             pair_up        <= 1'b0;
             pair_eligible  <= 1'b0;
+            code_rest      <= 8'h80;
         end else begin
             request_sync  <= {request_sync[0], transfer_request};
             early_sample  <= early;
@@ -640,6 +652,7 @@ module doura_ctrl (
                 pattern_low    <= 1'b0;
                 dither         <= '0;
                 code_eligible  <= 1'b0;
+                code_rest      <= 8'h80;
             end else begin
                 code          <= next_code;
                 p             <= 4'(next_count / 5'd3);
@@ -654,6 +667,7 @@ module doura_ctrl (
                         dither <= dither_sum[7:0];
                 end else begin
                     pattern_active <= 1'b0;
+                    code_rest      <= code_dither ? code_product[23:16] : 8'h80;
                     residue        <= carry ? 10'(residue_sum - 11'(div_m)) : residue_sum[9:0];
                     phase          <= phase + div_fraction + 16'(phase_carry);
                     phase_rest     <= phase_carry ? 10'(phase_rest_sum - 11'(div_m))
@@ -684,6 +698,7 @@ module doura_ctrl (
     logic [14:0]       g_next;
     logic              g_increase;
 
+    assign code_dither    = lms_run && !lms_settled;
     assign g_step         = (update_count < 9'(MEDIUM_UPDATES)) ? STEP_COARSE :
                             (update_count < 9'(FINE_UPDATES))   ? STEP_MEDIUM : STEP_FINE;
     assign g_increase     = early_sample == pair_up;
@@ -755,6 +770,22 @@ module doura_ctrl (
     assign step_up      = !early_sample;
     assign trim_on_rail = bbtrim == 6'd0 || bbtrim == 6'd63;
 
+    // Centring skips one edge in eight on average, picked by a 13-bit LFSR
+    // (period 8191, a prime, so no residue cycle shares it). Stepping on
+    // every edge gives a fixed limit cycle (three steps up, three down) that
+    // a residue cycle of 2, 3 or 6 edges reads as a gain error, so the LMS
+    // drifts across the band of G that rounding hides.
+    logic [12:0] step_sequence;
+    logic        step_taken;
+
+    assign step_taken = step_sequence[2:0] != 3'd0;
+
+    always_ff @(negedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) step_sequence <= 13'd1;
+        else            step_sequence <= {step_sequence[11:0],
+                                          step_sequence[12] ^ step_sequence[3] ^
+                                          step_sequence[2] ^ step_sequence[0]};
+
     always_comb
         for (int i = 0; i < 3; i++)
             aged[i] = (reversal_age[i] == 7'd127) ? 7'd127 : reversal_age[i] + 7'd1;
@@ -785,14 +816,16 @@ module doura_ctrl (
             trim_at_rail <= trim_on_rail;
             trim_railed  <= trim_on_rail && trim_at_rail;
 
-            if (step_up && bbtrim != 6'd63)
-                bbtrim <= bbtrim + 6'd1;
-            else if (!step_up && bbtrim != 6'd0)
-                bbtrim <= bbtrim - 6'd1;
-            last_up        <= step_up;
-            have_direction <= 1'b1;
+            if (step_taken) begin
+                if (step_up && bbtrim != 6'd63)
+                    bbtrim <= bbtrim + 6'd1;
+                else if (!step_up && bbtrim != 6'd0)
+                    bbtrim <= bbtrim - 6'd1;
+                last_up        <= step_up;
+                have_direction <= 1'b1;
+            end
 
-            if (have_direction && step_up != last_up) begin
+            if (step_taken && have_direction && step_up != last_up) begin
                 if (aged[2] < 7'(REVERSAL_SPAN))
                     centred <= 1'b1;
                 reversal_age[2] <= aged[1];

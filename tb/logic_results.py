@@ -14,7 +14,7 @@ RATIO_NAMES = ("20.0", "23.5", "25.001", "20.001", "25.6")
 CASES = (
     ("reset_no_unknown",)
     + tuple(f"cold_{corner}_{ratio}" for corner in CORNERS for ratio in RATIO_NAMES)
-    + ("pattern_ss_25.001_far", "sampler_offset_high", "sampler_offset_low", "cal_fail_dtc_short",
+    + ("cold_tt_23.5_target_123", "pattern_ss_25.001_far", "sampler_offset_high", "sampler_offset_low", "cal_fail_dtc_short",
        "cal_fail_sampler_stuck", "band_reach_search_fail", "refused_writes", "lol_recovery",
        "reset_mid_calibration", "trim_walk_relock", "trim_walk_gives_up", "trim_rail_ss_boundary")
     + ("dcc_duty_low", "dcc_duty_zero", "dcc_duty_high", "dcc_offset_high", "dcc_offset_low",

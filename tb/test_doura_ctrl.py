@@ -640,12 +640,23 @@ RAIL_WINDOW = 32
 RAIL_LATENCY = 8    # cycles of synchronisers and hand-off allowed past 2 W
 
 
+def step_follows(dut):
+    """Whether centring steps on the decision that early gives now.
+
+    That decision moves the trim at the second falling edge from here, which
+    steps when the low three bits of the LFSR's next word are not all 0.
+    """
+    word = dut.step_sequence.value.to_unsigned()
+    feedback = (word >> 12 ^ word >> 3 ^ word >> 2 ^ word) & 1
+    return ((word << 1 | feedback) & 0x7) != 0
+
+
 class RailRule:
     """early for the stand-in that parks the trim on a rail.
 
     With rail None the decisions alternate. Otherwise early walks the trim to
-    the rail and holds it there; after sit edges on the rail it steps away
-    for away edges and comes back. sit None holds it for good.
+    the rail and holds it there; after sit edges on the rail it takes away
+    steps away and comes back. sit None holds it for good.
     """
 
     def __init__(self, dut):
@@ -664,15 +675,16 @@ class RailRule:
         if self.rail is None:
             return edge % 2
         toward = int(self.rail == 0)
-        if self.leaving:
-            self.leaving -= 1
-            return 1 - toward
-        if self.dut.bbtrim.value.to_unsigned() == self.rail:
+        if not self.leaving and self.dut.bbtrim.value.to_unsigned() == self.rail:
             self.resting += 1
             if self.sit is not None and self.resting >= self.sit:
                 self.resting = 0
-                self.leaving = self.away - 1
-                return 1 - toward
+                self.leaving = self.away
+
+        # centring skips some edges, so a skipped step away is asked again
+        if self.leaving:
+            self.leaving -= step_follows(self.dut)
+            return 1 - toward
         return toward
 
 

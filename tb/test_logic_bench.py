@@ -17,7 +17,7 @@ from logic_results import ResultFile, CaseRecord
 from logic_support import (BAND, BIAS, BBTRIM, CAL_FAIL, CAL_FAIL_BIT, CALIBRATE, CENTRE, COLD_ORDER,
                            COUNT, ENTRY, G, G_ONE, G_RESET, ICP, KVCO, LOCKED, LOCKED_BIT,
                            LOL_BIT, MODE, PATTERN_BIT, SEARCH, SEARCH_FAIL, SEARCH_FAIL_BIT,
-                           SETTLE, START, STATUS, WAIT, WINDOW, WINDOW_RESET, bit, read,
+                           SETTLE, START, STATUS, TARGET, WAIT, WINDOW, WINDOW_RESET, bit, read,
                            status_state, write)
 
 # ----------------------------------------------------------------------------
@@ -42,6 +42,7 @@ EARLY_SHARE     = (0.25, 0.75)  # share of early decisions over the judged cycle
 G_TOLERANCE     = 0.02      # |G - T_vco / t_lsb| / (T_vco / t_lsb)
 LOCK_LIMIT_US   = 12        # the specification's cold-start limit
 FAR_START       = 37        # codes from the target G to G0 in the far pattern case
+PLATEAU_TOP     = 123       # highest gain target with the bandwidth extremes of the reset value
 
 SAMPLER_OFFSET  = 3e-12     # sampler threshold moved at every trim code
 DTC_SHORT       = 0.5       # DTC step factor, leaving less than one VCO period of range
@@ -135,7 +136,7 @@ async def cold_start(dut, record, params, written, g0=G_RESET):
     return await start_and_lock(dut, record, plant, harness, written, g0)
 
 
-async def start_and_lock(dut, record, plant, harness, written, g0):
+async def start_and_lock(dut, record, plant, harness, written, g0, target=None):
     refused = await bench.commit(dut, *written)
     record.check("ratio accepted", refused == 0, refused, "== 0")
     n_int, k, m = bench.reduced(*written)
@@ -146,11 +147,15 @@ async def start_and_lock(dut, record, plant, harness, written, g0):
 
     monitor = bench.start_monitor(dut)
     await write(dut, MODE, START)
+    if target is not None:
+        # after START, so that the counts keep their phase to the plant
+        await write(dut, TARGET, target)
+        record.figure("target", target)
     await monitor.until(lambda watch: watch.state() in (LOCKED, SEARCH_FAIL, CAL_FAIL), LOCK_LIMIT)
     return plant, harness, monitor
 
 
-async def judge_lock(dut, record, params, plant, harness, monitor, written):
+async def judge_lock(dut, record, params, plant, harness, monitor, written, target=bench.GAIN_TARGET):
     """Checks of a cold start that has reached LOCKED."""
     n_int, k, m = bench.reduced(*written)
     ratio = bench.ratio_value(n_int, k, m)
@@ -202,7 +207,7 @@ async def judge_lock(dut, record, params, plant, harness, monitor, written):
     kvco_band = monitor.kvco_band if monitor.kvco_band is not None else band
     possible = bench.count_differences(params, kvco_band, ratio)
     record.check("D", difference in possible, difference, "in %s" % possible)
-    rule = bench.pump_rule(difference) if difference > 0 else None
+    rule = bench.pump_rule(difference, target) if difference > 0 else None
     record.check("pump code", icp == rule, icp, "rule gives %s" % rule)
 
     # counts and phase over the last cycles
@@ -339,6 +344,27 @@ async def reset_no_unknown(dut, record):
 for _corner in ("tt", "ss", "ff"):
     for _ratio in RATIOS:
         globals()["cold_%s_%s" % (_corner, _ratio.replace(".", "_"))] = cold_start_test(_corner, _ratio)
+
+
+# ----------------------------------------------------------------------------
+# Gain target at the top of the bandwidth plateau
+# ----------------------------------------------------------------------------
+
+@case("cold_tt_23.5_target_123")
+async def cold_tt_target_top(dut, record):
+    params, own = bench.load_corner("tt")
+    corner_check(record, "tt", own)
+    written = RATIOS["23.5"]
+    plant = bench.new_plant(params)
+    harness = await bench.power_up(dut, plant)
+    plant, harness, monitor = await start_and_lock(dut, record, plant, harness, written, G_RESET, PLATEAU_TOP)
+    await judge_lock(dut, record, params, plant, harness, monitor, written, PLATEAU_TOP)
+    monitor.running = False
+
+    # At M = 2 the code is 0 or G / 2, and code 4 is the setting that once left
+    # G 2.3 % low; the reset target takes code 3 here.
+    icp = record.figures.get("icp")
+    record.check("premise", icp == 4, icp, "pump code 4 at the target %d" % PLATEAU_TOP)
 
 
 # ----------------------------------------------------------------------------
