@@ -770,15 +770,16 @@ module doura_ctrl (
     assign step_up      = !early_sample;
     assign trim_on_rail = bbtrim == 6'd0 || bbtrim == 6'd63;
 
-    // Centring skips one edge in eight on average, picked by a 13-bit LFSR
-    // (period 8191, a prime, so no residue cycle shares it). Stepping on
-    // every edge gives a fixed limit cycle (three steps up, three down) that
-    // a residue cycle of 2, 3 or 6 edges reads as a gain error, so the LMS
-    // drifts across the band of G that rounding hides.
+    // Centring skips edges picked by a 13-bit LFSR (period 8191, a prime, so
+    // no residue cycle shares it): one in eight on average, and one in two
+    // once G has settled. Stepping on every edge gives a fixed limit cycle
+    // (three steps up, three down) that a residue cycle of 2, 3 or 6 edges
+    // reads as a gain error, so the LMS drifts across the band of G that
+    // rounding hides. The tracking LMS in lock needs the stronger skip.
     logic [12:0] step_sequence;
     logic        step_taken;
 
-    assign step_taken = step_sequence[2:0] != 3'd0;
+    assign step_taken = lms_settled ? step_sequence[0] : step_sequence[2:0] != 3'd0;
 
     always_ff @(negedge div_clk or negedge div_rst_n)
         if (!div_rst_n) step_sequence <= 13'd1;

@@ -644,11 +644,15 @@ def step_follows(dut):
     """Whether centring steps on the decision that early gives now.
 
     That decision moves the trim at the second falling edge from here, which
-    steps when the low three bits of the LFSR's next word are not all 0.
+    steps when the LFSR's next word has bit 0 set once G has settled, and
+    otherwise when its low three bits are not all 0.
     """
     word = dut.step_sequence.value.to_unsigned()
     feedback = (word >> 12 ^ word >> 3 ^ word >> 2 ^ word) & 1
-    return ((word << 1 | feedback) & 0x7) != 0
+    following = word << 1 | feedback
+    if dut.lms_settled.value == 1:
+        return following & 1 == 1
+    return following & 0x7 != 0
 
 
 class RailRule:
