@@ -856,3 +856,87 @@ At targets of 120 to 123 one logic bench case (cold start at tt and 23.5) counts
 D = 16 and takes code 4 where 119 takes code 3, and the LMS then ends 2.34 % below its
 target G after the shortest calibration, 512 updates (signoff sim of the logic bench at
 120, hand runs at 123 and 116, which passed at 116). This is not mended.
+
+
+20. Restarts without a bias phase, and the LMS at M = 2
+-------------------------------------------------------
+
+A restart from a closed loop (a loss of lock, a first trim-at-rail firing or a failed
+settling) went straight to SEARCH and held the slow path again there. vfix, the ring
+foot's gate on 100 pF, then started from wherever the released slow path had left it,
+up to about 30 mV from its preset, while the preset driver needs up to about 200 ns to
+bring it back. The first count of the search began 9 cycles after the re-hold, so it
+averaged 80 to 120 MHz of error, about one band step. Such restarts now pass through
+BIAS (65 cycles, vctrl at vmid and slow_hold high), and the first count begins 74
+cycles after the re-hold. A relock after a loss of lock at 25.6 on the tt corner file
+takes 10.6 µs from lol to LOCKED in the logic bench, against 10.4 µs before. A restart
+for D of zero or less, which comes from KVCO with the slow path still held, still goes
+to SEARCH at once.
+
+At gain targets of 120 to 123 the logic bench's cold start at tt and 23.5 takes pump
+code 4 and ended with G 2.34 % below its target. A hand trace of every div_clk edge
+showed that this is not a calibration that ends too soon. At M = 2 the code is 0 or
+round(G / 2), which is 40 for every G from 79 to 81, a band 2.5 % wide, so the
+decisions carry nothing about where G lies in it. The centring trim, stepping on every
+edge, sat in a limit cycle of six edges (three up, three down, since a decision reaches
+the trim two edges later), and that cycle correlates with the regressor, which
+alternates every edge, by two updates in six. At code 4 this drift took G down through
+the band during the 2^-4 gear to 79.0, where the code first changes, and G stayed
+there for 3500 more updates in LOCKED. At code 3 the same drift ran the other way and
+G ended near 81.0 (+0.1 %), so 119 passed by where the drift happened to point. No gear
+or settling rule can mend this, because the band hides G from the LMS. The attempts
+are listed in the table (hand runs of the logic bench and hand traces at 120, 123 and
+116 on scratch copies).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Why it was not kept
+   * - The code's rounding remainder carried to the next edge at all times, so the
+       mean code is G a / M.
+     - G 0.14 % off at 23.5 with code 4, and every case passed at 116, 120 and 123.
+     - Each code can now be a whole LSB off, and the phase spread at the lock point
+       rose from 0.86 to 1.84 ps at ss and 25.6 (1.95 ps at 123), against the 2 ps band.
+   * - The remainder carried only while G is unsettled, with plain rounding in lock.
+     - Calibration ended at 81.0 (+0.15 %).
+     - The tracking LMS, on rounded codes again, drifted to 79.0 (−2.3 %) about 2900
+       edges after LOCKED.
+   * - As above, with centring stepping on half the edges at all times, picked by an
+       LFSR.
+     - Calibration ended 0.12 % low at 120, and G stayed between −0.33 and +0.19 %
+       over 7450 edges in lock.
+     - Centring and the pattern calibration became slower. cold_ss_25.001 and
+       pattern_ss_25.001_far took 12.1 and 12.3 µs against the 12 µs row, and the
+       early share at the lock point fell to 0.33.
+   * - As above, with centring skipping one edge in eight at all times.
+     - Calibration ended 0.08 % low at 120 and every logic bench case passed at 116,
+       119, 120 and 123.
+     - In lock G wandered to 2.36 % below its target within 3000 edges, because
+       inside the band the rounded codes carry no signal and some correlation was
+       left.
+   * - One skip in eight until G has settled, one in two after.
+     - Kept. See below.
+     -
+
+The kept mend carries the remainder until G has settled, and skips centring steps
+where the low three bits of a 13-bit LFSR (period 8191, a prime) are all 0, or, once
+G has settled, where its bit 0 is 0. In a hand trace at 120 calibration ended 0.08 %
+low and G stayed between −0.46 and +0.19 % over 11469 edges in lock. The phase spread
+at the lock point stays as before (at most 1.6 ps in the logic bench).
+The tt cold start at 25.6 takes one more block of 64 updates to settle (725 cycles of
+calibration against 645), and no cold start in the logic bench takes longer than
+11.8 µs. In signoff sim runs of the model bench lock_time and dtc_gain read 9.38 µs
+and 1.00 % at tt, 10.49 µs and 1.99 % at ss and 9.66 µs and 1.99 % at ff, and the
+spur −58.8, −55.2 and −53.8 dBc. The same bench on the logic before the mend gave
+9.38 µs, 0.32 % and −64.9 dBc at tt (hand run on a copy). The worse tt spur comes with
+G's movement under the tracking LMS in lock and was not examined further; ss and ff
+were not run on the old logic. The case cold_tt_23.5_target_123 writes TARGET = 123 after START and fails
+on the logic before the mend with G 2.34 % low.
+
+The new unit tests of the bias phase first read 65 cycles to the first search count
+instead of 74 after a restart that followed a K_vco count. The count's running flag
+stays set after a count ends, so the tests now take a count as running only while the
+count is also busy.
