@@ -931,8 +931,8 @@ calibration against 645), and no cold start in the logic bench takes longer than
 11.8 µs. In signoff sim runs of the model bench lock_time and dtc_gain read 9.38 µs
 and 1.00 % at tt, 10.49 µs and 1.99 % at ss and 9.66 µs and 1.99 % at ff, and the
 spur −58.8, −55.2 and −53.8 dBc. The same bench on the logic before the mend gave
-9.38 µs, 0.32 % and −64.9 dBc at tt (hand run on a copy). The worse tt spur comes with
-G's movement under the tracking LMS in lock and was not examined further; ss and ff
+9.38 µs, 0.32 % and −64.9 dBc at tt (hand run on a copy). The cause of the 6 dB worse
+tt spur, still 23.8 dB inside the −35 dBc stretch row, was not examined, and ss and ff
 were not run on the old logic. The case cold_tt_23.5_target_123 writes TARGET = 123 after START and fails
 on the logic before the mend with G 2.34 % low.
 
