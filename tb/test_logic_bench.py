@@ -17,7 +17,7 @@ from logic_results import ResultFile, CaseRecord
 from logic_support import (BAND, BIAS, BBTRIM, CAL_FAIL, CAL_FAIL_BIT, CALIBRATE, CENTRE, COLD_ORDER,
                            COUNT, ENTRY, G, G_ONE, G_RESET, ICP, KVCO, LOCKED, LOCKED_BIT,
                            LOL_BIT, MODE, PATTERN_BIT, SEARCH, SEARCH_FAIL, SEARCH_FAIL_BIT,
-                           SETTLE, START, STATUS, WAIT, WINDOW, WINDOW_RESET, bit, read,
+                           SETTLE, START, STATUS, TARGET, WAIT, WINDOW, WINDOW_RESET, bit, read,
                            status_state, write)
 
 # ----------------------------------------------------------------------------
@@ -42,6 +42,7 @@ EARLY_SHARE     = (0.25, 0.75)  # share of early decisions over the judged cycle
 G_TOLERANCE     = 0.02      # |G - T_vco / t_lsb| / (T_vco / t_lsb)
 LOCK_LIMIT_US   = 12        # the specification's cold-start limit
 FAR_START       = 37        # codes from the target G to G0 in the far pattern case
+PLATEAU_TOP     = 123       # highest gain target with the bandwidth extremes of the reset value
 
 SAMPLER_OFFSET  = 3e-12     # sampler threshold moved at every trim code
 DTC_SHORT       = 0.5       # DTC step factor, leaving less than one VCO period of range
@@ -69,6 +70,7 @@ BOUNDARY_OFFSET = 60e-3     # vctrl from vmid at the band boundary, either band
 BOUNDARY_LIMIT  = 20000     # cycles for three acquisitions
 RAIL_ALLOWED    = 2 * WINDOW_RESET + 16     # cycles centred on a rail before a firing
 LMS_STOP        = 8         # cycles for the LMS to stop through its synchroniser
+BIAS_LENGTH     = 65        # cycles in BIAS before a restart's search, hand-off included
 
 REF_PERIOD_PS   = 3200
 DIV_PERIOD_PS   = 81920     # 25.6 reference periods, only for the handshakes
@@ -134,7 +136,7 @@ async def cold_start(dut, record, params, written, g0=G_RESET):
     return await start_and_lock(dut, record, plant, harness, written, g0)
 
 
-async def start_and_lock(dut, record, plant, harness, written, g0):
+async def start_and_lock(dut, record, plant, harness, written, g0, target=None):
     refused = await bench.commit(dut, *written)
     record.check("ratio accepted", refused == 0, refused, "== 0")
     n_int, k, m = bench.reduced(*written)
@@ -145,11 +147,15 @@ async def start_and_lock(dut, record, plant, harness, written, g0):
 
     monitor = bench.start_monitor(dut)
     await write(dut, MODE, START)
+    if target is not None:
+        # after START, so that the counts keep their phase to the plant
+        await write(dut, TARGET, target)
+        record.figure("target", target)
     await monitor.until(lambda watch: watch.state() in (LOCKED, SEARCH_FAIL, CAL_FAIL), LOCK_LIMIT)
     return plant, harness, monitor
 
 
-async def judge_lock(dut, record, params, plant, harness, monitor, written):
+async def judge_lock(dut, record, params, plant, harness, monitor, written, target=bench.GAIN_TARGET):
     """Checks of a cold start that has reached LOCKED."""
     n_int, k, m = bench.reduced(*written)
     ratio = bench.ratio_value(n_int, k, m)
@@ -201,7 +207,7 @@ async def judge_lock(dut, record, params, plant, harness, monitor, written):
     kvco_band = monitor.kvco_band if monitor.kvco_band is not None else band
     possible = bench.count_differences(params, kvco_band, ratio)
     record.check("D", difference in possible, difference, "in %s" % possible)
-    rule = bench.pump_rule(difference) if difference > 0 else None
+    rule = bench.pump_rule(difference, target) if difference > 0 else None
     record.check("pump code", icp == rule, icp, "rule gives %s" % rule)
 
     # counts and phase over the last cycles
@@ -250,6 +256,16 @@ def judge_phase(record, error, trim, early):
                  "<= %.1f ps about the mean over the last %d cycles" % (PHASE_BAND * 1e12, len(error)))
     record.check("sampler centred", EARLY_SHARE[0] <= share <= EARLY_SHARE[1], "%.2f" % share,
                  "early share %.2f to %.2f over the last %d cycles" % (*EARLY_SHARE, len(early)))
+
+
+def judge_restart_bias(record, monitor, after):
+    """The first restart after cycle after runs one bias phase before its search."""
+    entry = monitor.first(BIAS, after)
+    search = monitor.first(SEARCH, after)
+    length = None if entry is None or search is None else search - entry
+    record.figure("bias_cycles", length)
+    record.check("bias phase", length == BIAS_LENGTH, length,
+                 "BIAS for %d cycles before the search" % BIAS_LENGTH)
 
 
 def cold_start_test(corner, ratio_name):
@@ -328,6 +344,27 @@ async def reset_no_unknown(dut, record):
 for _corner in ("tt", "ss", "ff"):
     for _ratio in RATIOS:
         globals()["cold_%s_%s" % (_corner, _ratio.replace(".", "_"))] = cold_start_test(_corner, _ratio)
+
+
+# ----------------------------------------------------------------------------
+# Gain target at the top of the bandwidth plateau
+# ----------------------------------------------------------------------------
+
+@case("cold_tt_23.5_target_123")
+async def cold_tt_target_top(dut, record):
+    params, own = bench.load_corner("tt")
+    corner_check(record, "tt", own)
+    written = RATIOS["23.5"]
+    plant = bench.new_plant(params)
+    harness = await bench.power_up(dut, plant)
+    plant, harness, monitor = await start_and_lock(dut, record, plant, harness, written, G_RESET, PLATEAU_TOP)
+    await judge_lock(dut, record, params, plant, harness, monitor, written, PLATEAU_TOP)
+    monitor.running = False
+
+    # At M = 2 the code is 0 or G / 2, and code 4 is the setting that once left
+    # G 2.3 % low; the reset target takes code 3 here.
+    icp = record.figures.get("icp")
+    record.check("premise", icp == 4, icp, "pump code 4 at the target %d" % PLATEAU_TOP)
 
 
 # ----------------------------------------------------------------------------
@@ -605,6 +642,7 @@ async def lol_recovery(dut, record):
     record.check("relocked", relock is not None, monitor.states(), "LOCKED within %d cycles" % LOCK_LIMIT)
     if relock is not None:
         record.figure("relock_us", (relock - lol_cycle) * REF_PERIOD * 1e6)
+    judge_restart_bias(record, monitor, lol_cycle)
     await ClockCycles(dut.ref_clk, LOL_HELD)
     record.check("lol latched", dut.lol.value == 1 and dut.locked.value == 1,
                  (int(dut.lol.value), int(dut.locked.value)), "lol and locked both 1")
@@ -702,15 +740,16 @@ def trim_reach(params):
 async def walk_lock_point(dut, plant, monitor, direction, repeat):
     """Walk the lock point at WALK_RATE from each LOCKED entry, up to WALK_END.
 
-    A restart brings it back, as a restart re-holds vfix at ss. With repeat
-    False the lock point walks off once and stays home after the restart.
+    A restart brings it back at its bias phase, as a restart re-holds vfix at
+    ss. With repeat False the lock point walks off once and stays home after
+    the restart.
     """
     step = direction * WALK_RATE * REF_PERIOD
     walked = False
     while monitor.running:
         await RisingEdge(dut.ref_clk)
         now = monitor.state()
-        if now == SEARCH and plant.lock_shift:
+        if now == BIAS and plant.lock_shift:
             plant.shift_lock_point(0.0)
             walked = True
         elif now == LOCKED and (repeat or not walked) and abs(plant.lock_shift) < WALK_END:
@@ -769,15 +808,16 @@ async def trim_walk_relock(dut, record):
     first_lock = monitor.cycle
     cocotb.start_soon(walk_lock_point(dut, plant, monitor, -1, repeat=False))
 
-    # first firing: lol and a new search
+    # first firing: lol, the bias phase and a new search
     await monitor.until(lambda watch: watch.first(SEARCH, first_lock) is not None, WALK_LIMIT)
-    restart = monitor.first(SEARCH, first_lock)
+    restart = monitor.first(BIAS, first_lock)
     record.check("restarted", restart is not None and len(monitor.fired) == 1,
-                 (restart, monitor.fired), "one firing, then SEARCH")
+                 (restart, monitor.fired), "one firing, then BIAS and SEARCH")
     if restart is None:
         harness.stop()
         return
     record.figure("fired_after_lock_us", (monitor.fired[0] - first_lock) * REF_PERIOD * 1e6)
+    judge_restart_bias(record, monitor, first_lock)
     record.check("lol at the restart", dut.lol.value == 1 and dut.cal_fail.value == 0,
                  (int(dut.lol.value), int(dut.cal_fail.value)), "lol 1, cal_fail 0")
 
