@@ -22,17 +22,7 @@ SEED = 1
 # Cases that fail for a known cause outside the logic. Each is still run and
 # printed, as a listed miss, and is not counted in failures. A case that
 # does not run to its end is counted whatever the list says.
-SS_LOCK_POINT = ("the ss corner file puts the lock point at -20 to -27 ps, past the trim's low end "
-                 "(-18.9 ps at code 0): its pump table's down current barely follows the code, so the "
-                 "PFD balance lies at -11 to -20 ps at the codes 5 to 7 chosen at ss, and the running "
-                 "ring's current onto vfix (14.8 nA at 105 C) ramps vctrl at -1.2 to -1.5 mV/us, which "
-                 "adds -7 to -8 ps; design failures, section 17")
-SS_COLD_STARTS = ("cold_ss_20.0", "cold_ss_23.5", "cold_ss_25.001", "cold_ss_20.001", "cold_ss_25.6",
-                  "pattern_ss_25.001_far")
-
-# Set to {} to require the ss cold starts once the corner files come from
-# converged block runs.
-LISTED_MISSES = dict.fromkeys(SS_COLD_STARTS, SS_LOCK_POINT)
+LISTED_MISSES = {}
 
 
 class ResultError(Exception):
