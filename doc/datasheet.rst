@@ -1947,6 +1947,293 @@ case stands under crossings in the pending list, and none is mended in this rele
 The loop bench was not run at the crossings. It is the longest run, and its rows are
 judged at the specification's three corners.
 
+12.9 Convergence of the model's figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure that the model takes from a transient was rerun once at tt at half the
+bench's step, with Gear-2, with Gear-2 at half the step and at reltol 1e-4 (``make
+convergence`` on e010a82, schematic, 1150 CPU seconds, outside CI). A figure is
+converged when half the step moves it by less than its tolerance, and where Gear-2
+moves it by more, Gear-2 at half the step closes at least half of that gap, so the
+difference is Gear-2's own error. Every figure in the table is converged, so no bench's
+step changed. The pump's charge per unit skew and the sampler's threshold are run
+again with the PFD and pump's rework (@PFDCONV@).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 9 10 10 10 10 10 14
+
+   * - Figure
+     - Unit
+     - Bench step
+     - Half step
+     - Gear-2
+     - Gear-2, half step
+     - reltol 1e-4
+     - Tolerance
+   * - f at vmid, band 16
+     - GHz
+     - 8.3137
+     - 8.3195
+     - 8.2906
+     - 8.3138
+     - not run
+     - 0.1 %
+   * - K_vco at vmid, band 16
+     - GHz/V
+     - 2.8712
+     - 2.88
+     - 2.851
+     - 2.8734
+     - not run
+     - 2 %
+   * - f at vmid, band 23
+     - GHz
+     - 6.9889
+     - 6.9932
+     - 6.9723
+     - 6.9891
+     - not run
+     - 0.1 %
+   * - K_vco at vmid, band 23
+     - GHz/V
+     - 2.4519
+     - 2.4582
+     - 2.4354
+     - 2.448
+     - not run
+     - 2 %
+   * - f at vmid, band 30
+     - GHz
+     - 6.0118
+     - 6.0148
+     - 6.0013
+     - 6.012
+     - not run
+     - 0.1 %
+   * - K_vco at vmid, band 30
+     - GHz/V
+     - 2.1238
+     - 2.1247
+     - 2.1058
+     - 2.1201
+     - not run
+     - 2 %
+   * - f at vmid, band 16, started
+     - GHz
+     - 8.299
+     - 8.3065
+     - 8.27
+     - 8.2993
+     - 8.298
+     - 0.1 %
+   * - K_vco secant, band 16, started
+     - GHz/V
+     - 2.9393
+     - 2.9487
+     - 2.9047
+     - 2.9373
+     - 2.9386
+     - 2 %
+   * - f at vmid, band 23, started
+     - GHz
+     - 6.9789
+     - 6.9834
+     - 6.9625
+     - 6.9789
+     - 6.9792
+     - 0.1 %
+   * - K_vco secant, band 23, started
+     - GHz/V
+     - 2.4964
+     - 2.5005
+     - 2.4747
+     - 2.4948
+     - 2.4954
+     - 2 %
+   * - f at vmid, band 30, started
+     - GHz
+     - 6.0037
+     - 6.0065
+     - 5.993
+     - 6.0037
+     - 6.0042
+     - 0.1 %
+   * - K_vco secant, band 30, started
+     - GHz/V
+     - 2.1505
+     - 2.1536
+     - 2.137
+     - 2.1508
+     - 2.1521
+     - 2 %
+   * - DTC delay, code 0
+     - ps
+     - 86.028
+     - 85.946
+     - 86.164
+     - 86.032
+     - 86.029
+     - 0.3 ps
+   * - DTC delay, code 127
+     - ps
+     - 299.86
+     - 299.88
+     - 300.04
+     - 299.97
+     - 299.85
+     - 0.3 ps
+   * - DTC largest |INL|
+     - LSB
+     - 0.35242
+     - 0.36748
+     - 0.3579
+     - 0.36495
+     - 0.35396
+     - 0.1 LSB
+   * - retimer delay
+     - ps
+     - 7.5763
+     - 7.5493
+     - 7.4396
+     - 7.6171
+     - 7.5758
+     - 0.3 ps
+   * - div_clk high
+     - VCO periods
+     - 3.0424
+     - 3.041
+     - 3.0441
+     - 3.0417
+     - 3.0424
+     - 0.01 VCO periods
+   * - ISF rms at ph0
+     - rad/pC
+     - 6.1214
+     - 6.1286
+     - 5.9875
+     - 6.1093
+     - 6.1217
+     - 5 %
+   * - ISF rms at the foot
+     - rad/pC
+     - 6.0953
+     - 6.078
+     - 6.2384
+     - 6.0887
+     - 6.0915
+     - 5 %
+   * - q_max at ph0
+     - fC
+     - 186.81
+     - 186.85
+     - 186.95
+     - 186.95
+     - 186.96
+     - 2 %
+   * - doubled kicks over single kicks
+     -
+     - 1.0328
+     - 1.0278
+     - 1.0341
+     - 1.0328
+     - 1.0329
+     - 0.05
+   * - vctrl_leak, band 23, 25 C
+     - nA
+     - -0.0053159
+     - -0.005318
+     - -0.0053158
+     - -0.0053177
+     - -0.0053085
+     - 2 %
+   * - slow_leak, band 17, 0 C
+     - nA
+     - -0.034833
+     - -0.034855
+     - -0.034825
+     - -0.034854
+     - -0.03469
+     - 2 %
+   * - slow_leak, band 17, 105 C
+     - nA
+     - -0.078073
+     - -0.078088
+     - -0.078069
+     - -0.078089
+     - -0.07777
+     - 2 %
+
+The tuning deck's own operating point does not converge at reltol 1e-4 (tt, 25 °C, band
+23), so its reltol column is empty and the started rows, which begin from a default
+operating point with uic, stand in for it.
+
+The ring's DC currents onto vctrl and vfix come from operating points of each pin's
+device at 40 bias points over a running cycle (the figure column). The table gives the
+transient means over 80 cycles, ± one standard error, at four settings. The two tight
+trapezoidal settings agree with each other and with the figure within three standard
+errors at both temperature ends, while the bench's 2.5 ps step leaves 1 to 2 nA on
+vctrl and 18 to 24 nA on vfix, and Gear-2's sum of samples is no charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 16 12 16 12
+
+   * - Setting
+     - °C
+     - vctrl (nA)
+     - vctrl figure (nA)
+     - vfix (nA)
+     - vfix figure (nA)
+   * - trap, 2.5 ps
+     - 0
+     - 1.910 ± 0.358
+     - -0.0043
+     - 24.005 ± 2.123
+     - -0.0348
+   * - trap, 2.5 ps
+     - 105
+     - 1.074 ± 0.354
+     - -0.0116
+     - 18.362 ± 1.256
+     - -0.0781
+   * - trap, 1.25 ps, reltol 1e-5
+     - 0
+     - -0.011 ± 0.007
+     - -0.0043
+     - -0.295 ± 0.102
+     - -0.0348
+   * - trap, 1.25 ps, reltol 1e-5
+     - 105
+     - -0.010 ± 0.030
+     - -0.0116
+     - -0.397 ± 0.285
+     - -0.0781
+   * - trap, 0.625 ps, reltol 1e-5
+     - 0
+     - 0.016 ± 0.008
+     - -0.0043
+     - -0.003 ± 0.107
+     - -0.0348
+   * - trap, 0.625 ps, reltol 1e-5
+     - 105
+     - 0.004 ± 0.011
+     - -0.0116
+     - 0.075 ± 0.147
+     - -0.0781
+   * - Gear-2, 1.25 ps, reltol 1e-5
+     - 0
+     - -10.620 ± 0.011
+     - -0.0043
+     - -174.656 ± 0.149
+     - -0.0348
+   * - Gear-2, 1.25 ps, reltol 1e-5
+     - 105
+     - -2.623 ± 0.049
+     - -0.0116
+     - -41.572 ± 0.786
+     - -0.0781
+
 13. Design review
 -----------------
 

@@ -402,3 +402,189 @@ cycles. The findings and what was done are below.
        the slow path needs a redesign (design failures, section 15).
      - The model's heating rows, lock_time and dtc_gain at ss, all listed in
        ``signoff/pending`` with slow_path_ring_current.
+
+6. Review of the self-calibrating loop, the corners and the flow
+-----------------------------------------------------------------
+
+The landed design was read as at a design review, with short ngspice runs on copies
+of the blocks, held-out logic cases on the model plant and a try from a clean clone.
+The findings T1 to T13 are below, with what was done and the run that judges each.
+T5 and T6 belong to the duty bench and the datasheet for an integrator, and are
+taken up with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The model's pump table was read 0.27 ns after each code step, while the
+       mirrors need 6 to 12 ns, so the corner files held down currents of 9.4 to
+       10.2 µA at every code at tt.
+     - Serious
+     - The table comes from operating points, code by code, up and down at vml,
+       vmid and vmh, and the block measurement fails where a code misses the law by
+       more than 4 % (design failures, section 19).
+     - The model bench's pump table at every corner. On the regenerated corner files
+       bandwidth_low reads @BWLOW@ MHz at ss (signoff sim of the model bench).
+   * - T2
+     - The ring's currents onto vfix and vctrl were the trapezoidal rule's residue
+       at 2.5 ps (22 to 27 nA on vfix at tt and 105 °C).
+     - Serious
+     - Pin currents from operating points of each pin's device over a running cycle,
+       bounded by transients at two tight settings (design failures, section 18).
+     - ``make convergence``, entered in the datasheet (section 12.9); the model
+       bench's heating, lock_time and dtc_gain at every corner.
+   * - T3
+     - The held vfix sat behind 13.4 kΩ on 100 pF, so residue and cold starts moved
+       it with a 1.3 µs time constant against 0.2 µs of bias.
+     - Serious
+     - @T3FIX@
+     - The slow bench's settling time at every corner and end; the loop bench's
+       residue verdict.
+   * - T4
+     - A held-out ss run locked with the sampler's trim at its rail, early 1 on every
+       cycle and G 9.5 % off.
+     - Serious
+     - A trim at either rail through a whole lock window restarts acquisition
+       through the bias phase (design failures, sections 17 and 21).
+     - The logic bench's trim_walk_relock and trim_walk_gives_up, and the six ss
+       cold starts, now required cases. All passed in a signoff sim of the logic
+       bench on e010a82.
+   * - T5
+     - The duty bench simulates the whole sequence at 8 GHz, 10 to 19 CPU minutes a
+       point.
+     - Serious
+     - Taken up with the duty bench's rework. Not done in this release.
+     - duty and duty_mismatch, listed in ``signoff/pending``.
+   * - T6
+     - An integrator cannot start the part from the datasheet.
+     - Moderate
+     - Taken up with the datasheet's bring-up and interface sections. Not done in
+       this release.
+     - A read of the datasheet from a clean clone, not yet made.
+   * - T7
+     - A half-step rerun of the loop's first 0.1 µs cannot prove convergence, since
+       the residue is not monotonic in the step.
+     - Serious
+     - @T7FIX@
+     - The loop bench at every corner.
+   * - T8
+     - Convergence reruns in every bench would take CI to about 250 CPU minutes.
+     - Moderate
+     - ``make convergence`` runs once outside CI, and CI keeps the steps it
+       justifies.
+     - The CI time of the closing run.
+   * - T9
+     - The released slow path holds only about 28 pA for each mV of vctrl offset, so
+       a switch leaking 10 nA would need 170 mV.
+     - Serious
+     - @T9FIX@
+     - The slow bench's static load and settling at every corner and end.
+   * - T10
+     - The pump law had two forms.
+     - Moderate
+     - One law, I(3)·(4 + k)/7, in the plan, the logic's code rule and the model,
+       with every code checked against it within 4 %.
+     - The pump table check of the model bench at every corner.
+   * - T11
+     - The trim-at-rail rule could restart forever at an ss band boundary.
+     - Serious
+     - A second firing with no register write between sets cal_fail and
+       search_fail, sticky, and leaves the loop closed with G frozen.
+     - The logic bench's trim_walk_gives_up and trim_rail_ss_boundary, passed on
+       e010a82.
+   * - T12
+     - Converged figures alone may leave ff outside the 2 ps band, because the PFD
+       and pump's own offset is +1.74 ps there.
+     - Serious
+     - The centring trim was not moved to the PFD's reference input, on the reading
+       in section 7 (F1 to F3). @T12FIX@
+     - lock_every_corner at ss and ff; offset_mc.
+   * - T13
+     - At ss the weakest settings were already at pump code 7, so no gain target
+       reached 2.5 MHz.
+     - Serious
+     - A fourth code bit on the same law, and the gain target re-centred at 119.
+     - bandwidth_low at every corner: @BWALL@.
+
+7. Review of the changes for T1 to T13
+--------------------------------------
+
+Before the changes above were designed, they were given to one reviewer with only the
+specification and the plan, who worked each case by hand and in short numeric models.
+The reviewer's report was not kept in the repository; the entries below are the
+findings as noted when they were taken in, each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A centring trim at the PFD's reference input with the sampler's sign runs to
+       its rail, since a later reference edge moves the lock point the other way.
+     - Serious if T12 is built
+     - T12 was not built (F3).
+     - None needed.
+   * - F2
+     - One trim code a cycle through the loop gives a limit cycle of ±4.5 to 7.9 ps
+       at the PFD.
+     - Serious if T12 is built
+     - T12 was not built (F3).
+     - None needed.
+   * - F3
+     - Slowing the centring enough to avoid F2 breaks the 12 µs lock time and the
+       loop bench's CPU.
+     - Serious
+     - The trim stays at the sampler, and the PFD and pump's own offset is taken
+       out at its source instead.
+     - offset_mc and lock_every_corner.
+   * - F4
+     - The sampler's trim is short at ff once the systematic offset over vmid ± half
+       a band step is added to 3σ.
+     - Serious
+     - @F4FIX@
+     - offset_reach and offset_step.
+   * - F5
+     - A case that rested on a change that was not built.
+     - Moderate
+     - Moot.
+     - None needed.
+   * - F6
+     - The K_vco count's resolution limits how exactly the gain target places the
+       bandwidth.
+     - Moderate
+     - Checked against the bandwidth rows: met at every corner with T = 119.
+     - bandwidth_low and bandwidth_high at every corner.
+   * - F7
+     - The K_vco count was thought to lack hold levels either side of vmid.
+     - None
+     - Not a fault: vml and vmh exist on the bias ladder.
+     - None needed.
+   * - F8
+     - A preset driver settles within the bias phase only if its total resistance is
+       about 200 Ω or less at ss, or if it is not a plain RC.
+     - Serious
+     - @F8FIX@
+     - The slow bench's settling time.
+   * - F9
+     - The follower that holds the T-switch's middle node has an offset, which
+       drives the inner switch's off-current.
+     - Moderate
+     - The static load check includes the follower's offset at ±3σ.
+     - The slow bench's static load.
+   * - F10
+     - A restart from a closed loop re-holds vfix without a bias phase, so the first
+       search count runs on a moving vfix.
+     - Serious
+     - Every restart passes through BIAS (design failures, section 21).
+     - The logic bench's trim_walk_relock and its restart unit tests.
