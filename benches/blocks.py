@@ -1105,7 +1105,8 @@ PFD_STEP    = 1e-12     # 2 ps read the balance offset 0.07 ps low (tt)
 FB_GUESS    = 12e-12    # ramp middle to fb, a first guess
 OFFSET_SKEWS = (-6e-12, -2e-12, 2e-12, 6e-12)
 TRIM_ORDER  = (32, 0, 63, 16, 48)
-TRIM_GUESS  = 0.55e-12  # threshold step a trim code, a first guess
+TRIM_GUESS  = 0.6e-12   # threshold step a trim code, a first guess
+SEARCH_STEPS = 12       # decisions outward from a guess before giving up
 RESOLUTION  = 0.15e-12  # sampler threshold bracket, as asked
 GAP_LIMIT   = 0.5e-12   # and as measured at the pins
 WARM_UP     = 2         # cycles before the first one used
@@ -1122,17 +1123,17 @@ def pulses(vdd, first, rise, high, count):
     return pwl(points)
 
 
-def phase_deck(setup, pump_on, cycles, script):
+def phase_deck(setup, pump_on, cycles, script, code=3, vctrl=None):
     vdd = setup.vdd
     ref_at = RAMP_AT + RAMP / 2 + FB_GUESS - EDGE / 2
     pump_lines = ""
     if pump_on:
         pump_lines = f"""
-* pump at code 3, vctrl held at vmid
-vctl vctrl 0 {vdd / 2}
+* pump at its code, vctrl held
+vctl vctrl 0 {vdd / 2 if vctrl is None else vctrl:.6f}
 {instance(setup, "xbias", "bias")}
 {instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
-{word("icp", 3, PUMP_BITS, vdd)}
+{word("icp", code, PUMP_BITS, vdd)}
 {word("hold", 0, 2, vdd)}
 {wires("ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}"""
     return setup.head("phase detector and sampler", top=False) + f"""
@@ -1153,7 +1154,10 @@ Npfbb fb fb_b vdd vdd pmos_lvt l=20n nfin=3
 Nnfbb fb fb_b 0 0 nmos_lvt l=20n nfin=3
 
 * pfd and sampler on ref and fb
+* The pfd starts at rest: with one mismatch draw the operating point found
+* no solution for its keeper-held nodes.
 {instance(setup, "xpfd", "pfd")}
+.ic v(xpfd.armu)={vdd} v(upb)={vdd} v(up)=0 v(xpfd.armd)={vdd} v(xpfd.qbd)={vdd} v(dn)=0 v(dnb)={vdd}
 {instance(setup, "xbbpd", "bbpd")}
 {word("t", 32, 6, vdd)}
 {logic_input("early")}
@@ -1226,8 +1230,8 @@ def cycles_of(setup, t, columns, count):
     return found
 
 
-def pfd_offset(setup, leak, skews=OFFSET_SKEWS, extrapolate=False):
-    """PFD and pump balance point and reset overlap at code 3 and vmid.
+def pfd_offset(setup, leak, skews=OFFSET_SKEWS, extrapolate=False, code=3, vctrl=None):
+    """PFD and pump balance point and reset overlap, at code 3 and vmid unless given.
 
     Cycles are shorter than a reference period, so the pump's leakage at
     rest over the rest of one is added. The tail of each cycle's falling
@@ -1240,7 +1244,7 @@ def pfd_offset(setup, leak, skews=OFFSET_SKEWS, extrapolate=False):
         script += [f"let volts = (s0 - ({skew:.4e}))*scale", "alter vskew dc = $&volts",
                    *advance(cycles)]
     script += ["wrdata phase.txt ref fb up dn i(vctl)"]
-    spice.run(setup, "phase", phase_deck(setup, True, cycles, script))
+    spice.run(setup, "phase", phase_deck(setup, True, cycles, script, code, vctrl))
 
     t, columns = reached(setup, "phase.txt", stop - STOP_EARLY)
     found = cycles_of(setup, t, columns, cycles)
@@ -1260,6 +1264,48 @@ def pfd_offset(setup, leak, skews=OFFSET_SKEWS, extrapolate=False):
     if effective <= 0:
         raise BenchError("the pump's charge does not rise with the fb delay")
     return {"pfd_offset": offset, "pfd_reset": reset, "pump_effective": effective}
+
+
+def acquisition_points(path):
+    """Codes and vctrl levels that bound the acquisition range of a corner file.
+
+    The least and greatest pump code in use, at the lowest and highest vctrl
+    of any band's range (vmid less and plus half a band step) and at vmid,
+    from the model's loop analysis of the file.
+    """
+    from model import analysis
+    from model.params import CornerParams
+    params = CornerParams.load(path)
+    results = analysis.loop_over_bands(params)
+    codes = sorted({code for result in results for code in result.codes})
+    levels = (min(result.vctrl_low for result in results), params.vmid,
+              max(result.vctrl_high for result in results))
+    return [(code, level) for code in (codes[0], codes[-1]) for level in levels]
+
+
+def acquisition_offsets(setup, path):
+    """PFD and pump balance offset at the bounds of the acquisition range, on transistors.
+
+    The offset moves with the code as well as with vctrl, so each point is a
+    balance run of its own rather than the code 3 figure moved by the
+    currents' mismatch.
+    """
+    leak = leakage(setup)
+    rows = []
+    for code, level in acquisition_points(path):
+        found = pfd_offset(setup, leak, code=code, vctrl=level)
+        rows.append((found["pfd_offset"], code, level))
+    low, high = pump.offset_extremes(rows)
+    return rows, low, high
+
+
+def offsets_summary(corner, rows, low, high):
+    lines = [f"{'code':>4}  {'vctrl, V':>8}  {'offset, ps':>10}"]
+    lines += [f"{code:>4}  {level:>8.4f}  {offset * 1e12:>+10.3f}" for offset, code, level in rows]
+    for name, found in (("low", low), ("high", high)):
+        lines.append(f"offset_acquisition_{name}_ps = {found['offset'] * 1e12:+.3f}  "
+                     f"(code {found['code']}, vctrl {found['vctrl']:.4f} V, {corner})")
+    return "\n".join(lines)
 
 
 def sampler_script(vdd, stop, limit, order=TRIM_ORDER, resolution=RESOLUTION):
@@ -1293,7 +1339,10 @@ def sampler_script(vdd, stop, limit, order=TRIM_ORDER, resolution=RESOLUTION):
         f"    let guess = found[0] + (code - 32)*{TRIM_GUESS:.4e}",
         "  end",
         "  if index > 2",
-        "    let guess = found[1] + (found[2] - found[1])*code/63",
+        "    let guess = found[1] + (found[0] - found[1])*code/32",
+        "    if code > 32",
+        "      let guess = found[0] + (found[2] - found[0])*(code - 32)/31",
+        "    end",
         "    let width = 0.4e-12",
         "  end",
 
@@ -1307,7 +1356,7 @@ def sampler_script(vdd, stop, limit, order=TRIM_ORDER, resolution=RESOLUTION):
         "    alter vskew dc = $&volts",
         *["  " + line for line in advance(limit)],
         "    let steps = steps + 1",
-        "    if steps > 8",
+        f"    if steps > {SEARCH_STEPS}",
         '      echo "error: no flip near the guess at trim $&code"',
         "      quit 1",
         "    end",
@@ -1350,7 +1399,7 @@ def sampler(setup, order=TRIM_ORDER, resolution=RESOLUTION):
     """
     vdd = setup.vdd
     halvings = max(0, math.ceil(math.log2(RESOLUTION / resolution)))
-    limit = WARM_UP + (10 + halvings) * len(order)
+    limit = WARM_UP + (SEARCH_STEPS + 2 + halvings) * len(order)
     stop = limit * CYCLE
     text = spice.run(setup, "sampler",
                      phase_deck(setup, False, limit, sampler_script(vdd, stop, limit, order, resolution)))
@@ -1713,12 +1762,16 @@ def main():
     parser.add_argument("--write", help="corner parameter file to write")
     parser.add_argument("--pump", metavar="FILE",
                         help="measure the pump's fields alone and rewrite them in this corner file")
+    parser.add_argument("--offsets", metavar="FILE",
+                        help="PFD and pump offset over this corner file's acquisition range")
     args = parser.parse_args()
 
     setup = spice.Setup(args.corner, out=args.out or f"build/blocks/{args.corner or 'tt'}")
     command = " ".join([PYTHON, "benches/blocks.py", *sys.argv[1:]])
     before = os.times()
-    if args.pump:
+    if args.offsets:
+        print(offsets_summary(setup.corner, *acquisition_offsets(setup, args.offsets)))
+    elif args.pump:
         found = measure_pump(setup)
         update_pump_fields(args.pump, setup, found, command)
         print(pump_summary(found))

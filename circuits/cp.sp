@@ -21,8 +21,31 @@ Nph1   pk    hold1 arh   vdd   pmos_slvt l=20n nfin=4   ; series cut
 
 * Mirror references
 Npk    pk    pk    vdd   vdd   pmos_slvt l=640n nfin=98  ; 9.5 uA, seven up units' worth, so pk settles in about 9 ns
-Npk2   nk    pk    vdd   vdd   pmos_slvt l=640n nfin=94  ; 9.1 uA down reference, 94 not 98 sets up = down at vmid
+Npk2   nk    pk    vdd   vdd   pmos_slvt l=640n nfin=84  ; 8.1 uA of the down reference, the matching loop adds the rest
 Nnk    nk    nk    vss   vss   nmos_slvt l=1000n nfin=63 ; down reference, 9 fins a unit, long to lower gm/Id for match
+
+* ============================================================================
+* Matching loop
+* ============================================================================
+* A replica of the base units meets at rep, up against down. An amplifier
+* holds rep at sel, a quiet copy of out, by adding current into the down
+* reference, so up and down match at the output's own level. Without it the
+* sources' output conductance moved up against down by 35 to 40 % a volt,
+* 4 ps of offset over the acquisition range at ss. Ccomp sets the loop's
+* dominant pole well below the pole at rep.
+Npur   pur   pk    vdd   vdd   pmos_slvt l=640n nfin=56  ; replica of npub
+Npsr   srpr  vss   pur   vdd   pmos_lvt l=20n nfin=4    ; replica of npsb
+Npor   rep   vss   srpr  vdd   pmos_lvt l=20n nfin=6    ; replica of npup, on
+Nnor   rep   vdd   srnr  vss   nmos_lvt l=20n nfin=4    ; replica of nndn, on
+Nnsr   srnr  vdd   ndr   vss   nmos_lvt l=20n nfin=4    ; replica of nnsb
+Nndr   ndr   nk    vss   vss   nmos_slvt l=1000n nfin=36 ; replica of nndb
+Nnat   atail ibias vss   vss   nmos_lvt l=40n nfin=1    ; 0.7 uA amplifier tail
+Nnar   afold sel   atail vss   nmos_slvt l=80n nfin=4   ; reference input, long for offset
+Nnap   actl  rep   atail vss   nmos_slvt l=80n nfin=4   ; replica input
+Npal   afold afold vdd   vdd   pmos_slvt l=80n nfin=2   ; mirror load
+Npao   actl  afold vdd   vdd   pmos_slvt l=80n nfin=2   ; mirror load, output side
+Npinj  nk    actl  vdd   vdd   pmos_slvt l=80n nfin=6   ; about 1 uA into the down reference
+Ccomp  actl  vdd   {100f*cfac}                          ; dominant pole
 
 * ============================================================================
 * Code
@@ -84,8 +107,9 @@ Rsel   out   sel   {2000k*rfac}
 Nnip   fold  sel   tail  vss   nmos_slvt l=40n nfin=96  ; input, slvt to reach toward vlo, wide for offset
 Nnin   dump  dump  tail  vss   nmos_slvt l=40n nfin=96  ; feedback input, matches nnip
 Nplf   fold  fold  vdd   vdd   pmos_slvt l=40n nfin=96  ; mirror load, slvt keeps nnip saturated near vhi, wide for offset
-Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=96  ; mirror load, output side
+Nplo   dump  fold  vdd   vdd   pmos_slvt l=40n nfin=101 ; mirror load, output side, 101 sets dump about 1 mV above out
 Rtail  tail  vss   {3k*rfac}                             ; 49 to 85 uA, above the top code at every corner
+Cdump  dump  vss   {100f*cfac}                           ; holds dump while one side has switched and the other not
 
 * Preset select
 Nmlo1  sel   hold1 sell  vdd   pmos_slvt l=20n nfin=1   ; hold1 = 0 branch
@@ -124,6 +148,14 @@ Cwsel  sel   vss   {cwire}
 Cwfold fold  vss   {cwire}
 Cwtail tail  vss   {cwire}
 Cwsell sell  vss   {cwire}
+Cwpur  pur   vss   {cwire}
+Cwsrpr srpr  vss   {cwire}
+Cwrep  rep   vss   {cwire}
+Cwsrnr srnr  vss   {cwire}
+Cwndr  ndr   vss   {cwire}
+Cwatl  atail vss   {cwire}
+Cwafld afold vss   {cwire}
+Cwactl actl  vss   {cwire}
 Cwselh selh  vss   {cwire}
 
 .ends cp

@@ -80,3 +80,22 @@ def law_errors(up, dn, tolerance, reference=None):
             if abs(error) > tolerance:
                 misses.append(f"{name} code {code} {error:+.1%}")
     return misses
+
+
+def offset_extremes(points):
+    """Least and greatest offset of (offset, code, vctrl) points, each with its place.
+
+    Returns two dicts of offset, code and vctrl. Every offset must be finite.
+    """
+    points = list(points)
+    if not points:
+        raise ValueError("no offset points")
+    for point in points:
+        if len(point) != 3:
+            raise ValueError(f"{point!r} is not (offset, code, vctrl)")
+        if not all(np.isfinite(value) for value in point):
+            raise ValueError(f"non-finite value in {point!r}")
+    low = min(points, key=lambda point: point[0])
+    high = max(points, key=lambda point: point[0])
+    return ({"offset": float(low[0]), "code": int(low[1]), "vctrl": float(low[2])},
+            {"offset": float(high[0]), "code": int(high[1]), "vctrl": float(high[2])})

@@ -194,6 +194,30 @@ def test_zero_crossing_bad(x, y):
         pump.zero_crossing(x, y)
 
 
+def test_offset_extremes_both_orders():
+    points = [(0.4 * PS, 2, 0.32), (-0.7 * PS, 2, 0.39), (0.9 * PS, 4, 0.32), (0.1 * PS, 4, 0.39)]
+    for order in (points, points[::-1]):
+        low, high = pump.offset_extremes(order)
+        assert low == {"offset": pytest.approx(-0.7 * PS), "code": 2, "vctrl": pytest.approx(0.39)}
+        assert high == {"offset": pytest.approx(0.9 * PS), "code": 4, "vctrl": pytest.approx(0.32)}
+
+
+def test_offset_extremes_one_point():
+    low, high = pump.offset_extremes([(-1.2 * PS, 6, 0.24)])
+    assert low == high == {"offset": pytest.approx(-1.2 * PS), "code": 6, "vctrl": pytest.approx(0.24)}
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0.1 * PS, 2)],
+    [(0.1 * PS, 2, 0.3), (math.nan, 3, 0.3)],
+    [(0.1 * PS, 2, math.inf)],
+])
+def test_offset_extremes_bad(points):
+    with pytest.raises(ValueError):
+        pump.offset_extremes(points)
+
+
 # pump law: 10 uA at code 3, I(3) (4 + k)/7 over 16 codes, currents into vctrl
 LAW_UP = 10e-6 * (4 + np.arange(16)) / 7
 
@@ -528,3 +552,23 @@ def test_pump_fields_refuse_another_corner(tmp_path):
     bad["pump_dn"] = bad["pump_dn"][:15]
     with pytest.raises(ValueError):
         blocks.update_pump_fields(path, corner_setup(), bad, "pump command")
+
+
+def test_acquisition_points_bound_the_codes_and_levels():
+    from model import analysis
+    from model.params import CornerParams
+    path = ROOT / "tests" / "cases" / "corner_synthetic.json"
+    results = analysis.loop_over_bands(CornerParams.load(path))
+    codes = {code for result in results for code in result.codes}
+    points = blocks.acquisition_points(path)
+    assert [code for code, _ in points] == [min(codes)] * 3 + [max(codes)] * 3
+    levels = [level for _, level in points[:3]]
+    assert levels == [level for _, level in points[3:]]
+    assert levels[0] == pytest.approx(min(result.vctrl_low for result in results))
+    assert levels[2] == pytest.approx(max(result.vctrl_high for result in results))
+    assert levels[0] < levels[1] < levels[2]
+
+
+def test_acquisition_points_missing_file(tmp_path):
+    with pytest.raises((OSError, ValueError)):
+        blocks.acquisition_points(tmp_path / "absent.json")
