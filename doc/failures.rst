@@ -1011,3 +1011,78 @@ The new unit tests of the bias phase first read 65 cycles to the first search co
 instead of 74 after a restart that followed a K_vco count. The count's running flag
 stays set after a count ends, so the tests now take a count as running only while the
 count is also busy.
+
+22. The PFD and pump's offset over the acquisition range
+---------------------------------------------------------
+
+The PFD and pump's balance offset was first taken at code 3 and vmid only, and the model
+moved it to other codes and vctrl levels by the currents' mismatch alone. Balance runs
+at the least and greatest code in use and at both ends of the acquisition range
+(``blocks.py --offsets``) showed that the offset also follows the code, by 0.3 to
+0.4 ps a code at every corner (tt, code 3: +0.88 ps at vmid, −0.75 ps at code 0 and
++3.15 ps at code 15). Before the change the offset ran from +0.50 to +1.26 ps at tt
+(codes 2 and 4), −1.27 to +4.08 ps at ss (codes 6 and 11) and +0.95 to +1.81 ps at ff
+(codes 1 and 3) over each corner's acquisition range. The table gives what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The offset moved by 2.5 ps for each 10 ps of ref edge time (tt, code 3:
+       −1.58, +0.88 and +3.43 ps at 10, 20 and 30 ps edges).
+     - Each flip-flop is set through a two-device stack against a keeper, so it trips
+       near 75 % of vdd. ref and fb reach the PFD with different edges.
+     - Matched two-inverter buffers on both inputs. The offset now reflects the PFD
+       and pump rather than the edges that drive them.
+   * - At ss the offset rose by 4.3 ps from vctrl 0.236 to 0.458 V (code 11).
+     - The sources' output conductance moves up against down by 35 to 40 % a volt,
+       which the 52 ps reset overlap turns into offset.
+     - A matching loop: a replica of the base units, up against down, held at sel by
+       a small amplifier that adds up to about 1 µA into the down reference.
+   * - With the matching loop alone the offset fell with vctrl by 10 to 15 ps a volt
+       and rose with the code.
+     - The steering switches' gate edges and the dump buffer's offset. Each edge
+       shares the charge of srcp and srcn (about 2.6 fF) with out, at the dump
+       node's level. One side switches one inverter ahead of the other, so dump
+       moves by up to 23 mV while only one side draws from it.
+     - 100 fF on dump, and the buffer's output load at 101 fins, which sets dump
+       about 1 mV above out at vmid and centres the offset. Both are kept.
+   * - Steering that makes before it breaks at both edges (dump switch from a gate
+       of the stored state and a delayed copy) was tried and dropped.
+     - The vctrl slope changed sign (+6 to +12 ps a volt) and the reset overlap fell
+       to 24.9 ps at ff.
+     - Not kept.
+   * - A replica of every code unit, smaller or larger steering switches (3 and 2
+       fins, 10 and 6 fins) were tried and dropped.
+     - The full replica took the ss point at code 6 and 0.458 V to −1.25 ps, the
+       small switches moved every point up by about 0.8 ps and the large ones
+       steepened the vctrl slope to −14 ps a volt.
+     - Not kept.
+   * - One mismatch draw (seed 10) left the phase deck without an operating point
+       once the PFD had input buffers.
+     - The PFD's storage nodes are held only by keepers at DC.
+     - The phase deck starts the PFD at rest by initial conditions, as the leakage
+       run of offset_mc already did.
+
+After the change the offset runs from −0.65 to +0.78 ps at tt (25 °C), −0.87 to
++0.93 ps at ss (105 °C) and −0.46 to +0.60 ps at ff (0 °C), from ``blocks.py --offsets``
+on each corner file after ``blocks.py --pump`` had rewritten its pump fields. ss still
+misses the ±0.8 ps aim at vctrl 0.461 V, by 0.07 ps at code 6 and 0.13 ps at code 11,
+because the code still moves the offset by about 0.36 ps a code there. Every code's
+current stays within 4 % of I(3)·(4 + k)/7 at vml, vmid and vmh. offset_mc at tt
+gave a sigma of 3.72 ps (4.51 ps before), a reach of 3.99 sigma, a largest step of
+0.384 LSB and no seed outside the trim, in 652 CPU seconds.
+
+The sampler trim was to be widened to about ±18 ps, and every attempt failed the
+step row at tt, so the first cut's bank stays. Gate lengths 25 % longer on every
+trim device and on the fb path's copies gave +22.8 and −18.5 ps about the middle code
+at ff with a 0.655 ps nominal step, but the step from code 31 to 32 went to −1.0 ps
+at tt and mismatch seeds reached 1.33 ps (0.79 LSB) within nine seeds. Lengths 10 %
+longer reached 3.58 sigma and a 0.858 ps step (0.51 LSB) within 14 seeds. Longer
+top bits to mend the carries put 1.71 ps between codes 47 and 48. The binary bank's
+carries cannot hold half an LSB over ±18 ps, so a wider trim needs a thermometer
+coded top. With the smaller sigma, the first cut's ±15 ps (tt, least over the seeds)
+already covers three sigma and the systematic offset above.
