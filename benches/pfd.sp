@@ -12,7 +12,7 @@ Doura pfd check deck: reset pulse, dead zone, up and dn at 5 ps skew
 Vsup   vdd    0      {vdd}
 xbias  vdd ibcp ibdcc vlo vml vmid vmh vhi vdd 0  bias
 Nndcc  ibdcc  ibdcc  0    0    nmos_lvt l=40n nfin=1    ; duty corrector input stand-in
-xcp    up upb dn dnb vdd vdd 0 0 0 vml vmid vmh ibcp vctrl vdd 0  cp
+xcp    up upb dn dnb vdd vdd 0 0 0 0 vml vmid vmh ibcp vctrl vdd 0  cp
 Vctl   vctrl  0      {vdd/2}
 
 * ============================================================================
