@@ -3,44 +3,92 @@
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- preset
-* A diode-connected copy of the ring's Nfix fed from vdd through Rrep while
-* hold is high. The preset follows the kit's threshold, so the ring starts
-* about equally starved at every corner. With hold low the feed opens and
-* the copy falls to vss and draws nothing. Block benches drive the ring's
-* vfix from this cell alone.
+* A diode-connected copy of the ring's Nfix at Nfix's current density. The
+* preset follows the kit's threshold, so the ring starts about equally
+* starved at every corner. Block benches drive the ring's vfix from this
+* cell alone.
+*
+* The copy is sized for the bias phase, not for its own accuracy: with the
+* T-switch it must bring 100 pF from 0 V to within 0.1 mV of the preset in
+* about 200 ns at ss, and its feed current sets both the slew from an empty
+* capacitor and its own share of the settling resistance. 320 fins on 420
+* ohm (0.9 mA at tt, about 0.6 mW while held) settle in about 140 ns at ss;
+* 240 fins on 500 ohm took 191 ns. Released, the gate is cut from the drain
+* and grounded, so rep rises to vdd and the copy draws only its leakage.
 .subckt slow_preset hold rep vdd vss
 Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
 Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
-Npre   top   holdb vdd   vdd   pmos_lvt  l=40n  nfin=8    ; feed switch, well below Rrep
-Rrep   top   rep   {10k*rfac}
-Nrep   rep   rep   vss   vss   nmos_lvt  l=40n  nfin=12   ; 3 uA a fin at tt, as Nfix at its preset
+Rrep   vdd   rep   {420*rfac}
+Nrep   rep   gate  vss   vss   nmos_lvt  l=40n  nfin=320  ; 2.7 uA a fin at tt, as Nfix at its preset
+
+* gate switch
+* It carries no DC current, so the preset has no switch drop in it.
+Ngn    gate  hold  rep   vss   nmos_lvt  l=20n  nfin=2
+Ngp    gate  holdb rep   vdd   pmos_lvt  l=20n  nfin=2
+Ngd    gate  holdb vss   vss   nmos_lvt  l=20n  nfin=1    ; grounds the gate while released
 
 Cwhb   holdb vss   {cwire}
-Cwtop  top   vss   {cwire}
+Cwg    gate  vss   {cwire}
 .ends slow_preset
+
+* ---------------------------------------------------------------- follower
+* Unity-gain amplifier that holds the T-switch's middle node at vfix while
+* released. Long, wide devices keep its offset small, because the inner
+* arm's leakage onto vfix grows with it.
+.subckt slow_follower in out nbias vdd vss
+Nnfp   fx    in    ftl   vss   nmos_lvt  l=200n nfin=64
+Nnfn   out   out   ftl   vss   nmos_lvt  l=200n nfin=64   ; matches nnfp
+Npfx   fx    fx    vdd   vdd   pmos_lvt  l=200n nfin=64
+Npfm   out   fx    vdd   vdd   pmos_lvt  l=200n nfin=64   ; matches npfx
+Nnft   ftl   nbias vss   vss   nmos_rvt  l=40n  nfin=64   ; 0.1 to 0.3 uA tail
+
+Cwfx   fx    vss   {cwire}
+Cwftl  ftl   vss   {cwire}
+.ends slow_follower
+
+* ---------------------------------------------------------------- driver
+* The preset reaches vfix through a T-switch, 100 to 160 ohm with the copy
+* at ss. Released, the outer arm sees rep at vdd and the middle node held
+* at vfix, so its gate sits 0.25 V or more below both ends. The inner arm
+* sees only the follower's offset, and its gates are reverse biased by
+* vfix and vdd - vfix, so over vfix's range both arms leak well under a
+* nanoampere. The outer arm is NMOS only, because a PMOS there would see
+* rep at vdd with no gate drive to spare.
+.subckt slow_driver hold nbias vfix vdd vss
+Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=8
+Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=8    ; drives 1500 fins of switch gate
+
+* preset and T-switch
+Xpre   hold  rep   vdd   vss   slow_preset
+Nnso   mid   hold  rep   vss   nmos_lvt  l=20n  nfin=600  ; outer arm, 33 ohm near the preset at ss
+Nnsi   vfix  hold  mid   vss   nmos_lvt  l=20n  nfin=300  ; inner arm, strong from an empty capacitor
+Npsi   vfix  holdb mid   vdd   pmos_lvt  l=20n  nfin=600  ; inner arm, with nnsi 30 ohm near the preset at ss
+
+* middle node
+Xfol   vfix  mid   nbias vdd   vss   slow_follower
+
+Cwhb   holdb vss   {cwire}
+Cwrep  rep   vss   {cwire}
+Cwmid  mid   vss   {cwire}
+.ends slow_driver
+
+* ---------------------------------------------------------------- reference
+* Rbias sets about 0.8 uA into a diode 400 fins wide, and one fin copies
+* 2 to 5 nA into the transconductor's tail over the corners.
+.subckt slow_reference nbias vdd vss
+Rbias  vdd   nbias {500k*rfac}
+Nnbd   nbias nbias vss   vss   nmos_rvt  l=40n  nfin=400  ; 1/400 of the reference into a tail fin
+.ends slow_reference
 
 * ---------------------------------------------------------------- slow path
 .subckt slow vctrl vmid hold vfix vdd vss
+Xdrv   hold  nbias vfix  vdd   vss   slow_driver
+Xref   nbias vdd   vss   slow_reference
 
-* hold inverter
-Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
-Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
-
-* Preset
-* The gate's channel charge on release lands on 100 pF and moves vfix by
-* microvolts. Open, its leakage is the main current onto vfix.
-Xpre   hold  rep   vdd   vss   slow_preset
-Ntgn   rep   hold  vfix  vss   nmos_rvt  l=40n  nfin=2    ; rvt, small for low leakage in lock
-Ntgp   rep   holdb vfix  vdd   pmos_rvt  l=40n  nfin=2    ; as ntgn
-
-* Tail reference
-* Rbias sets about 0.8 uA into a diode 400 fins wide, and one fin copies
-* 2 to 5 nA into the tail over the corners. K_fix is about 20 times K_vco
-* at the preset, so this small a tail and 100 pF hold the crossover at 1.2
-* to 2.8 kHz. A smaller ratio of tail to capacitor would not follow the
-* 1 ms heating ramp at ss and 0 C.
-Rbias  vdd   nbias {500k*rfac}
-Nnbd   nbias nbias vss   vss   nmos_rvt  l=40n  nfin=400  ; 1/400 of the reference into the tail
+* Tail
+* K_fix is about 20 times K_vco at the preset, so this small a tail and
+* 100 pF hold the crossover at 1.2 to 2.8 kHz. A smaller ratio of tail to
+* capacitor would not follow the 1 ms heating ramp at ss and 0 C.
 Nntl   tail  nbias vss   vss   nmos_rvt  l=40n  nfin=1    ; 2 nA tail
 
 * Input pair and loads
@@ -62,8 +110,6 @@ Nnoc   vfix  mc    vss   vss   nmos_rvt  l=400n nfin=16   ; sinks the vmid side'
 Cint   vfix  vss   {100p*cfac}
 
 * Wire loads
-Cwhb   holdb vss   {cwire}
-Cwrep  rep   vss   {cwire}
 Cwnb   nbias vss   {cwire}
 Cwtl   tail  vss   {cwire}
 Cwma   ma    vss   {cwire}
