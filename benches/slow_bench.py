@@ -44,6 +44,16 @@ GM_STEP     = 0.005     # V either side of vmid for gm
 SEEDS       = range(1, 21)
 SIGMA_RUNS  = 3         # offset budget in standard deviations
 
+# preset driver and released load
+F_REF        = 312.5e6
+BIAS_CYCLES  = 65       # reference cycles from reset to the first search count
+SETTLE_BAND  = 1e-4     # V from the preset
+SETTLE_STEP  = 0.1e-9
+SETTLE_STOP  = 400e-9
+RELEASE_AT   = 300e-9
+SETTLE_AGREE = 1e-9     # s between the step and half-step settling times
+LOAD_LIMIT   = 1.4e-9   # A, what 50 mV of vctrl offset holds at about 28 pA/mV
+
 # ring runs
 STOP        = 2.4e-9
 SEARCH_STOP = 4.0e-9    # band search runs reach the slowest bands
@@ -165,6 +175,73 @@ def crossover(gm, kfix, capacitance, kvco):
     if not all(math.isfinite(value) and value > 0 for value in (gm, kfix, capacitance, kvco)):
         raise ValueError("crossover terms must be positive")
     return gm * kfix / (2 * math.pi * capacitance * kvco)
+
+
+def settling_time(t, v, target, band=SETTLE_BAND):
+    """Time after which v stays within band of target; inf if it ends outside."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or t.shape != v.shape or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise ValueError("the settling run needs rising times and finite values")
+    outside = np.nonzero(np.abs(v - target) > band)[0]
+    if not outside.size:
+        return float(t[0])
+    if outside[-1] == t.size - 1:
+        return math.inf
+    i = outside[-1]
+    edge = target + math.copysign(band, v[i] - target)
+    return float(t[i] + (edge - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def range_ends(volts, freqs, starts, need):
+    """vfix at which the ring has moved by need below the lowest start and
+    above the highest, along the curve; a side the curve cannot reach takes
+    its last point."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    keep = np.isfinite(freqs)
+    volts, freqs = volts[keep], freqs[keep]
+    if volts.size < 2 or np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise ValueError("the range curve needs rising vfix and rising frequency")
+    if not need > 0 or not volts[0] <= min(starts) <= max(starts) <= volts[-1]:
+        raise ValueError("starts outside the curve, or no need")
+    low = float(np.interp(min(starts), volts, freqs)) - need
+    high = float(np.interp(max(starts), volts, freqs)) + need
+    return (float(np.interp(low, freqs, volts, left=volts[0])),
+            float(np.interp(high, freqs, volts, right=volts[-1])))
+
+
+def worst_load(nominal, gate, shifted, centred):
+    """Largest |current| from vfix into the released path's driver and the
+    ring's Nfix gate, with the follower's offset moved each way.
+
+    nominal and gate are by end; shifted holds (minus, plus) by end, and
+    centred the same driver at the nominal offset.
+    """
+    if sorted(nominal) != sorted(gate) or sorted(nominal) != sorted(shifted) \
+            or sorted(nominal) != sorted(centred) or not nominal:
+        raise ValueError("load terms must cover the same range ends")
+    worst = 0.0
+    for end in nominal:
+        if len(shifted[end]) != 2:
+            raise ValueError(f"end {end}: two shifted currents needed")
+        for current in shifted[end]:
+            total = nominal[end] + gate[end] + current - centred[end]
+            if not math.isfinite(total):
+                raise ValueError(f"end {end}: non-finite load")
+            worst = max(worst, abs(total))
+    return worst
+
+
+def offset_driver(text, name, offset):
+    """The driver cell with its follower replaced by an ideal one at offset
+    volts (a number, or a parameter in braces)."""
+    body = re.search(r"(?ims)^\.subckt\s+slow_driver\s.*?^\.ends\s+slow_driver\s*$", text)
+    if not body:
+        raise BenchError("circuits/slow.sp: no subcircuit slow_driver")
+    cell, count = re.subn(r"(?im)^Xfol\s+vfix\s+mid\s.*$",
+                          f"Efol   mid   shift vfix  vss   1\nVshift shift vss   {offset if isinstance(offset, str) else format(offset, '.6e')}", body[0])
+    if count != 1:
+        raise BenchError("slow_driver: no follower Xfol from vfix to mid")
+    return re.sub(r"(?im)^(\.subckt|\.ends)\s+slow_driver\b", rf"\1 {name}", cell)
 
 
 # ----------------------------------------------------------------------------
@@ -325,6 +402,105 @@ vhold hold 0 0
 """
 
 
+def settle_deck(setup):
+    """The slow block from an empty capacitor with hold high, released at
+    RELEASE_AT, at the step and at half of it. The ring is stopped, so only
+    its Nfix gate sits on vfix."""
+    vdd, mid = setup.vdd, setup.vdd / 2
+    control = ["op", "let value = v(xslow.xdrv.rep)", "echo slow_settle preset $&value",
+               "let value = -i(vdd)", "echo slow_settle held_supply $&value",
+               "set wr_singlescale", "set wr_vecnames"]
+    for number, step in enumerate((SETTLE_STEP, SETTLE_STEP / 2)):
+        control += [f"tran {step:.4e} {SETTLE_STOP:.4e} 0 {step:.4e} uic",
+                    f"wrdata settle_{number}.txt v(vfix)", "destroy all"]
+    return setup.head("slow path preset settling", top=False) + f"""
+.option reltol=1e-5 vntol=1e-8
+vdd vdd 0 {vdd}
+vctl vctrl 0 {mid}
+vmid vmid 0 {mid}
+vhold hold_src 0 pwl(0 {vdd} {RELEASE_AT:.4e} {vdd} {RELEASE_AT + 50e-12:.4e} 0)
+rhold hold_src hold {blocks.LOGIC_R}
+xslow vctrl vmid hold vfix vdd 0 slow
+
+* stopped ring on its own supply
+vring vdd_ring 0 {vdd}
+{blocks.driven("en", 0)}
+{blocks.word("band", 0, 6, vdd)}
+{blocks.instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2", vdd="vdd_ring")}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def load_deck(setup, ends, band):
+    """Released driver with vfix forced to each range end: its current, its
+    follower's offset, every seed's follower offset, and the running ring's
+    Nfix gate current at the ring's operating point."""
+    vdd = setup.vdd
+    text = (ROOT / "circuits" / "slow.sp").read_text()
+    copies, instances = [], []
+    for seed in SEEDS:
+        drawn = mismatch.apply(text, seed, only=["slow_follower"])
+        found = re.search(r"(?ims)^\.subckt\s+slow_follower\b.*?^\.ends\s+slow_follower\s*$", drawn)
+        if not found:
+            raise BenchError("circuits/slow.sp: no subcircuit slow_follower")
+        copies.append(re.sub(r"(?im)^(\.subckt|\.ends)\s+slow_follower\b", rf"\1 slow_follower_m{seed}", found[0]))
+        instances.append(f"xf{seed} vfix fo{seed} nbias vdd 0 slow_follower_m{seed}")
+    lines = []
+    for name, level in zip(("low", "high"), ends):
+        lines += [f"alter vvfix dc = {level:.6g}", f"alter vgate dc = {level:.6g}", "op",
+                  "let value = -i(vvfix)", f"echo slow_load_driver {name} $&value",
+                  "let value = -i(vgate)", f"echo slow_load_gate {name} $&value",
+                  "let value = v(xdrv.mid) - v(vfix)", f"echo slow_load_offset {name} $&value"]
+        for seed in SEEDS:
+            lines += [f"let value = v(fo{seed}) - v(vfix)", f"echo slow_load_seed_{name} s{seed} $&value"]
+    return setup.head("slow path released load", top=False) + f"""
+{chr(10).join(copies)}
+vdd vdd 0 {vdd}
+vvfix vfix 0 {ends[0]:.6g}
+{blocks.driven("hold", 0)}
+xref nbias vdd 0 slow_reference
+xdrv hold nbias vfix vdd 0 slow_driver
+{chr(10).join(instances)}
+
+* ring at its operating point, Nfix's gate on vgate
+vring vdd_ring 0 {vdd}
+vgate gate 0 {ends[0]:.6g}
+{blocks.driven("en", vdd)}
+{blocks.word("band", band, 6, vdd)}
+{blocks.instance(setup, "xvco", "vco", p0="ph0", p1="ph1", p2="ph2", vfix="gate", vdd="vdd_ring")}
+.control
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
+def shifted_load_deck(setup, ends, offsets):
+    """The released driver with an ideal follower at each end's offsets."""
+    text = (ROOT / "circuits" / "slow.sp").read_text()
+    lines = []
+    for name, level in zip(("low", "high"), ends):
+        for index, offset in enumerate(offsets[name]):
+            lines += [f"alterparam shift = {offset:.6e}", "reset", f"alter vvfix dc = {level:.6g}", "op",
+                      "let value = -i(vvfix)", f"echo slow_shifted_{name} o{index} $&value"]
+    return setup.head("slow path released load, follower offset", top=False) + f"""
+.param shift=0
+{offset_driver(text, "slow_driver_shifted", "{shift}")}
+vdd vdd 0 {setup.vdd}
+vvfix vfix 0 {ends[0]:.6g}
+{blocks.driven("hold", 0)}
+xref nbias vdd 0 slow_reference
+xdrv hold nbias vfix vdd 0 slow_driver_shifted
+.control
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -435,6 +611,72 @@ def offsets(setup, preset):
     return np.array(found)
 
 
+def settling(setup):
+    """Settling time from an empty capacitor at the step and half of it,
+    the held supply current and vfix's move at release."""
+    text = spice.run(setup, "slow_settle", settle_deck(setup))
+    try:
+        found = printed_values(text, "slow_settle")
+    except ValueError as error:
+        raise BenchError(f"slow_settle: {error}") from None
+    if sorted(found) != ["held_supply", "preset"]:
+        raise BenchError("slow_settle: the deck printed the wrong values")
+    times, kicks = [], []
+    for number in range(2):
+        t, columns = blocks.reached(setup, f"settle_{number}.txt", SETTLE_STOP)
+        v = columns["v(vfix)"]
+        held = t <= RELEASE_AT
+        try:
+            times.append(settling_time(t[held], v[held], found["preset"]))
+        except ValueError as error:
+            raise BenchError(f"settle_{number}.txt: {error}") from None
+        kicks.append(v[-1] - float(np.interp(RELEASE_AT, t, v)))
+    if all(math.isfinite(time) for time in times) and abs(times[0] - times[1]) > SETTLE_AGREE:
+        raise BenchError(f"slow_settle: unconverged, {times[0] * 1e9:.2f} ns at the step and "
+                         f"{times[1] * 1e9:.2f} ns at half of it")
+    return {"settle": max(times), "settle_half": times[1], "preset": found["preset"],
+            "held_supply": found["held_supply"], "release_step": kicks[1]}
+
+
+def released_load(setup, ends, band):
+    """Worst static load on vfix at both range ends, with the follower's
+    offset at SIGMA_RUNS standard deviations either way."""
+    text = spice.run(setup, "slow_load", load_deck(setup, ends, band))
+    names = ("low", "high")
+    try:
+        driver = printed_values(text, "slow_load_driver")
+        gate = printed_values(text, "slow_load_gate")
+        offset = printed_values(text, "slow_load_offset")
+        seeds = {name: printed_values(text, f"slow_load_seed_{name}") for name in names}
+    except ValueError as error:
+        raise BenchError(f"slow_load: {error}") from None
+    keys = sorted(f"s{seed}" for seed in SEEDS)
+    if any(sorted(values) != sorted(names) for values in (driver, gate, offset)) \
+            or any(sorted(seeds[name]) != keys for name in names):
+        raise BenchError("slow_load: the deck printed the wrong values")
+    spread = {name: SIGMA_RUNS * float(np.std(list(seeds[name].values()), ddof=1)) for name in names}
+    offsets = {name: (offset[name] - spread[name], offset[name] + spread[name], offset[name]) for name in names}
+    text = spice.run(setup, "slow_load_shifted", shifted_load_deck(setup, ends, offsets))
+    try:
+        found = {name: printed_values(text, f"slow_shifted_{name}") for name in names}
+    except ValueError as error:
+        raise BenchError(f"slow_load_shifted: {error}") from None
+    if any(sorted(found[name]) != ["o0", "o1", "o2"] for name in names):
+        raise BenchError("slow_load_shifted: the deck printed the wrong values")
+    shifted = {name: (found[name]["o0"], found[name]["o1"]) for name in names}
+    centred = {name: found[name]["o2"] for name in names}
+    try:
+        worst = worst_load(driver, gate, shifted, centred)
+        ends_worst = {name: worst_load({name: driver[name]}, {name: gate[name]}, {name: shifted[name]},
+                                       {name: centred[name]}) for name in names}
+    except ValueError as error:
+        raise BenchError(f"slow_load: {error}") from None
+    return {"load": worst, "load_low": ends_worst["low"], "load_high": ends_worst["high"],
+            "gate_low": gate["low"], "gate_high": gate["high"],
+            "follower_offset": max(abs(value) for value in offset.values()),
+            "follower_3sigma": max(spread.values())}
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -506,6 +748,14 @@ def measure(setup):
     reach = range_needed / need
     capacitance = cint(setup)
 
+    # preset driver, and the released load over the range that the path needs
+    try:
+        ends = range_ends(volts, values, (own, preset[other]), need)
+    except ValueError as error:
+        raise BenchError(f"range ends: {error}") from None
+    load = released_load(setup, ends, band)
+    held = settling(setup)
+
     figures = {
         "vfix_preset_v": own, "vfix_preset_other_v": preset[other],
         "band": band, "f_mhz": f_own / 1e6,
@@ -524,9 +774,28 @@ def measure(setup):
         "swing_low_v": path["bottom"], "swing_high_v": path["top"],
         "kvdd_ghz_v": kvdd / 1e9, "kvdd_held_ghz_v": (kvdd + kfix * preset_slope) / 1e9,
         "power_uw": path["power_released"] * 1e6, "power_held_uw": path["power_held"] * 1e6,
+        "settle_ns": held["settle"] * 1e9, "settle_half_ns": held["settle_half"] * 1e9,
+        "settle_limit_ns": BIAS_CYCLES / F_REF * 1e9, "release_step_mv": held["release_step"] * 1e3,
+        "vfix_range_low_v": ends[0], "vfix_range_high_v": ends[1],
+        "load_na": load["load"] * 1e9, "load_low_na": load["load_low"] * 1e9,
+        "load_high_na": load["load_high"] * 1e9, "load_limit_na": LOAD_LIMIT * 1e9,
+        "nfix_gate_low_na": load["gate_low"] * 1e9, "nfix_gate_high_na": load["gate_high"] * 1e9,
+        "follower_offset_mv": load["follower_offset"] * 1e3,
+        "follower_offset_3sigma_mv": load["follower_3sigma"] * 1e3,
         "cpu_s": setup.cpu,
     }
     return figures
+
+
+def misses(figures):
+    """The preset driver's settling and the released load against their limits."""
+    found = []
+    settle, load = figures.get("settle_ns"), figures.get("load_na")
+    if settle is None or not settle * 1e-9 <= BIAS_CYCLES / F_REF:
+        found.append(f"vfix settles in {settle} ns, after the {BIAS_CYCLES}-cycle bias phase")
+    if load is None or not load * 1e-9 <= LOAD_LIMIT:
+        found.append(f"static load on vfix {load} nA, over {LOAD_LIMIT * 1e9:g} nA")
+    return found
 
 
 def main():
@@ -542,6 +811,9 @@ def main():
         sys.exit(f"Error: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    missed = misses(figures)
+    if missed:
+        sys.exit("Error: " + "; ".join(missed))
 
 
 if __name__ == "__main__":

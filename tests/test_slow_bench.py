@@ -164,3 +164,135 @@ def test_crossover_known_answer():
     assert slow_bench.crossover(120e-9, 6e9, 50e-12, 2.4e9) == pytest.approx(954.9, rel=1e-3)
     with pytest.raises(ValueError):
         slow_bench.crossover(120e-9, 6e9, 0, 2.4e9)
+
+
+# ---------------------------------------------------------------- preset settling
+TAU = 20e-9
+
+
+def test_settling_time_of_an_exponential():
+    t, columns = slow_bench.wave.read_wrdata(CASES / "slow_settle.txt")
+    found = slow_bench.settling_time(t, columns["v(vfix)"], 0.33)
+    assert found == pytest.approx(TAU * math.log(0.33 / 1e-4), abs=0.2e-9)
+
+
+def test_settling_time_from_above_and_with_overshoot():
+    t = np.linspace(0, 300e-9, 3001)
+    above = 0.33 + 0.1 * np.exp(-t / TAU)
+    assert slow_bench.settling_time(t, above, 0.33) == pytest.approx(TAU * math.log(1e3), abs=0.1e-9)
+    ringing = 0.33 - 0.1 * np.exp(-t / TAU) * np.cos(2 * np.pi * t / 40e-9)
+    found = slow_bench.settling_time(t, ringing, 0.33)
+    assert TAU * math.log(1e3) - 20e-9 < found <= TAU * math.log(1e3)
+    assert np.all(np.abs(ringing[t > found + 1e-10] - 0.33) <= 1e-4)
+
+
+def test_settling_time_band_and_unsettled_run():
+    t = np.linspace(0, 300e-9, 3001)
+    v = 0.33 * (1 - np.exp(-t / TAU))
+    assert slow_bench.settling_time(t, v, 0.33, band=1e-3) == pytest.approx(TAU * math.log(330), abs=0.1e-9)
+    assert slow_bench.settling_time(t[:500], v[:500], 0.33) == math.inf
+    assert slow_bench.settling_time(t, v + 2e-4, 0.33) == math.inf
+
+
+def test_settling_time_bad_input():
+    with pytest.raises(ValueError):
+        slow_bench.wave.read_wrdata(CASES / "slow_settle_garbled.txt")
+    t = np.linspace(0, 300e-9, 31)
+    with pytest.raises(ValueError):
+        slow_bench.settling_time(t[::-1], t, 0.33)
+    with pytest.raises(ValueError):
+        slow_bench.settling_time(t, np.full(t.shape, np.nan), 0.33)
+
+
+# ---------------------------------------------------------------- range ends
+LINE_V = np.arange(0.10, 0.61, 0.025)
+
+
+def line_curve():
+    return 8e9 + 20e9 * (LINE_V - 0.33)
+
+
+def test_range_ends_known_answer_in_both_orders():
+    for starts in ((0.30, 0.34), (0.34, 0.30)):
+        low, high = slow_bench.range_ends(LINE_V, line_curve(), starts, 1e9)
+        assert low == pytest.approx(0.30 - 0.05) and high == pytest.approx(0.34 + 0.05)
+
+
+def test_range_ends_take_the_last_point_out_of_reach():
+    freqs = line_curve()
+    freqs[:4] = np.nan
+    low, high = slow_bench.range_ends(LINE_V, freqs, (0.30, 0.34), 6e9)
+    assert low == pytest.approx(LINE_V[4]) and high == pytest.approx(LINE_V[-1])
+
+
+def test_range_ends_bad_input():
+    with pytest.raises(ValueError):
+        slow_bench.range_ends(LINE_V, line_curve()[::-1], (0.30, 0.34), 1e9)
+    with pytest.raises(ValueError):
+        slow_bench.range_ends(LINE_V, line_curve(), (0.05, 0.34), 1e9)
+    with pytest.raises(ValueError):
+        slow_bench.range_ends(LINE_V, line_curve(), (0.30, 0.34), 0)
+
+
+# ---------------------------------------------------------------- released load
+def test_worst_load_known_answer():
+    nominal = {"low": 0.2e-9, "high": -0.1e-9}
+    gate = {"low": 0.05e-9, "high": -0.4e-9}
+    centred = {"low": 0.1e-9, "high": 0.0}
+    shifted = {"low": (0.0, 0.5e-9), "high": (-0.3e-9, 0.2e-9)}
+    # high end, minus shift: -0.1 - 0.4 - 0.3 - 0 = -0.8 nA
+    assert slow_bench.worst_load(nominal, gate, shifted, centred) == pytest.approx(0.8e-9)
+    swapped = {"low": (0.5e-9, 0.0), "high": (0.2e-9, -0.3e-9)}
+    assert slow_bench.worst_load(nominal, gate, swapped, centred) == pytest.approx(0.8e-9)
+
+
+def test_worst_load_picks_the_larger_end_either_way():
+    a = ({"low": 1e-9, "high": 0.0}, {"low": 0.0, "high": 0.0},
+         {"low": (0.0, 0.0), "high": (0.0, 0.0)}, {"low": 0.0, "high": 0.0})
+    b = ({"low": 0.0, "high": -2e-9}, *a[1:])
+    assert slow_bench.worst_load(*a) == pytest.approx(1e-9)
+    assert slow_bench.worst_load(*b) == pytest.approx(2e-9)
+
+
+def test_worst_load_bad_input():
+    good = ({"low": 0.0, "high": 0.0}, {"low": 0.0, "high": 0.0},
+            {"low": (0.0, 0.0), "high": (0.0, 0.0)}, {"low": 0.0, "high": 0.0})
+    with pytest.raises(ValueError):
+        slow_bench.worst_load(good[0], {"low": 0.0}, *good[2:])
+    with pytest.raises(ValueError):
+        slow_bench.worst_load(*good[:2], {"low": (0.0,), "high": (0.0, 0.0)}, good[3])
+    with pytest.raises(ValueError):
+        slow_bench.worst_load({"low": math.nan, "high": 0.0}, *good[1:])
+
+
+def test_offset_driver_replaces_the_follower():
+    text = (ROOT / "circuits" / "slow.sp").read_text()
+    cell = slow_bench.offset_driver(text, "slow_driver_shifted", 0.012)
+    assert cell.splitlines()[0].split()[:2] == [".subckt", "slow_driver_shifted"]
+    assert "Xfol" not in cell and "Efol   mid   shift vfix  vss   1" in cell
+    assert "Vshift shift vss   1.200000e-02" in cell
+    assert "{shift}" in slow_bench.offset_driver(text, "x", "{shift}")
+    with pytest.raises(slow_bench.BenchError):
+        slow_bench.offset_driver(text.replace("Xfol", "Xother"), "x", 0.0)
+    with pytest.raises(slow_bench.BenchError):
+        slow_bench.offset_driver("* no driver\n", "x", 0.0)
+
+
+# ---------------------------------------------------------------- misses
+LIMIT_NS = 65 / 312.5e6 * 1e9
+
+
+def test_misses_pass_inside_both_limits():
+    assert slow_bench.misses({"settle_ns": 150.0, "load_na": 1.0}) == []
+
+
+@pytest.mark.parametrize("figures, count", [
+    ({"settle_ns": LIMIT_NS * 1.01, "load_na": 1.0}, 1),
+    ({"settle_ns": 150.0, "load_na": 1.5}, 1),
+    ({"settle_ns": math.inf, "load_na": 1.5}, 2),
+    ({"settle_ns": math.nan, "load_na": 1.0}, 1),
+    ({"load_na": 1.0}, 1),
+    ({}, 2),
+])
+def test_misses_fail(figures, count):
+    assert len(slow_bench.misses(figures)) == count
