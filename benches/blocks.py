@@ -1392,6 +1392,7 @@ HEAT_VFIX    = (-0.04, -0.02, 0.0, 0.04)   # grid about the preset, V, then two 
 HEAT_PERIODS = 6         # periods timed at each grid point
 HEAT_SPAN    = (1.15, 1.8)         # fastest and slowest period against the band's at vmid, guessed
 SUPPLY_SHIFT = 0.01      # vdd either side for the supply sensitivity, V
+SLOW_PROBE   = 10e-6     # current pushed into the held vfix either way, A
 
 
 def slow_deck(setup, vmid):
@@ -1478,7 +1479,31 @@ def slow_path(setup, vmid):
         raise BenchError(f"slow path: preset {found['slow_preset']:.4f} V outside its limits "
                          f"{found['slow_vfix_low']:.4f} to {found['slow_vfix_high']:.4f} V")
     found["slow_cap"] = slow_capacitor(setup)
+    found["slow_drive"] = slow_drive(setup, vmid)
     return found
+
+
+def slow_drive(setup, vmid):
+    """Resistance of the held slow path seen from vfix, ohm, from two operating points.
+
+    The probe moves vfix by about a millivolt through the preset driver, so
+    the deck tightens the tolerances that would otherwise blur it.
+    """
+    deck = setup.head("held slow path resistance", top=False) + f"""
+.option reltol=1e-6
+vdd vdd 0 {setup.vdd}
+vctl vctrl 0 {vmid:.6f}
+vmid vmid 0 {vmid:.6f}
+{driven("hold", setup.vdd)}
+{instance(setup, "xslow", "slow")}
+iprobe 0 vfix {-SLOW_PROBE:.4e}
+""" + control("op", "let low = v(vfix)", 'echo "drive_low = $&low"',
+              f"alter iprobe dc = {SLOW_PROBE:.4e}", "op", "let high = v(vfix)", 'echo "drive_high = $&high"')
+    text = spice.run(setup, "slow_drive", deck)
+    ohms = (spice.printed(text, "drive_high") - spice.printed(text, "drive_low")) / (2 * SLOW_PROBE)
+    if not ohms > 0:
+        raise BenchError(f"held vfix moves {ohms:.4g} ohm against the current pushed into it")
+    return ohms
 
 
 def slow_capacitor(setup):

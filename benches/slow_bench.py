@@ -755,6 +755,7 @@ def measure(setup):
         raise BenchError(f"range ends: {error}") from None
     load = released_load(setup, ends, band)
     held = settling(setup)
+    drive = blocks.slow_drive(setup, mid)
 
     figures = {
         "vfix_preset_v": own, "vfix_preset_other_v": preset[other],
@@ -774,7 +775,7 @@ def measure(setup):
         "swing_low_v": path["bottom"], "swing_high_v": path["top"],
         "kvdd_ghz_v": kvdd / 1e9, "kvdd_held_ghz_v": (kvdd + kfix * preset_slope) / 1e9,
         "power_uw": path["power_released"] * 1e6, "power_held_uw": path["power_held"] * 1e6,
-        "settle_ns": held["settle"] * 1e9, "settle_half_ns": held["settle_half"] * 1e9,
+        "drive_ohm": drive, "settle_ns": held["settle"] * 1e9, "settle_half_ns": held["settle_half"] * 1e9,
         "settle_limit_ns": BIAS_CYCLES / F_REF * 1e9, "release_step_mv": held["release_step"] * 1e3,
         "vfix_range_low_v": ends[0], "vfix_range_high_v": ends[1],
         "load_na": load["load"] * 1e9, "load_low_na": load["load_low"] * 1e9,

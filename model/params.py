@@ -19,6 +19,7 @@ OLD_PUMP_CODES = 8            # tables of the three-bit pump, refused by name
 TRIM_CODES = 64
 HOLD_WORDS = 4
 SLOW_TEMPS = (0.0, 105.0)      # temperature ends of the slow path's and ring's tables, C
+SLOW_OPTIONAL = ("slow_drive",)  # figures that corner files made before them lack
 
 # Where vctrl is below the control device's threshold the ring does not tune,
 # and the timed frequency then wanders, by up to 3.4 parts in 1e4 at ss and
@@ -223,13 +224,16 @@ class CornerParams:
     vwin_high:         float
     hold_levels:       list
     noise:             dict = field(default_factory=dict)
-    slow_gm:           list = None     # S at each of SLOW_TEMPS, signed as measured
-    slow_cap:          float = None
-    slow_vfix_low:     float = None
+    slow_gm:           list = None     # S at each of SLOW_TEMPS, signed as measured; DC sweep of the released cell
+    slow_cap:          float = None    # F, Cint as written times cfac
+    slow_vfix_low:     float = None    # V, output limits of the released cell, DC sweeps driven hard
     slow_vfix_high:    float = None
-    slow_preset:       float = None
-    slow_offset:       list = None     # A into vfix at vctrl = vmid, each temperature
-    slow_leak:         list = None     # A into vfix from the ring's gate, each temperature
+    slow_preset:       float = None    # V, held cell's operating point
+    slow_offset:       list = None     # A into vfix at vctrl = vmid, each temperature; released cell, so the
+                                       # transconductor's imbalance and the preset driver's off-current
+    slow_leak:         list = None     # A into vfix from the running ring's Nfix gate, each temperature;
+                                       # operating points over a cycle of the ring
+    slow_drive:        float = None    # ohm, held preset driver seen from vfix; two operating points, +-10 uA
     ring_band:         int = None
     ring_vctrl:        list = None
     ring_vfix:         list = None
@@ -332,13 +336,16 @@ class CornerParams:
 
     @classmethod
     def slow_names(cls):
-        return [item.name for item in fields(cls) if item.name.startswith(("slow_", "ring_"))]
+        return [item.name for item in fields(cls)
+                if item.name.startswith(("slow_", "ring_")) and item.name not in SLOW_OPTIONAL]
 
     @property
     def has_slow(self):
         return self.slow_gm is not None
 
     def _check_slow(self):
+        if self.slow_drive is not None:
+            self.slow_drive = _positive("slow_drive", self.slow_drive)
         given = [name for name in self.slow_names() if getattr(self, name) is not None]
         if not given:
             return
@@ -519,7 +526,8 @@ class CornerParams:
             raise ValueError(f"{path}: not JSON ({error})") from None
         if not isinstance(data, dict):
             raise ValueError(f"{path}: expected an object at the top")
-        missing = [name for name in cls.names() if name not in data and name not in cls.slow_names()]
+        missing = [name for name in cls.names()
+                   if name not in data and name not in cls.slow_names() and name not in SLOW_OPTIONAL]
         unknown = [name for name in data if name not in cls.names()]
         if missing or unknown:
             raise ValueError(f"{path}: missing fields {missing}, unknown fields {unknown}")
@@ -530,7 +538,8 @@ class CornerParams:
 
     def save(self, path):
         values = {name: getattr(self, name) for name in self.names()
-                  if getattr(self, name) is not None or name not in self.slow_names()}
+                  if getattr(self, name) is not None
+                  or (name not in self.slow_names() and name not in SLOW_OPTIONAL)}
         values["hold_levels"] = [None] + list(self.hold_levels[1:])
         lines = [f'  "{name}": {json.dumps(value, allow_nan=False)}' for name, value in values.items()]
         Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")

@@ -71,7 +71,22 @@ def test_slow_fields_round_trip(slow, tmp_path):
     assert again.has_slow and again.ring_freq == slow.ring_freq and again.slow_gm == slow.slow_gm
 
 
+def test_slow_drive_is_optional_and_kept(tmp_path):
+    assert CornerParams.load(write(tmp_path, slow_data())).slow_drive is None
+    given = CornerParams.load(write(tmp_path, slow_data(slow_drive=150.0)))
+    assert given.slow_drive == 150.0
+    path = tmp_path / "saved.json"
+    given.save(path)
+    assert json.loads(path.read_text())["slow_drive"] == 150.0
+    given.slow_drive = None
+    given.save(path)
+    assert "slow_drive" not in json.loads(path.read_text())
+
+
 @pytest.mark.parametrize("changes", [
+    {"slow_drive": 0.0},
+    {"slow_drive": -150.0},
+    {"slow_drive": "150"},
     {"slow_gm": None},                                   # partial set
     {"slow_gm": [2e-6]},                                 # one temperature
     {"slow_gm": ["2e-6", 2e-6]},                         # text
