@@ -40,14 +40,14 @@ Nnfp   fx    in    ftl   vss   nmos_lvt  l=200n nfin=64
 Nnfn   out   out   ftl   vss   nmos_lvt  l=200n nfin=64   ; matches nnfp
 Npfx   fx    fx    vdd   vdd   pmos_lvt  l=200n nfin=64
 Npfm   out   fx    vdd   vdd   pmos_lvt  l=200n nfin=64   ; matches npfx
-Nnft   ftl   nbias vss   vss   nmos_rvt  l=40n  nfin=64   ; 0.1 to 0.3 uA tail
+Nnft   ftl   nbias vss   vss   nmos_rvt  l=40n  nfin=64   ; 60 to 150 nA tail
 
 Cwfx   fx    vss   {cwire}
 Cwftl  ftl   vss   {cwire}
 .ends slow_follower
 
 * ---------------------------------------------------------------- driver
-* The preset reaches vfix through a T-switch, 100 to 160 ohm with the copy
+* The preset reaches vfix through a T-switch, 134 to 137 ohm with the copy
 * at ss. Released, the outer arm sees rep at vdd and the middle node held
 * at vfix, so its gate sits 0.25 V or more below both ends. The inner arm
 * sees only the follower's offset, and its gates are reverse biased by
@@ -73,11 +73,11 @@ Cwmid  mid   vss   {cwire}
 .ends slow_driver
 
 * ---------------------------------------------------------------- reference
-* Rbias sets about 0.8 uA into a diode 400 fins wide, and one fin copies
-* 2 to 5 nA into the transconductor's tail over the corners.
+* Rbias sets 0.6 to 1.3 uA into a diode 600 fins wide, and one fin copies
+* 1.3 to 3.4 nA into the transconductor's tail over the corners.
 .subckt slow_reference nbias vdd vss
 Rbias  vdd   nbias {500k*rfac}
-Nnbd   nbias nbias vss   vss   nmos_rvt  l=40n  nfin=400  ; 1/400 of the reference into a tail fin
+Nnbd   nbias nbias vss   vss   nmos_rvt  l=40n  nfin=600  ; 1/600 of the reference into a tail fin
 .ends slow_reference
 
 * ---------------------------------------------------------------- slow path
@@ -86,10 +86,12 @@ Xdrv   hold  nbias vfix  vdd   vss   slow_driver
 Xref   nbias vdd   vss   slow_reference
 
 * Tail
-* K_fix is about 20 times K_vco at the preset, so this small a tail and
-* 100 pF hold the crossover at 1.2 to 2.8 kHz. A smaller ratio of tail to
-* capacitor would not follow the 1 ms heating ramp at ss and 0 C.
-Nntl   tail  nbias vss   vss   nmos_rvt  l=40n  nfin=1    ; 2 nA tail
+* K_fix is 15 to 20 times K_vco at the preset, so this small a tail and
+* 100 pF hold the crossover near 1 kHz at tt. The tail follows a V/R
+* reference and the capacitor tracks R, so the crossover spreads about 2.7
+* times from ss to ff. The reference is scaled to centre that spread in
+* the 0.5 to 2 kHz window, which leaves ss near 0.65 kHz.
+Nntl   tail  nbias vss   vss   nmos_rvt  l=40n  nfin=1    ; 1.3 to 3.4 nA tail
 
 * Input pair and loads
 * vctrl above vmid means the ring is slow, so vfix must rise.
