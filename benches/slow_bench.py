@@ -447,15 +447,16 @@ def load_deck(setup, ends, band):
         if not found:
             raise BenchError("circuits/slow.sp: no subcircuit slow_follower")
         copies.append(re.sub(r"(?im)^(\.subckt|\.ends)\s+slow_follower\b", rf"\1 slow_follower_m{seed}", found[0]))
-        instances.append(f"xf{seed} vfix fo{seed} nbias vdd 0 slow_follower_m{seed}")
+        instances.append(f"xf{seed} vseed fo{seed} nbias vdd 0 slow_follower_m{seed}")
     lines = []
     for name, level in zip(("low", "high"), ends):
-        lines += [f"alter vvfix dc = {level:.6g}", f"alter vgate dc = {level:.6g}", "op",
+        lines += [f"alter vvfix dc = {level:.6g}", f"alter vvseed dc = {level:.6g}",
+                  f"alter vgate dc = {level:.6g}", "op",
                   "let value = -i(vvfix)", f"echo slow_load_driver {name} $&value",
                   "let value = -i(vgate)", f"echo slow_load_gate {name} $&value",
                   "let value = v(xdrv.mid) - v(vfix)", f"echo slow_load_offset {name} $&value"]
         for seed in SEEDS:
-            lines += [f"let value = v(fo{seed}) - v(vfix)", f"echo slow_load_seed_{name} s{seed} $&value"]
+            lines += [f"let value = v(fo{seed}) - v(vseed)", f"echo slow_load_seed_{name} s{seed} $&value"]
     return setup.head("slow path released load", top=False) + f"""
 {chr(10).join(copies)}
 vdd vdd 0 {vdd}
@@ -463,6 +464,9 @@ vvfix vfix 0 {ends[0]:.6g}
 {blocks.driven("hold", 0)}
 xref nbias vdd 0 slow_reference
 xdrv hold nbias vfix vdd 0 slow_driver
+
+* every seed's follower on its own source, off vfix's meter
+vvseed vseed 0 {ends[0]:.6g}
 {chr(10).join(instances)}
 
 * ring at its operating point, Nfix's gate on vgate

@@ -12,9 +12,9 @@
 * T-switch it must bring 100 pF from 0 V to within 0.1 mV of the preset in
 * about 200 ns at ss, and its feed current sets both the slew from an empty
 * capacitor and its own share of the settling resistance. 320 fins on 420
-* ohm (0.9 mA at tt, about 0.6 mW while held) settle in about 140 ns at ss;
-* 240 fins on 500 ohm took 191 ns. Released, the gate is cut from the drain
-* and grounded, so rep rises to vdd and the copy draws only its leakage.
+* ohm (0.9 mA at tt, about 0.6 mW while held) settle in about 140 ns at ss.
+* Released, the gate is cut from the drain and grounded, so rep rises to
+* vdd and the copy draws only its leakage.
 .subckt slow_preset hold rep vdd vss
 Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
 Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
@@ -52,8 +52,8 @@ Cwftl  ftl   vss   {cwire}
 * at vfix, so its gate sits 0.25 V or more below both ends. The inner arm
 * sees only the follower's offset, and its gates are reverse biased by
 * vfix and vdd - vfix, so over vfix's range both arms leak well under a
-* nanoampere. The outer arm is NMOS only, because a PMOS there would see
-* rep at vdd with no gate drive to spare.
+* nanoampere. The outer arm is NMOS only, because a PMOS there would sit at
+* zero gate drive with rep at vdd and leak into the middle node.
 .subckt slow_driver hold nbias vfix vdd vss
 Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=8
 Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=8    ; drives 1500 fins of switch gate
