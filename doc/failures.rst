@@ -1011,3 +1011,96 @@ The new unit tests of the bias phase first read 65 cycles to the first search co
 instead of 74 after a restart that followed a K_vco count. The count's running flag
 stays set after a count ends, so the tests now take a count as running only while the
 count is also busy.
+
+22. The slow path's preset driver
+---------------------------------
+
+The held preset settled with a time constant of 1.3 µs (section 15), so the preset now
+reaches vfix through a T-switch whose middle node a follower holds at vfix while the path
+is released. The first T-switch, left uncommitted, did not hold up when its release was
+put through operating points. Its outer arm was an lvt transmission gate of 400 fins,
+and on release the copy's feed opened, so rep fell to about 0 V and the outer NMOS sat at
+zero gate drive. The kit's nmos_lvt leaks 1.0 nA a fin at ss and 2.5 nA at ff (105 °C,
+Vgs = 0, Vds = 0.33 V), so about 0.4 to 1 µA ran into the middle node against a follower
+tail of 16 to 40 nA, and the follower's l = 40 nm devices gave it 20 to 30 mV of
+systematic offset. The slow bench at ss and 105 °C read −2.32 nA of leakage onto vfix,
+against −0.43 nA before, and the copy drew 1.4 mA while held. An intermediate try with a
+PMOS-only outer arm and rep falling to 0 V settled in 192 to 196 ns at ss (0.1 and
+0.05 ns steps, hand runs), too close to the 208 ns bias phase, because the PMOS's gate
+drive while charging is only the preset, about 0.33 V.
+
+In the kept driver the copy's gate is cut from its drain and grounded on release, so rep
+rises to vdd, and the outer arm is NMOS only. Its gate then sits at least 0.25 V below
+both of its ends over vfix's range, and so do the inner arm's gates below vfix and above
+vdd − vfix. The follower uses l = 200 nm devices of 64 fins on a 60 to 150 nA tail. The
+copy is 320 fins on 420 Ω, about 0.9 mA at tt while held, which keeps the preset within
+1.5 mV of the first cut's.
+
+The transconductor's tail came from a V/R reference, and the crossover spread 2.7 times
+from ss to ff (0.94 to 2.58 kHz), over the row at ff. The capacitor tracks R over the
+corners, so a tail referenced to R cannot cancel the spread, and a constant-gm bias
+would still leave the 1/RC term. The reference's diode was widened from 400 to 600 fins,
+which scales the tail by 2/3 and centres the spread in the row. The crossover at ss is
+now 0.65 to 0.68 kHz, where a 105 °C ramp in 1 ms leaves vctrl about 1.5 times as far
+from vmid as at 1 kHz. The heating rows must be re-judged by the model bench on new
+corner files.
+
+The table gives the slow bench's figures (schematic, signoff sim of the slow bench on
+2784ab8). The load is the largest current from vfix into the released driver and the
+running ring's Nfix gate, at both ends of the range that the path needs, with the
+follower's offset moved 3σ either way. That range runs from the need (drift plus half a
+band step, times 4/3) below the lower of the two temperature ends' presets to the need
+above the higher, 0.29 to 0.38 V over the corners. Settling is from 0 V to within
+0.1 mV of the preset, identical at 0.1 and 0.05 ns steps at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Drive (Ω)
+     - Settling (ns)
+     - Load (nA)
+     - Crossover (kHz)
+     - Held power (µW)
+   * - ss, 0 °C
+     - 134
+     - 141
+     - 0.27
+     - 0.65
+     - 434
+   * - ss, 105 °C
+     - 137
+     - 142
+     - 0.40
+     - 0.68
+     - 458
+   * - tt, 0 °C
+     - 93
+     - 84
+     - 0.26
+     - 0.98
+     - 612
+   * - tt, 105 °C
+     - 101
+     - 89
+     - 0.39
+     - 1.06
+     - 643
+   * - ff, 0 °C
+     - 68
+     - 50
+     - 0.27
+     - 1.65
+     - 882
+   * - ff, 105 °C
+     - 76
+     - 53
+     - 0.36
+     - 1.80
+     - 918
+
+The limits are 208 ns (65 reference cycles) and 1.4 nA, and the bench fails when either
+is missed. The load at the transconductor's own output limits is not bounded. At 0.6 to
+0.65 V the inner PMOS and Nfix's gate alone (2 to 3 nA) exceed 1.4 nA, and the load
+reached 58 to 66 nA at ss and ff, 105 °C (hand runs), so the path is specified only over
+the range that it needs.
