@@ -1031,10 +1031,10 @@ drive while charging is only the preset, about 0.33 V.
 
 In the kept driver the copy's gate is cut from its drain and grounded on release, so rep
 rises to vdd, and the outer arm is NMOS only. Its gate then sits at least 0.25 V below
-both of its ends over vfix's range, and so do the inner arm's gates below vfix and above
-vdd − vfix. The follower uses l = 200 nm devices of 64 fins on a 60 to 150 nA tail. The
+both of its ends over vfix's range. The inner arm's NMOS gate sits vfix below its
+channel and its PMOS gate vdd − vfix above it. The follower uses l = 200 nm devices of 64 fins on a 60 to 150 nA tail. The
 copy is 320 fins on 420 Ω, about 0.9 mA at tt while held, which keeps the preset within
-1.5 mV of the first cut's.
+2.1 mV of the first cut's (ss, 105 °C).
 
 The transconductor's tail came from a V/R reference, and the crossover spread 2.7 times
 from ss to ff (0.94 to 2.58 kHz), over the row at ff. The capacitor tracks R over the
