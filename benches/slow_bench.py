@@ -404,10 +404,11 @@ vhold hold 0 0
 
 def settle_deck(setup):
     """The slow block from an empty capacitor with hold high, released at
-    RELEASE_AT, at the step and at half of it. The ring is stopped, so only
-    its Nfix gate sits on vfix."""
+    RELEASE_AT, at the step and at half of it, against the block benches'
+    preset cell. The ring is stopped, so only its Nfix gate sits on vfix."""
     vdd, mid = setup.vdd, setup.vdd / 2
-    control = ["op", "let value = v(xslow.xdrv.rep)", "echo slow_settle preset $&value",
+    control = ["op", "let value = v(preset)", "echo slow_settle preset $&value",
+               "let value = v(xslow.rep)", "echo slow_settle source $&value",
                "let value = -i(vdd)", "echo slow_settle held_supply $&value",
                "set wr_singlescale", "set wr_vecnames"]
     for number, step in enumerate((SETTLE_STEP, SETTLE_STEP / 2)):
@@ -421,6 +422,11 @@ vmid vmid 0 {mid}
 vhold hold_src 0 pwl(0 {vdd} {RELEASE_AT:.4e} {vdd} {RELEASE_AT + 50e-12:.4e} 0)
 rhold hold_src hold {blocks.LOGIC_R}
 xslow vctrl vmid hold vfix vdd 0 slow
+
+* the block benches' preset, held throughout
+vref vdd_ref 0 {vdd}
+vhref hold_ref 0 {vdd}
+xref hold_ref preset vdd_ref 0 slow_preset
 
 * stopped ring on its own supply
 vring vdd_ring 0 {vdd}
@@ -463,7 +469,8 @@ vdd vdd 0 {vdd}
 vvfix vfix 0 {ends[0]:.6g}
 {blocks.driven("hold", 0)}
 xref nbias vdd 0 slow_reference
-xdrv hold nbias vfix vdd 0 slow_driver
+xpre hold rep vdd 0 slow_source
+xdrv hold rep nbias vfix vdd 0 slow_driver
 
 * every seed's follower on its own source, off vfix's meter
 vvseed vseed 0 {ends[0]:.6g}
@@ -497,7 +504,8 @@ vdd vdd 0 {setup.vdd}
 vvfix vfix 0 {ends[0]:.6g}
 {blocks.driven("hold", 0)}
 xref nbias vdd 0 slow_reference
-xdrv hold nbias vfix vdd 0 slow_driver_shifted
+xpre hold rep vdd 0 slow_source
+xdrv hold rep nbias vfix vdd 0 slow_driver_shifted
 .control
 {chr(10).join(lines)}
 .endc
@@ -623,7 +631,7 @@ def settling(setup):
         found = printed_values(text, "slow_settle")
     except ValueError as error:
         raise BenchError(f"slow_settle: {error}") from None
-    if sorted(found) != ["held_supply", "preset"]:
+    if sorted(found) != ["held_supply", "preset", "source"]:
         raise BenchError("slow_settle: the deck printed the wrong values")
     times, kicks = [], []
     for number in range(2):
@@ -639,6 +647,7 @@ def settling(setup):
         raise BenchError(f"slow_settle: unconverged, {times[0] * 1e9:.2f} ns at the step and "
                          f"{times[1] * 1e9:.2f} ns at half of it")
     return {"settle": max(times), "settle_half": times[1], "preset": found["preset"],
+            "source_offset": found["source"] - found["preset"],
             "held_supply": found["held_supply"], "release_step": kicks[1]}
 
 
@@ -781,6 +790,7 @@ def measure(setup):
         "power_uw": path["power_released"] * 1e6, "power_held_uw": path["power_held"] * 1e6,
         "drive_ohm": drive, "settle_ns": held["settle"] * 1e9, "settle_half_ns": held["settle_half"] * 1e9,
         "settle_limit_ns": BIAS_CYCLES / F_REF * 1e9, "release_step_mv": held["release_step"] * 1e3,
+        "source_offset_uv": held["source_offset"] * 1e6,
         "vfix_range_low_v": ends[0], "vfix_range_high_v": ends[1],
         "load_na": load["load"] * 1e9, "load_low_na": load["load_low"] * 1e9,
         "load_high_na": load["load_high"] * 1e9, "load_limit_na": LOAD_LIMIT * 1e9,

@@ -6,30 +6,47 @@
 * A diode-connected copy of the ring's Nfix at Nfix's current density. The
 * preset follows the kit's threshold, so the ring starts about equally
 * starved at every corner. Block benches drive the ring's vfix from this
-* cell alone.
-*
-* The copy is sized for the bias phase, not for its own accuracy: with the
-* T-switch it must bring 100 pF from 0 V to within 0.1 mV of the preset in
-* about 200 ns at ss, and its feed current sets both the slew from an empty
-* capacitor and its own share of the settling resistance. 320 fins on 420
-* ohm (0.9 mA at tt, about 0.6 mW while held) settle in about 140 ns at ss.
-* Released, the gate is cut from the drain and grounded, so rep rises to
-* vdd and the copy draws only its leakage.
+* cell alone. Released, the gate is cut from the drain and grounded, so
+* rep rises to vdd and the copy draws only its leakage.
 .subckt slow_preset hold rep vdd vss
 Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
 Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
-Rrep   vdd   rep   {420*rfac}
-Nrep   rep   gate  vss   vss   nmos_lvt  l=40n  nfin=320  ; 2.7 uA a fin at tt, as Nfix at its preset
+Rrep   vdd   rep   {13.44k*rfac}
+Nrep   rep   gate  vss   vss   nmos_lvt  l=40n  nfin=10   ; 2.7 uA a fin at tt, as Nfix at its preset
 
 * gate switch
 * It carries no DC current, so the preset has no switch drop in it.
+Ngn    gate  hold  rep   vss   nmos_lvt  l=20n  nfin=1
+Ngp    gate  holdb rep   vdd   pmos_lvt  l=20n  nfin=1
+Ngd    gate  holdb vss   vss   nmos_lvt  l=20n  nfin=1    ; grounds the gate while released
+
+Cwhb   holdb vss   {cwire}
+Cwg    gate  vss   {cwire}
+.ends slow_preset
+
+* ---------------------------------------------------------------- preset source
+* slow_preset scaled up 32 times, to drive the T-switch. It is sized for
+* the bias phase: with the switch it must bring 100 pF from 0 V to within
+* 0.1 mV of the preset in about 200 ns at ss, and its feed current sets
+* both the slew from an empty capacitor and its own share of the settling
+* resistance. At 0.9 mA at tt (about 0.6 mW while held) it settles in about
+* 140 ns at ss. Block benches keep to the small cell, because under uic the
+* internal nodes of this one's 320 fins start at 0 V and pull a bare vfix
+* by about a millivolt.
+.subckt slow_source hold rep vdd vss
+Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
+Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
+Rrep   vdd   rep   {420*rfac}
+Nrep   rep   gate  vss   vss   nmos_lvt  l=40n  nfin=320  ; 32 times slow_preset
+
+* gate switch
 Ngn    gate  hold  rep   vss   nmos_lvt  l=20n  nfin=2
 Ngp    gate  holdb rep   vdd   pmos_lvt  l=20n  nfin=2
 Ngd    gate  holdb vss   vss   nmos_lvt  l=20n  nfin=1    ; grounds the gate while released
 
 Cwhb   holdb vss   {cwire}
 Cwg    gate  vss   {cwire}
-.ends slow_preset
+.ends slow_source
 
 * ---------------------------------------------------------------- follower
 * Unity-gain amplifier that holds the T-switch's middle node at vfix while
@@ -54,12 +71,11 @@ Cwftl  ftl   vss   {cwire}
 * vfix and vdd - vfix, so over vfix's range both arms leak well under a
 * nanoampere. The outer arm is NMOS only, because a PMOS there would sit at
 * zero gate drive with rep at vdd and leak into the middle node.
-.subckt slow_driver hold nbias vfix vdd vss
+.subckt slow_driver hold rep nbias vfix vdd vss
 Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=8
 Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=8    ; drives 1500 fins of switch gate
 
-* preset and T-switch
-Xpre   hold  rep   vdd   vss   slow_preset
+* T-switch
 Nnso   mid   hold  rep   vss   nmos_lvt  l=20n  nfin=600  ; outer arm, 33 ohm near the preset at ss
 Nnsi   vfix  hold  mid   vss   nmos_lvt  l=20n  nfin=300  ; inner arm, strong from an empty capacitor
 Npsi   vfix  holdb mid   vdd   pmos_lvt  l=20n  nfin=600  ; inner arm, with nnsi 30 ohm near the preset at ss
@@ -68,7 +84,6 @@ Npsi   vfix  holdb mid   vdd   pmos_lvt  l=20n  nfin=600  ; inner arm, with nnsi
 Xfol   vfix  mid   nbias vdd   vss   slow_follower
 
 Cwhb   holdb vss   {cwire}
-Cwrep  rep   vss   {cwire}
 Cwmid  mid   vss   {cwire}
 .ends slow_driver
 
@@ -82,7 +97,8 @@ Nnbd   nbias nbias vss   vss   nmos_rvt  l=40n  nfin=600  ; 1/600 of the referen
 
 * ---------------------------------------------------------------- slow path
 .subckt slow vctrl vmid hold vfix vdd vss
-Xdrv   hold  nbias vfix  vdd   vss   slow_driver
+Xpre   hold  rep   vdd   vss   slow_source
+Xdrv   hold  rep   nbias vfix  vdd   vss   slow_driver
 Xref   nbias vdd   vss   slow_reference
 
 * Tail
@@ -112,6 +128,7 @@ Nnoc   vfix  mc    vss   vss   nmos_rvt  l=400n nfin=16   ; sinks the vmid side'
 Cint   vfix  vss   {100p*cfac}
 
 * Wire loads
+Cwrep  rep   vss   {cwire}
 Cwnb   nbias vss   {cwire}
 Cwtl   tail  vss   {cwire}
 Cwma   ma    vss   {cwire}
