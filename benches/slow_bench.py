@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# slow_bench.py   Range, gain and leakage of the slow tuning path
+# slow_bench.py   Range, gain, load and preset settling of the slow path
 # ----------------------------------------------------------------------------
 """Under signoff the corner comes from SIGNOFF_*. By hand:
 

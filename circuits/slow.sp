@@ -25,27 +25,48 @@ Cwg    gate  vss   {cwire}
 .ends slow_preset
 
 * ---------------------------------------------------------------- preset source
-* slow_preset scaled up 32 times, to drive the T-switch. It is sized for
-* the bias phase: with the switch it must bring 100 pF from 0 V to within
-* 0.1 mV of the preset in about 200 ns at ss, and its feed current sets
-* both the slew from an empty capacitor and its own share of the settling
-* resistance. At 0.9 mA at tt (about 0.6 mW while held) it settles in about
-* 140 ns at ss. Block benches keep to the small cell, because under uic the
-* internal nodes of this one's 320 fins start at 0 V and pull a bare vfix
-* by about a millivolt.
+* 32 copies of slow_preset in parallel drive the T-switch, so the held vfix
+* and the block benches' preset are the same circuit. The source is sized
+* for the bias phase: with the switch it must bring 100 pF from 0 V to
+* within 0.1 mV of the preset in about 200 ns at ss, and its feed current
+* sets both the slew from an empty capacitor and its own share of the
+* settling resistance. At 0.9 mA at tt (about 0.6 mW while held) it settles
+* in about 140 ns at ss. Block benches keep to one copy, because under uic
+* the internal nodes of all 320 fins start at 0 V and pull a bare vfix by
+* about a millivolt.
 .subckt slow_source hold rep vdd vss
-Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
-Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
-Rrep   vdd   rep   {420*rfac}
-Nrep   rep   gate  vss   vss   nmos_lvt  l=40n  nfin=320  ; 32 times slow_preset
-
-* gate switch
-Ngn    gate  hold  rep   vss   nmos_lvt  l=20n  nfin=2
-Ngp    gate  holdb rep   vdd   pmos_lvt  l=20n  nfin=2
-Ngd    gate  holdb vss   vss   nmos_lvt  l=20n  nfin=1    ; grounds the gate while released
-
-Cwhb   holdb vss   {cwire}
-Cwg    gate  vss   {cwire}
+Xc00   hold  rep   vdd   vss   slow_preset
+Xc01   hold  rep   vdd   vss   slow_preset
+Xc02   hold  rep   vdd   vss   slow_preset
+Xc03   hold  rep   vdd   vss   slow_preset
+Xc04   hold  rep   vdd   vss   slow_preset
+Xc05   hold  rep   vdd   vss   slow_preset
+Xc06   hold  rep   vdd   vss   slow_preset
+Xc07   hold  rep   vdd   vss   slow_preset
+Xc08   hold  rep   vdd   vss   slow_preset
+Xc09   hold  rep   vdd   vss   slow_preset
+Xc10   hold  rep   vdd   vss   slow_preset
+Xc11   hold  rep   vdd   vss   slow_preset
+Xc12   hold  rep   vdd   vss   slow_preset
+Xc13   hold  rep   vdd   vss   slow_preset
+Xc14   hold  rep   vdd   vss   slow_preset
+Xc15   hold  rep   vdd   vss   slow_preset
+Xc16   hold  rep   vdd   vss   slow_preset
+Xc17   hold  rep   vdd   vss   slow_preset
+Xc18   hold  rep   vdd   vss   slow_preset
+Xc19   hold  rep   vdd   vss   slow_preset
+Xc20   hold  rep   vdd   vss   slow_preset
+Xc21   hold  rep   vdd   vss   slow_preset
+Xc22   hold  rep   vdd   vss   slow_preset
+Xc23   hold  rep   vdd   vss   slow_preset
+Xc24   hold  rep   vdd   vss   slow_preset
+Xc25   hold  rep   vdd   vss   slow_preset
+Xc26   hold  rep   vdd   vss   slow_preset
+Xc27   hold  rep   vdd   vss   slow_preset
+Xc28   hold  rep   vdd   vss   slow_preset
+Xc29   hold  rep   vdd   vss   slow_preset
+Xc30   hold  rep   vdd   vss   slow_preset
+Xc31   hold  rep   vdd   vss   slow_preset
 .ends slow_source
 
 * ---------------------------------------------------------------- follower

@@ -1032,9 +1032,21 @@ drive while charging is only the preset, about 0.33 V.
 In the kept driver the copy's gate is cut from its drain and grounded on release, so rep
 rises to vdd, and the outer arm is NMOS only. Its gate then sits at least 0.25 V below
 both of its ends over vfix's range. The inner arm's NMOS gate sits vfix below its
-channel and its PMOS gate vdd − vfix above it. The follower uses l = 200 nm devices of 64 fins on a 60 to 150 nA tail. The
-copy is 320 fins on 420 Ω, about 0.9 mA at tt while held, which keeps the preset within
-2.1 mV of the first cut's (ss, 105 °C).
+channel and its PMOS gate vdd − vfix above it. The follower uses l = 200 nm devices of
+64 fins on a 60 to 150 nA tail.
+The driver's copy (slow_source) is 320 fins on 420 Ω, about 0.9 mA at tt while held.
+The block benches' preset cell is the same copy scaled down 32 times. The two agree
+within 1.6 µV at every corner and end (operating points), and the preset lies within
+2.1 mV of the first cut's (ss, 105 °C). The large copy is kept out of the block benches
+because under uic the internal nodes of its 320 fins start at 0 V. On a bare vfix of
+100 pF it pulled vfix by 1.3 mV within 3 ns at tt, against 3 µV for the small cell and
+0.5 µV for the first cut's copy (hand runs, every node started at its operating point).
+
+The whole held slow cell shows the same effect through the switch's 1500 fins. Started
+under uic at its operating point, vfix moved by 0.75 mV at 1 ns and 0.61 mV at 3 ns
+(tt, 0 °C), and the driver brings it back with a time constant of about 10 ns. The vco
+bench and the loop bench start the held cell in this way, so their first tens of
+nanoseconds carry the move.
 
 The transconductor's tail came from a V/R reference, and the crossover spread 2.7 times
 from ss to ff (0.94 to 2.58 kHz), over the row at ff. The capacitor tracks R over the
