@@ -1034,13 +1034,13 @@ rises to vdd, and the outer arm is NMOS only. Its gate then sits at least 0.25 V
 both of its ends over vfix's range. The inner arm's NMOS gate sits vfix below its
 channel and its PMOS gate vdd − vfix above it. The follower uses l = 200 nm devices of
 64 fins on a 60 to 150 nA tail.
-The driver's copy (slow_source) is 320 fins on 420 Ω, about 0.9 mA at tt while held.
-The block benches' preset cell is the same copy scaled down 32 times. The two agree
-within 1.6 µV at every corner and end (operating points), and the preset lies within
-2.1 mV of the first cut's (ss, 105 °C). The large copy is kept out of the block benches
-because under uic the internal nodes of its 320 fins start at 0 V. On a bare vfix of
-100 pF it pulled vfix by 1.3 mV within 3 ns at tt, against 3 µV for the small cell and
-0.5 µV for the first cut's copy (hand runs, every node started at its operating point).
+The driver's source is 32 copies of the block benches' preset cell in parallel (320 fins
+on 420 Ω in all, about 0.9 mA at tt while held), so the held vfix and the benches' preset
+are one circuit. The preset lies within 2.1 mV of the first cut's (ss, 105 °C). A single
+copy of the whole size was tried in the benches' cell first. Under uic the internal nodes
+of its 320 fins start at 0 V, and on a bare vfix of 100 pF it pulled vfix by 1.3 mV
+within 3 ns at tt, against 3 µV for one small copy and 0.5 µV for the first cut's (hand
+runs, every node started at its operating point).
 
 The whole held slow cell shows the same effect through the switch's 1500 fins. Started
 under uic at its operating point, vfix moved by 0.75 mV at 1 ns and 0.61 mV at 3 ns
@@ -1058,7 +1058,7 @@ from vmid as at 1 kHz. The heating rows must be re-judged by the model bench on 
 corner files.
 
 The table gives the slow bench's figures (schematic, signoff sim of the slow bench on
-2784ab8). The load is the largest current from vfix into the released driver and the
+9682209). The load is the largest current from vfix into the released driver and the
 running ring's Nfix gate, at both ends of the range that the path needs, with the
 follower's offset moved 3σ either way. That range runs from the need (drift plus half a
 band step, times 4/3) below the lower of the two temperature ends' presets to the need
@@ -1085,7 +1085,7 @@ above the higher, 0.29 to 0.38 V over the corners. Settling is from 0 V to withi
      - 142
      - 0.40
      - 0.68
-     - 458
+     - 459
    * - tt, 0 °C
      - 93
      - 84
@@ -1094,7 +1094,7 @@ above the higher, 0.29 to 0.38 V over the corners. Settling is from 0 V to withi
      - 612
    * - tt, 105 °C
      - 101
-     - 89
+     - 88
      - 0.39
      - 1.06
      - 643
@@ -1109,7 +1109,7 @@ above the higher, 0.29 to 0.38 V over the corners. Settling is from 0 V to withi
      - 53
      - 0.36
      - 1.80
-     - 918
+     - 919
 
 The limits are 208 ns (65 reference cycles) and 1.4 nA, and the bench fails when either
 is missed. The load at the transconductor's own output limits is not bounded. At 0.6 to
