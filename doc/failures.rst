@@ -1024,8 +1024,8 @@ zero gate drive. The kit's nmos_lvt leaks 1.0 nA a fin at ss and 2.5 nA at ff (1
 Vgs = 0, Vds = 0.33 V), so about 0.4 to 1 µA ran into the middle node against a follower
 tail of 16 to 40 nA, and the follower's l = 40 nm devices gave it 20 to 30 mV of
 systematic offset. The slow bench at ss and 105 °C read −2.32 nA of leakage onto vfix,
-against −0.43 nA before, and the copy drew 1.4 mA while held. An intermediate try with a
-PMOS-only outer arm and rep falling to 0 V settled in 192 to 196 ns at ss (0.1 and
+against −0.41 nA for the first cut and −0.38 nA now, and the copy drew 1.4 mA while
+held. An intermediate try with a PMOS-only outer arm and rep falling to 0 V settled in 192 to 196 ns at ss (0.1 and
 0.05 ns steps, hand runs), too close to the 208 ns bias phase, because the PMOS's gate
 drive while charging is only the preset, about 0.33 V.
 
@@ -1033,8 +1033,7 @@ In the kept driver the copy's gate is cut from its drain and grounded on release
 rises to vdd, and the outer arm is NMOS only. Its gate then sits at least 0.25 V below
 both of its ends over vfix's range. The inner arm's NMOS gate sits vfix below its
 channel and its PMOS gate vdd − vfix above it. The follower uses l = 200 nm devices of
-64 fins on a 60 to 150 nA tail.
-The driver's source is 32 copies of the block benches' preset cell in parallel (320 fins
+64 fins on a 60 to 150 nA tail. The driver's source is 32 copies of the block benches' preset cell in parallel (320 fins
 on 420 Ω in all, about 0.9 mA at tt while held), so the held vfix and the benches' preset
 are one circuit. The preset lies within 2.1 mV of the first cut's (ss, 105 °C). A single
 copy of the whole size was tried in the benches' cell first. Under uic the internal nodes
