@@ -3,45 +3,132 @@
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- preset
-* A diode-connected copy of the ring's Nfix fed from vdd through Rrep while
-* hold is high. The preset follows the kit's threshold, so the ring starts
-* about equally starved at every corner. With hold low the feed opens and
-* the copy falls to vss and draws nothing. Block benches drive the ring's
-* vfix from this cell alone.
+* A diode-connected copy of the ring's Nfix at Nfix's current density. The
+* preset follows the kit's threshold, so the ring starts about equally
+* starved at every corner. Block benches drive the ring's vfix from this
+* cell alone. Released, the gate is cut from the drain and grounded, so
+* rep rises to vdd and the copy draws only its leakage.
 .subckt slow_preset hold rep vdd vss
 Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
 Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
-Npre   top   holdb vdd   vdd   pmos_lvt  l=40n  nfin=8    ; feed switch, well below Rrep
-Rrep   top   rep   {10k*rfac}
-Nrep   rep   rep   vss   vss   nmos_lvt  l=40n  nfin=12   ; 3 uA a fin at tt, as Nfix at its preset
+Rrep   vdd   rep   {13.44k*rfac}
+Nrep   rep   gate  vss   vss   nmos_lvt  l=40n  nfin=10   ; 2.7 uA a fin at tt, as Nfix at its preset
+
+* gate switch
+* It carries no DC current, so the preset has no switch drop in it.
+Ngn    gate  hold  rep   vss   nmos_lvt  l=20n  nfin=1
+Ngp    gate  holdb rep   vdd   pmos_lvt  l=20n  nfin=1
+Ngd    gate  holdb vss   vss   nmos_lvt  l=20n  nfin=1    ; grounds the gate while released
 
 Cwhb   holdb vss   {cwire}
-Cwtop  top   vss   {cwire}
+Cwg    gate  vss   {cwire}
 .ends slow_preset
+
+* ---------------------------------------------------------------- preset source
+* 32 copies of slow_preset in parallel drive the T-switch, so the held vfix
+* and the block benches' preset are the same circuit. The source is sized
+* for the bias phase: with the switch it must bring 100 pF from 0 V to
+* within 0.1 mV of the preset in about 200 ns at ss, and its feed current
+* sets both the slew from an empty capacitor and its own share of the
+* settling resistance. At 0.9 mA at tt (about 0.6 mW while held) it settles
+* in about 140 ns at ss. Block benches keep to one copy, because under uic
+* the internal nodes of all 320 fins start at 0 V and pull a bare vfix by
+* about a millivolt.
+.subckt slow_source hold rep vdd vss
+Xc00   hold  rep   vdd   vss   slow_preset
+Xc01   hold  rep   vdd   vss   slow_preset
+Xc02   hold  rep   vdd   vss   slow_preset
+Xc03   hold  rep   vdd   vss   slow_preset
+Xc04   hold  rep   vdd   vss   slow_preset
+Xc05   hold  rep   vdd   vss   slow_preset
+Xc06   hold  rep   vdd   vss   slow_preset
+Xc07   hold  rep   vdd   vss   slow_preset
+Xc08   hold  rep   vdd   vss   slow_preset
+Xc09   hold  rep   vdd   vss   slow_preset
+Xc10   hold  rep   vdd   vss   slow_preset
+Xc11   hold  rep   vdd   vss   slow_preset
+Xc12   hold  rep   vdd   vss   slow_preset
+Xc13   hold  rep   vdd   vss   slow_preset
+Xc14   hold  rep   vdd   vss   slow_preset
+Xc15   hold  rep   vdd   vss   slow_preset
+Xc16   hold  rep   vdd   vss   slow_preset
+Xc17   hold  rep   vdd   vss   slow_preset
+Xc18   hold  rep   vdd   vss   slow_preset
+Xc19   hold  rep   vdd   vss   slow_preset
+Xc20   hold  rep   vdd   vss   slow_preset
+Xc21   hold  rep   vdd   vss   slow_preset
+Xc22   hold  rep   vdd   vss   slow_preset
+Xc23   hold  rep   vdd   vss   slow_preset
+Xc24   hold  rep   vdd   vss   slow_preset
+Xc25   hold  rep   vdd   vss   slow_preset
+Xc26   hold  rep   vdd   vss   slow_preset
+Xc27   hold  rep   vdd   vss   slow_preset
+Xc28   hold  rep   vdd   vss   slow_preset
+Xc29   hold  rep   vdd   vss   slow_preset
+Xc30   hold  rep   vdd   vss   slow_preset
+Xc31   hold  rep   vdd   vss   slow_preset
+.ends slow_source
+
+* ---------------------------------------------------------------- follower
+* Unity-gain amplifier that holds the T-switch's middle node at vfix while
+* released. Long, wide devices keep its offset small, because the inner
+* arm's leakage onto vfix grows with it.
+.subckt slow_follower in out nbias vdd vss
+Nnfp   fx    in    ftl   vss   nmos_lvt  l=200n nfin=64
+Nnfn   out   out   ftl   vss   nmos_lvt  l=200n nfin=64   ; matches nnfp
+Npfx   fx    fx    vdd   vdd   pmos_lvt  l=200n nfin=64
+Npfm   out   fx    vdd   vdd   pmos_lvt  l=200n nfin=64   ; matches npfx
+Nnft   ftl   nbias vss   vss   nmos_rvt  l=40n  nfin=64   ; 60 to 150 nA tail
+
+Cwfx   fx    vss   {cwire}
+Cwftl  ftl   vss   {cwire}
+.ends slow_follower
+
+* ---------------------------------------------------------------- driver
+* The preset reaches vfix through a T-switch, 134 to 137 ohm with the copy
+* at ss. Released, the outer arm sees rep at vdd and the middle node held
+* at vfix, so its gate sits 0.25 V or more below both ends. The inner arm
+* sees only the follower's offset, and its gates are reverse biased by
+* vfix and vdd - vfix, so over vfix's range both arms leak well under a
+* nanoampere. The outer arm is NMOS only, because a PMOS there would sit at
+* zero gate drive with rep at vdd and leak into the middle node.
+.subckt slow_driver hold rep nbias vfix vdd vss
+Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=8
+Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=8    ; drives 1500 fins of switch gate
+
+* T-switch
+Nnso   mid   hold  rep   vss   nmos_lvt  l=20n  nfin=600  ; outer arm, 33 ohm near the preset at ss
+Nnsi   vfix  hold  mid   vss   nmos_lvt  l=20n  nfin=300  ; inner arm, strong from an empty capacitor
+Npsi   vfix  holdb mid   vdd   pmos_lvt  l=20n  nfin=600  ; inner arm, with nnsi 30 ohm near the preset at ss
+
+* middle node
+Xfol   vfix  mid   nbias vdd   vss   slow_follower
+
+Cwhb   holdb vss   {cwire}
+Cwmid  mid   vss   {cwire}
+.ends slow_driver
+
+* ---------------------------------------------------------------- reference
+* Rbias sets 0.6 to 1.3 uA into a diode 600 fins wide, and one fin copies
+* 1.3 to 3.4 nA into the transconductor's tail over the corners.
+.subckt slow_reference nbias vdd vss
+Rbias  vdd   nbias {500k*rfac}
+Nnbd   nbias nbias vss   vss   nmos_rvt  l=40n  nfin=600  ; 1/600 of the reference into a tail fin
+.ends slow_reference
 
 * ---------------------------------------------------------------- slow path
 .subckt slow vctrl vmid hold vfix vdd vss
+Xpre   hold  rep   vdd   vss   slow_source
+Xdrv   hold  rep   nbias vfix  vdd   vss   slow_driver
+Xref   nbias vdd   vss   slow_reference
 
-* hold inverter
-Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
-Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
-
-* Preset
-* The gate's channel charge on release lands on 100 pF and moves vfix by
-* microvolts. Open, its leakage is the main current onto vfix.
-Xpre   hold  rep   vdd   vss   slow_preset
-Ntgn   rep   hold  vfix  vss   nmos_rvt  l=40n  nfin=2    ; rvt, small for low leakage in lock
-Ntgp   rep   holdb vfix  vdd   pmos_rvt  l=40n  nfin=2    ; as ntgn
-
-* Tail reference
-* Rbias sets about 0.8 uA into a diode 400 fins wide, and one fin copies
-* 2 to 5 nA into the tail over the corners. K_fix is about 20 times K_vco
-* at the preset, so this small a tail and 100 pF hold the crossover at 1.2
-* to 2.8 kHz. A smaller ratio of tail to capacitor would not follow the
-* 1 ms heating ramp at ss and 0 C.
-Rbias  vdd   nbias {500k*rfac}
-Nnbd   nbias nbias vss   vss   nmos_rvt  l=40n  nfin=400  ; 1/400 of the reference into the tail
-Nntl   tail  nbias vss   vss   nmos_rvt  l=40n  nfin=1    ; 2 nA tail
+* Tail
+* K_fix is 15 to 20 times K_vco at the preset, so this small a tail and
+* 100 pF hold the crossover near 1 kHz at tt. The tail follows a V/R
+* reference and the capacitor tracks R, so the crossover spreads about 2.7
+* times from ss to ff. The reference is scaled to centre that spread in
+* the 0.5 to 2 kHz window, which leaves ss near 0.65 kHz.
+Nntl   tail  nbias vss   vss   nmos_rvt  l=40n  nfin=1    ; 1.3 to 3.4 nA tail
 
 * Input pair and loads
 * vctrl above vmid means the ring is slow, so vfix must rise.
@@ -62,7 +149,6 @@ Nnoc   vfix  mc    vss   vss   nmos_rvt  l=400n nfin=16   ; sinks the vmid side'
 Cint   vfix  vss   {100p*cfac}
 
 * Wire loads
-Cwhb   holdb vss   {cwire}
 Cwrep  rep   vss   {cwire}
 Cwnb   nbias vss   {cwire}
 Cwtl   tail  vss   {cwire}
