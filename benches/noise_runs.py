@@ -784,6 +784,11 @@ destroy all""")
     control = "\n".join(steps)
     netlist = dtc_netlist(setup, code).replace(".ic v(xrt.qb)=0.6\n", "")
     return setup.head("DTC noise at the crossings", top=False) + netlist + f"""
+* PFD's ref buffer, with ref held low
+* Without it the operating point fails at tt and ss (timestep too small in
+* the transient start), since gmin stepping is off for the retimer.
+.nodeset v(xpfd.refb)={setup.vdd} v(xpfd.refi)=0
+
 * bias point holders
 vinb   xdtc.inb  0  0
 {holders}
