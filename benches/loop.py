@@ -44,6 +44,7 @@ T_VCO = 1 / F_OUT
 PHASE_STEP = 10e-12       # fb leads ref by this much at the start
 LOCK_CYCLES = 32          # reference cycles judged at the end
 PHASE_BAND = 2e-12        # |fb - ref| allowed over those cycles
+DRIFT_LIMIT = 1e-12       # phase drift allowed across those cycles
 PROBE_EDGES = 9           # fb edges that the reference follows at start
 SETTLE = 0.43e-6          # settling run from the first reference edge
 LOGIC_R = "1k"            # output resistance of the logic's drivers
@@ -558,6 +559,16 @@ def pin_tolerances(setup, chosen, ohms=None):
     return {"vctrl": VCTRL_TOLERANCE, "vfix": vfix}
 
 
+def pin_operating(setup, chosen):
+    """The running ring's pin currents from operating points at the loop's
+    band, preset vctrl and held vfix."""
+    found = blocks.ring_currents(setup, chosen["band"], chosen["vctrl"])
+    operating = {pin: found[pin] for pin in PINS}
+    for pin in PINS:
+        print(f"pin_{pin}_operating_na = {operating[pin] * 1e9:.4g}")
+    return operating
+
+
 def vfix_change(t, columns, start, end):
     """Change of the held vfix over the window, the residue's effect behind the driver."""
     if "v(xdut.vfix)" not in columns:
@@ -590,6 +601,9 @@ def report_pins(prefix, setup, t, columns, window, tolerances, settings, operati
     held vfix's change over it, and the verdict where the ring's
     operating-point currents are given.
 
+    Returns the reasons why the run is unconverged (empty where it has
+    converged), or None where no verdict was asked for.
+
     The trapezoidal mean of the ammeters' samples is the charge that the
     ring drew only under the trapezoidal rule. Under Gear-2 it read 27 nA
     onto vctrl and 337 nA onto vfix at tt while vctrl and vfix stayed with
@@ -599,7 +613,10 @@ def report_pins(prefix, setup, t, columns, window, tolerances, settings, operati
     print(f"{prefix}_vfix_change_uv = {moved * 1e6:.2f}")
     if settings.method != "trap":
         print(f"{prefix}_pin_currents = not measured under {settings.method}")
-        return None
+        if operating is None:
+            return None
+        print(f"{prefix}_pin_converged = 0")
+        return [f"no pin currents under {settings.method}, so no verdict"]
     found, cycles = pin_currents(setup, t, columns, *window)
     for pin in PINS:
         print(f"{prefix}_{pin}_pin_na = {found[pin] * 1e9:.4g}")
@@ -612,10 +629,13 @@ def report_pins(prefix, setup, t, columns, window, tolerances, settings, operati
         residues, held = residue.judge(found, operating, tolerances)
     except ValueError as error:
         raise BenchError(f"{prefix} pin residue: {error}") from error
+    reasons = residue.unconverged(residues, tolerances)
     for pin in PINS:
         print(f"{prefix}_{pin}_residue_na = {residues[pin] * 1e9:.4g}")
-    print(f"{prefix}_pin_converged = {int(held)}")
-    return held
+    print(f"{prefix}_pin_converged = {int(held and not reasons)}")
+    for reason in reasons:
+        print(f"{prefix}_unconverged = {reason}")
+    return reasons
 
 
 # ----------------------------------------------------------------------------
@@ -641,6 +661,7 @@ def settle_figures(setup, t, columns, first_ref):
     wrong = lock.count_misses(counted, N_INT, K, M)
 
     phase = lock.phase_tail(error, LOCK_CYCLES, PHASE_BAND)
+    drift = lock.phase_drift(ref[:len(error)], error, LOCK_CYCLES, DRIFT_LIMIT)
     held = phase.held and wrong == 0
     power = lock.cycle_power(t, columns["i(vdd)"], vdd, ref, LOCK_CYCLES)
 
@@ -650,6 +671,8 @@ def settle_figures(setup, t, columns, first_ref):
         "power_mw": power * 1e3,
         "lock_phase_error_max_ps": phase.largest * 1e12,
         "lock_phase_error_mean_ps": phase.mean * 1e12,
+        "lock_drift_ps": drift.drift * 1e12,
+        "lock_settled": int(drift.held),
         "lock_count_misses": wrong,
         "lock_band_ps": PHASE_BAND * 1e12,
         "lock_cycles": LOCK_CYCLES,
@@ -687,10 +710,11 @@ def slice_figures(setup, t, columns, first_ref, settings, tolerances=None):
         report_pins("slice", setup, t, columns, (ref[1], ref[-1]), tolerances, settings)
 
 
-def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
+def short_check(setup, chosen, first, period, tolerances, operating, settings=SETTINGS):
     """Ten reference cycles on transistors from the probe's lock: count and correction sign.
 
-    Returns whether both hold, and the run's waveforms for the model's replay.
+    Returns whether both hold, the run's waveforms for the model's replay,
+    and the reasons why its pin currents are unconverged.
     """
     stop = first[-1] + CHECK_CYCLES * period
     reference = pulse_train(first, period, stop, setup.vdd)
@@ -716,8 +740,9 @@ def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
     print(f"check_count_misses = {wrong}")
     print(f"check_zero_change_mv = {change * 1e3:.4f}")
     print(f"check_correction_right = {int(change < 0)}")
-    report_pins("check", setup, t, columns, (div[-CHECK_CYCLES - 1], div[-1]), tolerances, settings)
-    return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns
+    reasons = report_pins("check", setup, t, columns, (div[-CHECK_CYCLES - 1], div[-1]), tolerances,
+                          settings, operating)
+    return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns, reasons
 
 
 def behavioural_settle(setup, chosen, tolerances):
@@ -856,6 +881,7 @@ def main():
 
     chosen = presets(setup)
     tolerances = None if args.plain_top else pin_tolerances(setup, chosen, args.vfix_ohms)
+    operating = None if args.slice else pin_operating(setup, chosen)
     first, period, ring = probe(setup, chosen, settings)
     print(f"loop_settings = {settings.method}, largest step {settings.step * 1e12:g} ps, "
           f"reltol {settings.reltol or 'default'}")
@@ -863,7 +889,8 @@ def main():
     if (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice:
         # the specification's two runs: a transistor run started in lock,
         # and the settling run on the fitted oscillator and divider
-        held, t, columns = short_check(setup, chosen, first, period, tolerances, settings)
+        held, t, columns, reasons = short_check(setup, chosen, first, period, tolerances, operating,
+                                                settings)
         sys.stdout.flush()
         settled = behavioural_settle(setup, chosen, tolerances)
         print(f"locked = {int(held and settled)}")
@@ -872,7 +899,7 @@ def main():
         sys.stdout.flush()
         replay_check(setup, chosen, ring, t, columns, first)
         print(f"cpu_total_s = {setup.cpu:.1f}")
-        return 0
+        return verdict("check", reasons)
 
     # settling run
     stop = first[0] + (args.slice * 1e-9 if args.slice else args.settle * 1e-6)
@@ -891,17 +918,21 @@ def main():
     figures, ref, error = settle_figures(setup, t, columns, first[0])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    # The verdict waits for the ring's pin currents at an operating point;
-    # blocks.ring_currents is a transient at the bench's own step today, so
-    # it carries the same residue and is not passed as operating.
-    report_pins("loop", setup, t, columns, (ref[-LOCK_CYCLES - 1], ref[-1]), tolerances, settings,
-                operating=None)
+    reasons = report_pins("loop", setup, t, columns, (ref[-LOCK_CYCLES - 1], ref[-1]), tolerances,
+                          settings, operating)
     sys.stdout.flush()
 
     # the model replays the same step
     replay_run(setup, chosen, ring, t, columns, ref, error,
                "whole transistor settling run against the model")
     print(f"cpu_total_s = {setup.cpu:.1f}")
+    return verdict("loop", reasons)
+
+
+def verdict(run, reasons):
+    """Fail an unconverged run once its figures are printed, so the log keeps them."""
+    if reasons:
+        raise BenchError(f"{run} run unconverged: {'; '.join(reasons)}")
     return 0
 
 

@@ -9,6 +9,7 @@ import numpy as np
 from .checks import increasing, series
 
 PhaseTail = namedtuple("PhaseTail", "held largest mean")
+PhaseDrift = namedtuple("PhaseDrift", "held drift")
 
 
 def nearest_error(ref_edges, fb_edges):
@@ -51,6 +52,25 @@ def phase_tail(error, cycles, band):
     last = series("phase errors", error, minimum=cycles)[-cycles:]
     largest = np.max(np.abs(last))
     return PhaseTail(bool(largest <= band), float(largest), float(np.mean(last)))
+
+
+def phase_drift(ref_edges, error, cycles, limit):
+    """Held flag and drift of the phase error across the last cycles.
+
+    The drift is the slope of a least-squares line through the errors
+    against their reference edges, times the span of those edges, so the
+    DTC's cycle-to-cycle pattern does not count as drift.
+    """
+    if cycles < 2:
+        raise ValueError(f"drift over {cycles} cycles")
+    edges = increasing("reference edges", ref_edges, minimum=cycles)
+    error = series("phase errors", error, minimum=cycles)
+    if edges.size != error.size:
+        raise ValueError(f"{edges.size} reference edges against {error.size} phase errors")
+    edges, error = edges[-cycles:], error[-cycles:]
+    slope = np.polyfit(edges - edges[0], error, 1)[0]
+    drift = float(slope * (edges[-1] - edges[0]))
+    return PhaseDrift(bool(abs(drift) < limit), drift)
 
 
 def cycle_power(t, supply_current, vdd, ref_edges, cycles):

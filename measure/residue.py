@@ -53,3 +53,10 @@ def judge(measured, operating, tolerances):
         residues[pin] = measured[pin] - operating[pin]
     held = all(abs(residues[pin]) <= tolerances[pin] for pin in residues)
     return residues, held
+
+
+def unconverged(residues, tolerances):
+    """A line for each pin whose residue lies outside its tolerance, empty
+    where the run has converged."""
+    return [f"{pin} residue {residues[pin] * 1e9:+.3f} nA outside +-{tolerances[pin] * 1e9:.3g} nA"
+            for pin in sorted(residues) if not abs(residues[pin]) <= tolerances[pin]]

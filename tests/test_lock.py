@@ -154,6 +154,45 @@ def test_phase_tail_bad(error):
 
 
 # ----------------------------------------------------------------------------
+# Phase drift
+# ----------------------------------------------------------------------------
+
+EDGES = T_REF * np.arange(40)
+
+
+@pytest.mark.parametrize("rate", [7.5e-6, -7.5e-6])
+def test_phase_drift_of_a_ramp(rate):
+    # 7.5 ps/us over 31 reference periods of 3.2 ns: 0.744 ps
+    error = 1.5 * PS + rate * EDGES
+    drift = lock.phase_drift(EDGES, error, 32, 1 * PS)
+    assert drift.drift == pytest.approx(rate * 31 * T_REF)
+    assert drift.held
+
+
+def test_phase_drift_beyond_the_limit():
+    drift = lock.phase_drift(EDGES, 12e-6 * EDGES, 32, 1 * PS)
+    assert drift.drift == pytest.approx(1.1904 * PS, rel=1e-4)
+    assert not drift.held
+
+
+def test_phase_drift_ignores_a_pattern_and_earlier_cycles():
+    # +-0.6 ps alternating over 32 cycles fits a line of -0.6 * 6/33 ps across them
+    error = np.tile([0.6, -0.6], 20) * PS
+    error[:8] += 20 * PS
+    drift = lock.phase_drift(EDGES, error, 32, 1 * PS)
+    assert drift.drift == pytest.approx(-0.6 * 6 / 33 * PS)
+    assert drift.held
+
+
+@pytest.mark.parametrize("edges, error, cycles", [(EDGES, np.zeros(39), 32), (EDGES[::-1], np.zeros(40), 32),
+                                                  (EDGES[:20], np.zeros(20), 32), (EDGES, np.zeros(40), 1),
+                                                  (EDGES, np.append(np.zeros(39), math.nan), 32)])
+def test_phase_drift_bad(edges, error, cycles):
+    with pytest.raises(ValueError):
+        lock.phase_drift(edges, error, cycles, 1 * PS)
+
+
+# ----------------------------------------------------------------------------
 # Supply power
 # ----------------------------------------------------------------------------
 

@@ -175,6 +175,35 @@ def test_judge_garbled(measured, operating, tolerances):
         residue.judge(measured, operating, tolerances)
 
 
+def test_unconverged_names_each_pin_outside():
+    # the 2.5 ps study's figures at tt: 1.53 nA on vctrl, 21.6 nA on vfix
+    residues, _ = residue.judge({"vctrl": 1.53 * NA, "vfix": 21.6 * NA}, operating_stand_in(),
+                                TOLERANCES)
+    reasons = residue.unconverged(residues, TOLERANCES)
+    assert reasons == ["vctrl residue +1.630 nA outside +-1 nA", "vfix residue +21.700 nA outside +-3 nA"]
+
+
+def test_unconverged_empty_within():
+    residues, _ = residue.judge({"vctrl": -0.85 * NA, "vfix": 2.85 * NA}, operating_stand_in(),
+                                TOLERANCES)
+    assert residue.unconverged(residues, TOLERANCES) == []
+
+
+def test_unconverged_keeps_the_sign():
+    reasons = residue.unconverged({"vctrl": -1.2 * NA, "vfix": 0.0}, TOLERANCES)
+    assert reasons == ["vctrl residue -1.200 nA outside +-1 nA"]
+
+
+def test_unconverged_nan_is_outside():
+    assert residue.unconverged({"vctrl": math.nan, "vfix": 0.0}, TOLERANCES)
+
+
+def test_verdict_fails_the_bench_with_its_reason():
+    assert loop.verdict("loop", []) == 0
+    with pytest.raises(BenchError, match="loop run unconverged: vctrl residue"):
+        loop.verdict("loop", residue.unconverged({"vctrl": 1.5 * NA, "vfix": 0.0}, TOLERANCES))
+
+
 # ----------------------------------------------------------------------------
 # Ammeters on a copy of the top
 # ----------------------------------------------------------------------------
