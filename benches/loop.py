@@ -54,9 +54,13 @@ CHECK_CYCLES = 10         # cycles of the short transistor check elsewhere
 REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
 
 # Whole-loop runs: largest step, integration method, reltol (None keeps
-# ngspice's default) and the ring's ammeters
-Settings = namedtuple("Settings", "step method reltol ammeters")
-SETTINGS = Settings(STEP, "trap", None, True)
+# ngspice's default), the ring's ammeters, and the options that the run
+# takes JUDGED_LEAD reference cycles before its judged cycles (None keeps
+# its own)
+Settings = namedtuple("Settings", "step method reltol ammeters judged")
+JUDGED = "reltol=1e-4"
+JUDGED_LEAD = 3
+SETTINGS = Settings(STEP, "trap", None, True, JUDGED)
 
 # Ring pin currents over whole VCO cycles
 PINS = ("vctrl", "vfix")
@@ -359,7 +363,44 @@ def loop_head(setup, title, settings):
     return head + f".include {top}\n"
 
 
-def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS):
+def staged_transient(name, vectors, stop, step, switch, options):
+    """Control block of a uic transient that pauses at switch, takes the
+    options and runs on to stop.
+
+    The deck's own .tran is started by run, because only then does resume
+    take the options changed during the pause (a tran command keeps the
+    options it started with).
+    """
+    return f"""\
+.tran 1p {stop} 0 {step} uic
+.control
+save {vectors}
+stop when time > {switch:.6e}
+run
+rusage time
+delete all
+option {options}
+resume
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {vectors}
+.endc
+.end
+"""
+
+
+def judged_switch(stop, period, cycles, lead=JUDGED_LEAD):
+    """Time at which a run ending at stop takes its judged settings: lead
+    reference cycles before the last cycles that it judges, with one cycle
+    more for the judged edges' half-period margin at the end."""
+    switch = stop - (cycles + lead + 1) * period
+    if not switch > 0:
+        raise BenchError(f"a run of {stop * 1e9:.1f} ns holds no {cycles + lead + 1} cycles to judge")
+    return switch
+
+
+def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS,
+              switch=None):
     vdd = setup.vdd
     args = " ".join(f'"+{key}={value}"' for key, value in
                     (("nint", N_INT), ("k", K), ("m", M), ("band", chosen["band"]),
@@ -389,6 +430,7 @@ vclamp clamp 0 pwl(0 {vdd} {let_go} {vdd} {let_go + 10e-12} 0)
 sclamp vctrl preset clamp 0 preset_clamp
 .model preset_clamp sw vt={vdd / 2} vh=0 ron=10 roff=1e15"""
     vectors = " ".join(save)
+    control = run_control(name, vectors, stop, settings, switch)
     return loop_head(setup, "whole loop", settings) + f"""
 vdd vdd 0 {vdd}
 
@@ -420,11 +462,36 @@ rslow slow_held_src slow_held {LOGIC_R}
 xdut {TOP_PORTS} doura
 
 {start}
-""" + spice.transient(name, vectors, stop, settings.step)
+""" + control
+
+
+def run_control(name, vectors, stop, settings, switch):
+    if switch is None or settings.judged is None:
+        return spice.transient(name, vectors, stop, settings.step)
+    return staged_transient(name, vectors, stop, settings.step, switch, settings.judged)
 
 
 def loop_run(setup, chosen, name, stop, reference, **options):
-    return logic_run(setup, name, loop_deck(setup, chosen, name, stop, reference, **options), stop)
+    t, columns, cpu = logic_run(setup, name, loop_deck(setup, chosen, name, stop, reference, **options),
+                                stop)
+    settings = options.get("settings", SETTINGS)
+    if options.get("switch") is not None and settings.judged is not None:
+        # a run that never paused kept its options to the end
+        text = (setup.folder / f"{name}.log").read_text(errors="replace")
+        if "condition met: stop" not in text:
+            raise BenchError(f"{name}: the run never paused to take {settings.judged}; see {name}.log")
+        before = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+        if before:
+            print(f"{name}_cpu_s_before_switch = {float(before[1]):.1f}")
+        print(f"{name}_switch_ns = {options['switch'] * 1e9:.3f}")
+    return t, columns, cpu
+
+
+def judged_after_switch(name, window, switch, settings):
+    """The judged cycles must run on the judged settings throughout."""
+    if switch is not None and settings.judged is not None and window[0] <= switch:
+        raise BenchError(f"{name}: the judged cycles start at {window[0] * 1e9:.3f} ns, before the "
+                         f"switch to {settings.judged} at {switch * 1e9:.3f} ns")
 
 
 def logic_run(setup, name, deck, stop):
@@ -720,8 +787,9 @@ def short_check(setup, chosen, first, period, tolerances, operating, settings=SE
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
             "v(xdut.vfix)", *CODE_BITS, *AMMETERS.values())
+    switch = judged_switch(stop, period, CHECK_CYCLES)
     t, columns, cpu = loop_run(setup, chosen, "check", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save, settings=settings)
+                               save=save, settings=settings, switch=switch)
     vdd = setup.vdd
     div = rising(t, columns, "v(div_clk)", vdd)
     div = div[div > first[0]]
@@ -740,8 +808,9 @@ def short_check(setup, chosen, first, period, tolerances, operating, settings=SE
     print(f"check_count_misses = {wrong}")
     print(f"check_zero_change_mv = {change * 1e3:.4f}")
     print(f"check_correction_right = {int(change < 0)}")
-    reasons = report_pins("check", setup, t, columns, (div[-CHECK_CYCLES - 1], div[-1]), tolerances,
-                          settings, operating)
+    window = (div[-CHECK_CYCLES - 1], div[-1])
+    judged_after_switch("check", window, switch, settings)
+    reasons = report_pins("check", setup, t, columns, window, tolerances, settings, operating)
     return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns, reasons
 
 
@@ -868,6 +937,8 @@ def main():
     parser.add_argument("--method", choices=("trap", "gear"), default="trap",
                         help="integration of the whole-loop runs; gear is Gear-2")
     parser.add_argument("--reltol", type=float, help="reltol of the whole-loop runs")
+    parser.add_argument("--judged", default=JUDGED,
+                        help="ngspice options of the judged cycles and the lead before them; none keeps the run's")
     parser.add_argument("--vfix-ohms", type=float,
                         help="resistance of the held vfix driver, in place of the measured one")
     parser.add_argument("--plain-top", action="store_true",
@@ -875,7 +946,8 @@ def main():
     args = parser.parse_args()
     if args.plain_top and not args.slice:
         parser.error("--plain-top needs --slice")
-    settings = Settings(args.step * 1e-12, args.method, args.reltol, not args.plain_top)
+    judged = None if args.judged == "none" else args.judged
+    settings = Settings(args.step * 1e-12, args.method, args.reltol, not args.plain_top, judged)
     setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
     compile_logic(setup, args.rtl)
 
@@ -883,8 +955,10 @@ def main():
     tolerances = None if args.plain_top else pin_tolerances(setup, chosen, args.vfix_ohms)
     operating = None if args.slice else pin_operating(setup, chosen)
     first, period, ring = probe(setup, chosen, settings)
+    judged = "" if settings.judged is None or args.slice else \
+        f", {settings.judged} from {JUDGED_LEAD} cycles before the judged cycles"
     print(f"loop_settings = {settings.method}, largest step {settings.step * 1e12:g} ps, "
-          f"reltol {settings.reltol or 'default'}")
+          f"reltol {settings.reltol or 'default'}{judged}")
 
     if (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice:
         # the specification's two runs: a transistor run started in lock,
@@ -907,8 +981,9 @@ def main():
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
             "i(vdd)", "v(a_locked)", "v(xdut.vfix)", *CODE_BITS,
             *(AMMETERS.values() if settings.ammeters else ()))
+    switch = None if args.slice else judged_switch(stop, period, LOCK_CYCLES)
     t, columns, cpu = loop_run(setup, chosen, "loop", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save, settings=settings)
+                               save=save, settings=settings, switch=switch)
     print(f"settle_cpu_s = {cpu:.1f}")
     print(f"settle_cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
     if args.slice:
@@ -918,8 +993,9 @@ def main():
     figures, ref, error = settle_figures(setup, t, columns, first[0])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    reasons = report_pins("loop", setup, t, columns, (ref[-LOCK_CYCLES - 1], ref[-1]), tolerances,
-                          settings, operating)
+    window = (ref[-LOCK_CYCLES - 1], ref[-1])
+    judged_after_switch("loop", window, switch, settings)
+    reasons = report_pins("loop", setup, t, columns, window, tolerances, settings, operating)
     sys.stdout.flush()
 
     # the model replays the same step
