@@ -58,7 +58,17 @@ REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
 # takes JUDGED_LEAD reference cycles before its judged cycles (None keeps
 # its own)
 Settings = namedtuple("Settings", "step method reltol ammeters judged")
-JUDGED = "reltol=1e-4"
+
+# The pin residue follows Newton's tolerance rather than the truncation
+# error, so trtol rises as reltol falls and the steps stay near the
+# default's. Figures at tt, trap 2.5 ps, ring current onto vctrl and vfix
+# less its operating point, and CPU a simulated ns:
+#   default             0.74 to 1.43 nA   9.0 to 17.4 nA   3.6 s
+#   reltol=2e-4 trtol=35     0.004 nA          5.3 nA       5.4 s
+#   reltol=1e-4 trtol=70     0.15 nA           1.96 nA      7.6 s
+#   reltol=1e-4              0.14 nA           1.48 nA      9.5 s
+#   reltol=5e-5 trtol=140   -0.04 nA           1.40 nA      8.9 s
+JUDGED = "reltol=2e-4 trtol=35"
 JUDGED_LEAD = 3
 SETTINGS = Settings(STEP, "trap", None, True, JUDGED)
 
