@@ -70,7 +70,7 @@ def phase_drift(ref_edges, error, cycles, limit):
     edges, error = edges[-cycles:], error[-cycles:]
     slope = np.polyfit(edges - edges[0], error, 1)[0]
     drift = float(slope * (edges[-1] - edges[0]))
-    return PhaseDrift(bool(abs(drift) < limit), drift)
+    return PhaseDrift(bool(abs(drift) <= limit), drift)
 
 
 def cycle_power(t, supply_current, vdd, ref_edges, cycles):

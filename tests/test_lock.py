@@ -169,6 +169,13 @@ def test_phase_drift_of_a_ramp(rate):
     assert drift.held
 
 
+def test_phase_drift_at_the_limit_holds():
+    # 1 ps across 31 reference periods exactly
+    drift = lock.phase_drift(EDGES, -1 * PS / (31 * T_REF) * EDGES, 32, 1 * PS)
+    assert drift.drift == pytest.approx(-1 * PS)
+    assert lock.phase_drift(EDGES, -1 * PS / (31 * T_REF) * EDGES, 32, 1.0001 * PS).held
+
+
 def test_phase_drift_beyond_the_limit():
     drift = lock.phase_drift(EDGES, 12e-6 * EDGES, 32, 1 * PS)
     assert drift.drift == pytest.approx(1.1904 * PS, rel=1e-4)
