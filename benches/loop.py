@@ -53,11 +53,11 @@ WHOLE_RUN = ("tt",)       # corners where the whole settling run fits its minute
 CHECK_CYCLES = 10         # cycles of the short transistor check elsewhere
 REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
 
-# Whole-loop runs: largest step, integration method, reltol (None keeps
-# ngspice's default), the ring's ammeters, and the options that the run
-# takes JUDGED_LEAD reference cycles before its judged cycles (None keeps
-# its own)
-Settings = namedtuple("Settings", "step method reltol ammeters judged")
+# Whole-loop runs: largest step, integration method, further ngspice
+# options (None keeps the defaults), the ring's ammeters, and the options
+# that the run takes JUDGED_LEAD reference cycles before its judged cycles
+# (None keeps its own)
+Settings = namedtuple("Settings", "step method options ammeters judged")
 
 # The pin residue follows Newton's tolerance rather than the truncation
 # error, so trtol rises as reltol falls and the steps stay near the
@@ -366,8 +366,8 @@ def loop_head(setup, title, settings):
         options.append("maxord=2")
     elif settings.method != "trap":
         raise BenchError(f"integration method {settings.method!r}, trap or gear expected")
-    if settings.reltol is not None:
-        options.append(f"reltol={settings.reltol:g}")
+    if settings.options:
+        options.append(settings.options)
     head = head.replace(".option method=trap\n", f".option {' '.join(options)}\n")
     top = probed_top(setup) if settings.ammeters else ROOT / "circuits/doura.sp"
     return head + f".include {top}\n"
@@ -946,7 +946,7 @@ def main():
                         help="largest step of the whole-loop runs in ps")
     parser.add_argument("--method", choices=("trap", "gear"), default="trap",
                         help="integration of the whole-loop runs; gear is Gear-2")
-    parser.add_argument("--reltol", type=float, help="reltol of the whole-loop runs")
+    parser.add_argument("--options", help="further ngspice options of the whole-loop runs, as reltol=1e-4")
     parser.add_argument("--judged", default=JUDGED,
                         help="ngspice options of the judged cycles and the lead before them; none keeps the run's")
     parser.add_argument("--vfix-ohms", type=float,
@@ -957,7 +957,7 @@ def main():
     if args.plain_top and not args.slice:
         parser.error("--plain-top needs --slice")
     judged = None if args.judged == "none" else args.judged
-    settings = Settings(args.step * 1e-12, args.method, args.reltol, not args.plain_top, judged)
+    settings = Settings(args.step * 1e-12, args.method, args.options, not args.plain_top, judged)
     setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
     compile_logic(setup, args.rtl)
 
@@ -968,7 +968,7 @@ def main():
     judged = "" if settings.judged is None or args.slice else \
         f", {settings.judged} from {JUDGED_LEAD} cycles before the judged cycles"
     print(f"loop_settings = {settings.method}, largest step {settings.step * 1e12:g} ps, "
-          f"reltol {settings.reltol or 'default'}{judged}")
+          f"options {settings.options or 'default'}{judged}")
 
     if (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice:
         # the specification's two runs: a transistor run started in lock,
