@@ -1011,3 +1011,82 @@ The new unit tests of the bias phase first read 65 cycles to the first search co
 instead of 74 after a restart that followed a K_vco count. The count's running flag
 stays set after a count ends, so the tests now take a count as running only while the
 count is also busy.
+
+
+22. Integration settings of the loop bench's judged cycles
+----------------------------------------------------------
+
+The loop bench judges the ring's pin currents over its last 32 reference cycles against
+the ring's operating-point currents and fails the run as unconverged when either lies
+outside its tolerance: 1 nA on vctrl, and on the held vfix the current that moves the
+ring by 1 MHz through the held driver. At tt the bench measures K_fix at 48.2 GHz/V at
+the loop's band and the held driver at 13.4 kΩ from operating points, so the vfix
+tolerance is 1.55 nA. The operating points give −0.003 nA onto vctrl and −0.043 nA
+onto vfix.
+
+Integration settings were first compared in one short run at tt, which pauses the
+deck's own transient and resumes it with new options (a ``tran`` command keeps the
+options it started with, so the deck runs its ``.tran`` with ``run``). The pin
+currents were averaged over 50 to 130 VCO cycles after each change, and CPU is given a
+simulated nanosecond.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Options (trap, 2.5 ps largest step)
+     - vctrl residue
+     - vfix residue
+     - CPU
+   * - Default
+     - 0.74 to 1.43 nA
+     - 9.0 to 17.4 nA
+     - 3.0 to 3.7 s
+   * - reltol 2e-4, trtol 35
+     - 0.004 nA
+     - 5.3 nA
+     - 5.4 s
+   * - reltol 1e-4, trtol 70
+     - 0.15 nA
+     - 1.96 nA
+     - 7.6 s
+   * - reltol 1e-4
+     - 0.14 nA
+     - 1.48 nA
+     - 9.5 s
+   * - reltol 5e-5, trtol 140
+     - −0.04 nA
+     - 1.40 nA
+     - 8.9 s
+
+The residue follows reltol far more than trtol (reltol 1e-4 read 1.96 nA onto vfix with
+trtol 70 and 1.48 nA with the default 7), so it comes mostly from Newton's tolerance,
+and trtol can rise as reltol falls to keep the steps near the default's. The vfix
+residue levels out near 1.4 nA, within 10 % of its tolerance behind 13.4 kΩ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the judged cycles at reltol 2e-4 and trtol 35 from three cycles before
+       them (signoff sim at tt, 25 °C), the run read 0.26 nA onto vctrl and 3.34 nA
+       onto vfix and failed as unconverged, in 31.2 CPU minutes.
+     - The vfix tolerance behind the 13.4 kΩ driver needs reltol 5e-5 or less, which
+       costs about 8.9 s a nanosecond.
+     - Open. The preset driver of about 200 Ω (T3) raises the tolerance to about
+       100 nA, where reltol 2e-4 meets both pins.
+   * - In the same run the phase error, −9.2 ps at 300 ns, ran to −18.2 ps at 400 ns,
+       with a mean of −17.0 ps and a drift of −5.4 ps over the judged cycles.
+     - The ring's frequency is not converged in reltol (section 20: the probe moved
+       540 ppm from the default to reltol 1e-4), so the change of options at 317.8 ns
+       is a frequency step, which the slow loop meets as a phase ramp.
+     - The options are kept for the whole run. See below.
+   * - The 10 ps step had not settled at 300 ns on the default options: −9.9 ps at the
+       start, −8.8 ps at 100 ns, −7.3 ps at 200 ns, −9.2 ps at 300 ns, so the run could
+       not lock within 0.43 µs whatever the options.
+     - Not examined. The presets gave band 17, K_vco 2.88 GHz/V and pump code 2, and
+       the model's replay of the same run differs by 197 % of the step.
+     - Open.
