@@ -59,7 +59,7 @@ REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
 # (None keeps its own)
 Settings = namedtuple("Settings", "step method options ammeters judged")
 
-# The pin residue follows Newton's tolerance rather than the truncation
+# The pin residue follows Newton's tolerance more than the truncation
 # error, so trtol rises as reltol falls and the steps stay near the
 # default's. Figures at tt, trap 2.5 ps, ring current onto vctrl and vfix
 # less its operating point, and CPU a simulated ns:
@@ -68,9 +68,12 @@ Settings = namedtuple("Settings", "step method options ammeters judged")
 #   reltol=1e-4 trtol=70     0.15 nA           1.96 nA      7.6 s
 #   reltol=1e-4              0.14 nA           1.48 nA      9.5 s
 #   reltol=5e-5 trtol=140   -0.04 nA           1.40 nA      8.9 s
-JUDGED = "reltol=2e-4 trtol=35"
+# The options hold for the whole run. The ring's frequency moves with
+# reltol, so a change before the judged cycles is a frequency step that
+# the loop is still tracking through them.
+OPTIONS = "reltol=2e-4 trtol=35"
 JUDGED_LEAD = 3
-SETTINGS = Settings(STEP, "trap", None, True, JUDGED)
+SETTINGS = Settings(STEP, "trap", OPTIONS, True, None)
 
 # Ring pin currents over whole VCO cycles
 PINS = ("vctrl", "vfix")
@@ -946,8 +949,9 @@ def main():
                         help="largest step of the whole-loop runs in ps")
     parser.add_argument("--method", choices=("trap", "gear"), default="trap",
                         help="integration of the whole-loop runs; gear is Gear-2")
-    parser.add_argument("--options", help="further ngspice options of the whole-loop runs, as reltol=1e-4")
-    parser.add_argument("--judged", default=JUDGED,
+    parser.add_argument("--options", default=OPTIONS,
+                        help="further ngspice options of the whole-loop runs; none keeps the defaults")
+    parser.add_argument("--judged", default="none",
                         help="ngspice options of the judged cycles and the lead before them; none keeps the run's")
     parser.add_argument("--vfix-ohms", type=float,
                         help="resistance of the held vfix driver, in place of the measured one")
@@ -957,7 +961,8 @@ def main():
     if args.plain_top and not args.slice:
         parser.error("--plain-top needs --slice")
     judged = None if args.judged == "none" else args.judged
-    settings = Settings(args.step * 1e-12, args.method, args.options, not args.plain_top, judged)
+    options = None if args.options == "none" else args.options
+    settings = Settings(args.step * 1e-12, args.method, options, not args.plain_top, judged)
     setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
     compile_logic(setup, args.rtl)
 

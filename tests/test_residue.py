@@ -231,21 +231,22 @@ def test_staged_control_pauses_then_tightens():
 
 
 def test_run_control_without_a_switch_is_the_plain_transient():
-    plain = loop.run_control("loop", "v(fb)", 1e-7, loop.SETTINGS, None)
+    staged = loop.SETTINGS._replace(judged="reltol=1e-4")
+    plain = loop.run_control("loop", "v(fb)", 1e-7, staged, None)
     assert "stop when" not in plain and "tran 1p 1e-07 0 2.5e-12 uic" in plain
-    unstaged = loop.SETTINGS._replace(judged=None)
-    assert "stop when" not in loop.run_control("loop", "v(fb)", 1e-7, unstaged, 5e-8)
-    assert f"option {loop.JUDGED}" in loop.run_control("loop", "v(fb)", 1e-7, loop.SETTINGS, 5e-8)
+    assert "stop when" not in loop.run_control("loop", "v(fb)", 1e-7, loop.SETTINGS, 5e-8)
+    assert "option reltol=1e-4" in loop.run_control("loop", "v(fb)", 1e-7, staged, 5e-8)
 
 
 @pytest.mark.parametrize("start, held", [(300e-9, True), (290e-9, False)])
 def test_judged_cycles_after_the_switch(start, held):
     window = (start, start + 32 * T_REF)
+    staged = loop.SETTINGS._replace(judged="reltol=1e-4")
     if held:
-        loop.judged_after_switch("loop", window, 295e-9, loop.SETTINGS)
+        loop.judged_after_switch("loop", window, 295e-9, staged)
     else:
         with pytest.raises(BenchError):
-            loop.judged_after_switch("loop", window, 295e-9, loop.SETTINGS)
+            loop.judged_after_switch("loop", window, 295e-9, staged)
 
 
 # ----------------------------------------------------------------------------
@@ -335,3 +336,16 @@ def test_phase_table_garbled(tmp_path):
             loop_convergence.phase_table(path)
     with pytest.raises(ValueError):
         loop_convergence.phase_table(tmp_path / "missing.txt")
+
+
+class HeadStandIn:
+    def head(self, title, top=True):
+        return f"* {title}\n.option method=trap\n"
+
+
+def test_loop_head_carries_the_options_for_the_whole_run():
+    settings = loop.SETTINGS._replace(ammeters=False)
+    head = loop.loop_head(HeadStandIn(), "whole loop", settings)
+    assert f".option method=trap {loop.OPTIONS}\n" in head
+    gear = loop.loop_head(HeadStandIn(), "whole loop", settings._replace(method="gear", options=None))
+    assert ".option method=gear maxord=2\n" in gear
