@@ -1084,6 +1084,12 @@ residue levels out near 1.4 nA, within 10 % of its tolerance behind 13.4 kΩ.
        540 ppm from the default to reltol 1e-4), so the change of options at 317.8 ns
        is a frequency step, which the slow loop meets as a phase ramp.
      - The options are kept for the whole run. See below.
+   * - With reltol 5e-5 and trtol 140 from the same switch (hand run at tt), the pins
+       read 0.21 and 1.35 nA and the run converged in 38.8 CPU minutes, but the phase
+       error ran from −9.2 ps at 300 ns to −42.2 ps at 400 ns, with a drift of
+       −21.6 ps over the judged cycles.
+     - As above, with a larger frequency step for the larger change of reltol.
+     - As above.
    * - The 10 ps step had not settled at 300 ns on the default options: −9.9 ps at the
        start, −8.8 ps at 100 ns, −7.3 ps at 200 ns, −9.2 ps at 300 ns, so the run could
        not lock within 0.43 µs whatever the options.
