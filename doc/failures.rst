@@ -1096,3 +1096,14 @@ residue levels out near 1.4 nA, within 10 % of its tolerance behind 13.4 kΩ.
      - Not examined. The presets gave band 17, K_vco 2.88 GHz/V and pump code 2, and
        the model's replay of the same run differs by 197 % of the step.
      - Open.
+   * - With reltol 2e-4 and trtol 35 for the whole run (hand run at tt), the loop
+       settled (−5.5 ps at 100 ns, −0.68 ps at 200 ns, −0.25 ps at 300 ns), with every
+       count right, a largest error of 2.32 ps, a mean of 1.33 ps and a drift of
+       0.61 ps over the judged cycles. The pins read 0.23 and 3.55 nA, so the run failed
+       as unconverged, and it took 46.2 CPU minutes against 40.
+     - The vfix tolerance behind 13.4 kΩ, as in the first row. The default reltol's
+       trajectory is itself unconverged (−8.8 ps at 100 ns against −5.5 ps), which
+       the half-step and Gear-2 runs of the first 0.1 µs at the default reltol (1.47
+       and 1.41 ps largest phase difference) do not show.
+     - Kept as the bench's options. Open: the vfix tolerance until the 200 Ω driver
+       lands, the 2 ps band by 0.32 ps, and the run's CPU.
