@@ -44,6 +44,7 @@ T_VCO = 1 / F_OUT
 PHASE_STEP = 10e-12       # fb leads ref by this much at the start
 LOCK_CYCLES = 32          # reference cycles judged at the end
 PHASE_BAND = 2e-12        # |fb - ref| allowed over those cycles
+DRIFT_LIMIT = 1e-12       # phase drift allowed across those cycles
 PROBE_EDGES = 9           # fb edges that the reference follows at start
 SETTLE = 0.43e-6          # settling run from the first reference edge
 LOGIC_R = "1k"            # output resistance of the logic's drivers
@@ -52,10 +53,27 @@ WHOLE_RUN = ("tt",)       # corners where the whole settling run fits its minute
 CHECK_CYCLES = 10         # cycles of the short transistor check elsewhere
 REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
 
-# Whole-loop runs: largest step, integration method, reltol (None keeps
-# ngspice's default) and the ring's ammeters
-Settings = namedtuple("Settings", "step method reltol ammeters")
-SETTINGS = Settings(STEP, "trap", None, True)
+# Whole-loop runs: largest step, integration method, further ngspice
+# options (None keeps the defaults), the ring's ammeters, and the options
+# that the run takes JUDGED_LEAD reference cycles before its judged cycles
+# (None keeps its own)
+Settings = namedtuple("Settings", "step method options ammeters judged")
+
+# The pin residue follows Newton's tolerance more than the truncation
+# error, so trtol rises as reltol falls and the steps stay near the
+# default's. Figures at tt, trap 2.5 ps, ring current onto vctrl and vfix
+# less its operating point, and CPU a simulated ns:
+#   default             0.74 to 1.43 nA   9.0 to 17.4 nA   3.6 s
+#   reltol=2e-4 trtol=35     0.004 nA          5.3 nA       5.4 s
+#   reltol=1e-4 trtol=70     0.15 nA           1.96 nA      7.6 s
+#   reltol=1e-4              0.14 nA           1.48 nA      9.5 s
+#   reltol=5e-5 trtol=140   -0.04 nA           1.40 nA      8.9 s
+# The options hold for the whole run. The ring's frequency moves with
+# reltol, so a change before the judged cycles is a frequency step that
+# the loop is still tracking through them.
+OPTIONS = "reltol=2e-4 trtol=35"
+JUDGED_LEAD = 3
+SETTINGS = Settings(STEP, "trap", OPTIONS, True, None)
 
 # Ring pin currents over whole VCO cycles
 PINS = ("vctrl", "vfix")
@@ -351,14 +369,51 @@ def loop_head(setup, title, settings):
         options.append("maxord=2")
     elif settings.method != "trap":
         raise BenchError(f"integration method {settings.method!r}, trap or gear expected")
-    if settings.reltol is not None:
-        options.append(f"reltol={settings.reltol:g}")
+    if settings.options:
+        options.append(settings.options)
     head = head.replace(".option method=trap\n", f".option {' '.join(options)}\n")
     top = probed_top(setup) if settings.ammeters else ROOT / "circuits/doura.sp"
     return head + f".include {top}\n"
 
 
-def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS):
+def staged_transient(name, vectors, stop, step, switch, options):
+    """Control block of a uic transient that pauses at switch, takes the
+    options and runs on to stop.
+
+    The deck's own .tran is started by run, because only then does resume
+    take the options changed during the pause (a tran command keeps the
+    options it started with).
+    """
+    return f"""\
+.tran 1p {stop} 0 {step} uic
+.control
+save {vectors}
+stop when time > {switch:.6e}
+run
+rusage time
+delete all
+option {options}
+resume
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {vectors}
+.endc
+.end
+"""
+
+
+def judged_switch(stop, period, cycles, lead=JUDGED_LEAD):
+    """Time at which a run ending at stop takes its judged settings: lead
+    reference cycles before the last cycles that it judges, with one cycle
+    more for the judged edges' half-period margin at the end."""
+    switch = stop - (cycles + lead + 1) * period
+    if not switch > 0:
+        raise BenchError(f"a run of {stop * 1e9:.1f} ns holds no {cycles + lead + 1} cycles to judge")
+    return switch
+
+
+def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS,
+              switch=None):
     vdd = setup.vdd
     args = " ".join(f'"+{key}={value}"' for key, value in
                     (("nint", N_INT), ("k", K), ("m", M), ("band", chosen["band"]),
@@ -388,6 +443,7 @@ vclamp clamp 0 pwl(0 {vdd} {let_go} {vdd} {let_go + 10e-12} 0)
 sclamp vctrl preset clamp 0 preset_clamp
 .model preset_clamp sw vt={vdd / 2} vh=0 ron=10 roff=1e15"""
     vectors = " ".join(save)
+    control = run_control(name, vectors, stop, settings, switch)
     return loop_head(setup, "whole loop", settings) + f"""
 vdd vdd 0 {vdd}
 
@@ -419,11 +475,36 @@ rslow slow_held_src slow_held {LOGIC_R}
 xdut {TOP_PORTS} doura
 
 {start}
-""" + spice.transient(name, vectors, stop, settings.step)
+""" + control
+
+
+def run_control(name, vectors, stop, settings, switch):
+    if switch is None or settings.judged is None:
+        return spice.transient(name, vectors, stop, settings.step)
+    return staged_transient(name, vectors, stop, settings.step, switch, settings.judged)
 
 
 def loop_run(setup, chosen, name, stop, reference, **options):
-    return logic_run(setup, name, loop_deck(setup, chosen, name, stop, reference, **options), stop)
+    t, columns, cpu = logic_run(setup, name, loop_deck(setup, chosen, name, stop, reference, **options),
+                                stop)
+    settings = options.get("settings", SETTINGS)
+    if options.get("switch") is not None and settings.judged is not None:
+        # a run that never paused kept its options to the end
+        text = (setup.folder / f"{name}.log").read_text(errors="replace")
+        if "condition met: stop" not in text:
+            raise BenchError(f"{name}: the run never paused to take {settings.judged}; see {name}.log")
+        before = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+        if before:
+            print(f"{name}_cpu_s_before_switch = {float(before[1]):.1f}")
+        print(f"{name}_switch_ns = {options['switch'] * 1e9:.3f}")
+    return t, columns, cpu
+
+
+def judged_after_switch(name, window, switch, settings):
+    """The judged cycles must run on the judged settings throughout."""
+    if switch is not None and settings.judged is not None and window[0] <= switch:
+        raise BenchError(f"{name}: the judged cycles start at {window[0] * 1e9:.3f} ns, before the "
+                         f"switch to {settings.judged} at {switch * 1e9:.3f} ns")
 
 
 def logic_run(setup, name, deck, stop):
@@ -558,6 +639,16 @@ def pin_tolerances(setup, chosen, ohms=None):
     return {"vctrl": VCTRL_TOLERANCE, "vfix": vfix}
 
 
+def pin_operating(setup, chosen):
+    """The running ring's pin currents from operating points at the loop's
+    band, preset vctrl and held vfix."""
+    found = blocks.ring_currents(setup, chosen["band"], chosen["vctrl"])
+    operating = {pin: found[pin] for pin in PINS}
+    for pin in PINS:
+        print(f"pin_{pin}_operating_na = {operating[pin] * 1e9:.4g}")
+    return operating
+
+
 def vfix_change(t, columns, start, end):
     """Change of the held vfix over the window, the residue's effect behind the driver."""
     if "v(xdut.vfix)" not in columns:
@@ -590,6 +681,9 @@ def report_pins(prefix, setup, t, columns, window, tolerances, settings, operati
     held vfix's change over it, and the verdict where the ring's
     operating-point currents are given.
 
+    Returns the reasons why the run is unconverged (empty where it has
+    converged), or None where no verdict was asked for.
+
     The trapezoidal mean of the ammeters' samples is the charge that the
     ring drew only under the trapezoidal rule. Under Gear-2 it read 27 nA
     onto vctrl and 337 nA onto vfix at tt while vctrl and vfix stayed with
@@ -599,7 +693,10 @@ def report_pins(prefix, setup, t, columns, window, tolerances, settings, operati
     print(f"{prefix}_vfix_change_uv = {moved * 1e6:.2f}")
     if settings.method != "trap":
         print(f"{prefix}_pin_currents = not measured under {settings.method}")
-        return None
+        if operating is None:
+            return None
+        print(f"{prefix}_pin_converged = 0")
+        return [f"no pin currents under {settings.method}, so no verdict"]
     found, cycles = pin_currents(setup, t, columns, *window)
     for pin in PINS:
         print(f"{prefix}_{pin}_pin_na = {found[pin] * 1e9:.4g}")
@@ -612,10 +709,13 @@ def report_pins(prefix, setup, t, columns, window, tolerances, settings, operati
         residues, held = residue.judge(found, operating, tolerances)
     except ValueError as error:
         raise BenchError(f"{prefix} pin residue: {error}") from error
+    reasons = residue.unconverged(residues, tolerances)
     for pin in PINS:
         print(f"{prefix}_{pin}_residue_na = {residues[pin] * 1e9:.4g}")
-    print(f"{prefix}_pin_converged = {int(held)}")
-    return held
+    print(f"{prefix}_pin_converged = {int(held and not reasons)}")
+    for reason in reasons:
+        print(f"{prefix}_unconverged = {reason}")
+    return reasons
 
 
 # ----------------------------------------------------------------------------
@@ -641,6 +741,7 @@ def settle_figures(setup, t, columns, first_ref):
     wrong = lock.count_misses(counted, N_INT, K, M)
 
     phase = lock.phase_tail(error, LOCK_CYCLES, PHASE_BAND)
+    drift = lock.phase_drift(ref[:len(error)], error, LOCK_CYCLES, DRIFT_LIMIT)
     held = phase.held and wrong == 0
     power = lock.cycle_power(t, columns["i(vdd)"], vdd, ref, LOCK_CYCLES)
 
@@ -650,6 +751,8 @@ def settle_figures(setup, t, columns, first_ref):
         "power_mw": power * 1e3,
         "lock_phase_error_max_ps": phase.largest * 1e12,
         "lock_phase_error_mean_ps": phase.mean * 1e12,
+        "lock_drift_ps": drift.drift * 1e12,
+        "lock_settled": int(drift.held),
         "lock_count_misses": wrong,
         "lock_band_ps": PHASE_BAND * 1e12,
         "lock_cycles": LOCK_CYCLES,
@@ -687,17 +790,19 @@ def slice_figures(setup, t, columns, first_ref, settings, tolerances=None):
         report_pins("slice", setup, t, columns, (ref[1], ref[-1]), tolerances, settings)
 
 
-def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
+def short_check(setup, chosen, first, period, tolerances, operating, settings=SETTINGS):
     """Ten reference cycles on transistors from the probe's lock: count and correction sign.
 
-    Returns whether both hold, and the run's waveforms for the model's replay.
+    Returns whether both hold, the run's waveforms for the model's replay,
+    and the reasons why its pin currents are unconverged.
     """
     stop = first[-1] + CHECK_CYCLES * period
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
             "v(xdut.vfix)", *CODE_BITS, *AMMETERS.values())
+    switch = judged_switch(stop, period, CHECK_CYCLES)
     t, columns, cpu = loop_run(setup, chosen, "check", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save, settings=settings)
+                               save=save, settings=settings, switch=switch)
     vdd = setup.vdd
     div = rising(t, columns, "v(div_clk)", vdd)
     div = div[div > first[0]]
@@ -716,8 +821,10 @@ def short_check(setup, chosen, first, period, tolerances, settings=SETTINGS):
     print(f"check_count_misses = {wrong}")
     print(f"check_zero_change_mv = {change * 1e3:.4f}")
     print(f"check_correction_right = {int(change < 0)}")
-    report_pins("check", setup, t, columns, (div[-CHECK_CYCLES - 1], div[-1]), tolerances, settings)
-    return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns
+    window = (div[-CHECK_CYCLES - 1], div[-1])
+    judged_after_switch("check", window, switch, settings)
+    reasons = report_pins("check", setup, t, columns, window, tolerances, settings, operating)
+    return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns, reasons
 
 
 def behavioural_settle(setup, chosen, tolerances):
@@ -842,7 +949,10 @@ def main():
                         help="largest step of the whole-loop runs in ps")
     parser.add_argument("--method", choices=("trap", "gear"), default="trap",
                         help="integration of the whole-loop runs; gear is Gear-2")
-    parser.add_argument("--reltol", type=float, help="reltol of the whole-loop runs")
+    parser.add_argument("--options", default=OPTIONS,
+                        help="further ngspice options of the whole-loop runs; none keeps the defaults")
+    parser.add_argument("--judged", default="none",
+                        help="ngspice options of the judged cycles and the lead before them; none keeps the run's")
     parser.add_argument("--vfix-ohms", type=float,
                         help="resistance of the held vfix driver, in place of the measured one")
     parser.add_argument("--plain-top", action="store_true",
@@ -850,20 +960,26 @@ def main():
     args = parser.parse_args()
     if args.plain_top and not args.slice:
         parser.error("--plain-top needs --slice")
-    settings = Settings(args.step * 1e-12, args.method, args.reltol, not args.plain_top)
+    judged = None if args.judged == "none" else args.judged
+    options = None if args.options == "none" else args.options
+    settings = Settings(args.step * 1e-12, args.method, options, not args.plain_top, judged)
     setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
     compile_logic(setup, args.rtl)
 
     chosen = presets(setup)
     tolerances = None if args.plain_top else pin_tolerances(setup, chosen, args.vfix_ohms)
+    operating = None if args.slice else pin_operating(setup, chosen)
     first, period, ring = probe(setup, chosen, settings)
+    judged = "" if settings.judged is None or args.slice else \
+        f", {settings.judged} from {JUDGED_LEAD} cycles before the judged cycles"
     print(f"loop_settings = {settings.method}, largest step {settings.step * 1e12:g} ps, "
-          f"reltol {settings.reltol or 'default'}")
+          f"options {settings.options or 'default'}{judged}")
 
     if (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice:
         # the specification's two runs: a transistor run started in lock,
         # and the settling run on the fitted oscillator and divider
-        held, t, columns = short_check(setup, chosen, first, period, tolerances, settings)
+        held, t, columns, reasons = short_check(setup, chosen, first, period, tolerances, operating,
+                                                settings)
         sys.stdout.flush()
         settled = behavioural_settle(setup, chosen, tolerances)
         print(f"locked = {int(held and settled)}")
@@ -872,7 +988,7 @@ def main():
         sys.stdout.flush()
         replay_check(setup, chosen, ring, t, columns, first)
         print(f"cpu_total_s = {setup.cpu:.1f}")
-        return 0
+        return verdict("check", reasons)
 
     # settling run
     stop = first[0] + (args.slice * 1e-9 if args.slice else args.settle * 1e-6)
@@ -880,8 +996,9 @@ def main():
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
             "i(vdd)", "v(a_locked)", "v(xdut.vfix)", *CODE_BITS,
             *(AMMETERS.values() if settings.ammeters else ()))
+    switch = None if args.slice else judged_switch(stop, period, LOCK_CYCLES)
     t, columns, cpu = loop_run(setup, chosen, "loop", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save, settings=settings)
+                               save=save, settings=settings, switch=switch)
     print(f"settle_cpu_s = {cpu:.1f}")
     print(f"settle_cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
     if args.slice:
@@ -891,17 +1008,22 @@ def main():
     figures, ref, error = settle_figures(setup, t, columns, first[0])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    # The verdict waits for the ring's pin currents at an operating point;
-    # blocks.ring_currents is a transient at the bench's own step today, so
-    # it carries the same residue and is not passed as operating.
-    report_pins("loop", setup, t, columns, (ref[-LOCK_CYCLES - 1], ref[-1]), tolerances, settings,
-                operating=None)
+    window = (ref[-LOCK_CYCLES - 1], ref[-1])
+    judged_after_switch("loop", window, switch, settings)
+    reasons = report_pins("loop", setup, t, columns, window, tolerances, settings, operating)
     sys.stdout.flush()
 
     # the model replays the same step
     replay_run(setup, chosen, ring, t, columns, ref, error,
                "whole transistor settling run against the model")
     print(f"cpu_total_s = {setup.cpu:.1f}")
+    return verdict("loop", reasons)
+
+
+def verdict(run, reasons):
+    """Fail an unconverged run once its figures are printed, so the log keeps them."""
+    if reasons:
+        raise BenchError(f"{run} run unconverged: {'; '.join(reasons)}")
     return 0
 
 

@@ -175,6 +175,80 @@ def test_judge_garbled(measured, operating, tolerances):
         residue.judge(measured, operating, tolerances)
 
 
+def test_unconverged_names_each_pin_outside():
+    # the 2.5 ps study's figures at tt: 1.53 nA on vctrl, 21.6 nA on vfix
+    residues, _ = residue.judge({"vctrl": 1.53 * NA, "vfix": 21.6 * NA}, operating_stand_in(),
+                                TOLERANCES)
+    reasons = residue.unconverged(residues, TOLERANCES)
+    assert reasons == ["vctrl residue +1.630 nA outside +-1 nA", "vfix residue +21.700 nA outside +-3 nA"]
+
+
+def test_unconverged_empty_within():
+    residues, _ = residue.judge({"vctrl": -0.85 * NA, "vfix": 2.85 * NA}, operating_stand_in(),
+                                TOLERANCES)
+    assert residue.unconverged(residues, TOLERANCES) == []
+
+
+def test_unconverged_keeps_the_sign():
+    reasons = residue.unconverged({"vctrl": -1.2 * NA, "vfix": 0.0}, TOLERANCES)
+    assert reasons == ["vctrl residue -1.200 nA outside +-1 nA"]
+
+
+def test_unconverged_nan_is_outside():
+    assert residue.unconverged({"vctrl": math.nan, "vfix": 0.0}, TOLERANCES)
+
+
+def test_verdict_fails_the_bench_with_its_reason():
+    assert loop.verdict("loop", []) == 0
+    with pytest.raises(BenchError, match="loop run unconverged: vctrl residue"):
+        loop.verdict("loop", residue.unconverged({"vctrl": 1.5 * NA, "vfix": 0.0}, TOLERANCES))
+
+
+# ----------------------------------------------------------------------------
+# Judged settings from a pause before the judged cycles
+# ----------------------------------------------------------------------------
+
+def test_judged_switch_leads_the_judged_cycles():
+    # 32 judged cycles, 3 of lead and 1 of margin: 36 periods before the end
+    assert loop.judged_switch(430e-9, T_REF, 32) == pytest.approx(430e-9 - 36 * T_REF)
+    assert loop.judged_switch(100e-9, T_REF, 10, lead=5) == pytest.approx(100e-9 - 16 * T_REF)
+
+
+def test_judged_switch_too_short_a_run():
+    with pytest.raises(BenchError):
+        loop.judged_switch(30 * T_REF, T_REF, 32)
+
+
+def test_staged_control_pauses_then_tightens():
+    text = loop.staged_transient("loop", "v(fb) v(ref)", 430e-9, 2.5e-12, 314.8e-9, "reltol=1e-4")
+    lines = text.splitlines()
+    assert lines[0] == ".tran 1p 4.3e-07 0 2.5e-12 uic"
+    order = [lines.index(line) for line in
+             ("stop when time > 3.148000e-07", "run", "delete all", "option reltol=1e-4", "resume",
+              "wrdata loop.txt v(fb) v(ref)")]
+    assert order == sorted(order)
+    assert not any(line.startswith("tran ") for line in lines)
+
+
+def test_run_control_without_a_switch_is_the_plain_transient():
+    staged = loop.SETTINGS._replace(judged="reltol=1e-4")
+    plain = loop.run_control("loop", "v(fb)", 1e-7, staged, None)
+    assert "stop when" not in plain and "tran 1p 1e-07 0 2.5e-12 uic" in plain
+    assert "stop when" not in loop.run_control("loop", "v(fb)", 1e-7, loop.SETTINGS, 5e-8)
+    assert "option reltol=1e-4" in loop.run_control("loop", "v(fb)", 1e-7, staged, 5e-8)
+
+
+@pytest.mark.parametrize("start, held", [(300e-9, True), (290e-9, False)])
+def test_judged_cycles_after_the_switch(start, held):
+    window = (start, start + 32 * T_REF)
+    staged = loop.SETTINGS._replace(judged="reltol=1e-4")
+    if held:
+        loop.judged_after_switch("loop", window, 295e-9, staged)
+    else:
+        with pytest.raises(BenchError):
+            loop.judged_after_switch("loop", window, 295e-9, staged)
+
+
 # ----------------------------------------------------------------------------
 # Ammeters on a copy of the top
 # ----------------------------------------------------------------------------
@@ -262,3 +336,16 @@ def test_phase_table_garbled(tmp_path):
             loop_convergence.phase_table(path)
     with pytest.raises(ValueError):
         loop_convergence.phase_table(tmp_path / "missing.txt")
+
+
+class HeadStandIn:
+    def head(self, title, top=True):
+        return f"* {title}\n.option method=trap\n"
+
+
+def test_loop_head_carries_the_options_for_the_whole_run():
+    settings = loop.SETTINGS._replace(ammeters=False)
+    head = loop.loop_head(HeadStandIn(), "whole loop", settings)
+    assert f".option method=trap {loop.OPTIONS}\n" in head
+    gear = loop.loop_head(HeadStandIn(), "whole loop", settings._replace(method="gear", options=None))
+    assert ".option method=gear maxord=2\n" in gear
