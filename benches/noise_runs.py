@@ -831,7 +831,15 @@ def dtc_noise(setup, params):
     }
     points = [{node: float(np.interp(crossings[sense][0], t, wave_of[node])) for node in DTC_NODES}
               for sense in DTC_NODES[1:]]
-    text = spice.run(setup, "dtc_noise", dtc_noise_deck(setup, code, points))
+    deck = dtc_noise_deck(setup, code, points)
+    try:
+        text = spice.run(setup, "dtc_noise", deck)
+    except BenchError:
+        # With the ramp held at its crossing, fb sits near vdd/2 and drives the
+        # PFD's fb buffer and flip-flop through their high-gain points. At ss
+        # the operating point then needs gmin stepping, which the other corners
+        # run without, so the deck is run again with it.
+        text = spice.run(setup, "dtc_noise", deck.replace(" gminsteps=0\n", "\n", 1))
     held = [float(value) for value in re.findall(r"(?m)^held\s*=\s*(\S+)", text)]
     bumped = [float(value) for value in re.findall(r"(?m)^bumped\s*=\s*(\S+)", text)]
     if len(held) != len(points) or len(bumped) != len(points):
