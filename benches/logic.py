@@ -22,7 +22,11 @@ SEED = 1
 # Cases that fail for a known cause outside the logic. Each is still run and
 # printed, as a listed miss, and is not counted in failures. A case that
 # does not run to its end is counted whatever the list says.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "cold_tt_23.5_target_123": "the case's premise no longer holds: on the tt corner file regenerated with the "
+                               "pump's matching loop, the gain target 123 gives pump code 3, not the code 4 at "
+                               "which the carried rounding was found to matter; design failures, section 25",
+}
 
 
 class ResultError(Exception):

@@ -1956,8 +1956,8 @@ convergence`` on e010a82, schematic, 1150 CPU seconds, outside CI). A figure is
 converged when half the step moves it by less than its tolerance, and where Gear-2
 moves it by more, Gear-2 at half the step closes at least half of that gap, so the
 difference is Gear-2's own error. Every figure in the table is converged, so no bench's
-step changed. The pump's charge per unit skew and the sampler's threshold are run
-again with the PFD and pump's rework (@PFDCONV@).
+step changed. The PFD, pump and sampler rows were run again on 9a62404, after the PFD's
+input buffers and the pump's matching loop went in (73 CPU seconds).
 
 .. list-table::
    :header-rows: 1
@@ -2107,6 +2107,54 @@ again with the PFD and pump's rework (@PFDCONV@).
      - 3.0417
      - 3.0424
      - 0.01 VCO periods
+   * - PFD reset width
+     - ps
+     - 37.604
+     - 37.553
+     - 37.718
+     - 37.59
+     - 37.604
+     - 0.5 ps
+   * - PFD and pump balance offset
+     - ps
+     - 0.11156
+     - 0.13529
+     - 0.02662
+     - 0.11222
+     - 0.11153
+     - 0.1 ps
+   * - pump charge per unit skew
+     - uA
+     - 10.217
+     - 10.225
+     - 10.184
+     - 10.221
+     - 10.216
+     - 1 %
+   * - sampler threshold, trim 0
+     - ps
+     - -16.58
+     - -16.704
+     - -16.599
+     - -16.705
+     - -16.58
+     - 0.2 ps
+   * - sampler threshold, trim 32
+     - ps
+     - -0.96115
+     - -0.93671
+     - -1.0814
+     - -0.93708
+     - -0.96103
+     - 0.2 ps
+   * - sampler threshold, trim 63
+     - ps
+     - 15.347
+     - 15.348
+     - 15.116
+     - 15.36
+     - 15.347
+     - 0.2 ps
    * - ISF rms at ph0
      - rad/pC
      - 6.1214

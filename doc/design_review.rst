@@ -443,7 +443,11 @@ taken up with them.
      - The held vfix sat behind 13.4 kΩ on 100 pF, so residue and cold starts moved
        it with a 1.3 µs time constant against 0.2 µs of bias.
      - Serious
-     - @T3FIX@
+     - A preset driver built as a T-switch. 32 copies of the preset cell drive vfix
+       through an NMOS outer arm and a transmission-gate inner arm, 68 to 137 Ω over
+       the corners and ends, and a follower holds the middle node at vfix while the
+       path is released (design failures, section 23). vfix settles from 0 V to within
+       0.1 mV of its preset in 50 to 142 ns against 208 ns of bias.
      - The slow bench's settling time at every corner and end; the loop bench's
        residue verdict.
    * - T4
@@ -471,7 +475,11 @@ taken up with them.
      - A half-step rerun of the loop's first 0.1 µs cannot prove convergence, since
        the residue is not monotonic in the step.
      - Serious
-     - @T7FIX@
+     - The loop bench judges the ring's pin currents over its judged 32 cycles
+       against their operating-point values in the same run, and fails a run that
+       misses. The whole run now uses reltol 2e-4 and trtol 35, because a setting
+       changed before the judged cycles steps the ring's frequency (design failures,
+       section 24). @T7RES@
      - The loop bench at every corner.
    * - T8
      - Convergence reruns in every bench would take CI to about 250 CPU minutes.
@@ -483,7 +491,11 @@ taken up with them.
      - The released slow path holds only about 28 pA for each mV of vctrl offset, so
        a switch leaking 10 nA would need 170 mV.
      - Serious
-     - @T9FIX@
+     - The static load (Nfix's gate tunnelling, the T-switch's off-current and the
+       follower's offset at ±3σ) reads 0.26 to 0.40 nA over the path's vfix range
+       (0.29 to 0.38 V) at every corner and both ends, against 1.4 nA (slow bench on
+       9682209). It is judged over that range only. At the transconductor's own output
+       limits (0.6 to 0.65 V) hand runs gave 58 to 66 nA.
      - The slow bench's static load and settling at every corner and end.
    * - T10
      - The pump law had two forms.
@@ -503,7 +515,10 @@ taken up with them.
        and pump's own offset is +1.74 ps there.
      - Serious
      - The centring trim was not moved to the PFD's reference input, on the reading
-       in section 7 (F1 to F3). @T12FIX@
+       in section 7 (F1 to F3). The PFD's inputs got matched buffers and the pump a matching loop, which
+       bring the offset over the acquisition range to −0.65 to +0.78 ps at tt and
+       −0.46 to +0.60 ps at ff. ss still reaches −0.87 to +0.93 ps against 0.8
+       (design failures, section 22).
      - lock_every_corner at ss and ff; offset_mc.
    * - T13
      - At ss the weakest settings were already at pump code 7, so no gain target
@@ -552,7 +567,10 @@ findings as noted when they were taken in, each with what was done.
      - The sampler's trim is short at ff once the systematic offset over vmid ± half
        a band step is added to 3σ.
      - Serious
-     - @F4FIX@
+     - Not widened. The pump's matching loop brought sigma from 4.51 to 3.72 ps
+       (offset_mc at tt), so the ±15 ps trim reaches 3.99σ. Wider binary trims broke
+       the step row (0.51 to 0.79 LSB against 0.5), so a wider trim needs a
+       thermometer-coded top.
      - offset_reach and offset_step.
    * - F5
      - A case that rested on a change that was not built.
@@ -574,7 +592,7 @@ findings as noted when they were taken in, each with what was done.
      - A preset driver settles within the bias phase only if its total resistance is
        about 200 Ω or less at ss, or if it is not a plain RC.
      - Serious
-     - @F8FIX@
+     - The driver measures 68 to 137 Ω at every corner and end (slow bench).
      - The slow bench's settling time.
    * - F9
      - The follower that holds the T-switch's middle node has an offset, which

@@ -1287,3 +1287,106 @@ residue levels out near 1.4 nA, within 10 % of its tolerance behind 13.4 kΩ.
        and 1.41 ps largest phase difference) do not show.
      - Kept as the bench's options. Open: the vfix tolerance until the 200 Ω driver
        lands, the 2 ps band by 0.32 ps, and the run's CPU.
+
+
+25. Loop rows of the model on converged corner files
+----------------------------------------------------
+
+The corner files were written again by the model bench at tt, ss and ff (hand runs on
+2c31254, schematic) once the pump's matching loop, the PFD's input buffers and the
+T-switch preset were in. The rows of the model bench read as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - bandwidth_low
+     - ≥ 2.5 MHz
+     - 3.55
+     - 2.27
+     - 4.04
+   * - bandwidth_high
+     - ≤ 6 MHz
+     - 5.49
+     - 6.08
+     - 5.69
+   * - phase_margin
+     - ≥ 50°
+     - 61.2
+     - 59.4
+     - 57.7
+   * - lock_time
+     - ≤ 12 µs
+     - 9.48
+     - 10.43
+     - 9.65
+   * - dtc_gain
+     - ≤ 2 %
+     - 1.90
+     - 1.63
+     - 1.94
+   * - heating
+     - ≤ 2 ps
+     - 5.14
+     - 16.83
+     - 1.31
+   * - heating_counts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - heating_bandwidth_low
+     - ≥ 2.5 MHz
+     - 2.20
+     - 1.72
+     - 2.81
+   * - heating_bandwidth_high
+     - ≤ 6 MHz
+     - 12.6
+     - 10.3
+     - 12.1
+   * - heating_phase_margin
+     - ≥ 50°
+     - 54.1
+     - 50.8
+     - 50.96
+
+Before these changes the same bench (signoff sim runs on 8b2e331, with the ring's pin
+currents already from operating points) gave bandwidth_low 2.59 MHz and bandwidth_high
+5.63 MHz at ss, and heating 5.36, 9.98 and 2.68 ps at tt, ss and ff. Three things moved.
+
+- At ss the least bandwidth now lies at band 4 with vctrl at 0.228 V, where the local
+  K_vco is 0.89 GHz/V at code 7, and the greatest at band 6 with vctrl at 0.313 V,
+  1.55 GHz/V at code 13. Their ratio, 2.68, is past the 2.4 that the two rows leave,
+  so no gain target meets both at ss. The ss tuning law's local K_vco spreads over the
+  vctrl range that acquisition can leave, as in section 7. Why the spread grew from
+  2.2 to 2.7 with the new preset (0.318 V at ss against 0.316 V) has not been traced.
+- The slow path's crossover at ss fell from 0.95 to 0.65 kHz when its tail reference
+  was scaled to bring ff under 2 kHz (section 23). On the 1 ms heating ramp vctrl now
+  leaves vmid by up to 129 mV at ss (41 mV at tt, 15 mV at ff), and the phase follows
+  the pump's offset over that vctrl span. At ff, where the ramp error is smallest and
+  the matching loop removed most of the offset, the heating row is met.
+- The heating runs lock at one temperature end and keep that end's pump code to the
+  other (codes 2 and 15 at tt, 0 and 9 at ss, 2 and 11 at ff). The pump currents of the
+  two codes differ by 2.5 to 3.3 times, the ratio of the ring's K_vco at the two ends
+  as the code rule counts it, so a code chosen at one end gives 10 to 13 MHz at the
+  other, or too little. No single code covers that
+  with the two bandwidth rows. Holding the bandwidth through heating needs the code to
+  follow the ring in lock, which changes the plan's logic and needs a reviewer's
+  reading before it is designed. It was not attempted in this release.
+
+These rows stand in ``signoff/pending`` with the figures above. No new attempt was
+made on them after the converged figures, so none of them is put forward as out of
+reach.
+
+The logic bench's case cold_tt_23.5_target_123 checks first that the tt corner file
+gives pump code 4 at the gain target 123, the code at which the carried rounding of
+section 21 was found to matter. On the regenerated tt file it gives code 3, so the case
+fails its premise while the logic locks with G 0.13 % off. It stays in as a listed
+miss. A case at a target that gives code 4 on the new file was not added in this
+release.
