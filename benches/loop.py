@@ -303,6 +303,8 @@ CODE_BITS = [f"v(c{bit})" for bit in range(7)]
 IDLE = [("xdut.xpfd.armu", 1), ("xdut.upb", 1), ("xdut.up", 0), ("xdut.xpfd.armd", 1),
         ("xdut.xpfd.qbd", 1), ("xdut.dn", 0), ("xdut.dnb", 1), ("xdut.xpfd.both", 0),
         ("xdut.xpfd.rstb", 1), ("xdut.xpfd.rst", 0), ("div_clk", 0),
+        # the PFD's input buffers with ref and fb low
+        ("xdut.xpfd.refb", 1), ("xdut.xpfd.refi", 0), ("xdut.xpfd.fbb", 1), ("xdut.xpfd.fbi", 0),
         # the buffer's outputs high with the ring stopped, and the retimer
         # evaluated with d low, so that no clock edge reaches it at the start
         ("xdut.xvcobuf.mid", 1), ("xdut.xvcobuf.drv", 0), ("xdut.clk_rt", 1), ("xdut.clk_div", 1),

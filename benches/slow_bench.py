@@ -370,16 +370,23 @@ set wr_vecnames
 """
 
 
+def seeded_copies(cell):
+    """The cell of circuits/slow.sp once for every seed, renamed cell_mSEED."""
+    text = (ROOT / "circuits" / "slow.sp").read_text()
+    copies = []
+    for seed in SEEDS:
+        drawn = mismatch.apply(text, seed, only=[cell])
+        found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\s+{cell}\s*$", drawn)
+        if not found:
+            raise BenchError(f"circuits/slow.sp: no subcircuit {cell}")
+        copies.append(re.sub(rf"(?im)^(\.subckt|\.ends)\s+{cell}\b", rf"\1 {cell}_m{seed}", found[0]))
+    return copies
+
+
 def mismatch_deck(setup, preset):
     """Every seed's copy of the released path, vfix forced, at vmid and vmid + GM_STEP."""
-    text = (ROOT / "circuits" / "slow.sp").read_text()
-    copies, instances = [], []
+    copies, instances = seeded_copies("slow"), []
     for seed in SEEDS:
-        drawn = mismatch.apply(text, seed, only=["slow"])
-        found = re.search(r"(?ims)^\.subckt\s+slow\s+vctrl\b.*?^\.ends\s+slow\s*$", drawn)
-        if not found:
-            raise BenchError("circuits/slow.sp: no subcircuit slow")
-        copies.append(re.sub(r"(?im)^(\.subckt|\.ends)\s+slow\b", rf"\1 slow_m{seed}", found[0]))
         instances.append(f"xs{seed} vctrl vmid hold vfix{seed} vdd 0 slow_m{seed}\n"
                          f"vvfix{seed} vfix{seed} 0 {preset:.6g}")
     mid = setup.vdd / 2
@@ -445,14 +452,8 @@ def load_deck(setup, ends, band):
     follower's offset, every seed's follower offset, and the running ring's
     Nfix gate current at the ring's operating point."""
     vdd = setup.vdd
-    text = (ROOT / "circuits" / "slow.sp").read_text()
-    copies, instances = [], []
+    copies, instances = seeded_copies("slow_follower"), []
     for seed in SEEDS:
-        drawn = mismatch.apply(text, seed, only=["slow_follower"])
-        found = re.search(r"(?ims)^\.subckt\s+slow_follower\b.*?^\.ends\s+slow_follower\s*$", drawn)
-        if not found:
-            raise BenchError("circuits/slow.sp: no subcircuit slow_follower")
-        copies.append(re.sub(r"(?im)^(\.subckt|\.ends)\s+slow_follower\b", rf"\1 slow_follower_m{seed}", found[0]))
         instances.append(f"xf{seed} vseed fo{seed} nbias vdd 0 slow_follower_m{seed}")
     lines = []
     for name, level in zip(("low", "high"), ends):

@@ -1775,39 +1775,51 @@ half a band step, times 4/3.
 
 The last column is the ring's supply sensitivity at 8.0 GHz with vfix released and, in
 parentheses, held, where the preset follows vdd. The leakage column is the slow path's
-own current onto vfix with the ring stopped. The crossover spreads 2.7 times over the
-corners because the tail follows a V/R reference, so slow_crossover is missed at ff.
+own current onto vfix with the ring stopped. The table above predates the T-switch
+preset and the scaled tail reference below.
 
-The running ring puts a further current into vfix through its fixed device's gate. The
-model bench measures it in the heating runs' band at vmid and the preset at both
-temperature ends, and the table gives it (schematic, hand runs of the model bench on
-0dbd220).
+While held, 32 copies of the preset cell drive vfix through a T-switch: an NMOS outer
+arm and a transmission-gate inner arm, whose middle node a follower holds at vfix once
+the path is released, so the inner arm sees almost no voltage. The tail reference was
+scaled by 2/3 to centre the crossover's 2.7 times spread over the corners in the 0.5 to
+2 kHz window. The table gives the slow bench's figures at 0 °C / 105 °C (schematic,
+signoff sim of the slow bench on 9682209 for drive, settling and load, and on a329397
+for the crossover). Settling is from an empty capacitor to within 0.1 mV of the preset,
+against 208 ns of bias, and the load is the released path's static current onto vfix,
+Nfix's gate included, with the follower's offset at ±3σ, against the 1.4 nA that 50 mV
+of vctrl offset holds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 0 °C (nA)
-     - 105 °C (nA)
+     - Drive (Ω)
+     - Settling (ns)
+     - Load (nA)
+     - Crossover (kHz)
    * - tt
-     - 4.2
-     - 33.3
+     - 93 / 101
+     - 84 / 88
+     - 0.26 / 0.39
+     - 0.98 / 1.06
    * - ss
-     - −2.7
-     - 14.8
+     - 134 / 137
+     - 141 / 142
+     - 0.27 / 0.40
+     - 0.65 / 0.68
    * - ff
-     - 20.1
-     - 68.5
+     - 68 / 76
+     - 50 / 53
+     - 0.27 / 0.36
+     - 1.65 / 1.80
 
-That is up to 14 times the transconductor's tail, which is all that the released path
-can carry, so vfix runs away once the path is released and the loop loses lock. Both
-heating runs slip at every corner in the model, and at ss the cold starts miss lock_time
-and dtc_gain. Held, the preset reaches vfix through a switch of 13.4 kΩ with its
-replica, so vfix settles 0.35 to 0.46 mV above the preset cell's own point at tt with a
-time constant of 1.3 µs on 100 pF, longer than the 0.2 µs of bias before band search.
-Both are design faults of the slow path in this release (Design failures, section 15),
-listed as slow_path_ring_current, and the slow path needs a redesign before the heating
-rows can be met.
+The running ring's DC current onto vfix is Nfix's gate tunnelling, −0.035 nA at 0 °C
+and −0.08 nA at 105 °C at every corner, from operating points of the device over a
+running cycle (section 12.9). The 4 to 68 nA that an earlier release gave were the
+trapezoidal rule's residue at 2.5 ps (Design failures, section 18), so the fault
+slow_path_ring_current is closed. The path holds the ring through heating without a
+count error at every corner, but its 0.65 kHz crossover at ss leaves vctrl up to 129 mV
+from vmid on the 1 ms ramp (Design failures, section 25).
 
 Supply step. Before the running ring's current was in the model (hand runs of the model
 bench on 5512f98), a 10 mV supply step while locked at 25.6 moved the phase by up to
@@ -2485,67 +2497,91 @@ the slow path that carries them.
 
 The pending list holds every row that is not met and every part that is not built.
 While any item stands there, ``signoff run`` ends at SIGNOFF OPEN at best. The table gives each key with
-its figure and its reason. Keys without a colon are the project's own items.
+its figure and its reason, copied from the list. Keys without a colon are the project's own items.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 30 46
+   :widths: 28 72
 
    * - Key
-     - Figure
-     - Reason
+     - Figure and reason, as in ``signoff/pending``
    * - doura:spec:duty
-     - no CI value, 0.13 to 0.31 % in hand runs
-     - the closed DCC run on transistors costs 10 to 19 CPU minutes a point against the
-       plan's 1.5, so the bench (dutycheck) is a hand run (Design failures, section 12)
+     - unmet in CI: the closed DCC run on transistors met the row in hand runs (tt 25 C
+       0.18 %, ff 0 C 0.15 %, ring-driven; 0.31 % and 0.13 % at the ss_cold and
+       ff_hot_low crossings with the pulse clock) but costs 10 to 19 CPU minutes a
+       point against the plan's 1.5, so the bench is a hand run (dutycheck); three
+       attempts in the design failures note, section 12
    * - doura:spec:duty_mismatch
-     - no CI value, one seed by hand (0.013 %)
-     - the mismatch run needs the duty bench's cost cut first
+     - unmet in CI: one seed run by hand (seed 1 at tt, 0.013 % after correction,
+       comparator offset -7.0 mV); the mismatch run of the closed sequence needs the
+       duty bench's cost cut first (section 12 of the design failures note)
    * - lock_settled
-     - 1.94 ps largest, still rising 7.5 ps/µs
-     - the 0.43 µs run ends before the loop's static state, and the model's replay
-       settles at +8.3 ps
+     - open: the loop bench's hand run at tt on its own branch (before the PFD's input
+       buffers, the pump's matching loop and the T-switch preset), at reltol 2e-4,
+       drifted 0.61 ps over the last 32 cycles, within the 1 ps that the item asks, but
+       ended 2.32 ps largest; the tt run on the merged design was not made before CI,
+       so the item stays open until a run of the merged design gives its drift
    * - doura:spec:lock_every_corner
-     - 2.53 ps at ss and 2.59 ps at ff against 2 ps
-     - the loop's static offset with the DTC's pattern of about 1.2 ps (Design failures,
-       section 8)
+     - unmet at ff: the settling run on the fitted oscillator ended at 2.51 ps largest,
+       1.21 ps mean against 2 ps (hand run of the loop bench on 11c50d4 with the PFD
+       buffers' start, counts right, residue converged); ss is met (1.72 ps largest,
+       same commit); the PFD and pump's offset at ff is now -0.46 to +0.60 ps, so the
+       rest of the mean has not been traced; the three attempts of the design failures
+       note, section 8, used unconverged figures, and no new attempt was made
    * - doura:spec:model_agreement
-     - 116.9 % at tt, 42.1 % at ss, 83.2 % at ff
-     - the replay does not follow the starved ring (Design failures, section 9)
+     - unmet, 108.7 % at ss (hand run of the loop bench on 11c50d4, run started in lock
+       against the model's replay; 55.7 % at tt in the loop bench's hand run on its own
+       branch): the model takes the PFD and pump's offset as one figure for every code,
+       while on transistors it moves 0.3 to 0.4 ps a code (design failures note,
+       section 22); the three attempts of section 9 used unconverged figures, and no
+       new attempt was made
    * - doura:spec:bandwidth_low
-     - 1.74 MHz at ss
-     - the ss tuning law's local K_vco spreads over the vctrl range that acquisition can
-       leave (Design failures, section 7)
-   * - doura:spec:heating, heating_counts
-     - 1590 to 1600 ps (release 6035728) and 2 count errors at every corner
-     - the released slow path cannot carry the ring's current onto vfix, so both heating
-       runs slip (Design failures, section 15)
-   * - doura:spec:heating_bandwidth_high, heating_bandwidth_low, heating_phase_margin
-     - no value
-     - the heating runs reach points of zero or negative local K_vco before they slip,
-       so the model bench leaves these figures undecided
-   * - doura:spec:lock_time, dtc_gain
-     - 14.1 µs and 10.45 % at ss (release 6035728)
-     - at ss and 105 °C the ring puts 14.8 nA into vfix, so vfix drifts through
-       calibration, cause as heating
-   * - slow_path_ring_current
-     - −2.7 to 68 nA onto vfix, a held preset settling with 1.3 µs
-     - open design fault, the slow path must be redesigned (Design failures, section 15)
-   * - doura:spec:slow_crossover
-     - 2.43 and 2.58 kHz at ff against 2 kHz
-     - the tail comes from a V/R reference that spreads 2.3 times over corners
-   * - pump_code_table
-     - down currents 9.4 to 10.2 µA over codes 0 to 7 at tt, up 5.9 to 10.3 µA
-     - the model bench's pump table does not follow the (4 + k)/14 design on the down
-       side; whether the bench holds each code too briefly for the down mirror or the
-       circuit does not scale has not been examined
+     - unmet at ss, 2.27 MHz (hand runs of the model bench that wrote the corner files
+       on 2c31254, schematic; tt 3.55 and ff 4.04 met): the least bandwidth lies at
+       band 4 with vctrl 0.228 V (0.89 GHz/V at code 7) and the greatest at 6.08 MHz,
+       so the ss spread (2.68) is past the 2.4 that the two rows leave; design failures
+       note, section 25; the three attempts of section 7 used the unconverged pump
+       table, and no new attempt was made
+   * - doura:spec:bandwidth_high
+     - unmet at ss, 6.08 MHz (hand runs of the model bench that wrote the corner files
+       on 2c31254, schematic; tt 5.49 and ff 5.69 met); cause as bandwidth_low
+   * - doura:spec:heating
+     - unmet, 5.14 ps at tt and 16.83 ps at ss (hand runs of the model bench that wrote
+       the corner files on 2c31254, schematic; ff 1.31 ps met): on the 1 ms ramp vctrl
+       leaves vmid by up to 41 mV at tt and 129 mV at ss behind the slow path's 1.0 and
+       0.65 kHz crossover, and the phase follows the pump's offset over that span;
+       design failures note, section 25
+   * - doura:spec:heating_bandwidth_low
+     - unmet, 2.20 MHz at tt and 1.72 MHz at ss (hand runs of the model bench that
+       wrote the corner files on 2c31254, schematic; ff 2.81 MHz met): the pump code
+       chosen at one temperature end is kept to the other; design failures note,
+       section 25
+   * - doura:spec:heating_bandwidth_high
+     - unmet, 12.6 MHz at tt, 10.3 MHz at ss and 12.1 MHz at ff (hand runs of the model
+       bench that wrote the corner files on 2c31254, schematic); cause as
+       heating_bandwidth_low: holding the bandwidth through heating needs the code to
+       follow the ring in lock, a change of the plan's logic not attempted in this
+       release
    * - wireload
-     - make wireload on d5771c8 (section 7)
-     - not mended: divider_setup 4.7 ps, offset_reach 2.82, the loop's settling run at
-       tt 2.54 ps and dtc_gain at ss 21.4 % with cwire = 0.3 fF
+     - run on d5771c8 (make wireload, cwire = 0.3 fF, datasheet section 11); not
+       mended: divider_setup falls to 4.7 ps at ss and 105 C against 20 (24.8 ps at
+       0.15 fF), so doubled wire loads would need the plan's edge select; offset_reach
+       falls to 2.82 against 3; the loop's two runs at tt give right counts and a right
+       correction but the settling run ends at 2.54 ps against 2; dtc_gain at ss 21.4 %
    * - crossings
-     - make crossings on d372c89 (section 12.8)
-     - not mended: the misses and stopped runs of section 12.8
+     - run once outside CI (make crossings on d372c89, datasheet section 10); not
+       mended: bands_overlap 12.2 % at ss_rc_low and 105 C; bandwidth_high 10.19 MHz at
+       ff_rc_high; bandwidth_low 1.05 MHz and phase_margin 26.6 deg at ss_rc_low;
+       slow_crossover over 2 kHz at four points; the prescaler run at ff_rc_high and 0
+       C and the model's tuning run at ff_hot_low stopped on a time step; the divider
+       bench has no corner file for a crossing; the duty check's clock measures found
+       no edge at ff_rc_high and ss_rc_low
+   * - loop_cpu
+     - the loop bench at tt costs 46.2 CPU minutes at reltol 2e-4 and trtol 35 (hand
+       run on its branch) against the 40 that the plan gives it, and its ss run 19.4
+       (hand run on 11c50d4); the default reltol leaves 1.53 nA of residue on vctrl
+       against 1 nA (design failures note, section 24), so CI is expected at about 250
+       CPU minutes against about 210
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.

@@ -429,8 +429,8 @@ taken up with them.
      - The table comes from operating points, code by code, up and down at vml,
        vmid and vmh, and the block measurement fails where a code misses the law by
        more than 4 % (design failures, section 19).
-     - The model bench's pump table at every corner. On the regenerated corner files
-       bandwidth_low reads @BWLOW@ MHz at ss (signoff sim of the model bench).
+     - The model bench's pump table at every corner. With the settled table bandwidth_low
+       read 2.59 MHz at ss (signoff sim of the model bench on 8b2e331).
    * - T2
      - The ring's currents onto vfix and vctrl were the trapezoidal rule's residue
        at 2.5 ps (22 to 27 nA on vfix at tt and 105 °C).
@@ -479,7 +479,10 @@ taken up with them.
        against their operating-point values in the same run, and fails a run that
        misses. The whole run now uses reltol 2e-4 and trtol 35, because a setting
        changed before the judged cycles steps the ring's frequency (design failures,
-       section 24). @T7RES@
+       section 24). At ss the run started in lock read 0.40 nA onto
+       vctrl and 4.2 nA onto vfix against 1 and 229 nA (hand run on 11c50d4). The tt
+       run costs 46.2 CPU minutes at these settings, over the plan's 40 (loop_cpu in
+       ``signoff/pending``).
      - The loop bench at every corner.
    * - T8
      - Convergence reruns in every bench would take CI to about 250 CPU minutes.
@@ -525,7 +528,9 @@ taken up with them.
        reached 2.5 MHz.
      - Serious
      - A fourth code bit on the same law, and the gain target re-centred at 119.
-     - bandwidth_low at every corner: @BWALL@.
+     - bandwidth_low at every corner: 3.55, 2.27 and 4.04 MHz at tt, ss
+       and ff on the regenerated corner files (hand runs on 2c31254), so ss misses
+       again (design failures, section 25).
 
 7. Review of the changes for T1 to T13
 --------------------------------------

@@ -1390,3 +1390,11 @@ section 21 was found to matter. On the regenerated tt file it gives code 3, so t
 fails its premise while the logic locks with G 0.13 % off. It stays in as a listed
 miss. A case at a target that gives code 4 on the new file was not added in this
 release.
+
+Two benches stopped once the PFD had input buffers. The DTC noise deck holds the DTC's
+nodes at their crossings, so fb sits near vdd/2 and drives the PFD's fb buffer and
+flip-flop through their high-gain points, and its operating point failed at tt and ss.
+A node set on the ref buffer, which ref holds low, mended tt, and at ss the deck is run
+again with gmin stepping when the first run fails. The loop bench's settling run at ff
+stopped on a time step at 13.9 ns, because under uic the buffers' nodes started at 0 V.
+They now start idle with the PFD's other nodes.

@@ -46,24 +46,24 @@ every block, the logic and the model.
 | lock_typical | 1 | 1, largest error 1.94 ps over the last 32 cycles, still rising (lock_settled open) | schematic, whole transistor loop at tt | CI d5771c8 |
 | lock_every_corner | 1 | 0 at ss and ff (2.53 and 2.59 ps), pending | schematic, loop bench | CI d5771c8 |
 | model_agreement | ≤ 20 % | 116.9 % at tt (ss 42.1 %, ff 83.2 %), pending | model against schematic, loop bench | CI d5771c8 |
-| bandwidth_low | ≥ 2.5 MHz | 1.74 MHz at ss, pending | model bench | CI d5771c8 |
-| bandwidth_high | ≤ 6.0 MHz | 5.79 MHz at ff | model bench | CI d5771c8 |
-| phase_margin | ≥ 50° | 57.3° at ss | model bench | CI d5771c8 |
-| jitter | ≤ 5.0 ps | 1.25 ps at ss | model bench, estimate | CI d5771c8 |
-| jitter_stretch | ≤ 4.0 ps | 1.25 ps | model bench, estimate | CI d5771c8 |
-| spur | ≤ −30 dBc | −66.75 dBc at ff | model bench | release 6035728 |
-| spur_stretch | ≤ −35 dBc | −66.75 dBc | model bench | release 6035728 |
-| lock_time | ≤ 12 µs | no value at ss: 25.6 never holds G within 2 %, 25.001 takes 14.1 µs (tt 9.35, ff 9.67), pending | model bench, logic in Icarus | release 6035728 |
-| dtc_gain | ≤ 2 % | 10.45 % at ss (tt 0.093, ff 1.99), pending | model bench, logic in Icarus | release 6035728 |
-| logic_bench | 0 | 0 failures, 6 listed misses at ss | logic bench, logic in Icarus | CI d5771c8 |
+| bandwidth_low | ≥ 2.5 MHz | 2.27 MHz at ss (tt 3.55, ff 4.04), pending | model bench | hand run 2c31254 |
+| bandwidth_high | ≤ 6.0 MHz | 6.08 MHz at ss (tt 5.49, ff 5.69), pending | model bench | hand run 2c31254 |
+| phase_margin | ≥ 50° | 57.7° at ff | model bench | hand run 2c31254 |
+| jitter | ≤ 5.0 ps | 1.15 ps at tt | model bench, estimate | hand run 2c31254 |
+| jitter_stretch | ≤ 4.0 ps | 1.15 ps | model bench, estimate | hand run 2c31254 |
+| spur | ≤ −30 dBc | −52.6 dBc at ss | model bench | hand run 2c31254 |
+| spur_stretch | ≤ −35 dBc | −52.6 dBc | model bench | hand run 2c31254 |
+| lock_time | ≤ 12 µs | 10.43 µs at ss (tt 9.48, ff 9.65) | model bench, logic in Icarus | hand run 2c31254 |
+| dtc_gain | ≤ 2 % | 1.94 % at ff (tt 1.90, ss 1.63) | model bench, logic in Icarus | hand run 2c31254 |
+| logic_bench | 0 | 1 failure in the run, a case whose premise moved with the tt corner file, since listed as a miss | logic bench, logic in Icarus | signoff sim a329397 |
 | logic_setup_slack | ≥ 0 ps | 22.7 ps (slow Liberty, register read) | extracted layout of the routed logic, flow bench | make flow |
 | logic_hold_slack | ≥ 0 ps | 14.5 ps (fast Liberty) | extracted layout of the routed logic, flow bench | make flow |
 | logic_route | 0 | 0 routing violations, 0 antenna nets | routed logic, flow bench | make flow |
 
-The misses at ss of lock_time, dtc_gain and the logic bench's listed cases, and the
-project's heating rows at every corner, share one cause. The running ring puts up to
-68 nA into the slow path's vfix node through its fixed device's gate, more than the
-slow path can carry once released. It is an open design fault of this release.
+The model's rows come from the runs that wrote the corner files, on the converged pump
+table and the ring's pin currents from operating points. The heating rows and the ss
+bandwidth spread stand in `signoff/pending` with their figures (design failures note,
+section 25).
 
 ## Sign-off
 
@@ -95,6 +95,15 @@ pytest, then runs `signoff run signoff/doura.toml` whole and prints `signoff/pen
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## CI time
+
+The loop bench now runs at reltol 2e-4 and trtol 35 so that its residue check passes,
+which costs about 46 CPU minutes at tt (hand run) and about 20 at ss, against 24 and 10
+before, so CI is expected to take about 250 CPU minutes, over the plan's 210. That
+excess stands in `signoff/pending` as loop_cpu. The CI run of 8b2e331 ended at SIGNOFF
+FAIL after 78 minutes. Single-bench runs on that commit met bandwidth_low, lock_time,
+dtc_gain, heating_counts and heating_phase_margin at every corner while the pending list
+still held them, and a row under which nothing fails must leave the list. The figures
+below are from an earlier run.
 
 A clean clone of 3b28788, with an empty HOME, ran `.ci/run` to SIGNOFF OPEN in 43.4
 minutes on 8 cores and 214.4 CPU minutes (12686 s user, 180 s system), on an otherwise
