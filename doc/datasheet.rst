@@ -2515,6 +2515,17 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
      - unmet in CI: one seed run by hand (seed 1 at tt, 0.013 % after correction,
        comparator offset -7.0 mV); the mismatch run of the closed sequence needs the
        duty bench's cost cut first (section 12 of the design failures note)
+   * - doura:spec:lock_typical
+     - no value: in the clean-clone CI run of 4f68ff4 the tt loop run at reltol 2e-4
+       and trtol 35 did not finish within the loop bench's 60 minutes (its settling
+       deck had run 51 CPU minutes of ngspice when checked), so the bench gave no
+       figure; the merged design (T-switch preset, pump matching loop) costs more than
+       the 46.2 CPU minutes of the hand run on the loop bench's branch; the tt run's
+       cost must come down before the row can be judged (loop_cpu)
+   * - doura:spec:power
+     - no value: same tt loop run as lock_typical; 3.68 mW of the analog blocks and
+       5.08 mW with the routed logic in the CI run of d5771c8, before the held preset's
+       32 copies
    * - lock_settled
      - open: the loop bench's hand run at tt on its own branch (before the PFD's input
        buffers, the pump's matching loop and the T-switch preset), at reltol 2e-4,
@@ -2522,19 +2533,18 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        ended 2.32 ps largest; the tt run on the merged design was not made before CI,
        so the item stays open until a run of the merged design gives its drift
    * - doura:spec:lock_every_corner
-     - unmet at ff: the settling run on the fitted oscillator ended at 2.51 ps largest,
-       1.21 ps mean against 2 ps (hand run of the loop bench on 11c50d4 with the PFD
-       buffers' start, counts right, residue converged); ss is met (1.72 ps largest,
-       same commit); the PFD and pump's offset at ff is now -0.46 to +0.60 ps, so the
-       rest of the mean has not been traced; the three attempts of the design failures
-       note, section 8, used unconverged figures, and no new attempt was made
+     - unmet at ff: the settling run on the fitted oscillator ended at 2.50 ps largest,
+       1.20 ps mean against 2 ps (clean-clone CI run of 4f68ff4, counts right, residue
+       converged); ss is met (1.72 ps largest, same run); tt gave no value (loop_cpu);
+       the PFD and pump's offset at ff is now -0.46 to +0.60 ps, so the rest of the
+       mean has not been traced; the three attempts of the design failures note,
+       section 8, used unconverged figures, and no new attempt was made
    * - doura:spec:model_agreement
-     - unmet, 108.7 % at ss (hand run of the loop bench on 11c50d4, run started in lock
-       against the model's replay; 55.7 % at tt in the loop bench's hand run on its own
-       branch): the model takes the PFD and pump's offset as one figure for every code,
-       while on transistors it moves 0.3 to 0.4 ps a code (design failures note,
-       section 22); the three attempts of section 9 used unconverged figures, and no
-       new attempt was made
+     - unmet, 109.2 % at ss (clean-clone CI run of 4f68ff4, run started in lock against
+       the model's replay; ff 16.5 % met; tt gave no value, loop_cpu): the model takes
+       the PFD and pump's offset as one figure for every code, while on transistors it
+       moves 0.3 to 0.4 ps a code (design failures note, section 22); the three
+       attempts of section 9 used unconverged figures, and no new attempt was made
    * - doura:spec:bandwidth_low
      - unmet at ss, 2.27 MHz (hand runs of the model bench that wrote the corner files
        on 2c31254, schematic; tt 3.55 and ff 4.04 met): the least bandwidth lies at
@@ -2577,11 +2587,12 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        bench has no corner file for a crossing; the duty check's clock measures found
        no edge at ff_rc_high and ss_rc_low
    * - loop_cpu
-     - the loop bench at tt costs 46.2 CPU minutes at reltol 2e-4 and trtol 35 (hand
-       run on its branch) against the 40 that the plan gives it, and its ss run 19.4
-       (hand run on 11c50d4); the default reltol leaves 1.53 nA of residue on vctrl
-       against 1 nA (design failures note, section 24), so CI is expected at about 250
-       CPU minutes against about 210
+     - the loop bench's tt run at reltol 2e-4 and trtol 35 did not finish within 60
+       minutes in the clean-clone CI run of 4f68ff4 (46.2 CPU minutes in a hand run on
+       the loop bench's branch before the merges), against the 40 that the plan gives
+       it; the ss and ff runs took 19.4 (hand run) and 30.3 CPU minutes (CI run); the
+       default reltol leaves 1.53 nA of residue on vctrl against 1 nA (design failures
+       note, section 24)
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.
