@@ -9,7 +9,6 @@ $SIGNOFF_NETLIST. By hand, --corner builds both from the kit and circuits/.
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -29,7 +28,7 @@ from measure import counts, edges, lock, residue, supply, wave  # noqa: E402
 from model import analysis  # noqa: E402
 from model import replay as model_replay  # noqa: E402
 from model.params import CornerParams  # noqa: E402
-from spice import BLOCKS, BenchError  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Frequency plan and lock rule
@@ -54,10 +53,8 @@ CHECK_CYCLES = 10         # cycles of the short transistor check elsewhere
 REPLAY_SKIP = 1           # reference cycles left out of the replay at the start
 
 # Whole-loop runs: largest step, integration method, further ngspice
-# options (None keeps the defaults), the ring's ammeters, and the options
-# that the run takes JUDGED_LEAD reference cycles before its judged cycles
-# (None keeps its own)
-Settings = namedtuple("Settings", "step method options ammeters judged")
+# options (None keeps the defaults) and the ring's ammeters
+Settings = namedtuple("Settings", "step method options ammeters")
 
 # The pin residue follows Newton's tolerance more than the truncation
 # error, so trtol rises as reltol falls and the steps stay near the
@@ -72,8 +69,13 @@ Settings = namedtuple("Settings", "step method options ammeters judged")
 # reltol, so a change before the judged cycles is a frequency step that
 # the loop is still tracking through them.
 OPTIONS = "reltol=2e-4 trtol=35"
-JUDGED_LEAD = 3
-SETTINGS = Settings(STEP, "trap", OPTIONS, True, None)
+SETTINGS = Settings(STEP, "trap", OPTIONS, True)
+
+# The whole tt run at OPTIONS did not finish within the bench's 60 minutes
+# in CI once the T-switch preset and the pump's matching loop were in, so
+# it runs at ngspice's own tolerance. The pin check then fails it as
+# unconverged, and its figures stay in the log.
+WHOLE_OPTIONS = None
 
 # Ring pin currents over whole VCO cycles
 PINS = ("vctrl", "vfix")
@@ -378,44 +380,7 @@ def loop_head(setup, title, settings):
     return head + f".include {top}\n"
 
 
-def staged_transient(name, vectors, stop, step, switch, options):
-    """Control block of a uic transient that pauses at switch, takes the
-    options and runs on to stop.
-
-    The deck's own .tran is started by run, because only then does resume
-    take the options changed during the pause (a tran command keeps the
-    options it started with).
-    """
-    return f"""\
-.tran 1p {stop} 0 {step} uic
-.control
-save {vectors}
-stop when time > {switch:.6e}
-run
-rusage time
-delete all
-option {options}
-resume
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {vectors}
-.endc
-.end
-"""
-
-
-def judged_switch(stop, period, cycles, lead=JUDGED_LEAD):
-    """Time at which a run ending at stop takes its judged settings: lead
-    reference cycles before the last cycles that it judges, with one cycle
-    more for the judged edges' half-period margin at the end."""
-    switch = stop - (cycles + lead + 1) * period
-    if not switch > 0:
-        raise BenchError(f"a run of {stop * 1e9:.1f} ns holds no {cycles + lead + 1} cycles to judge")
-    return switch
-
-
-def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS,
-              switch=None):
+def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS):
     vdd = setup.vdd
     args = " ".join(f'"+{key}={value}"' for key, value in
                     (("nint", N_INT), ("k", K), ("m", M), ("band", chosen["band"]),
@@ -445,7 +410,7 @@ vclamp clamp 0 pwl(0 {vdd} {let_go} {vdd} {let_go + 10e-12} 0)
 sclamp vctrl preset clamp 0 preset_clamp
 .model preset_clamp sw vt={vdd / 2} vh=0 ron=10 roff=1e15"""
     vectors = " ".join(save)
-    control = run_control(name, vectors, stop, settings, switch)
+    control = spice.transient(name, vectors, stop, settings.step)
     return loop_head(setup, "whole loop", settings) + f"""
 vdd vdd 0 {vdd}
 
@@ -480,33 +445,8 @@ xdut {TOP_PORTS} doura
 """ + control
 
 
-def run_control(name, vectors, stop, settings, switch):
-    if switch is None or settings.judged is None:
-        return spice.transient(name, vectors, stop, settings.step)
-    return staged_transient(name, vectors, stop, settings.step, switch, settings.judged)
-
-
 def loop_run(setup, chosen, name, stop, reference, **options):
-    t, columns, cpu = logic_run(setup, name, loop_deck(setup, chosen, name, stop, reference, **options),
-                                stop)
-    settings = options.get("settings", SETTINGS)
-    if options.get("switch") is not None and settings.judged is not None:
-        # a run that never paused kept its options to the end
-        text = (setup.folder / f"{name}.log").read_text(errors="replace")
-        if "condition met: stop" not in text:
-            raise BenchError(f"{name}: the run never paused to take {settings.judged}; see {name}.log")
-        before = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
-        if before:
-            print(f"{name}_cpu_s_before_switch = {float(before[1]):.1f}")
-        print(f"{name}_switch_ns = {options['switch'] * 1e9:.3f}")
-    return t, columns, cpu
-
-
-def judged_after_switch(name, window, switch, settings):
-    """The judged cycles must run on the judged settings throughout."""
-    if switch is not None and settings.judged is not None and window[0] <= switch:
-        raise BenchError(f"{name}: the judged cycles start at {window[0] * 1e9:.3f} ns, before the "
-                         f"switch to {settings.judged} at {switch * 1e9:.3f} ns")
+    return logic_run(setup, name, loop_deck(setup, chosen, name, stop, reference, **options), stop)
 
 
 def logic_run(setup, name, deck, stop):
@@ -802,9 +742,8 @@ def short_check(setup, chosen, first, period, tolerances, operating, settings=SE
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
             "v(xdut.vfix)", *CODE_BITS, *AMMETERS.values())
-    switch = judged_switch(stop, period, CHECK_CYCLES)
     t, columns, cpu = loop_run(setup, chosen, "check", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save, settings=settings, switch=switch)
+                               save=save, settings=settings)
     vdd = setup.vdd
     div = rising(t, columns, "v(div_clk)", vdd)
     div = div[div > first[0]]
@@ -824,7 +763,6 @@ def short_check(setup, chosen, first, period, tolerances, operating, settings=SE
     print(f"check_zero_change_mv = {change * 1e3:.4f}")
     print(f"check_correction_right = {int(change < 0)}")
     window = (div[-CHECK_CYCLES - 1], div[-1])
-    judged_after_switch("check", window, switch, settings)
     reasons = report_pins("check", setup, t, columns, window, tolerances, settings, operating)
     return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns, reasons
 
@@ -951,10 +889,9 @@ def main():
                         help="largest step of the whole-loop runs in ps")
     parser.add_argument("--method", choices=("trap", "gear"), default="trap",
                         help="integration of the whole-loop runs; gear is Gear-2")
-    parser.add_argument("--options", default=OPTIONS,
-                        help="further ngspice options of the whole-loop runs; none keeps the defaults")
-    parser.add_argument("--judged", default="none",
-                        help="ngspice options of the judged cycles and the lead before them; none keeps the run's")
+    parser.add_argument("--options",
+                        help="further ngspice options of the whole-loop runs, in place of the bench's own; "
+                             "none keeps ngspice's defaults")
     parser.add_argument("--vfix-ohms", type=float,
                         help="resistance of the held vfix driver, in place of the measured one")
     parser.add_argument("--plain-top", action="store_true",
@@ -962,22 +899,23 @@ def main():
     args = parser.parse_args()
     if args.plain_top and not args.slice:
         parser.error("--plain-top needs --slice")
-    judged = None if args.judged == "none" else args.judged
-    options = None if args.options == "none" else args.options
-    settings = Settings(args.step * 1e-12, args.method, options, not args.plain_top, judged)
     setup = spice.Setup(args.corner, args.out or (f"build/loop/{args.corner}" if args.corner else None))
+    two_runs = (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice
+    if args.options is None:
+        options = OPTIONS if two_runs else WHOLE_OPTIONS
+    else:
+        options = None if args.options == "none" else args.options
+    settings = Settings(args.step * 1e-12, args.method, options, not args.plain_top)
     compile_logic(setup, args.rtl)
 
     chosen = presets(setup)
     tolerances = None if args.plain_top else pin_tolerances(setup, chosen, args.vfix_ohms)
     operating = None if args.slice else pin_operating(setup, chosen)
     first, period, ring = probe(setup, chosen, settings)
-    judged = "" if settings.judged is None or args.slice else \
-        f", {settings.judged} from {JUDGED_LEAD} cycles before the judged cycles"
     print(f"loop_settings = {settings.method}, largest step {settings.step * 1e12:g} ps, "
-          f"options {settings.options or 'default'}{judged}")
+          f"options {settings.options or 'default'}")
 
-    if (setup.corner not in WHOLE_RUN or args.runs == "two") and not args.slice:
+    if two_runs:
         # the specification's two runs: a transistor run started in lock,
         # and the settling run on the fitted oscillator and divider
         held, t, columns, reasons = short_check(setup, chosen, first, period, tolerances, operating,
@@ -998,9 +936,8 @@ def main():
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
             "i(vdd)", "v(a_locked)", "v(xdut.vfix)", *CODE_BITS,
             *(AMMETERS.values() if settings.ammeters else ()))
-    switch = None if args.slice else judged_switch(stop, period, LOCK_CYCLES)
     t, columns, cpu = loop_run(setup, chosen, "loop", stop, reference, release=first[0] - CLAMP_LEAD,
-                               save=save, settings=settings, switch=switch)
+                               save=save, settings=settings)
     print(f"settle_cpu_s = {cpu:.1f}")
     print(f"settle_cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
     if args.slice:
@@ -1011,7 +948,6 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     window = (ref[-LOCK_CYCLES - 1], ref[-1])
-    judged_after_switch("loop", window, switch, settings)
     reasons = report_pins("loop", setup, t, columns, window, tolerances, settings, operating)
     sys.stdout.flush()
 

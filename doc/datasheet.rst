@@ -2516,12 +2516,13 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        comparator offset -7.0 mV); the mismatch run of the closed sequence needs the
        duty bench's cost cut first (section 12 of the design failures note)
    * - doura:spec:lock_typical
-     - no value: in the clean-clone CI run of 4f68ff4 the tt loop run at reltol 2e-4
-       and trtol 35 did not finish within the loop bench's 60 minutes (its settling
-       deck had run 51 CPU minutes of ngspice when checked), so the bench gave no
-       figure; the merged design (T-switch preset, pump matching loop) costs more than
-       the 46.2 CPU minutes of the hand run on the loop bench's branch; the tt run's
-       cost must come down before the row can be judged (loop_cpu)
+     - no converged value: the whole tt loop run at reltol 2e-4 and trtol 35 did not
+       finish within 60 minutes in the clean-clone CI run of 4f68ff4 (its settling deck
+       had run 51 CPU minutes of ngspice when checked), more than the 46.2 CPU minutes
+       of the hand run on the loop bench's branch before the T-switch preset and the
+       pump's matching loop were merged; it now runs at ngspice's own tolerance, which
+       leaves about 1.5 nA of residue on vctrl against 1 nA, so the pin check fails the
+       run and the row has no value until the tt run's cost comes down (loop_cpu)
    * - doura:spec:power
      - no value: same tt loop run as lock_typical; 3.68 mW of the analog blocks and
        5.08 mW with the routed logic in the CI run of d5771c8, before the held preset's
@@ -2587,12 +2588,12 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        bench has no corner file for a crossing; the duty check's clock measures found
        no edge at ff_rc_high and ss_rc_low
    * - loop_cpu
-     - the loop bench's tt run at reltol 2e-4 and trtol 35 did not finish within 60
-       minutes in the clean-clone CI run of 4f68ff4 (46.2 CPU minutes in a hand run on
-       the loop bench's branch before the merges), against the 40 that the plan gives
-       it; the ss and ff runs took 19.4 (hand run) and 30.3 CPU minutes (CI run); the
-       default reltol leaves 1.53 nA of residue on vctrl against 1 nA (design failures
-       note, section 24)
+     - the whole tt loop run needs reltol 2e-4 and trtol 35 for its pin check (design
+       failures note, section 24), which cost 46.2 CPU minutes in a hand run on the
+       loop bench's branch and more than 60 minutes in the clean-clone CI run of
+       4f68ff4 on the merged design, against the plan's 40; the ss and ff runs at those
+       options took 21.6 and 30.3 CPU minutes in that run; until the cost comes down
+       the tt run uses ngspice's own tolerance and is failed as unconverged
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.

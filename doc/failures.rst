@@ -1398,3 +1398,12 @@ A node set on the ref buffer, which ref holds low, mended tt, and at ss the deck
 again with gmin stepping when the first run fails. The loop bench's settling run at ff
 stopped on a time step at 13.9 ns, because under uic the buffers' nodes started at 0 V.
 They now start idle with the PFD's other nodes.
+
+In the clean-clone CI run of 4f68ff4 the whole tt run at reltol 2e-4 and trtol 35 did
+not finish within the loop bench's 60 minutes on the merged design, and CI took 73
+minutes and 249 CPU minutes. The tt run now uses ngspice's own tolerance, which keeps
+CI inside its budget, and the pin check fails it as unconverged, so power and
+lock_typical have no value until the run's cost comes down. The pause before the judged
+cycles, which had been kept as an option of the bench, was removed, since a change of
+tolerance during the run steps the ring's frequency (section 24).
+

@@ -205,51 +205,6 @@ def test_verdict_fails_the_bench_with_its_reason():
 
 
 # ----------------------------------------------------------------------------
-# Judged settings from a pause before the judged cycles
-# ----------------------------------------------------------------------------
-
-def test_judged_switch_leads_the_judged_cycles():
-    # 32 judged cycles, 3 of lead and 1 of margin: 36 periods before the end
-    assert loop.judged_switch(430e-9, T_REF, 32) == pytest.approx(430e-9 - 36 * T_REF)
-    assert loop.judged_switch(100e-9, T_REF, 10, lead=5) == pytest.approx(100e-9 - 16 * T_REF)
-
-
-def test_judged_switch_too_short_a_run():
-    with pytest.raises(BenchError):
-        loop.judged_switch(30 * T_REF, T_REF, 32)
-
-
-def test_staged_control_pauses_then_tightens():
-    text = loop.staged_transient("loop", "v(fb) v(ref)", 430e-9, 2.5e-12, 314.8e-9, "reltol=1e-4")
-    lines = text.splitlines()
-    assert lines[0] == ".tran 1p 4.3e-07 0 2.5e-12 uic"
-    order = [lines.index(line) for line in
-             ("stop when time > 3.148000e-07", "run", "delete all", "option reltol=1e-4", "resume",
-              "wrdata loop.txt v(fb) v(ref)")]
-    assert order == sorted(order)
-    assert not any(line.startswith("tran ") for line in lines)
-
-
-def test_run_control_without_a_switch_is_the_plain_transient():
-    staged = loop.SETTINGS._replace(judged="reltol=1e-4")
-    plain = loop.run_control("loop", "v(fb)", 1e-7, staged, None)
-    assert "stop when" not in plain and "tran 1p 1e-07 0 2.5e-12 uic" in plain
-    assert "stop when" not in loop.run_control("loop", "v(fb)", 1e-7, loop.SETTINGS, 5e-8)
-    assert "option reltol=1e-4" in loop.run_control("loop", "v(fb)", 1e-7, staged, 5e-8)
-
-
-@pytest.mark.parametrize("start, held", [(300e-9, True), (290e-9, False)])
-def test_judged_cycles_after_the_switch(start, held):
-    window = (start, start + 32 * T_REF)
-    staged = loop.SETTINGS._replace(judged="reltol=1e-4")
-    if held:
-        loop.judged_after_switch("loop", window, 295e-9, staged)
-    else:
-        with pytest.raises(BenchError):
-            loop.judged_after_switch("loop", window, 295e-9, staged)
-
-
-# ----------------------------------------------------------------------------
 # Ammeters on a copy of the top
 # ----------------------------------------------------------------------------
 PORTS = ["vctrl", "vfix", "band0", "en", "p0", "vdd", "vss"]

@@ -96,12 +96,12 @@ CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## CI time
 
-The loop bench now runs at reltol 2e-4 and trtol 35 so that its residue check passes,
-which cost 46 CPU minutes at tt in a hand run before the T-switch preset and the pump's
-matching loop were merged. In the clean-clone CI run of 4f68ff4 the merged tt run did
-not finish within the loop bench's 60 minutes, so power and lock_typical had no value,
-and the ss and ff runs took 21.6 and 30.3 CPU minutes. That cost stands in
-`signoff/pending` as loop_cpu, with the two rows. The CI run of 8b2e331 ended at SIGNOFF
+The loop bench's pin check needs reltol 2e-4 and trtol 35, which cost 46 CPU minutes
+at tt in a hand run before the T-switch preset and the pump's matching loop were
+merged. In the clean-clone CI run of 4f68ff4 the merged tt run did not finish within 60
+minutes (73 minutes and 249 CPU minutes for the whole run), so the tt run now uses
+ngspice's own tolerance and the pin check fails it as unconverged. That cost stands in
+`signoff/pending` as loop_cpu, with power and lock_typical. The CI run of 8b2e331 ended at SIGNOFF
 FAIL after 78 minutes. Single-bench runs on that commit met bandwidth_low, lock_time,
 dtc_gain, heating_counts and heating_phase_margin at every corner while the pending list
 still held them, and a row under which nothing fails must leave the list. The figures
