@@ -2591,9 +2591,12 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
      - the whole tt loop run needs reltol 2e-4 and trtol 35 for its pin check (design
        failures note, section 24), which cost 46.2 CPU minutes in a hand run on the
        loop bench's branch and more than 60 minutes in the clean-clone CI run of
-       4f68ff4 on the merged design, against the plan's 40; the ss and ff runs at those
-       options took 21.6 and 30.3 CPU minutes in that run; until the cost comes down
-       the tt run uses ngspice's own tolerance and is failed as unconverged
+       4f68ff4 on the merged design, against the plan's 40; at ngspice's own tolerance
+       it cost 40.8 CPU minutes in the clean-clone CI run of f53244f and was failed as
+       unconverged (vctrl residue 1.33 nA against 1); with ss and ff at 2e-4, that CI
+       run took 54.4 minutes and 265 CPU minutes, over the 50 minutes and about 210 CPU
+       minutes of the budget; the merged design's cost per simulated ns (4.7 s at tt)
+       has not been traced
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.

@@ -99,9 +99,12 @@ CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 The loop bench's pin check needs reltol 2e-4 and trtol 35, which cost 46 CPU minutes
 at tt in a hand run before the T-switch preset and the pump's matching loop were
 merged. In the clean-clone CI run of 4f68ff4 the merged tt run did not finish within 60
-minutes (73 minutes and 249 CPU minutes for the whole run), so the tt run now uses
-ngspice's own tolerance and the pin check fails it as unconverged. That cost stands in
-`signoff/pending` as loop_cpu, with power and lock_typical. The CI run of 8b2e331 ended at SIGNOFF
+minutes, so the tt run now uses ngspice's own tolerance and the pin check fails it as
+unconverged. A clean clone of f53244f, with an empty HOME, then ran `.ci/run` to SIGNOFF
+OPEN in 54.4 minutes on 8 cores and 265 CPU minutes, over the 50 minutes and about 210
+CPU minutes of the budget, because the loop bench took 41 CPU minutes at tt and 22 and
+30 at ss and ff. That cost stands in `signoff/pending` as loop_cpu, with power and
+lock_typical. The CI run of 8b2e331 ended at SIGNOFF
 FAIL after 78 minutes. Single-bench runs on that commit met bandwidth_low, lock_time,
 dtc_gain, heating_counts and heating_phase_margin at every corner while the pending list
 still held them, and a row under which nothing fails must leave the list. The figures
