@@ -27,12 +27,13 @@ Vss   vss   0 0
 * set by the search in the control block and vctrl sits at vmid. Its phase
 * at vcobuf's input sets the duty and edges of the chain's clock. Driving the
 * chain from the ring for the whole run cost 17 to 19 CPU minutes a point.
-* vfix sits at the slow path's preset
-* from a copy of its preset cell with the feed switch left out. The whole
-* cell stopped the ff run at 0 C with "timestep too small" on its inverter.
+* vfix sits at the slow path's preset, from a copy of its preset cell's feed
+* and diode without the hold switches. The whole cell stopped the ff run at
+* 0 C with "timestep too small" on its inverter.
 Vctl  vctrl 0 {vdd/2}
-Rrep  vdd  vfix {10k*rfac}
-Nrep  vfix vfix vss vss nmos_lvt l=40n nfin=12   ; as slow_preset
+Npf   feed 0    vdd vdd pmos_lvt l=40n nfin=4    ; as slow_preset
+Rrep  feed vfix {11k*rfac}
+Nrep  vfix vfix vss vss nmos_lvt l=40n nfin=10   ; as slow_preset
 Ven   en_src 0 {vdd}
 Ren   en_src en {1k*rfac}
 Vb0   b0_src 0 0

@@ -8,10 +8,18 @@
 * starved at every corner. Block benches drive the ring's vfix from this
 * cell alone. Released, the gate is cut from the drain and grounded, so
 * rep rises to vdd and the copy draws only its leakage.
+* The copy is fed through an always-on PMOS as well as a resistor. The
+* ring's current is bounded by its pull-ups, and a feed through a resistor
+* alone does not follow them: weak devices with R 20 % low (ss, 0.665 V,
+* 105 C) then preset Nfix to 0.342 V, where it carries so much of the foot
+* current that adjacent bands no longer overlap. The PMOS takes 18 % of the
+* feed's drop at tt and 32 % at that crossing, which it presets to 0.330 V,
+* while tt stays at 0.329 V (operating points of this cell).
 .subckt slow_preset hold rep vdd vss
 Nphb   holdb hold  vdd   vdd   pmos_lvt  l=20n  nfin=1
 Nnhb   holdb hold  vss   vss   nmos_lvt  l=20n  nfin=1
-Rrep   vdd   rep   {13.44k*rfac}
+Npf    feed  vss   vdd   vdd   pmos_lvt  l=40n  nfin=4    ; always on, its drop follows the pull-ups' strength
+Rrep   feed  rep   {11k*rfac}
 Nrep   rep   gate  vss   vss   nmos_lvt  l=40n  nfin=10   ; 2.7 uA a fin at tt, as Nfix at its preset
 
 * gate switch
@@ -21,6 +29,7 @@ Ngp    gate  holdb rep   vdd   pmos_lvt  l=20n  nfin=1
 Ngd    gate  holdb vss   vss   nmos_lvt  l=20n  nfin=1    ; grounds the gate while released
 
 Cwhb   holdb vss   {cwire}
+Cwfd   feed  vss   {cwire}
 Cwg    gate  vss   {cwire}
 .ends slow_preset
 

@@ -1407,3 +1407,55 @@ lock_typical have no value until the run's cost comes down. The pause before the
 cycles, which had been kept as an option of the bench, was removed, since a change of
 tolerance during the run steps the ring's frequency (section 24).
 
+
+26. Bands at ss with R and C 20 % low
+-------------------------------------
+
+At ss devices, 0.665 V and 105 °C with every R and C at ×0.8, one of the crossings that
+the specification's ranges allow, bands 16 and 15 left a gap near 7.77 GHz. A signoff
+sim of the vco bench at ss on bca11d2, with that point added as rows, gave an overlap
+of −6.15 % and coverage ending at 7.75 GHz, with the preset at 0.342 V, so ratios near
+24.87 could not lock there.
+
+The T-switch driver had replaced the preset cell, and the new cell fed its diode through
+a resistor alone (13.44 kΩ, without the earlier feed switch). The ring's current is
+bounded by its pull-ups, while the copy's current follows 1/R. With weak devices and
+R 20 % low the copy runs dense, Nfix carries most of the foot current, and each band's
+span over the vctrl window (0.203 GHz) falls below the band step (0.21 to 0.22 GHz).
+``make crossings`` had run once, on d372c89, before that change, and CI's vco bench ran
+at tt, ss and ff alone, where the bands still overlapped. The crossing's bands rows now
+run at ss on every landing.
+
+The copy is now fed through an always-on PMOS in series with the resistor, so part of
+the feed's drop follows the pull-ups' strength. Three feeds were run, each with the vco
+bench at the crossing and the model bench at ff (schematic, hand runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - Preset at the crossing (V)
+     - Overlap at the crossing
+     - heating_phase_margin at ff
+     - Kept
+   * - 3 fins, 10 kΩ
+     - 0.326
+     - 34.7 %
+     - 48.4°
+     - no
+   * - 4 fins, 11.5 kΩ
+     - 0.329
+     - 29.4 %
+     - 48.1°
+     - no
+   * - 4 fins, 11 kΩ
+     - 0.330
+     - 25.4 %
+     - 50.8°
+     - yes
+
+The first two met the bands but took heating_phase_margin at ff under its 50°, where it
+had been 51.0°. That figure does not move monotonically with the preset. It follows the
+band and pump code that the heating case lands in at each end, so it stays within a few
+degrees of its limit and was judged on each feed. The kept feed leaves tt's preset at
+0.329 V and lowers ss's from 0.318 to 0.314 V.
