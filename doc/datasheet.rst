@@ -746,28 +746,28 @@ met. Stretch rows gate nothing.
      - Run
    * - bands_low
      - ≤ 6.25 GHz
-     - 3.46 / 3.40
-     - 2.16 / 2.12
-     - 5.66 / 5.52
-     - +0.59 (ff, 0 °C)
+     - 3.46 / 3.38
+     - 2.15 / 2.10
+     - 5.67 / 5.50
+     - +0.58 (ff, 0 °C)
      - schematic, vco bench
-     - CI d5771c8
+     - signoff sim 61c0f78
    * - bands_high
      - ≥ 8.0 GHz
-     - 14.98 / 13.87
-     - 10.45 / 9.76
-     - 20.77 / 19.05
-     - +1.76 (ss, 105 °C)
+     - 14.98 / 13.83
+     - 10.43 / 9.72
+     - 20.79 / 19.02
+     - +1.72 (ss, 105 °C)
      - schematic, vco bench
-     - CI d5771c8
+     - signoff sim 61c0f78
    * - bands_overlap
      - ≥ 15 %
-     - 76.3 / 63.1
-     - 57.2 / 34.1
-     - 86.5 / 78.6
-     - +19.1 (ss, 105 °C)
+     - 76.3 / 61.0
+     - 57.8 / 37.9
+     - 86.3 / 79.0
+     - +22.9 (ss, 105 °C)
      - schematic, vco bench
-     - CI d5771c8
+     - signoff sim 61c0f78
    * - prescaler
      - 0 misses
      - 0 / 0
@@ -834,76 +834,76 @@ met. Stretch rows gate nothing.
      - CI d5771c8
    * - bandwidth_low
      - ≥ 2.5 MHz
-     - 3.58
-     - 1.74
-     - 4.77
-     - −0.76 (ss)
+     - 3.54
+     - 2.72
+     - 3.98
+     - +0.22 (ss)
      - model, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - bandwidth_high
      - ≤ 6.0 MHz
-     - 4.56
-     - 3.18
-     - 5.79
-     - +0.21 (ff)
+     - 5.47
+     - 5.76
+     - 5.78
+     - +0.22 (ff)
      - model, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - phase_margin
      - ≥ 50°
-     - 61.2
-     - 57.3
-     - 59.7
-     - +7.3 (ss)
+     - 61.1
+     - 60.0
+     - 57.4
+     - +7.4 (ff)
      - model, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - jitter
      - ≤ 5.0 ps
-     - 1.02
-     - 1.25
-     - 0.85
-     - +3.75 (ss)
+     - 1.15
+     - 1.14
+     - 1.06
+     - +3.85 (tt)
      - model estimate, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - jitter_stretch
      - ≤ 4.0 ps (stretch)
-     - 1.02
-     - 1.25
-     - 0.85
-     - +2.75 (ss)
+     - 1.15
+     - 1.14
+     - 1.06
+     - +2.85 (tt)
      - model estimate, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - spur
      - ≤ −30 dBc
-     - −85.25
-     - −70.67
-     - −66.75
-     - +36.75 (ff)
+     - −53.97
+     - −52.49
+     - −58.53
+     - +22.49 (ss)
      - model, model bench
-     - release 6035728
+     - hand run 61c0f78
    * - spur_stretch
      - ≤ −35 dBc (stretch)
-     - −85.25
-     - −70.67
-     - −66.75
-     - +31.75 (ff)
+     - −53.97
+     - −52.49
+     - −58.53
+     - +17.49 (ss)
      - model, model bench
-     - release 6035728
+     - hand run 61c0f78
    * - lock_time
      - ≤ 12 µs
-     - 9.35
-     - no value (25.6 never locked; 25.001 14.1)
-     - 9.67
-     - below −2.1 (ss)
+     - 9.38
+     - 10.52
+     - 9.64
+     - +1.48 (ss)
      - model with the logic in Icarus, model bench
-     - release 6035728
+     - hand run 61c0f78
    * - dtc_gain
      - ≤ 2 %
-     - 0.093
-     - 10.45
-     - 1.99
-     - −8.45 (ss)
+     - 0.57
+     - 1.85
+     - 1.94
+     - +0.06 (ff)
      - model with the logic in Icarus, model bench
-     - release 6035728
+     - hand run 61c0f78
    * - logic_bench
      - 0 failures (tt)
      - 0 (6 listed misses)
@@ -938,7 +938,10 @@ met. Stretch rows gate nothing.
      - make flow (section 11)
 
 The project's own rows are listed in the next table with the same columns. Their limits
-are the project's, set in the sign-off configuration.
+are the project's, set in the sign-off configuration. The three bands rows marked
+(rc_low) are the specification's bands rows at one crossing, ss devices at 0.665 V and
+105 °C with every R and C 20 % low, where the bands' overlap is least. They are judged
+in the ss column alone.
 
 .. list-table::
    :header-rows: 1
@@ -952,6 +955,30 @@ are the project's, set in the sign-off configuration.
      - Margin
      - Source
      - Run
+   * - bands_low_rc_low
+     - ≤ 6.25 GHz
+     -
+     - 3.23
+     -
+     - +3.02
+     - schematic, vco bench
+     - signoff sim 61c0f78
+   * - bands_high_rc_low
+     - ≥ 8.0 GHz
+     -
+     - 10.85
+     -
+     - +2.85
+     - schematic, vco bench
+     - signoff sim 61c0f78
+   * - bands_overlap_rc_low
+     - ≥ 15 %
+     -
+     - 25.4
+     -
+     - +10.4
+     - schematic, vco bench
+     - signoff sim 61c0f78
    * - divider_misses
      - 0
      - 0 / 0
@@ -1026,54 +1053,52 @@ are the project's, set in the sign-off configuration.
      - CI d5771c8
    * - heating
      - ≤ 2 ps
-     - 1590
-     - 1600
-     - 1596
-     - −1598 (ss)
+     - 5.14
+     - 17.03
+     - 1.32
+     - −15.03 (ss)
      - model, model bench
-     - release 6035728
+     - hand run 61c0f78
    * - heating_counts
      - 0 errors
-     - 2
-     - 2
-     - 2
-     - −2
+     - 0
+     - 0
+     - 0
+     - met
      - model, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - heating_bandwidth_low
      - ≥ 2.5 MHz
-     - no value
-     - no value
-     - no value
-     - undecided
+     - 2.20
+     - 1.97
+     - 2.79
+     - −0.53 (ss)
      - model, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - heating_bandwidth_high
      - ≤ 6.0 MHz
-     - no value
-     - no value
-     - no value
-     - undecided
+     - 12.54
+     - 9.73
+     - 12.66
+     - −6.66 (ff)
      - model, model bench
-     - CI d5771c8
+     - hand run 61c0f78
    * - heating_phase_margin
      - ≥ 50°
-     - no value
-     - no value
-     - no value
-     - undecided
+     - 54.1
+     - 52.1
+     - 50.8
+     - +0.8 (ff)
      - model, model bench
-     - CI d5771c8
+     - hand run 61c0f78
 
-The misses share few causes. At ss, lock_time, dtc_gain and the logic bench's listed
-cases, and the heating rows at every corner, come from the running ring's current onto
-vfix, which the released slow path cannot carry (section 12.4). lock_every_corner misses
-at ss and ff by 0.5 and 0.6 ps on the 2 ps band (section 10), and model_agreement misses
-because the model's replay does not follow the starved ring (section 10).
-bandwidth_low misses at ss because the local K_vco spreads over the vctrl range that
-acquisition can leave, and slow_crossover misses at ff because the slow path's tail
-follows a V/R reference that spreads over corners. The duty rows have no bench in CI.
-Each stands in the pending list (section 14) with its reason.
+The misses share few causes. The heating rows miss because the heating runs keep the
+pump code of one temperature end to the other, and on the 1 ms ramp vctrl leaves vmid
+behind the slow path's crossover (design failures note, section 25).
+lock_every_corner misses at ff and model_agreement at ss on the loop bench (section 10).
+lock_typical and power have no converged value, because the whole tt loop run costs
+more than CI allows at the tolerance that its pin check needs. The duty rows have no
+bench in CI. Each stands in the pending list (section 14) with its reason.
 
 7. Margins with doubled wire loads
 ----------------------------------
@@ -1712,13 +1737,16 @@ come from hand runs of the same bench (``make corners``), last on e54d72d.
 ~~~~~~~~~~~~~~
 
 The ring's foot has a fixed share on vfix, which the slow path (``circuits/slow.sp``)
-drives. While slow_hold is high a diode copy of the foot device presets vfix. Released,
-a transconductor with a 2 to 5 nA tail compares vctrl with vmid and integrates into
-100 pF, so vctrl is pulled back to vmid with a crossover of 0.94 to 2.58 kHz. The control
-device is slvt, so the ring tunes from the bottom of the vctrl window. The table gives
-the slow bench's figures (schematic, ``benches/slow_bench.py``, CI d5771c8). Reach is
-the range in the direction that the die's drift asks over the drift at fixed vfix plus
-half a band step, times 4/3.
+drives. While slow_hold is high a diode copy of the foot device presets vfix. The copy
+is fed through an always-on PMOS and a resistor, so its current follows the ring's
+pull-ups as well as R, and the preset lies at 0.313 to 0.336 V over the corners and ends
+(0.330 V at ss and 105 °C with R and C 20 % low). Released, a transconductor with a 1.3
+to 3.4 nA tail compares vctrl with vmid and integrates into 100 pF, so vctrl is pulled
+back to vmid with a crossover of 0.65 to 1.78 kHz. The control device is slvt, so the
+ring tunes from the bottom of the vctrl window. The table gives the slow bench's figures
+(schematic, ``benches/slow_bench.py``, signoff sim at tt, ss and ff on 61c0f78). Reach
+is the range in the direction that the die's drift asks over the drift at fixed vfix
+plus half a band step, times 4/3.
 
 .. list-table::
    :header-rows: 1
@@ -1731,60 +1759,58 @@ half a band step, times 4/3.
      - Leakage (nA)
      - K_vdd, held (GHz/V)
    * - ss, 0 °C
-     - 2.08
-     - 1465
-     - 0.94
-     - 43
-     - −0.16
-     - 10.9 (18.4)
+     - 2.04
+     - 1550
+     - 0.65
+     - 30
+     - −0.21
+     - 10.9 (18.7)
    * - ss, 105 °C
-     - 13.2
-     - 456
-     - 0.96
-     - 41
-     - −0.41
-     - 12.0 (17.1)
+     - 11.5
+     - 469
+     - 0.65
+     - 29
+     - −0.37
+     - 11.6 (17.2)
    * - tt, 0 °C
-     - 2.36
-     - 1333
-     - 1.44
-     - 58
-     - −0.20
-     - 8.7 (15.7)
-   * - tt, 105 °C
-     - 13.6
-     - 433
-     - 1.51
-     - 55
-     - −0.55
-     - 10.0 (15.0)
-   * - ff, 0 °C
-     - 3.04
-     - 993
-     - 2.43
-     - 80
+     - 2.33
+     - 1376
+     - 0.99
+     - 40
      - −0.26
-     - 7.0 (13.4)
+     - 8.7 (16.1)
+   * - tt, 105 °C
+     - 12.3
+     - 436
+     - 1.03
+     - 38
+     - −0.49
+     - 10.1 (15.5)
+   * - ff, 0 °C
+     - 3.02
+     - 1011
+     - 1.68
+     - 55
+     - −0.35
+     - 7.1 (13.8)
    * - ff, 105 °C
-     - 22.9
-     - 254
-     - 2.58
-     - 75
-     - −0.74
-     - 8.4 (13.2)
+     - 22.0
+     - 232
+     - 1.78
+     - 52
+     - −0.66
+     - 8.4 (13.4)
 
 The last column is the ring's supply sensitivity at 8.0 GHz with vfix released and, in
 parentheses, held, where the preset follows vdd. The leakage column is the slow path's
-own current onto vfix with the ring stopped. The table above predates the T-switch
-preset and the scaled tail reference below.
+own current onto vfix with the ring stopped.
 
 While held, 32 copies of the preset cell drive vfix through a T-switch: an NMOS outer
 arm and a transmission-gate inner arm, whose middle node a follower holds at vfix once
 the path is released, so the inner arm sees almost no voltage. The tail reference was
 scaled by 2/3 to centre the crossover's 2.7 times spread over the corners in the 0.5 to
-2 kHz window. The table gives the slow bench's figures at 0 °C / 105 °C (schematic,
-signoff sim of the slow bench on 9682209 for drive, settling and load, and on a329397
-for the crossover). Settling is from an empty capacitor to within 0.1 mV of the preset,
+2 kHz window. The table gives the slow bench's figures at 0 °C / 105 °C from the same
+runs. Settling is from an empty capacitor to within 0.1 mV of the preset,
 against 208 ns of bias, and the load is the released path's static current onto vfix,
 Nfix's gate included, with the follower's offset at ±3σ, against the 1.4 nA that 50 mV
 of vctrl offset holds.
@@ -1798,27 +1824,27 @@ of vctrl offset holds.
      - Load (nA)
      - Crossover (kHz)
    * - tt
-     - 93 / 101
-     - 84 / 88
-     - 0.26 / 0.39
-     - 0.98 / 1.06
+     - 93 / 102
+     - 84 / 90
+     - 0.29 / 0.38
+     - 0.99 / 1.03
    * - ss
-     - 134 / 137
-     - 141 / 142
-     - 0.27 / 0.40
-     - 0.65 / 0.68
+     - 134 / 140
+     - 142 / 146
+     - 0.31 / 0.41
+     - 0.65 / 0.65
    * - ff
-     - 68 / 76
-     - 50 / 53
-     - 0.27 / 0.36
-     - 1.65 / 1.80
+     - 67 / 76
+     - 50 / 54
+     - 0.28 / 0.35
+     - 1.68 / 1.78
 
 The running ring's DC current onto vfix is Nfix's gate tunnelling, −0.035 nA at 0 °C
 and −0.08 nA at 105 °C at every corner, from operating points of the device over a
 running cycle (section 12.9). The 4 to 68 nA that an earlier release gave were the
 trapezoidal rule's residue at 2.5 ps (Design failures, section 18), so the fault
 slow_path_ring_current is closed. The path holds the ring through heating without a
-count error at every corner, but its 0.65 kHz crossover at ss leaves vctrl up to 129 mV
+count error at every corner, but its 0.65 kHz crossover at ss leaves vctrl up to 144 mV
 from vmid on the 1 ms ramp (Design failures, section 25).
 
 Supply step. Before the running ring's current was in the model (hand runs of the model

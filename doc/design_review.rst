@@ -611,3 +611,24 @@ findings as noted when they were taken in, each with what was done.
      - Serious
      - Every restart passes through BIAS (design failures, section 21).
      - The logic bench's trim_walk_relock and its restart unit tests.
+
+8. Faults found in later runs
+-----------------------------
+
+Faults found after the reviews, in runs outside the project's benches, are listed in
+the table with the bench that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss, 105 °C with R and C 20 % low, bands 16 and 15 leave a gap.
+     - Serious
+     - Preset copy fed through a PMOS and a resistor (design failures, section 26).
+     - The rc_low bands rows, vco bench at ss.

@@ -35,9 +35,9 @@ every block, the logic and the model.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| bands_low | ≤ 6.25 GHz | 5.66 GHz (ff, 0 °C) | schematic, vco bench | CI d5771c8 |
-| bands_high | ≥ 8.0 GHz | 9.76 GHz (ss, 105 °C) | schematic, vco bench | CI d5771c8 |
-| bands_overlap | ≥ 15 % | 34.1 % (ss, 105 °C) | schematic, vco bench | CI d5771c8 |
+| bands_low | ≤ 6.25 GHz | 5.67 GHz (ff, 0 °C) | schematic, vco bench | signoff sim 61c0f78 |
+| bands_high | ≥ 8.0 GHz | 9.72 GHz (ss, 105 °C) | schematic, vco bench | signoff sim 61c0f78 |
+| bands_overlap | ≥ 15 % | 37.9 % (ss, 105 °C) | schematic, vco bench | signoff sim 61c0f78 |
 | prescaler | 0 misses | 0 misses at every point | schematic, prescaler bench | CI d5771c8 |
 | dtc_range | ≥ 180 ps | 198.0 ps (ff, 0 °C) | schematic, dtc bench | CI d5771c8 |
 | duty | ≤ 2 % | no CI value, 0.13 to 0.31 %, pending | schematic, duty bench | hand runs |
@@ -46,24 +46,25 @@ every block, the logic and the model.
 | lock_typical | 1 | 1, largest error 1.94 ps over the last 32 cycles, still rising (lock_settled open) | schematic, whole transistor loop at tt | CI d5771c8 |
 | lock_every_corner | 1 | 0 at ss and ff (2.53 and 2.59 ps), pending | schematic, loop bench | CI d5771c8 |
 | model_agreement | ≤ 20 % | 116.9 % at tt (ss 42.1 %, ff 83.2 %), pending | model against schematic, loop bench | CI d5771c8 |
-| bandwidth_low | ≥ 2.5 MHz | 2.27 MHz at ss (tt 3.55, ff 4.04), pending | model bench | hand run 2c31254 |
-| bandwidth_high | ≤ 6.0 MHz | 6.08 MHz at ss (tt 5.49, ff 5.69), pending | model bench | hand run 2c31254 |
-| phase_margin | ≥ 50° | 57.7° at ff | model bench | hand run 2c31254 |
-| jitter | ≤ 5.0 ps | 1.15 ps at tt | model bench, estimate | hand run 2c31254 |
-| jitter_stretch | ≤ 4.0 ps | 1.15 ps | model bench, estimate | hand run 2c31254 |
-| spur | ≤ −30 dBc | −52.6 dBc at ss | model bench | hand run 2c31254 |
-| spur_stretch | ≤ −35 dBc | −52.6 dBc | model bench | hand run 2c31254 |
-| lock_time | ≤ 12 µs | 10.43 µs at ss (tt 9.48, ff 9.65) | model bench, logic in Icarus | hand run 2c31254 |
-| dtc_gain | ≤ 2 % | 1.94 % at ff (tt 1.90, ss 1.63) | model bench, logic in Icarus | hand run 2c31254 |
+| bandwidth_low | ≥ 2.5 MHz | 2.72 MHz at ss (tt 3.54, ff 3.98) | model bench | hand run 61c0f78 |
+| bandwidth_high | ≤ 6.0 MHz | 5.78 MHz at ff (tt 5.47, ss 5.76) | model bench | hand run 61c0f78 |
+| phase_margin | ≥ 50° | 57.4° at ff | model bench | hand run 61c0f78 |
+| jitter | ≤ 5.0 ps | 1.15 ps at tt | model bench, estimate | hand run 61c0f78 |
+| jitter_stretch | ≤ 4.0 ps | 1.15 ps | model bench, estimate | hand run 61c0f78 |
+| spur | ≤ −30 dBc | −52.5 dBc at ss | model bench | hand run 61c0f78 |
+| spur_stretch | ≤ −35 dBc | −52.5 dBc | model bench | hand run 61c0f78 |
+| lock_time | ≤ 12 µs | 10.52 µs at ss (tt 9.38, ff 9.64) | model bench, logic in Icarus | hand run 61c0f78 |
+| dtc_gain | ≤ 2 % | 1.94 % at ff (tt 0.57, ss 1.85) | model bench, logic in Icarus | hand run 61c0f78 |
 | logic_bench | 0 | 1 failure in the run, a case whose premise moved with the tt corner file, since listed as a miss | logic bench, logic in Icarus | signoff sim a329397 |
 | logic_setup_slack | ≥ 0 ps | 22.7 ps (slow Liberty, register read) | extracted layout of the routed logic, flow bench | make flow |
 | logic_hold_slack | ≥ 0 ps | 14.5 ps (fast Liberty) | extracted layout of the routed logic, flow bench | make flow |
 | logic_route | 0 | 0 routing violations, 0 antenna nets | routed logic, flow bench | make flow |
 
 The model's rows come from the runs that wrote the corner files, on the converged pump
-table and the ring's pin currents from operating points. The heating rows and the ss
-bandwidth spread stand in `signoff/pending` with their figures (design failures note,
-section 25).
+table and the ring's pin currents from operating points. The heating rows stand in
+`signoff/pending` with their figures (design failures note, section 25). The bands rows
+also run at ss and 105 °C with every R and C 20 % low, a crossing where the bands'
+overlap is least (25.4 %, same run).
 
 ## Sign-off
 
