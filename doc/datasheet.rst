@@ -1905,9 +1905,11 @@ so the duty rows are not in CI.
 Beyond its three corners the specification's ranges allow crossings of devices,
 temperature, supply and passives. ``make crossings`` ran each block's shortest bench
 once at the four crossings of ``benches/crossings.toml``, outside CI, on commit d372c89
-(schematic, before the model bench took the running ring's current onto vfix). The
-crossings are listed in the table. Benches whose rows ask for both temperature ends ran
-at both, so the crossing's own temperature applies to the model, duty and check benches.
+(schematic). The benches that the slow path's preset feeds (vco, slow, model and
+dutycheck) ran again on 61c0f78, after the preset was mended, and their rows below come
+from that run. The crossings are listed in the table. Benches whose rows ask for both
+temperature ends ran at both, so the crossing's own temperature applies to the model,
+duty and check benches.
 
 .. list-table::
    :header-rows: 1
@@ -1939,7 +1941,8 @@ at both, so the crossing's own temperature applies to the model, duty and check 
      - −20 %
 
 The results are listed in the next table. Where a row is missed or a bench stopped, the
-case stands under crossings in the pending list, and none is mended in this release.
+case stands under crossings in the pending list. The bands at ss_rc_low were mended and
+are kept as rows of their own (section 6). No other case is mended in this release.
 
 .. list-table::
    :header-rows: 1
@@ -1949,9 +1952,9 @@ case stands under crossings in the pending list, and none is mended in this rele
      - Figures at the crossings
      - Missed or stopped
    * - vco
-     - bands_low 4.89 GHz at most (ff_hot_low, 0 °C), bands_high 9.62 GHz at least
-       (ss_rc_low, 105 °C), bands_overlap 12.2 to 86.9 %
-     - bands_overlap 12.2 % at ss_rc_low and 105 °C, against 15 %
+     - bands_low 4.89 GHz at most (ff_hot_low, 0 °C), bands_high 9.72 GHz at least
+       (ss_cold, 105 °C), bands_overlap 25.4 to 87.3 % (least at ss_rc_low, 105 °C)
+     - none
    * - prescaler
      - 0 misses at seven of eight points
      - ff_rc_high at 0 °C stopped with "Timestep too small" on the node drive
@@ -1959,24 +1962,25 @@ case stands under crossings in the pending list, and none is mended in this rele
      - dtc_range 198.1 ps at least (ff_rc_high, 0 °C), INL at most 0.40 LSB
      - none
    * - model
-     - ss_cold: bandwidth 2.86 to 4.36 MHz, margin 61.9°, jitter 1.22 ps, spur
-       −45.9 dBc, lock 10.3 µs, DTC gain 1.70 %. ff_rc_high: 8.39 to 10.19 MHz, 51.0°,
-       1.25 ps, −54.7 dBc, 9.94 µs, 1.99 %. ss_rc_low: 1.05 to 2.12 MHz, 26.6°,
-       1.29 ps, −81.0 dBc, 10.0 µs, 1.99 %
-     - bandwidth_high at ff_rc_high (10.19 MHz against 6), bandwidth_low and
-       phase_margin at ss_rc_low (1.05 MHz, 26.6°), and at ff_hot_low the tuning run
-       stopped with "Transient op failed, timestep too small", so no model figure there
+     - ff_rc_high: bandwidth 5.13 to 6.45 MHz, margin 58.7°, jitter 1.59 ps, spur
+       −50.4 dBc, lock 9.93 µs, DTC gain 1.94 %, heating 7.00 ps with 0 count errors
+     - bandwidth_high (6.45 MHz against 6) and heating (7.00 ps, listed at tt and ss as
+       well) at ff_rc_high. No model figure at the other
+       three: at ss_cold the DTC noise deck and at ff_hot_low the tuning run stopped
+       with "Transient op failed, timestep too small", and at ss_rc_low the pump law at
+       vmh missed by 4.3 to 5.9 % at up codes 11 to 15, against 4 %
    * - divider
      - not run, because the bench takes its fastest rate from the model's corner file
        and corner files exist for tt, ss and ff only
      - every point
    * - slow
-     - slow_reach 1.37 at least (ss_rc_low, 105 °C), crossover 0.85 to 2.58 kHz
-     - slow_crossover over 2 kHz at four of eight points (2.58 kHz at ss_rc_low, 0 °C)
+     - slow_reach 1.63 at least (ss_rc_low, 105 °C), crossover 0.59 to 1.73 kHz,
+       settling 58 to 146 ns, load 0.26 to 0.60 nA
+     - none
    * - dutycheck
-     - ss_cold: 0.65 % before and 0.31 % after correction. ff_hot_low: 1.16 % and
-       0.13 %
-     - ff_rc_high and ss_rc_low, where the bench's clock measures found no edge
+     - ss_cold: 0.27 % before and 0.09 % after correction. ff_hot_low: 1.81 % and
+       0.10 %. ss_rc_low: 0.30 % and 0.43 % (trim left at 32)
+     - ff_rc_high, where the bench's clock measures found no edge
    * - cp, pfd, bbpd
      - pump mismatch at code 3 and vmid −2.2 to +0.9 %, sampler offset −0.52 to
        −0.72 ps, trim span 33.5 to 38.1 ps

@@ -1459,3 +1459,12 @@ had been 51.0°. That figure does not move monotonically with the preset. It fol
 band and pump code that the heating case lands in at each end, so it stays within a few
 degrees of its limit and was judged on each feed. The kept feed leaves tt's preset at
 0.329 V and lowers ss's from 0.318 to 0.314 V.
+
+With the kept feed the model bench's bandwidth at ss lies at 2.72 to 5.76 MHz, inside
+both bandwidth rows, where it had been 2.27 to 6.08 MHz (hand runs that wrote the corner
+files on 61c0f78). ``make crossings`` then ran the vco, slow, model and dutycheck
+benches again on 61c0f78. The bands overlap by 25.4 % or more at every crossing, and
+the slow path's rows hold at each. The model bench stopped at three crossings on causes
+that the preset does not touch (a time step in the DTC noise deck at ss_cold and in the
+tuning run at ff_hot_low, and the pump law at vmh at ss_rc_low). They stand under
+crossings in the pending list.
