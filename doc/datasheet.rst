@@ -2576,30 +2576,20 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        the PFD and pump's offset as one figure for every code, while on transistors it
        moves 0.3 to 0.4 ps a code (design failures note, section 22); the three
        attempts of section 9 used unconverged figures, and no new attempt was made
-   * - doura:spec:bandwidth_low
-     - unmet at ss, 2.27 MHz (hand runs of the model bench that wrote the corner files
-       on 2c31254, schematic; tt 3.55 and ff 4.04 met): the least bandwidth lies at
-       band 4 with vctrl 0.228 V (0.89 GHz/V at code 7) and the greatest at 6.08 MHz,
-       so the ss spread (2.68) is past the 2.4 that the two rows leave; design failures
-       note, section 25; the three attempts of section 7 used the unconverged pump
-       table, and no new attempt was made
-   * - doura:spec:bandwidth_high
-     - unmet at ss, 6.08 MHz (hand runs of the model bench that wrote the corner files
-       on 2c31254, schematic; tt 5.49 and ff 5.69 met); cause as bandwidth_low
    * - doura:spec:heating
-     - unmet, 5.14 ps at tt and 16.83 ps at ss (hand runs of the model bench that wrote
-       the corner files on 2c31254, schematic; ff 1.31 ps met): on the 1 ms ramp vctrl
-       leaves vmid by up to 41 mV at tt and 129 mV at ss behind the slow path's 1.0 and
-       0.65 kHz crossover, and the phase follows the pump's offset over that span;
+     - unmet, 5.14 ps at tt and 17.03 ps at ss (hand runs of the model bench that wrote
+       the corner files on 61c0f78, schematic; ff 1.32 ps met): on the 1 ms ramp vctrl
+       leaves vmid by up to 41 mV at tt and 144 mV at ss behind the slow path's 1.0 and
+       0.64 kHz crossover, and the phase follows the pump's offset over that span;
        design failures note, section 25
    * - doura:spec:heating_bandwidth_low
-     - unmet, 2.20 MHz at tt and 1.72 MHz at ss (hand runs of the model bench that
-       wrote the corner files on 2c31254, schematic; ff 2.81 MHz met): the pump code
+     - unmet, 2.20 MHz at tt and 1.97 MHz at ss (hand runs of the model bench that
+       wrote the corner files on 61c0f78, schematic; ff 2.79 MHz met): the pump code
        chosen at one temperature end is kept to the other; design failures note,
        section 25
    * - doura:spec:heating_bandwidth_high
-     - unmet, 12.6 MHz at tt, 10.3 MHz at ss and 12.1 MHz at ff (hand runs of the model
-       bench that wrote the corner files on 2c31254, schematic); cause as
+     - unmet, 12.5 MHz at tt, 9.73 MHz at ss and 12.7 MHz at ff (hand runs of the model
+       bench that wrote the corner files on 61c0f78, schematic); cause as
        heating_bandwidth_low: holding the bandwidth through heating needs the code to
        follow the ring in lock, a change of the plan's logic not attempted in this
        release
@@ -2610,13 +2600,15 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        falls to 2.82 against 3; the loop's two runs at tt give right counts and a right
        correction but the settling run ends at 2.54 ps against 2; dtc_gain at ss 21.4 %
    * - crossings
-     - run once outside CI (make crossings on d372c89, datasheet section 10); not
-       mended: bands_overlap 12.2 % at ss_rc_low and 105 C; bandwidth_high 10.19 MHz at
-       ff_rc_high; bandwidth_low 1.05 MHz and phase_margin 26.6 deg at ss_rc_low;
-       slow_crossover over 2 kHz at four points; the prescaler run at ff_rc_high and 0
-       C and the model's tuning run at ff_hot_low stopped on a time step; the divider
-       bench has no corner file for a crossing; the duty check's clock measures found
-       no edge at ff_rc_high and ss_rc_low
+     - make crossings ran every block's shortest bench on d372c89, and the benches that
+       the slow path's preset feeds (vco, slow, model, dutycheck) again on 61c0f78
+       (datasheet section 12.8); not mended: the model bench gave no figure at three
+       crossings (ss_cold and ff_hot_low stopped on a time step in the DTC noise deck
+       and the tuning run; at ss_rc_low the pump law at vmh missed by 4.3 to 5.9 % at
+       up codes 11 to 15 against 4 %), and at ff_rc_high bandwidth_high is 6.45 MHz
+       against 6 and heating 7.00 ps; the prescaler run at ff_rc_high and 0 C stopped
+       on a time step (d372c89); the divider bench has no corner file for a crossing;
+       the duty check's clock measures found no edge at ff_rc_high
    * - loop_cpu
      - the whole tt loop run needs reltol 2e-4 and trtol 35 for its pin check (design
        failures note, section 24), which cost 46.2 CPU minutes in a hand run on the
