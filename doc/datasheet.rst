@@ -2537,10 +2537,11 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
      - Figure and reason, as in ``signoff/pending``
    * - doura:spec:duty
      - unmet in CI: the closed DCC run on transistors met the row in hand runs (tt 25 C
-       0.18 %, ff 0 C 0.15 %, ring-driven; 0.31 % and 0.13 % at the ss_cold and
-       ff_hot_low crossings with the pulse clock) but costs 10 to 19 CPU minutes a
-       point against the plan's 1.5, so the bench is a hand run (dutycheck); three
-       attempts in the design failures note, section 12
+       0.18 %, ff 0 C 0.15 %, ring-driven, before the preset mend of 61c0f78; with the
+       pulse clock on 61c0f78, 0.09 %, 0.10 % and 0.43 % at the ss_cold, ff_hot_low and
+       ss_rc_low crossings) but costs 10 to 19 CPU minutes a point against the plan's
+       1.5, so the bench is a hand run (dutycheck); three attempts in the design
+       failures note, section 12
    * - doura:spec:duty_mismatch
      - unmet in CI: one seed run by hand (seed 1 at tt, 0.013 % after correction,
        comparator offset -7.0 mV); the mismatch run of the closed sequence needs the

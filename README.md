@@ -40,7 +40,7 @@ every block, the logic and the model.
 | bands_overlap | ≥ 15 % | 37.9 % (ss, 105 °C) | schematic, vco bench | signoff sim 61c0f78 |
 | prescaler | 0 misses | 0 misses at every point | schematic, prescaler bench | CI d5771c8 |
 | dtc_range | ≥ 180 ps | 198.0 ps (ff, 0 °C) | schematic, dtc bench | CI d5771c8 |
-| duty | ≤ 2 % | no CI value, 0.13 to 0.31 %, pending | schematic, duty bench | hand runs |
+| duty | ≤ 2 % | no CI value, 0.09 to 0.43 % at three crossings, pending | schematic, duty bench | make crossings 61c0f78 |
 | duty_mismatch | ≤ 2 % | no CI value, one seed, pending | schematic, duty bench | hand run |
 | power | ≤ 32 mW | 3.68 mW, analog blocks (tt); with the routed logic's 1.40 mW, 5.08 mW | schematic, loop bench; logic from the extracted layout, flow bench | CI d5771c8; make flow |
 | lock_typical | 1 | 1, largest error 1.94 ps over the last 32 cycles, still rising (lock_settled open) | schematic, whole transistor loop at tt | CI d5771c8 |
