@@ -5,7 +5,7 @@
 import math
 import numbers
 
-from . import (bands, counts, cycle, duty, edges, impedance, linearity, lock, phase, pump, residue,
+from . import (bands, counts, cycle, duty, edges, impedance, linearity, lock, loopgain, phase, pump, residue,
                supply, threshold, timing, wave)
 
 
