@@ -28,10 +28,16 @@ CODE      = 3
 SWEEP     = "ac dec 40 1e4 1e10"
 
 # The loop is opened at the gate of Npinj. A source in series with the gate
-# closes it at DC and injects at AC, and T = -v(actl)/v(gate). actl drives
-# Ccomp against a gate of a few fF, so the gate's load barely moves T.
+# closes it at DC and injects at AC, and T = -v(actl)/v(gate). The gate's
+# few fF load actl far less than the compensation does, so T is barely moved.
 INJECTOR = "Npinj"
 OPENED   = "gate_open"
+
+# Source stepping alone finds the idle PFD's held state in about a second,
+# but can miss a point. The deck then runs again with gmin stepping, at one
+# to two CPU minutes.
+QUICK   = "gmin=1e-10 gminsteps=0 noopiter"
+STEPPED = "gmin=1e-10"
 
 
 def opened_pump(cells):
@@ -49,7 +55,7 @@ def opened_pump(cells):
     return text
 
 
-def loop_deck(setup, vdd):
+def loop_deck(setup, vdd, options=QUICK):
     sweeps = []
     for fraction in FRACTIONS:
         sweeps += [f"alter vctl dc = {vdd * fraction / 14:.6f}",
@@ -59,7 +65,7 @@ def loop_deck(setup, vdd):
                    "destroy all"]
     pump = blocks.instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl").rsplit(" ", 1)[0]
     return setup.head("pump matching loop", top=False) + f"""
-.option gmin=1e-10 gminsteps=0 noopiter
+.option {options}
 {opened_pump(setup.cells)}
 vdd vdd 0 {vdd}
 vctl vctrl 0 dc {vdd / 2:.6f}
@@ -82,7 +88,11 @@ rfb fb_src fb {blocks.REF_R}
 
 def measure(setup, vdd):
     """Margins at every fraction of the window, by fraction."""
-    spice.run(setup, "loop", loop_deck(setup, vdd))
+    try:
+        spice.run(setup, "loop", loop_deck(setup, vdd))
+    except BenchError as error:
+        print(f"operating point missed, rerun with gmin stepping: {error}")
+        spice.run(setup, "loop_stepped", loop_deck(setup, vdd, STEPPED))
     found = {}
     for fraction in FRACTIONS:
         f, columns = wave.read_wrdata(setup.folder / f"loop_{fraction}.txt")

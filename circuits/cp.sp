@@ -31,8 +31,10 @@ Nnk    nk    nk    vss   vss   nmos_slvt l=1000n nfin=63 ; down reference, 9 fin
 * holds rep at sel, a quiet copy of out, by adding current into the down
 * reference, so up and down match at the output's own level. Without it the
 * sources' output conductance moved up against down by 35 to 40 % a volt,
-* 4 ps of offset over the acquisition range at ss. Ccomp sets the loop's
-* dominant pole well below the pole at rep.
+* 4 ps of offset over the acquisition range at ss. Ccomp makes actl the
+* loop's dominant pole. The poles at nk (every down gate) and rep (the
+* replica's high impedance) lie near the crossover, about 100 MHz at ff,
+* so Rcomp adds a zero near 40 MHz that holds the phase margin there.
 Npur   pur   pk    vdd   vdd   pmos_slvt l=640n nfin=56  ; replica of npub
 Npsr   srpr  vss   pur   vdd   pmos_lvt l=20n nfin=4    ; replica of npsb
 Npor   rep   vss   srpr  vdd   pmos_lvt l=20n nfin=6    ; replica of npup, on
@@ -45,7 +47,8 @@ Nnap   actl  rep   atail vss   nmos_slvt l=80n nfin=4   ; replica input
 Npal   afold afold vdd   vdd   pmos_slvt l=80n nfin=2   ; mirror load
 Npao   actl  afold vdd   vdd   pmos_slvt l=80n nfin=2   ; mirror load, output side
 Npinj  nk    actl  vdd   vdd   pmos_slvt l=80n nfin=6   ; about 1 uA into the down reference
-Ccomp  actl  vdd   {100f*cfac}                          ; dominant pole
+Rcomp  actl  zero  {10k*rfac}                           ; zero near 40 MHz
+Ccomp  zero  vdd   {400f*cfac}                          ; dominant pole
 
 * ============================================================================
 * Code
@@ -156,6 +159,7 @@ Cwndr  ndr   vss   {cwire}
 Cwatl  atail vss   {cwire}
 Cwafld afold vss   {cwire}
 Cwactl actl  vss   {cwire}
+Cwzero zero  vss   {cwire}
 Cwselh selh  vss   {cwire}
 
 .ends cp
