@@ -1008,6 +1008,14 @@ are the project's, set in the sign-off configuration.
      - met
      - schematic, offset_mc
      - CI d5771c8
+   * - cp_loop_margin
+     - ≥ 45°
+     - 81.9 / 93.2
+     - 89.1 / 93.9
+     - 70.4 / 81.7
+     - +25.4 (ff, 0 °C)
+     - schematic, cp_loop bench, least of three supplies
+     - signoff sim d4cc7c9
    * - slow_reach
      - ≥ 1
      - 2.36 / 13.6

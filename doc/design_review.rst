@@ -611,3 +611,9 @@ findings as noted when they were taken in, each with what was done.
      - Serious
      - Every restart passes through BIAS (design failures, section 21).
      - The logic bench's trim_walk_relock and its restart unit tests.
+   * - F11
+     - The pump's matching loop had −7.4° of phase margin at ff and 0 °C and rang
+       into a limit cycle.
+     - Moderate
+     - Ccomp 400 fF behind Rcomp 10 kΩ (design failures, section 26).
+     - cp_loop_margin at every corner.

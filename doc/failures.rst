@@ -1407,3 +1407,70 @@ lock_typical have no value until the run's cost comes down. The pause before the
 cycles, which had been kept as an option of the bench, was removed, since a change of
 tolerance during the run steps the ring's frequency (section 24).
 
+
+26. Stability of the pump's matching loop
+------------------------------------------
+
+The pump's matching loop (section 22) oscillated at ff. The cp_loop bench opens it at
+Npinj's gate with a source in series, so DC stays closed, and reads the phase margin of
+T = −v(actl)/v(gate) with the pump idle at code 3 and vctrl held at 3 to 11 fourteenths
+of vdd, at both temperature ends and at 0.665, 0.70 and 0.735 V. With Ccomp at 100 fF
+from actl to vdd the least margin was −7.42° at ff (0 °C, 0.70 V, vctrl 0.25 V,
+crossover 136 MHz), 1.70° at tt and 9.58° at ss, both at 0 °C (signoff sim runs of
+cp_loop on d3903db, schematic). Every corner missed the 45° row.
+
+The loop gain is highest cold and at low vctrl, where Npinj carries the most current,
+and its crossover lay at 84 to 139 MHz. Ccomp left actl's pole too close to it, and two
+more poles sat there, near 100 and 130 MHz at ff and 0 °C: nk, which carries the gates
+of every down source and the replica (about 270 fins at 1 µm), and rep, the replica's
+high-impedance node. In a hand transient at ff, 0.735 V, 0 °C and vctrl 5/14 of vdd
+(trap at 2 ps), one reset pulse of the PFD grew on actl into a limit cycle of 23.4 mV
+peak to peak within 210 ns (2.7 mV on nk). With a pulse every 3.2 ns the charge per
+period varied by 0.037 ps rms at 10 µA over the first 100 ns, and the cycle was still
+growing. The offset benches average the charge over cycles, so none of them showed it.
+
+The table gives each attempt's least margin from hand runs of the bench's deck on a copy
+of the pump. The first three were run at ff alone, where the margin is least.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Compensation
+     - Least margin
+     - Result
+   * - Ccomp 500 fF
+     - 39.4° (ff)
+     - Not kept. The crossover fell only to 54 MHz, still near the nk and rep poles.
+   * - Ccomp 1 pF
+     - 58.8° (ff)
+     - Not kept. Ten times actl's slew time for less margin than the fix.
+   * - 150 fF from actl to srnr, the source of the replica's down cascode
+     - −89.7° (ff)
+     - Not kept. The crossover rose to 220 MHz at low vctrl.
+   * - Ccomp with a series resistor: 200 fF and 15 kΩ, 300 fF and 6 or 10 kΩ,
+       400 fF and 5, 7 or 12 kΩ
+     - 51.6°, 49.5°, 59.9°, 56.8°, 63.7°, 71.6°
+     - 400 fF and 10 kΩ taken, between these.
+
+Ccomp is now 400 fF to vdd, reached from actl through Rcomp, 10 kΩ. Ccomp keeps actl
+dominant, and the zero at 1/(2π·Rcomp·Ccomp), 40 MHz at tt, gives back the phase that
+nk and rep take near crossover. The least margin is now 81.87° at tt, 89.11° at ss and
+70.40° at ff, with at least 21.7 dB of gain margin (signoff sim runs of cp_loop on
+d4cc7c9, schematic), and 66.81° at ff with doubled wire loads (datasheet, section 7).
+With R and C at the other corner's spread (ff at ×1.2, ss at ×0.8) it is 86.9° and
+73.7°. The same single pulse now leaves 0.016 mV on actl and nothing measurable after
+30 ns, and the charge per period varies by 0.0006 ps rms, the same at 1 ps. The resistor
+sits at actl and the capacitor at vdd. The other order gives the same loop gain, but in
+a uic transient it kept trap's step-to-step alternating residue in Npinj's current
+(135 nA against 26 nA at ss and 105 °C) with every node steady.
+
+Nothing at DC moved. The pump table at vml, vmid and vmh and its law, the PFD and pump
+offsets over each corner's acquisition range (``blocks.py --pump`` on copies of the
+corner files and ``blocks.py --offsets``) and the cp check deck at tt agree with the old
+pump within their last printed digit. offset_mc at tt gives a sigma of 3.723 ps, a reach
+of 3.989 sigma, a largest step of 0.384 LSB and no seed outside the trim, against 3.723
+ps, 3.988 sigma, 0.384 LSB and none before (signoff sim runs on d4cc7c9 and d3903db, 695
+and 712 CPU seconds). From a uic start Npinj's current now settles within 50 nA in 105
+ns at tt, 138 ns at ss and 69 ns at ff, against 63 and 35 ns before at tt and ss, while
+at ff it never settled. The loop and model benches were not run on the mended pump.
