@@ -1109,6 +1109,16 @@ lock_typical and logic_bench have no value at 0.3 fF, because the loop runs the 
 there and the logic bench has no wire loads. These moves stand under wireload in the
 pending list.
 
+The pump's matching loop got its row, cp_loop_margin, after those runs. The next table
+gives its margins from two signoff sim runs of the cp_loop bench on d4cc7c9 at every
+corner, both temperature ends and three supplies, at 0.15 fF and with
+``--at cwire=0.3e-15`` (schematic), set out by ``doc/margins.py --rows cp_loop_margin``.
+
+.. include:: margins_cp_loop.rst
+
+Doubling the wire loads takes the loop's least margin from 70.4° to 66.8°, both at ff,
+0 °C and 0.665 V with vctrl at 5/14 of vdd, and its crossover there from 82 to 78 MHz.
+
 8. Jitter and phase noise by source
 -----------------------------------
 

@@ -135,9 +135,11 @@ def main():
     parser.add_argument("nominal", help="values.csv of the run at 0.15 fF")
     parser.add_argument("doubled", help="values.csv of the run at 0.3 fF")
     parser.add_argument("--out", default=str(ROOT / "doc/margins.rst"))
+    parser.add_argument("--rows", help="these rows alone, with commas between them, for runs of a few benches")
     args = parser.parse_args()
+    names = args.rows.split(",") if args.rows else None
     try:
-        text = table(rows(args.config), figures(args.nominal), figures(args.doubled))
+        text = table(rows(args.config), figures(args.nominal), figures(args.doubled), names)
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

@@ -82,3 +82,31 @@ def test_locked_rows_are_read():
     specs = margins.rows(margins.ROOT / "signoff/doura.toml")
     assert specs["bands_low"]["max"] == 6.25
     assert specs["phase_margin"]["min"] == 50
+
+
+def values_table(path, points):
+    path.write_text("row,where,value,unit,netlist\n"
+                    + "".join(f"{row},{where},{value},deg,schematic\n" for row, where, value in points))
+    return path
+
+
+def test_rows_option_writes_those_rows_alone(tmp_path, monkeypatch):
+    nominal = values_table(tmp_path / "nominal.csv", [("cp_loop_margin", "tt temp=0", 81.87),
+                                                      ("cp_loop_margin", "ff temp=0", 70.40)])
+    doubled = values_table(tmp_path / "doubled.csv", [("cp_loop_margin", "ff cwire=3e-16 temp=0", 66.81),
+                                                      ("cp_loop_margin", "tt cwire=3e-16 temp=0", 78.41)])
+    out = tmp_path / "table.rst"
+    monkeypatch.setattr(sys, "argv", ["margins.py", str(nominal), str(doubled), "--rows", "cp_loop_margin",
+                                      "--out", str(out)])
+    assert margins.main() == 0
+    text = out.read_text()
+    assert "70.4 (ff temp=0)" in text and "+25.4" in text
+    assert "66.81 (ff cwire=3e-16 temp=0)" in text and "+21.8" in text
+    assert "bands_low" not in text
+
+
+def test_rows_option_with_an_unknown_row_fails(tmp_path, monkeypatch):
+    nominal = values_table(tmp_path / "nominal.csv", [("cp_loop_margin", "ff temp=0", 70.40)])
+    monkeypatch.setattr(sys, "argv", ["margins.py", str(nominal), str(nominal), "--rows", "cp_loop_gain",
+                                      "--out", str(tmp_path / "table.rst")])
+    assert margins.main() == 1
