@@ -632,3 +632,9 @@ the table with the bench that now covers each.
      - Serious
      - Preset copy fed through a PMOS and a resistor (design failures, section 26).
      - The rc_low bands rows, vco bench at ss.
+   * - L2
+     - The pump's matching loop had −7.4° of phase margin at ff and 0 °C and rang
+       into a limit cycle.
+     - Moderate
+     - Ccomp 400 fF behind Rcomp 10 kΩ (design failures, section 27).
+     - cp_loop_margin at every corner.
