@@ -43,15 +43,11 @@ and capacitors with ±20 % spread over corners. The model is the loop model of s
 corner in the same run. The logic's timing, power and routing figures come from its
 own layout, routed by the kit's OpenROAD flow in the flow bench with parasitics
 extracted by OpenRCX. No analog block has a layout, so no analog figure comes from an
-extracted layout. Most figures come from the
-clean-clone CI run of commit d5771c8 (``signoff run signoff/doura.toml``), written "CI
-d5771c8" in the tables. The changes made since then (the ring's current onto vfix taken
-from the running ring, regenerated corner files, the divider search's in-lock code and
-the DTC code of section 2) have had no CI run. The release run of commit 6035728
-(``signoff run signoff/doura.toml --release``, written "release 6035728") covers them.
-Where it moved a figure (spur, lock_time, dtc_gain, heating and the logic bench's
-cases), the figure given is the release run's, and a figure that it printed unchanged
-keeps the CI run's name.
+extracted layout. "CI d5771c8" is the clean-clone CI run of that commit (``signoff run
+signoff/doura.toml``). The pump's matching loop, the PFD's input buffers and the slow
+path's preset driver have changed since, so a figure from that run belongs to an older
+design unless its block and bench are unchanged. Hand runs and ``signoff sim`` runs are
+named by the commit they ran on.
 
 2. Frequency plan
 -----------------
@@ -167,9 +163,10 @@ supplies (vdd, vss) aside. Control words come from the logic at 0 or vdd.
    * - c0..c6
      - in
      - DTC code, each line buffered inside the DTC
-   * - icp0..icp2
+   * - icp0..icp3
      - in
-     - pump current, 9.5 µA × (4 + k) / 7 at vdd/2, from the bias's vlo/Rref
+     - pump current, 9.5 µA × (4 + k) / 7 at vdd/2 for k from 0 to 15, from the bias's
+       vlo/Rref
    * - hold0, hold1
      - in
      - 0 releases vctrl, 1, 2 and 3 hold it at vml, vmid and vmh (vmid ∓ vdd/14)
@@ -245,7 +242,7 @@ bbtrim drives t0..t5, dcc_os drives o0..o4 and dcc_az drives az.
      - duty comparator and vctrl window, synchronised inside
    * - band, icp
      - out
-     - 6, 3
+     - 6, 4
      - ref_clk
      - band and pump code
    * - p, s, code
@@ -334,7 +331,7 @@ registers and read back as the running ratio after reduction.
      - preset band, reads the live band
    * - 5
      - ICP
-     - 2:0
+     - 3:0
      - 3
      - w, r
      - preset pump code, reads the live code
@@ -378,7 +375,7 @@ registers and read back as the running ratio after reduction.
    * - C
      - TARGET
      - 11:0
-     - 100
+     - 119
      - rw
      - loop gain target T of the pump code rule
    * - D
@@ -786,7 +783,12 @@ met. Stretch rows gate nothing.
      - CI d5771c8
    * - duty
      - ≤ 2 %
-     - 0.18 (25 °C)
+     - 0.18 (25 °C, older design)
+     -
+     - 0.15 (0 °C, older design)
+     - no CI value; 0.09 to 0.43 at three crossings (section 12.8)
+     - schematic, dutycheck bench
+     - hand runs; make crossings 61c0f78
      -
      - 0.15 (0 °C)
      - no CI value
@@ -794,7 +796,12 @@ met. Stretch rows gate nothing.
      - hand runs, not in CI
    * - duty_mismatch
      - ≤ 2 % (tt)
-     - 0.013 (seed 1 only)
+     - 0.013 (seed 1 only, older design)
+     -
+     -
+     - no CI value
+     - schematic, duty bench
+     - hand run, not in CI
      -
      -
      - no CI value
@@ -802,7 +809,12 @@ met. Stretch rows gate nothing.
      - hand run, not in CI
    * - power
      - ≤ 32 mW (tt)
-     - 3.68
+     - no value; 3.68 on d5771c8, an older design
+     -
+     -
+     - no value
+     - schematic, loop bench, analog blocks
+     - CI d5771c8; CI f53244f unconverged
      -
      -
      - +28.3
@@ -810,7 +822,12 @@ met. Stretch rows gate nothing.
      - CI d5771c8
    * - lock_typical
      - 1 (tt)
-     - 1
+     - no value; 1 on d5771c8, an older design
+     -
+     -
+     - no value
+     - schematic, loop bench, whole loop
+     - CI d5771c8; CI f53244f unconverged
      -
      -
      - met
@@ -818,20 +835,20 @@ met. Stretch rows gate nothing.
      - CI d5771c8
    * - lock_every_corner
      - 1
-     - 1
-     - 0
-     - 0
-     - missed at ss and ff
+     - no value
+     - 1 (1.72 ps largest)
+     - 0 (2.50 ps largest)
+     - missed at ff
      - schematic, loop bench (ss and ff by the two runs)
-     - CI d5771c8
+     - CI 4f68ff4, an older design
    * - model_agreement
      - ≤ 20 %
-     - 116.9
-     - 42.1
-     - 83.2
-     - −96.9 (tt)
+     - no value
+     - 109.2
+     - 16.5
+     - −89.2 (ss)
      - model against schematic, loop bench
-     - CI d5771c8
+     - CI 4f68ff4, an older design
    * - bandwidth_low
      - ≥ 2.5 MHz
      - 3.54
@@ -906,7 +923,12 @@ met. Stretch rows gate nothing.
      - hand run 61c0f78
    * - logic_bench
      - 0 failures (tt)
-     - 0 (6 listed misses)
+     - 0 (1 listed miss)
+     -
+     -
+     - met
+     - logic in Icarus around the model, logic bench
+     - signoff sim 3af0342
      -
      -
      - met
@@ -914,7 +936,12 @@ met. Stretch rows gate nothing.
      - CI d5771c8
    * - logic_setup_slack
      - ≥ 0 ps (tt)
-     - 22.7 (slow Liberty), 344.3 (fast)
+     - 32.1, worst of the slow and fast Liberty
+     -
+     -
+     - +32.1
+     - extracted layout of the routed logic, flow bench
+     - signoff sim 8b2e331
      -
      -
      - +22.7 (slow)
@@ -922,7 +949,12 @@ met. Stretch rows gate nothing.
      - make flow (section 11)
    * - logic_hold_slack
      - ≥ 0 ps (tt)
-     - 40.6 (slow Liberty), 14.5 (fast)
+     - 14.1, worst of the slow and fast Liberty
+     -
+     -
+     - +14.1
+     - extracted layout of the routed logic, flow bench
+     - signoff sim 8b2e331
      -
      -
      - +14.5 (fast)
@@ -930,7 +962,12 @@ met. Stretch rows gate nothing.
      - make flow (section 11)
    * - logic_route
      - 0 violations (tt)
-     - 0 routing, 0 antenna
+     - 0
+     -
+     -
+     - met
+     - routed logic, flow bench
+     - signoff sim 8b2e331
      -
      -
      - 0
@@ -1045,20 +1082,20 @@ in the ss column alone.
      - signoff sim d4cc7c9
    * - slow_reach
      - ≥ 1
-     - 2.36 / 13.6
-     - 2.08 / 13.2
-     - 3.04 / 22.9
-     - +1.08 (ss, 0 °C)
+     - 2.33 / 12.3
+     - 2.04 / 11.5
+     - 3.02 / 22.0
+     - +1.04 (ss, 0 °C)
      - schematic, slow bench
-     - CI d5771c8
+     - signoff sim 61c0f78
    * - slow_crossover
      - 0.5 to 2 kHz
-     - 1.44 / 1.51
-     - 0.94 / 0.96
-     - 2.43 / 2.58
-     - −0.58 (ff, 105 °C)
+     - 0.99 / 1.03
+     - 0.65 / 0.65
+     - 1.68 / 1.78
+     - +0.15 (ss, 0 °C)
      - schematic, slow bench
-     - CI d5771c8
+     - signoff sim 61c0f78
    * - heating
      - ≤ 2 ps
      - 5.14
@@ -1663,7 +1700,7 @@ charge in a reference period, with the ring's current drawn back:
 The bandwidth and margin rows take every band in use (one whose range between vwin_low
 and vwin_high overlaps 6.25 to 8.0 GHz), every ratio it serves from 20.0 to 25.6 in
 steps of 1/64, and every D that the 512-cycle counts at vml and vmh can give. The pump
-code is the one whose D (4 + k) lies nearest T = 100 on a log scale, the lower on a tie,
+code is the one whose D (4 + k) lies nearest T = 119 on a log scale, the lower on a tie,
 as in the logic. Each band is judged at the local K_vco, the slope of f against v, over
 the vctrl range that acquisition can leave, where the target lies within half a band
 step of the band's frequency at vmid. The weakest and strongest K_vco I_cp / N of each

@@ -25,13 +25,11 @@ ref ─┬──────────────────────► 
 The table gives every row of the specification with its worst figure over the corners
 tt, ss and ff (and 0 and 105 °C where the row asks). The schematic is the transistor
 netlists of `circuits/` with estimated wire loads and no layout. The model takes its
-parameters from transistor runs of the same schematic at the same corner. Unless the run
-column says otherwise, the figures come from the clean-clone CI run of commit d5771c8.
-The rows whose figures the later logic moved come from the release run of commit
-6035728 (`signoff run signoff/doura.toml --release`), which printed the other rows'
-figures unchanged.
-The datasheet gives every figure at each corner with its margin, and the detail of
-every block, the logic and the model.
+parameters from transistor runs of the same schematic at the same corner. Each figure
+comes from the latest run of its bench on the current design, named in the run column.
+Where only an older design has a figure, the row says so. The datasheet gives every
+figure at each corner with its margin, and the detail of every block, the logic and
+the model.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
@@ -40,12 +38,12 @@ every block, the logic and the model.
 | bands_overlap | ≥ 15 % | 37.9 % (ss, 105 °C) | schematic, vco bench | signoff sim 61c0f78 |
 | prescaler | 0 misses | 0 misses at every point | schematic, prescaler bench | CI d5771c8 |
 | dtc_range | ≥ 180 ps | 198.0 ps (ff, 0 °C) | schematic, dtc bench | CI d5771c8 |
-| duty | ≤ 2 % | no CI value, 0.09 to 0.43 % at three crossings, pending | schematic, duty bench | make crossings 61c0f78 |
-| duty_mismatch | ≤ 2 % | no CI value, one seed, pending | schematic, duty bench | hand run |
-| power | ≤ 32 mW | 3.68 mW, analog blocks (tt); with the routed logic's 1.40 mW, 5.08 mW | schematic, loop bench; logic from the extracted layout, flow bench | CI d5771c8; make flow |
-| lock_typical | 1 | 1, largest error 1.94 ps over the last 32 cycles, still rising (lock_settled open) | schematic, whole transistor loop at tt | CI d5771c8 |
-| lock_every_corner | 1 | 0 at ss and ff (2.53 and 2.59 ps), pending | schematic, loop bench | CI d5771c8 |
-| model_agreement | ≤ 20 % | 116.9 % at tt (ss 42.1 %, ff 83.2 %), pending | model against schematic, loop bench | CI d5771c8 |
+| duty | ≤ 2 % | no CI value, 0.09 to 0.43 % at three crossings; 0.18 % at tt and 0.15 % at ff on an older design, pending | schematic, duty bench | make crossings 61c0f78; hand runs |
+| duty_mismatch | ≤ 2 % | no CI value, 0.013 % for seed 1 alone on an older design, pending | schematic, duty bench | hand run |
+| power | ≤ 32 mW | no value, pending; 3.68 mW of the analog blocks (5.08 mW with the routed logic) on d5771c8, an older design | schematic, loop bench; logic from the extracted layout, flow bench | CI f53244f unconverged; CI d5771c8 |
+| lock_typical | 1 | no value, pending; 1 on d5771c8, an older design | schematic, whole transistor loop at tt | CI f53244f unconverged; CI d5771c8 |
+| lock_every_corner | 1 | 0 at ff (2.50 ps largest), 1 at ss (1.72 ps), no value at tt, on an older design, pending | schematic, loop bench | CI 4f68ff4 |
+| model_agreement | ≤ 20 % | 109.2 % at ss (ff 16.5 %, no value at tt) on an older design, pending | model against schematic, loop bench | CI 4f68ff4 |
 | bandwidth_low | ≥ 2.5 MHz | 2.72 MHz at ss (tt 3.54, ff 3.98) | model bench | hand run 61c0f78 |
 | bandwidth_high | ≤ 6.0 MHz | 5.78 MHz at ff (tt 5.47, ss 5.76) | model bench | hand run 61c0f78 |
 | phase_margin | ≥ 50° | 57.4° at ff | model bench | hand run 61c0f78 |
@@ -55,10 +53,10 @@ every block, the logic and the model.
 | spur_stretch | ≤ −35 dBc | −52.5 dBc | model bench | hand run 61c0f78 |
 | lock_time | ≤ 12 µs | 10.52 µs at ss (tt 9.38, ff 9.64) | model bench, logic in Icarus | hand run 61c0f78 |
 | dtc_gain | ≤ 2 % | 1.94 % at ff (tt 0.57, ss 1.85) | model bench, logic in Icarus | hand run 61c0f78 |
-| logic_bench | 0 | 1 failure in the run, a case whose premise moved with the tt corner file, since listed as a miss | logic bench, logic in Icarus | signoff sim a329397 |
-| logic_setup_slack | ≥ 0 ps | 22.7 ps (slow Liberty, register read) | extracted layout of the routed logic, flow bench | make flow |
-| logic_hold_slack | ≥ 0 ps | 14.5 ps (fast Liberty) | extracted layout of the routed logic, flow bench | make flow |
-| logic_route | 0 | 0 routing violations, 0 antenna nets | routed logic, flow bench | make flow |
+| logic_bench | 0 | 0 failures, 1 listed miss | logic bench, logic in Icarus | signoff sim 3af0342 |
+| logic_setup_slack | ≥ 0 ps | 32.1 ps, worst of the slow and fast Liberty | extracted layout of the routed logic, flow bench | signoff sim 8b2e331 |
+| logic_hold_slack | ≥ 0 ps | 14.1 ps, worst of the slow and fast Liberty | extracted layout of the routed logic, flow bench | signoff sim 8b2e331 |
+| logic_route | 0 | 0 routing violations | routed logic, flow bench | signoff sim 8b2e331 |
 
 The model's rows come from the runs that wrote the corner files, on the converged pump
 table and the ring's pin currents from operating points. The heating rows stand in
