@@ -789,19 +789,9 @@ met. Stretch rows gate nothing.
      - no CI value; 0.09 to 0.43 at three crossings (section 12.8)
      - schematic, dutycheck bench
      - hand runs; make crossings 61c0f78
-     -
-     - 0.15 (0 °C)
-     - no CI value
-     - schematic, dutycheck bench
-     - hand runs, not in CI
    * - duty_mismatch
      - ≤ 2 % (tt)
      - 0.013 (seed 1 only, older design)
-     -
-     -
-     - no CI value
-     - schematic, duty bench
-     - hand run, not in CI
      -
      -
      - no CI value
@@ -815,11 +805,6 @@ met. Stretch rows gate nothing.
      - no value
      - schematic, loop bench, analog blocks
      - CI d5771c8; CI f53244f unconverged
-     -
-     -
-     - +28.3
-     - schematic, loop bench, analog blocks
-     - CI d5771c8
    * - lock_typical
      - 1 (tt)
      - no value; 1 on d5771c8, an older design
@@ -828,11 +813,6 @@ met. Stretch rows gate nothing.
      - no value
      - schematic, loop bench, whole loop
      - CI d5771c8; CI f53244f unconverged
-     -
-     -
-     - met
-     - schematic, loop bench, whole loop
-     - CI d5771c8
    * - lock_every_corner
      - 1
      - no value
@@ -929,11 +909,6 @@ met. Stretch rows gate nothing.
      - met
      - logic in Icarus around the model, logic bench
      - signoff sim 3af0342
-     -
-     -
-     - met
-     - logic in Icarus around the model, logic bench
-     - CI d5771c8
    * - logic_setup_slack
      - ≥ 0 ps (tt)
      - 32.1, worst of the slow and fast Liberty
@@ -942,11 +917,6 @@ met. Stretch rows gate nothing.
      - +32.1
      - extracted layout of the routed logic, flow bench
      - signoff sim 8b2e331
-     -
-     -
-     - +22.7 (slow)
-     - extracted layout of the routed logic, flow bench
-     - make flow (section 11)
    * - logic_hold_slack
      - ≥ 0 ps (tt)
      - 14.1, worst of the slow and fast Liberty
@@ -955,11 +925,6 @@ met. Stretch rows gate nothing.
      - +14.1
      - extracted layout of the routed logic, flow bench
      - signoff sim 8b2e331
-     -
-     -
-     - +14.5 (fast)
-     - extracted layout of the routed logic, flow bench
-     - make flow (section 11)
    * - logic_route
      - 0 violations (tt)
      - 0
@@ -968,11 +933,6 @@ met. Stretch rows gate nothing.
      - met
      - routed logic, flow bench
      - signoff sim 8b2e331
-     -
-     -
-     - 0
-     - routed logic, flow bench
-     - make flow (section 11)
 
 The project's own rows are listed in the next table with the same columns. Their limits
 are the project's, set in the sign-off configuration. The three bands rows marked
@@ -1455,11 +1415,11 @@ that it makes before it fits and runs the model.
      - 213.8 ps from code 0 to 127 at 25 °C, 1.684 ps a code
      - model bench, CI d5771c8
    * - pfd
-     - 26
+     - 34
      - reset pulse 37.7 ps, static offset with the pump +1.25 ps
      - model bench, CI d5771c8
    * - cp
-     - 30
+     - 62
      - 9.12 µA of charge a unit of skew near balance at code 3
      - model bench, CI d5771c8
    * - lpf
@@ -1476,7 +1436,7 @@ that it makes before it fits and runs the model.
      - threshold −0.70 ps at trim 32, −16.5 to +15.6 ps over the trim
      - model bench, CI d5771c8
    * - slow
-     - 18
+     - 244
      - vfix preset 0.333 V at 0 °C and 0.314 V at 105 °C, crossover 1.44 to 1.51 kHz
      - slow bench, CI d5771c8
    * - outbuf
@@ -2180,7 +2140,7 @@ input buffers and the pump's matching loop went in (73 CPU seconds).
      - 299.97
      - 299.85
      - 0.3 ps
-   * - DTC largest |INL|
+   * - DTC largest \|INL\|
      - LSB
      - 0.35242
      - 0.36748
