@@ -34,7 +34,7 @@ Nnk    nk    nk    vss   vss   nmos_slvt l=1000n nfin=63 ; down reference, 9 fin
 * 4 ps of offset over the acquisition range at ss. Ccomp makes actl the
 * loop's dominant pole. The poles at nk (every down gate) and rep (the
 * replica's high impedance) lie near the crossover, about 100 MHz at ff,
-* so Rcomp adds a zero near 40 MHz that holds the phase margin there.
+* so Rcomp adds a zero near 53 MHz that holds the phase margin there.
 Npur   pur   pk    vdd   vdd   pmos_slvt l=640n nfin=56  ; replica of npub
 Npsr   srpr  vss   pur   vdd   pmos_lvt l=20n nfin=4    ; replica of npsb
 Npor   rep   vss   srpr  vdd   pmos_lvt l=20n nfin=6    ; replica of npup, on
@@ -47,8 +47,8 @@ Nnap   actl  rep   atail vss   nmos_slvt l=80n nfin=4   ; replica input
 Npal   afold afold vdd   vdd   pmos_slvt l=80n nfin=2   ; mirror load
 Npao   actl  afold vdd   vdd   pmos_slvt l=80n nfin=2   ; mirror load, output side
 Npinj  nk    actl  vdd   vdd   pmos_slvt l=80n nfin=6   ; about 1 uA into the down reference
-Rcomp  actl  zero  {10k*rfac}                           ; zero near 40 MHz
-Ccomp  zero  vdd   {400f*cfac}                          ; dominant pole
+Rcomp  actl  zero  {15k*rfac}                           ; zero near 53 MHz
+Ccomp  zero  vdd   {200f*cfac}                          ; dominant pole
 
 * ============================================================================
 * Code
