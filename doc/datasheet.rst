@@ -816,19 +816,19 @@ met. Stretch rows gate nothing.
    * - lock_every_corner
      - 1
      - no value
-     - 1 (1.72 ps largest)
-     - 0 (2.50 ps largest)
-     - missed at ff
+     - 0 (2.22 ps largest)
+     - 0 (2.54 ps largest)
+     - missed at ss and ff
      - schematic, loop bench (ss and ff by the two runs)
-     - CI 4f68ff4, an older design
+     - hand runs d4a50e1
    * - model_agreement
      - ≤ 20 %
      - no value
-     - 109.2
-     - 16.5
-     - −89.2 (ss)
+     - 110.9
+     - 21.7
+     - −90.9 (ss)
      - model against schematic, loop bench
-     - CI 4f68ff4, an older design
+     - hand runs d4a50e1
    * - bandwidth_low
      - ≥ 2.5 MHz
      - 3.54
@@ -1034,12 +1034,12 @@ in the ss column alone.
      - CI d5771c8
    * - cp_loop_margin
      - ≥ 45°
-     - 81.9 / 93.2
-     - 89.1 / 93.9
-     - 70.4 / 81.7
-     - +25.4 (ff, 0 °C)
+     - 61.7 / 78.5
+     - 67.8 / 88.7
+     - 51.8 / 64.8
+     - +6.8 (ff, 0 °C)
      - schematic, cp_loop bench, least of three supplies
-     - signoff sim d4cc7c9
+     - signoff sim d4a50e1
    * - slow_reach
      - ≥ 1
      - 2.33 / 12.3
@@ -1100,7 +1100,8 @@ in the ss column alone.
 The misses share few causes. The heating rows miss because the heating runs keep the
 pump code of one temperature end to the other, and on the 1 ms ramp vctrl leaves vmid
 behind the slow path's crossover (design failures note, section 25).
-lock_every_corner misses at ff and model_agreement at ss on the loop bench (section 10).
+lock_every_corner misses at ss and ff and model_agreement at ss and ff on the loop bench
+(section 10, and design failures note, sections 26 and 27).
 lock_typical and power have no converged value, because the whole tt loop run costs
 more than CI allows at the tolerance that its pin check needs. The duty rows have no
 bench in CI. Each stands in the pending list (section 14) with its reason.
@@ -1132,14 +1133,14 @@ there and the logic bench has no wire loads. These moves stand under wireload in
 pending list.
 
 The pump's matching loop got its row, cp_loop_margin, after those runs. The next table
-gives its margins from two signoff sim runs of the cp_loop bench on d4cc7c9 at every
+gives its margins from two signoff sim runs of the cp_loop bench on d4a50e1 at every
 corner, both temperature ends and three supplies, at 0.15 fF and with
 ``--at cwire=0.3e-15`` (schematic), set out by ``doc/margins.py --rows cp_loop_margin``.
 
 .. include:: margins_cp_loop.rst
 
-Doubling the wire loads takes the loop's least margin from 70.4° to 66.8°, both at ff,
-0 °C and 0.665 V with vctrl at 5/14 of vdd, and its crossover there from 82 to 78 MHz.
+Doubling the wire loads takes the loop's least margin from 51.8° to 48.0°, both at ff,
+0 °C and 0.665 V.
 
 8. Jitter and phase noise by source
 -----------------------------------
@@ -2580,17 +2581,18 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        ended 2.32 ps largest; the tt run on the merged design was not made before CI,
        so the item stays open until a run of the merged design gives its drift
    * - doura:spec:lock_every_corner
-     - unmet at ff: the settling run on the fitted oscillator ended at 2.50 ps largest,
-       1.20 ps mean against 2 ps (clean-clone CI run of 4f68ff4, counts right, residue
-       converged); ss is met (1.72 ps largest, same run); tt gave no value (loop_cpu);
-       the PFD and pump's offset at ff is now -0.46 to +0.60 ps, so the rest of the
-       mean has not been traced; the three attempts of the design failures note,
-       section 8, used unconverged figures, and no new attempt was made
+     - unmet at ss and ff: the settling run on the fitted oscillator ended at 2.22 ps
+       largest at ss and 2.54 ps at ff against 2 ps (hand runs of the loop bench on
+       d4a50e1, counts right, residue converged; tt gave no value, loop_cpu); ss was
+       met at 1.713 ps before the preset mend, which alone gives 2.292 ps there (design
+       failures note, sections 26 and 27); the three attempts of section 8 used
+       unconverged figures, and no new attempt was made
    * - doura:spec:model_agreement
-     - unmet, 109.2 % at ss (clean-clone CI run of 4f68ff4, run started in lock against
-       the model's replay; ff 16.5 % met; tt gave no value, loop_cpu): the model takes
-       the PFD and pump's offset as one figure for every code, while on transistors it
-       moves 0.3 to 0.4 ps a code (design failures note, section 22); the three
+     - unmet, 110.9 % at ss and 21.7 % at ff (hand runs of the loop bench on d4a50e1,
+       run started in lock against the model's replay; tt gave no value, loop_cpu;
+       109.1 % and 16.5 % before this release's two changes, design failures note,
+       section 27): the model takes the PFD and pump's offset as one figure for every
+       code, while on transistors it moves 0.3 to 0.4 ps a code (section 22); the three
        attempts of section 9 used unconverged figures, and no new attempt was made
    * - doura:spec:heating
      - unmet, 5.14 ps at tt and 17.03 ps at ss (hand runs of the model bench that wrote

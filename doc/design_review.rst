@@ -636,5 +636,5 @@ the table with the bench that now covers each.
      - The pump's matching loop had −7.4° of phase margin at ff and 0 °C and rang
        into a limit cycle.
      - Moderate
-     - Ccomp 400 fF behind Rcomp 10 kΩ (design failures, section 27).
+     - Ccomp 200 fF behind Rcomp 15 kΩ (design failures, section 27).
      - cp_loop_margin at every corner.

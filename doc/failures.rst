@@ -1469,6 +1469,13 @@ that the preset does not touch (a time step in the DTC noise deck at ss_cold and
 tuning run at ff_hot_low, and the pump law at vmh at ss_rc_low). They stand under
 crossings in the pending list.
 
+The mend costs the loop bench its lock at ss. With the preset alone the settling run at
+ss ended 2.292 ps largest against 2, where it had been 1.713 ps (hand runs of the loop
+bench on the two designs, section 27), with the mean error moved from +0.46 to −0.58 ps
+by the lock's new vctrl. lock_every_corner therefore misses at ss as well as at ff. No
+feed was run for it, since each one needs the model bench's corner files and the loop
+bench's ss run.
+
 27. Stability of the pump's matching loop
 ------------------------------------------
 
@@ -1514,17 +1521,66 @@ of the pump. The first three were run at ff alone, where the margin is least.
      - 51.6°, 49.5°, 59.9°, 56.8°, 63.7°, 71.6°
      - 400 fF and 10 kΩ taken, between these.
 
-Ccomp is now 400 fF to vdd, reached from actl through Rcomp, 10 kΩ. Ccomp keeps actl
-dominant, and the zero at 1/(2π·Rcomp·Ccomp), 40 MHz at tt, gives back the phase that
-nk and rep take near crossover. The least margin is now 81.87° at tt, 89.11° at ss and
-70.40° at ff, with at least 21.7 dB of gain margin (signoff sim runs of cp_loop on
-d4cc7c9, schematic), and 66.81° at ff with doubled wire loads (datasheet, section 7).
-With R and C at the other corner's spread (ff at ×1.2, ss at ×0.8) it is 86.9° and
-73.7°. The same single pulse now leaves 0.016 mV on actl and nothing measurable after
-30 ns, and the charge per period varies by 0.0006 ps rms, the same at 1 ps. The resistor
-sits at actl and the capacitor at vdd. The other order gives the same loop gain, but in
-a uic transient it kept trap's step-to-step alternating residue in Npinj's current
-(135 nA against 26 nA at ss and 105 °C) with every node steady.
+Ccomp was first made 400 fF to vdd, reached from actl through Rcomp, 10 kΩ. Ccomp
+keeps actl dominant, and the zero at 1/(2π·Rcomp·Ccomp) gives back the phase that nk
+and rep take near crossover. Its least margin was 81.87° at tt, 89.11° at ss and 70.40°
+at ff (signoff sim runs of cp_loop on d4cc7c9, schematic). A single pulse then left
+0.016 mV on actl and nothing measurable after 30 ns. The resistor sits at actl and the
+capacitor at vdd. The other order gives the same loop gain, but in a uic transient it
+kept trap's step-to-step alternating residue in Npinj's current (135 nA against 26 nA at
+ss and 105 °C) with every node steady.
+
+The loop bench then moved with it. The clean-clone CI run of 5b4e818 gave 2.054 ps
+largest at ss, no longer locked, and model_agreement 116.4 % at ss and 22.25 % at ff.
+Hand runs of the loop bench at ss and ff separated the two changes of that run, the
+preset mend of section 26 and this compensation, against 33a7b7c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ss largest (ps)
+     - ss model_agreement
+     - ff largest (ps)
+     - ff model_agreement
+   * - 33a7b7c, before both
+     - 1.713
+     - 109.06 %
+     - 2.51
+     - 16.53 %
+   * - preset mend alone
+     - 2.292
+     - 94.14 %
+     - 2.497
+     - 19.93 %
+   * - 400 fF and 10 kΩ alone
+     - 1.936
+     - 132.60 %
+     - 2.452
+     - 17.64 %
+   * - both, 400 fF and 10 kΩ
+     - 2.054
+     - 116.4 %
+     - 2.692
+     - 22.25 %
+   * - both, 300 fF and 10 kΩ
+     - 2.134
+     - 115.08 %
+     - 2.597
+     - 22.10 %
+   * - both, 200 fF and 15 kΩ
+     - 2.223
+     - 110.90 %
+     - 2.54
+     - 21.68 %
+
+The larger capacitor slows the matching loop's start from uic (Npinj settled in 105 ns
+at tt and 138 ns at ss, against 63 and 35 ns), and the settling run starts the pump
+that way, so its phase error at 100 ns grew from −2.8 to −9.3 ps at ss. The last row is
+kept, because it leaves the listed figures (109.2 % at ss, 2.50 ps at ff) nearest to
+where they stood. Its least margin is 61.7° at tt, 67.8° at ss and 51.75° at ff, and
+47.95° at ff with doubled wire loads (signoff sim runs of cp_loop on d4a50e1). The loop
+bench's start from the pump's own operating point was not tried in this release.
 
 Nothing at DC moved. The pump table at vml, vmid and vmh and its law, the PFD and pump
 offsets over each corner's acquisition range (``blocks.py --pump`` on copies of the
@@ -1532,6 +1588,7 @@ corner files and ``blocks.py --offsets``) and the cp check deck at tt agree with
 pump within their last printed digit. offset_mc at tt gives a sigma of 3.723 ps, a reach
 of 3.989 sigma, a largest step of 0.384 LSB and no seed outside the trim, against 3.723
 ps, 3.988 sigma, 0.384 LSB and none before (signoff sim runs on d4cc7c9 and d3903db, 695
-and 712 CPU seconds). From a uic start Npinj's current now settles within 50 nA in 105
-ns at tt, 138 ns at ss and 69 ns at ff, against 63 and 35 ns before at tt and ss, while
-at ff it never settled. The loop and model benches were not run on the mended pump.
+and 712 CPU seconds), with the 400 fF compensation. A series R and C carries no DC
+current, so the kept compensation moves no DC figure either, and offset_mc was not
+rerun on it by hand. The model bench was not run on either compensation, since its pump
+figures are DC.
