@@ -777,7 +777,11 @@ def dtc(setup):
     of the edge it delays. Each run stops once fb is high. Where ngspice
     gives up on any code at the longer step, every code is run again at the
     shorter one, since the step moves the delay by a few tenths of a ps.
+    The table is kept on the setup, since the loop bench takes its preset
+    G from it before the model's block runs ask for it again.
     """
+    if getattr(setup, "dtc_table", None) is not None:
+        return {"dtc_delay": list(setup.dtc_table)}
     vdd = setup.vdd
 
     def complete(code):
@@ -806,7 +810,8 @@ def dtc(setup):
         if start.size != 1 or end.size != 1:
             raise BenchError(f"{name}: {start.size} div_clk and {end.size} fb edges, one of each expected")
         delays.append(float(timing.delays(start, end)[0]))
-    return {"dtc_delay": delays}
+    setup.dtc_table = delays
+    return {"dtc_delay": list(delays)}
 
 
 # ----------------------------------------------------------------------------

@@ -25,6 +25,7 @@ import loop_settle  # noqa: E402
 import slow_bench  # noqa: E402
 import spice  # noqa: E402
 from measure import counts, edges, lock, residue, supply, wave  # noqa: E402
+from measure.checks import series  # noqa: E402
 from model import analysis  # noqa: E402
 from model import replay as model_replay  # noqa: E402
 from model.params import CornerParams  # noqa: E402
@@ -212,35 +213,12 @@ def pump_code(slope, vdd, ratio=N_INT + K / M):
     return analysis.pump_code(difference)
 
 
-def dtc_deck(setup, code):
-    vdd = setup.vdd
-    return setup.head("DTC gain") + f"""
-vdd vdd 0 {vdd}
-vsrc src 0 pulse(0 {vdd} 100p 15p 15p 400p 1n)
-rsrc src din 500
-{spice.bits("c", code, 7, vdd)}
-vz z 0 0
-xdtc din c0 c1 c2 c3 c4 c5 c6 fb vdd 0 dtc
-xpfd z fb up upb dn dnb vdd 0 pfd
-xbb z fb z z z z z z early vdd 0 bbpd
-.control
-save v(din) v(fb)
-tran 0.2p 1.6n
-set wr_singlescale
-set wr_vecnames
-wrdata dtc.txt v(din) v(fb)
-.endc
-.end
-"""
-
-
-def dtc_delay(setup, code):
-    t, columns = transient(setup, "dtc", dtc_deck(setup, code), 1.6e-9)
-    start = rising(t, columns, "v(din)", setup.vdd)
-    out = rising(t, columns, "v(fb)", setup.vdd)
-    if len(start) < 2 or len(out) < 2:
-        raise BenchError(f"DTC code {code}: no rising edge at fb")
-    return out[1] - start[1]
+def dtc_lsb(delays):
+    """Mean LSB of a DTC code table, end to end, as the model takes it."""
+    delays = series("DTC delays", delays, minimum=2)
+    if not delays[-1] > delays[0]:
+        raise ValueError("the DTC's last code is not later than its first")
+    return (delays[-1] - delays[0]) / (delays.size - 1)
 
 
 def presets(setup):
@@ -266,8 +244,9 @@ def presets(setup):
     volts, hertz = tuning_points(setup, band)
     slope = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
     vctrl = preset_vctrl(setup, band, volts, hertz)
-    lsb = (dtc_delay(setup, 127) - dtc_delay(setup, 0)) / 127
-    gain = T_VCO / lsb
+    # G as calibration leaves it: the model's target, T_vco over the mean
+    # LSB of the DTC's code table, which drives the DTC as the retimer does
+    gain = T_VCO / dtc_lsb(blocks.dtc(setup)["dtc_delay"])
     chosen = {"band": band, "icp": pump_code(slope, setup.vdd), "g": int(round(gain * 256)),
               "vctrl": vctrl, "tuning": (volts, hertz), "vfix": blocks.slow_preset(setup),
               "rep": own}
