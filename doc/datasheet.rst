@@ -816,19 +816,19 @@ met. Stretch rows gate nothing.
    * - lock_every_corner
      - 1
      - no value
-     - 0 (2.22 ps largest)
-     - 0 (2.54 ps largest)
-     - missed at ss and ff
+     - 1 (1.52 ps largest)
+     - 1 (1.84 ps largest)
+     - no value at tt
      - schematic, loop bench (ss and ff by the two runs)
-     - hand runs d4a50e1
+     - hand runs 2811587
    * - model_agreement
      - ≤ 20 %
      - no value
      - 110.9
-     - 21.7
+     - 21.4
      - −90.9 (ss)
      - model against schematic, loop bench
-     - hand runs d4a50e1
+     - hand runs 2811587
    * - bandwidth_low
      - ≥ 2.5 MHz
      - 3.54
@@ -1100,11 +1100,11 @@ in the ss column alone.
 The misses share few causes. The heating rows miss because the heating runs keep the
 pump code of one temperature end to the other, and on the 1 ms ramp vctrl leaves vmid
 behind the slow path's crossover (design failures note, section 25).
-lock_every_corner misses at ss and ff and model_agreement at ss and ff on the loop bench
-(section 10, and design failures note, sections 26 and 27).
-lock_typical and power have no converged value, because the whole tt loop run costs
-more than CI allows at the tolerance that its pin check needs. The duty rows have no
-bench in CI. Each stands in the pending list (section 14) with its reason.
+model_agreement misses at ss and ff on the loop bench (section 10, and design failures
+note, section 27). lock_typical and power have no converged value, and lock_every_corner
+none at tt, because the whole tt loop run costs more than CI allows at the tolerance
+that its pin check needs. The duty rows have no bench in CI. Each stands in the pending
+list (section 14) with its reason.
 
 7. Margins with doubled wire loads
 ----------------------------------
@@ -1277,18 +1277,20 @@ start of section 5 that missed dtc_gain.
 The loop bench (``benches/loop.py``, schematic, with the logic in Icarus through
 ``d_cosim``) runs at ratio 25.6. It finds the preset band, measures the ring at vmid and
 vmid ∓ vdd/14 in that band with its loads, sets vctrl from a parabola through the three
-points and the pump code from their slope by the logic's rule, and measures the DTC's
-step for G. A probe run with vctrl clamped at its preset then times the ring's fb edges,
-and the reference of every later run follows them with fb 10 ps ahead. The presets are
-taken twice. The first pass finds the running ring's current onto vfix, and the second
-takes vfix where the held slow path settles with it. vctrl stays clamped through the
-ring's start and is let go 0.3 ns before the first reference edge, and the logic enters
-through the preset entry. Lock is judged over the last 32 reference cycles: every count
-25 or 26 with every five in a row summing to 128, and \|fb − ref\| at the PFD within
-2 ps. At tt the whole transistor loop runs. At ss and ff the bench runs the
-specification's two runs, a settling run with the oscillator and divider fitted to
-their benches at the corner, and ten reference cycles on transistors alone started in
-lock. The table gives the figures of the CI run of d5771c8 (schematic).
+points and the pump code from their slope by the logic's rule, and takes G as the
+model's target, T_vco over the mean LSB of the DTC's code table, in which two inverters
+of the retimer's output size drive the DTC as the retimer does. A probe run with vctrl
+clamped at its preset then times the ring's fb edges, and the reference of every later
+run follows them with fb 10 ps ahead. The presets are taken twice. The first pass finds
+the running ring's current onto vfix, and the second takes vfix where the held slow path
+settles with it. vctrl stays clamped through the ring's start and is let go 0.3 ns
+before the first reference edge, and the logic enters through the preset entry. Lock is
+judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
+summing to 128, and \|fb − ref\| at the PFD within 2 ps. At tt the whole transistor loop
+runs. At ss and ff the bench runs the specification's two runs, a settling run with the
+oscillator and divider fitted to their benches at the corner, and ten reference cycles
+on transistors alone started in lock. The table gives the figures of the CI run of
+d5771c8 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1343,10 +1345,44 @@ At tt the whole transistor loop meets the lock rule (lock_typical), but the phas
 is still rising 7.5 ps/µs over the last 32 cycles and the model's replay settles at
 +8.3 ps. The run ends before the loop's static state, and a longer run would likely
 leave the band, so this stands open in the pending list (lock_settled). At ss and ff the
-settling runs on the fitted oscillator end 0.5 and 0.6 ps outside the band, so
-lock_every_corner stands in the pending list (Design failures, section 8). The transient
-at tt is shown below, from a ``signoff sim`` run of the loop bench at tt
-(``build/loop_ci_tt``) whose waveforms and figures are identical to those of the CI run.
+settling runs of that commit ended 0.5 and 0.6 ps outside the band, with G from a DTC
+deck of the bench's own whose drive was unlike the retimer's (Design failures, sections
+8 and 28). On the current design, with G from the code table, hand runs of the loop
+bench on 2811587 give the next table (schematic). tt has no value there, because the
+whole tt run is unconverged at ngspice's own tolerance (section 14, loop_cpu).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - preset band, pump code, G (codes)
+     - 4, 7, 61.50
+     - 41, 2, 80.17
+   * - phase error at 0.1, 0.2, 0.3, 0.4 µs (ps)
+     - −6.72, 0.90, −0.69, −1.48
+     - −4.86, 1.71, 1.51, 1.13
+   * - largest and mean error, last 32 cycles (ps)
+     - 1.52, −0.64
+     - 1.84, 1.41
+   * - count misses, last 32 cycles, and the logic's lock flag
+     - 0, 1
+     - 0, 1
+   * - transistor run started in lock, misses in 10 cycles and change of the filter's
+       zero node
+     - 0, −0.036 mV (right sign)
+     - 0, −0.111 mV (right sign)
+   * - model replay, largest difference in % of the step
+     - 110.9 (run started in lock)
+     - 21.4 (run started in lock)
+   * - CPU time
+     - 22.2 min
+     - 31.2 min
+
+The transient at tt is shown below, from a ``signoff sim`` run of the loop bench at tt
+(``build/loop_ci_tt``) on d5771c8, whose waveforms and figures are identical to those
+of the CI run.
 
 .. image:: lock_tt.png
 
@@ -2581,19 +2617,21 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        ended 2.32 ps largest; the tt run on the merged design was not made before CI,
        so the item stays open until a run of the merged design gives its drift
    * - doura:spec:lock_every_corner
-     - unmet at ss and ff: the settling run on the fitted oscillator ended at 2.22 ps
-       largest at ss and 2.54 ps at ff against 2 ps (hand runs of the loop bench on
-       d4a50e1, counts right, residue converged; tt gave no value, loop_cpu); ss was
-       met at 1.713 ps before the preset mend, which alone gives 2.292 ps there (design
-       failures note, sections 26 and 27); the three attempts of section 8 used
-       unconverged figures, and no new attempt was made
+     - no value at tt: the whole tt loop run is unconverged at ngspice's own tolerance
+       (loop_cpu); met at ss (1.52 ps largest) and ff (1.84 ps) against 2 ps in hand
+       runs of the loop bench on 2811587 (settling run on the fitted oscillator and
+       divider, counts right, residue converged, and the transistor run started in lock
+       with right counts and a correction of the right sign), once the bench's preset G
+       came from the DTC's code table (design failures note, section 28)
    * - doura:spec:model_agreement
-     - unmet, 110.9 % at ss and 21.7 % at ff (hand runs of the loop bench on d4a50e1,
+     - unmet, 110.9 % at ss and 21.4 % at ff (hand runs of the loop bench on 2811587,
        run started in lock against the model's replay; tt gave no value, loop_cpu;
-       109.1 % and 16.5 % before this release's two changes, design failures note,
-       section 27): the model takes the PFD and pump's offset as one figure for every
-       code, while on transistors it moves 0.3 to 0.4 ps a code (section 22); the three
-       attempts of section 9 used unconverged figures, and no new attempt was made
+       109.1 % and 16.5 % on 33a7b7c, design failures note, section 27): at ss the
+       transistors' phase error grows from -10.5 to -15.4 ps over the 16 replayed
+       cycles where the model's returns to -4.3 ps, and the model takes the PFD and
+       pump's offset as one figure for every code, while on transistors it moves 0.3 to
+       0.4 ps a code (section 22); the three attempts of section 9 used unconverged
+       figures, and no new attempt was made
    * - doura:spec:heating
      - unmet, 5.14 ps at tt and 17.03 ps at ss (hand runs of the model bench that wrote
        the corner files on 61c0f78, schematic; ff 1.32 ps met): on the 1 ms ramp vctrl
@@ -2633,10 +2671,11 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        loop bench's branch and more than 60 minutes in the clean-clone CI run of
        4f68ff4 on the merged design, against the plan's 40; at ngspice's own tolerance
        it cost 40.8 CPU minutes in the clean-clone CI run of f53244f and was failed as
-       unconverged (vctrl residue 1.33 nA against 1); with ss and ff at 2e-4, that CI
-       run took 54.4 minutes and 265 CPU minutes, over the 50 minutes and about 210 CPU
-       minutes of the budget; the merged design's cost per simulated ns (4.7 s at tt)
-       has not been traced
+       unconverged (vctrl residue 1.33 nA against 1); with ss and ff at 2e-4, the
+       clean-clone CI run of 3a58cb5 took 63.5 minutes and 306 CPU minutes (loop bench
+       50.3 CPU minutes at tt, unconverged, 23.0 at ss and 31.6 at ff), over the 50
+       minutes and about 210 CPU minutes of the budget; the merged design's cost per
+       simulated ns (4.7 s at tt) has not been traced
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.

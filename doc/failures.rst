@@ -1472,9 +1472,9 @@ crossings in the pending list.
 The mend costs the loop bench its lock at ss. With the preset alone the settling run at
 ss ended 2.292 ps largest against 2, where it had been 1.713 ps (hand runs of the loop
 bench on the two designs, section 27), with the mean error moved from +0.46 to −0.58 ps
-by the lock's new vctrl. lock_every_corner therefore misses at ss as well as at ff. No
-feed was run for it, since each one needs the model bench's corner files and the loop
-bench's ss run.
+by the lock's new vctrl. Within a 2.8 ps pattern that came from the bench's preset G,
+that offset took ss out of the 2 ps band. Section 28 gives that cause and its fix, after
+which the settling runs at ss and ff lock with this feed.
 
 27. Stability of the pump's matching loop
 ------------------------------------------
@@ -1592,3 +1592,62 @@ and 712 CPU seconds), with the 400 fF compensation. A series R and C carries no 
 current, so the kept compensation moves no DC figure either, and offset_mc was not
 rerun on it by hand. The model bench was not run on either compensation, since its pump
 figures are DC.
+
+
+28. The loop bench's preset DTC gain
+------------------------------------
+
+After the preset mend of section 26 the settling run at ss ended 2.22 ps largest
+against the 2 ps band (section 27). Over its last cycles the phase error at each code
+followed the DTC code table of the same bench: with G at its preset of 62.88 codes,
+the table's delay less the ideal one at codes 0, 13, 25, 38 and 50 gave 0, +1.69,
++1.28, +2.83 and +2.29 ps, and the run's mean error at the same codes lay 2.14 ps below
+each of these, a correlation of 0.9999 (hand run of the loop bench at ss on d4a50e1,
+schematic). The same held at ff (0.9995). The preset mend had moved the pump's offset
+in that run by about −1 ps, from +0.46 to −0.51 ps mean (vctrl at lock 0.273 to
+0.337 V, pump code 8 to 7), which took the worst code out of a band that the 2.83 ps
+pattern left no room in.
+
+The pattern was set by G. The bench took G from a DTC deck of its own, driven by a
+500 Ω source with 15 ps edges, while the model's target G, to which calibration is
+held, comes from the code table that drives the DTC through two inverters of the
+retimer's output size. At ss the old deck gave 62.88 codes and the code table 61.50,
+2.2 % above the target and beyond the 2 % that dtc_gain allows calibration; at ff 81.25
+against 80.17. The bench now takes G from the code table, by the model's own rule, and
+runs that table once a corner for both uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G (codes)
+     - Largest and mean error, last 32 cycles (ps)
+     - Lock
+     - model_agreement
+   * - ss, old deck (d4a50e1)
+     - 62.88
+     - 2.223, −0.511
+     - 0
+     - 110.90 %
+   * - ss, code table (2811587)
+     - 61.50
+     - 1.521, −0.639
+     - 1
+     - 110.92 %
+   * - ff, old deck (d4a50e1)
+     - 81.25
+     - 2.54, 1.273
+     - 0
+     - 21.68 %
+   * - ff, code table (2811587)
+     - 80.17
+     - 1.844, 1.413
+     - 1
+     - 21.38 %
+
+All four are hand runs of the loop bench (schematic; settling run on the fitted
+oscillator and divider, and the transistor run started in lock with every count right
+and a correction of the right sign). The runs on 2811587 took 22.2 and 31.2 CPU
+minutes. The pump's offset is unchanged by the fix, so ss keeps 0.48 ps of room and ff
+0.16 ps. model_agreement did not move, since the model replays the transistor run with
+the same G.

@@ -42,8 +42,8 @@ the model.
 | duty_mismatch | ≤ 2 % | no CI value, 0.013 % for seed 1 alone on an older design, pending | schematic, duty bench | hand run |
 | power | ≤ 32 mW | no value, pending; 3.68 mW of the analog blocks (5.08 mW with the routed logic) on d5771c8, an older design | schematic, loop bench; logic from the extracted layout, flow bench | CI f53244f unconverged; CI d5771c8 |
 | lock_typical | 1 | no value, pending; 1 on d5771c8, an older design | schematic, whole transistor loop at tt | CI f53244f unconverged; CI d5771c8 |
-| lock_every_corner | 1 | 0 at ss (2.22 ps largest) and ff (2.54 ps), no value at tt, pending | schematic, loop bench | hand runs d4a50e1 |
-| model_agreement | ≤ 20 % | 110.9 % at ss (ff 21.7 %, no value at tt), pending | model against schematic, loop bench | hand runs d4a50e1 |
+| lock_every_corner | 1 | no value at tt, pending; 1 at ss (1.52 ps largest) and ff (1.84 ps) | schematic, loop bench | hand runs 2811587 |
+| model_agreement | ≤ 20 % | 110.9 % at ss (ff 21.4 %, no value at tt), pending | model against schematic, loop bench | hand runs 2811587 |
 | bandwidth_low | ≥ 2.5 MHz | 2.72 MHz at ss (tt 3.54, ff 3.98) | model bench | hand run 61c0f78 |
 | bandwidth_high | ≤ 6.0 MHz | 5.78 MHz at ff (tt 5.47, ss 5.76) | model bench | hand run 61c0f78 |
 | phase_margin | ≥ 50° | 57.4° at ff | model bench | hand run 61c0f78 |
@@ -99,17 +99,13 @@ The loop bench's pin check needs reltol 2e-4 and trtol 35, which cost 46 CPU min
 at tt in a hand run before the T-switch preset and the pump's matching loop were
 merged. In the clean-clone CI run of 4f68ff4 the merged tt run did not finish within 60
 minutes, so the tt run now uses ngspice's own tolerance and the pin check fails it as
-unconverged. A clean clone of f53244f, with an empty HOME, then ran `.ci/run` to SIGNOFF
-OPEN in 54.4 minutes on 8 cores and 265 CPU minutes, over the 50 minutes and about 210
-CPU minutes of the budget, because the loop bench took 41 CPU minutes at tt and 22 and
-30 at ss and ff. That cost stands in `signoff/pending` as loop_cpu, with power and
-lock_typical. A clean clone of 5b4e818 ran `.ci/run` to SIGNOFF OPEN in 56.6
-minutes and 273 CPU minutes, with pytest 1012 passed, 31 of 40 spec items passed and
-the three CI faults caught; every failure stood on the pending list. The CI run of 8b2e331 ended at SIGNOFF
-FAIL after 78 minutes. Single-bench runs on that commit met bandwidth_low, lock_time,
-dtc_gain, heating_counts and heating_phase_margin at every corner while the pending list
-still held them, and a row under which nothing fails must leave the list. The figures
-below are from an earlier run.
+unconverged. The last clean-clone run, of 3a58cb5 with an empty HOME, took `.ci/run` to
+SIGNOFF OPEN in 63.5 minutes on 8 cores and 306 CPU minutes, with pytest 1012 passed,
+31 of 40 spec items passed and the three CI faults caught; every failure stood on the
+pending list. That is over the 50 minutes and about 210 CPU minutes of the budget. The
+loop bench took 50.3 CPU minutes at tt, ending unconverged, and 23.0 and 31.6 at ss and
+ff, and its tt run sets the wall time. That cost stands in `signoff/pending` as
+loop_cpu, with power and lock_typical. The figures below are from an earlier run.
 
 A clean clone of 3b28788, with an empty HOME, ran `.ci/run` to SIGNOFF OPEN in 43.4
 minutes on 8 cores and 214.4 CPU minutes (12686 s user, 180 s system), on an otherwise
