@@ -720,7 +720,7 @@ def short_check(setup, chosen, first, period, tolerances, operating, settings=SE
     stop = first[-1] + CHECK_CYCLES * period
     reference = pulse_train(first, period, stop, setup.vdd)
     save = ("v(ref)", "v(fb)", "v(div_clk)", "v(xdut.clk_rt)", "v(vctrl)", "v(xdut.xlpf.zero)",
-            "v(xdut.vfix)", *CODE_BITS, *AMMETERS.values())
+            "v(xdut.vfix)", "i(vdd)", *CODE_BITS, *AMMETERS.values())
     t, columns, cpu = loop_run(setup, chosen, "check", stop, reference, release=first[0] - CLAMP_LEAD,
                                save=save, settings=settings)
     vdd = setup.vdd
@@ -743,6 +743,14 @@ def short_check(setup, chosen, first, period, tolerances, operating, settings=SE
     print(f"check_correction_right = {int(change < 0)}")
     window = (div[-CHECK_CYCLES - 1], div[-1])
     reasons = report_pins("check", setup, t, columns, window, tolerances, settings, operating)
+
+    # supply power over the last ten reference cycles, two whole accumulator
+    # periods, given only where every count of the run is right
+    if wrong == 0 and len(counted) == CHECK_CYCLES:
+        ref = rising(t, columns, "v(ref)", vdd)
+        power = lock.cycle_power(t, columns["i(vdd)"], vdd, ref[ref > first[0]], CHECK_CYCLES)
+        print(f"power_mw = {power * 1e3:.4g}")
+        print(f"power_run = whole transistor loop started in lock, last {CHECK_CYCLES} reference cycles")
     return wrong == 0 and change < 0 and len(counted) == CHECK_CYCLES, t, columns, reasons
 
 
