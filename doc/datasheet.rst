@@ -799,31 +799,31 @@ met. Stretch rows gate nothing.
      - hand run, not in CI
    * - power
      - ≤ 32 mW (tt)
-     - no value; 3.68 on d5771c8, an older design
+     - 4.19
      -
      -
-     - no value
-     - schematic, loop bench, analog blocks
-     - CI d5771c8; CI f53244f unconverged
+     - +27.8
+     - schematic, loop bench, analog blocks, run started in lock
+     - hand run 9832e05
    * - lock_typical
      - 1 (tt)
      - no value; 1 on d5771c8, an older design
      -
      -
      - no value
-     - schematic, loop bench, whole loop
-     - CI d5771c8; CI f53244f unconverged
+     - schematic, whole loop, hand run outside CI
+     - CI d5771c8
    * - lock_every_corner
      - 1
-     - no value
+     - 0 (2.25 ps largest)
      - 1 (1.52 ps largest)
      - 1 (1.84 ps largest)
-     - no value at tt
-     - schematic, loop bench (ss and ff by the two runs)
-     - hand runs 2811587
+     - missed at tt
+     - schematic, loop bench, the two runs
+     - hand runs 9832e05 (tt), 2811587
    * - model_agreement
      - ≤ 20 %
-     - no value
+     - 29.4
      - 110.9
      - 21.4
      - −90.9 (ss)
@@ -1100,10 +1100,11 @@ in the ss column alone.
 The misses share few causes. The heating rows miss because the heating runs keep the
 pump code of one temperature end to the other, and on the 1 ms ramp vctrl leaves vmid
 behind the slow path's crossover (design failures note, section 25).
-model_agreement misses at ss and ff on the loop bench (section 10, and design failures
-note, section 27). lock_typical and power have no converged value, and lock_every_corner
-none at tt, because the whole tt loop run costs more than CI allows at the tolerance
-that its pin check needs. The duty rows have no bench in CI. Each stands in the pending
+lock_every_corner misses at tt, where the settling run on the fitted oscillator is still
+closing on its offset over the judged cycles, and model_agreement misses at every corner
+(section 10, and design failures note, section 27). lock_typical has no value, because
+the whole tt loop run costs more than CI allows at the tolerance that its pin check
+needs and is a hand run. The duty rows have no bench in CI. Each stands in the pending
 list (section 14) with its reason.
 
 7. Margins with doubled wire loads
@@ -1286,11 +1287,12 @@ the running ring's current onto vfix, and the second takes vfix where the held s
 settles with it. vctrl stays clamped through the ring's start and is let go 0.3 ns
 before the first reference edge, and the logic enters through the preset entry. Lock is
 judged over the last 32 reference cycles: every count 25 or 26 with every five in a row
-summing to 128, and \|fb − ref\| at the PFD within 2 ps. At tt the whole transistor loop
-runs. At ss and ff the bench runs the specification's two runs, a settling run with the
-oscillator and divider fitted to their benches at the corner, and ten reference cycles
-on transistors alone started in lock. The table gives the figures of the CI run of
-d5771c8 (schematic).
+summing to 128, and \|fb − ref\| at the PFD within 2 ps. CI runs the specification's two runs at
+every corner, a settling run with the oscillator and divider fitted to their benches at
+the corner, and ten reference cycles on transistors alone started in lock, whose last
+ten cycles also give the analog blocks' power. The whole transistor loop at tt takes
+over 30 minutes and runs by hand (``make loop C=tt``). The table gives the figures of
+the CI run of d5771c8 (schematic), when CI still ran the whole loop at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1341,44 +1343,59 @@ d5771c8 (schematic).
      - 11.9 min
      - 15.6 min
 
-At tt the whole transistor loop meets the lock rule (lock_typical), but the phase error
-is still rising 7.5 ps/µs over the last 32 cycles and the model's replay settles at
-+8.3 ps. The run ends before the loop's static state, and a longer run would likely
-leave the band, so this stands open in the pending list (lock_settled). At ss and ff the
-settling runs of that commit ended 0.5 and 0.6 ps outside the band, with G from a DTC
+At tt the whole transistor loop met the lock rule (lock_typical) in that run, but the
+phase error was still rising 7.5 ps/µs over the last 32 cycles and the model's replay
+settled at +8.3 ps. The run ended before the loop's static state, and a longer run would
+likely leave the band, so this stands open in the pending list (lock_settled). At ss and
+ff the settling runs of that commit ended 0.5 and 0.6 ps outside the band, with G from a DTC
 deck of the bench's own whose drive was unlike the retimer's (Design failures, sections
 8 and 28). On the current design, with G from the code table, hand runs of the loop
-bench on 2811587 give the next table (schematic). tt has no value there, because the
-whole tt run is unconverged at ngspice's own tolerance (section 14, loop_cpu).
+bench's two runs give the next table (schematic; ss and ff on 2811587, tt on 9832e05).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss
      - ff
    * - preset band, pump code, G (codes)
+     - 17, 2, 74.20
      - 4, 7, 61.50
      - 41, 2, 80.17
    * - phase error at 0.1, 0.2, 0.3, 0.4 µs (ps)
+     - −7.54, 1.42, 1.06, 0.76
      - −6.72, 0.90, −0.69, −1.48
      - −4.86, 1.71, 1.51, 1.13
    * - largest and mean error, last 32 cycles (ps)
+     - 2.25, 1.07
      - 1.52, −0.64
      - 1.84, 1.41
    * - count misses, last 32 cycles, and the logic's lock flag
      - 0, 1
      - 0, 1
+     - 0, 1
    * - transistor run started in lock, misses in 10 cycles and change of the filter's
        zero node
+     - 0, −0.035 mV (right sign)
      - 0, −0.036 mV (right sign)
      - 0, −0.111 mV (right sign)
+   * - supply power of the analog blocks, last 10 cycles of that run
+     - 4.19 mW
+     -
+     -
    * - model replay, largest difference in % of the step
+     - 29.4 (run started in lock)
      - 110.9 (run started in lock)
      - 21.4 (run started in lock)
    * - CPU time
+     - 25.8 min
      - 22.2 min
      - 31.2 min
+
+At tt the settling run misses the band by 0.25 ps at the start of the judged cycles,
+while its mean error is still falling from 1.42 to 0.71 ps over them, so
+lock_every_corner stands in the pending list for tt.
 
 The transient at tt is shown below, from a ``signoff sim`` run of the loop bench at tt
 (``build/loop_ci_tt``) on d5771c8, whose waveforms and figures are identical to those
@@ -2599,39 +2616,36 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        comparator offset -7.0 mV); the mismatch run of the closed sequence needs the
        duty bench's cost cut first (section 12 of the design failures note)
    * - doura:spec:lock_typical
-     - no converged value: the whole tt loop run at reltol 2e-4 and trtol 35 did not
-       finish within 60 minutes in the clean-clone CI run of 4f68ff4 (its settling deck
-       had run 51 CPU minutes of ngspice when checked), more than the 46.2 CPU minutes
-       of the hand run on the loop bench's branch before the T-switch preset and the
-       pump's matching loop were merged; it now runs at ngspice's own tolerance, which
-       leaves about 1.5 nA of residue on vctrl against 1 nA, so the pin check fails the
-       run and the row has no value until the tt run's cost comes down (loop_cpu)
-   * - doura:spec:power
-     - no value: same tt loop run as lock_typical; 3.68 mW of the analog blocks and
-       5.08 mW with the routed logic in the CI run of d5771c8, before the held preset's
-       32 copies
+     - no value in CI: the whole tt loop run takes over 30 minutes, so CI runs the
+       specification's two runs at tt and the whole run is a hand run (make loop C=tt);
+       at reltol 2e-4 and trtol 35, the tolerance its pin check needs, it did not
+       finish within 60 minutes in the clean-clone CI run of 4f68ff4, and at ngspice's
+       own tolerance it took 50.3 CPU minutes in the clean-clone CI run of 3a58cb5 and
+       was failed as unconverged (vctrl residue 1.32 nA against 1); no converged whole
+       run has been recorded (loop_cpu; design review, section 9, W3)
    * - lock_settled
-     - open: the loop bench's hand run at tt on its own branch (before the PFD's input
+     - open: the whole tt run's drift over its last 32 cycles, which the item holds
+       within 1 ps; the hand run on the loop bench's own branch (before the PFD's input
        buffers, the pump's matching loop and the T-switch preset), at reltol 2e-4,
-       drifted 0.61 ps over the last 32 cycles, within the 1 ps that the item asks, but
-       ended 2.32 ps largest; the tt run on the merged design was not made before CI,
-       so the item stays open until a run of the merged design gives its drift
+       drifted 0.61 ps and ended 2.32 ps largest; no converged whole tt run of the
+       current design has been made (lock_typical); the settling run on the fitted
+       oscillator at tt drifts 0.71 ps over its last 32 cycles (hand run on 9832e05)
    * - doura:spec:lock_every_corner
-     - no value at tt: the whole tt loop run is unconverged at ngspice's own tolerance
-       (loop_cpu); met at ss (1.52 ps largest) and ff (1.84 ps) against 2 ps in hand
-       runs of the loop bench on 2811587 (settling run on the fitted oscillator and
-       divider, counts right, residue converged, and the transistor run started in lock
-       with right counts and a correction of the right sign), once the bench's preset G
+     - unmet at tt: the settling run on the fitted oscillator ended at 2.25 ps largest
+       against 2 ps, its mean error still falling from 1.42 to 0.71 ps over the last 32
+       cycles (hand run of the loop bench's two runs at tt on 9832e05; the run started
+       in lock kept every count right and corrected with the right sign); met at ss
+       (1.52 ps) and ff (1.84 ps) in hand runs on 2811587, once the bench's preset G
        came from the DTC's code table (design failures note, section 28)
    * - doura:spec:model_agreement
-     - unmet, 110.9 % at ss and 21.4 % at ff (hand runs of the loop bench on 2811587,
-       run started in lock against the model's replay; tt gave no value, loop_cpu;
-       109.1 % and 16.5 % on 33a7b7c, design failures note, section 27): at ss the
-       transistors' phase error grows from -10.5 to -15.4 ps over the 16 replayed
-       cycles where the model's returns to -4.3 ps, and the model takes the PFD and
-       pump's offset as one figure for every code, while on transistors it moves 0.3 to
-       0.4 ps a code (section 22); the three attempts of section 9 used unconverged
-       figures, and no new attempt was made
+     - unmet, 110.9 % at ss, 29.4 % at tt and 21.4 % at ff (hand runs of the loop bench
+       on 2811587, run started in lock against the model's replay; 109.1 % and 16.5 %
+       on 33a7b7c, design failures note, section 27): at ss the transistors' phase
+       error grows from -10.5 to -15.4 ps over the 16 replayed cycles where the model's
+       returns to -4.3 ps, and the model takes the PFD and pump's offset as one figure
+       for every code, while on transistors it moves 0.3 to 0.4 ps a code (section 22);
+       the three attempts of section 9 used unconverged figures, and no new attempt was
+       made
    * - doura:spec:heating
      - unmet, 5.14 ps at tt and 17.03 ps at ss (hand runs of the model bench that wrote
        the corner files on 61c0f78, schematic; ff 1.32 ps met): on the 1 ms ramp vctrl
@@ -2666,16 +2680,13 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        on a time step (d372c89); the divider bench has no corner file for a crossing;
        the duty check's clock measures found no edge at ff_rc_high
    * - loop_cpu
-     - the whole tt loop run needs reltol 2e-4 and trtol 35 for its pin check (design
-       failures note, section 24), which cost 46.2 CPU minutes in a hand run on the
-       loop bench's branch and more than 60 minutes in the clean-clone CI run of
-       4f68ff4 on the merged design, against the plan's 40; at ngspice's own tolerance
-       it cost 40.8 CPU minutes in the clean-clone CI run of f53244f and was failed as
-       unconverged (vctrl residue 1.33 nA against 1); with ss and ff at 2e-4, the
-       clean-clone CI run of 3a58cb5 took 63.5 minutes and 306 CPU minutes (loop bench
-       50.3 CPU minutes at tt, unconverged, 23.0 at ss and 31.6 at ff), over the 50
-       minutes and about 210 CPU minutes of the budget; the merged design's cost per
-       simulated ns (4.7 s at tt) has not been traced
+     - CI now runs the specification's two runs at every corner (25.8, 22.2 and 31.2
+       CPU minutes at tt, ss and ff in hand runs on 2811587), and the whole tt run,
+       which needs reltol 2e-4 and trtol 35 for its pin check, is a hand run
+       (lock_typical); the clean-clone CI run of 3a58cb5, with the whole tt run at
+       ngspice's own tolerance (50.3 CPU minutes, unconverged), took 63.5 minutes and
+       306 CPU minutes; without it CI still needs about 280 CPU minutes against about
+       210, over 120 minutes on a machine with two cores (design review, section 9, W4)
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.

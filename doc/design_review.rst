@@ -638,3 +638,69 @@ the table with the bench that now covers each.
      - Moderate
      - Ccomp 200 fF behind Rcomp 15 kΩ (design failures, section 27).
      - cp_loop_margin at every corner.
+
+
+9. Review of the loop's two runs at tt
+--------------------------------------
+
+The whole transistor settling run at tt took 50.3 CPU minutes in CI and ended
+unconverged, and it set CI's wall time. Before CI was moved to the specification's two
+runs at tt as well, the change was given to one reviewer with only the specification
+and the plan, who worked each case by hand and in a linear loop model. The report was
+not kept in the repository. The table gives its findings, each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Without the whole tt run the power row has no run, although a power figure
+       does not need the vctrl residue to converge.
+     - Serious
+     - Power over the last ten reference cycles of the whole transistor run started
+       in lock, given only where every count of that run is right.
+     - power at tt.
+   * - W2
+     - Ten cycles after a 10 ps step pass a model whose loop gain is 0.3 to 1.8 times
+       the transistors', where 20 cycles would hold it to 0.65 to 1.45.
+     - Serious
+     - Not lengthened, for CPU. The replay already spans 17 reference cycles of the
+       run started in lock at every corner, between the two windows of the case.
+     - model_agreement at every corner.
+   * - W3
+     - lock_typical has no run in CI, so it cannot leave the pending list.
+     - Serious
+     - None in this change. The whole tt run stays a hand run (``make loop C=tt``),
+       and the row stays pending until a converged run of it is recorded.
+     - lock_typical, pending.
+   * - W4
+     - CI still needs about 280 CPU minutes against about 210, and over 120 minutes on
+       a machine with two cores.
+     - Serious
+     - Not met by this change, which cuts the wall time alone.
+     - loop_cpu, pending, with the clean-clone CI time.
+   * - W5
+     - The ten-cycle run has no residue check, and a drift of vctrl could fake the
+       correction's sign.
+     - Moderate
+     - Not a fault of the bench. The run started in lock holds the ring's pin
+       currents over its own whole VCO cycles, and the sign is read from the filter's
+       zero node, which integrates the pump's net charge.
+     - check_pin_converged and check_correction_right at every corner.
+   * - W6
+     - A power figure from a run whose ring never started would meet the row.
+     - Moderate
+     - Power is given only with every count right, over two whole accumulator
+       periods, from the presets with vfix at its settled held value.
+     - power at tt.
+   * - W7
+     - The row's figure leaves out the logic's power.
+     - Minor
+     - None needed. The datasheet adds the routed logic's power beside it, as the
+       row states.
+     - Flow bench, power at tt.

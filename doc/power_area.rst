@@ -1,12 +1,13 @@
 The table adds the logic's power to the analog blocks' figure. The analog figure is the
-supply power of every analog block over the last 32 reference cycles of the loop bench
-at tt, with the logic in Icarus (schematic; CI run of d5771c8, and 3.684 mW again in a
-signoff sim of the loop bench at tt on the changed logic). The logic's figure comes
-from the routed netlist with parasitics extracted by OpenRCX (``make flow`` on the
-working tree that became c3c8872, and the same figures from the flow bench in the clean-clone CI
-run of 3b28788 and the release run of 6035728), timed with the kit's typical Liberty
-(0.70 V) in lock at 25.6: ref_clk and div_clk at 312.5 MHz and every other net toggling
-0.2 times a reference period, a stated rate rather than a recorded one.
+supply power of every analog block over the last ten reference cycles, two accumulator
+periods, of the whole transistor loop started in lock at tt and 25.6, with the logic in
+Icarus (schematic; hand run of the loop bench's two runs on 9832e05, with every count
+right). The logic's figure comes from the routed netlist with parasitics extracted by
+OpenRCX (``make flow`` on the working tree that became c3c8872, and the same figures
+from the flow bench in the clean-clone CI run of 3b28788 and the release run of
+6035728), timed with the kit's typical Liberty (0.70 V) in lock at 25.6: ref_clk and
+div_clk at 312.5 MHz and every other net toggling 0.2 times a reference period, a stated
+rate rather than a recorded one.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +16,13 @@ run of 3b28788 and the release run of 6035728), timed with the kit's typical Lib
      - Power at tt
      - Source and run
    * - analog blocks (row power)
-     - 3.68 mW
+     - 4.19 mW
      - schematic, loop bench
    * - loop control logic
      - 1.40 mW (62 % internal, 38 % switching; clock trees 0.49 mW)
      - extracted layout of the routed logic, flow bench
    * - sum
-     - 5.08 mW, against at most 32 mW
+     - 5.59 mW, against at most 32 mW
      -
 
 The row power stays the analog figure, because the loop bench runs the logic in

@@ -40,10 +40,10 @@ the model.
 | dtc_range | ≥ 180 ps | 198.0 ps (ff, 0 °C) | schematic, dtc bench | CI d5771c8 |
 | duty | ≤ 2 % | no CI value, 0.09 to 0.43 % at three crossings; 0.18 % at tt and 0.15 % at ff on an older design, pending | schematic, duty bench | make crossings 61c0f78; hand runs |
 | duty_mismatch | ≤ 2 % | no CI value, 0.013 % for seed 1 alone on an older design, pending | schematic, duty bench | hand run |
-| power | ≤ 32 mW | no value, pending; 3.68 mW of the analog blocks (5.08 mW with the routed logic) on d5771c8, an older design | schematic, loop bench; logic from the extracted layout, flow bench | CI f53244f unconverged; CI d5771c8 |
-| lock_typical | 1 | no value, pending; 1 on d5771c8, an older design | schematic, whole transistor loop at tt | CI f53244f unconverged; CI d5771c8 |
-| lock_every_corner | 1 | no value at tt, pending; 1 at ss (1.52 ps largest) and ff (1.84 ps) | schematic, loop bench | hand runs 2811587 |
-| model_agreement | ≤ 20 % | 110.9 % at ss (ff 21.4 %, no value at tt), pending | model against schematic, loop bench | hand runs 2811587 |
+| power | ≤ 32 mW | 4.19 mW at tt of the analog blocks (5.59 mW with the routed logic) | schematic, loop bench, whole transistor loop started in lock; logic from the extracted layout, flow bench | hand run 9832e05; logic CI 3b28788 |
+| lock_typical | 1 | no value, pending: the whole tt run is a hand run outside CI; 1 on d5771c8, an older design | schematic, whole transistor loop at tt | CI d5771c8 |
+| lock_every_corner | 1 | 0 at tt (2.25 ps largest), pending; 1 at ss (1.52 ps) and ff (1.84 ps) | schematic, loop bench, the specification's two runs | hand runs 9832e05 (tt), 2811587 |
+| model_agreement | ≤ 20 % | 110.9 % at ss (tt 29.4 %, ff 21.4 %), pending | model against schematic, loop bench | hand runs 2811587 |
 | bandwidth_low | ≥ 2.5 MHz | 2.72 MHz at ss (tt 3.54, ff 3.98) | model bench | hand run 61c0f78 |
 | bandwidth_high | ≤ 6.0 MHz | 5.78 MHz at ff (tt 5.47, ss 5.76) | model bench | hand run 61c0f78 |
 | phase_margin | ≥ 50° | 57.4° at ff | model bench | hand run 61c0f78 |
@@ -95,17 +95,16 @@ CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## CI time
 
-The loop bench's pin check needs reltol 2e-4 and trtol 35, which cost 46 CPU minutes
-at tt in a hand run before the T-switch preset and the pump's matching loop were
-merged. In the clean-clone CI run of 4f68ff4 the merged tt run did not finish within 60
-minutes, so the tt run now uses ngspice's own tolerance and the pin check fails it as
-unconverged. The last clean-clone run, of 3a58cb5 with an empty HOME, took `.ci/run` to
-SIGNOFF OPEN in 63.5 minutes on 8 cores and 306 CPU minutes, with pytest 1012 passed,
-31 of 40 spec items passed and the three CI faults caught; every failure stood on the
-pending list. That is over the 50 minutes and about 210 CPU minutes of the budget. The
-loop bench took 50.3 CPU minutes at tt, ending unconverged, and 23.0 and 31.6 at ss and
-ff, and its tt run sets the wall time. That cost stands in `signoff/pending` as
-loop_cpu, with power and lock_typical. The figures below are from an earlier run.
+CI runs the loop bench by the specification's two runs at every corner, because the whole
+transistor run at tt takes over 30 minutes. Its pin check needs reltol 2e-4 and trtol
+35, at which the run did not finish within 60 minutes in the clean-clone CI run of
+4f68ff4. At ngspice's own tolerance it took 50.3 CPU minutes in the clean-clone run of
+3a58cb5, ended unconverged and set that run's wall time, 63.5 minutes on 8 cores and 306
+CPU minutes. The whole tt run is now `make loop C=tt`, by hand. The two runs took 25.8,
+22.2 and 31.2 CPU minutes at tt, ss and ff in hand runs on 2811587, so CI still needs
+about 280 CPU minutes against about 210, and more than its 120 minutes on a machine with
+two cores. That stands in `signoff/pending` as loop_cpu, with lock_typical. The figures
+below are from an earlier run.
 
 A clean clone of 3b28788, with an empty HOME, ran `.ci/run` to SIGNOFF OPEN in 43.4
 minutes on 8 cores and 214.4 CPU minutes (12686 s user, 180 s system), on an otherwise
@@ -148,7 +147,7 @@ targets are listed in the table.
 | `make margins` | `doc/margins.rst` from a signoff run's values and the wireload run |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/crossings.toml` |
 | `make supply` | the model's phase transient for a 10 mV supply step while locked |
-| `make loop C=tt` | the whole transistor loop by hand, outside signoff |
+| `make loop C=tt` | the whole transistor loop at tt by hand, outside signoff (lock_typical) |
 | `make loop-behavioural` | the loop with behavioural blocks, as it was first closed |
 | `make corners` | the corner files of the model, from the model bench at tt, ss and ff |
 | `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, and the flow bench's figures |
