@@ -804,7 +804,7 @@ met. Stretch rows gate nothing.
      -
      - +27.8
      - schematic, loop bench, analog blocks, run started in lock
-     - hand run 9832e05
+     - CI ea62ad7
    * - lock_typical
      - 1 (tt)
      - no value; 1 on d5771c8, an older design
@@ -815,20 +815,20 @@ met. Stretch rows gate nothing.
      - CI d5771c8
    * - lock_every_corner
      - 1
-     - 0 (2.25 ps largest)
+     - 0 (2.26 ps largest)
      - 1 (1.52 ps largest)
      - 1 (1.84 ps largest)
      - missed at tt
      - schematic, loop bench, the two runs
-     - hand runs 9832e05 (tt), 2811587
+     - CI ea62ad7
    * - model_agreement
      - ≤ 20 %
-     - 29.4
-     - 110.9
+     - 30.5
+     - 111.3
      - 21.4
-     - −90.9 (ss)
+     - −91.3 (ss)
      - model against schematic, loop bench
-     - hand runs 2811587
+     - CI ea62ad7
    * - bandwidth_low
      - ≥ 2.5 MHz
      - 3.54
@@ -2631,17 +2631,17 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        current design has been made (lock_typical); the settling run on the fitted
        oscillator at tt drifts 0.71 ps over its last 32 cycles (hand run on 9832e05)
    * - doura:spec:lock_every_corner
-     - unmet at tt: the settling run on the fitted oscillator ended at 2.25 ps largest
-       against 2 ps, its mean error still falling from 1.42 to 0.71 ps over the last 32
-       cycles (hand run of the loop bench's two runs at tt on 9832e05; the run started
-       in lock kept every count right and corrected with the right sign); met at ss
-       (1.52 ps) and ff (1.84 ps) in hand runs on 2811587, once the bench's preset G
-       came from the DTC's code table (design failures note, section 28)
+     - unmet at tt: the settling run on the fitted oscillator ended at 2.26 ps largest
+       against 2 ps, its mean error still falling over the last 32 cycles (1.42 to 0.71
+       ps in the hand run on 9832e05), while the run started in lock kept every count
+       right and corrected with the right sign (clean-clone CI run of ea62ad7); met at
+       ss (1.52 ps) and ff (1.84 ps) in that run, once the bench's preset G came from
+       the DTC's code table (design failures note, section 28)
    * - doura:spec:model_agreement
-     - unmet, 110.9 % at ss, 29.4 % at tt and 21.4 % at ff (hand runs of the loop bench
-       on 2811587, run started in lock against the model's replay; 109.1 % and 16.5 %
-       on 33a7b7c, design failures note, section 27): at ss the transistors' phase
-       error grows from -10.5 to -15.4 ps over the 16 replayed cycles where the model's
+     - unmet, 111.3 % at ss, 30.5 % at tt and 21.4 % at ff (clean-clone CI run of
+       ea62ad7, run started in lock against the model's replay; 109.1 % and 16.5 % on
+       33a7b7c, design failures note, section 27): at ss the transistors' phase error
+       grows from -10.5 to -15.4 ps over the 16 replayed cycles where the model's
        returns to -4.3 ps, and the model takes the PFD and pump's offset as one figure
        for every code, while on transistors it moves 0.3 to 0.4 ps a code (section 22);
        the three attempts of section 9 used unconverged figures, and no new attempt was
@@ -2680,13 +2680,14 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        on a time step (d372c89); the divider bench has no corner file for a crossing;
        the duty check's clock measures found no edge at ff_rc_high
    * - loop_cpu
-     - CI now runs the specification's two runs at every corner (25.8, 22.2 and 31.2
-       CPU minutes at tt, ss and ff in hand runs on 2811587), and the whole tt run,
+     - CI runs the specification's two runs at every corner, and the whole tt run,
        which needs reltol 2e-4 and trtol 35 for its pin check, is a hand run
-       (lock_typical); the clean-clone CI run of 3a58cb5, with the whole tt run at
-       ngspice's own tolerance (50.3 CPU minutes, unconverged), took 63.5 minutes and
-       306 CPU minutes; without it CI still needs about 280 CPU minutes against about
-       210, over 120 minutes on a machine with two cores (design review, section 9, W4)
+       (lock_typical); the clean-clone CI run of ea62ad7 still took 52.8 minutes and
+       313 CPU minutes (loop bench 27.6, 23.5 and 36.0 CPU minutes at tt, ss and ff),
+       over the 50 minutes and about 210 CPU minutes of the budget and over 120 minutes
+       on a machine with two cores; the rest of CI rose from about 204 to about 226 CPU
+       minutes against the run of 3a58cb5, not yet traced (design review, section 9,
+       W4)
 
 No release is cut while a row stands here, except one that analysis and three recorded
 attempts show out of reach, which stays printed as unmet with its best figure.

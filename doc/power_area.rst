@@ -2,7 +2,7 @@ The table adds the logic's power to the analog blocks' figure. The analog figure
 supply power of every analog block over the last ten reference cycles, two accumulator
 periods, of the whole transistor loop started in lock at tt and 25.6, with the logic in
 Icarus (schematic; hand run of the loop bench's two runs on 9832e05, with every count
-right). The logic's figure comes from the routed netlist with parasitics extracted by
+right, and 4.185 mW again in the clean-clone CI run of ea62ad7). The logic's figure comes from the routed netlist with parasitics extracted by
 OpenRCX (``make flow`` on the working tree that became c3c8872, and the same figures
 from the flow bench in the clean-clone CI run of 3b28788 and the release run of
 6035728), timed with the kit's typical Liberty (0.70 V) in lock at 25.6: ref_clk and

@@ -40,10 +40,10 @@ the model.
 | dtc_range | ≥ 180 ps | 198.0 ps (ff, 0 °C) | schematic, dtc bench | CI d5771c8 |
 | duty | ≤ 2 % | no CI value, 0.09 to 0.43 % at three crossings; 0.18 % at tt and 0.15 % at ff on an older design, pending | schematic, duty bench | make crossings 61c0f78; hand runs |
 | duty_mismatch | ≤ 2 % | no CI value, 0.013 % for seed 1 alone on an older design, pending | schematic, duty bench | hand run |
-| power | ≤ 32 mW | 4.19 mW at tt of the analog blocks (5.59 mW with the routed logic) | schematic, loop bench, whole transistor loop started in lock; logic from the extracted layout, flow bench | hand run 9832e05; logic CI 3b28788 |
+| power | ≤ 32 mW | 4.19 mW at tt of the analog blocks (5.59 mW with the routed logic) | schematic, loop bench, whole transistor loop started in lock; logic from the extracted layout, flow bench | CI ea62ad7; logic CI 3b28788 |
 | lock_typical | 1 | no value, pending: the whole tt run is a hand run outside CI; 1 on d5771c8, an older design | schematic, whole transistor loop at tt | CI d5771c8 |
-| lock_every_corner | 1 | 0 at tt (2.25 ps largest), pending; 1 at ss (1.52 ps) and ff (1.84 ps) | schematic, loop bench, the specification's two runs | hand runs 9832e05 (tt), 2811587 |
-| model_agreement | ≤ 20 % | 110.9 % at ss (tt 29.4 %, ff 21.4 %), pending | model against schematic, loop bench | hand runs 2811587 |
+| lock_every_corner | 1 | 0 at tt (2.26 ps largest), pending; 1 at ss (1.52 ps) and ff (1.84 ps) | schematic, loop bench, the specification's two runs | CI ea62ad7 |
+| model_agreement | ≤ 20 % | 111.3 % at ss (tt 30.5 %, ff 21.4 %), pending | model against schematic, loop bench | CI ea62ad7 |
 | bandwidth_low | ≥ 2.5 MHz | 2.72 MHz at ss (tt 3.54, ff 3.98) | model bench | hand run 61c0f78 |
 | bandwidth_high | ≤ 6.0 MHz | 5.78 MHz at ff (tt 5.47, ss 5.76) | model bench | hand run 61c0f78 |
 | phase_margin | ≥ 50° | 57.4° at ff | model bench | hand run 61c0f78 |
@@ -99,12 +99,17 @@ CI runs the loop bench by the specification's two runs at every corner, because 
 transistor run at tt takes over 30 minutes. Its pin check needs reltol 2e-4 and trtol
 35, at which the run did not finish within 60 minutes in the clean-clone CI run of
 4f68ff4. At ngspice's own tolerance it took 50.3 CPU minutes in the clean-clone run of
-3a58cb5, ended unconverged and set that run's wall time, 63.5 minutes on 8 cores and 306
-CPU minutes. The whole tt run is now `make loop C=tt`, by hand. The two runs took 25.8,
-22.2 and 31.2 CPU minutes at tt, ss and ff in hand runs on 2811587, so CI still needs
-about 280 CPU minutes against about 210, and more than its 120 minutes on a machine with
-two cores. That stands in `signoff/pending` as loop_cpu, with lock_typical. The figures
-below are from an earlier run.
+3a58cb5 and ended unconverged. The whole tt run is now `make loop C=tt`, by hand.
+
+A clean clone of ea62ad7, with an empty HOME, then ran `.ci/run` to SIGNOFF OPEN in
+52.8 minutes on 8 cores and 313 CPU minutes (18574 s user, 201 s system), with pytest
+1022 passed, 32 of 40 spec items passed in 2464 s and the three CI faults caught in
+610 s. Every failure stood on the pending list. The loop bench took 27.6, 23.5 and 36.0
+CPU minutes at tt, ss and ff, 87.1 in all against 104.9 in the run of 3a58cb5, while
+the rest of CI rose from about 204 to about 226 CPU minutes, a rise not yet traced. CI
+is therefore still over the 50 minutes and about 210 CPU minutes of the budget, and
+would take more than its 120 minutes on a machine with two cores. It stands in
+`signoff/pending` as loop_cpu. The figures below are from an earlier run.
 
 A clean clone of 3b28788, with an empty HOME, ran `.ci/run` to SIGNOFF OPEN in 43.4
 minutes on 8 cores and 214.4 CPU minutes (12686 s user, 180 s system), on an otherwise
