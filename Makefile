@@ -52,8 +52,7 @@ benches: all
 
 # Doubled wire loads stand in for layout. Every bench with a row runs at every
 # corner with cwire = 0.3 fF; signoff sim exits non-zero when a row misses
-# there. margins then sets its figures
-# beside those of a signoff run (NOMINAL).
+# there. margins then sets its figures beside those of a signoff run (NOMINAL).
 CORES   ?= $(shell nproc)
 WIRE    := build/wireload
 

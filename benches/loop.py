@@ -25,10 +25,9 @@ import loop_settle  # noqa: E402
 import slow_bench  # noqa: E402
 import spice  # noqa: E402
 from measure import counts, edges, lock, residue, supply, wave  # noqa: E402
-from measure.checks import series  # noqa: E402
 from model import analysis  # noqa: E402
 from model import replay as model_replay  # noqa: E402
-from model.params import CornerParams  # noqa: E402
+from model.params import CornerParams, table_lsb  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -213,14 +212,6 @@ def pump_code(slope, vdd, ratio=N_INT + K / M):
     return analysis.pump_code(difference)
 
 
-def dtc_lsb(delays):
-    """Mean LSB of a DTC code table, end to end, as the model takes it."""
-    delays = series("DTC delays", delays, minimum=2)
-    if not delays[-1] > delays[0]:
-        raise ValueError("the DTC's last code is not later than its first")
-    return (delays[-1] - delays[0]) / (delays.size - 1)
-
-
 def presets(setup):
     """Band, vctrl, pump code and G, with vfix where the held preset settles.
 
@@ -246,7 +237,7 @@ def presets(setup):
     vctrl = preset_vctrl(setup, band, volts, hertz)
     # G as calibration leaves it: the model's target, T_vco over the mean
     # LSB of the DTC's code table, which drives the DTC as the retimer does
-    gain = T_VCO / dtc_lsb(blocks.dtc(setup)["dtc_delay"])
+    gain = T_VCO / table_lsb(blocks.dtc(setup)["dtc_delay"])
     chosen = {"band": band, "icp": pump_code(slope, setup.vdd), "g": int(round(gain * 256)),
               "vctrl": vctrl, "tuning": (volts, hertz), "vfix": blocks.slow_preset(setup),
               "rep": own}

@@ -130,6 +130,16 @@ class TunedCurve:
 # Field checks
 # ----------------------------------------------------------------------------
 
+def table_lsb(delays):
+    """Mean step of a DTC code table, first code to last."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("a DTC table needs two or more finite delays")
+    if not delays[-1] > delays[0]:
+        raise ValueError("the DTC's last code is not later than its first")
+    return float((delays[-1] - delays[0]) / (delays.size - 1))
+
+
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name}: expected a number, got {value!r}")
@@ -499,7 +509,7 @@ class CornerParams:
                 gain * max(0.0, self.pump_dn[code] + self.pump_dn_slope[code] * shift))
 
     def dtc_lsb(self):
-        return (self.dtc_delay[-1] - self.dtc_delay[0]) / (DTC_CODES - 1)
+        return table_lsb(self.dtc_delay)
 
     # ------------------------------------------------------------------------
     # File
