@@ -823,12 +823,12 @@ met. Stretch rows gate nothing.
      - CI ea62ad7
    * - model_agreement
      - ≤ 20 %
-     - 30.5
-     - 111.3
-     - 21.4
-     - −91.3 (ss)
-     - model against schematic, loop bench
-     - CI ea62ad7
+     - 9.3
+     - 71.7
+     - 17.4
+     - −51.7 (ss)
+     - model against schematic, loop bench, run started in lock
+     - hand runs d857eb7
    * - bandwidth_low
      - ≥ 2.5 MHz
      - 3.54
@@ -1101,8 +1101,8 @@ The misses share few causes. The heating rows miss because the heating runs keep
 pump code of one temperature end to the other, and on the 1 ms ramp vctrl leaves vmid
 behind the slow path's crossover (design failures note, section 25).
 lock_every_corner misses at tt, where the settling run on the fitted oscillator is still
-closing on its offset over the judged cycles, and model_agreement misses at every corner
-(section 10, and design failures note, section 27). lock_typical has no value, because
+closing on its offset over the judged cycles, and model_agreement misses at ss (section
+10, and design failures note, section 29). lock_typical has no value, because
 the whole tt loop run costs more than CI allows at the tolerance that its pin check
 needs and is a hand run. The duty rows have no bench in CI. Each stands in the pending
 list (section 14) with its reason.
@@ -1351,6 +1351,10 @@ ff the settling runs of that commit ended 0.5 and 0.6 ps outside the band, with 
 deck of the bench's own whose drive was unlike the retimer's (Design failures, sections
 8 and 28). On the current design, with G from the code table, hand runs of the loop
 bench's two runs give the next table (schematic; ss and ff on 2811587, tt on 9832e05).
+The rows of the run started in lock and of the model's replay come from hand runs of
+that run and its replay alone on d857eb7, which starts the pump's Ccomp at its operating
+voltage (Design failures, section 29). The settling run has a deck of its own, which
+d857eb7 leaves unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -1377,17 +1381,17 @@ bench's two runs give the next table (schematic; ss and ff on 2811587, tt on 983
      - 0, 1
    * - transistor run started in lock, misses in 10 cycles and change of the filter's
        zero node
-     - 0, −0.035 mV (right sign)
-     - 0, −0.036 mV (right sign)
-     - 0, −0.111 mV (right sign)
+     - 0, −0.087 mV (right sign)
+     - 0, −0.099 mV (right sign)
+     - 0, −0.144 mV (right sign)
    * - supply power of the analog blocks, last 10 cycles of that run
      - 4.19 mW
      -
      -
    * - model replay, largest difference in % of the step
-     - 29.4 (run started in lock)
-     - 110.9 (run started in lock)
-     - 21.4 (run started in lock)
+     - 9.3 (run started in lock)
+     - 71.7 (run started in lock)
+     - 17.4 (run started in lock)
    * - CPU time
      - 25.8 min
      - 22.2 min
@@ -2638,14 +2642,17 @@ its figure and its reason, copied from the list. Keys without a colon are the pr
        ss (1.52 ps) and ff (1.84 ps) in that run, once the bench's preset G came from
        the DTC's code table (design failures note, section 28)
    * - doura:spec:model_agreement
-     - unmet, 111.3 % at ss, 30.5 % at tt and 21.4 % at ff (clean-clone CI run of
-       ea62ad7, run started in lock against the model's replay; 109.1 % and 16.5 % on
-       33a7b7c, design failures note, section 27): at ss the transistors' phase error
-       grows from -10.5 to -15.4 ps over the 16 replayed cycles where the model's
-       returns to -4.3 ps, and the model takes the PFD and pump's offset as one figure
-       for every code, while on transistors it moves 0.3 to 0.4 ps a code (section 22);
-       the three attempts of section 9 used unconverged figures, and no new attempt was
-       made
+     - unmet at ss, 71.7 % (hand run of the loop bench's run started in lock and its
+       replay on d857eb7, schematic; 69.65 % at half the step); met at tt, 9.3 %, and
+       ff, 17.4 % (14.96 and 15.10 % at half the step), against 30.5 and 21.4 % in the
+       clean-clone CI run of 130e637, once the run started in lock starts the pump's
+       Ccomp at its operating voltage (design failures note, section 29): at ss the
+       transistors' phase error stays at -10.4 to -11.7 ps over the 17 replayed cycles
+       where the model's returns to -4.0 ps, not traced, and the model takes the PFD
+       and pump's offset as one figure for every code, while on transistors it moves
+       0.3 to 0.4 ps a code (section 22); the three attempts of section 9 used
+       unconverged figures, and the start of section 29, aimed at ff, is the one
+       attempt at ss on converged figures
    * - doura:spec:heating
      - unmet, 5.14 ps at tt and 17.03 ps at ss (hand runs of the model bench that wrote
        the corner files on 61c0f78, schematic; ff 1.32 ps met): on the 1 ms ramp vctrl

@@ -615,8 +615,8 @@ findings as noted when they were taken in, each with what was done.
 8. Faults found in later runs
 -----------------------------
 
-Faults found after the reviews, in runs outside the project's benches, are listed in
-the table with the bench that now covers each.
+Faults found after the reviews, in later runs, are listed in the table with the bench
+that now covers each.
 
 .. list-table::
    :header-rows: 1
@@ -638,6 +638,11 @@ the table with the bench that now covers each.
      - Moderate
      - Ccomp 200 fF behind Rcomp 15 kΩ (design failures, section 27).
      - cp_loop_margin at every corner.
+   * - L3
+     - model_agreement at ff 21.4 %: the run started in lock began the pump from uic.
+     - Moderate
+     - Ccomp starts at its operating voltage (design failures, section 29).
+     - model_agreement at every corner, loop bench.
 
 
 9. Review of the loop's two runs at tt

@@ -1580,7 +1580,7 @@ that way, so its phase error at 100 ns grew from −2.8 to −9.3 ps at ss. The 
 kept, because it leaves the listed figures (109.2 % at ss, 2.50 ps at ff) nearest to
 where they stood. Its least margin is 61.7° at tt, 67.8° at ss and 51.75° at ff, and
 47.95° at ff with doubled wire loads (signoff sim runs of cp_loop on d4a50e1). The loop
-bench's start from the pump's own operating point was not tried in this release.
+bench's start from the pump's own operating point followed (section 29).
 
 Nothing at DC moved. The pump table at vml, vmid and vmh and its law, the PFD and pump
 offsets over each corner's acquisition range (``blocks.py --pump`` on copies of the
@@ -1651,3 +1651,87 @@ and a correction of the right sign). The runs on 2811587 took 22.2 and 31.2 CPU
 minutes. The pump's offset is unchanged by the fix, so ss keeps 0.48 ps of room and ff
 0.16 ps. model_agreement did not move, since the model replays the transistor run with
 the same G.
+
+
+29. The pump's start in the run started in lock
+-----------------------------------------------
+
+After the compensation of section 27 and the preset G of section 28, model_agreement at
+ff stood at 21.38 % against 20 % (hand run of the loop bench at ff on 130e637,
+schematic; 21.40 % in the clean-clone CI run of 130e637). The side that moved was the
+transistors'. Over the first five replayed cycles their phase error stayed between
+−10.4 and −10.8 ps, where the model's recovered by about 0.4 ps a cycle, and the
+difference grew to 2.14 ps at the tenth replayed cycle before it fell.
+
+The cause was the start of the pump's matching loop. The loop deck starts from uic, so
+every node of the pump rises from 0 V with the bias cell at en, 1 ns into the run. The
+matching loop's amplifier then slews Ccomp from its 0.7 µA tail, and Npinj adds too
+little current to the down reference until Ccomp reaches its operating voltage. Decks
+of the bias cell and the pump alone, idle at the preset code with out held at the preset
+vctrl, put nk 5.3 to 6.0 mV low at 20 ns and settled nk and rep after 39, 60 and 80 ns
+at ff, tt and ss. The run started in lock has its first reference edge at 2.9 ns, and
+its replay spans 5.4 to 53 ns, so its down sources ran weak through most of it. The
+model holds the pump at its operating point.
+
+Three starts were tried, each in hand runs of the run started in lock and its replay
+(the loop bench's ``short_check`` and ``replay_check``, without the settling run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Start
+     - model_agreement at ff
+     - Result
+   * - Every named node of the pump and the bias cell at its operating point, and vdd
+       at its value, under uic
+     - 166.29 %
+     - Not kept. The devices' internal drain and source nodes, which ``.ic`` cannot
+       name, start at 0 V and kicked the gates at the first step (pk to 1.03 V, sel to
+       0.95 V), and sel then drove 0.2 to 0.3 µA into vctrl through Rsel. The
+       correction took the wrong sign.
+   * - The operating point of the whole deck (a transient without uic)
+     - none
+     - Not kept. The operating point did not converge: gmin and source stepping failed
+       and the transient operating point stopped at the vctrl clamp's switch, with
+       rshunt at 1 TΩ as well.
+   * - Ccomp alone at its operating voltage
+     - 17.37 %
+     - Kept.
+
+The kept start gives the compensation node ``zero`` its voltage from an operating point
+of the bias cell and the pump, less vdd: under uic the supply's node starts at 0 V too,
+and its step at the first time point lifts Ccomp's far end. The rest of the pump still
+powers up with the bias cell at en. Alone it then settled after 18, 23 and 32 ns at ff,
+tt and ss, against 39, 60 and 80 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_agreement, uic start (CI of 130e637)
+     - Ccomp at its operating voltage (d857eb7)
+     - The same at half the step, 1.25 ps
+   * - tt
+     - 30.49 %
+     - 9.30 %
+     - 14.96 %
+   * - ss
+     - 111.34 %
+     - 71.69 %
+     - 69.65 %
+   * - ff
+     - 21.40 %
+     - 17.37 %
+     - 15.10 %
+
+The runs on d857eb7 are hand runs of the run started in lock and its replay
+(schematic), with every count right, the correction of the right sign and the pin
+residues within their tolerances at each corner; power at tt is 4.185 mW, as before.
+At tt and ff the difference now grows towards the window's end, with the transistors
+ahead of the model, to 0.93 and 1.74 ps at the last cycle (1.50 and 1.51 ps at half the
+step, where the probe's ring moved by 0.06 % at tt and 0.03 % at ff).
+At ss the transistors' phase error stays at −10.4 to −11.7 ps over the whole window,
+while the model's returns to −4.0 ps; that is not traced, and model_agreement stays
+pending at ss. The settling run has its own deck, which still starts the pump from uic;
+its lock figures are taken 0.4 µs later and are unchanged.

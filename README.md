@@ -43,7 +43,7 @@ the model.
 | power | ≤ 32 mW | 4.19 mW at tt of the analog blocks (5.59 mW with the routed logic) | schematic, loop bench, whole transistor loop started in lock; logic from the extracted layout, flow bench | CI ea62ad7; logic CI 3b28788 |
 | lock_typical | 1 | no value, pending: the whole tt run is a hand run outside CI; 1 on d5771c8, an older design | schematic, whole transistor loop at tt | CI d5771c8 |
 | lock_every_corner | 1 | 0 at tt (2.26 ps largest), pending; 1 at ss (1.52 ps) and ff (1.84 ps) | schematic, loop bench, the specification's two runs | CI ea62ad7 |
-| model_agreement | ≤ 20 % | 111.3 % at ss (tt 30.5 %, ff 21.4 %), pending | model against schematic, loop bench | CI ea62ad7 |
+| model_agreement | ≤ 20 % | 71.7 % at ss (tt 9.3 %, ff 17.4 %), pending | model against schematic, loop bench, run started in lock | hand runs d857eb7 |
 | bandwidth_low | ≥ 2.5 MHz | 2.72 MHz at ss (tt 3.54, ff 3.98) | model bench | hand run 61c0f78 |
 | bandwidth_high | ≤ 6.0 MHz | 5.78 MHz at ff (tt 5.47, ss 5.76) | model bench | hand run 61c0f78 |
 | phase_margin | ≥ 50° | 57.4° at ff | model bench | hand run 61c0f78 |
