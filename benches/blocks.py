@@ -818,8 +818,8 @@ def dtc(setup):
 # Filter
 # ----------------------------------------------------------------------------
 
-def idle_pump(setup, vdd):
-    """Bias, PFD with its inputs held low, and the pump at code 3, idle and released."""
+def idle_pump(setup, vdd, code=3):
+    """Bias, PFD with its inputs held low, and the pump at its code, idle and released."""
     return f"""{driven("en", vdd)}
 {instance(setup, "xbias", "bias")}
 vref ref_src 0 0
@@ -828,7 +828,7 @@ vfb fb_src 0 0
 rfb fb_src fb {REF_R}
 {instance(setup, "xpfd", "pfd")}
 {instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
-{word("icp", 3, PUMP_BITS, vdd)}
+{word("icp", code, PUMP_BITS, vdd)}
 {word("hold", 0, 2, vdd)}"""
 
 

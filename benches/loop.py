@@ -213,7 +213,8 @@ def pump_code(slope, vdd, ratio=N_INT + K / M):
 
 
 def presets(setup):
-    """Band, vctrl, pump code and G, with vfix where the held preset settles.
+    """Band, vctrl, pump code, G and the pump's compensation voltage, with vfix
+    where the held preset settles.
 
     In the top the preset reaches vfix through the slow path's switch, and
     the running ring's current onto vfix moves it off the preset cell's own
@@ -241,11 +242,13 @@ def presets(setup):
     chosen = {"band": band, "icp": pump_code(slope, setup.vdd), "g": int(round(gain * 256)),
               "vctrl": vctrl, "tuning": (volts, hertz), "vfix": blocks.slow_preset(setup),
               "rep": own}
+    chosen["pump_zero"] = pump_zero(setup, chosen["icp"], vctrl)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_kvco_local_ghz_per_v = {slope / 1e9:.3f}")
     print(f"preset_icp_code = {chosen['icp']}")
     print(f"preset_dtc_gain_codes = {gain:.2f}")
+    print(f"preset_pump_zero_v = {chosen['pump_zero']:.5f}")
     print(f"preset_cpu_s = {setup.cpu:.1f}")
     sys.stdout.flush()
     return chosen
@@ -350,48 +353,21 @@ def loop_head(setup, title, settings):
     return head + f".include {top}\n"
 
 
-def pump_start(setup, chosen):
-    """.ic of the pump's compensation node that starts Ccomp at its operating voltage.
-
-    Ccomp, from the matching loop's amplifier output to vdd through Rcomp,
-    is the loop's slow store: from uic the amplifier slewed it for 40 to
-    80 ns (pump and bias alone at ff to ss), and the down sources ran weak
-    through most of the run started in lock. Under uic the supply's node
-    starts at 0 V too, and its step at the first time point lifts Ccomp's
-    far end, so zero starts at its operating point less vdd. The point is
-    the pump idle at the preset code, released, with out at the preset
-    vctrl. The rest of the pump powers up from 0 V with the bias cell at
-    en, which took 18 to 32 ns alone.
-    """
-    if "pump_zero" not in chosen:
-        vdd = setup.vdd
-        deck = setup.head("pump operating point", top=False) + f"""
+def pump_zero(setup, code, vctrl):
+    """Voltage of the pump's compensation node with the pump at rest at its
+    code and vctrl, from an operating point, as the leakage deck holds it."""
+    vdd = setup.vdd
+    deck = setup.head("pump at rest", top=False) + f"""
+.option gmin=1e-10 gminsteps=0 noopiter
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
-{blocks.instance(setup, "xbias", "bias")}
-{spice.bits("icp", chosen["icp"], 4, vdd)}
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vhold0 hold0 0 0
-vhold1 hold1 0 0
-vout vctrl 0 {chosen["vctrl"]}
-{blocks.instance(setup, "xcp", "cp", ibias="ibcp", out="vctrl")}
-.control
-set numdgt=10
-op
-let pump_zero = v(xcp.zero)
-print pump_zero
-.endc
-.end
-"""
-        zero = spice.printed(spice.run(setup, "pump_start", deck), "pump_zero")
-        if not 0 < zero < vdd:
-            raise BenchError(f"pump_start: zero at {zero!r} V lies outside the supply")
-        chosen["pump_zero"] = zero
-        print(f"pump_zero_v = {chosen['pump_zero']:.5f}")
-    return f".ic v(xdut.xcp.zero)={chosen['pump_zero'] - setup.vdd:.6g}"
+vctl vctrl 0 {vctrl}
+{blocks.idle_pump(setup, vdd, code)}
+{blocks.wires("ref", "fb", "up", "upb", "dn", "dnb", "ibcp", "ibdcc", "vlo", "vml", "vmid", "vmh", "vhi")}
+""" + blocks.control("op", "let zero = v(xcp.zero)", 'echo "pump_zero = $&zero"')
+    zero = spice.printed(spice.run(setup, "pump_zero", deck), "pump_zero")
+    if not 0 < zero < vdd:
+        raise BenchError(f"pump_zero: zero at {zero!r} V lies outside the supply")
+    return zero
 
 
 def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), settings=SETTINGS):
@@ -406,7 +382,14 @@ def loop_deck(setup, chosen, name, stop, reference, release=None, save=(), setti
     start = ".ic " + " ".join(f"v({node})={vdd if high else 0}" for node, high in IDLE)
     start += f"\n.ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}"
     start += f"\n.ic v(xdut.vfix)={chosen['vfix']:.6g} v(xdut.xslow.rep)={chosen['rep']:.6g}"
-    start += "\n" + pump_start(setup, chosen)
+    # Ccomp, from the matching loop's amplifier output to vdd through Rcomp,
+    # is the pump's slow store: from 0 V the amplifier slewed it for 40 to
+    # 80 ns (pump and bias alone, ff to ss), and the down sources ran weak
+    # through most of the run started in lock. Under uic the supply's node
+    # starts at 0 V too and its step lifts Ccomp's far end, so zero starts
+    # at its operating point less vdd. The rest of the pump powers up with
+    # the bias cell at en, which took 18 to 32 ns alone.
+    start += f"\n.ic v(xdut.xcp.zero)={chosen['pump_zero'] - vdd:.6g}"
     if settings.ammeters:
         # Under uic a pin node without its own start sits at 0 V, and the
         # ammeter then charges the ring's gate from vfix's capacitor at the

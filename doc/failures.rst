@@ -1700,8 +1700,10 @@ Three starts were tried, each in hand runs of the run started in lock and its re
      - Kept.
 
 The kept start gives the compensation node ``zero`` its voltage from an operating point
-of the bias cell and the pump, less vdd: under uic the supply's node starts at 0 V too,
-and its step at the first time point lifts Ccomp's far end. The rest of the pump still
+of the pump at rest at the preset code and vctrl, the leakage deck's bias cell, PFD and
+pump, less vdd: under uic the supply's node starts at 0 V too, and its step at the first
+time point lifts Ccomp's far end. d857eb7 drove the pump's inputs from ideal sources
+instead, which gives zero within 15 µV of it at each corner. The rest of the pump still
 powers up with the bias cell at en. Alone it then settled after 18, 23 and 32 ns at ff,
 tt and ss, against 39, 60 and 80 ns.
 
